@@ -1,0 +1,74 @@
+# ==============================================================================
+# cells.py
+# Cell table of the characterised library
+# ==============================================================================
+
+import dataclasses
+import pathlib
+import tomllib
+
+KIT_LIBRARY = "sky130_fd_sc_hd"
+PREFIX      = KIT_LIBRARY + "__"
+ROOT        = pathlib.Path(__file__).resolve().parent.parent
+BUILD       = ROOT / "build"
+GRIDS       = pathlib.Path(__file__).resolve().parent / "grids.toml"
+
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    name:     str
+    inputs:   tuple
+    output:   str
+    function: str
+    role:     str
+    enable:   str = ""
+
+    @property
+    def short(self):
+        return self.name.removeprefix(PREFIX)
+
+
+# ------------------------------------------------------------------------------
+# The eight cells of the plan
+# ------------------------------------------------------------------------------
+
+# Functions use Liberty's operators. The enable of ebufn_2 is active low, so
+# its output is three-state while TE_B is high.
+CELLS = {cell.name: cell for cell in (
+    Cell(PREFIX + "a2111oi_1", ("A1", "A2", "B1", "C1", "D1"), "Y", "!((A1&A2)|B1|C1|D1)", "specification"),
+    Cell(PREFIX + "mux2i_2",   ("A0", "A1", "S"),              "Y", "!((A0&!S)|(A1&S))",   "specification"),
+    Cell(PREFIX + "xnor2_1",   ("A", "B"),                     "Y", "!(A^B)",              "specification"),
+    Cell(PREFIX + "o21ai_2",   ("A1", "A2", "B1"),             "Y", "!((A1|A2)&B1)",       "specification"),
+    Cell(PREFIX + "ebufn_2",   ("A", "TE_B"),                  "Z", "A",                   "specification", "!TE_B"),
+    Cell(PREFIX + "buf_8",     ("A",),                         "X", "A",                   "specification"),
+    Cell(PREFIX + "inv_1",     ("A",),                         "Y", "!A",                  "support"),
+    Cell(PREFIX + "nand2_1",   ("A", "B"),                     "Y", "!(A&B)",              "support"),
+)}
+
+# Cells whose timing is built so far, in the order the library lists them
+BUILT = tuple(PREFIX + short for short in ("inv_1", "nand2_1", "o21ai_2", "buf_8"))
+
+
+def cell(name):
+    """The table entry of a cell, by full or short name."""
+    full = name if name.startswith(PREFIX) else PREFIX + name
+    if full not in CELLS:
+        raise KeyError(f"{name} is not a cell of the plan")
+    return CELLS[full]
+
+
+# ------------------------------------------------------------------------------
+# Refined index lists
+# ------------------------------------------------------------------------------
+
+def grids(path=GRIDS):
+    """{(cell, corner): (slews, loads)} in ns and pF, as committed."""
+    if not path.exists():
+        return {}
+    found = {}
+    for key, entry in tomllib.loads(path.read_text()).items():
+        name, _, corner = key.partition("@")
+        if not corner or set(entry) != {"slews", "loads"}:
+            raise ValueError(f"{path.name}: entry {key} needs CELL@CORNER with slews and loads")
+        found[PREFIX + name, corner] = (tuple(entry["slews"]), tuple(entry["loads"]))
+    return found

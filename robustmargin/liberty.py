@@ -1,0 +1,220 @@
+# ==============================================================================
+# liberty.py
+# Liberty writer, one library per corner
+# ==============================================================================
+
+import os
+
+from robustmargin import arcs, cells, kit
+
+TEMPLATE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+PG_PINS = (
+    ("VGND", "primary_ground", "related_bias_pin : \"VNB\""),
+    ("VNB",  "pwell",          "physical_connection : \"device_layer\""),
+    ("VPB",  "nwell",          "physical_connection : \"device_layer\""),
+    ("VPWR", "primary_power",  "related_bias_pin : \"VPB\""),
+)
+
+
+class LibertyError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Formatting
+# ------------------------------------------------------------------------------
+
+def number(value):
+    return f"{value:.7g}"
+
+
+def listed(values):
+    return ", ".join(number(value) for value in values)
+
+
+def template_name(slews, loads):
+    return f"del_1_{len(slews)}_{len(loads)}"
+
+
+class Writer:
+    def __init__(self):
+        self.lines, self.depth = [], 0
+
+    def line(self, text=""):
+        self.lines.append(("    " * self.depth + text) if text else "")
+
+    def attribute(self, name, value, quoted=False):
+        self.line(f"{name} : \"{value}\";" if quoted else f"{name} : {value};")
+
+    def open(self, text):
+        self.line(text + " {")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.line("}")
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Library header
+# ------------------------------------------------------------------------------
+
+def voltage_map(header, corner):
+    """The shipped map's names, at this corner's supply."""
+    mapped = {}
+    for name, volts in header.voltage_map.items():
+        if abs(volts) < 1e-9:
+            mapped[name] = 0.0
+        elif abs(volts - header.nominal["voltage"]) < 1e-6:
+            mapped[name] = corner.vdd
+        else:
+            raise LibertyError(f"{header.path}: voltage_map {name} is {volts} V, neither 0 nor the nominal supply")
+    return mapped
+
+
+def write_header(out, corner, header, results, run):
+    library = f"{cells.KIT_LIBRARY}__{corner.name}"
+    out.open(f"library (\"{library}\")")
+    out.line(f"technology(\"cmos\");")
+    out.attribute("delay_model", "table_lookup", True)
+    for name in ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"):
+        out.attribute(name, header.units[name], True)
+    scale, unit = header.units["capacitive_load_unit"]
+    out.line(f"capacitive_load_unit({number(scale)}, \"{unit}\");")
+    out.attribute("default_max_transition", number(header.default_max_transition))
+    out.attribute("default_operating_conditions", corner.name, True)
+
+    out.open(f"operating_conditions (\"{corner.name}\")")
+    out.attribute("voltage", number(corner.vdd))
+    out.attribute("process", number(header.operating_conditions["process"]))
+    out.attribute("temperature", number(corner.temp))
+    out.attribute("tree_type", header.operating_conditions["tree_type"], True)
+    out.close()
+    out.attribute("nom_process", number(header.nominal["process"]))
+    out.attribute("nom_voltage", number(corner.vdd))
+    out.attribute("nom_temperature", number(corner.temp))
+
+    for name, value in header.thresholds.items():
+        out.attribute(name, number(value))
+    out.attribute("slew_derate_from_library", number(header.slew_derate))
+    for name, volts in voltage_map(header, corner).items():
+        out.line(f"voltage_map(\"{name}\", {number(volts)});")
+
+    # Templates and the straight-ramp driver
+    sizes = sorted({(len(result["slews"]), len(result["loads"])) for result in results})
+    for rows, columns in sizes:
+        out.open(f"lu_table_template (\"del_1_{rows}_{columns}\")")
+        out.attribute("variable_1", TEMPLATE_VARIABLES[0], True)
+        out.attribute("variable_2", TEMPLATE_VARIABLES[1], True)
+        out.line(f"index_1(\"{listed(range(1, rows + 1))}\");")
+        out.line(f"index_2(\"{listed(range(1, columns + 1))}\");")
+        out.close()
+    slews = sorted({slew for result in results for slew in result["slews"]})
+    out.open("lu_table_template (\"driver_waveform_template\")")
+    out.attribute("variable_1", "input_net_transition", True)
+    out.attribute("variable_2", "normalized_voltage", True)
+    out.line("index_1(\"1, 2\");")
+    out.line("index_2(\"1, 2\");")
+    out.close()
+    out.open("normalized_driver_waveform (\"driver_waveform_template\")")
+    out.line(f"index_1(\"{listed(slews)}\");")
+    out.line("index_2(\"0, 0.5, 1\");")
+    out.attribute("driver_waveform_name", header.driver_waveform_name, True)
+    rows = [f"\"{listed([0, 0.5 * slew * header.ramp_per_slew, slew * header.ramp_per_slew])}\"" for slew in slews]
+    out.line("values(" + ", \\\n".join(rows) + ");")
+    out.close()
+
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+def write_table(out, kind, slews, loads, values):
+    out.open(f"{kind} (\"{template_name(slews, loads)}\")")
+    out.line(f"index_1(\"{listed(slews)}\");")
+    out.line(f"index_2(\"{listed(loads)}\");")
+    rows = [f"\"{listed(row)}\"" for row in values]
+    out.line("values(" + ", \\\n".join(rows) + ");")
+    out.close()
+
+
+def write_cell(out, result, header):
+    cell = cells.cell(result["cell"])
+    out.line()
+    out.open(f"cell (\"{cell.name}\")")
+    out.attribute("area", number(kit.cell_area(cell.name)))
+    out.attribute("driver_waveform_fall", header.driver_waveform_name, True)
+    out.attribute("driver_waveform_rise", header.driver_waveform_name, True)
+    for name, kind, extra in PG_PINS:
+        out.open(f"pg_pin (\"{name}\")")
+        out.attribute("pg_type", kind, True)
+        out.line(extra + ";")
+        out.attribute("voltage_name", name, True)
+        out.close()
+
+    for pin in cell.inputs:
+        capacitance = result["capacitance"].get(pin)
+        if capacitance is None:
+            raise LibertyError(f"{cell.name}: no capacitance measured on {pin}")
+        out.open(f"pin (\"{pin}\")")
+        out.attribute("capacitance", number((capacitance["rise"] + capacitance["fall"]) / 2))
+        out.attribute("direction", "input", True)
+        out.attribute("fall_capacitance", number(capacitance["fall"]))
+        out.attribute("related_ground_pin", "VGND", True)
+        out.attribute("related_power_pin", "VPWR", True)
+        out.attribute("rise_capacitance", number(capacitance["rise"]))
+        out.close()
+
+    out.open(f"pin (\"{cell.output}\")")
+    out.attribute("direction", "output", True)
+    out.attribute("function", f"({cell.function})", True)
+    out.attribute("related_ground_pin", "VGND", True)
+    out.attribute("related_power_pin", "VPWR", True)
+    for arc in result["arcs"]:
+        if not arc["kept"]:
+            continue
+        out.open("timing ()")
+        out.attribute("related_pin", arc["related"], True)
+        out.attribute("timing_sense", arc["sense"], True)
+        out.attribute("timing_type", "combinational", True)
+        for kind in ("cell_fall", "cell_rise", "fall_transition", "rise_transition"):
+            write_table(out, kind, result["slews"], result["loads"], arc["tables"][kind])
+        out.close()
+    out.close()
+    out.close()
+
+
+def left_out(result):
+    return [f"{result['cell']}/{result['corner']}/{arc['related']}-{arc['output']}~{arc['sense']}"
+            for arc in result["arcs"] if not arc["kept"]]
+
+
+def write(path, corner, header, results, run):
+    """One Liberty file of the given cells' results at one corner."""
+    if not results:
+        raise LibertyError(f"no cell results for {corner.name}")
+    out = Writer()
+    notes = [f"Generated by robustmargin/liberty.py from the ngspice runs of run {run}.",
+             f"Corner {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C), "
+             f"header conventions of {header.library}."]
+    if corner.extrapolated:
+        notes.append(f"Corner {corner.name} is a model extrapolation.")
+    missing = [name for result in results for name in left_out(result)]
+    notes += [f"Left out after missing the unseen-point bound: {name}" for name in missing]
+    out.line("/*")
+    for note in notes:
+        out.line(f" * {note}")
+    out.line(" */")
+    write_header(out, corner, header, results, run)
+    for result in sorted(results, key=lambda result: result["cell"]):
+        write_cell(out, result, header)
+    out.close()
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    staging = path.with_name(path.name + ".partial")
+    staging.write_text(out.text())
+    os.replace(staging, path)
+    return path

@@ -1,0 +1,261 @@
+# ==============================================================================
+# runner.py
+# ngspice runs in worker folders, with a rawfile cache
+# ==============================================================================
+
+import concurrent.futures
+import dataclasses
+import functools
+import hashlib
+import os
+import pathlib
+import queue
+import re
+import shutil
+import subprocess
+import threading
+
+from robustmargin import cells, rawfile
+
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+INCLUDE   = re.compile(r"(?im)^\s*\.(include|inc|lib)\s+(.*?)\s*$")
+ERROR     = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                       r"no such command|unable to open|cannot open|could not find|singular matrix|"
+                       r"is not a valid .* line|undefined parameter|unknown subckt|too (few|many) parameters")
+
+# A run that hangs is a failure, never a pass; the limit is far above the
+# longest batch seen
+DECK_TIMEOUT = 3600
+
+
+class RunError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Batch:
+    deck:     str
+    rawfiles: tuple
+    stops:    tuple
+    vectors:  tuple
+    label:    str
+
+
+# ------------------------------------------------------------------------------
+# Cache key
+# ------------------------------------------------------------------------------
+
+@functools.cache
+def ngspice_version():
+    """The version line of the ngspice on PATH."""
+    if not shutil.which("ngspice"):
+        raise RunError("ngspice is not on PATH")
+    done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    lines = [line.strip("* ").strip() for line in done.stdout.splitlines() if "ngspice-" in line]
+    if not lines:
+        raise RunError(f"ngspice -v printed no version line: {done.stdout[-200:]!r}")
+    return lines[0]
+
+
+def _words(text):
+    return [word.strip("\"'") for word in text.split()]
+
+
+@functools.cache
+def _section(path, name):
+    """The text of one .lib section of a model file."""
+    text = path.read_text(errors="replace")
+    match = re.search(rf"(?ims)^\s*\.lib\s+{re.escape(name)}\s*$(.*?)^\s*\.endl\b", text)
+    if not match:
+        raise RunError(f"{path} has no section {name}")
+    return match[1]
+
+
+@functools.cache
+def _file_digest(path, section):
+    """Digest of a model file or one of its sections, with what it includes."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise RunError(f"included file {path} is missing")
+    text = _section(path, section) if section else path.read_text(errors="replace")
+    digest = hashlib.sha256(f"{path.name}\0{section}\0{text}".encode())
+    for line in INCLUDE.finditer(text):
+        words = _words(line[2])
+        if line[1].lower() == "lib" and len(words) == 1:
+            digest.update(_file_digest(path, words[0]).encode())
+        elif words:
+            target = path.parent / words[0]
+            digest.update(_file_digest(target.resolve(), words[1] if line[1].lower() == "lib" and len(words) > 1 else "").encode())
+    return digest.hexdigest()
+
+
+def included(deck):
+    """(path, section) of every file a deck includes."""
+    found = []
+    for line in INCLUDE.finditer(deck):
+        words = _words(line[2])
+        if not words:
+            raise RunError(f"an include line names no file: {line[0].strip()!r}")
+        found.append((pathlib.Path(words[0]), words[1] if line[1].lower() == "lib" and len(words) > 1 else ""))
+    return found
+
+
+def worker_folder(build, worker):
+    return pathlib.Path(build) / "run" / f"worker-{worker}"
+
+
+def from_worker(path, build=cells.BUILD):
+    """A build file's path as a deck in any worker folder reaches it."""
+    return os.path.relpath(path, worker_folder(build, 0))
+
+
+def cache_key(deck, build=cells.BUILD):
+    """SHA-256 of the deck, every file it includes and the ngspice version."""
+    digest = hashlib.sha256(ngspice_version().encode() + b"\0" + deck.encode())
+    for path, section in included(deck):
+        if not path.is_absolute():
+            path = worker_folder(build, 0) / path
+        digest.update(_file_digest(path.resolve(), section).encode())
+    return digest.hexdigest()
+
+
+# ------------------------------------------------------------------------------
+# Good runs
+# ------------------------------------------------------------------------------
+
+def problems(folder, batch, returncode, log):
+    """Why a finished run is no good, or an empty list."""
+    found = []
+    if returncode != 0:
+        found.append(f"ngspice exited with {returncode}")
+    found += [f"log line: {match[0].strip()}" for match in ERROR.finditer(log)][:5]
+    for name, stop in zip(batch.rawfiles, batch.stops):
+        path = folder / name
+        if not path.is_file():
+            found.append(f"{name} was not written")
+            continue
+        try:
+            plot = rawfile.read_one(path)
+        except rawfile.RawfileError as error:
+            found.append(str(error))
+            continue
+        missing = [vector for vector in ("time", *batch.vectors) if vector not in plot.vectors]
+        if missing:
+            found.append(f"{name} lacks {', '.join(missing)}")
+            continue
+        time = plot.vectors["time"].real
+        if plot.points < 2 or time[-1] < stop * (1 - 1e-6):
+            found.append(f"{name} stops at {time[-1]:.6g} s of {stop:.6g} s")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Runner
+# ------------------------------------------------------------------------------
+
+class Runner:
+    def __init__(self, build=cells.BUILD, jobs=None, echo=None):
+        self.build  = pathlib.Path(build)
+        self.jobs   = max(1, jobs or os.cpu_count() or 1)
+        self.echo   = echo if echo is not None else (lambda text: print(text, flush=True))
+        self.cache  = self.build / "cache"
+        self.failed = self.build / "failed"
+
+    def entry(self, key):
+        return self.cache / key[:2] / key
+
+    def cached(self, batch, key):
+        """The cached rawfiles of a batch, or None."""
+        folder = self.entry(key)
+        paths = tuple(folder / name for name in batch.rawfiles)
+        return paths if folder.is_dir() and all(path.is_file() for path in paths) else None
+
+    def run(self, batches, stage):
+        """The rawfile paths of each batch, simulated or from the cache."""
+        planned = sum(len(batch.rawfiles) for batch in batches)
+        results, done, lock = [None] * len(batches), 0, threading.Lock()
+        keys, work = [cache_key(batch.deck, self.build) for batch in batches], []
+        for at, (batch, key) in enumerate(zip(batches, keys)):
+            results[at] = self.cached(batch, key)
+            if results[at] is None:
+                work.append(at)
+            else:
+                done += len(batch.rawfiles)
+        self.echo(f"{stage}: {done} of {planned} points from the cache, {len(work)} decks to run on {self.jobs} workers")
+        if not work:
+            return results
+
+        workers = queue.Queue()
+        for number in range(min(self.jobs, len(work))):
+            workers.put(number)
+        step = max(1, planned // 10)
+
+        def one(at):
+            nonlocal done
+            worker = workers.get()
+            try:
+                paths = self.simulate(batches[at], keys[at], worker)
+            finally:
+                workers.put(worker)
+            with lock:
+                before, done = done, done + len(batches[at].rawfiles)
+                if done // step != before // step or done == planned:
+                    self.echo(f"{stage}: {done} of {planned} points")
+            return paths
+
+        errors = []
+        with concurrent.futures.ThreadPoolExecutor(max_workers=min(self.jobs, len(work))) as pool:
+            futures = {pool.submit(one, at): at for at in work}
+            for future in concurrent.futures.as_completed(futures):
+                try:
+                    results[futures[future]] = future.result()
+                except RunError as error:
+                    errors.append(error)
+                    for other in futures:
+                        other.cancel()
+        if errors:
+            raise RunError(f"{len(errors)} of {len(work)} decks of {stage} failed; the first:\n{errors[0]}")
+        return results
+
+    def simulate(self, batch, key, worker):
+        folder = worker_folder(self.build, worker)
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / "deck.sp").write_text(batch.deck)
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+        try:
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
+                                  text=True, errors="replace", timeout=DECK_TIMEOUT)
+            returncode, log = done.returncode, done.stdout + done.stderr
+        except subprocess.TimeoutExpired as error:
+            returncode, log = "a time-out", str(error.stdout or "") + f"\nstopped after {DECK_TIMEOUT} s"
+        (folder / "ngspice.log").write_text(log)
+
+        found = problems(folder, batch, returncode, log)
+        if found:
+            kept = self.failed / key
+            if kept.exists():
+                shutil.rmtree(kept)
+            shutil.copytree(folder, kept)
+            tail = "\n".join(log.strip().splitlines()[-15:])
+            raise RunError(f"{batch.label}: {'; '.join(found[:4])}\ndeck {kept / 'deck.sp'}\nlog tail:\n{tail}")
+
+        # Written under a temporary name and renamed, so that a reader never
+        # sees a half-written entry
+        final = self.entry(key)
+        staging = self.cache / "staging" / f"{key}.{os.getpid()}.{worker}"
+        if staging.exists():
+            shutil.rmtree(staging)
+        staging.mkdir(parents=True)
+        for name in (*batch.rawfiles, "deck.sp", "ngspice.log"):
+            shutil.move(folder / name, staging / name)
+        final.parent.mkdir(parents=True, exist_ok=True)
+        try:
+            os.rename(staging, final)
+        except OSError:
+            if not self.cached(batch, key):
+                raise
+            shutil.rmtree(staging)
+        return tuple(final / name for name in batch.rawfiles)

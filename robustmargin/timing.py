@@ -1,0 +1,396 @@
+# ==============================================================================
+# timing.py
+# NLDM delay, slew and pin capacitance from transients
+# ==============================================================================
+
+import dataclasses
+import math
+
+import numpy as np
+
+from robustmargin import arcs, cells, decks, kit, measure, netlist, rawfile, runner, unseen
+
+TABLES   = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+VECTORS  = ("v(in)", "v(out)", "i(vin)")
+SETTLED  = 0.02
+RETRIES  = 2
+BATCH    = 48
+START_NS = 0.02
+
+
+class TimingError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Sets and points
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Set:
+    """One arc under one side state, simulated as one testbench."""
+    arc:  arcs.Arc
+    side: arcs.SideState
+
+    @property
+    def label(self):
+        return f"{self.arc.cell.removeprefix(cells.PREFIX)} {self.arc.related}-{self.arc.output} {self.side.label}"
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    slew:   float
+    load:   float
+    window: float
+    step:   float
+
+
+def sets_of(cell):
+    return [Set(arc, side) for arc in arcs.arcs(cell) for side in arc.side_states]
+
+
+def grid_of(cell, corner):
+    """The committed refined lists, else the kit's lists at the nearest shipped corner."""
+    committed = cells.grids().get((cell.name, corner.name))
+    if committed:
+        return committed
+    return kit.index_values(cell.name, kit.nearest_shipped(corner).name)
+
+
+def rounded(value):
+    """Seven significant digits, as the Liberty and the grid file print them."""
+    return float(f"{value:.7g}")
+
+
+def middles(axis):
+    """The rounded midpoint of each interval of an axis."""
+    return [rounded((low + high) / 2) for low, high in zip(axis, axis[1:])]
+
+
+def centres(slews, loads, subset):
+    """Cell centres of a grid, all of them or the fixed subset."""
+    last_slew, last_load = len(slews) - 2, len(loads) - 2
+    if subset:
+        wanted = [(last_slew, last_load), (last_slew, 0), (0, last_load), (0, 0),
+                  (last_slew // 2, last_load // 2), (last_slew, last_load // 2),
+                  (last_slew // 2, last_load), (last_slew // 4, (3 * last_load) // 4)]
+        cells_ = list(dict.fromkeys(wanted))
+    else:
+        cells_ = [(i, j) for i in range(last_slew + 1) for j in range(last_load + 1)]
+    slew_middles, load_middles = middles(slews), middles(loads)
+    return [(slew_middles[i], load_middles[j], i, j) for i, j in cells_]
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+class Bench:
+    def __init__(self, corner, header):
+        self.corner     = corner
+        self.header     = header
+        self.thresholds = measure.Thresholds.from_header(header)
+        self.vdd        = corner.vdd
+
+    def ramp(self, slew):
+        return measure.ramp_time(slew * self.header.time_unit, self.thresholds, True)
+
+    def deck(self, chosen, points, title):
+        cell = cells.cell(chosen.arc.cell)
+        subcircuit = netlist.read(cell.name)
+        path = netlist.write(cell.name)
+        held = [f"vhold_{pin.lower()} {pin.lower()} 0 {self.vdd * level:g}" for pin, level in chosen.side.levels]
+        nodes = []
+        for port in subcircuit.ports:
+            if port == chosen.arc.related:
+                nodes.append("in")
+            elif port == cell.output:
+                nodes.append("out")
+            else:
+                nodes.append(decks.node(port))
+        lines, names, stops = [], [], []
+        for at, point in enumerate(points):
+            start = START_NS * 1e-9
+            ramp  = self.ramp(point.slew)
+            fall  = start + point.window
+            stop  = float(decks.number(fall + point.window))
+            wave  = [(0, 0), (start, 0), (start + ramp, self.vdd), (fall, self.vdd), (fall + ramp, 0)]
+            name  = f"point-{at:03d}.raw"
+            lines += [decks.alter_pwl("vin", wave),
+                      decks.alter_value("cload", point.load * self.header.capacitance_unit),
+                      decks.transient(stop, point.step),
+                      decks.write(name, VECTORS),
+                      "destroy all"]
+            names.append(name)
+            stops.append(stop)
+        text = decks.render("timing", self.corner, {
+            "title":   title,
+            "netlist": runner.from_worker(path),
+            "driven":  "in",
+            "held":    "\n".join(held),
+            "nodes":   " ".join(nodes),
+            "cell":    cell.name,
+            "output":  "out",
+            "saved":   " ".join(VECTORS),
+            "points":  "\n".join(lines),
+        })
+        return runner.Batch(text, tuple(names), tuple(stops), VECTORS, title)
+
+
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Edges:
+    """Both output edges of one point, in seconds and farads."""
+    delay:       dict
+    transition:  dict
+    capacitance: dict
+    settled:     bool
+
+
+def measure_point(path, chosen, point, bench):
+    plot = rawfile.read_one(path)
+    time, vin, vout, current = (plot[name].real for name in ("time", *VECTORS))
+    vdd, thresholds = bench.vdd, bench.thresholds
+    start = START_NS * 1e-9
+    fall  = start + point.window
+    # The deck rounds the stop time, so the last sample may lie a hair before it
+    stop  = min(fall + point.window, float(time[-1]))
+
+    delay, transition, capacitance, settled = {}, {}, {}, True
+    for input_rises, begin, end in ((True, start, fall), (False, fall, stop)):
+        output_rises = chosen.arc.output_rises(input_rises)
+        edge = "rise" if output_rises else "fall"
+        target = vdd if output_rises else 0.0
+        settled &= measure.settled(time, vout, target, SETTLED * vdd, end)
+        delay[edge] = measure.delay(time, vin, vout, vdd, input_rises, output_rises, thresholds, begin, end)
+        transition[edge] = measure.transition(time, vout, vdd, output_rises, thresholds, begin, end)
+
+        # Charge over swing, less the standing gate current at the window's end
+        standing = float(np.interp(end, time, current))
+        charge = -(measure.charge(time, current, begin, end) - standing * (end - begin))
+        capacitance["rise" if input_rises else "fall"] = abs(charge) / vdd
+    return Edges(delay, transition, capacitance, bool(settled))
+
+
+# ------------------------------------------------------------------------------
+# Windows
+# ------------------------------------------------------------------------------
+
+def probe_window(load_farads):
+    """A generous first window, checked afterwards by the settling test."""
+    return 1e-9 + 100e-9 * load_farads / 1e-12
+
+
+class Estimate:
+    """Delay and transition of each output edge, linear in load."""
+
+    def __init__(self, loads, edges):
+        self.loads, self.edges = loads, edges
+
+    def window(self, ramp, load):
+        low, high = self.loads
+        share = min(1.0, max(0.0, (load - low) / (high - low))) if high > low else 0.0
+        longest, fastest = 0.0, math.inf
+        for edge in ("rise", "fall"):
+            delay = self.edges[0].delay[edge] + share * (self.edges[1].delay[edge] - self.edges[0].delay[edge])
+            slew = self.edges[0].transition[edge] + share * (self.edges[1].transition[edge] - self.edges[0].transition[edge])
+            longest = max(longest, ramp + 2 * max(delay, 0.0) + 4 * slew + 50e-12)
+            fastest = min(fastest, slew)
+        return longest, max(ramp, fastest) / 50
+
+
+# ------------------------------------------------------------------------------
+# Stages
+# ------------------------------------------------------------------------------
+
+def chunks(items, size=BATCH):
+    count = max(1, math.ceil(len(items) / size))
+    width = math.ceil(len(items) / count)
+    return [items[at:at + width] for at in range(0, len(items), width)]
+
+
+def simulate(work, bench, engine, stage):
+    """{(set, slew, load): Edges} for [(set, [(slew, load)], estimate or None)]."""
+    unit = bench.header.capacitance_unit
+    planned = []
+    for chosen, pairs, estimate in work:
+        for pair in pairs:
+            load = pair[1] * unit
+            if estimate is None:
+                window = probe_window(load)
+                step = window / 200
+            else:
+                window, step = estimate.window(bench.ramp(pair[0]), load)
+            planned.append((chosen, pair, window, step))
+
+    found, attempt = {}, 0
+    while planned:
+        batches, owners = [], []
+        by_set = {}
+        for chosen, pair, window, step in planned:
+            by_set.setdefault(chosen, []).append((pair, Point(pair[0], pair[1], window, step)))
+        for chosen, entries in by_set.items():
+            for part in chunks(entries):
+                title = f"robustmargin timing {bench.corner.name} {chosen.label} {stage} {len(part)} points"
+                batches.append(bench.deck(chosen, [point for _, point in part], title))
+                owners.append((chosen, part))
+        paths = engine.run(batches, f"{stage} {bench.corner.name}" + (f" retry {attempt}" if attempt else ""))
+
+        again = []
+        for (chosen, part), files in zip(owners, paths):
+            for (pair, point), path in zip(part, files):
+                edges = measure_point(path, chosen, point, bench)
+                if edges.settled:
+                    found[chosen, pair] = edges
+                else:
+                    again.append((chosen, pair, point.window * 2, point.step * 2))
+        if again and attempt >= RETRIES:
+            chosen, pair, window, _ = again[0]
+            raise TimingError(f"{chosen.label} at slew {pair[0]} ns, load {pair[1]} pF did not settle in "
+                              f"{window / 2 * 1e9:.3g} ns after {RETRIES} longer windows")
+        planned, attempt = again, attempt + 1
+    return found
+
+
+def estimates(sets, grid, bench, engine):
+    """Each set's delay and transition at the lightest and heaviest load, least slew."""
+    work = []
+    for chosen in sets:
+        slews, loads = grid[chosen.arc.cell]
+        work.append((chosen, [(slews[0], loads[0]), (slews[0], loads[-1])], None))
+    found = simulate(work, bench, engine, "probe")
+    unit = bench.header.capacitance_unit
+    result = {}
+    for chosen in sets:
+        slews, loads = grid[chosen.arc.cell]
+        result[chosen] = Estimate((loads[0] * unit, loads[-1] * unit),
+                                  (found[chosen, (slews[0], loads[0])], found[chosen, (slews[0], loads[-1])]))
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+def table_entry(edges, table, time_unit):
+    edge = "rise" if "rise" in table else "fall"
+    value = edges.delay[edge] if table.startswith("cell_") else edges.transition[edge]
+    return value / time_unit
+
+
+def worst(values):
+    """The greatest value and its index, the first on a tie."""
+    if not values:
+        raise TimingError("no side state to choose from")
+    best = 0
+    for at, value in enumerate(values):
+        if not math.isfinite(value):
+            raise TimingError(f"side state {at} gave {value}")
+        if value > values[best]:
+            best = at
+    return values[best], best
+
+
+def tables_of(arc, slews, loads, found, time_unit):
+    """{table: 2-D list} of one arc, the slowest side state at each entry, and which it was."""
+    tables, chosen_states = {}, {}
+    for table in TABLES:
+        values = np.zeros((len(slews), len(loads)))
+        states = np.zeros((len(slews), len(loads)), dtype=int)
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                entries = [table_entry(found[arcs_set, (slew, load)], table, time_unit)
+                           for arcs_set in (Set(arc, side) for side in arc.side_states)]
+                values[i, j], states[i, j] = worst(entries)
+        tables[table], chosen_states[table] = values.tolist(), states.tolist()
+    return tables, chosen_states
+
+
+def interpolate(slews, loads, values, slew, load):
+    """Bilinear interpolation as STA tools do, extrapolating linearly outside."""
+    slews, loads, values = np.asarray(slews, float), np.asarray(loads, float), np.asarray(values, float)
+    if values.shape != (len(slews), len(loads)) or len(slews) < 2 or len(loads) < 2:
+        raise TimingError(f"a table of {values.shape} does not fit axes of {len(slews)} and {len(loads)}")
+    if np.any(np.diff(slews) <= 0) or np.any(np.diff(loads) <= 0):
+        raise TimingError("table axes must rise")
+    if not np.all(np.isfinite(values)):
+        raise TimingError("a table holds a value that is not finite")
+    i = int(np.clip(np.searchsorted(slews, slew, side="right") - 1, 0, len(slews) - 2))
+    j = int(np.clip(np.searchsorted(loads, load, side="right") - 1, 0, len(loads) - 2))
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+                 + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
+# ------------------------------------------------------------------------------
+# Characterisation of one corner
+# ------------------------------------------------------------------------------
+
+def capacitance_point(slews, loads):
+    """The grid point nearest a 50 ps slew at the lightest load."""
+    slew = min(slews, key=lambda value: abs(math.log(value / 0.05)))
+    return slew, loads[0]
+
+
+def judge_arc(arc, slews, loads, tables, fresh, points, time_unit):
+    """{table: the worst unseen point} of one arc."""
+    verdicts = {}
+    for table in TABLES:
+        judged = []
+        for slew, load, _, _ in points:
+            simulated, _ = worst([table_entry(fresh[Set(arc, side), (slew, load)], table, time_unit)
+                                  for side in arc.side_states])
+            judged.append((slew, load, simulated, interpolate(slews, loads, tables[table], slew, load)))
+        verdicts[table] = unseen.judge(judged)
+    return verdicts
+
+
+def characterise(corner, names, run, check, engine):
+    """Timing results of the named cells at one corner, one dictionary a cell."""
+    if check not in ("full", "ci", "none"):
+        raise TimingError(f"unseen-point check {check!r} is not full, ci or none")
+    header = kit.header(kit.nearest_shipped(corner).name)
+    bench = Bench(corner, header)
+    chosen_cells = [cells.cell(name) for name in names]
+    grid = {cell.name: grid_of(cell, corner) for cell in chosen_cells}
+    sets = [chosen for cell in chosen_cells for chosen in sets_of(cell)]
+
+    # Probe, grid and unseen points
+    estimate = estimates(sets, grid, bench, engine)
+    work = [(chosen, [(slew, load) for slew in grid[chosen.arc.cell][0] for load in grid[chosen.arc.cell][1]], estimate[chosen])
+            for chosen in sets]
+    found = simulate(work, bench, engine, "grid")
+    fresh, points = {}, {}
+    if check != "none":
+        points = {cell.name: centres(*grid[cell.name], subset=check == "ci") for cell in chosen_cells}
+        work = [(chosen, [(slew, load) for slew, load, _, _ in points[chosen.arc.cell]], estimate[chosen]) for chosen in sets]
+        fresh = simulate(work, bench, engine, "unseen")
+
+    results = []
+    for cell in chosen_cells:
+        slews, loads = grid[cell.name]
+        result = {"cell": cell.name, "corner": corner.name, "run": run, "slews": list(slews), "loads": list(loads),
+                  "unseen_check": check, "capacitance": {}, "arcs": []}
+        point = capacitance_point(slews, loads)
+        for pin in cell.inputs:
+            measured = [found[chosen, point].capacitance for chosen in sets
+                        if chosen.arc.cell == cell.name and chosen.arc.related == pin]
+            if measured:
+                result["capacitance"][pin] = {edge: max(entry[edge] for entry in measured) / header.capacitance_unit
+                                              for edge in ("rise", "fall")}
+        for arc in arcs.arcs(cell):
+            tables, states = tables_of(arc, slews, loads, found, header.time_unit)
+            entry = {"related": arc.related, "output": arc.output, "sense": arc.sense,
+                     "side_states": [side.text for side in arc.side_states], "tables": tables, "slowest": states,
+                     "unseen": {}, "kept": True}
+            if check != "none":
+                verdicts = judge_arc(arc, slews, loads, tables, fresh, points[cell.name], header.time_unit)
+                entry["unseen"] = {table: dataclasses.asdict(miss) | {"passed": miss.passed} for table, miss in verdicts.items()}
+                entry["kept"] = all(miss.passed for miss in verdicts.values())
+            result["arcs"].append(entry)
+        results.append(result)
+    return results

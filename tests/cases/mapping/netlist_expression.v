@@ -1,0 +1,21 @@
+// ==============================================================================
+// netlist_expression.v
+// Netlist with logic left in an assign
+// ==============================================================================
+
+module comparator(a, b, equal);
+  input [1:0] a;
+  wire [1:0] a;
+  input [1:0] b;
+  wire [1:0] b;
+  output equal;
+  wire equal;
+  wire _0_;
+  wire _1_;
+  sky130_fd_sc_hd__nand2_1 _2_ (
+    .A(a[0]),
+    .B(b[0]),
+    .Y(_0_)
+  );
+  assign equal = ~(_0_ & a[1]);
+endmodule

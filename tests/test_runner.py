@@ -1,0 +1,196 @@
+# ==============================================================================
+# test_runner.py
+# Tests of the ngspice runner and its cache
+# ==============================================================================
+
+import shutil
+
+import pytest
+
+from robustmargin import runner
+from robustmargin.runner import Batch, RunError, Runner
+
+RC_DECK = """rc step for the runner tests
+.include "{include}"
+vin in 0 pwl(0 0 1n 0 1.1n 1)
+r1 in out 1k
+c1 out 0 {capacitance}
+.control
+set filetype=binary
+save v(in) v(out)
+tran 1p 5n 0 10p
+write step.raw v(in) v(out)
+quit
+.endc
+.end
+"""
+
+
+def deck(tmp_path, capacitance="1p", body=RC_DECK):
+    include = tmp_path / "params.spice"
+    if not include.exists():
+        include.write_text("* parameters of the runner tests\n.param unused=1\n")
+    return body.format(include=include, capacitance=capacitance)
+
+
+def batch(text, stop=5e-9):
+    return Batch(text, ("step.raw",), (stop,), ("v(in)", "v(out)"), "runner test")
+
+
+def quiet(tmp_path, jobs=1):
+    said = []
+    return Runner(build=tmp_path / "build", jobs=jobs, echo=said.append), said
+
+
+# ------------------------------------------------------------------------------
+# Cache key
+# ------------------------------------------------------------------------------
+
+def test_key_changes_with_the_deck_text(tmp_path):
+    assert runner.cache_key(deck(tmp_path, "1p")) != runner.cache_key(deck(tmp_path, "2p"))
+
+
+def test_key_changes_when_an_included_file_changes(tmp_path):
+    text = deck(tmp_path)
+    before = runner.cache_key(text)
+    (tmp_path / "params.spice").write_text("* parameters of the runner tests\n.param unused=2\n")
+    runner._file_digest.cache_clear()
+    runner._section.cache_clear()
+    assert runner.cache_key(text) != before
+
+
+def test_key_follows_nested_includes(tmp_path):
+    nested = tmp_path / "nested.spice"
+    nested.write_text(".param inner=1\n")
+    text = deck(tmp_path)
+    (tmp_path / "params.spice").write_text(f".include \"nested.spice\"\n")
+    runner._file_digest.cache_clear()
+    before = runner.cache_key(text)
+    nested.write_text(".param inner=2\n")
+    runner._file_digest.cache_clear()
+    assert runner.cache_key(text) != before
+
+
+def test_key_holds_the_ngspice_version(monkeypatch, tmp_path):
+    text = deck(tmp_path)
+    before = runner.cache_key(text)
+    monkeypatch.setattr(runner, "ngspice_version", lambda: "ngspice-99 : another build")
+    assert runner.cache_key(text) != before
+
+
+def test_missing_include_raises(tmp_path):
+    text = deck(tmp_path).replace("params.spice", "absent.spice")
+    with pytest.raises(RunError, match="missing"):
+        runner.cache_key(text)
+
+
+def test_only_the_named_model_section_is_hashed(tmp_path):
+    library = tmp_path / "models.lib"
+    library.write_text(".lib tt\n.param a=1\n.endl tt\n.lib ss\n.param a=2\n.endl ss\n")
+    text = f"title\n.lib \"{library}\" tt\n.end\n"
+    before = runner.cache_key(text)
+    library.write_text(".lib tt\n.param a=1\n.endl tt\n.lib ss\n.param a=3\n.endl ss\n")
+    runner._file_digest.cache_clear()
+    runner._section.cache_clear()
+    assert runner.cache_key(text) == before
+    library.write_text(".lib tt\n.param a=4\n.endl tt\n.lib ss\n.param a=3\n.endl ss\n")
+    runner._file_digest.cache_clear()
+    runner._section.cache_clear()
+    assert runner.cache_key(text) != before
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def test_good_run_is_cached_and_served_again(tmp_path):
+    work, said = quiet(tmp_path)
+    first, = work.run([batch(deck(tmp_path))], "test")
+    assert first[0].is_file() and "cache" in first[0].parts
+    assert (first[0].parent / "deck.sp").read_text() == deck(tmp_path)
+    second, = work.run([batch(deck(tmp_path))], "test")
+    assert second == first
+    assert said[-1].startswith("test: 1 of 1 points from the cache")
+
+
+def test_worker_folder_sets_one_thread(tmp_path):
+    work, _ = quiet(tmp_path)
+    work.run([batch(deck(tmp_path))], "test")
+    assert "set num_threads=1" in (tmp_path / "build/run/worker-0/.spiceinit").read_text()
+
+
+def test_garbled_deck_raises_and_leaves_no_cache_entry(tmp_path):
+    text = deck(tmp_path).replace("r1 in out 1k", "r1 in out one kilo-ohm")
+    work, _ = quiet(tmp_path)
+    with pytest.raises(RunError) as caught:
+        work.run([batch(text)], "test")
+    message = str(caught.value)
+    assert "deck " in message and "log tail" in message
+    assert not work.entry(runner.cache_key(text)).exists()
+    assert (tmp_path / "build/failed" / runner.cache_key(text) / "deck.sp").is_file()
+
+
+def test_unknown_command_in_control_block_fails(tmp_path):
+    text = deck(tmp_path).replace("write step.raw", "wirte step.raw")
+    work, _ = quiet(tmp_path)
+    with pytest.raises(RunError):
+        work.run([batch(text)], "test")
+
+
+def test_run_that_stops_short_of_its_time_is_rejected(tmp_path):
+    # The deck runs to 5 ns, the batch expects 6 ns, as after an aborted tran
+    work, _ = quiet(tmp_path)
+    text = deck(tmp_path)
+    with pytest.raises(RunError, match="stops at"):
+        work.run([batch(text, stop=6e-9)], "test")
+    assert not work.entry(runner.cache_key(text)).exists()
+
+
+def test_cut_off_rawfile_is_rejected(tmp_path):
+    work, _ = quiet(tmp_path)
+    path, = work.run([batch(deck(tmp_path))], "test")[0]
+    folder = tmp_path / "cut"
+    folder.mkdir()
+    data = path.read_bytes()
+    (folder / "step.raw").write_bytes(data[:-100])
+    found = runner.problems(folder, batch(""), 0, "")
+    assert found and "step.raw" in found[0]
+
+
+def test_missing_rawfile_and_error_line_are_problems(tmp_path):
+    found = runner.problems(tmp_path, batch(""), 0, "Error: unknown parameter\n")
+    assert any("log line" in entry for entry in found)
+    assert any("was not written" in entry for entry in found)
+
+
+def test_nonzero_exit_is_a_problem(tmp_path):
+    work, _ = quiet(tmp_path)
+    path, = work.run([batch(deck(tmp_path))], "test")[0]
+    folder = tmp_path / "copy"
+    folder.mkdir()
+    shutil.copy(path, folder / "step.raw")
+    assert runner.problems(folder, batch(""), 0, "") == []
+    assert runner.problems(folder, batch(""), 1, "") == ["ngspice exited with 1"]
+
+
+def test_missing_ngspice_raises(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    runner.ngspice_version.cache_clear()
+    try:
+        with pytest.raises(RunError, match="not on PATH"):
+            runner.ngspice_version()
+    finally:
+        runner.ngspice_version.cache_clear()
+
+
+def test_relative_include_is_hashed_from_the_worker_folder(tmp_path):
+    netlists = tmp_path / "build" / "netlists"
+    netlists.mkdir(parents=True)
+    (netlists / "cell.spice").write_text(".subckt cell a y\nr1 a y 1k\n.ends\n")
+    reach = runner.from_worker(netlists / "cell.spice", tmp_path / "build")
+    assert reach == "../../netlists/cell.spice"
+    text = f"title\n.include \"{reach}\"\n.end\n"
+    before = runner.cache_key(text, tmp_path / "build")
+    (netlists / "cell.spice").write_text(".subckt cell a y\nr1 a y 2k\n.ends\n")
+    runner._file_digest.cache_clear()
+    assert runner.cache_key(text, tmp_path / "build") != before
