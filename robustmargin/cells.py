@@ -63,8 +63,8 @@ def cell(name):
 
 def grids(path=GRIDS):
     """{(cell, corner): (slews, loads)} in ns and pF, as committed."""
-    if not path.exists():
-        return {}
+    if not path.is_file():
+        raise ValueError(f"the grid file {path} is missing")
     found = {}
     for key, entry in tomllib.loads(path.read_text()).items():
         name, _, corner = key.partition("@")

@@ -68,7 +68,7 @@ def characterise_command(arguments):
     work = runner.Runner(jobs=arguments.jobs)
     print(f"run {run}: {len(names)} cells at {', '.join(corner_names)}, unseen-point check {arguments.unseen}", flush=True)
 
-    left = []
+    left, rows = [], []
     for corner_name in corner_names:
         corner = kit.corner(corner_name)
         results = timing.characterise(corner, names, run, arguments.unseen, work)
@@ -77,6 +77,7 @@ def characterise_command(arguments):
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(result, indent=1) + "\n")
             left += liberty.left_out(result)
+            rows += liberty.left_out_rows(result)
 
         # The library holds every built cell with tables at this corner
         gathered = [json.loads(tables_path(corner.name, name).read_text())
@@ -86,6 +87,11 @@ def characterise_command(arguments):
         print(f"wrote {written.relative_to(cells.ROOT)} with {len(gathered)} cells", flush=True)
 
     # Arcs left out must stand on the pending list, and only those
+    report = cells.BUILD / "reports" / "left_out.txt"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("".join(row + "\n" for row in rows))
+    if rows:
+        print(f"{len(rows)} arcs left out, listed in {report.relative_to(cells.ROOT)}:\n" + "\n".join(rows), flush=True)
     built = {(name, corner) for name in names for corner in corner_names}
     listed = [key for key in listed_arcs() if tuple(key.split("/")[:2]) in built]
     unlisted, stale = sorted(set(left) - set(listed)), sorted(set(listed) - set(left))
@@ -112,6 +118,11 @@ def refine_command(arguments):
               f"worst midpoint {entry.worst:.2f} of the bound, {state}")
     print(f"wrote {path.relative_to(cells.ROOT)}")
     return 0
+
+
+def paths_command(arguments):
+    from robustmargin import paths
+    return paths.main(arguments.liberty)
 
 
 def map_command(arguments):
@@ -148,10 +159,13 @@ def main(argv=None):
     check = commands.add_parser("map", help="map a small design onto each written Liberty")
     check.add_argument("liberty", nargs="*", help="Liberty files (default all in build/lib)")
 
+    chains = commands.add_parser("paths", help="time short chains with OpenSTA and with ngspice")
+    chains.add_argument("liberty", nargs="*", help="Liberty files (default all in build/lib)")
+
     arguments = parser.parse_args(argv)
     try:
         return {"corners": corners_command, "characterise": characterise_command,
-                "refine": refine_command, "map": map_command}[arguments.command](arguments)
+                "refine": refine_command, "map": map_command, "paths": paths_command}[arguments.command](arguments)
     except (kit.KitError, runner.RunError, timing.TimingError, liberty.LibertyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -187,9 +187,25 @@ def write_cell(out, result, header):
     out.close()
 
 
+def arc_key(result, arc):
+    return f"{result['cell']}/{result['corner']}/{arc['related']}-{arc['output']}~{arc['sense']}"
+
+
 def left_out(result):
-    return [f"{result['cell']}/{result['corner']}/{arc['related']}-{arc['output']}~{arc['sense']}"
-            for arc in result["arcs"] if not arc["kept"]]
+    return [arc_key(result, arc) for arc in result["arcs"] if not arc["kept"]]
+
+
+def left_out_rows(result):
+    """Pending-list rows of the arcs left out, with their measured error."""
+    rows = []
+    for arc in result["arcs"]:
+        if arc["kept"]:
+            continue
+        table, miss = max(arc["unseen"].items(), key=lambda item: abs(item[1]["error"]) / item[1]["allowed"])
+        rows.append(f"arc:{arc_key(result, arc)}  Left out. The {table} table misses a fresh run by "
+                    f"{1000 * miss['error']:+.1f} ps ({100 * miss['error'] / abs(miss['simulated']):+.1f} %) against "
+                    f"{1000 * miss['allowed']:.1f} ps allowed at slew {miss['slew']:g} ns and load {miss['load']:g} pF.")
+    return rows
 
 
 def write(path, corner, header, results, run):
@@ -202,6 +218,10 @@ def write(path, corner, header, results, run):
              f"header conventions of {header.library}."]
     if corner.extrapolated:
         notes.append(f"Corner {corner.name} is a model extrapolation.")
+    checks = {"full": "at every cell centre", "ci": "at the fixed CI subset of cell centres", "none": "not run"}
+    for result in sorted(results, key=lambda result: result["cell"]):
+        notes.append(f"{result['cell']}: {result['grid']} index lists, unseen-point check "
+                     f"{checks[result['unseen_check']]}, run {result['run']}.")
     missing = [name for result in results for name in left_out(result)]
     notes += [f"Left out after missing the unseen-point bound: {name}" for name in missing]
     out.line("/*")

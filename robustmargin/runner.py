@@ -100,8 +100,9 @@ def included(deck):
     return found
 
 
-def worker_folder(build, worker):
-    return pathlib.Path(build) / "run" / f"worker-{worker}"
+def worker_folder(build, worker, process=None):
+    """One folder a worker, under one folder a process, so that runs side by side never meet."""
+    return pathlib.Path(build) / "run" / str(process or os.getpid()) / f"worker-{worker}"
 
 
 def from_worker(path, build=cells.BUILD):
@@ -204,15 +205,18 @@ class Runner:
             return paths
 
         errors = []
-        with concurrent.futures.ThreadPoolExecutor(max_workers=min(self.jobs, len(work))) as pool:
-            futures = {pool.submit(one, at): at for at in work}
-            for future in concurrent.futures.as_completed(futures):
-                try:
-                    results[futures[future]] = future.result()
-                except RunError as error:
-                    errors.append(error)
-                    for other in futures:
-                        other.cancel()
+        try:
+            with concurrent.futures.ThreadPoolExecutor(max_workers=min(self.jobs, len(work))) as pool:
+                futures = {pool.submit(one, at): at for at in work}
+                for future in concurrent.futures.as_completed(futures):
+                    try:
+                        results[futures[future]] = future.result()
+                    except RunError as error:
+                        errors.append(error)
+                        for other in futures:
+                            other.cancel()
+        finally:
+            shutil.rmtree(worker_folder(self.build, 0).parent, ignore_errors=True)
         if errors:
             raise RunError(f"{len(errors)} of {len(work)} decks of {stage} failed; the first:\n{errors[0]}")
         return results

@@ -50,11 +50,12 @@ def sets_of(cell):
 
 
 def grid_of(cell, corner):
-    """The committed refined lists, else the kit's lists at the nearest shipped corner."""
+    """(slews, loads, source): the committed refined lists, else the kit's at the nearest shipped corner."""
     committed = cells.grids().get((cell.name, corner.name))
     if committed:
-        return committed
-    return kit.index_values(cell.name, kit.nearest_shipped(corner).name)
+        return (*committed, "refined")
+    slews, loads = kit.index_values(cell.name, kit.nearest_shipped(corner).name)
+    return tuple(map(rounded, slews)), tuple(map(rounded, loads)), "kit"
 
 
 def rounded(value):
@@ -356,7 +357,8 @@ def characterise(corner, names, run, check, engine):
     header = kit.header(kit.nearest_shipped(corner).name)
     bench = Bench(corner, header)
     chosen_cells = [cells.cell(name) for name in names]
-    grid = {cell.name: grid_of(cell, corner) for cell in chosen_cells}
+    sources = {cell.name: grid_of(cell, corner) for cell in chosen_cells}
+    grid = {name: found[:2] for name, found in sources.items()}
     sets = [chosen for cell in chosen_cells for chosen in sets_of(cell)]
 
     # Probe, grid and unseen points
@@ -374,7 +376,7 @@ def characterise(corner, names, run, check, engine):
     for cell in chosen_cells:
         slews, loads = grid[cell.name]
         result = {"cell": cell.name, "corner": corner.name, "run": run, "slews": list(slews), "loads": list(loads),
-                  "unseen_check": check, "capacitance": {}, "arcs": []}
+                  "grid": sources[cell.name][2], "unseen_check": check, "capacitance": {}, "arcs": []}
         point = capacitance_point(slews, loads)
         for pin in cell.inputs:
             measured = [found[chosen, point].capacitance for chosen in sets

@@ -31,7 +31,7 @@ def test_temperature_and_models_come_from_the_corner(name, temp, section):
 def test_title_is_the_first_line_and_netlist_is_the_re_emitted_one():
     text = timing_deck("ss_125C_1v60").deck
     assert text.splitlines()[0] == "robustmargin timing test deck"
-    assert '.include "../../netlists/sky130_fd_sc_hd__o21ai_2.spice"' in text
+    assert '.include "../../../netlists/sky130_fd_sc_hd__o21ai_2.spice"' in text
     assert str(cells.ROOT) not in text
 
 

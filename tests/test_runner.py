@@ -115,8 +115,10 @@ def test_good_run_is_cached_and_served_again(tmp_path):
 
 def test_worker_folder_sets_one_thread(tmp_path):
     work, _ = quiet(tmp_path)
-    work.run([batch(deck(tmp_path))], "test")
-    assert "set num_threads=1" in (tmp_path / "build/run/worker-0/.spiceinit").read_text()
+    path, = work.run([batch(deck(tmp_path))], "test")[0]
+    assert (path.parent / "ngspice.log").is_file()
+    assert "set num_threads=1" in runner.SPICEINIT
+    assert not (tmp_path / "build/run" / str(runner.os.getpid())).exists()
 
 
 def test_garbled_deck_raises_and_leaves_no_cache_entry(tmp_path):
@@ -188,7 +190,7 @@ def test_relative_include_is_hashed_from_the_worker_folder(tmp_path):
     netlists.mkdir(parents=True)
     (netlists / "cell.spice").write_text(".subckt cell a y\nr1 a y 1k\n.ends\n")
     reach = runner.from_worker(netlists / "cell.spice", tmp_path / "build")
-    assert reach == "../../netlists/cell.spice"
+    assert reach == "../../../netlists/cell.spice"
     text = f"title\n.include \"{reach}\"\n.end\n"
     before = runner.cache_key(text, tmp_path / "build")
     (netlists / "cell.spice").write_text(".subckt cell a y\nr1 a y 2k\n.ends\n")

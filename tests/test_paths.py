@@ -1,0 +1,403 @@
+# ==============================================================================
+# test_paths.py
+# Tests of the whole-path delay check
+# ==============================================================================
+
+import dataclasses
+import math
+import pathlib
+import re
+
+import numpy as np
+import pytest
+
+from robustmargin import arcs, cells, kit, liberty, paths, rawfile, runner
+from robustmargin.paths import Chain, PathError, Stage
+
+CASES  = pathlib.Path(__file__).resolve().parent / "cases" / "paths"
+REPORT = CASES / "sta_buf_o21ai_nand_inv_tt_025C_1v80.txt"
+CORNER = "tt_025C_1v80"
+CHAIN  = {chain.name: chain for chain in paths.CHAINS}
+
+# Made-up cell_rise and cell_fall of each cell in ns, every table constant
+MADE_UP = {
+    "buf_8":   (0.11, 0.13),
+    "o21ai_2": (0.17, 0.19),
+    "nand2_1": (0.23, 0.29),
+    "inv_1":   (0.31, 0.41),
+}
+
+# Path delays of the made-up library, summed by hand along each chain's edges
+MADE_UP_PATHS = {
+    ("buf_o21ai_nand_inv", "rise"): 0.11 + 0.19 + 0.23 + 0.41,
+    ("buf_o21ai_nand_inv", "fall"): 0.13 + 0.17 + 0.29 + 0.31,
+    ("inv_nand_o21ai_buf", "rise"): 0.41 + 0.23 + 0.19 + 0.13,
+    ("inv_nand_o21ai_buf", "fall"): 0.31 + 0.29 + 0.17 + 0.11,
+}
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+def made_up_liberty(folder, names=cells.BUILT, corner=None, header=None):
+    """A Liberty file of made-up numbers, for the plumbing only."""
+    corner = corner or kit.corner(CORNER)
+    header = header or kit.header(CORNER)
+    results = []
+    for name in names:
+        cell = cells.cell(name)
+        rise, fall = MADE_UP[cell.short]
+        constant = {"cell_rise": rise, "cell_fall": fall, "rise_transition": 0.05, "fall_transition": 0.05}
+        results.append({
+            "cell":         cell.name,
+            "corner":       corner.name,
+            "run":          "made-up test numbers",
+            "slews":        [0.01, 1.5],
+            "loads":        [0.0005, 0.5],
+            "grid":         "kit",
+            "unseen_check": "none",
+            "capacitance":  {pin: {"rise": 0.002, "fall": 0.002} for pin in cell.inputs},
+            "arcs":         [{"related": arc.related, "output": arc.output, "sense": arc.sense,
+                              "side_states": [side.text for side in arc.side_states], "unseen": {}, "kept": True,
+                              "tables": {kind: [[value] * 2] * 2 for kind, value in constant.items()}}
+                             for arc in arcs.arcs(cell)],
+        })
+    path = pathlib.Path(folder) / f"{cells.PREFIX}{corner.name}.lib"
+    return liberty.write(path, corner, header, results, "made-up test numbers")
+
+
+def reports():
+    return paths.split_reports(REPORT.read_text())
+
+
+def quiet_runner(folder):
+    return runner.Runner(build=folder, jobs=2, echo=lambda text: None)
+
+
+# ------------------------------------------------------------------------------
+# Bound
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sta, passed", [
+    (1.0999, True),
+    (1.1001, False),
+    (0.9001, True),
+    (0.8999, False),
+])
+def test_judge_just_inside_and_past_the_bound(sta, passed):
+    error, verdict = paths.judge(sta, 1.0)
+    assert verdict is passed
+    assert error == pytest.approx((sta - 1.0) * 100.0)
+
+
+def test_judge_signs_follow_the_sta_side():
+    assert paths.judge(0.2, 0.25)[0] == pytest.approx(-20.0)
+    assert paths.judge(0.25, 0.2)[0] == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("sta, simulated", [(0.1, 0.0), (0.1, -0.1), (math.nan, 0.1), (0.1, math.inf), ("0.1", 0.1)])
+def test_judge_refuses_a_bad_delay(sta, simulated):
+    with pytest.raises(PathError):
+        paths.judge(sta, simulated)
+
+
+# ------------------------------------------------------------------------------
+# OpenSTA report
+# ------------------------------------------------------------------------------
+
+def test_committed_report_gives_both_arrival_times():
+    found = reports()
+    assert paths.parse_report(found["rise"]) == 0.15939
+    assert paths.parse_report(found["fall"]) == 0.20449
+
+
+def test_committed_report_follows_the_chain():
+    report = paths.read_report(reports()["rise"])
+    assert (report.input_edge, report.output_edge) == ("rise", "fall")
+    assert [cell for _, _, cell in report.instances] == [stage.full_name for stage in CHAIN["buf_o21ai_nand_inv"].stages]
+
+
+GARBLED = {
+    "arrival number":   ("0.15939   data arrival time", "0.15x39   data arrival time"),
+    "arrival line":     ("              0.15939   data arrival time\n", ""),
+    "path line":        ("0.03661    0.12657 ^ stage3/Y", "0.03661    0.1265? ^ stage3/Y"),
+    "output line":      ("   0.00000    0.15939 v out (out)\n", ""),
+    "output time":      ("0.00000    0.15939 v out (out)", "0.00000    0.15940 v out (out)"),
+    "input edge":       ("0.00000    0.00000 ^ in (in)", "0.00000    0.00000   in (in)"),
+    "startpoint":       ("Startpoint: in ", "Startpoint: n1 "),
+    "path type":        ("Path Type: max", "Path Type: min"),
+    "column head":      ("     Delay       Time   Description\n", ""),
+}
+
+
+@pytest.mark.parametrize("name", GARBLED)
+def test_garbled_report_raises(name):
+    before, after = GARBLED[name]
+    text = reports()["rise"]
+    assert before in text
+    with pytest.raises(PathError):
+        paths.parse_report(text.replace(before, after, 1))
+
+
+@pytest.mark.parametrize("text", ["", "No paths found.\n", "Startpoint: in (input port)\n"])
+def test_report_without_a_path_raises(text):
+    with pytest.raises(PathError):
+        paths.parse_report(text)
+
+
+def test_report_cut_before_its_arrival_raises():
+    text = reports()["rise"]
+    with pytest.raises(PathError, match="path line not understood"):
+        paths.parse_report(text[:text.index("data arrival time") - 20])
+    with pytest.raises(PathError, match="ends before"):
+        paths.parse_report(text[:text.index("              0.15939   data arrival time")])
+
+
+def test_output_without_its_end_marker_raises():
+    text = REPORT.read_text()
+    with pytest.raises(PathError, match="markers"):
+        paths.split_reports(text.replace("robustmargin path end", ""))
+
+
+# ------------------------------------------------------------------------------
+# Chain table
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("chain", paths.CHAINS, ids=lambda chain: chain.name)
+def test_every_stage_is_sensitised(chain):
+    for stage in chain.stages:
+        cell = cells.cell(stage.cell)
+        levels = dict(tie.split("=") for tie in stage.ties.split())
+        assert set(levels) == set(cell.inputs) - {stage.pin}
+        tree = arcs.parse(cell.function)
+        outputs = [arcs.evaluate(tree, {pin: int(level) for pin, level in levels.items()} | {stage.pin: value})
+                   for value in (0, 1)]
+        assert outputs[0] != outputs[1], f"{chain.name}: {stage.cell} {stage.pin} is blocked"
+
+
+def test_both_chains_invert_the_input():
+    # buf_8 then three inverting stages, and three inverting stages then buf_8
+    for chain in paths.CHAINS:
+        assert paths.output_rises(chain, True) is False
+        assert paths.output_rises(chain, False) is True
+
+
+@pytest.mark.parametrize("stage, match", [
+    (Stage("o21ai_2", "B1", "A1=0 A2=0"), "not sensitised"),
+    (Stage("o21ai_2", "B1", "A1=1"),      "do not match"),
+    (Stage("nand2_1", "A",  "B=1 C=1"),   "do not match"),
+    (Stage("nand2_1", "A",  "B=2"),       "PIN=0 or PIN=1"),
+    (Stage("nand2_1", "A",  "B=1 B=1"),   "PIN=0 or PIN=1"),
+    (Stage("nand2_1", "Y",  "A=1"),       "not an input"),
+    (Stage("nokit",   "A"),               "not a cell"),
+    (Stage("ebufn_2", "A",  "TE_B=0"),    "three-state"),
+])
+def test_bad_stage_raises(stage, match):
+    with pytest.raises(PathError, match=match):
+        paths.stage_inverts(stage)
+
+
+def test_check_refuses_a_blocked_chain(monkeypatch, tmp_path):
+    blocked = Chain("blocked", 5.0, (Stage("inv_1", "A"), Stage("nand2_1", "A", "B=0")))
+    monkeypatch.setattr(paths, "CHAINS", (blocked,))
+    with pytest.raises(PathError, match="not sensitised"):
+        paths.check([tmp_path / "any.lib"], quiet_runner(tmp_path))
+
+
+# ------------------------------------------------------------------------------
+# Verilog netlist
+# ------------------------------------------------------------------------------
+
+def test_verilog_names_the_cells_and_ties():
+    text = paths.verilog(CHAIN["buf_o21ai_nand_inv"])
+    instances = re.findall(r"^  (\S+) (stage\d) \((.*)\);$", text, re.MULTILINE)
+    assert [(cell, name) for cell, name, _ in instances] == [
+        ("sky130_fd_sc_hd__buf_8",   "stage1"),
+        ("sky130_fd_sc_hd__o21ai_2", "stage2"),
+        ("sky130_fd_sc_hd__nand2_1", "stage3"),
+        ("sky130_fd_sc_hd__inv_1",   "stage4"),
+    ]
+    assert [pins for _, _, pins in instances] == [
+        ".A(in), .X(n1)",
+        ".A1(1'b1), .A2(1'b0), .B1(n1), .Y(n2)",
+        ".A(n2), .B(1'b1), .Y(n3)",
+        ".A(n3), .Y(out)",
+    ]
+    assert re.search(r"^module buf_o21ai_nand_inv \(in, out\);$", text, re.MULTILINE)
+
+
+def test_verilog_of_the_second_chain_ties_its_side_inputs():
+    text = paths.verilog(CHAIN["inv_nand_o21ai_buf"])
+    assert "sky130_fd_sc_hd__nand2_1 stage2 (.A(1'b1), .B(n1), .Y(n2));" in text
+    assert "sky130_fd_sc_hd__o21ai_2 stage3 (.A1(n2), .A2(1'b0), .B1(1'b1), .Y(n3));" in text
+    assert "sky130_fd_sc_hd__buf_8 stage4 (.A(n3), .X(out));" in text
+
+
+# ------------------------------------------------------------------------------
+# Liberty file
+# ------------------------------------------------------------------------------
+
+def test_missing_liberty_fails(tmp_path, capsys):
+    missing = tmp_path / f"{cells.PREFIX}{CORNER}.lib"
+    with pytest.raises(PathError, match="not found"):
+        paths.check([missing], quiet_runner(tmp_path))
+    assert paths.main([str(missing)]) == 1
+    assert "Liberty file not found" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name", ["other.lib", f"{cells.PREFIX}nokit.lib"])
+def test_liberty_name_without_a_corner_fails(tmp_path, name):
+    path = tmp_path / name
+    path.write_text(made_up_liberty(tmp_path).read_text())
+    with pytest.raises(PathError):
+        paths.check([path], quiet_runner(tmp_path))
+
+
+def test_liberty_at_another_temperature_fails(tmp_path):
+    hot = dataclasses.replace(kit.corner(CORNER), temp=125.0)
+    with pytest.raises(PathError, match="temperature is 125"):
+        paths.library(made_up_liberty(tmp_path, corner=hot))
+
+
+def test_liberty_with_other_thresholds_fails(tmp_path):
+    header = kit.header(CORNER)
+    moved = dataclasses.replace(header, thresholds=header.thresholds | {"input_threshold_pct_rise": 40.0})
+    with pytest.raises(PathError, match="input_threshold_pct_rise is 40"):
+        paths.library(made_up_liberty(tmp_path, header=moved))
+
+
+def test_liberty_without_a_chain_cell_fails(tmp_path):
+    chosen = paths.library(made_up_liberty(tmp_path, names=("inv_1", "nand2_1", "o21ai_2")))
+    with pytest.raises(PathError, match="sky130_fd_sc_hd__buf_8"):
+        paths.sta_delays(chosen, CHAIN["buf_o21ai_nand_inv"], tmp_path / "sta")
+
+
+# ------------------------------------------------------------------------------
+# OpenSTA runs
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("chain", paths.CHAINS, ids=lambda chain: chain.name)
+def test_sta_sums_the_made_up_tables_along_each_chain(tmp_path, chain):
+    chosen = paths.library(made_up_liberty(tmp_path))
+    found = paths.sta_delays(chosen, chain, tmp_path / "sta")
+    for edge in paths.EDGES:
+        assert found[edge] == pytest.approx(MADE_UP_PATHS[chain.name, edge], abs=1e-5)
+
+
+def test_sta_missing_from_path_fails(tmp_path, monkeypatch):
+    library = made_up_liberty(tmp_path)
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    with pytest.raises(PathError, match="sta is not on PATH"):
+        paths.check([library], quiet_runner(tmp_path / "build"))
+
+
+def test_sta_error_fails(tmp_path):
+    library = made_up_liberty(tmp_path)
+    source = tmp_path / "unknown.v"
+    source.write_text("module unknown (in, out);\n  input in;\n  output out;\n"
+                      "  nokit_cell stage1 (.A(in), .Y(out));\nendmodule\n")
+    with pytest.raises(PathError, match="warning or error"):
+        paths.run_sta(library, source, "unknown", 0.05, 0.005, tmp_path / "unknown.log")
+
+
+# ------------------------------------------------------------------------------
+# ngspice side
+# ------------------------------------------------------------------------------
+
+class WaveEngine:
+    """Writes made-up waveforms instead of running ngspice."""
+
+    def __init__(self, folder, bench, delays):
+        self.build, self.bench, self.delays, self.stops = pathlib.Path(folder), bench, delays, []
+
+    def run(self, batches, stage):
+        files = []
+        for at, batch in enumerate(batches):
+            self.stops.append(batch.stops[0])
+            path = self.build / f"wave-{len(self.stops)}-{at}.npy"
+            np.save(path, self.waves(batch.stops[0]))
+            files.append((path,))
+        return files
+
+    def waves(self, stop):
+        """Input and output of an inverting chain, the output edges at the given delays."""
+        vdd, start = self.bench.vdd, paths.START_NS * 1e-9
+        rise_ramp, fall_ramp = self.bench.ramps()
+        fall = start + (stop - start) / 2
+        time = np.linspace(0.0, stop, 200001)
+        vin = np.interp(time, [0, start, start + rise_ramp, fall, fall + fall_ramp, stop], [0, 0, vdd, vdd, 0, 0])
+        rise_at = start + rise_ramp / 2 + self.delays["rise"]
+        fall_at = fall + fall_ramp / 2 + self.delays["fall"]
+        edge = 20e-12
+        vout = np.interp(time, [0, rise_at - edge, rise_at + edge, fall_at - edge, fall_at + edge, stop],
+                         [vdd, vdd, 0, 0, vdd, vdd])
+        if self.delays.get("stuck"):
+            vout = np.full_like(time, vdd)
+        return np.vstack((time, vin, vout))
+
+
+def wave_plot(path):
+    time, vin, vout = np.load(path)
+    return rawfile.Plot("made up", "", "Transient Analysis", "real", ["time", "v(in)", "v(out)"], [],
+                        {"time": time, "v(in)": vin, "v(out)": vout}, time.size, str(path))
+
+
+def test_delays_are_measured_from_the_waveforms(tmp_path, monkeypatch):
+    monkeypatch.setattr(rawfile, "read_one", wave_plot)
+    chosen = paths.library(made_up_liberty(tmp_path))
+    engine = WaveEngine(tmp_path, paths.Bench(chosen, tmp_path), {"rise": 0.1e-9, "fall": 0.23e-9})
+    chain = CHAIN["buf_o21ai_nand_inv"]
+    found = paths.ngspice_delays(chosen, (chain,), engine)
+    assert found[chain.name, "rise"] == pytest.approx(0.1, abs=1e-4)
+    assert found[chain.name, "fall"] == pytest.approx(0.23, abs=1e-4)
+
+
+def test_output_that_does_not_settle_raises_after_longer_windows(tmp_path, monkeypatch):
+    monkeypatch.setattr(rawfile, "read_one", wave_plot)
+    chosen = paths.library(made_up_liberty(tmp_path))
+    engine = WaveEngine(tmp_path, paths.Bench(chosen, tmp_path), {"rise": 0.1e-9, "fall": 0.1e-9, "stuck": True})
+    with pytest.raises(PathError, match="did not settle"):
+        paths.ngspice_delays(chosen, (CHAIN["buf_o21ai_nand_inv"],), engine)
+    windows = [(stop - paths.START_NS * 1e-9) / 2 for stop in engine.stops]
+    assert windows == pytest.approx([4e-9, 8e-9, 16e-9])
+
+
+def test_made_up_library_misses_against_ngspice(tmp_path):
+    # Both chains are simulated at transistor level against made-up tables
+    # near four times too slow, so every path delay must miss
+    results = paths.check([made_up_liberty(tmp_path)], quiet_runner(tmp_path / "build"))
+    assert [(result.chain, result.edge) for result in results] == list(MADE_UP_PATHS)
+    for result in results:
+        assert result.corner == CORNER
+        assert result.sta_ns == pytest.approx(MADE_UP_PATHS[result.chain, result.edge], abs=1e-5)
+        assert 0.05 < result.ngspice_ns < 0.5
+        assert result.error_percent > 50.0
+        assert result.passed is False
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def made_up_result(passed):
+    return paths.Result(CORNER, "buf_o21ai_nand_inv", "rise", 0.2, 0.19, 5.26, passed)
+
+
+@pytest.mark.parametrize("found, status", [([made_up_result(True)], 0), ([made_up_result(True), made_up_result(False)], 1)])
+def test_main_exits_non_zero_on_a_miss(monkeypatch, tmp_path, capsys, found, status):
+    monkeypatch.setattr(paths, "check", lambda liberty_paths, engine: found)
+    assert paths.main([str(tmp_path / "a.lib")]) == status
+    printed = capsys.readouterr().out
+    assert printed.splitlines()[0].split()[:3] == ["corner", "chain", "input"]
+    assert ("miss:" in printed) is (status == 1)
+
+
+def test_main_exits_non_zero_when_a_check_cannot_run(monkeypatch, tmp_path, capsys):
+    def failing(liberty_paths, engine):
+        raise PathError("sta is not on PATH")
+    monkeypatch.setattr(paths, "check", failing)
+    assert paths.main([str(tmp_path / "a.lib")]) == 1
+    assert "failed: sta is not on PATH" in capsys.readouterr().out

@@ -1,0 +1,47 @@
+# robustmargin
+
+robustmargin re-characterises sky130_fd_sc_hd standard cells at hot automotive corners that the PDK does not ship, 125 C and 150 C at 1.60 V on the slow process. It simulates the PDK's own transistor netlists in ngspice, measures every figure from the binary rawfiles, and writes Liberty files with NLDM timing. The design, the method and the measured figures are described in the datasheet, `doc/datasheet.rst`.
+
+## 1 Set-up
+
+Two commands set the project up on a fresh machine, run from the repository's root. The first installs the package and builds the hot-corner library of every cell built so far, into `build/lib/`. The second installs the package with its test tools and runs the tests.
+
+```sh
+python3 -m pip install -e . && robustmargin characterise
+python3 -m pip install -e ".[test]" && python3 -m pytest -q
+```
+
+## 2 Tools
+
+The tools below must be on the machine. The Python packages are installed by the commands above.
+
+| tool | used for |
+|---|---|
+| Python 3.11 with numpy, scipy, pandas, matplotlib, pytest | the package and its tests |
+| ngspice 45 | every simulation, in batch mode |
+| the sky130A PDK under `$PDK_ROOT` | device models, cell netlists, shipped Liberty headers, LEF |
+| Yosys | the mapping check |
+| OpenSTA (`sta`) | the whole-path check |
+| `signoff` | the project's sign-off of each written library |
+
+## 3 Sign-off
+
+A library is signed off by the `signoff` command, which re-simulates the written Liberty and judges it:
+
+```sh
+signoff run signoff/robustmargin.toml
+```
+
+Only the last line `SIGNOFF PASS` means that a library is signed off. `SIGNOFF OPEN` means that every failing item stands on the list of open items, `signoff/pending`, and such a library must not be released. The CI job `.ci/run` builds the sample library afresh, prints `signoff/pending` and runs the command above.
+
+## 4 Commands
+
+The `robustmargin` command has the subcommands below.
+
+| command | action |
+|---|---|
+| `robustmargin corners` | lists the sixteen shipped corners and the two new ones |
+| `robustmargin characterise` | characterises cells and writes one Liberty file per corner (`--cell`, `--corner`, `--unseen full\|ci\|none`, `--jobs`) |
+| `robustmargin refine` | refines the index lists by the midpoint check and rewrites `robustmargin/grids.toml`; it runs outside CI |
+| `robustmargin map` | maps a small design onto each written Liberty file with Yosys |
+| `robustmargin paths` | times short chains of cells with OpenSTA and with ngspice, and compares them |
