@@ -65,3 +65,38 @@ The table below holds each finding of the review of the plan, with the failing c
      - medium
      - A run is good only when every rawfile reads completely, holds its vectors and reaches its stop time, and the log holds no error line.
      - ``tests/test_runner.py::test_run_that_stops_short_of_its_time_is_rejected``, ``test_cut_off_rawfile_is_rejected``, ``test_garbled_deck_raises_and_leaves_no_cache_entry``; ``tests/test_rawfile.py``.
+
+2 Cases of the second review
+----------------------------
+
+The four cases below came from a second reading of the plan. Each was probed by the shortest simulation that could show it, and all four held for the plan. The probes and their figures are in the report of the second review probes, from the run of ``tests/cases/review/probes.py`` on 2026-12-19 at 21:39 UTC. Each concerns a part that is not built yet, so its rule stands in the reason of its pending row until the part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - R1
+     - The attribution ranks parameters by fixed steps and by the size of the change alone, so it cannot trace a hot-corner loss. Heating lowers the pfet_01v8_hvt \|Vth\| by 44.8 mV from 100 C to 125 C, and the probed noise_immunity_low of o21ai_2 rises by 1.2 mV.
+     - high
+     - Each loss must be defined as the 100 C immunity less the hot one, and traced as the signed sensitivity of each parameter times its change extracted between the two corners, with the remainder reported.
+     - pending (``plan:attribution:loss_trace``)
+   * - R2
+     - mux2i_2, xnor2_1 and ebufn_2 are judged by no configuration, and a2111oi_1 only at tt_025C_1v80, so a wrong hot-corner table could reach a release.
+     - high
+     - A release configuration must judge all eight cells at the three locked corners, and no release is cut before it gets SIGNOFF PASS and the full noise playback passes.
+     - pending (``plan:config:release``, ``plan:release:signoff``)
+   * - R3
+     - The disabled Z of ebufn_2 rests at 1.202 V with A high at ss_125C_1v60, so a full dip on TE_B never takes it across 0.8 V. From a Z preset to 0 V and released, a dip of 1.005 V flips it.
+     - high
+     - Noise runs with TE_B resting high must preset Z at the rail opposite A and release it before the glitch, in the search and in the playback.
+     - pending (``plan:noise:three_state_start``)
+   * - R4
+     - Immunity above the fifth load was extrapolated. For B1 of o21ai_2 at 1.0 ns, the line through the fourth and fifth loads gives 1.700 V at the sixth against 1.561 V simulated, 139 mV optimistic against a 78 mV bound.
+     - high
+     - The noise load axis must run to the last load index of the cell's delay tables, for immunity and propagated noise, and the playback must hold its last interval.
+     - pending (``plan:noise:grid``)

@@ -14,6 +14,10 @@ from robustmargin import cells, kit, liberty, runner, timing
 PENDING = cells.ROOT / "signoff" / "pending"
 
 
+class PendingError(ValueError):
+    pass
+
+
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
@@ -34,16 +38,26 @@ def library_path(corner):
     return cells.BUILD / "lib" / f"{cells.KIT_LIBRARY}__{corner}.lib"
 
 
-def listed_arcs():
-    """The arc keys that signoff/pending lists as left out."""
-    if not PENDING.is_file():
-        raise SystemExit(f"{PENDING} is missing")
+def listed_arcs(path=PENDING):
+    """The arc keys that the pending list names as left out."""
+    if not path.is_file():
+        raise PendingError(f"{path} is missing")
     keys = []
-    for line in PENDING.read_text().splitlines():
+    for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
-        if words and words[0].startswith("arc:"):
-            keys.append(words[0].removeprefix("arc:"))
+        if not words or not words[0].startswith("arc:"):
+            continue
+        key = words[0].removeprefix("arc:")
+        if len(key.split("/")) != 3 or len(words) < 4:
+            raise PendingError(f"{path.name} line {number}: an arc row needs CELL/CORNER/ARC and its reason")
+        keys.append(key)
     return keys
+
+
+def pending_mismatch(left, listed, built):
+    """(arcs left out but not listed, listed arcs that were kept), among the built cells and corners."""
+    listed = [key for key in listed if tuple(key.split("/")[:2]) in built]
+    return sorted(set(left) - set(listed)), sorted(set(listed) - set(left))
 
 
 # ------------------------------------------------------------------------------
@@ -93,8 +107,7 @@ def characterise_command(arguments):
     if rows:
         print(f"{len(rows)} arcs left out, listed in {report.relative_to(cells.ROOT)}:\n" + "\n".join(rows), flush=True)
     built = {(name, corner) for name in names for corner in corner_names}
-    listed = [key for key in listed_arcs() if tuple(key.split("/")[:2]) in built]
-    unlisted, stale = sorted(set(left) - set(listed)), sorted(set(listed) - set(left))
+    unlisted, stale = pending_mismatch(left, listed_arcs(), built)
     for key in unlisted:
         print(f"error: arc {key} was left out and is not listed in signoff/pending", file=sys.stderr)
     for key in stale:
@@ -166,6 +179,6 @@ def main(argv=None):
     try:
         return {"corners": corners_command, "characterise": characterise_command,
                 "refine": refine_command, "map": map_command, "paths": paths_command}[arguments.command](arguments)
-    except (kit.KitError, runner.RunError, timing.TimingError, liberty.LibertyError) as error:
+    except (kit.KitError, runner.RunError, timing.TimingError, liberty.LibertyError, PendingError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -157,7 +157,7 @@ def problems(folder, batch, returncode, log):
 class Runner:
     def __init__(self, build=cells.BUILD, jobs=None, echo=None):
         self.build  = pathlib.Path(build)
-        self.jobs   = max(1, jobs or os.cpu_count() or 1)
+        self.jobs   = max(1, jobs or len(os.sched_getaffinity(0)))
         self.echo   = echo if echo is not None else (lambda text: print(text, flush=True))
         self.cache  = self.build / "cache"
         self.failed = self.build / "failed"

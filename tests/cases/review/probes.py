@@ -32,8 +32,8 @@ TAIL_PER_FARAD  = 20e-9 / 1e-12
 STEPS_PER_WIDTH = 20
 
 # Project options, and a tight variant for the sub-millivolt comparison
-OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
-TIGHT   = "klu method=gear reltol=1e-5 chgtol=1e-16 trtol=0.15"
+OPTIONS     = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+TIGHT       = "klu method=gear reltol=1e-5 chgtol=1e-16 trtol=0.15"
 TIGHT_STEPS = 200
 
 # A released Z floats and keeps creeping after the glitch, so its failure is
@@ -66,7 +66,7 @@ def fill(template, fields):
 
 
 def run(deck, cells, rawfiles, temp):
-    """Run one deck in a temporary folder; the log and the named rawfiles."""
+    """The named rawfiles of one deck run in a temporary folder."""
     with tempfile.TemporaryDirectory(prefix="review-") as folder:
         folder = pathlib.Path(folder)
         (folder / ".spiceinit").write_text(runner.SPICEINIT)
@@ -98,8 +98,7 @@ def run(deck, cells, rawfiles, temp):
             tail = "\n".join(log.strip().splitlines()[-15:])
             raise ProbeError(f"{deck.splitlines()[0]}: {'; '.join(found[:4])}"
                              f"\nlog tail:\n{tail}")
-        plots = {name: rawfile.read_one(folder / name) for name in rawfiles}
-    return log, plots
+        return {name: rawfile.read_one(folder / name) for name in rawfiles}
 
 
 # ------------------------------------------------------------------------------
@@ -119,8 +118,7 @@ def threshold(gate, current):
 def thresholds(temp):
     """|Vth| of nfet_01v8 and pfet_01v8_hvt at one temperature."""
     deck = fill("idvg.sp", {"models": decks.models(), "temp": f"{temp:g}"})
-    _, plots = run(deck, (), ("idvg.raw",), temp)
-    plot = plots["idvg.raw"]
+    plot = run(deck, (), ("idvg.raw",), temp)["idvg.raw"]
     gate = plot["v(gn)"].real
     if gate.size != 161 or abs(gate[-1] - VDD) > 1e-9:
         raise ProbeError(f"idvg.raw at {temp} C: sweep of {gate.size} points "
@@ -159,6 +157,11 @@ class Glitch:
     steps:    int = STEPS_PER_WIDTH
 
     @property
+    def label(self):
+        return (f"{self.cell} {self.input} at {self.temp:g} C, "
+                f"{self.width * 1e9:g} ns, {self.load * 1e15:g} fF")
+
+    @property
     def stop(self):
         return START + 2 * self.width + self.tail
 
@@ -184,7 +187,7 @@ def point_lines(glitch, height, name):
 
 
 def judge(glitch, height, plot):
-    """Whether the output crossed vdd/2, with its extreme and start level."""
+    """Whether the output crossed vdd/2, with its range and start level."""
     time   = plot["time"].real
     output = plot[glitch.output].real
     if time[-1] < glitch.stop * (1 - 1e-6):
@@ -222,8 +225,7 @@ def simulate(points):
         deck = fill(template, {"models": decks.models(), "temp": f"{temp:g}",
                                "options": options,
                                "points": "\n".join(lines)})
-        _, plots = run(deck, (PREFIX + cell,), (*names, *extra), temp)
-        return key, plots
+        return key, run(deck, (PREFIX + cell,), (*names, *extra), temp)
 
     results = [None] * len(points)
     operating = {}
@@ -265,7 +267,8 @@ def search(searches, extra=()):
     for at, item in enumerate(searches):
         zero, limit = results[2 * at], results[2 * at + 1]
         if zero["failed"]:
-            raise ProbeError(f"{item.glitch}: the output fails with no glitch")
+            raise ProbeError(f"{item.glitch.label}: the output fails with no "
+                             f"glitch")
         item.zero = zero
         if not limit["failed"]:
             item.done = item.limit = True
@@ -302,52 +305,39 @@ def ebufn(pulled, tail=FLOAT_TAIL):
                   "v(z)", VDD, -1, 1e-9, 4.15e-15, pulled, pulled, tail)
 
 
-def text(value):
+def entry(value):
     return "does not fail at vdd" if value is None else f"{value:.4f} V"
 
 
-def main():
-    loads = kit.index_values(PREFIX + "o21ai_2", "ss_100C_1v60")[1]
-    loads = [value * 1e-12 for value in loads]
-
-    # Case 1 threshold voltages
+def report_thresholds():
     print("case 1(a) |Vth| in V, extrapolated at maximum gm, |Vds| = 0.1 V")
+    temps = (100.0, 125.0)
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        found = dict(zip((100.0, 125.0), pool.map(thresholds, (100.0, 125.0))))
+        found = dict(zip(temps, pool.map(thresholds, temps)))
     for temp, (nfet, pfet) in found.items():
         print(f"  {temp:5.0f} C  nfet_01v8 {nfet:.4f}  pfet_01v8_hvt {pfet:.4f}")
 
-    # Searches of cases 1, 3 and 4
-    case1 = {(temp, tight): Search(o21ai(temp, 1e-9, 4.15e-15,
-                                         *((TIGHT, TIGHT_STEPS) if tight
-                                           else (OPTIONS, STEPS_PER_WIDTH))),
-                                   FINE)
-             for tight in (False, True) for temp in (100.0, 125.0)}
-    case4 = {(width, load): Search(o21ai(125.0, width, load))
-             for width in (1e-9, 0.2e-9) for load in loads}
-    case3 = Search(ebufn(True))
-    unpulled = (ebufn(False), VDD)
-    first, operating = search([*case1.values(), *case4.values(), case3],
-                              [unpulled])
 
+def report_temperature(case1):
     print("case 1(b) noise_immunity_low of o21ai_2 B1, A1=1 A2=0, "
           "1.0 ns, 4.15 fF")
     for (temp, tight), item in case1.items():
         print(f"  {temp:5.0f} C  {'tight' if tight else 'project'} options, "
               f"bracket {item.lower:.5f} to {item.upper:.5f} V")
 
+
+def report_three_state(case3, unpulled, operating):
     print("case 3 ebufn_2, A=1.6 V, TE_B resting 1.6 V, 125 C, 4.15 fF")
     key = ("ebufn_2_glitch.sp", "ebufn_2", 125.0, OPTIONS)
-    print(f"  (a) operating point of Z            {operating[key]:.4f} V")
-    result = first[0]
-    print(f"  (b) 1.6 V dip, no pull: Z from {result['start']:.4f} V, "
-          f"least {result['least']:.4f} V, greatest {result['greatest']:.4f} V, "
-          f"crosses 0.8 V: "
-          f"{result['failed']}")
+    print(f"  (a) operating point of Z {operating[key]:.4f} V")
+    print(f"  (b) 1.6 V dip, no pull: Z from {unpulled['start']:.4f} V, "
+          f"least {unpulled['least']:.4f} V, greatest "
+          f"{unpulled['greatest']:.4f} V, crosses 0.8 V: "
+          f"{unpulled['failed']}")
     zero = case3.zero
     print(f"  (c) preset to 0 V, released: Z at glitch start "
           f"{zero['start'] * 1e3:.3f} mV, at the end with no glitch "
-          f"{zero['end'] * 1e3:.3f} mV, immunity {text(case3.immunity)} "
+          f"{zero['end'] * 1e3:.3f} mV, immunity {entry(case3.immunity)} "
           f"in a window to {case3.glitch.stop * 1e9:g} ns")
 
     # Highest passing and least failing heights over the long window
@@ -359,15 +349,19 @@ def main():
               f"{result['greatest']:.4f} V, Z at the end "
               f"{result['end']:.4f} V, crosses 0.8 V: {result['failed']}")
 
+
+def report_loads(case4, loads):
     print("case 4 o21ai_2 B1, A1=1 A2=0, 125 C")
     for width in (1e-9, 0.2e-9):
         values = [case4[width, load].immunity for load in loads]
         for index, (load, value) in enumerate(zip(loads, values), start=1):
             print(f"  {width * 1e9:.1f} ns  load {index}  "
-                  f"{load * 1e15:9.4f} fF  {text(value)}")
+                  f"{load * 1e15:9.4f} fF  {entry(value)}")
         if values[3] is None or values[4] is None:
             print("  loads 4 and 5 do not both fail, no extrapolation")
             continue
+
+        # Linear extrapolation from loads 4 and 5
         slope = (values[4] - values[3]) / (loads[4] - loads[3])
         for index in (6, 7):
             simulated = values[index - 1]
@@ -383,6 +377,36 @@ def main():
                   f"({100 * error / simulated:+.1f} %), bound "
                   f"{bound * 1e3:.1f} mV, "
                   f"{'within' if abs(error) <= bound else 'outside'}")
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    loads = kit.index_values(PREFIX + "o21ai_2", "ss_100C_1v60")[1]
+    loads = [value * 1e-12 for value in loads]
+
+    # Device thresholds
+    report_thresholds()
+
+    # Searches of cases 1, 3 and 4
+    case1 = {}
+    for tight, options, steps in ((False, OPTIONS, STEPS_PER_WIDTH),
+                                  (True, TIGHT, TIGHT_STEPS)):
+        for temp in (100.0, 125.0):
+            glitch = o21ai(temp, 1e-9, 4.15e-15, options, steps)
+            case1[temp, tight] = Search(glitch, FINE)
+    case4 = {(width, load): Search(o21ai(125.0, width, load))
+             for width in (1e-9, 0.2e-9) for load in loads}
+    case3 = Search(ebufn(True))
+    first, operating = search([*case1.values(), *case4.values(), case3],
+                              [(ebufn(False), VDD)])
+
+    # Figures
+    report_temperature(case1)
+    report_three_state(case3, first[0], operating)
+    report_loads(case4, loads)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,130 @@
+.. ==============================================================================
+.. datasheet.rst
+.. Datasheet of the robustmargin characteriser
+.. ==============================================================================
+
+robustmargin datasheet
+======================
+
+1 Design
+--------
+
+robustmargin characterises sky130_fd_sc_hd cells at corners that the PDK does not ship. It simulates the PDK's transistor netlists in ngspice 45 with the combined device models, reads every binary rawfile with its own reader, and writes one Liberty file per corner with NLDM delay and slew tables and pin capacitances. The stages of a run are given in the table below. Each stage reads only what the stage before it wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - module
+     - result
+   * - kit
+     - ``kit.py``, ``netlist.py``
+     - corners, header conventions, index values, areas, and each cell's subcircuit re-emitted to ``build/netlists``
+   * - plan
+     - ``arcs.py``, ``cells.py``
+     - arcs and side states from each cell's function, and the index lists
+   * - decks
+     - ``decks.py``, ``decks/*.sp``
+     - one deck for a batch of points
+   * - runs
+     - ``runner.py``
+     - rawfiles in ``build/cache``, keyed by the deck
+   * - measures
+     - ``rawfile.py``, ``measure.py``
+     - crossings, delays, slews and charges
+   * - method
+     - ``timing.py``
+     - delay and slew tables and pin capacitances
+   * - models
+     - ``liberty.py``
+     - ``build/lib/sky130_fd_sc_hd__CORNER.lib``
+   * - checks
+     - ``unseen.py``, ``mapping.py``, ``paths.py``
+     - the project's own checks of each written library
+
+2 Corners and cells
+-------------------
+
+The corners of the CI sample are given in the table below. The hot corners take the header conventions of ss_100C_1v60, the nearest shipped corner, and tt_025C_1v80 takes its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - vdd (V)
+     - temp (C)
+     - note
+   * - tt_025C_1v80
+     - tt
+     - 1.80
+     - 25
+     - shipped, held against the PDK's own tables
+   * - ss_125C_1v60
+     - ss
+     - 1.60
+     - 125
+     - hot low-voltage corner
+   * - ss_150C_1v60
+     - ss
+     - 1.60
+     - 150
+     - model extrapolation
+
+The library built so far holds sky130_fd_sc_hd__inv_1, __nand2_1, __o21ai_2 and __buf_8. The remaining cells, corners, arc types, use cases and faults of the plan stand on ``signoff/pending`` until they are built.
+
+3 Timing method
+---------------
+
+3.1 Testbench
+~~~~~~~~~~~~~
+
+Each arc under each side state is one testbench, ``decks/timing.sp``. A side state is an assignment of the other inputs under which the output depends on the driven pin, and all of them are derived from the cell's function. The driven input is a straight ramp whose 20 to 80 % time equals the table's slew, as the shipped header's thresholds and ``slew_derate_from_library`` define it. The input rises, the output settles, and the input falls, so that one transient gives both output edges. The load is a capacitor on the output, and the supply pins ``VPWR`` and ``VPB`` are at vdd, ``VGND`` and ``VNB`` at 0 V.
+
+Every deck includes the corner's section of the combined model library and the cell's re-emitted subcircuit, and sets ``.temp`` from the corner. A deck without exactly one ``.temp`` line is an error, since ngspice would run it at 27 C. The integration settings are ``method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`` with KLU.
+
+3.2 Batches, windows and steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A deck carries a batch of up to 48 points of one testbench. Its control block sets each point's input ramp and load with ``alter``, runs the point's own ``tran``, writes one rawfile with the input, the output and the input current, and never calls ``reset``. Each point's window after an input edge is the ramp plus twice the expected delay plus four expected output transitions plus 50 ps, and its maximum step is a fiftieth of the longer of the ramp and the expected output transition. The expectations come from a probe of the testbench at the least slew and at the lightest and heaviest loads, interpolated linearly in load. A point whose output has not settled within 2 % of vdd at the end of a window is run again with a window twice as long, at most twice, and then the run fails.
+
+3.3 Runs and cache
+~~~~~~~~~~~~~~~~~~
+
+Each worker runs one ngspice process with ``num_threads=1`` in its own folder. The cache key of a deck is the SHA-256 of its text, the contents of every file it includes, and the ngspice version line. A run is good only when ngspice exits 0, its log holds no error line, and every rawfile reads completely with its vectors and its stop time. A good run's rawfiles are moved into the cache under a temporary name and renamed. A failed run raises with its deck and the tail of its log, is kept under ``build/failed``, and is never cached.
+
+3.4 Measures and tables
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Crossings are interpolated linearly between the time steps that ngspice accepted. Delay runs from the input's 50 % crossing to the output's 50 % crossing, and a slew is the time between the 20 % and 80 % crossings divided by the derate. A table without ``when`` holds, at each entry, the slowest side state's delay and the largest slew over the side states. Pin capacitance is the charge that the input source delivers over an input edge, less the standing current, divided by vdd. It is taken at the lightest load and the grid slew nearest 50 ps, as the largest over the side states, and written as ``rise_capacitance``, ``fall_capacitance`` and their mean.
+
+3.5 Index lists
+~~~~~~~~~~~~~~~
+
+The index lists start from the shipped lists of each cell at the nearest shipped corner. ``robustmargin refine`` simulates every grid point, every midpoint of each axis interval at the other axis's grid values, and every cell centre, and adds the midpoint of each interval whose linear interpolation error exceeds half of the unseen-point bound. It runs outside CI, and the lists are committed in ``robustmargin/grids.toml`` with the run that made them.
+
+4 Verification
+--------------
+
+The project's own checks of a written library are given in the table below. Each exits non-zero when it misses or cannot run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - command
+     - bound
+   * - timing at unseen points
+     - ``robustmargin characterise``
+     - the worst error of each table within 5 % or 2 ps, whichever is larger
+   * - mapping
+     - ``robustmargin map``
+     - Yosys maps a 4-bit comparator with no warning and with library cells alone
+   * - whole paths
+     - ``robustmargin paths``
+     - each path delay of OpenSTA within 10 % of ngspice
+   * - left-out arcs
+     - ``robustmargin characterise``
+     - every arc left out stands on ``signoff/pending``, and no other arc does
+
+The unseen-point check simulates the centre of every grid cell in a full run, and in CI a fixed subset of eight centres a table that holds the last interval of each axis. An arc whose table misses is left out of the Liberty file and listed by name with its measured error. The ``signoff`` command then judges each library as ``signoff/robustmargin.toml`` configures it. Only ``SIGNOFF PASS`` is signed off.
