@@ -128,3 +128,45 @@ The project's own checks of a written library are given in the table below. Each
      - every arc left out stands on ``signoff/pending``, and no other arc does
 
 The unseen-point check simulates the centre of every grid cell in a full run, and in CI a fixed subset of eight centres a table that holds the last interval of each axis. An arc whose table misses is left out of the Liberty file and listed by name with its measured error. The ``signoff`` command then judges each library as ``signoff/robustmargin.toml`` configures it. Only ``SIGNOFF PASS`` is signed off.
+
+5 Measured figures
+------------------
+
+5.1 CI sample
+~~~~~~~~~~~~~
+
+The figures below come from the CI job ``.ci/run`` on a fresh clone of commit bda4894, run on 2026-12-19 with an empty ``HOME`` and bound to two cores by ``taskset -c 0,1``. The job's own printout is the source of each figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - wall time of the whole job on 2 cores
+     - 10 min 24 s
+   * - ``signoff run signoff/robustmargin.toml``
+     - SIGNOFF PASS, arcs 189 of 189 items passed
+   * - kit median error at tt_025C_1v80 (limit 25 %)
+     - 7.95 % over 4724 entries, buf_8 furthest at 14.8 %
+   * - planted fault, temperature left at 25 C
+     - caught by ``arcs`` on o21ai_2 at ss_125C_1v60 (+6.9 % against 5 %)
+   * - whole paths, largest error (limit 10 %)
+     - 4.93 %, at ss_150C_1v60
+   * - mapping of the comparator
+     - 36 cells at each corner, of inv_1, nand2_1 and o21ai_2
+   * - rawfile cache after the job
+     - 112 MB in 129 decks
+
+5.2 Full run
+~~~~~~~~~~~~
+
+The full run simulated the centre of every grid cell of every table at the three corners. Its figures are in the timing report, written by ``robustmargin report`` from run 2026-12-19T21:59Z of commit bda4894 with uncommitted report code. Every arc passed, and the table nearest its bound reached half of it. It took 3 min 7 s on 8 cores.
+
+6 Limits of the checks
+----------------------
+
+The refinement judged the same cell centres against half of the bound, so the unseen-point check confirms the committed index lists with fresh runs at those centres. It does not test points that the refinement never saw. Off-centre points are judged only by the ``signoff`` arcs check, which draws one point between grid points for each table.
+
+Pin capacitance is compared by ``signoff`` within a factor of 1.35 only. The project compares it once with the integrated input current of an independent deck, ``tests/test_timing_point.py``, within 3 %.
+
+The planted temperature fault rebuilds o21ai_2 at ss_125C_1v60 with the unseen-point check off, so that only the one cell and corner are simulated again.

@@ -133,6 +133,17 @@ def refine_command(arguments):
     return 0
 
 
+def report_command(arguments):
+    from robustmargin import report
+    corner_names = arguments.corner or ["tt_025C_1v80", *(corner.name for corner in kit.NEW_CORNERS)]
+    text = report.render(report.gather(corner_names), arguments.command_line)
+    path = cells.ROOT / arguments.output
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(f"wrote {path.relative_to(cells.ROOT)}")
+    return 0
+
+
 def paths_command(arguments):
     from robustmargin import paths
     return paths.main(arguments.liberty)
@@ -175,10 +186,15 @@ def main(argv=None):
     chains = commands.add_parser("paths", help="time short chains with OpenSTA and with ngspice")
     chains.add_argument("liberty", nargs="*", help="Liberty files (default all in build/lib)")
 
+    summary = commands.add_parser("report", help="write a short timing report from the written tables")
+    summary.add_argument("--corner", action="append", default=[], help="a corner (repeat; default the CI corners)")
+    summary.add_argument("--command-line", required=True, help="the characterise command that made the tables")
+    summary.add_argument("--output", default="reports/timing.md", help="the report, relative to the repository")
+
     arguments = parser.parse_args(argv)
     try:
         return {"corners": corners_command, "characterise": characterise_command,
-                "refine": refine_command, "map": map_command, "paths": paths_command}[arguments.command](arguments)
-    except (kit.KitError, runner.RunError, timing.TimingError, liberty.LibertyError, PendingError) as error:
+                "refine": refine_command, "map": map_command, "paths": paths_command, "report": report_command}[arguments.command](arguments)
+    except (kit.KitError, runner.RunError, timing.TimingError, liberty.LibertyError, PendingError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,80 @@
+# ==============================================================================
+# report.py
+# Short timing report from the written tables
+# ==============================================================================
+
+import json
+
+from robustmargin import cells, liberty
+
+CHECKS = {"full": "every cell centre", "ci": "the fixed CI subset", "none": "not run"}
+
+
+class ReportError(ValueError):
+    pass
+
+
+def gather(corner_names, build=cells.BUILD):
+    """The table results of every built cell at the given corners."""
+    found = []
+    for corner in corner_names:
+        for name in cells.BUILT:
+            path = build / "tables" / corner / f"{name}.json"
+            if not path.is_file():
+                raise ReportError(f"{path} is missing; characterise {name} at {corner} first")
+            found.append(json.loads(path.read_text()))
+    return found
+
+
+def worst_table(arc):
+    """(table, miss) of an arc's table nearest its bound."""
+    if not arc["unseen"]:
+        raise ReportError(f"arc {arc['related']}-{arc['output']} has no unseen-point result")
+    return max(arc["unseen"].items(), key=lambda item: abs(item[1]["error"]) / item[1]["allowed"])
+
+
+def render(results, command):
+    runs = sorted({result["run"] for result in results})
+    checks = sorted({CHECKS[result["unseen_check"]] for result in results})
+    lines = ["# Timing report",
+             "",
+             "This report is written by `robustmargin report` (robustmargin/report.py) from the tables of the run "
+             f"{' and '.join(runs)}, made by `{command}`. The unseen-point check simulated {' and '.join(checks)}.",
+             "",
+             "## 1 Grids and unseen points",
+             "",
+             "The table below gives, for each arc, the size of its index lists and the table of the arc that lies "
+             "nearest its bound of 5 % or 2 ps at the unseen points, with the signed error of the table against "
+             "the fresh run.",
+             "",
+             "| corner | cell | arc | grid | worst table | error (ps) | error (%) | share of bound | kept |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        grid = f"{len(result['slews'])} x {len(result['loads'])}"
+        for arc in result["arcs"]:
+            table, miss = worst_table(arc)
+            lines.append(f"| {result['corner']} | {result['cell'].removeprefix(cells.PREFIX)} | "
+                         f"{arc['related']}-{arc['output']} | {grid} | {table} | {1000 * miss['error']:+.2f} | "
+                         f"{100 * miss['error'] / abs(miss['simulated']):+.2f} | "
+                         f"{abs(miss['error']) / miss['allowed']:.2f} | {'yes' if arc['kept'] else 'no'} |")
+    lines += ["",
+              "## 2 Pin capacitance",
+              "",
+              "The table below gives the pin capacitances written, in fF, from the charge over swing at the "
+              "lightest load and the grid slew nearest 50 ps.",
+              "",
+              "| corner | cell | pin | rise (fF) | fall (fF) |",
+              "|---|---|---|---|---|"]
+    for result in results:
+        for pin, value in result["capacitance"].items():
+            lines.append(f"| {result['corner']} | {result['cell'].removeprefix(cells.PREFIX)} | {pin} | "
+                         f"{1000 * value['rise']:.4f} | {1000 * value['fall']:.4f} |")
+    left = [row for result in results for row in liberty.left_out_rows(result)]
+    lines += ["",
+              "## 3 Arcs left out",
+              "",
+              ("Every arc passed the unseen-point check, and none was left out." if not left else
+               "The arcs below were left out of the written Liberty files and stand on the pending list."),
+              ""]
+    lines += [f"- `{row}`" for row in left]
+    return "\n".join(lines).rstrip() + "\n"

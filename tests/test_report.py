@@ -1,0 +1,46 @@
+# ==============================================================================
+# test_report.py
+# Tests of the timing report
+# ==============================================================================
+
+import pytest
+
+from robustmargin import cells, report
+from robustmargin.report import ReportError
+
+
+def result(error, kept=True):
+    miss = {"error": error, "allowed": 0.002, "simulated": 0.020, "table": 0.020 + error, "slew": 0.5, "load": 0.01}
+    other = miss | {"error": 0.0001}
+    arc = {"related": "A", "output": "Y", "sense": "negative_unate", "kept": kept,
+           "unseen": {"cell_rise": other, "cell_fall": miss}}
+    return {"cell": cells.PREFIX + "inv_1", "corner": "ss_125C_1v60", "run": "run X", "unseen_check": "full",
+            "slews": [0.01, 0.1], "loads": [0.001, 0.01, 0.1], "capacitance": {"A": {"rise": 0.00201, "fall": 0.00199}},
+            "arcs": [arc]}
+
+def test_row_gives_the_worst_table_against_hand_values():
+    text = report.render([result(0.0015)], "robustmargin characterise --unseen full")
+    assert "| ss_125C_1v60 | inv_1 | A-Y | 2 x 3 | cell_fall | +1.50 | +7.50 | 0.75 | yes |" in text
+    assert "| ss_125C_1v60 | inv_1 | A | 2.0100 | 1.9900 |" in text
+    assert "run run X, made by `robustmargin characterise --unseen full`" in text
+    assert "none was left out" in text
+
+def test_worst_table_in_both_orders():
+    first = result(0.0015)
+    first["arcs"][0]["unseen"] = dict(reversed(list(first["arcs"][0]["unseen"].items())))
+    assert report.worst_table(first["arcs"][0])[0] == "cell_fall"
+    assert report.worst_table(result(0.0015)["arcs"][0])[0] == "cell_fall"
+
+def test_left_out_arc_is_listed():
+    text = report.render([result(-0.003, kept=False)], "command")
+    assert "| no |" in text and "Left out. The cell_fall table misses a fresh run by -3.0 ps" in text
+
+def test_arc_without_unseen_result_raises():
+    broken = result(0.001)
+    broken["arcs"][0]["unseen"] = {}
+    with pytest.raises(ReportError):
+        report.render([broken], "command")
+
+def test_missing_tables_raise(tmp_path):
+    with pytest.raises(ReportError, match="missing"):
+        report.gather(["ss_125C_1v60"], build=tmp_path)
