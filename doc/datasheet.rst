@@ -160,7 +160,7 @@ The figures below come from the CI job ``.ci/run`` on a fresh clone of commit bd
 5.2 Full run
 ~~~~~~~~~~~~
 
-The full run simulated the centre of every grid cell of every table at the three corners. Its figures are in the timing report, written by ``robustmargin report`` from run 2026-12-19T21:59Z of commit bda4894 with uncommitted report code. Every arc passed, and the table nearest its bound reached half of it. It took 3 min 7 s on 8 cores.
+The full run simulated the centre of every grid cell of every table at the three corners. It ran as 2026-12-19T21:59Z of commit bda4894 in 3 min 7 s on 8 cores, and again as 2026-12-19T22:03Z of commit 5b44268, whose identical decks the cache served. Its figures are in the timing report, written by ``robustmargin report`` from the second. Every arc passed, and the worst table of any arc reached 0.50 of its bound.
 
 6 Limits of the checks
 ----------------------

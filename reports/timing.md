@@ -1,6 +1,6 @@
 # Timing report
 
-This report is written by `robustmargin report` (robustmargin/report.py) from the tables of the run 2026-12-19T21:59Z bda4894-dirty, made by `robustmargin characterise --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full`. The unseen-point check simulated every cell centre.
+This report is written by `robustmargin report` (robustmargin/report.py) from the tables of the run 2026-12-19T22:03Z 5b44268, made by `robustmargin characterise --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full`. The unseen-point check simulated every cell centre.
 
 ## 1 Grids and unseen points
 
