@@ -31,6 +31,7 @@ cload {output} 0 1f
 
 .control
 set filetype=binary
+set appendwrite
 save {saved}
 {points}
 quit

@@ -5,6 +5,7 @@
 
 import dataclasses
 import pathlib
+import re
 import tomllib
 
 KIT_LIBRARY = "sky130_fd_sc_hd"
@@ -12,6 +13,7 @@ PREFIX      = KIT_LIBRARY + "__"
 ROOT        = pathlib.Path(__file__).resolve().parent.parent
 BUILD       = ROOT / "build"
 GRIDS       = pathlib.Path(__file__).resolve().parent / "grids.toml"
+CORNER      = re.compile(r"(tt|ss|ff)_n?\d+C_\dv\d\d")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -68,7 +70,11 @@ def grids(path=GRIDS):
     found = {}
     for key, entry in tomllib.loads(path.read_text()).items():
         name, _, corner = key.partition("@")
-        if not corner or set(entry) != {"slews", "loads"}:
-            raise ValueError(f"{path.name}: entry {key} needs CELL@CORNER with slews and loads")
-        found[PREFIX + name, corner] = (tuple(entry["slews"]), tuple(entry["loads"]))
+        if PREFIX + name not in CELLS or not CORNER.fullmatch(corner) or set(entry) != {"slews", "loads"}:
+            raise ValueError(f"{path.name}: entry {key} needs CELL@CORNER of a known cell, with slews and loads")
+        axes = tuple(tuple(entry[axis]) for axis in ("slews", "loads"))
+        for axis in axes:
+            if len(axis) < 2 or axis[0] <= 0 or any(low >= high for low, high in zip(axis, axis[1:])):
+                raise ValueError(f"{path.name}: entry {key} needs rising, positive index lists")
+        found[PREFIX + name, corner] = axes
     return found

@@ -106,6 +106,9 @@ def characterise_command(arguments):
     report.write_text("".join(row + "\n" for row in rows))
     if rows:
         print(f"{len(rows)} arcs left out, listed in {report.relative_to(cells.ROOT)}:\n" + "\n".join(rows), flush=True)
+    if arguments.unseen == "none":
+        print("note: the unseen-point check was off, so signoff/pending was not compared with the arcs kept", flush=True)
+        return 0
     built = {(name, corner) for name in names for corner in corner_names}
     unlisted, stale = pending_mismatch(left, listed_arcs(), built)
     for key in unlisted:
@@ -155,6 +158,8 @@ def map_command(arguments):
     if not paths:
         print("error: no Liberty file to map", file=sys.stderr)
         return 1
+    for path in paths:
+        liberty.require_written(path)
     return mapping.main(paths)
 
 

@@ -14,7 +14,7 @@ import signal
 import subprocess
 import sys
 
-from robustmargin import arcs, cells, decks, kit, measure, netlist, rawfile, runner
+from robustmargin import arcs, cells, decks, kit, liberty, measure, netlist, rawfile, runner
 
 BOUND_PERCENT = 10.0
 SLEW_NS       = 0.05
@@ -146,6 +146,10 @@ def library(path):
     path = pathlib.Path(path)
     if not path.is_file():
         raise PathError(f"{path}: Liberty file not found")
+    try:
+        liberty.require_written(path)
+    except liberty.LibertyError as error:
+        raise PathError(str(error)) from None
     match = LIBERTY_NAME.fullmatch(path.name)
     if match is None:
         raise PathError(f"{path}: the file name does not give a corner of {cells.KIT_LIBRARY}")

@@ -95,6 +95,13 @@ def midpoints(axis, intervals):
 # Refinement of one corner
 # ------------------------------------------------------------------------------
 
+def stop_on(failed):
+    """A refinement stops at the first point that failed, since its lists would be incomplete."""
+    if failed:
+        (chosen, pair), reason = next(iter(failed.items()))
+        raise timing.TimingError(f"refinement stopped: {chosen.label} at {pair}: {reason}")
+
+
 def refine(corner, names, engine):
     """Refined lists of each named cell at one corner."""
     header = kit.header(kit.nearest_shipped(corner).name)
@@ -103,7 +110,9 @@ def refine(corner, names, engine):
     grid = {cell.name: [[rounded(value) for value in axis] for axis in kit.index_values(cell.name, kit.nearest_shipped(corner).name)]
             for cell in chosen_cells}
     sets = [chosen for cell in chosen_cells for chosen in timing.sets_of(cell)]
-    estimate = timing.estimates(sets, {name: tuple(axes) for name, axes in grid.items()}, bench, engine)
+    failed = {}
+    estimate = timing.estimates(sets, {name: tuple(axes) for name, axes in grid.items()}, bench, engine, failed)
+    stop_on(failed)
     known, open_cells = {}, {cell.name for cell in chosen_cells}
     results = {}
 
@@ -118,7 +127,8 @@ def refine(corner, names, engine):
             wanted = [(slew, load) for slew in slew_axis for load in load_axis if (chosen, (slew, load)) not in known]
             if wanted:
                 work.append((chosen, wanted, estimate[chosen]))
-        known |= timing.simulate(work, bench, engine, f"refine {iteration}")
+        known |= timing.simulate(work, bench, engine, f"refine {iteration}", failed)
+        stop_on(failed)
 
         for cell in chosen_cells:
             if cell.name not in open_cells:

@@ -52,6 +52,10 @@ def render(results, command):
     for result in results:
         grid = f"{len(result['slews'])} x {len(result['loads'])}"
         for arc in result["arcs"]:
+            if arc.get("failure"):
+                lines.append(f"| {result['corner']} | {result['cell'].removeprefix(cells.PREFIX)} | "
+                             f"{arc['related']}-{arc['output']} | {grid} | run failed | | | | no |")
+                continue
             table, miss = worst_table(arc)
             lines.append(f"| {result['corner']} | {result['cell'].removeprefix(cells.PREFIX)} | "
                          f"{arc['related']}-{arc['output']} | {grid} | {table} | {1000 * miss['error']:+.2f} | "

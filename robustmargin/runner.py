@@ -34,11 +34,16 @@ class RunError(RuntimeError):
 
 @dataclasses.dataclass(frozen=True)
 class Batch:
+    """A deck and what it must write: each rawfile with the stop time of each of its plots."""
     deck:     str
     rawfiles: tuple
     stops:    tuple
     vectors:  tuple
     label:    str
+
+    def plots(self, at):
+        stop = self.stops[at]
+        return stop if isinstance(stop, tuple) else (stop,)
 
 
 # ------------------------------------------------------------------------------
@@ -112,7 +117,7 @@ def from_worker(path, build=cells.BUILD):
 
 def cache_key(deck, build=cells.BUILD):
     """SHA-256 of the deck, every file it includes and the ngspice version."""
-    digest = hashlib.sha256(ngspice_version().encode() + b"\0" + deck.encode())
+    digest = hashlib.sha256(ngspice_version().encode() + b"\0" + SPICEINIT.encode() + b"\0" + deck.encode())
     for path, section in included(deck):
         if not path.is_absolute():
             path = worker_folder(build, 0) / path
@@ -130,23 +135,28 @@ def problems(folder, batch, returncode, log):
     if returncode != 0:
         found.append(f"ngspice exited with {returncode}")
     found += [f"log line: {match[0].strip()}" for match in ERROR.finditer(log)][:5]
-    for name, stop in zip(batch.rawfiles, batch.stops):
+    for at, name in enumerate(batch.rawfiles):
         path = folder / name
         if not path.is_file():
             found.append(f"{name} was not written")
             continue
         try:
-            plot = rawfile.read_one(path)
+            plots = rawfile.read(path)
         except rawfile.RawfileError as error:
             found.append(str(error))
             continue
-        missing = [vector for vector in ("time", *batch.vectors) if vector not in plot.vectors]
-        if missing:
-            found.append(f"{name} lacks {', '.join(missing)}")
+        stops = batch.plots(at)
+        if len(plots) != len(stops):
+            found.append(f"{name} holds {len(plots)} plots of {len(stops)}")
             continue
-        time = plot.vectors["time"].real
-        if plot.points < 2 or time[-1] < stop * (1 - 1e-6):
-            found.append(f"{name} stops at {time[-1]:.6g} s of {stop:.6g} s")
+        for number, (plot, stop) in enumerate(zip(plots, stops), 1):
+            missing = [vector for vector in ("time", *batch.vectors) if vector not in plot.vectors]
+            if missing:
+                found.append(f"{name} plot {number} lacks {', '.join(missing)}")
+                continue
+            time = plot.vectors["time"].real
+            if plot.points < 2 or time[-1] < stop * (1 - 1e-6):
+                found.append(f"{name} plot {number} stops at {time[-1]:.6g} s of {stop:.6g} s")
     return found
 
 
@@ -171,8 +181,12 @@ class Runner:
         paths = tuple(folder / name for name in batch.rawfiles)
         return paths if folder.is_dir() and all(path.is_file() for path in paths) else None
 
-    def run(self, batches, stage):
-        """The rawfile paths of each batch, simulated or from the cache."""
+    def run(self, batches, stage, keep_going=False):
+        """The rawfile paths of each batch, simulated or from the cache.
+
+        With keep_going, a failed batch gives its RunError in place of paths
+        and the others still run; otherwise the first failure raises.
+        """
         planned = sum(len(batch.rawfiles) for batch in batches)
         results, done, lock = [None] * len(batches), 0, threading.Lock()
         keys, work = [cache_key(batch.deck, self.build) for batch in batches], []
@@ -213,11 +227,16 @@ class Runner:
                         results[futures[future]] = future.result()
                     except RunError as error:
                         errors.append(error)
+                        if keep_going:
+                            results[futures[future]] = error
+                            continue
                         for other in futures:
                             other.cancel()
         finally:
             shutil.rmtree(worker_folder(self.build, 0).parent, ignore_errors=True)
-        if errors:
+        if errors and keep_going:
+            self.echo(f"{stage}: {len(errors)} of {len(work)} decks failed; their points are left out")
+        elif errors:
             raise RunError(f"{len(errors)} of {len(work)} decks of {stage} failed; the first:\n{errors[0]}")
         return results
 

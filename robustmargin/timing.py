@@ -39,23 +39,24 @@ class Set:
 
 @dataclasses.dataclass(frozen=True)
 class Point:
-    slew:   float
-    load:   float
-    window: float
-    step:   float
+    """One grid point, with the window and maximum step of each input edge."""
+    slew:    float
+    load:    float
+    windows: tuple
+    steps:   tuple
 
 
 def sets_of(cell):
     return [Set(arc, side) for arc in arcs.arcs(cell) for side in arc.side_states]
 
 
-def grid_of(cell, corner):
-    """(slews, loads, source): the committed refined lists, else the kit's at the nearest shipped corner."""
+def committed_grid(cell, corner):
+    """(slews, loads) of a cell at a corner, as robustmargin refine committed them."""
     committed = cells.grids().get((cell.name, corner.name))
-    if committed:
-        return (*committed, "refined")
-    slews, loads = kit.index_values(cell.name, kit.nearest_shipped(corner).name)
-    return tuple(map(rounded, slews)), tuple(map(rounded, loads)), "kit"
+    if not committed:
+        raise TimingError(f"{cell.name} has no refined index lists at {corner.name} in {cells.GRIDS.name}; "
+                          f"run robustmargin refine --cell {cell.short} --corner {corner.name} first")
+    return committed
 
 
 def rounded(value):
@@ -68,18 +69,35 @@ def middles(axis):
     return [rounded((low + high) / 2) for low, high in zip(axis, axis[1:])]
 
 
+def grid_cells(slews, loads, subset):
+    """(i, j) of every grid cell, or of the fixed subset."""
+    last_slew, last_load = len(slews) - 2, len(loads) - 2
+    if not subset:
+        return [(i, j) for i in range(last_slew + 1) for j in range(last_load + 1)]
+    wanted = [(last_slew, last_load), (last_slew, 0), (0, last_load), (0, 0),
+              (last_slew // 2, last_load // 2), (last_slew, last_load // 2),
+              (last_slew // 2, last_load), (last_slew // 4, (3 * last_load) // 4)]
+    return list(dict.fromkeys(wanted))
+
+
 def centres(slews, loads, subset):
     """Cell centres of a grid, all of them or the fixed subset."""
-    last_slew, last_load = len(slews) - 2, len(loads) - 2
-    if subset:
-        wanted = [(last_slew, last_load), (last_slew, 0), (0, last_load), (0, 0),
-                  (last_slew // 2, last_load // 2), (last_slew, last_load // 2),
-                  (last_slew // 2, last_load), (last_slew // 4, (3 * last_load) // 4)]
-        cells_ = list(dict.fromkeys(wanted))
-    else:
-        cells_ = [(i, j) for i in range(last_slew + 1) for j in range(last_load + 1)]
     slew_middles, load_middles = middles(slews), middles(loads)
-    return [(slew_middles[i], load_middles[j], i, j) for i, j in cells_]
+    return [(slew_middles[i], load_middles[j], i, j) for i, j in grid_cells(slews, loads, subset)]
+
+
+def unseen_points(slews, loads, subset):
+    """The centre of each chosen cell and its points a third and two thirds along the diagonal.
+
+    The refinement judged the centres, so the thirds are points that it never
+    simulated.
+    """
+    found = []
+    for i, j in grid_cells(slews, loads, subset):
+        for share in (0.5, 1 / 3, 2 / 3):
+            found.append((rounded(slews[i] + share * (slews[i + 1] - slews[i])),
+                          rounded(loads[j] + share * (loads[j + 1] - loads[j])), i, j))
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -109,21 +127,25 @@ class Bench:
                 nodes.append("out")
             else:
                 nodes.append(decks.node(port))
+        # Each input edge is its own transient from its own operating point, so
+        # that no inner node carries charge left by the edge before it
         lines, names, stops = [], [], []
+        start = START_NS * 1e-9
         for at, point in enumerate(points):
-            start = START_NS * 1e-9
-            ramp  = self.ramp(point.slew)
-            fall  = start + point.window
-            stop  = float(decks.number(fall + point.window))
-            wave  = [(0, 0), (start, 0), (start + ramp, self.vdd), (fall, self.vdd), (fall + ramp, 0)]
-            name  = f"point-{at:03d}.raw"
-            lines += [decks.alter_pwl("vin", wave),
-                      decks.alter_value("cload", point.load * self.header.capacitance_unit),
-                      decks.transient(stop, point.step),
-                      decks.write(name, VECTORS),
-                      "destroy all"]
+            ramp = self.ramp(point.slew)
+            name = f"point-{at:03d}.raw"
+            lines.append(decks.alter_value("cload", point.load * self.header.capacitance_unit))
+            ends = []
+            for low, high, window, step in ((0, self.vdd, point.windows[0], point.steps[0]),
+                                            (self.vdd, 0, point.windows[1], point.steps[1])):
+                stop = float(decks.number(start + window))
+                lines += [decks.alter_pwl("vin", [(0, low), (start, low), (start + ramp, high)]),
+                          decks.transient(stop, step),
+                          decks.write(name, VECTORS),
+                          "destroy all"]
+                ends.append(stop)
             names.append(name)
-            stops.append(stop)
+            stops.append(tuple(ends))
         text = decks.render("timing", self.corner, {
             "title":   title,
             "netlist": runner.from_worker(path),
@@ -152,16 +174,17 @@ class Edges:
 
 
 def measure_point(path, chosen, point, bench):
-    plot = rawfile.read_one(path)
-    time, vin, vout, current = (plot[name].real for name in ("time", *VECTORS))
+    plots = rawfile.read(path)
+    if len(plots) != 2:
+        raise TimingError(f"{path} holds {len(plots)} plots, not one for each input edge")
     vdd, thresholds = bench.vdd, bench.thresholds
-    start = START_NS * 1e-9
-    fall  = start + point.window
-    # The deck rounds the stop time, so the last sample may lie a hair before it
-    stop  = min(fall + point.window, float(time[-1]))
+    begin = START_NS * 1e-9
 
     delay, transition, capacitance, settled = {}, {}, {}, True
-    for input_rises, begin, end in ((True, start, fall), (False, fall, stop)):
+    for input_rises, plot in zip((True, False), plots):
+        time, vin, vout, current = (plot[name].real for name in ("time", *VECTORS))
+        # The deck rounds the stop time, so the last sample may lie a hair before it
+        end = float(time[-1])
         output_rises = chosen.arc.output_rises(input_rises)
         edge = "rise" if output_rises else "fall"
         target = vdd if output_rises else 0.0
@@ -191,16 +214,18 @@ class Estimate:
     def __init__(self, loads, edges):
         self.loads, self.edges = loads, edges
 
-    def window(self, ramp, load):
+    def window(self, ramp, load, edge):
+        """(window, maximum step) of the transient that makes one output edge."""
         low, high = self.loads
         share = min(1.0, max(0.0, (load - low) / (high - low))) if high > low else 0.0
-        longest, fastest = 0.0, math.inf
-        for edge in ("rise", "fall"):
-            delay = self.edges[0].delay[edge] + share * (self.edges[1].delay[edge] - self.edges[0].delay[edge])
-            slew = self.edges[0].transition[edge] + share * (self.edges[1].transition[edge] - self.edges[0].transition[edge])
-            longest = max(longest, ramp + 2 * max(delay, 0.0) + 4 * slew + 50e-12)
-            fastest = min(fastest, slew)
-        return longest, max(ramp, fastest) / 50
+        delay = self.edges[0].delay[edge] + share * (self.edges[1].delay[edge] - self.edges[0].delay[edge])
+        slew = self.edges[0].transition[edge] + share * (self.edges[1].transition[edge] - self.edges[0].transition[edge])
+        return ramp + 2 * max(delay, 0.0) + 4 * slew + 50e-12, max(ramp, slew) / 50
+
+    def point(self, arc, slew, load, ramp):
+        """A point with the window and step of its input rise and fall."""
+        rise, fall = (self.window(ramp, load, "rise" if arc.output_rises(rises) else "fall") for rises in (True, False))
+        return Point(slew, load, (rise[0], fall[0]), (rise[1], fall[1]))
 
 
 # ------------------------------------------------------------------------------
@@ -213,62 +238,69 @@ def chunks(items, size=BATCH):
     return [items[at:at + width] for at in range(0, len(items), width)]
 
 
-def simulate(work, bench, engine, stage):
-    """{(set, slew, load): Edges} for [(set, [(slew, load)], estimate or None)]."""
+def simulate(work, bench, engine, stage, failed):
+    """{(set, (slew, load)): Edges} for [(set, [(slew, load)], estimate or None)].
+
+    A point whose deck fails, or whose output never settles, is left out of
+    the result and recorded in failed with the reason.
+    """
     unit = bench.header.capacitance_unit
     planned = []
     for chosen, pairs, estimate in work:
-        for pair in pairs:
-            load = pair[1] * unit
+        for slew, load in pairs:
             if estimate is None:
-                window = probe_window(load)
-                step = window / 200
+                window = probe_window(load * unit)
+                point = Point(slew, load, (window, window), (window / 200, window / 200))
             else:
-                window, step = estimate.window(bench.ramp(pair[0]), load)
-            planned.append((chosen, pair, window, step))
+                point = estimate.point(chosen.arc, slew, load * unit, bench.ramp(slew))
+            planned.append((chosen, point))
 
     found, attempt = {}, 0
     while planned:
-        batches, owners = [], []
-        by_set = {}
-        for chosen, pair, window, step in planned:
-            by_set.setdefault(chosen, []).append((pair, Point(pair[0], pair[1], window, step)))
-        for chosen, entries in by_set.items():
-            for part in chunks(entries):
+        batches, owners, by_set = [], [], {}
+        for chosen, point in planned:
+            by_set.setdefault(chosen, []).append(point)
+        for chosen, points in by_set.items():
+            for part in chunks(points):
                 title = f"robustmargin timing {bench.corner.name} {chosen.label} {stage} {len(part)} points"
-                batches.append(bench.deck(chosen, [point for _, point in part], title))
+                batches.append(bench.deck(chosen, part, title))
                 owners.append((chosen, part))
-        paths = engine.run(batches, f"{stage} {bench.corner.name}" + (f" retry {attempt}" if attempt else ""))
+        paths = engine.run(batches, f"{stage} {bench.corner.name}" + (f" retry {attempt}" if attempt else ""), keep_going=True)
 
         again = []
         for (chosen, part), files in zip(owners, paths):
-            for (pair, point), path in zip(part, files):
-                edges = measure_point(path, chosen, point, bench)
+            for at, point in enumerate(part):
+                pair = (point.slew, point.load)
+                if isinstance(files, runner.RunError):
+                    failed[chosen, pair] = f"its ngspice run failed: {str(files).splitlines()[0]}"
+                    continue
+                edges = measure_point(files[at], chosen, point, bench)
                 if edges.settled:
                     found[chosen, pair] = edges
+                elif attempt < RETRIES:
+                    again.append((chosen, Point(point.slew, point.load, tuple(2 * window for window in point.windows),
+                                                tuple(2 * step for step in point.steps))))
                 else:
-                    again.append((chosen, pair, point.window * 2, point.step * 2))
-        if again and attempt >= RETRIES:
-            chosen, pair, window, _ = again[0]
-            raise TimingError(f"{chosen.label} at slew {pair[0]} ns, load {pair[1]} pF did not settle in "
-                              f"{window / 2 * 1e9:.3g} ns after {RETRIES} longer windows")
+                    failed[chosen, pair] = (f"its output did not settle in {max(point.windows) * 1e9:.3g} ns at slew "
+                                            f"{point.slew:g} ns and load {point.load:g} pF")
         planned, attempt = again, attempt + 1
     return found
 
 
-def estimates(sets, grid, bench, engine):
+def estimates(sets, grid, bench, engine, failed):
     """Each set's delay and transition at the lightest and heaviest load, least slew."""
     work = []
     for chosen in sets:
         slews, loads = grid[chosen.arc.cell]
         work.append((chosen, [(slews[0], loads[0]), (slews[0], loads[-1])], None))
-    found = simulate(work, bench, engine, "probe")
+    found = simulate(work, bench, engine, "probe", failed)
     unit = bench.header.capacitance_unit
     result = {}
     for chosen in sets:
         slews, loads = grid[chosen.arc.cell]
-        result[chosen] = Estimate((loads[0] * unit, loads[-1] * unit),
-                                  (found[chosen, (slews[0], loads[0])], found[chosen, (slews[0], loads[-1])]))
+        ends = [found.get((chosen, (slews[0], load))) for load in (loads[0], loads[-1])]
+        if None not in ends:
+            result[chosen] = Estimate((loads[0] * unit, loads[-1] * unit), tuple(ends))
     return result
 
 
@@ -303,8 +335,8 @@ def tables_of(arc, slews, loads, found, time_unit):
         states = np.zeros((len(slews), len(loads)), dtype=int)
         for i, slew in enumerate(slews):
             for j, load in enumerate(loads):
-                entries = [table_entry(found[arcs_set, (slew, load)], table, time_unit)
-                           for arcs_set in (Set(arc, side) for side in arc.side_states)]
+                entries = [table_entry(found[Set(arc, side), (slew, load)], table, time_unit)
+                           for side in arc.side_states]
                 values[i, j], states[i, j] = worst(entries)
         tables[table], chosen_states[table] = values.tolist(), states.tolist()
     return tables, chosen_states
@@ -357,38 +389,47 @@ def characterise(corner, names, run, check, engine):
     header = kit.header(kit.nearest_shipped(corner).name)
     bench = Bench(corner, header)
     chosen_cells = [cells.cell(name) for name in names]
-    sources = {cell.name: grid_of(cell, corner) for cell in chosen_cells}
-    grid = {name: found[:2] for name, found in sources.items()}
+    grid = {cell.name: committed_grid(cell, corner) for cell in chosen_cells}
     sets = [chosen for cell in chosen_cells for chosen in sets_of(cell)]
 
     # Probe, grid and unseen points
-    estimate = estimates(sets, grid, bench, engine)
+    failed = {}
+    estimate = estimates(sets, grid, bench, engine, failed)
+    for chosen in sets:
+        if chosen not in estimate:
+            failed[chosen, "probe"] = next(reason for (other, _), reason in failed.items() if other == chosen)
     work = [(chosen, [(slew, load) for slew in grid[chosen.arc.cell][0] for load in grid[chosen.arc.cell][1]], estimate[chosen])
-            for chosen in sets]
-    found = simulate(work, bench, engine, "grid")
+            for chosen in sets if chosen in estimate]
+    found = simulate(work, bench, engine, "grid", failed)
     fresh, points = {}, {}
     if check != "none":
-        points = {cell.name: centres(*grid[cell.name], subset=check == "ci") for cell in chosen_cells}
-        work = [(chosen, [(slew, load) for slew, load, _, _ in points[chosen.arc.cell]], estimate[chosen]) for chosen in sets]
-        fresh = simulate(work, bench, engine, "unseen")
+        points = {cell.name: unseen_points(*grid[cell.name], subset=check == "ci") for cell in chosen_cells}
+        work = [(chosen, [(slew, load) for slew, load, _, _ in points[chosen.arc.cell]], estimate[chosen])
+                for chosen in sets if chosen in estimate]
+        fresh = simulate(work, bench, engine, "unseen", failed)
 
     results = []
     for cell in chosen_cells:
         slews, loads = grid[cell.name]
         result = {"cell": cell.name, "corner": corner.name, "run": run, "slews": list(slews), "loads": list(loads),
-                  "grid": sources[cell.name][2], "unseen_check": check, "capacitance": {}, "arcs": []}
+                  "grid": "refined", "unseen_check": check, "capacitance": {}, "arcs": []}
         point = capacitance_point(slews, loads)
         for pin in cell.inputs:
             measured = [found[chosen, point].capacitance for chosen in sets
-                        if chosen.arc.cell == cell.name and chosen.arc.related == pin]
+                        if chosen.arc.cell == cell.name and chosen.arc.related == pin and (chosen, point) in found]
             if measured:
                 result["capacitance"][pin] = {edge: max(entry[edge] for entry in measured) / header.capacitance_unit
                                               for edge in ("rise", "fall")}
         for arc in arcs.arcs(cell):
-            tables, states = tables_of(arc, slews, loads, found, header.time_unit)
             entry = {"related": arc.related, "output": arc.output, "sense": arc.sense,
-                     "side_states": [side.text for side in arc.side_states], "tables": tables, "slowest": states,
-                     "unseen": {}, "kept": True}
+                     "side_states": [side.text for side in arc.side_states], "unseen": {}, "kept": True}
+            reasons = [reason for (chosen, _), reason in failed.items() if chosen.arc == arc]
+            if reasons:
+                entry |= {"kept": False, "failure": f"{len(reasons)} points failed; the first: {reasons[0]}"}
+                result["arcs"].append(entry)
+                continue
+            tables, states = tables_of(arc, slews, loads, found, header.time_unit)
+            entry |= {"tables": tables, "slowest": states}
             if check != "none":
                 verdicts = judge_arc(arc, slews, loads, tables, fresh, points[cell.name], header.time_unit)
                 entry["unseen"] = {table: dataclasses.asdict(miss) | {"passed": miss.passed} for table, miss in verdicts.items()}

@@ -16,7 +16,7 @@ def timing_deck(corner_name, short="o21ai_2"):
     bench = timing.Bench(corner, kit.header(kit.nearest_shipped(corner).name))
     arc = arcs.by_name(short)[-1]
     chosen = timing.Set(arc, arc.side_states[0])
-    point = timing.Point(0.1, 0.005, 2e-9, 2e-11)
+    point = timing.Point(0.1, 0.005, (2e-9, 1.5e-9), (2e-11, 1.5e-11))
     return bench.deck(chosen, [point, point], "robustmargin timing test deck")
 
 
@@ -37,11 +37,22 @@ def test_title_is_the_first_line_and_netlist_is_the_re_emitted_one():
 
 def test_points_alter_sources_and_never_reset():
     batch = timing_deck("ss_125C_1v60")
-    assert batch.deck.count("alter @vin[pwl]") == 2
+    assert batch.deck.count("alter @vin[pwl]") == 4
     assert batch.deck.count("alter cload") == 2
     assert "reset" not in batch.deck.split(".control")[1]
     assert batch.rawfiles == ("point-000.raw", "point-001.raw")
     assert re.search(r"(?m)^save v\(in\) v\(out\) i\(vin\)$", batch.deck)
+
+
+def test_each_input_edge_is_a_transient_of_its_own():
+    batch = timing_deck("ss_125C_1v60")
+    control = batch.deck.split(".control")[1]
+    assert "set appendwrite" in control
+    waves = re.findall(r"alter @vin\[pwl\] = \[ (.*) \]", control)
+    assert waves[0] == "0 0 2e-11 0 1.86666667e-10 1.6"
+    assert waves[1] == "0 1.6 2e-11 1.6 1.86666667e-10 0"
+    assert re.findall(r"(?m)^tran \S+ (\S+) 0", control)[:2] == ["2.02e-09", "1.52e-09"]
+    assert batch.stops[0] == (2.02e-9, 1.52e-9)
 
 
 def test_side_inputs_are_held_at_their_levels():

@@ -88,7 +88,7 @@ def test_arc_left_out_is_absent_and_named(tmp_path):
     text = written(tmp_path, results=[result(kept=False)])
     assert text.count("timing ()") == 1
     assert "related_pin : \"B\"" not in text
-    assert "Left out after missing the unseen-point bound: sky130_fd_sc_hd__nand2_1/ss_125C_1v60/B-Y~negative_unate" in text
+    assert "Left out: sky130_fd_sc_hd__nand2_1/ss_125C_1v60/B-Y~negative_unate" in text
     assert liberty.left_out(result(kept=False)) == ["sky130_fd_sc_hd__nand2_1/ss_125C_1v60/B-Y~negative_unate"]
 
 
@@ -125,3 +125,22 @@ def test_left_out_row_carries_the_measured_error():
     row, = liberty.left_out_rows(broken)
     assert row.startswith("arc:sky130_fd_sc_hd__nand2_1/ss_125C_1v60/B-Y~negative_unate  Left out. The cell_rise table")
     assert "+3.0 ps (+15.0 %) against 2.0 ps allowed at slew 0.5 ns and load 0.01 pF" in row
+
+
+def test_left_out_row_of_a_failed_run_gives_its_reason():
+    broken = result(kept=False)
+    broken["arcs"][1]["failure"] = "3 points failed; the first: its ngspice run failed: deck error"
+    row, = liberty.left_out_rows(broken)
+    assert row == ("arc:sky130_fd_sc_hd__nand2_1/ss_125C_1v60/B-Y~negative_unate  Left out. "
+                   "3 points failed; the first: its ngspice run failed: deck error")
+
+
+def test_only_written_libraries_are_accepted(tmp_path):
+    written(tmp_path)
+    liberty.require_written(tmp_path / "out.lib")
+    kit_copy = tmp_path / "kit.lib"
+    kit_copy.write_text("library (\"sky130_fd_sc_hd__tt_025C_1v80\") {\n}\n")
+    with pytest.raises(LibertyError, match="not written by"):
+        liberty.require_written(kit_copy)
+    with pytest.raises(LibertyError):
+        liberty.require_written(tmp_path / "absent.lib")

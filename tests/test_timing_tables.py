@@ -118,10 +118,62 @@ def test_window_grows_with_load_and_ramp():
     edges = timing.Edges({"rise": 20e-12, "fall": 15e-12}, {"rise": 30e-12, "fall": 20e-12}, {}, True)
     heavy = timing.Edges({"rise": 2e-9, "fall": 1.5e-9}, {"rise": 3e-9, "fall": 2e-9}, {}, True)
     estimate = timing.Estimate((1e-15, 1e-12), (edges, heavy))
-    light_window, light_step = estimate.window(10e-12, 1e-15)
-    heavy_window, heavy_step = estimate.window(10e-12, 1e-12)
+    light_window, light_step = estimate.window(10e-12, 1e-15, "rise")
+    heavy_window, heavy_step = estimate.window(10e-12, 1e-12, "rise")
     assert light_window == pytest.approx(10e-12 + 2 * 20e-12 + 4 * 30e-12 + 50e-12)
     assert heavy_window > 20 * light_window
-    assert light_step == pytest.approx(20e-12 / 50)
-    slow_window, slow_step = estimate.window(8e-9, 1e-15)
+    assert light_step == pytest.approx(30e-12 / 50)
+    slow_window, slow_step = estimate.window(8e-9, 1e-15, "fall")
     assert slow_window > 8e-9 and slow_step == pytest.approx(8e-9 / 50)
+
+
+def test_point_takes_the_window_of_each_output_edge():
+    from robustmargin import arcs
+    edges = timing.Edges({"rise": 20e-12, "fall": 15e-12}, {"rise": 30e-12, "fall": 20e-12}, {}, True)
+    estimate = timing.Estimate((1e-15, 1e-12), (edges, edges))
+    inverter = arcs.by_name("inv_1")[0]
+    point = estimate.point(inverter, 0.01, 1e-15, 10e-12)
+    # The input rise makes the output fall, and the input fall makes it rise
+    assert point.windows == (pytest.approx(10e-12 + 30e-12 + 80e-12 + 50e-12), pytest.approx(10e-12 + 40e-12 + 120e-12 + 50e-12))
+    assert point.steps == (pytest.approx(20e-12 / 50), pytest.approx(30e-12 / 50))
+
+
+def test_unseen_points_hold_each_centre_and_two_points_off_it():
+    found = timing.unseen_points([0.1, 0.4], [0.01, 0.04], subset=False)
+    assert [(slew, load) for slew, load, _, _ in found] == [(0.25, 0.025), (0.2, 0.02), (0.3, 0.03)]
+
+
+# ------------------------------------------------------------------------------
+# Tables of an arc
+# ------------------------------------------------------------------------------
+
+def test_table_holds_the_slowest_side_state_at_each_entry():
+    from robustmargin import arcs
+    arc = arcs.by_name("o21ai_2")[-1]
+    assert len(arc.side_states) == 3
+    slews, loads = [0.01, 0.1], [0.001, 0.01]
+
+    def edges(delay_ns, slew_ns):
+        return timing.Edges({"rise": delay_ns * 1e-9, "fall": delay_ns * 0.5e-9},
+                            {"rise": slew_ns * 1e-9, "fall": slew_ns * 0.5e-9}, {}, True)
+
+    # The slowest side state differs from entry to entry, and the largest slew
+    # comes from another side state than the slowest delay at one entry
+    delays = {0: [1.0, 2.0, 3.0, 4.0], 1: [1.5, 1.0, 3.5, 2.0], 2: [0.5, 2.5, 1.0, 4.5]}
+    slew_values = {0: [9.0, 1.0, 1.0, 1.0], 1: [1.0, 1.0, 1.0, 1.0], 2: [1.0, 1.0, 1.0, 1.0]}
+    found = {}
+    for at, side in enumerate(arc.side_states):
+        for k, (slew, load) in enumerate((a, b) for a in slews for b in loads):
+            found[timing.Set(arc, side), (slew, load)] = edges(delays[at][k], slew_values[at][k])
+    tables, states = timing.tables_of(arc, slews, loads, found, 1e-9)
+    assert tables["cell_rise"] == [[1.5, 2.5], [3.5, 4.5]]
+    assert states["cell_rise"] == [[1, 2], [1, 2]]
+    assert tables["cell_fall"] == [[0.75, 1.25], [1.75, 2.25]]
+    assert tables["rise_transition"][0][0] == 9.0 and states["rise_transition"][0][0] == 0
+
+
+def test_table_with_a_missing_point_raises():
+    from robustmargin import arcs
+    arc = arcs.by_name("inv_1")[0]
+    with pytest.raises(KeyError):
+        timing.tables_of(arc, [0.01, 0.1], [0.001, 0.01], {}, 1e-9)

@@ -18,7 +18,8 @@ def main():
     corner = kit.corner("tt_025C_1v80")
     bench = timing.Bench(corner, kit.header(corner.name))
     arc = arcs.by_name("inv_1")[0]
-    point = timing.Point(0.1, 0.01, 1.5e-9, 0.1e-9 / 0.6 / 50)
+    step = 0.1e-9 / 0.6 / 50
+    point = timing.Point(0.1, 0.01, (1.5e-9, 1.5e-9), (step, step))
     batch = bench.deck(timing.Set(arc, arc.side_states[0]), [point], TITLE)
     path, = runner.Runner(jobs=1).run([batch], "timing point")[0]
     shutil.copyfile(path, RAWFILE)
