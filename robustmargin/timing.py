@@ -222,9 +222,9 @@ class Estimate:
         slew = self.edges[0].transition[edge] + share * (self.edges[1].transition[edge] - self.edges[0].transition[edge])
         return ramp + 2 * max(delay, 0.0) + 4 * slew + 50e-12, max(ramp, slew) / 50
 
-    def point(self, arc, slew, load, ramp):
-        """A point with the window and step of its input rise and fall."""
-        rise, fall = (self.window(ramp, load, "rise" if arc.output_rises(rises) else "fall") for rises in (True, False))
+    def point(self, arc, slew, load, ramp, unit):
+        """A point in library units, with the window and step of its input rise and fall."""
+        rise, fall = (self.window(ramp, load * unit, "rise" if arc.output_rises(rises) else "fall") for rises in (True, False))
         return Point(slew, load, (rise[0], fall[0]), (rise[1], fall[1]))
 
 
@@ -252,7 +252,7 @@ def simulate(work, bench, engine, stage, failed):
                 window = probe_window(load * unit)
                 point = Point(slew, load, (window, window), (window / 200, window / 200))
             else:
-                point = estimate.point(chosen.arc, slew, load * unit, bench.ramp(slew))
+                point = estimate.point(chosen.arc, slew, load, bench.ramp(slew), unit)
             planned.append((chosen, point))
 
     found, attempt = {}, 0

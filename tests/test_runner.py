@@ -196,3 +196,18 @@ def test_relative_include_is_hashed_from_the_worker_folder(tmp_path):
     (netlists / "cell.spice").write_text(".subckt cell a y\nr1 a y 2k\n.ends\n")
     runner._file_digest.cache_clear()
     assert runner.cache_key(text, tmp_path / "build") != before
+
+
+def test_key_holds_the_start_up_file(monkeypatch, tmp_path):
+    text = deck(tmp_path)
+    before = runner.cache_key(text)
+    monkeypatch.setattr(runner, "SPICEINIT", runner.SPICEINIT + "set ngbehavior=ps\n")
+    assert runner.cache_key(text) != before
+
+
+def test_keep_going_returns_the_failure_in_place(tmp_path):
+    work, _ = quiet(tmp_path)
+    good, bad = batch(deck(tmp_path)), batch(deck(tmp_path).replace("r1 in out 1k", "r1 in out one kilo-ohm"))
+    results = work.run([bad, good], "test", keep_going=True)
+    assert isinstance(results[0], RunError)
+    assert results[1][0].is_file()

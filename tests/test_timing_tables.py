@@ -132,7 +132,8 @@ def test_point_takes_the_window_of_each_output_edge():
     edges = timing.Edges({"rise": 20e-12, "fall": 15e-12}, {"rise": 30e-12, "fall": 20e-12}, {}, True)
     estimate = timing.Estimate((1e-15, 1e-12), (edges, edges))
     inverter = arcs.by_name("inv_1")[0]
-    point = estimate.point(inverter, 0.01, 1e-15, 10e-12)
+    point = estimate.point(inverter, 0.01, 0.001, 10e-12, 1e-12)
+    assert (point.slew, point.load) == (0.01, 0.001)
     # The input rise makes the output fall, and the input fall makes it rise
     assert point.windows == (pytest.approx(10e-12 + 30e-12 + 80e-12 + 50e-12), pytest.approx(10e-12 + 40e-12 + 120e-12 + 50e-12))
     assert point.steps == (pytest.approx(20e-12 / 50), pytest.approx(30e-12 / 50))
@@ -177,3 +178,74 @@ def test_table_with_a_missing_point_raises():
     arc = arcs.by_name("inv_1")[0]
     with pytest.raises(KeyError):
         timing.tables_of(arc, [0.01, 0.1], [0.001, 0.01], {}, 1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Failed runs and grids
+# ------------------------------------------------------------------------------
+
+class FailingEngine:
+    """Stands in for the runner: every deck fails, and the decks are kept."""
+
+    def __init__(self):
+        self.batches = []
+
+    def run(self, batches, stage, keep_going=False):
+        assert keep_going
+        self.batches += batches
+        return [timing.runner.RunError(f"{batch.label}: deck failed\nlog tail") for batch in batches]
+
+
+def test_points_keep_library_units_and_load_the_deck_in_farads():
+    from robustmargin import arcs, kit
+    bench = timing.Bench(kit.corner("ss_125C_1v60"), kit.header("ss_100C_1v60"))
+    arc = arcs.by_name("inv_1")[0]
+    chosen = timing.Set(arc, arc.side_states[0])
+    edges = timing.Edges({"rise": 20e-12, "fall": 15e-12}, {"rise": 30e-12, "fall": 20e-12}, {}, True)
+    engine, failed = FailingEngine(), {}
+    timing.simulate([(chosen, [(0.01, 0.002)], timing.Estimate((1e-15, 1e-12), (edges, edges)))], bench, engine, "test", failed)
+    assert list(failed) == [(chosen, (0.01, 0.002))]
+    assert "alter cload = 2e-15" in engine.batches[0].deck
+
+
+def test_failed_deck_leaves_its_points_out_with_the_reason():
+    from robustmargin import arcs, kit
+    corner = kit.corner("ss_125C_1v60")
+    bench = timing.Bench(corner, kit.header("ss_100C_1v60"))
+    arc = arcs.by_name("inv_1")[0]
+    chosen = timing.Set(arc, arc.side_states[0])
+    failed = {}
+    found = timing.simulate([(chosen, [(0.01, 0.001), (0.1, 0.01)], None)], bench, FailingEngine(), "test", failed)
+    assert found == {}
+    assert set(failed) == {(chosen, (0.01, 0.001)), (chosen, (0.1, 0.01))}
+    assert failed[chosen, (0.01, 0.001)].startswith("its ngspice run failed: ")
+
+
+def test_cell_without_committed_lists_is_refused(monkeypatch):
+    from robustmargin import cells, kit
+    committed = {("sky130_fd_sc_hd__nand2_1", "ss_125C_1v60"): ((0.01, 0.1), (0.001, 0.01))}
+    monkeypatch.setattr(cells, "grids", lambda: committed)
+    with pytest.raises(TimingError, match="refine"):
+        timing.committed_grid(cells.cell("inv_1"), kit.corner("ss_125C_1v60"))
+    assert timing.committed_grid(cells.cell("nand2_1"), kit.corner("ss_125C_1v60")) == ((0.01, 0.1), (0.001, 0.01))
+
+
+@pytest.mark.parametrize("text", [
+    '["inv1@ss_125C_1v60"]\nslews = [0.01, 0.1]\nloads = [0.001, 0.01]\n',
+    '["inv_1@ss_125C"]\nslews = [0.01, 0.1]\nloads = [0.001, 0.01]\n',
+    '["inv_1@ss_125C_1v60"]\nslews = [0.1, 0.01]\nloads = [0.001, 0.01]\n',
+    '["inv_1@ss_125C_1v60"]\nslews = [0.01, 0.1]\n',
+    '["inv_1@ss_125C_1v60"\nslews = [0.01, 0.1]\n',
+])
+def test_misspelt_or_garbled_grid_file_raises(tmp_path, text):
+    from robustmargin import cells
+    path = tmp_path / "grids.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        cells.grids(path)
+
+
+def test_missing_grid_file_raises(tmp_path):
+    from robustmargin import cells
+    with pytest.raises(ValueError, match="missing"):
+        cells.grids(tmp_path / "absent.toml")
