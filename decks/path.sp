@@ -15,7 +15,7 @@
 
 vpower  vpwr 0 {vdd}
 vground vgnd 0 0
-vin     in   0 pwl({wave})
+vin     in   0 pwl(0 0 1 0)
 
 * ------------------------------------------------------------------------------
 * Chain and load
@@ -30,9 +30,9 @@ cload out 0 {load}
 
 .control
 set filetype=binary
+set appendwrite
 save {saved}
-{transient}
-{write}
+{runs}
 quit
 .endc
 .end

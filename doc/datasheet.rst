@@ -79,14 +79,14 @@ The library built so far holds sky130_fd_sc_hd__inv_1, __nand2_1, __o21ai_2 and 
 3.1 Testbench
 ~~~~~~~~~~~~~
 
-Each arc under each side state is one testbench, ``decks/timing.sp``. A side state is an assignment of the other inputs under which the output depends on the driven pin, and all of them are derived from the cell's function. The driven input is a straight ramp whose 20 to 80 % time equals the table's slew, as the shipped header's thresholds and ``slew_derate_from_library`` define it. The input rises, the output settles, and the input falls, so that one transient gives both output edges. The load is a capacitor on the output, and the supply pins ``VPWR`` and ``VPB`` are at vdd, ``VGND`` and ``VNB`` at 0 V.
+Each arc under each side state is one testbench, ``decks/timing.sp``. A side state is an assignment of the other inputs under which the output depends on the driven pin, and all of them are derived from the cell's function. The driven input is a straight ramp whose 20 to 80 % time equals the table's slew, as the shipped header's thresholds and ``slew_derate_from_library`` define it. Each grid point runs two transients, one for the rising and one for the falling input, and each starts from its own DC operating point. Note that a single transient with both edges is not used, because the second edge would start from the charge that the first left on inner nodes. The pull-up stack of o21ai_2 shows this, as section 3 of the design review gives. The load is a capacitor on the output, and the supply pins ``VPWR`` and ``VPB`` are at vdd, ``VGND`` and ``VNB`` at 0 V.
 
 Every deck includes the corner's section of the combined model library and the cell's re-emitted subcircuit, and sets ``.temp`` from the corner. A deck without exactly one ``.temp`` line is an error, since ngspice would run it at 27 C. The integration settings are ``method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`` with KLU.
 
 3.2 Batches, windows and steps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A deck carries a batch of up to 48 points of one testbench. Its control block sets each point's input ramp and load with ``alter``, runs the point's own ``tran``, writes one rawfile with the input, the output and the input current, and never calls ``reset``. Each point's window after an input edge is the ramp plus twice the expected delay plus four expected output transitions plus 50 ps, and its maximum step is a fiftieth of the longer of the ramp and the expected output transition. The expectations come from a probe of the testbench at the least slew and at the lightest and heaviest loads, interpolated linearly in load. A point whose output has not settled within 2 % of vdd at the end of a window is run again with a window twice as long, at most twice, and then the run fails.
+A deck carries a batch of up to 48 points of one testbench. Its control block sets each point's load and input ramps with ``alter``, runs the point's two transients, appends both to one rawfile with the input, the output and the input current, and never calls ``reset``. The window of each transient is the ramp plus twice the expected delay plus four expected output transitions plus 50 ps, and its maximum step is a fiftieth of the longer of the ramp and the expected output transition. The expectations come from a probe of the testbench at the least slew and at the lightest and heaviest loads, interpolated linearly in load. A point whose output has not settled within 2 % of vdd at the end of a window is run again with windows twice as long, at most twice. A point that still fails, or whose deck fails, leaves its arc out of the library with the reason.
 
 3.3 Runs and cache
 ~~~~~~~~~~~~~~~~~~
@@ -127,7 +127,7 @@ The project's own checks of a written library are given in the table below. Each
      - ``robustmargin characterise``
      - every arc left out stands on ``signoff/pending``, and no other arc does
 
-The unseen-point check simulates the centre of every grid cell in a full run, and in CI a fixed subset of eight centres a table that holds the last interval of each axis. An arc whose table misses is left out of the Liberty file and listed by name with its measured error. The ``signoff`` command then judges each library as ``signoff/robustmargin.toml`` configures it. Only ``SIGNOFF PASS`` is signed off.
+The unseen-point check simulates the centre of every grid cell in a full run, and in CI a fixed subset of eight cells a table that holds the last interval of each axis. Each chosen cell is also judged at a third and at two thirds of its diagonal. An arc whose table misses is left out of the Liberty file and listed by name with its measured error. The ``signoff`` command then judges each library as ``signoff/robustmargin.toml`` configures it. Only ``SIGNOFF PASS`` is signed off.
 
 5 Measured figures
 ------------------
@@ -165,7 +165,7 @@ The full run simulated the centre of every grid cell of every table at the three
 6 Limits of the checks
 ----------------------
 
-The refinement judged the same cell centres against half of the bound, so the unseen-point check confirms the committed index lists with fresh runs at those centres. It does not test points that the refinement never saw. Off-centre points are judged only by the ``signoff`` arcs check, which draws one point between grid points for each table.
+The refinement judged the cell centres against half of the bound, so at the centres the unseen-point check repeats the refinement's own runs. The points at a third and at two thirds of each diagonal are the ones that the refinement never simulated. Other points between the grid points are judged only by the ``signoff`` arcs check, which draws one such point for each table.
 
 Pin capacitance is compared by ``signoff`` within a factor of 1.35 only. The project compares it once with the integrated input current of an independent deck, ``tests/test_timing_point.py``, within 3 %.
 

@@ -100,3 +100,53 @@ The four cases below came from a second reading of the plan. Each was probed by 
      - high
      - The noise load axis must run to the last load index of the cell's delay tables, for immunity and propagated noise, and the playback must hold its last interval.
      - pending (``plan:noise:grid``)
+
+3 Design changes against the plan
+---------------------------------
+
+The design changes made while building the pipeline were reviewed once against the plan. Each finding is given below with the fix taken. Findings D1 and D2 were shown by ngspice runs of the review, and D3 by two OpenSTA sessions. D4 to D7 were found by reading the code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - D1
+     - The falling input edge of a testbench started from the state that the rising edge left. The pull-up stack of o21ai_2 under A1=1 A2=0 kept charge on its inner node, so the B1 rise transition was 6.8 % below a start from the operating point at 22 of 195 entries at ss_125C_1v60, and it moved with the window length.
+     - high
+     - Each input edge is a transient of its own from its own operating point, and both are written as two plots of one rawfile. This replaces the plan's one transient for both edges, at the cost of a second operating point a grid point.
+     - ``tests/test_timing_point.py::test_rise_after_a_fall_starts_from_the_operating_point``, ``tests/test_decks.py::test_each_input_edge_is_a_transient_of_its_own``; the refinement and the CI run of section 5 of the datasheet.
+   * - D2
+     - The unseen-point check judged the same cell centres that the refinement had simulated with the same windows, so it could not fail on a committed grid.
+     - medium
+     - Each chosen cell is also judged at a third and at two thirds of its diagonal, points that the refinement never simulates.
+     - ``tests/test_timing_tables.py::test_unseen_points_hold_each_centre_and_two_points_off_it``; the full run.
+   * - D3
+     - The written library takes the kit's library name, and OpenSTA times a cell with whichever file of that name it read last, so the mapping and path checks would accept the kit's own tt file.
+     - low
+     - Both checks refuse a Liberty file that the project's writer did not write. The name is kept, so that the file is a drop-in for the kit's.
+     - ``tests/test_liberty.py::test_only_written_libraries_are_accepted``
+   * - D4
+     - The fault build runs with the unseen-point check off, so an arc listed on the pending list would be kept and the comparison would fail the build.
+     - low
+     - With the check off, the comparison is not made and a note says so.
+     - The faults check of every CI run.
+   * - D5
+     - The cache key did not hold the ngspice start-up file, so a change of its settings would be served old rawfiles.
+     - low
+     - The start-up file's text is part of the key.
+     - ``tests/test_runner.py::test_key_holds_the_start_up_file``
+   * - D6
+     - A cell and corner without refined lists fell back to the kit's lists, and a misspelt entry of the grid file went unnoticed.
+     - low
+     - Characterisation refuses a cell and corner without committed lists, and the grid file's entries are checked.
+     - ``tests/test_timing_tables.py::test_cell_without_committed_lists_is_refused``, ``test_misspelt_or_garbled_grid_file_raises``
+   * - D7
+     - One failed deck stopped the whole corner, where the plan leaves out only the arc it served.
+     - low
+     - A failed deck's points are recorded with the reason, the arcs they serve are left out, and the pending list must name them.
+     - ``tests/test_timing_tables.py::test_failed_deck_leaves_its_points_out_with_the_reason``, ``tests/test_runner.py::test_keep_going_returns_the_failure_in_place``

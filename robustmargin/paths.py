@@ -400,17 +400,22 @@ class Bench:
         """Full ramp times of the rising and the falling input."""
         return tuple(measure.ramp_time(SLEW_NS * 1e-9, self.thresholds, rising) for rising in (True, False))
 
-    def times(self, window):
-        """Input fall time and stop time of a point."""
-        start = START_NS * 1e-9
-        return start + window, float(decks.number(start + 2 * window))
+    def stop(self, window):
+        """Stop time of each transient, as the deck rounds it."""
+        return float(decks.number(START_NS * 1e-9 + window))
 
     def deck(self, chain, window):
-        rise_ramp, fall_ramp = self.ramps()
-        start = START_NS * 1e-9
-        fall, stop = self.times(window)
-        step = min(rise_ramp, fall_ramp) / 50
-        wave = [(0, 0), (start, 0), (start + rise_ramp, self.vdd), (fall, self.vdd), (fall + fall_ramp, 0)]
+        start, stop = START_NS * 1e-9, self.stop(window)
+        ramps = self.ramps()
+        step = min(ramps) / 50
+
+        # Each input edge is its own transient from its own operating point
+        runs = []
+        for (low, high), ramp in zip(((0, self.vdd), (self.vdd, 0)), ramps):
+            runs += [decks.alter_pwl("vin", [(0, low), (start, low), (start + ramp, high)]),
+                     decks.transient(stop, step),
+                     decks.write("path.raw", VECTORS),
+                     "destroy all"]
 
         # Subcircuits, one include each
         wires, includes, stages, written = nets(chain), [], [], {}
@@ -433,33 +438,31 @@ class Bench:
 
         title = f"robustmargin path {self.corner.name} {chain.name} window {window * 1e9:.6g} ns"
         text = decks.render("path", self.corner, {
-            "title":     title,
-            "includes":  "\n".join(includes),
-            "wave":      " ".join(f"{decks.number(time)} {decks.number(volts)}" for time, volts in wave),
-            "stages":    "\n".join(stages),
-            "load":      decks.number(chain.load_ff * 1e-15),
-            "saved":     " ".join(VECTORS),
-            "transient": decks.transient(stop, step),
-            "write":     decks.write("path.raw", VECTORS),
+            "title":    title,
+            "includes": "\n".join(includes),
+            "stages":   "\n".join(stages),
+            "load":     decks.number(chain.load_ff * 1e-15),
+            "saved":    " ".join(VECTORS),
+            "runs":     "\n".join(runs),
         })
-        return runner.Batch(text, ("path.raw",), (stop,), VECTORS, title)
+        return runner.Batch(text, ("path.raw",), ((stop, stop),), VECTORS, title)
 
     def measure(self, path, chain, window):
         """{input edge: delay in s} of one point, or None when the output did not settle."""
-        plot = rawfile.read_one(path)
-        time, vin, vout = (plot[name].real for name in ("time", *VECTORS))
+        plots = rawfile.read(path)
+        if len(plots) != 2:
+            raise PathError(f"{path} holds {len(plots)} plots, not one for each input edge")
         start = START_NS * 1e-9
-        fall, stop = self.times(window)
-
-        # The deck rounds the stop time, so the last sample may lie a hair before it
-        stop = min(stop, float(time[-1]))
         delays = {}
-        for edge, begin, end in (("rise", start, fall), ("fall", fall, stop)):
+        for edge, plot in zip(EDGES, plots):
+            time, vin, vout = (plot[name].real for name in ("time", *VECTORS))
+            # The deck rounds the stop time, so the last sample may lie a hair before it
+            end = float(time[-1])
             rises = output_rises(chain, edge == "rise")
             if not measure.settled(time, vout, self.vdd if rises else 0.0, SETTLED * self.vdd, end):
                 return None
             delays[edge] = measure.delay(time, vin, vout, self.vdd, edge == "rise", rises, self.thresholds,
-                                         begin, end)
+                                         start, end)
         return delays
 
 

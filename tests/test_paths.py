@@ -316,37 +316,39 @@ class WaveEngine:
     def run(self, batches, stage):
         files = []
         for at, batch in enumerate(batches):
-            self.stops.append(batch.stops[0])
+            stop = batch.stops[0][0]
+            assert batch.stops[0] == (stop, stop)
+            self.stops.append(stop)
             path = self.build / f"wave-{len(self.stops)}-{at}.npy"
-            np.save(path, self.waves(batch.stops[0]))
+            np.save(path, np.stack([self.waves(stop, rises) for rises in (True, False)]))
             files.append((path,))
         return files
 
-    def waves(self, stop):
-        """Input and output of an inverting chain, the output edges at the given delays."""
+    def waves(self, stop, rises):
+        """Input and output of an inverting chain for one input edge, the output edge at the given delay."""
         vdd, start = self.bench.vdd, paths.START_NS * 1e-9
-        rise_ramp, fall_ramp = self.bench.ramps()
-        fall = start + (stop - start) / 2
-        time = np.linspace(0.0, stop, 200001)
-        vin = np.interp(time, [0, start, start + rise_ramp, fall, fall + fall_ramp, stop], [0, 0, vdd, vdd, 0, 0])
-        rise_at = start + rise_ramp / 2 + self.delays["rise"]
-        fall_at = fall + fall_ramp / 2 + self.delays["fall"]
+        ramp = self.bench.ramps()[0 if rises else 1]
+        low, high = (0, vdd) if rises else (vdd, 0)
+        time = np.linspace(0.0, stop, 100001)
+        vin = np.interp(time, [0, start, start + ramp, stop], [low, low, high, high])
+        at = start + ramp / 2 + self.delays["rise" if rises else "fall"]
         edge = 20e-12
-        vout = np.interp(time, [0, rise_at - edge, rise_at + edge, fall_at - edge, fall_at + edge, stop],
-                         [vdd, vdd, 0, 0, vdd, vdd])
+        vout = np.interp(time, [0, at - edge, at + edge, stop], [high, high, low, low])
         if self.delays.get("stuck"):
-            vout = np.full_like(time, vdd)
+            vout = np.full_like(time, high)
         return np.vstack((time, vin, vout))
 
 
-def wave_plot(path):
-    time, vin, vout = np.load(path)
-    return rawfile.Plot("made up", "", "Transient Analysis", "real", ["time", "v(in)", "v(out)"], [],
-                        {"time": time, "v(in)": vin, "v(out)": vout}, time.size, str(path))
+def wave_plots(path):
+    plots = []
+    for time, vin, vout in np.load(path):
+        plots.append(rawfile.Plot("made up", "", "Transient Analysis", "real", ["time", "v(in)", "v(out)"], [],
+                                  {"time": time, "v(in)": vin, "v(out)": vout}, time.size, str(path)))
+    return plots
 
 
 def test_delays_are_measured_from_the_waveforms(tmp_path, monkeypatch):
-    monkeypatch.setattr(rawfile, "read_one", wave_plot)
+    monkeypatch.setattr(rawfile, "read", wave_plots)
     chosen = paths.library(made_up_liberty(tmp_path))
     engine = WaveEngine(tmp_path, paths.Bench(chosen, tmp_path), {"rise": 0.1e-9, "fall": 0.23e-9})
     chain = CHAIN["buf_o21ai_nand_inv"]
@@ -356,12 +358,12 @@ def test_delays_are_measured_from_the_waveforms(tmp_path, monkeypatch):
 
 
 def test_output_that_does_not_settle_raises_after_longer_windows(tmp_path, monkeypatch):
-    monkeypatch.setattr(rawfile, "read_one", wave_plot)
+    monkeypatch.setattr(rawfile, "read", wave_plots)
     chosen = paths.library(made_up_liberty(tmp_path))
     engine = WaveEngine(tmp_path, paths.Bench(chosen, tmp_path), {"rise": 0.1e-9, "fall": 0.1e-9, "stuck": True})
     with pytest.raises(PathError, match="did not settle"):
         paths.ngspice_delays(chosen, (CHAIN["buf_o21ai_nand_inv"],), engine)
-    windows = [(stop - paths.START_NS * 1e-9) / 2 for stop in engine.stops]
+    windows = [stop - paths.START_NS * 1e-9 for stop in engine.stops]
     assert windows == pytest.approx([4e-9, 8e-9, 16e-9])
 
 
