@@ -45,3 +45,4 @@ The `robustmargin` command has the subcommands below.
 | `robustmargin refine` | refines the index lists by the midpoint check and rewrites `robustmargin/grids.toml`; it runs outside CI |
 | `robustmargin map` | maps a small design onto each written Liberty file with Yosys |
 | `robustmargin paths` | times short chains of cells with OpenSTA and with ngspice, and compares them |
+| `robustmargin report` | writes the short timing report `reports/timing.md` from the written tables |
