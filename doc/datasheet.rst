@@ -135,32 +135,34 @@ The unseen-point check simulates the centre of every grid cell in a full run, an
 5.1 CI sample
 ~~~~~~~~~~~~~
 
-The figures below come from the CI job ``.ci/run`` on a fresh clone of commit bda4894, run on 2026-12-19 with an empty ``HOME`` and bound to two cores by ``taskset -c 0,1``. The job's own printout is the source of each figure.
+The figures below come from the CI job ``.ci/run`` on a fresh clone of commit 81efa8d, run on 2026-12-19 with an empty ``HOME`` and bound to two cores by ``taskset -c 0,1``. The job's own printout is the source of each figure.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - value
-   * - wall time of the whole job on 2 cores
-     - 10 min 24 s
+   * - wall time of the whole job on 2 cores (limit 60 min, plan 40 min)
+     - 8 min 57 s
+   * - tests
+     - 512 passed
    * - ``signoff run signoff/robustmargin.toml``
      - SIGNOFF PASS, arcs 189 of 189 items passed
    * - kit median error at tt_025C_1v80 (limit 25 %)
-     - 7.95 % over 4724 entries, buf_8 furthest at 14.8 %
+     - 7.68 % over 4724 entries, buf_8 furthest at 14.8 %
    * - planted fault, temperature left at 25 C
      - caught by ``arcs`` on o21ai_2 at ss_125C_1v60 (+6.9 % against 5 %)
    * - whole paths, largest error (limit 10 %)
-     - 4.93 %, at ss_150C_1v60
+     - 4.82 %, at ss_125C_1v60
    * - mapping of the comparator
      - 36 cells at each corner, of inv_1, nand2_1 and o21ai_2
    * - rawfile cache after the job
-     - 112 MB in 129 decks
+     - 110 MB, 5816 rawfiles in 186 decks
 
 5.2 Full run
 ~~~~~~~~~~~~
 
-The full run simulated the centre of every grid cell of every table at the three corners. It ran as 2026-12-19T21:59Z of commit bda4894 in 3 min 7 s on 8 cores, and again as 2026-12-19T22:03Z of commit 5b44268, whose identical decks the cache served. Its figures are in the timing report, written by ``robustmargin report`` from the second. Every arc passed, and the worst table of any arc reached 0.50 of its bound.
+The full run judged every grid cell of every table at the three corners, each at its centre and at a third and two thirds of its diagonal. It ran as 2026-12-19T22:48Z of commit c15ca99 in 4 min 28 s on 8 cores. Its figures are in the timing report, which ``robustmargin report`` wrote from that run. Every arc passed, and the worst table of any arc reached 0.50 of its bound. The refinement that made the committed index lists ran as 2026-12-19T22:30Z of commit ebbb9a3 in 5 min 46 s on 8 cores.
 
 6 Limits of the checks
 ----------------------

@@ -7,7 +7,7 @@ import json
 
 from robustmargin import cells, liberty
 
-CHECKS = {"full": "every cell centre", "ci": "the fixed CI subset", "none": "not run"}
+CHECKS = {"full": "every grid cell", "ci": "the fixed CI subset of grid cells", "none": "no point"}
 
 
 class ReportError(ValueError):
@@ -39,7 +39,8 @@ def render(results, command):
     lines = ["# Timing report",
              "",
              "This report is written by `robustmargin report` (robustmargin/report.py) from the tables of the run "
-             f"{' and '.join(runs)}, made by `{command}`. The unseen-point check simulated {' and '.join(checks)}.",
+             f"{' and '.join(runs)}, made by `{command}`. The unseen-point check simulated {' and '.join(checks)}, "
+             "each at its centre and at a third and two thirds of its diagonal.",
              "",
              "## 1 Grids and unseen points",
              "",
