@@ -91,7 +91,7 @@ A deck carries a batch of up to 48 points of one testbench. Its control block se
 3.3 Runs and cache
 ~~~~~~~~~~~~~~~~~~
 
-Each worker runs one ngspice process with ``num_threads=1`` in its own folder. The cache key of a deck is the SHA-256 of its text, the contents of every file it includes, and the ngspice version line. A run is good only when ngspice exits 0, its log holds no error line, and every rawfile reads completely with its vectors and its stop time. A good run's rawfiles are moved into the cache under a temporary name and renamed. A failed run raises with its deck and the tail of its log, is kept under ``build/failed``, and is never cached.
+Each worker runs one ngspice process with ``num_threads=1`` in its own folder. The cache key of a deck is the SHA-256 of its text, the contents of every file it includes, the ngspice start-up file and the ngspice version line. A run is good only when ngspice exits 0, its log holds no error line, and every rawfile reads completely with its vectors and its stop time. A good run's rawfiles are moved into the cache under a temporary name and renamed. A failed run raises with its deck and the tail of its log, is kept under ``build/failed``, and is never cached.
 
 3.4 Measures and tables
 ~~~~~~~~~~~~~~~~~~~~~~~

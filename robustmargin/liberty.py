@@ -235,7 +235,7 @@ def write(path, corner, header, results, run):
              f"header conventions of {header.library}."]
     if corner.extrapolated:
         notes.append(f"Corner {corner.name} is a model extrapolation.")
-    checks = {"full": "at every cell centre", "ci": "at the fixed CI subset of cell centres", "none": "not run"}
+    checks = {"full": "at every grid cell", "ci": "at the fixed CI subset of grid cells", "none": "not run"}
     for result in sorted(results, key=lambda result: result["cell"]):
         notes.append(f"{result['cell']}: {result['grid']} index lists, unseen-point check "
                      f"{checks[result['unseen_check']]}, run {result['run']}.")

@@ -116,7 +116,7 @@ def from_worker(path, build=cells.BUILD):
 
 
 def cache_key(deck, build=cells.BUILD):
-    """SHA-256 of the deck, every file it includes and the ngspice version."""
+    """SHA-256 of the deck, every file it includes, the start-up file and the ngspice version."""
     digest = hashlib.sha256(ngspice_version().encode() + b"\0" + SPICEINIT.encode() + b"\0" + deck.encode())
     for path, section in included(deck):
         if not path.is_absolute():

@@ -110,17 +110,23 @@ class Bench:
         self.header     = header
         self.thresholds = measure.Thresholds.from_header(header)
         self.vdd        = corner.vdd
+        self.netlists   = {}
+
+    def netlist(self, cell):
+        """The re-emitted subcircuit of a cell, written once a bench."""
+        if cell.name not in self.netlists:
+            self.netlists[cell.name] = (netlist.read(cell.name).ports, netlist.write(cell.name))
+        return self.netlists[cell.name]
 
     def ramp(self, slew):
         return measure.ramp_time(slew * self.header.time_unit, self.thresholds, True)
 
     def deck(self, chosen, points, title):
         cell = cells.cell(chosen.arc.cell)
-        subcircuit = netlist.read(cell.name)
-        path = netlist.write(cell.name)
+        ports, path = self.netlist(cell)
         held = [f"vhold_{pin.lower()} {pin.lower()} 0 {self.vdd * level:g}" for pin, level in chosen.side.levels]
         nodes = []
-        for port in subcircuit.ports:
+        for port in ports:
             if port == chosen.arc.related:
                 nodes.append("in")
             elif port == cell.output:
