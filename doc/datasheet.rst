@@ -81,17 +81,19 @@ The library built so far holds sky130_fd_sc_hd__inv_1, __nand2_1, __o21ai_2 and 
 
 Each arc under each side state is one testbench, ``decks/timing.sp``. A side state is an assignment of the other inputs under which the output depends on the driven pin, and all of them are derived from the cell's function. The driven input is a straight ramp whose 20 to 80 % time equals the table's slew, as the shipped header's thresholds and ``slew_derate_from_library`` define it. Each grid point runs two transients, one for the rising and one for the falling input, and each starts from its own DC operating point. Note that a single transient with both edges is not used, because the second edge would start from the charge that the first left on inner nodes. The pull-up stack of o21ai_2 shows this, as section 3 of the design review gives. The load is a capacitor on the output, and the supply pins ``VPWR`` and ``VPB`` are at vdd, ``VGND`` and ``VNB`` at 0 V.
 
-Every deck includes the corner's section of the combined model library and the cell's re-emitted subcircuit, and sets ``.temp`` from the corner. A deck without exactly one ``.temp`` line is an error, since ngspice would run it at 27 C. The integration settings are ``method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`` with KLU.
+Every deck loads a model file that holds the corner's process section of the combined model library alone, includes the cell's re-emitted subcircuit, and sets ``.temp`` from the corner. The model file is written into ``build/models`` by the kit reader. It holds the section's lines as the PDK gives them, with each ``.include`` pointing at the PDK's own file by its absolute path. Note that ngspice takes several seconds to read a ``.lib`` call into the combined library with its 19 sections, and a fraction of a second to read the same section alone, with identical waveforms. A deck without exactly one ``.temp`` line is an error, since ngspice would run it at 27 C. The integration settings are ``method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`` with KLU.
 
 3.2 Batches, windows and steps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A deck carries a batch of up to 48 points of one testbench. Its control block sets each point's load and input ramps with ``alter``, runs the point's two transients, appends both to one rawfile with the input, the output and the input current, and never calls ``reset``. The window of each transient is the ramp plus twice the expected delay plus four expected output transitions plus 50 ps, and its maximum step is a fiftieth of the longer of the ramp and the expected output transition. The expectations come from a probe of the testbench at the least slew and at the lightest and heaviest loads, interpolated linearly in load. A point whose output has not settled within 2 % of vdd at the end of a window is run again with windows twice as long, at most twice. A point that still fails, or whose deck fails, leaves its arc out of the library with the reason.
+A deck carries a batch of up to 256 points of one testbench, cell and corner. A testbench with more points is split into even chunks, and the split never depends on the number of workers, so neither do the decks and their cache keys. Its control block sets each point's load and input ramps with ``alter``, runs the point's two transients, appends both to one rawfile with the input, the output and the input current, and never calls ``reset``. The window of each transient is the ramp plus twice the expected delay plus four expected output transitions plus 50 ps, and its maximum step is a fiftieth of the longer of the ramp and the expected output transition. The expectations come from a probe of the testbench at the least slew and at the lightest and heaviest loads, interpolated linearly in load. A point whose output has not settled within 2 % of vdd at the end of a window is run again with windows twice as long, at most twice. A point that still fails, or whose deck fails, leaves its arc out of the library with the reason.
 
 3.3 Runs and cache
 ~~~~~~~~~~~~~~~~~~
 
-Each worker runs one ngspice process with ``num_threads=1`` in its own folder. The cache key of a deck is the SHA-256 of its text, the contents of every file it includes, the ngspice start-up file and the ngspice version line. A run is good only when ngspice exits 0, its log holds no error line, and every rawfile reads completely with its vectors and its stop time. A good run's rawfiles are moved into the cache under a temporary name and renamed. A failed run raises with its deck and the tail of its log, is kept under ``build/failed``, and is never cached.
+Each worker runs one ngspice process with ``num_threads=1`` in its own folder. The cache key of a deck is the SHA-256 of its text, the contents of every file it includes, the ngspice start-up file and the ngspice version line. The included files are the model file, every PDK file that it includes, and the cell's subcircuit. A run is good only when ngspice exits 0, its log holds no error line, and every rawfile reads completely with its vectors and its stop time. A good run's rawfiles are moved into the cache under a temporary name and renamed. A failed run raises with its deck and the tail of its log, is kept under ``build/failed``, and is never cached.
+
+A cache entry is read back by the same test before it is used. An entry that fails it is reported with its reason, removed, and run again. Each ngspice process runs in a process group of its own. On SIGINT or SIGTERM the runner ends every ngspice process it started, starts no new one, caches nothing from the runs it ended, removes its run folder and exits with status 128 plus the signal number. Note that ngspice itself ends a transient early on SIGINT and exits 0 with a cut-off rawfile, which is why the terminal's SIGINT is kept away from it.
 
 3.4 Measures and tables
 ~~~~~~~~~~~~~~~~~~~~~~~

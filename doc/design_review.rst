@@ -93,7 +93,7 @@ The four cases below came from a second reading of the plan. Each was probed by 
    * - R3
      - The disabled Z of ebufn_2 rests at 1.202 V with A high at ss_125C_1v60, so a full dip on TE_B never takes it across 0.8 V. From a Z preset to 0 V and released, a dip of 1.005 V flips it.
      - high
-     - Noise runs with TE_B resting high must preset Z at the rail opposite A and release it before the glitch, in the search and in the playback.
+     - Noise runs with TE_B resting high must preset Z at the rail opposite A and release it before the glitch, in the search and in the playback. Finding P4 of section 5 replaces the released preset with a keeper.
      - pending (``plan:noise:three_state_start``)
    * - R4
      - Immunity above the fifth load was extrapolated. For B1 of o21ai_2 at 1.0 ns, the line through the fourth and fifth loads gives 1.700 V at the sixth against 1.561 V simulated, 139 mV optimistic against a 78 mV bound.
@@ -150,3 +150,68 @@ The design changes made while building the pipeline were reviewed once against t
      - low
      - A failed deck's points are recorded with the reason, the arcs they serve are left out, and the pending list must name them.
      - ``tests/test_timing_tables.py::test_failed_deck_leaves_its_points_out_with_the_reason``, ``tests/test_runner.py::test_keep_going_returns_the_failure_in_place``
+
+4 Findings after the first build
+--------------------------------
+
+The first build was run again from a clean clone and read against the plan. The two findings below changed the plan. Each is given with the fix taken in the design and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - B1
+     - The written output pins carried neither ``max_capacitance`` nor ``max_transition``, while the kit writes both on every output. OpenSTA then flagged no load beyond the characterised range.
+     - medium
+     - Every output pin carries both, by the rule that the shipped tables of the nearest shipped corner follow, applied to the project's own transition tables.
+     - OUTPUT_LIMIT_TESTS
+   * - B2
+     - A ``.lib`` call into the combined model library, with its 19 sections, took 5.7 to 9 s, so model loading took almost all of a run.
+     - high
+     - Each deck loads a one-section model file, generated into ``build/models`` from the kit's combined library with absolute include paths. A deck holds up to 256 points of one testbench, cell and corner, split into even chunks without regard to the number of workers.
+     - ``tests/test_models.py::test_model_file_gives_identical_waveforms_at_tt_ss_and_ff``, ``test_missing_or_garbled_section_name_fails``, ``test_cache_key_follows_the_model_file_and_its_includes``, ``tests/test_timing_tables.py::test_decks_of_a_table_do_not_depend_on_the_workers``; the table comparison and the benchmark of section 5 of the datasheet.
+
+5 Review of the changed plan
+----------------------------
+
+The changed plan was reviewed once more, and five findings came back. Four concern parts that are not built yet, so the rule stands in the reason of the pending row named, until the part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - P1
+     - A narrow glitch lifts the output beyond its own rail by more than it dips it, so a propagated height taken on the larger side gives the harmless overshoot, and the width jumps where the smaller side crosses half height.
+     - high
+     - The bump is measured toward the rail that the glitch pushes the output to, with its width on that side, and a test must hold a two-sided bump.
+     - pending (``plan:noise:propagated``)
+   * - P2
+     - The immunity knee runs diagonally across the whole grid, so a CI sample on a few shipped loads missed the bound at the load midpoints.
+     - high
+     - Noise grids are refined outside CI and committed as fixed lists, and the CI sample is drawn from them.
+     - pending (``plan:noise:grid``)
+   * - P3
+     - The loss trace had no mobility term, and the threshold terms alone gave ten times the loss of o21ai_2 B1 from 100 C to 125 C.
+     - high
+     - A mobility step through ``mulu0``, a parameter change for each W bin, and a direct cross-check through a generated ``mulu0`` term.
+     - pending (``plan:attribution:perturbations``, ``plan:attribution:loss_trace``, ``plan:attribution:cross_check``)
+   * - P4
+     - A released preset of the disabled ebufn_2 output floats after a TE_B dip, so its propagated height depends on the stop time.
+     - high
+     - Z is held at the rail opposite A through the 10 kOhm keeper of the disable run, in the search and in the playback.
+     - pending (``plan:noise:three_state_start``)
+   * - P5
+     - The budget counted one transient for both edges and a rate far above the measured one.
+     - medium
+     - The budget is recounted at measured rates, and the CI run timed on two cores overrides it.
+     - The timed CI run of section 5 of the datasheet.

@@ -16,6 +16,10 @@ GRIDS       = pathlib.Path(__file__).resolve().parent / "grids.toml"
 CORNER      = re.compile(r"(tt|ss|ff)_n?\d+C_\dv\d\d")
 
 
+class CellError(ValueError):
+    pass
+
+
 @dataclasses.dataclass(frozen=True)
 class Cell:
     name:     str
@@ -55,7 +59,7 @@ def cell(name):
     """The table entry of a cell, by full or short name."""
     full = name if name.startswith(PREFIX) else PREFIX + name
     if full not in CELLS:
-        raise KeyError(f"{name} is not a cell of the plan")
+        raise CellError(f"{name} is not a cell of the plan")
     return CELLS[full]
 
 

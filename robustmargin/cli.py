@@ -6,6 +6,7 @@
 import argparse
 import datetime
 import json
+import signal
 import subprocess
 import sys
 
@@ -77,7 +78,7 @@ def corners_command(arguments):
 
 def characterise_command(arguments):
     names = [cells.cell(name).name for name in arguments.cell] or list(cells.BUILT)
-    corner_names = arguments.corner or [corner.name for corner in kit.NEW_CORNERS]
+    corner_names = [kit.corner(name).name for name in arguments.corner] or [corner.name for corner in kit.NEW_CORNERS]
     run = run_name()
     work = runner.Runner(jobs=arguments.jobs)
     print(f"run {run}: {len(names)} cells at {', '.join(corner_names)}, unseen-point check {arguments.unseen}", flush=True)
@@ -121,7 +122,7 @@ def characterise_command(arguments):
 def refine_command(arguments):
     from robustmargin import refine
     names = [cells.cell(name).name for name in arguments.cell] or list(cells.BUILT)
-    corner_names = arguments.corner or ["tt_025C_1v80", *(corner.name for corner in kit.NEW_CORNERS)]
+    corner_names = [kit.corner(name).name for name in arguments.corner] or ["tt_025C_1v80", *(corner.name for corner in kit.NEW_CORNERS)]
     run = run_name()
     work = runner.Runner(jobs=arguments.jobs)
     found = []
@@ -138,7 +139,7 @@ def refine_command(arguments):
 
 def report_command(arguments):
     from robustmargin import report
-    corner_names = arguments.corner or ["tt_025C_1v80", *(corner.name for corner in kit.NEW_CORNERS)]
+    corner_names = [kit.corner(name).name for name in arguments.corner] or ["tt_025C_1v80", *(corner.name for corner in kit.NEW_CORNERS)]
     text = report.render(report.gather(corner_names), arguments.command_line)
     path = cells.ROOT / arguments.output
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -161,6 +162,18 @@ def map_command(arguments):
     for path in paths:
         liberty.require_written(path)
     return mapping.main(paths)
+
+
+def bench_command(arguments):
+    from robustmargin import bench
+    print(f"run {run_name()}", flush=True)
+    try:
+        figures, cpu, allowed = bench.run(arguments.points, arguments.naive)
+    except bench.BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(bench.report(figures, cpu, allowed)))
+    return 0
 
 
 # ------------------------------------------------------------------------------
@@ -196,10 +209,29 @@ def main(argv=None):
     summary.add_argument("--command-line", required=True, help="the characterise command that made the tables")
     summary.add_argument("--output", default="reports/timing.md", help="the report, relative to the repository")
 
+    speed = commands.add_parser("bench", help="time the runner against one ngspice run a point, on one core")
+    speed.add_argument("--points", type=int, default=None, help="the first N grid points of inv_1 (default all)")
+    speed.add_argument("--naive", type=int, default=20, help="points of the naive flow, evenly spread (default 20)")
+
     arguments = parser.parse_args(argv)
+
+    # SIGTERM raised in the main thread, so that the runner ends its ngspice
+    # runs as it does on Ctrl-C
+    def stop(number, frame):
+        raise runner.Stopped(number)
+
+    before = signal.signal(signal.SIGTERM, stop)
     try:
         return {"corners": corners_command, "characterise": characterise_command,
-                "refine": refine_command, "map": map_command, "paths": paths_command, "report": report_command}[arguments.command](arguments)
-    except (kit.KitError, runner.RunError, timing.TimingError, liberty.LibertyError, PendingError, ValueError) as error:
+                "refine": refine_command, "map": map_command, "paths": paths_command, "report": report_command,
+                "bench": bench_command}[arguments.command](arguments)
+    except (cells.CellError, kit.KitError, runner.RunError, timing.TimingError, liberty.LibertyError, PendingError,
+            ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    except (KeyboardInterrupt, runner.Stopped) as error:
+        number = getattr(error, "number", signal.SIGINT)
+        print(f"error: stopped by {signal.Signals(number).name}, runs in progress ended and not cached", file=sys.stderr)
+        return 128 + number
+    finally:
+        signal.signal(signal.SIGTERM, before)

@@ -3,11 +3,9 @@
 # Deck text from the templates in decks/
 # ==============================================================================
 
-import os
-import pathlib
 import re
 
-from robustmargin import cells
+from robustmargin import cells, kit, runner
 
 TEMPLATES = cells.ROOT / "decks"
 FIELD     = re.compile(r"\{(\w+)\}")
@@ -24,18 +22,8 @@ class DeckError(ValueError):
 
 
 # ------------------------------------------------------------------------------
-# Kit paths
+# Nets
 # ------------------------------------------------------------------------------
-
-def models():
-    """The combined model library of the PDK."""
-    if "PDK_ROOT" not in os.environ:
-        raise DeckError("PDK_ROOT is not set")
-    path = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not path.is_file():
-        raise DeckError(f"{path} is missing")
-    return path
-
 
 def node(port):
     """The deck's net for a cell port."""
@@ -46,13 +34,14 @@ def node(port):
 # Rendering
 # ------------------------------------------------------------------------------
 
-def render(template, corner, fields):
+def render(template, corner, fields, build=cells.BUILD):
     """A deck from a template, with the corner's models, supply and temperature."""
     path = TEMPLATES / f"{template}.sp"
     if not path.is_file():
         raise DeckError(f"no deck template {path}")
+    models = kit.model_file(corner.process, build)
     values = {
-        "models":  models(),
+        "models":  runner.from_worker(models, build),
         "section": corner.process,
         "temp":    f"{corner.temp:g}",
         "vdd":     f"{corner.vdd:g}",

@@ -633,14 +633,11 @@ def _timing_groups(group):
                 yield from _timing_groups(item)
 
 
-def index_values(cell, corner_name, library=KIT_LIBRARY, root=None):
-    """Slew and load index values of a cell's delay tables, in library units."""
-    path = _shipped_file(corner_name, library, root)
-    settings = read_header(path)
-    name = _full_name(cell, library)
-    group = _cell_group(path, name)
+def _slew_load_tables(group, path, name, settings, kinds):
+    """(table, axes) of each slew-by-load table of these kinds, three-state disable left out.
 
-    # Delay tables of every arc
+    Every table of a group must share one grid.
+    """
     found = None
     for timing in _timing_groups(group):
         types = timing.attributes("timing_type")
@@ -648,7 +645,7 @@ def index_values(cell, corner_name, library=KIT_LIBRARY, root=None):
             raise KitError(f"{path}: line {timing.line}: timing group of {name} has more than one timing_type")
         if types and types[0].values[0] == "three_state_disable":
             continue
-        for table in (item for kind in _DELAY_TABLES for item in timing.groups(kind)):
+        for table in (item for kind in kinds for item in timing.groups(kind)):
             template = table.arguments[0] if table.arguments else ""
             if template not in settings.templates or settings.templates[template]["variables"] != _DELAY_AXES:
                 raise KitError(f"{path}: line {table.line}: {table.name} of {name} uses template {template!r}, "
@@ -664,10 +661,21 @@ def index_values(cell, corner_name, library=KIT_LIBRARY, root=None):
             elif axes != found[0]:
                 raise KitError(f"{path}: line {table.line}: {table.name} of {name} has index values "
                                f"unlike the table at line {found[1]}")
+            yield table, axes
 
-    if found is None:
+
+def index_values(cell, corner_name, library=KIT_LIBRARY, root=None):
+    """Slew and load index values of a cell's delay tables, in library units."""
+    path = _shipped_file(corner_name, library, root)
+    settings = read_header(path)
+    name = _full_name(cell, library)
+    group = _cell_group(path, name)
+
+    # Delay tables of every arc
+    tables = list(_slew_load_tables(group, path, name, settings, _DELAY_TABLES))
+    if not tables:
         raise KitError(f"{path}: line {group.line}: cell {name} has no delay tables")
-    return found[0]
+    return tables[0][1]
 
 
 # ------------------------------------------------------------------------------
@@ -695,3 +703,237 @@ def cell_area(cell, library=KIT_LIBRARY, root=None):
         raise KitError(f"{path}: line {line}: macro {name} must hold one SIZE statement, found {len(sizes)}")
     width, height = (_number(value, path, line, f"SIZE of {name}") for value in sizes[0])
     return width * height
+
+
+# ------------------------------------------------------------------------------
+# One-section model files
+# ------------------------------------------------------------------------------
+
+SECTION = re.compile(r"[a-z][a-z0-9_]*")
+_INCLUDE_LINE = re.compile(r"(?i)^(\s*\.include\s+)(\"[^\"]+\"|'[^']+'|\S+)\s*$")
+
+
+def combined_models(root=None):
+    """The combined device model library of the kit."""
+    if root is None:
+        if not os.environ.get("PDK_ROOT"):
+            raise KitError("PDK_ROOT is not set, so the kit cannot be found")
+        root = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A"
+    path = pathlib.Path(root) / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise KitError(f"{path}: model library does not exist")
+    return path
+
+
+def model_section(section, combined):
+    """The lines of one .lib section, with every include made absolute."""
+    if not isinstance(section, str) or not SECTION.fullmatch(section):
+        raise KitError(f"model section name {section!r} is not a plain word")
+    text = _read_text(str(combined))
+    starts = [match for match in re.finditer(rf"(?im)^[ \t]*\.lib[ \t]+{re.escape(section)}[ \t]*$", text)]
+    if len(starts) != 1:
+        count = "no" if not starts else f"{len(starts)}"
+        raise KitError(f"{combined}: {count} section named {section}")
+    end = re.compile(rf"(?im)^[ \t]*\.endl(?:[ \t]+(\S+))?[ \t]*$").search(text, starts[0].end())
+    if end is None or (end.group(1) or section).lower() != section:
+        raise KitError(f"{combined}: section {section} does not end with .endl {section}")
+
+    # Includes point at the kit's own files
+    lines = []
+    for line in text[starts[0].end():end.start()].strip("\n").splitlines():
+        if re.match(r"(?i)^\s*\.(lib|inc)\b", line):
+            raise KitError(f"{combined}: section {section} holds a line the model file cannot carry: {line.strip()!r}")
+        match = _INCLUDE_LINE.match(line)
+        if match:
+            target = (combined.parent / match.group(2).strip("\"'")).resolve()
+            if not target.is_file():
+                raise KitError(f"{combined}: section {section} includes {target}, which does not exist")
+            line = f"{match.group(1)}\"{target}\""
+        elif re.match(r"(?i)^\s*\.include\b", line):
+            raise KitError(f"{combined}: cannot read the include line {line.strip()!r}")
+        lines.append(line)
+    return lines
+
+
+def model_file(section, build, root=None):
+    """A file in build/models holding one section of the combined library.
+
+    ngspice reads a .lib call into the combined library, with its many
+    sections, in several seconds, and the same section alone in a fraction of
+    one. Only the include paths differ from the kit's text.
+    """
+    combined = combined_models(root)
+    lines = model_section(section, combined)
+    text = (f"* Generated by robustmargin/kit.py from section {section} of\n* {combined}\n"
+            f".lib {section}\n" + "\n".join(lines) + f"\n.endl {section}\n")
+    path = pathlib.Path(build) / "models" / f"sky130.{section}.lib.spice"
+    if path.is_file() and path.read_text() == text:
+        return path
+
+    # Written under a temporary name and renamed, so that runs side by side
+    # never read half a file
+    path.parent.mkdir(parents=True, exist_ok=True)
+    staging = path.with_name(f"{path.name}.{os.getpid()}.partial")
+    staging.write_text(text)
+    os.replace(staging, path)
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Output limits
+# ------------------------------------------------------------------------------
+
+TRANSITION_LIMIT = "transition limit"
+LAST_LOAD        = "last load"
+OUTPUT_RULES     = (TRANSITION_LIMIT, LAST_LOAD)
+
+# The transition-limit rule applied to the kit's own tables reproduces its
+# max_capacitance of the plan's eight cells within 3.04 % at tt_025C_1v80 and
+# ss_100C_1v60, the worst being inv_1 at ss_100C_1v60. The kit's figures at
+# ss_100C_1v60 do not follow from its tables exactly, so the tolerance is wider
+# than the printed rounding.
+RULE_TOLERANCE = 0.035
+
+# The kit rounds max_capacitance to six decimals of its unit and load indices
+# to seven, so a last load index of 0.0494485 is written as 0.049448.
+LAST_LOAD_ROUNDING = 1e-6
+
+_TRANSITION_TABLES = ("rise_transition", "fall_transition")
+
+
+@dataclasses.dataclass(frozen=True)
+class ShippedOutput:
+    cell:                   str
+    pin:                    str
+    path:                   pathlib.Path
+    slews:                  tuple
+    loads:                  tuple
+    tables:                 tuple
+    slew_limit:             float
+    default_max_transition: float
+    own_capacitance:        float
+    max_capacitance:        float
+    max_transition:         float
+
+
+@dataclasses.dataclass(frozen=True)
+class OutputRule:
+    cell:                   str
+    pin:                    str
+    kind:                   str
+    slew_limit:             float
+    default_max_transition: float
+
+
+def _pin_number(pin, name, path, cell):
+    found = pin.attributes(name)
+    if len(found) != 1:
+        count = "no" if not found else "more than one"
+        raise KitError(f"{path}: line {pin.line}: pin {', '.join(pin.arguments)} of {cell} has {count} {name}")
+    return _number(found[0].values[0], path, found[0].line, f"{name} of {cell}")
+
+
+def _table_values(table, path, rows, columns):
+    """The values of a slew-by-load table, one tuple a row."""
+    attribute = _single(table, "values", path, "complex")
+    if len(attribute.values) != rows:
+        raise KitError(f"{path}: line {attribute.line}: {table.name} has {len(attribute.values)} rows "
+                       f"for {rows} slews")
+    found = []
+    for text, line in zip(attribute.values, attribute.lines):
+        row = tuple(_number(value.strip(), path, line, f"{table.name} value") for value in text.split(","))
+        if len(row) != columns:
+            raise KitError(f"{path}: line {line}: {table.name} row has {len(row)} values for {columns} loads")
+        found.append(row)
+    return tuple(found)
+
+
+def _slew_limit(group, path, name):
+    """The max_transition that every input pin of a cell carries."""
+    inputs = [pin for pin in group.groups("pin") if _single(pin, "direction", path).values[0] == "input"]
+    if not inputs:
+        raise KitError(f"{path}: line {group.line}: cell {name} has no input pin")
+    limits = {pin.arguments: _pin_number(pin, "max_transition", path, name) for pin in inputs}
+    if len(set(limits.values())) != 1:
+        shown = ", ".join(f"{pins[0]} {value:g}" for pins, value in limits.items())
+        raise KitError(f"{path}: line {group.line}: input pins of {name} carry unlike max_transition ({shown})")
+    return next(iter(limits.values()))
+
+
+def _output_tables(pin, path, name, settings):
+    """Axes and transition tables of an output pin's arcs, three-state disable left out."""
+    tables = list(_slew_load_tables(pin, path, name, settings, _TRANSITION_TABLES))
+    if not tables:
+        raise KitError(f"{path}: line {pin.line}: output {', '.join(pin.arguments)} of {name} "
+                       f"has no transition tables")
+    slews, loads = tables[0][1]
+    return (slews, loads), tuple(_table_values(table, path, len(slews), len(loads)) for table, _ in tables)
+
+
+def shipped_outputs(cell, corner_name, library=KIT_LIBRARY, root=None):
+    """{pin: ShippedOutput} of a cell's output pins at a shipped corner, in library units."""
+    path = _shipped_file(corner_name, library, root)
+    settings = read_header(path)
+    name = _full_name(cell, library)
+    group = _cell_group(path, name)
+    slew_limit = _slew_limit(group, path, name)
+
+    outputs = {}
+    for pin in group.groups("pin"):
+        if _single(pin, "direction", path).values[0] != "output":
+            continue
+        if len(pin.arguments) != 1:
+            raise KitError(f"{path}: line {pin.line}: pin group of {name} needs one name")
+        (slews, loads), tables = _output_tables(pin, path, name, settings)
+        own = _pin_number(pin, "capacitance", path, name) if pin.attributes("capacitance") else 0.0
+        outputs[pin.arguments[0]] = ShippedOutput(
+            cell                   = name,
+            pin                    = pin.arguments[0],
+            path                   = path,
+            slews                  = slews,
+            loads                  = loads,
+            tables                 = tables,
+            slew_limit             = slew_limit,
+            default_max_transition = settings.default_max_transition,
+            own_capacitance        = own,
+            max_capacitance        = _pin_number(pin, "max_capacitance", path, name),
+            max_transition         = _pin_number(pin, "max_transition", path, name),
+        )
+    if not outputs:
+        raise KitError(f"{path}: line {group.line}: cell {name} has no output pin")
+    return outputs
+
+
+def rule_kind(output):
+    """The rule that a shipped output pin's max_capacitance follows."""
+    # Imported here, since the writer imports this module
+    from robustmargin import liberty
+
+    where = f"{output.path}: output {output.pin} of {output.cell}"
+    try:
+        limits = {kind: liberty.output_limits(output.slews, output.loads, output.tables, output.slew_limit,
+                                              output.default_max_transition, kind)
+                  for kind in OUTPUT_RULES}
+    except liberty.LibertyError as error:
+        raise KitError(f"{where}: {error}") from None
+
+    # The kit's load axes hold the pin's own capacitance, and its
+    # max_capacitance does not
+    total = output.max_capacitance + output.own_capacitance
+    last, worst = limits[LAST_LOAD]
+    if (worst > output.default_max_transition and abs(total - last) <= LAST_LOAD_ROUNDING
+            and abs(output.max_transition - worst) <= RULE_TOLERANCE * output.max_transition):
+        return LAST_LOAD
+    crossing, _ = limits[TRANSITION_LIMIT]
+    if abs(crossing - total) <= RULE_TOLERANCE * total:
+        return TRANSITION_LIMIT
+    raise KitError(f"{where}: max_capacitance {output.max_capacitance:g} and max_transition "
+                   f"{output.max_transition:g} follow no known rule (the transition limit gives "
+                   f"{crossing - output.own_capacitance:g}, the last load gives {last - output.own_capacitance:g} "
+                   f"at a worst transition of {worst:g})")
+
+
+def output_rules(cell, corner_name, library=KIT_LIBRARY, root=None):
+    """{pin: OutputRule} of a cell's output pins at a shipped corner."""
+    return {pin: OutputRule(output.cell, pin, rule_kind(output), output.slew_limit, output.default_max_transition)
+            for pin, output in shipped_outputs(cell, corner_name, library, root).items()}

@@ -87,7 +87,7 @@ def stage_cell(stage):
     """The cell of a stage, with its ties checked against the cell's inputs."""
     try:
         cell = cells.cell(stage.cell)
-    except KeyError as error:
+    except cells.CellError as error:
         raise PathError(f"stage {stage.cell}: {error.args[0]}") from None
     levels = stage.levels
     if stage.pin not in cell.inputs:
@@ -444,7 +444,7 @@ class Bench:
             "load":     decks.number(chain.load_ff * 1e-15),
             "saved":    " ".join(VECTORS),
             "runs":     "\n".join(runs),
-        })
+        }, self.build)
         return runner.Batch(text, ("path.raw",), ((stop, stop),), VECTORS, title)
 
     def measure(self, path, chain, window):

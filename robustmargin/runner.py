@@ -12,8 +12,10 @@ import pathlib
 import queue
 import re
 import shutil
+import signal
 import subprocess
 import threading
+import time
 
 from robustmargin import cells, rawfile
 
@@ -27,9 +29,25 @@ ERROR     = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timest
 # longest batch seen
 DECK_TIMEOUT = 3600
 
+# Polls of a stopped ngspice before it is killed
+STOP_POLLS    = 40
+STOP_INTERVAL = 0.05
+
 
 class RunError(RuntimeError):
     pass
+
+
+class Cancelled(Exception):
+    pass
+
+
+class Stopped(BaseException):
+    """SIGTERM as an exception in the main thread, as KeyboardInterrupt is for SIGINT."""
+
+    def __init__(self, number):
+        super().__init__(f"stopped by {signal.Signals(number).name}")
+        self.number = number
 
 
 @dataclasses.dataclass(frozen=True)
@@ -171,15 +189,51 @@ class Runner:
         self.echo   = echo if echo is not None else (lambda text: print(text, flush=True))
         self.cache  = self.build / "cache"
         self.failed = self.build / "failed"
+        self.lock   = threading.Lock()
+        self.live   = set()
+        self.halted = False
 
     def entry(self, key):
         return self.cache / key[:2] / key
 
     def cached(self, batch, key):
-        """The cached rawfiles of a batch, or None."""
+        """The cached rawfiles of a batch, or None; an entry that does not read is removed."""
         folder = self.entry(key)
-        paths = tuple(folder / name for name in batch.rawfiles)
-        return paths if folder.is_dir() and all(path.is_file() for path in paths) else None
+        if not folder.is_dir():
+            return None
+        found = problems(folder, batch, 0, "")
+        if not found:
+            return tuple(folder / name for name in batch.rawfiles)
+        reason = "; ".join(found[:2]).replace("\n", " ")
+        self.echo(f"cache entry {folder} does not read ({reason}), removed and run again")
+
+        # Renamed aside first, so that a run beside this one never meets a
+        # half-removed entry
+        aside = self.cache / "staging" / f"removed.{key}.{os.getpid()}.{threading.get_ident()}"
+        aside.parent.mkdir(parents=True, exist_ok=True)
+        try:
+            os.rename(folder, aside)
+        except FileNotFoundError:
+            return None
+        shutil.rmtree(aside)
+        return None
+
+    def stop(self, futures):
+        """End every running ngspice and start no more."""
+        for future in futures:
+            future.cancel()
+        with self.lock:
+            self.halted = True
+            running = list(self.live)
+        for process in running:
+            process.terminate()
+        for _ in range(STOP_POLLS):
+            if all(process.poll() is not None for process in running):
+                break
+            time.sleep(STOP_INTERVAL)
+        for process in running:
+            if process.poll() is None:
+                process.kill()
 
     def run(self, batches, stage, keep_going=False):
         """The rawfile paths of each batch, simulated or from the cache.
@@ -218,20 +272,28 @@ class Runner:
                     self.echo(f"{stage}: {done} of {planned} points")
             return paths
 
-        errors = []
+        errors, futures = [], {}
+        self.halted = False
         try:
             with concurrent.futures.ThreadPoolExecutor(max_workers=min(self.jobs, len(work))) as pool:
-                futures = {pool.submit(one, at): at for at in work}
-                for future in concurrent.futures.as_completed(futures):
-                    try:
-                        results[futures[future]] = future.result()
-                    except RunError as error:
-                        errors.append(error)
-                        if keep_going:
-                            results[futures[future]] = error
-                            continue
-                        for other in futures:
-                            other.cancel()
+                try:
+                    futures = {pool.submit(one, at): at for at in work}
+                    for future in concurrent.futures.as_completed(futures):
+                        try:
+                            results[futures[future]] = future.result()
+                        except RunError as error:
+                            errors.append(error)
+                            if keep_going:
+                                results[futures[future]] = error
+                                continue
+                            for other in futures:
+                                other.cancel()
+
+                # Ended here, because the pool's shutdown waits for every
+                # running thread and so for its ngspice
+                except BaseException:
+                    self.stop(futures)
+                    raise
         finally:
             shutil.rmtree(worker_folder(self.build, 0).parent, ignore_errors=True)
         if errors and keep_going:
@@ -248,12 +310,30 @@ class Runner:
         (folder / ".spiceinit").write_text(SPICEINIT)
         (folder / "deck.sp").write_text(batch.deck)
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+
+        # Each ngspice runs in a process group of its own, so that a Ctrl-C
+        # reaches the runner alone. ngspice -b answers SIGINT by ending its
+        # tran and exiting 0 with a cut-off rawfile.
+        with self.lock:
+            if self.halted:
+                raise Cancelled(batch.label)
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                       stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                       text=True, errors="replace", process_group=0)
+            self.live.add(process)
         try:
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                                  text=True, errors="replace", timeout=DECK_TIMEOUT)
-            returncode, log = done.returncode, done.stdout + done.stderr
-        except subprocess.TimeoutExpired as error:
-            returncode, log = "a time-out", str(error.stdout or "") + f"\nstopped after {DECK_TIMEOUT} s"
+            stdout, stderr = process.communicate(timeout=DECK_TIMEOUT)
+            returncode, log = process.returncode, stdout + stderr
+        except subprocess.TimeoutExpired:
+            process.kill()
+            stdout, _ = process.communicate()
+            returncode, log = "a time-out", stdout + f"\nstopped after {DECK_TIMEOUT} s"
+        finally:
+            with self.lock:
+                self.live.discard(process)
+                halted = self.halted
+        if halted:
+            raise Cancelled(batch.label)
         (folder / "ngspice.log").write_text(log)
 
         found = problems(folder, batch, returncode, log)
@@ -278,7 +358,10 @@ class Runner:
         try:
             os.rename(staging, final)
         except OSError:
-            if not self.cached(batch, key):
-                raise
-            shutil.rmtree(staging)
+            # Another run cached the same deck first. Its entry stays if it
+            # reads, and is otherwise removed and replaced by this one.
+            if self.cached(batch, key):
+                shutil.rmtree(staging)
+            else:
+                os.rename(staging, final)
         return tuple(final / name for name in batch.rawfiles)

@@ -5,6 +5,7 @@
 
 import dataclasses
 import math
+import pathlib
 
 import numpy as np
 
@@ -14,7 +15,7 @@ TABLES   = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 VECTORS  = ("v(in)", "v(out)", "i(vin)")
 SETTLED  = 0.02
 RETRIES  = 2
-BATCH    = 48
+BATCH    = 256
 START_NS = 0.02
 
 
@@ -105,17 +106,18 @@ def unseen_points(slews, loads, subset):
 # ------------------------------------------------------------------------------
 
 class Bench:
-    def __init__(self, corner, header):
+    def __init__(self, corner, header, build=cells.BUILD):
         self.corner     = corner
         self.header     = header
         self.thresholds = measure.Thresholds.from_header(header)
         self.vdd        = corner.vdd
+        self.build      = pathlib.Path(build)
         self.netlists   = {}
 
     def netlist(self, cell):
         """The re-emitted subcircuit of a cell, written once a bench."""
         if cell.name not in self.netlists:
-            self.netlists[cell.name] = (netlist.read(cell.name).ports, netlist.write(cell.name))
+            self.netlists[cell.name] = (netlist.read(cell.name).ports, netlist.write(cell.name, self.build / "netlists"))
         return self.netlists[cell.name]
 
     def ramp(self, slew):
@@ -154,7 +156,7 @@ class Bench:
             stops.append(tuple(ends))
         text = decks.render("timing", self.corner, {
             "title":   title,
-            "netlist": runner.from_worker(path),
+            "netlist": runner.from_worker(path, self.build),
             "driven":  "in",
             "held":    "\n".join(held),
             "nodes":   " ".join(nodes),
@@ -162,7 +164,7 @@ class Bench:
             "output":  "out",
             "saved":   " ".join(VECTORS),
             "points":  "\n".join(lines),
-        })
+        }, self.build)
         return runner.Batch(text, tuple(names), tuple(stops), VECTORS, title)
 
 

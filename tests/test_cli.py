@@ -5,7 +5,7 @@
 
 import pytest
 
-from robustmargin import cli
+from robustmargin import cells, cli
 from robustmargin.cli import PendingError
 
 BUILT = {("sky130_fd_sc_hd__nand2_1", "ss_125C_1v60")}
@@ -58,3 +58,24 @@ def test_corners_lists_eighteen(capsys):
 def test_unknown_corner_fails(capsys):
     assert cli.main(["characterise", "--corner", "ss_999C_1v60", "--cell", "inv_1"]) == 1
     assert "error" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("argv, reason", [
+    (["characterise", "--cell", "foo_1"],                             "foo_1 is not a cell of the plan"),
+    (["characterise", "--cell", "inv_1", "--corner", "nokit_corner"], "nokit_corner is not a corner"),
+    (["refine", "--cell", "foo_1"],                                   "foo_1 is not a cell of the plan"),
+    (["refine", "--cell", "inv_1", "--corner", "nokit_corner"],       "nokit_corner is not a corner"),
+    (["report", "--corner", "nokit_corner", "--command-line", "x"],   "nokit_corner is not a corner"),
+    (["characterise", "--cell", "inv_1", "--corner", "tt_025C_1v80", "--corner", "nokit_corner"],
+     "nokit_corner is not a corner"),
+])
+def test_unknown_name_is_one_error_line(capsys, argv, reason):
+    assert cli.main(argv) == 1
+    err = capsys.readouterr().err
+    assert len(err.splitlines()) == 1 and err.startswith("error: ") and reason in err
+    assert "Traceback" not in err
+
+
+def test_unknown_cell_is_a_value_error():
+    with pytest.raises(ValueError, match="foo_1 is not a cell of the plan"):
+        cells.cell("foo_1")

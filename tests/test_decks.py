@@ -25,7 +25,7 @@ def timing_deck(corner_name, short="o21ai_2"):
 def test_temperature_and_models_come_from_the_corner(name, temp, section):
     text = timing_deck(name).deck
     assert re.findall(r"(?m)^\.temp (\S+)$", text) == [temp]
-    assert re.search(rf"(?m)^\.lib \".*sky130.lib.spice\" {section}$", text)
+    assert re.search(rf"(?m)^\.lib \"\.\./\.\./\.\./models/sky130\.{section}\.lib\.spice\" {section}$", text)
 
 
 def test_title_is_the_first_line_and_netlist_is_the_re_emitted_one():
@@ -81,5 +81,5 @@ def test_missing_template_raises():
 
 def test_missing_pdk_raises(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(DeckError):
-        decks.models()
+    with pytest.raises(kit.KitError):
+        decks.render("timing", kit.NEW_CORNERS[0], {"title": "t"})

@@ -3,9 +3,11 @@
 # Tests of the reader of shipped cell views
 # ==============================================================================
 
+import dataclasses
+
 import pytest
 
-from robustmargin import kit
+from robustmargin import kit, liberty
 
 LIBRARY = kit.KIT_LIBRARY
 SHIPPED = (
@@ -159,6 +161,7 @@ def test_ccsnoise_folded_in(tmp_path):
     lambda: kit.header("ss_100C_1v60", "nokit"),
     lambda: kit.index_values("inv_1", "ss_100C_1v60", "nokit"),
     lambda: kit.cell_area("inv_1", "nokit"),
+    lambda: kit.output_rules("inv_1", "ss_100C_1v60", "nokit"),
 ])
 def test_nokit(call):
     with pytest.raises(kit.KitError, match="nokit: library folder does not exist"):
@@ -334,3 +337,136 @@ def test_cell_area(tmp_path):
     (folder / f"{LIBRARY}.lef").write_text(f"MACRO {LIBRARY}__inv_1\n  CLASS CORE ;\nEND {LIBRARY}__inv_1\n")
     with pytest.raises(kit.KitError, match="line 1: macro sky130_fd_sc_hd__inv_1 must hold one SIZE"):
         kit.cell_area("inv_1", root=tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Output limits
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_100C_1v60"])
+@pytest.mark.parametrize("cell, pin, kind, slew_limit", [
+    ("inv_1",   "Y", kit.TRANSITION_LIMIT, 1.5),
+    ("nand2_1", "Y", kit.TRANSITION_LIMIT, 1.5),
+    ("o21ai_2", "Y", kit.TRANSITION_LIMIT, 1.5),
+    ("buf_8",   "X", kit.LAST_LOAD,        5.0),
+])
+def test_output_rules_of_the_built_cells(corner, cell, pin, kind, slew_limit):
+    rules = kit.output_rules(cell, corner)
+    assert list(rules) == [pin]
+    assert rules[pin] == kit.OutputRule(f"{LIBRARY}__{cell}", pin, kind, slew_limit, 1.5)
+
+
+@pytest.mark.parametrize("corner, cell, pin, kind", [
+    ("tt_025C_1v80", "a2111oi_1", "Y", kit.TRANSITION_LIMIT),
+    ("tt_025C_1v80", "mux2i_2",   "Y", kit.TRANSITION_LIMIT),
+    ("tt_025C_1v80", "xnor2_1",   "Y", kit.TRANSITION_LIMIT),
+    ("tt_025C_1v80", "ebufn_2",   "Z", kit.LAST_LOAD),
+    ("ss_100C_1v60", "a2111oi_1", "Y", kit.TRANSITION_LIMIT),
+    ("ss_100C_1v60", "mux2i_2",   "Y", kit.TRANSITION_LIMIT),
+    ("ss_100C_1v60", "xnor2_1",   "Y", kit.TRANSITION_LIMIT),
+    ("ss_100C_1v60", "ebufn_2",   "Z", kit.TRANSITION_LIMIT),
+])
+def test_output_rules_of_the_later_cells(corner, cell, pin, kind):
+    assert kit.output_rules(cell, corner)[pin].kind == kind
+
+
+def kit_limits(output, kind=kit.TRANSITION_LIMIT):
+    return liberty.output_limits(output.slews, output.loads, output.tables, output.slew_limit,
+                                 output.default_max_transition, kind)
+
+
+def test_rule_on_the_kits_own_tables():
+    # Measured: the rule gives 0.118874 pF for inv_1 at ss_100C_1v60, 3.04 %
+    # above the kit's 0.115366 pF, and the kit's own figure at tt_025C_1v80
+    output = kit.shipped_outputs("inv_1", "ss_100C_1v60")["Y"]
+    assert (output.max_capacitance, output.slew_limit, output.own_capacitance) == (0.115366, 1.5, 0.0)
+    load, transition = kit_limits(output)
+    assert load == pytest.approx(0.115366, rel=0.031) and load == pytest.approx(0.118874, abs=1e-6)
+    assert transition == pytest.approx(1.5)
+
+    output = kit.shipped_outputs("inv_1", "tt_025C_1v80")["Y"]
+    assert kit_limits(output) == pytest.approx((0.181284, 1.49835), rel=1e-6)
+    assert output.loads[-1] == 0.181284
+
+
+@pytest.mark.parametrize("error, kind", [(0.0345, kit.TRANSITION_LIMIT), (-0.0345, kit.TRANSITION_LIMIT),
+                                         (0.0355, None), (-0.0355, None)])
+def test_transition_limit_tolerance(error, kind):
+    output = kit.shipped_outputs("inv_1", "ss_100C_1v60")["Y"]
+    crossing, _ = kit_limits(output)
+    moved = dataclasses.replace(output, max_capacitance=crossing / (1 + error))
+    if kind:
+        assert kit.rule_kind(moved) == kind
+        return
+    with pytest.raises(kit.KitError, match="output Y of sky130_fd_sc_hd__inv_1: max_capacitance .* follow no known rule"):
+        kit.rule_kind(moved)
+
+
+@pytest.mark.parametrize("load, transition, kind", [
+    (-0.9e-6, 1 / (1 - 0.0345), kit.LAST_LOAD),
+    (-1.1e-6, 1,                 None),
+    (0,       1 / (1 - 0.0355), None),
+    (0,       1 / (1 + 0.0355), None),
+])
+def test_last_load_tolerance(load, transition, kind):
+    output = kit.shipped_outputs("buf_8", "ss_100C_1v60")["X"]
+    last, worst = kit_limits(output, kit.LAST_LOAD)
+    moved = dataclasses.replace(output, max_capacitance=last + load, max_transition=worst * transition)
+    if kind:
+        assert kit.rule_kind(moved) == kind
+        return
+    with pytest.raises(kit.KitError, match="follow no known rule"):
+        kit.rule_kind(moved)
+
+
+@pytest.mark.parametrize("scale, kind", [(1 - 1e-6, kit.LAST_LOAD), (1 + 1e-6, kit.TRANSITION_LIMIT)])
+def test_last_load_needs_the_worst_past_the_limit(scale, kind):
+    # At tt_025C_1v80 the kit's inv_1 ends its load axis at 1.49835 ns
+    output = kit.shipped_outputs("inv_1", "tt_025C_1v80")["Y"]
+    assert kit.rule_kind(dataclasses.replace(output, default_max_transition=1.49835 * scale)) == kind
+
+
+def test_last_load_within_the_kits_rounding():
+    # nor3b_1 at tt_025C_1v80 ends its load axis at 0.0494485 pF
+    output = kit.shipped_outputs("nor3b_1", "tt_025C_1v80")["Y"]
+    assert (output.max_capacitance, output.loads[-1]) == (0.049448, 0.0494485)
+    assert kit.rule_kind(dataclasses.replace(output, default_max_transition=1.0)) == kit.LAST_LOAD
+
+
+def test_own_capacitance_of_a_three_state_output():
+    # The kit's load axes of ebufn_2 hold the 2.754 fF of Z, and its
+    # max_capacitance does not
+    output = kit.shipped_outputs("ebufn_2", "tt_025C_1v80")["Z"]
+    assert output.own_capacitance == 0.002754
+    assert output.max_capacitance + output.own_capacitance == pytest.approx(output.loads[-1], abs=1e-9)
+    assert kit.rule_kind(output) == kit.LAST_LOAD
+    assert kit.rule_kind(dataclasses.replace(output, own_capacitance=0.0)) == kit.TRANSITION_LIMIT
+
+
+@pytest.mark.parametrize("cell", ["a221oi_1", "a22oi_1", "o221ai_2"])
+def test_cell_following_no_rule_raises(cell):
+    with pytest.raises(kit.KitError, match=f"output Y of {LIBRARY}__{cell}: .*follow no known rule"):
+        kit.output_rules(cell, "ss_100C_1v60")
+
+
+def test_output_rules_need_a_shipped_corner():
+    with pytest.raises(kit.KitError, match="ss_125C_1v60 is not a shipped corner"):
+        kit.output_rules("inv_1", "ss_125C_1v60")
+
+
+@pytest.mark.parametrize("cell, old, new, reason", [
+    ("inv_1",   "max_transition : 1.5000000000;",  "",                                "pin A of .*inv_1 has no max_transition"),
+    ("nand2_1", "max_transition : 1.5000000000;",  "max_transition : 1.4000000000;",  "input pins of .*nand2_1 carry unlike max_transition"),
+    ("inv_1",   "max_capacitance : 0.1153660000;", "",                                "pin Y of .*inv_1 has no max_capacitance"),
+    ("inv_1",   "max_capacitance : 0.1153660000;", "max_capacitance : 0.11536b0000;", "max_capacitance of .*inv_1 is not a number"),
+    ("inv_1",   "max_transition : 1.5000540000;",  "max_transition : ;",              "max_transition has no value"),
+    ("inv_1",   "0.4738548000, ",                  "nan, ",                           "rise_transition value is not a number"),
+    ("inv_1",   "0.4738548000, ",                  "",                                "rise_transition row has 6 values for 7 loads"),
+])
+def test_garbled_output_limit_raises(tmp_path, cell, old, new, reason):
+    # The last one, which in nand2_1 is the B pin's
+    text = kit_cell(cell)
+    start = text.rindex(old)
+    write_kit(tmp_path, kit_lines(), cells=text[:start] + new + text[start + len(old):])
+    with pytest.raises(kit.KitError, match=reason):
+        kit.output_rules(cell, "ss_100C_1v60", root=tmp_path)

@@ -10,18 +10,25 @@ import pytest
 from robustmargin import kit, liberty
 from robustmargin.liberty import LibertyError
 
-SLEWS = [0.01, 0.1, 1.0]
+SLEWS = [0.01, 0.1, 1.5]
 LOADS = [0.001, 0.01]
+
+# Output transitions in ns, every corner different; the rise edge reaches
+# 1.5 ns first
+TRANSITIONS = {"rise_transition": [[0.2, 1.0], [0.3, 1.4], [0.6, 2.0]],
+               "fall_transition": [[0.1, 0.8], [0.2, 1.1], [0.5, 1.7]]}
+SLOWER      = {"rise_transition": [[0.3, 1.2], [0.4, 1.6], [0.7, 2.4]],
+               "fall_transition": [[0.1, 0.8], [0.2, 1.1], [0.5, 1.7]]}
 
 
 def table(offset):
     return [[offset + i + 0.1 * j for j in range(len(LOADS))] for i in range(len(SLEWS))]
 
 
-def result(kept=True, cell="sky130_fd_sc_hd__nand2_1", corner="ss_125C_1v60"):
+def result(kept=True, cell="sky130_fd_sc_hd__nand2_1", corner="ss_125C_1v60", slower=False):
     arcs = [{"related": pin, "output": "Y", "sense": "negative_unate", "side_states": [], "kept": keep,
-             "tables": {name: table(at) for at, name in enumerate(("cell_rise", "cell_fall", "rise_transition", "fall_transition"))}}
-            for pin, keep in (("A", True), ("B", kept))]
+             "tables": {"cell_rise": table(0), "cell_fall": table(1)} | (SLOWER if slow else TRANSITIONS)}
+            for pin, keep, slow in (("A", True, False), ("B", kept, slower))]
     return {"cell": cell, "corner": corner, "run": "test run", "slews": SLEWS, "loads": LOADS, "grid": "refined", "unseen_check": "ci",
             "capacitance": {"A": {"rise": 0.0021, "fall": 0.0019}, "B": {"rise": 0.0023, "fall": 0.0022}}, "arcs": arcs}
 
@@ -65,7 +72,7 @@ def test_comment_names_generator_run_and_extrapolation(tmp_path):
 def test_driver_waveform_is_a_straight_ramp_of_the_slews(tmp_path):
     text = written(tmp_path)
     group = re.search(r"normalized_driver_waveform \(\"driver_waveform_template\"\) \{(.*?)\n    \}", text, re.S)[1]
-    assert "index_1(\"0.01, 0.1, 1\");" in group
+    assert "index_1(\"0.01, 0.1, 1.5\");" in group
     assert "\"0, 0.08333333, 0.1666667\"" in group
 
 
@@ -74,7 +81,7 @@ def test_tables_carry_their_indices_and_values(tmp_path):
     assert text.count("timing ()") == 2
     assert "lu_table_template (\"del_1_3_2\")" in text
     block = re.search(r"cell_fall \(\"del_1_3_2\"\) \{(.*?)\}", text, re.S)[1]
-    assert "index_1(\"0.01, 0.1, 1\");" in block and "index_2(\"0.001, 0.01\");" in block
+    assert "index_1(\"0.01, 0.1, 1.5\");" in block and "index_2(\"0.001, 0.01\");" in block
     assert "\"1, 1.1\"" in block and "\"3, 3.1\"" in block
 
 
@@ -144,3 +151,68 @@ def test_only_written_libraries_are_accepted(tmp_path):
         liberty.require_written(kit_copy)
     with pytest.raises(LibertyError):
         liberty.require_written(tmp_path / "absent.lib")
+
+
+# ------------------------------------------------------------------------------
+# Output limits
+# ------------------------------------------------------------------------------
+
+def output_pin(text):
+    return re.search(r"pin \(\"[XY]\"\) \{(.*?)(?:timing \(\)|\n        \})", text, re.S)[1]
+
+
+def test_output_carries_the_hand_crossing(tmp_path):
+    # The input limit of nand2_1 is 1.5 ns, the last slew row, and the rise
+    # edge of that row crosses 1.5 ns between 0.6 ns at 0.001 pF and 2.0 ns
+    # at 0.01 pF
+    by_hand = 0.001 + (1.5 - 0.6) / (2.0 - 0.6) * (0.01 - 0.001)
+    assert by_hand == pytest.approx(0.006785714, rel=1e-7)
+    pin = output_pin(written(tmp_path))
+    assert "max_capacitance : 0.006785714;" in pin and "max_transition : 1.5;" in pin
+    assert "max_capacitance : 0.006785714;" in output_pin(written(tmp_path, "tt_025C_1v80", [result(corner="tt_025C_1v80")]))
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["slower last", "slower first"])
+def test_limits_take_the_worst_arc_in_both_orders(tmp_path, reverse):
+    slower = result(slower=True)
+    slower["arcs"].sort(key=lambda arc: arc["related"], reverse=reverse)
+    by_hand = 0.001 + (1.5 - 0.7) / (2.4 - 0.7) * (0.01 - 0.001)
+    assert f"max_capacitance : {by_hand:.7g};" in output_pin(written(tmp_path, results=[slower]))
+
+
+def test_arc_left_out_is_not_in_the_limits(tmp_path):
+    pin = output_pin(written(tmp_path, results=[result(kept=False, slower=True)]))
+    assert "max_capacitance : 0.006785714;" in pin
+
+
+def test_no_arc_kept_writes_no_limits(tmp_path):
+    none_kept = result(kept=False)
+    none_kept["arcs"][0]["kept"] = False
+    note, body = written(tmp_path, results=[none_kept]).split("*/", 1)
+    assert not re.search(r"^\s*max_(capacitance|transition) :", body, re.M)
+    assert "sky130_fd_sc_hd__nand2_1: no arc kept, so its output carries no max_capacitance" in note
+
+
+def buffer(slews):
+    transitions = {"rise_transition": [[0.1, 3.0], [0.5, 4.0], [2.0, 9.0]],
+                   "fall_transition": [[0.1, 2.5], [0.4, 3.5], [1.5, 8.0]]}
+    arc = {"related": "A", "output": "X", "sense": "positive_unate", "side_states": [], "kept": True,
+           "tables": {"cell_rise": table(0), "cell_fall": table(1)} | transitions}
+    return result(cell="sky130_fd_sc_hd__buf_8") | {"slews": slews, "loads": [0.001, 0.5], "arcs": [arc],
+                                                    "capacitance": {"A": {"rise": 0.01, "fall": 0.01}}}
+
+
+def test_buf_8_takes_the_last_load(tmp_path):
+    # The kit's buf_8 follows the last load, with an input limit of 5 ns
+    pin = output_pin(written(tmp_path, results=[buffer([0.01, 1.0, 5.0])]))
+    assert "max_capacitance : 0.5;" in pin and "max_transition : 9;" in pin
+
+
+def test_slew_axis_short_of_the_input_limit_raises(tmp_path):
+    with pytest.raises(LibertyError, match="buf_8 at ss_125C_1v60: slew limit 5 lies outside"):
+        written(tmp_path, results=[buffer([0.01, 1.0, 1.5])])
+
+
+def test_header_of_another_corner_raises(tmp_path):
+    with pytest.raises(LibertyError, match="tt_025C_1v80 is not that of ss_100C_1v60"):
+        liberty.write(tmp_path / "out.lib", kit.corner("ss_125C_1v60"), kit.header("tt_025C_1v80"), [result()], "test run")

@@ -53,7 +53,7 @@ def made_up_liberty(folder, names=cells.BUILT, corner=None, header=None):
             "cell":         cell.name,
             "corner":       corner.name,
             "run":          "made-up test numbers",
-            "slews":        [0.01, 1.5],
+            "slews":        [0.01, 5.0],
             "loads":        [0.0005, 0.5],
             "grid":         "kit",
             "unseen_check": "none",

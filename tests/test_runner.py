@@ -3,12 +3,21 @@
 # Tests of the ngspice runner and its cache
 # ==============================================================================
 
+import os
+import pathlib
 import shutil
+import signal
+import subprocess
+import sys
+import threading
+import time
 
 import pytest
 
-from robustmargin import runner
+from robustmargin import cells, rawfile, runner
 from robustmargin.runner import Batch, RunError, Runner
+
+LONG_RUN = pathlib.Path(__file__).resolve().parent / "cases" / "runner" / "long_run.py"
 
 RC_DECK = """rc step for the runner tests
 .include "{include}"
@@ -211,3 +220,142 @@ def test_keep_going_returns_the_failure_in_place(tmp_path):
     results = work.run([bad, good], "test", keep_going=True)
     assert isinstance(results[0], RunError)
     assert results[1][0].is_file()
+
+
+# ------------------------------------------------------------------------------
+# Damaged cache entries
+# ------------------------------------------------------------------------------
+
+def damaged_entry(tmp_path, damage):
+    work, said = quiet(tmp_path)
+    path, = work.run([batch(deck(tmp_path))], "test")[0]
+    size = path.stat().st_size
+    damage(path)
+    return work, said, path, size
+
+
+@pytest.mark.parametrize("damage, reason", [
+    (lambda path: path.write_bytes(path.read_bytes()[:-100]), "step.raw"),
+    (lambda path: path.unlink(),                              "step.raw was not written"),
+], ids=["cut short", "missing"])
+def test_damaged_entry_is_reported_removed_and_run_again(tmp_path, damage, reason):
+    work, said, path, size = damaged_entry(tmp_path, damage)
+    again, = work.run([batch(deck(tmp_path))], "test")
+    reports = [line for line in said if line.startswith("cache entry")]
+    assert len(reports) == 1 and str(path.parent) in reports[0] and reason in reports[0]
+    assert "\n" not in reports[0]
+    assert again[0] == path and path.stat().st_size == size
+    assert rawfile.read(again[0])[0].vectors["v(out)"].real[-1] > 0.9
+    assert not list((work.cache / "staging").iterdir())
+    said.clear()
+    work.run([batch(deck(tmp_path))], "test")
+    assert said == ["test: 1 of 1 points from the cache, 0 decks to run on 1 workers"]
+
+
+def test_damaged_entry_met_at_the_rename_is_replaced(tmp_path):
+    # Another run's entry under the same key, found when this run renames its own
+    work, said, path, size = damaged_entry(tmp_path, lambda path: path.write_bytes(b"garbled"))
+    again = work.simulate(batch(deck(tmp_path)), runner.cache_key(deck(tmp_path)), 0)
+    assert again == (path,) and path.stat().st_size == size
+    assert any(line.startswith("cache entry") for line in said)
+
+
+# ------------------------------------------------------------------------------
+# Stops
+# ------------------------------------------------------------------------------
+
+def ngspice_under(folder):
+    """Process ids of ngspice runs whose working folder lies under a folder."""
+    found = []
+    for entry in pathlib.Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            command = (entry / "comm").read_text().strip()
+            where = os.readlink(entry / "cwd")
+        except OSError:
+            continue
+        if command == "ngspice" and where.startswith(str(folder) + os.sep):
+            found.append(int(entry.name))
+    return found
+
+
+def within(done, polls):
+    """Whether a condition holds within a count of 50 ms polls."""
+    for _ in range(polls):
+        if done():
+            return True
+        time.sleep(0.05)
+    return done()
+
+
+def test_no_ngspice_starts_after_a_stop(tmp_path):
+    work, _ = quiet(tmp_path)
+    work.halted = True
+    with pytest.raises(runner.Cancelled):
+        work.simulate(batch(deck(tmp_path)), runner.cache_key(deck(tmp_path)), 0)
+    assert not work.cache.exists() and not work.failed.exists()
+    assert not list(runner.worker_folder(work.build, 0).glob("*.raw"))
+
+
+def test_ngspice_deaf_to_sigterm_is_killed(monkeypatch, tmp_path):
+    work, _ = quiet(tmp_path)
+    key = runner.cache_key(deck(tmp_path))
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(f"#!/bin/sh\nexec {sys.executable} -c 'import signal, time; signal.signal(signal.SIGTERM, "
+                    f"signal.SIG_IGN); open(\"ready\", \"w\").close(); time.sleep(60)'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    caught = []
+
+    def simulate():
+        try:
+            work.simulate(batch(deck(tmp_path)), key, 0)
+        except runner.Cancelled as error:
+            caught.append(error)
+
+    thread = threading.Thread(target=simulate)
+    thread.start()
+    try:
+        assert within(lambda: (runner.worker_folder(work.build, 0) / "ready").exists(), 200)
+        process, = work.live
+        work.stop([])
+        assert within(lambda: not thread.is_alive(), 200) and caught
+        assert process.returncode == -signal.SIGKILL
+        assert not work.cache.exists() and not work.failed.exists()
+    finally:
+        for process in list(work.live):
+            process.kill()
+        within(lambda: not thread.is_alive(), 200)
+
+
+# A terminal's Ctrl-C reaches the whole foreground process group, while kill
+# reaches the process alone
+@pytest.mark.parametrize("number, send", [
+    (signal.SIGTERM, os.kill),
+    (signal.SIGINT,  os.killpg),
+])
+def test_signal_ends_the_runs_and_keeps_nothing(tmp_path, number, send):
+    build = tmp_path / "build"
+    environment = dict(os.environ, PYTHONPATH=str(cells.ROOT))
+    child = subprocess.Popen([sys.executable, str(LONG_RUN), str(build)], env=environment, stdout=subprocess.PIPE,
+                             stderr=subprocess.PIPE, text=True, process_group=0)
+    try:
+        started = within(lambda: ngspice_under(build / "run") or child.poll() is not None, 400)
+        assert started and ngspice_under(build / "run"), "the long run never started its ngspice"
+        assert all(os.getpgid(pid) != child.pid for pid in ngspice_under(build / "run"))
+        send(child.pid, number)
+        assert within(lambda: child.poll() is not None, 100), "the runner did not end within 100 polls of the signal"
+        _, err = child.communicate()
+        assert child.returncode == 128 + number
+        assert err.splitlines() == [f"error: stopped by {signal.Signals(number).name}, runs in progress ended and not cached"]
+        assert ngspice_under(build) == []
+        assert not (build / "run" / str(child.pid)).exists()
+        assert not list((build / "cache").glob("*/*")) and not (build / "failed").exists()
+    finally:
+        for pid in ngspice_under(build):
+            os.kill(pid, signal.SIGKILL)
+        if child.poll() is None:
+            child.kill()
+            child.communicate()

@@ -114,6 +114,11 @@ def test_chunks_cover_every_point_once():
     assert max(map(len, parts)) <= 48 and len(parts) == 3
 
 
+@pytest.mark.parametrize("count, sizes", [(256, [256]), (257, [129, 128]), (288, [144, 144]), (1, [1])])
+def test_chunks_are_even_and_at_most_256(count, sizes):
+    assert [len(part) for part in timing.chunks(list(range(count)))] == sizes
+
+
 def test_window_grows_with_load_and_ramp():
     edges = timing.Edges({"rise": 20e-12, "fall": 15e-12}, {"rise": 30e-12, "fall": 20e-12}, {}, True)
     heavy = timing.Edges({"rise": 2e-9, "fall": 1.5e-9}, {"rise": 3e-9, "fall": 2e-9}, {}, True)
@@ -206,6 +211,26 @@ def test_points_keep_library_units_and_load_the_deck_in_farads():
     timing.simulate([(chosen, [(0.01, 0.002)], timing.Estimate((1e-15, 1e-12), (edges, edges)))], bench, engine, "test", failed)
     assert list(failed) == [(chosen, (0.01, 0.002))]
     assert "alter cload = 2e-15" in engine.batches[0].deck
+
+
+def test_decks_of_a_table_do_not_depend_on_the_workers():
+    from robustmargin import arcs, cells, kit, runner
+    corner = kit.corner("ss_125C_1v60")
+    bench = timing.Bench(corner, kit.header("ss_100C_1v60"))
+    arc = arcs.by_name("inv_1")[0]
+    chosen = timing.Set(arc, arc.side_states[0])
+    slews, loads = timing.committed_grid(cells.cell("inv_1"), corner)
+    edges = timing.Edges({"rise": 20e-12, "fall": 15e-12}, {"rise": 30e-12, "fall": 20e-12}, {}, True)
+    work = [(chosen, [(slew, load) for slew in slews for load in loads], timing.Estimate((1e-15, 1e-12), (edges, edges)))]
+
+    keys = {}
+    for jobs in (1, 8):
+        engine = FailingEngine()
+        engine.jobs = jobs
+        timing.simulate(work, bench, engine, "grid", {})
+        keys[jobs] = [runner.cache_key(batch.deck) for batch in engine.batches]
+    assert keys[1] == keys[8]
+    assert len(keys[1]) == math.ceil(len(slews) * len(loads) / 256)
 
 
 def test_failed_deck_leaves_its_points_out_with_the_reason():
