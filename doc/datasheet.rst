@@ -93,7 +93,7 @@ A deck carries a batch of up to 256 points of one testbench, cell and corner. A 
 
 Each worker runs one ngspice process with ``num_threads=1`` in its own folder. The cache key of a deck is the SHA-256 of its text, the contents of every file it includes, the ngspice start-up file and the ngspice version line. The included files are the model file, every PDK file that it includes, and the cell's subcircuit. A run is good only when ngspice exits 0, its log holds no error line, and every rawfile reads completely with its vectors and its stop time. A good run's rawfiles are moved into the cache under a temporary name and renamed. A failed run raises with its deck and the tail of its log, is kept under ``build/failed``, and is never cached.
 
-A cache entry is read back by the same test before it is used. An entry that fails it is reported with its reason, removed, and run again. Each ngspice process runs in a process group of its own. On SIGINT or SIGTERM the runner ends every ngspice process it started, starts no new one, caches nothing from the runs it ended, removes its run folder and exits with status 128 plus the signal number. Note that ngspice itself ends a transient early on SIGINT and exits 0 with a cut-off rawfile, which is why the terminal's SIGINT is kept away from it.
+A cache entry is read back by the same test before it is used. An entry that fails it is reported with its reason, removed, and run again. Each ngspice process runs in a process group of its own. On SIGINT, SIGTERM or SIGHUP the runner ends every ngspice process it started, starts no new one, caches nothing from the runs it ended, removes its run folder and exits with status 128 plus the signal number. Note that ngspice itself ends a transient early on SIGINT and exits 0 with a cut-off rawfile, which is why the terminal's SIGINT is kept away from it.
 
 3.4 Measures and tables
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -104,6 +104,29 @@ Crossings are interpolated linearly between the time steps that ngspice accepted
 ~~~~~~~~~~~~~~~
 
 The index lists start from the shipped lists of each cell at the nearest shipped corner. ``robustmargin refine`` simulates every grid point, every midpoint of each axis interval at the other axis's grid values, and every cell centre, and adds the midpoint of each interval whose linear interpolation error exceeds half of the unseen-point bound. It runs outside CI, and the lists are committed in ``robustmargin/grids.toml`` with the run that made them.
+
+3.6 Output limits
+~~~~~~~~~~~~~~~~~
+
+Every output pin carries ``max_capacitance`` and ``max_transition``, so that the capacitance and slew checks of OpenSTA flag a load or a slew beyond the range the cell was built for. The values follow the rule that the shipped library of the nearest shipped corner uses for that cell, applied to the project's own transition tables. No shipped value is written. The two rules found in the shipped tables are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - ``max_capacitance``
+     - ``max_transition``
+     - cells built so far
+   * - transition limit
+     - the load at which the worst output transition first reaches ``default_max_transition`` (1.5 ns), or the last load index where it never does
+     - the worst output transition at that load
+     - inv_1, nand2_1, o21ai_2
+   * - last load
+     - the last load index
+     - the worst output transition at the last load
+     - buf_8
+
+The worst output transition is the greatest over the arcs kept, over ``rise_transition`` and ``fall_transition``, and over input slews up to the ``max_transition`` that the shipped library gives the cell's input pins, 1.5 ns for most cells and 5 ns for buf_8. The row at that slew is interpolated as STA does, and the crossing is found by linear interpolation in load. A cell's rule is found by applying both rules to the shipped tables and comparing with the shipped values. The transition-limit rule reproduces the shipped ``max_capacitance`` of the eight cells of the plan within 3.04 % at tt_025C_1v80 and ss_100C_1v60, the furthest being inv_1 at ss_100C_1v60, so a rule is accepted within 3.5 %. At ss_100C_1v60 the shipped value over the rule's value, over the cells of the plan, runs from 0.970 for inv_1 to 1.024 for o21ai_2, so a written limit may lie up to 3 % above the load at which the kit itself would stop. A cell whose shipped values fit neither rule is refused with an error. Every input pin carries the shipped ``max_transition`` of its cell as its own, so that OpenSTA flags a slew into the cell beyond it. The value must lie within the characterised slews. Note that at tt_025C_1v80 the shipped ``max_capacitance`` of inv_1 equals its last load index, 0.1813 pF, where the shipped transition stays just under 1.5 ns, while the project's tables reach 1.5 ns at 0.1407 pF.
 
 4 Verification
 --------------
@@ -137,7 +160,7 @@ The unseen-point check simulates the centre of every grid cell in a full run, an
 5.1 CI sample
 ~~~~~~~~~~~~~
 
-The figures below come from the CI job ``.ci/run`` on a fresh clone of commit 81efa8d, run on 2026-12-19 with an empty ``HOME`` and bound to two cores by ``taskset -c 0,1``. The job's own printout is the source of each figure.
+The figures below come from the CI job ``.ci/run`` on a fresh clone of commit 92cc274, run on 2026-12-20 from 02:15 UTC with an empty ``HOME`` and bound to two cores by ``taskset -c 0,1``. The job's own printout and the ``signoff`` report are the source of each figure.
 
 .. list-table::
    :header-rows: 1
@@ -145,9 +168,9 @@ The figures below come from the CI job ``.ci/run`` on a fresh clone of commit 81
    * - figure
      - value
    * - wall time of the whole job on 2 cores (limit 60 min, plan 40 min)
-     - 8 min 57 s
+     - 4 min 15 s
    * - tests
-     - 512 passed
+     - 653 passed
    * - ``signoff run signoff/robustmargin.toml``
      - SIGNOFF PASS, arcs 189 of 189 items passed
    * - kit median error at tt_025C_1v80 (limit 25 %)
@@ -158,13 +181,84 @@ The figures below come from the CI job ``.ci/run`` on a fresh clone of commit 81
      - 4.82 %, at ss_125C_1v60
    * - mapping of the comparator
      - 36 cells at each corner, of inv_1, nand2_1 and o21ai_2
+   * - benchmark on 48 points of inv_1, 2 of them the naive way
+     - exit 0, ratio 186 in points per core-second
    * - rawfile cache after the job
-     - 110 MB, 5816 rawfiles in 186 decks
+     - 110 MB, 5822 rawfiles in 96 decks
+
+The same job on commit 81efa8d, before the model files and the larger batches, took 8 min 57 s on two cores.
+
+The output limits written by this job are given in the table below, in pF and ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - rule
+     - tt_025C_1v80
+     - ss_125C_1v60
+     - ss_150C_1v60
+   * - buf_8
+     - last load
+     - 5 pF, 6.565 ns
+     - 5 pF, 8.644 ns
+     - 5 pF, 8.359 ns
+   * - inv_1
+     - transition limit
+     - 0.1407 pF, 1.5 ns
+     - 0.1065 pF, 1.5 ns
+     - 0.1097 pF, 1.5 ns
+   * - nand2_1
+     - transition limit
+     - 0.1383 pF, 1.5 ns
+     - 0.1059 pF, 1.5 ns
+     - 0.1092 pF, 1.5 ns
+   * - o21ai_2
+     - transition limit
+     - 0.1389 pF, 1.5 ns
+     - 0.09998 pF, 1.5 ns
+     - 0.1031 pF, 1.5 ns
+
+The ``max_capacitance`` of inv_1 at ss_125C_1v60 was computed a second time from the same tables by dense sampling and bisection, and the two agree to seven digits (0.1065202 pF).
 
 5.2 Full run
 ~~~~~~~~~~~~
 
 The full run judged every grid cell of every table at the three corners, each at its centre and at a third and two thirds of its diagonal. It ran as 2026-12-19T22:48Z of commit c15ca99 in 4 min 28 s on 8 cores. Its figures are in the timing report, which ``robustmargin report`` wrote from that run. Every arc passed, and the worst table of any arc reached 0.50 of its bound. The refinement that made the committed index lists ran as 2026-12-19T22:30Z of commit ebbb9a3 in 5 min 46 s on 8 cores.
+
+5.3 Model files and batches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI sample was characterised at commit 6ad5aef, whose decks call ``.lib`` into the combined library with batches of 48 points, as run 2026-12-20T01:05Z, and again by the CI job of section 5.1 with the one-section model files and batches of up to 256 points. All 16815 numbers of the 12 table files were identical, and the three Liberty files differed only in the run names and in the output limits that the later commit adds. With four workers on an eight-core machine, the characterise step took 4 min 29 s before the change and 1 min 22 s after it (run 2026-12-20T01:21Z, from a copy of the working tree of that time).
+
+5.4 Speed benchmark
+~~~~~~~~~~~~~~~~~~~
+
+``robustmargin bench`` runs the grid points of inv_1 A to Y at ss_125C_1v60 two ways on one core. The first is the project's runner with a cold cache, through the probe and grid stages of a characterisation. The second is the flow a user writes first, one ngspice run a point with a ``.lib`` call into the combined library, on a fixed, evenly spread sample of the points, each deck cut from the project's own deck of that point. The share of model loading is the time of a deck that loads the models and the cell and runs ``op``, times the number of decks, over the wall time. The figures below come from run 2026-12-20T02:15Z of commit 92cc274, pinned to one CPU of an eight-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - project
+     - naive flow
+   * - points run
+     - 288, in 3 decks
+     - 20 of the 288
+   * - wall time
+     - 3.82 s
+     - 78.67 s
+   * - points per core-second
+     - 75.4
+     - 0.254
+   * - model load with the cell and ``op``
+     - 0.193 s
+     - 3.863 s
+   * - share of wall time loading models
+     - 15.1 %
+     - 98.2 %
+
+The project ran 296.5 times as many points per core-second as the naive flow by wall time, and 296.8 times by CPU time. The sides run one after the other, so a change in the machine's load between them enters the ratio.
 
 6 Limits of the checks
 ----------------------
@@ -174,3 +268,7 @@ The refinement judged the cell centres against half of the bound, so at the cent
 Pin capacitance is compared by ``signoff`` within a factor of 1.35 only. The project compares it once with the integrated input current of an independent deck, ``tests/test_timing_point.py``, within 3 %.
 
 The planted temperature fault rebuilds o21ai_2 at ss_125C_1v60 with the unseen-point check off, so that only the one cell and corner are simulated again.
+
+OpenSTA's ``report_check_types -max_capacitance -violators`` does not list an excess below about 1 fF. A load 2 % past ``max_capacitance`` is flagged in ``tests/test_output_limits.py``. For a cell whose limit is near 16 fF, as the shipped a2111oi_1 at ss_100C_1v60 has, an excess of 1 fF is 6 %.
+
+The benchmark's load deck holds the models, the cell and an ``op``, so the share of model loading includes one operating point of the cell for each deck.

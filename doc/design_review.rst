@@ -169,7 +169,7 @@ The first build was run again from a clean clone and read against the plan. The 
      - The written output pins carried neither ``max_capacitance`` nor ``max_transition``, while the kit writes both on every output. OpenSTA then flagged no load beyond the characterised range.
      - medium
      - Every output pin carries both, by the rule that the shipped tables of the nearest shipped corner follow, applied to the project's own transition tables.
-     - OUTPUT_LIMIT_TESTS
+     - ``tests/test_output_limits.py::test_hand_calculation_of_a_crossing_off_the_slew_grid``, ``test_written_limit_is_the_hand_crossing``, ``test_sta_flags_a_load_past_max_capacitance``, ``tests/test_kit.py::test_output_rules_of_the_built_cells``, ``test_rule_on_the_kits_own_tables``; the output limits of the CI run in section 5.1 of the datasheet.
    * - B2
      - A ``.lib`` call into the combined model library, with its 19 sections, took 5.7 to 9 s, so model loading took almost all of a run.
      - high
@@ -215,3 +215,73 @@ The changed plan was reviewed once more, and five findings came back. Four conce
      - medium
      - The budget is recounted at measured rates, and the CI run timed on two cores overrides it.
      - The timed CI run of section 5 of the datasheet.
+
+6 Review of the repairs
+-----------------------
+
+The repairs of sections 4 and 5 were reviewed once against the plan. The review worked each case with a short probe or a bug planted in a copy of the project. Each finding is given below with the fix taken or the reason it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - V1
+     - No input pin carried ``max_transition``, and OpenSTA does not fall back to ``default_max_transition``. A buf_8 output of 6.06 ns into an inv_1 input was not flagged.
+     - medium
+     - Every input pin carries the shipped ``max_transition`` of its cell, which must lie within the characterised slews.
+     - ``tests/test_output_limits.py::test_sta_flags_a_slew_past_an_inputs_max_transition``, ``tests/test_liberty.py::test_inputs_carry_the_shipped_slew_limit``
+   * - V2
+     - The cache-key test changed the model file's text, so it still passed when the key stopped following the files that the model file includes.
+     - medium
+     - The test keeps the model file's text and changes only an included file.
+     - ``tests/test_models.py::test_cache_key_follows_the_model_file_and_its_includes``, failing on the planted bug
+   * - V3
+     - Characterisation and refinement wrote their model files and netlists into the default build folder, whatever the runner's.
+     - low
+     - Both take the runner's build folder.
+     - ``tests/test_timing_tables.py::test_characterisation_writes_its_models_and_netlists_in_the_runner_build``
+   * - V4
+     - The benchmark's share of model loading came out at 115.5 % on a busy machine, since the load decks run apart from the points.
+     - low
+     - Each load deck runs five times, its least and greatest time are printed beside the median, and a share above 100 % is printed with a note.
+     - ``tests/test_bench.py::test_share_past_the_whole_is_noted``
+   * - V5
+     - OpenSTA's violator list leaves out a capacitance excess below about 1 fF.
+     - low
+     - Kept, since it is OpenSTA's own output, and written in section 6 of the datasheet.
+     - ``tests/test_output_limits.py::test_sta_flags_a_load_past_max_capacitance`` (2 % past the limit)
+   * - V6
+     - OpenSTA adds the driver pin's own capacitance to the load it checks, which will matter for the Z pin of ebufn_2.
+     - low
+     - The rule stands in the reason of the ebufn_2 row of ``signoff/pending`` until the cell is built.
+     - pending (``plan:cell:sky130_fd_sc_hd__ebufn_2``)
+   * - V7
+     - The output rule reproduces the shipped ``max_capacitance`` only within 3.04 %, and the acceptance of 3.5 % lies just above it.
+     - low
+     - The spread and its sign are given in section 3.6 of the datasheet, and the acceptance is not widened.
+     - ``tests/test_kit.py::test_rule_on_the_kits_own_tables``
+   * - V8
+     - A writer that read its rules from the wrong shipped corner was not caught by any test.
+     - low
+     - A test holds the corner each rule is read from.
+     - ``tests/test_liberty.py::test_rules_come_from_the_nearest_shipped_corner``
+   * - V9
+     - The review table named a placeholder as the test of B1, and the datasheet held the figures of an older commit.
+     - low
+     - Both are filled in from the runs of this commit.
+     - This table and section 5 of the datasheet.
+   * - V10
+     - ``timing.chunks`` of no points raised a division error.
+     - low
+     - No points give no chunks.
+     - ``tests/test_timing_tables.py::test_chunks_are_even_and_at_most_256``
+   * - V11
+     - Every cached rawfile is now read in full before use, about 0.9 s for the 110 MB of the CI sample, and SIGHUP left the run folder and its ngspice behind.
+     - low
+     - The read is kept, since a damaged entry must be found before it is used. SIGHUP is handled as SIGTERM.
+     - ``tests/test_runner.py::test_signal_ends_the_runs_and_keeps_nothing``

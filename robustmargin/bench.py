@@ -19,7 +19,7 @@ from robustmargin import cells, decks, kit, runner, timing
 CELL      = "inv_1"
 CORNER    = "ss_125C_1v60"
 NAIVE     = 20
-LOAD_RUNS = 3
+LOAD_RUNS = 5
 MODEL     = re.compile(r"(?i)^\.lib\s+(\"[^\"]*\"|\S+)\s+(\S+)\s*$")
 LOAD      = "alter cload "
 QUIT      = "quit"
@@ -172,11 +172,13 @@ class Side:
 
 @dataclasses.dataclass(frozen=True)
 class Figures:
-    project:        Side
-    naive:          Side
-    total:          int
-    load_section:   float
-    load_combined:  float
+    project:         Side
+    naive:           Side
+    total:           int
+    load_section:    float
+    load_combined:   float
+    section_spread:  tuple = ()
+    combined_spread: tuple = ()
 
     @property
     def project_rate(self):
@@ -232,11 +234,16 @@ def report(figures, cpu, allowed):
         ("naive points per core-second",          f"{figures.naive_rate:.4g}"),
         ("naive wall time scaled to all points",  f"{figures.naive_scaled:.1f} s"),
         ("ratio of points per core-second",       f"{figures.ratio:.4g} by wall time, {figures.cpu_ratio:.4g} by CPU time"),
-        ("model load, one-section file, cell, op", f"{figures.load_section:.3f} s, median of {LOAD_RUNS}"),
-        ("model load, combined library, cell, op", f"{figures.load_combined:.3f} s, median of {LOAD_RUNS}"),
+        ("model load, one-section file, cell, op", f"{figures.load_section:.3f} s, {spread(figures.section_spread)}"),
+        ("model load, combined library, cell, op", f"{figures.load_combined:.3f} s, {spread(figures.combined_spread)}"),
         ("project wall time loading models",      f"{100 * figures.load_share:.1f} %"),
         ("naive wall time loading models",        f"{100 * figures.naive_load_share:.1f} %"),
     ]
+
+    # The load decks run apart from the points, so a busy machine can push a
+    # share past the whole
+    if figures.load_share > 1 or figures.naive_load_share > 1:
+        rows.append(("note", "a share above 100 % shows that the load decks ran slower than the points"))
     width = max(len(label) for label, _ in rows)
     return [f"{label.ljust(width)}  {value}" for label, value in rows]
 
@@ -293,10 +300,18 @@ def naive_side(points, size, build, combined):
     return Side(len(chosen), clock.wall, clock.children, clock.own, len(chosen))
 
 
+def spread(seconds):
+    """The words after a median load time: the run count, least and greatest."""
+    if not seconds:
+        return f"median of {LOAD_RUNS}"
+    return f"median of {LOAD_RUNS}, {seconds[0]:.3f} to {seconds[1]:.3f} s"
+
+
 def load_time(models, corner, bench, build):
-    """Median wall seconds of a deck that only loads the models and the cell."""
+    """(median, (least, greatest)) wall seconds of a deck that only loads the models and the cell."""
     folder = runner.worker_folder(build, 0, "load")
-    return statistics.median(alone(load_deck(models, corner, bench), folder) for _ in range(LOAD_RUNS))
+    seconds = [alone(load_deck(models, corner, bench), folder) for _ in range(LOAD_RUNS)]
+    return statistics.median(seconds), (min(seconds), max(seconds))
 
 
 def run(count=None, naive=NAIVE, echo=None):
@@ -327,4 +342,4 @@ def run(count=None, naive=NAIVE, echo=None):
             whole = load_time(combined, corner, bench, build)
     finally:
         os.sched_setaffinity(0, allowed)
-    return Figures(project, naive_run, total, section, whole), cpu, allowed
+    return Figures(project, naive_run, total, section[0], whole[0], section[1], whole[1]), cpu, allowed

@@ -215,12 +215,12 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
 
-    # SIGTERM raised in the main thread, so that the runner ends its ngspice
-    # runs as it does on Ctrl-C
+    # SIGTERM and SIGHUP raised in the main thread, so that the runner ends
+    # its ngspice runs as it does on Ctrl-C
     def stop(number, frame):
         raise runner.Stopped(number)
 
-    before = signal.signal(signal.SIGTERM, stop)
+    before = {number: signal.signal(number, stop) for number in (signal.SIGTERM, signal.SIGHUP)}
     try:
         return {"corners": corners_command, "characterise": characterise_command,
                 "refine": refine_command, "map": map_command, "paths": paths_command, "report": report_command,
@@ -234,4 +234,5 @@ def main(argv=None):
         print(f"error: stopped by {signal.Signals(number).name}, runs in progress ended and not cached", file=sys.stderr)
         return 128 + number
     finally:
-        signal.signal(signal.SIGTERM, before)
+        for number, handler in before.items():
+            signal.signal(number, handler)

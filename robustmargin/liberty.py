@@ -239,6 +239,14 @@ def write_cell(out, result, header, rules):
         out.attribute("voltage_name", name, True)
         out.close()
 
+    # Input slew limit of the shipped cell, within the characterised slews
+    if cell.output not in rules:
+        raise LibertyError(f"{cell.name}: the kit has no output {cell.output} to read the max_capacitance rule from")
+    slew_limit = rules[cell.output].slew_limit
+    if not result["slews"][0] <= slew_limit <= result["slews"][-1]:
+        raise LibertyError(f"{cell.name} at {result['corner']}: input max_transition {slew_limit:g} lies outside "
+                           f"the slew axis {result['slews'][0]:g} to {result['slews'][-1]:g}")
+
     for pin in cell.inputs:
         capacitance = result["capacitance"].get(pin)
         if capacitance is None:
@@ -247,6 +255,7 @@ def write_cell(out, result, header, rules):
         out.attribute("capacitance", number((capacitance["rise"] + capacitance["fall"]) / 2))
         out.attribute("direction", "input", True)
         out.attribute("fall_capacitance", number(capacitance["fall"]))
+        out.attribute("max_transition", number(slew_limit))
         out.attribute("related_ground_pin", "VGND", True)
         out.attribute("related_power_pin", "VPWR", True)
         out.attribute("rise_capacitance", number(capacitance["rise"]))
@@ -255,8 +264,6 @@ def write_cell(out, result, header, rules):
     out.open(f"pin (\"{cell.output}\")")
     out.attribute("direction", "output", True)
     out.attribute("function", f"({cell.function})", True)
-    if cell.output not in rules:
-        raise LibertyError(f"{cell.name}: the kit has no output {cell.output} to read the max_capacitance rule from")
     limits = pin_limits(result, rules[cell.output])
     if limits is not None:
         out.attribute("max_capacitance", number(limits[0]))

@@ -105,7 +105,7 @@ def stop_on(failed):
 def refine(corner, names, engine):
     """Refined lists of each named cell at one corner."""
     header = kit.header(kit.nearest_shipped(corner).name)
-    bench = timing.Bench(corner, header)
+    bench = timing.Bench(corner, header, engine.build)
     chosen_cells = [cells.cell(name) for name in names]
     grid = {cell.name: [[rounded(value) for value in axis] for axis in kit.index_values(cell.name, kit.nearest_shipped(corner).name)]
             for cell in chosen_cells}

@@ -241,7 +241,9 @@ class Estimate:
 # ------------------------------------------------------------------------------
 
 def chunks(items, size=BATCH):
-    count = max(1, math.ceil(len(items) / size))
+    if not items:
+        return []
+    count = math.ceil(len(items) / size)
     width = math.ceil(len(items) / count)
     return [items[at:at + width] for at in range(0, len(items), width)]
 
@@ -395,7 +397,7 @@ def characterise(corner, names, run, check, engine):
     if check not in ("full", "ci", "none"):
         raise TimingError(f"unseen-point check {check!r} is not full, ci or none")
     header = kit.header(kit.nearest_shipped(corner).name)
-    bench = Bench(corner, header)
+    bench = Bench(corner, header, engine.build)
     chosen_cells = [cells.cell(name) for name in names]
     grid = {cell.name: committed_grid(cell, corner) for cell in chosen_cells}
     sets = [chosen for cell in chosen_cells for chosen in sets_of(cell)]

@@ -156,7 +156,8 @@ def test_sample_out_of_range_fails(count, size):
 def made_up(project_points=288, naive_points=20, naive_wall=100.0):
     project = Side(points=project_points, wall=4.0, children=3.5, own=0.3, decks=3)
     naive = Side(points=naive_points, wall=naive_wall, children=98.0, own=0.5, decks=naive_points)
-    return Figures(project, naive, total=288, load_section=0.25, load_combined=4.5)
+    return Figures(project, naive, total=288, load_section=0.25, load_combined=4.5, section_spread=(0.2, 0.3),
+                   combined_spread=(4.1, 5.2))
 
 
 def test_figures_of_made_up_timings():
@@ -184,8 +185,16 @@ def test_report_prints_every_figure():
     assert re.search(r"(?m)^project decks run +3$", text)
     for expected in ("7 of 2 allowed (6,7)", "288 of 288 grid points",
                      "4.000 s", "3.500 s", "0.300 s", "72", "20 of 288", "100.000 s", "98.000 s", "0.2",
-                     "1440.0 s", "360 by wall time", "373.3 by CPU time", "0.250 s", "4.500 s", "18.8 %", "90.0 %"):
+                     "1440.0 s", "360 by wall time", "373.3 by CPU time", "0.250 s", "4.500 s", "18.8 %", "90.0 %",
+                     "median of 5, 0.200 to 0.300 s", "median of 5, 4.100 to 5.200 s"):
         assert expected in text
+    assert "note" not in text
+
+
+def test_share_past_the_whole_is_noted():
+    noisy = made_up(naive_wall=80.0)
+    assert noisy.naive_load_share == pytest.approx(4.5 * 20 / 80.0, rel=1e-12)
+    assert bench.report(noisy, 7, {6, 7})[-1].startswith("note  ")
 
 
 # ------------------------------------------------------------------------------

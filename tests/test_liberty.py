@@ -189,7 +189,8 @@ def test_no_arc_kept_writes_no_limits(tmp_path):
     none_kept = result(kept=False)
     none_kept["arcs"][0]["kept"] = False
     note, body = written(tmp_path, results=[none_kept]).split("*/", 1)
-    assert not re.search(r"^\s*max_(capacitance|transition) :", body, re.M)
+    assert not re.search(r"^\s*max_capacitance :", body, re.M)
+    assert not re.search(r"^\s*max_transition :", output_pin(body), re.M)
     assert "sky130_fd_sc_hd__nand2_1: no arc kept, so its output carries no max_capacitance" in note
 
 
@@ -209,8 +210,25 @@ def test_buf_8_takes_the_last_load(tmp_path):
 
 
 def test_slew_axis_short_of_the_input_limit_raises(tmp_path):
-    with pytest.raises(LibertyError, match="buf_8 at ss_125C_1v60: slew limit 5 lies outside"):
+    with pytest.raises(LibertyError, match="buf_8 at ss_125C_1v60: input max_transition 5 lies outside"):
         written(tmp_path, results=[buffer([0.01, 1.0, 1.5])])
+
+
+def input_pins(text):
+    return dict(re.findall(r"pin \(\"(\w+)\"\) \{\s*capacitance[^}]*?max_transition : (\S+);", text))
+
+
+def test_inputs_carry_the_shipped_slew_limit(tmp_path):
+    assert input_pins(written(tmp_path)) == {"A": "1.5", "B": "1.5"}
+    assert input_pins(written(tmp_path, results=[buffer([0.01, 1.0, 5.0])])) == {"A": "5"}
+
+
+def test_rules_come_from_the_nearest_shipped_corner(tmp_path, monkeypatch):
+    asked, real = [], kit.output_rules
+    monkeypatch.setattr(kit, "output_rules", lambda cell, corner: asked.append((cell, corner)) or real(cell, corner))
+    written(tmp_path, "ss_150C_1v60")
+    written(tmp_path, "tt_025C_1v80", results=[result(corner="tt_025C_1v80")])
+    assert asked == [("sky130_fd_sc_hd__nand2_1", "ss_100C_1v60"), ("sky130_fd_sc_hd__nand2_1", "tt_025C_1v80")]
 
 
 def test_header_of_another_corner_raises(tmp_path):

@@ -79,19 +79,22 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
 
 
 def test_cache_key_follows_the_model_file_and_its_includes(tmp_path):
-    path = kit.model_file("tt", tmp_path / "build")
-    reach = runner.from_worker(path, tmp_path / "build")
-    text = f"title\n.lib \"{reach}\" tt\n.end\n"
+    # A kit of one section whose included file can change while the model
+    # file's own text stays the same
+    kit_root = tmp_path / "sky130A"
+    combined = kit_root / "libs.tech" / "combined"
+    combined.mkdir(parents=True)
+    (combined / "parameters.spice").write_text(".param corner_value=1\n")
+    (combined / "sky130.lib.spice").write_text("* one-section test kit\n.lib tt\n.include parameters.spice\n.endl tt\n")
+    path = kit.model_file("tt", tmp_path / "build", kit_root)
+    text = f"title\n.lib \"{runner.from_worker(path, tmp_path / 'build')}\" tt\n.end\n"
     before = runner.cache_key(text, tmp_path / "build")
+    written = path.read_text()
 
-    # An included file of the section, copied so that it can change
-    copied = tmp_path / "parameters.spice"
-    original = path.read_text()
-    include = re.search(r'\.include "(\S+parameters_fet_tt\.spice)"', original)[1]
-    copied.write_text(open(include).read() + "\n* changed\n")
-    path.write_text(original.replace(include, str(copied)))
+    (combined / "parameters.spice").write_text(".param corner_value=2\n")
     runner._file_digest.cache_clear()
     runner._section.cache_clear()
+    assert path.read_text() == written
     assert runner.cache_key(text, tmp_path / "build") != before
 
 

@@ -207,3 +207,62 @@ def test_sta_flags_a_load_past_max_capacitance(tmp_path, scale, flagged):
     assert float(limit[1]) == pytest.approx(STA_LIMIT, abs=2e-6)
     if flagged:
         assert float(violators[0][1]) == pytest.approx(STA_LIMIT * scale, abs=2e-6)
+
+
+# A made-up buf_8 of the last-load rule, output limits 0.5 pF and 9 ns, driving
+# a made-up inv_1 whose input carries the shipped 1.5 ns limit. At an input
+# slew of 0.01 ns the buffer's rise transition runs from 0.1 ns at 0.001 pF to
+# 3.0 ns at 0.5 pF.
+SLEW_AXIS = [0.01, 1.0, 5.0]
+SLEW_LOADS = [0.001, 0.5]
+
+
+def buffer_and_inverter(folder):
+    corner = kit.corner("ss_125C_1v60")
+    buffer_tables = {"cell_rise": [[0.1, 0.9], [0.5, 1.3], [2.0, 2.8]], "cell_fall": [[0.1, 0.8], [0.5, 1.2], [2.0, 2.7]],
+                     "rise_transition": [[0.1, 3.0], [0.5, 4.0], [2.0, 9.0]],
+                     "fall_transition": [[0.1, 2.5], [0.4, 3.5], [1.5, 8.0]]}
+    inverter_tables = {"cell_rise": [[0.02, 0.2], [0.1, 0.3], [0.4, 0.6]], "cell_fall": [[0.02, 0.15], [0.1, 0.25], [0.4, 0.5]],
+                       "rise_transition": [[0.02, 0.3], [0.1, 0.4], [0.5, 0.9]],
+                       "fall_transition": [[0.02, 0.2], [0.1, 0.3], [0.4, 0.7]]}
+    results = []
+    for cell, pin, output, sense, tables in (("buf_8", "A", "X", "positive_unate", buffer_tables),
+                                             ("inv_1", "A", "Y", "negative_unate", inverter_tables)):
+        results.append({"cell": f"sky130_fd_sc_hd__{cell}", "corner": corner.name, "run": "made-up test numbers",
+                        "slews": SLEW_AXIS, "loads": SLEW_LOADS, "grid": "kit", "unseen_check": "none",
+                        "capacitance": {pin: {"rise": 0.002, "fall": 0.002}},
+                        "arcs": [{"related": pin, "output": output, "sense": sense, "side_states": [], "unseen": {},
+                                  "kept": True, "tables": tables}]})
+    header = kit.header(kit.nearest_shipped(corner).name)
+    return liberty.write(folder / "buffer_to_inverter.lib", corner, header, results, "made-up test numbers")
+
+
+def slew_check(library, load, folder):
+    """{report: text} of max_slew.tcl at one load."""
+    sta = shutil.which("sta")
+    assert sta is not None, "sta is not on PATH"
+    environment = {"PATH": str(pathlib.Path(sta).parent), "ROBUSTMARGIN_LIBERTY": str(library),
+                   "ROBUSTMARGIN_NETLIST": str(CASES / "buffer_to_inverter.v"), "ROBUSTMARGIN_TOP": "buffer_to_inverter",
+                   "ROBUSTMARGIN_LOAD": f"{load:.9g}"}
+    done = subprocess.run([sta, "-no_splash", "-exit", str(CASES / "max_slew.tcl")], cwd=folder,
+                          env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0 and not re.search(r"^\s*(warning|error)\b", output, re.I | re.M), output
+    parts = re.split(r"^robustmargin check (\w+)$", output, flags=re.M)
+    assert parts[1::2] == ["violators", "verbose", "end"], output
+    return dict(zip(parts[1::2], parts[2::2]))
+
+
+@pytest.mark.parametrize("slew, flagged", [(1.6, True), (1.4, False)], ids=["past", "inside"])
+def test_sta_flags_a_slew_past_an_inputs_max_transition(tmp_path, slew, flagged):
+    library = buffer_and_inverter(tmp_path)
+
+    # Net load that gives this rise transition, less the inverter's own pin
+    load = SLEW_LOADS[0] + (slew - 0.1) / (3.0 - 0.1) * (SLEW_LOADS[1] - SLEW_LOADS[0]) - 0.002
+    reports = slew_check(library, load, tmp_path)
+    violators = re.findall(r"^(\S+)\s+(\S+)\s+(\S+)\s+(\S+) \(VIOLATED\)$", reports["violators"], re.M)
+    assert [row[0] for row in violators] == (["load/A"] if flagged else []), reports["violators"]
+    if flagged:
+        assert float(violators[0][1]) == pytest.approx(1.5, abs=1e-6)
+        assert float(violators[0][2]) == pytest.approx(slew, abs=1e-3)
+

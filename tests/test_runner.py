@@ -334,6 +334,7 @@ def test_ngspice_deaf_to_sigterm_is_killed(monkeypatch, tmp_path):
 # reaches the process alone
 @pytest.mark.parametrize("number, send", [
     (signal.SIGTERM, os.kill),
+    (signal.SIGHUP,  os.kill),
     (signal.SIGINT,  os.killpg),
 ])
 def test_signal_ends_the_runs_and_keeps_nothing(tmp_path, number, send):

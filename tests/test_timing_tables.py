@@ -114,7 +114,7 @@ def test_chunks_cover_every_point_once():
     assert max(map(len, parts)) <= 48 and len(parts) == 3
 
 
-@pytest.mark.parametrize("count, sizes", [(256, [256]), (257, [129, 128]), (288, [144, 144]), (1, [1])])
+@pytest.mark.parametrize("count, sizes", [(256, [256]), (257, [129, 128]), (288, [144, 144]), (1, [1]), (0, [])])
 def test_chunks_are_even_and_at_most_256(count, sizes):
     assert [len(part) for part in timing.chunks(list(range(count)))] == sizes
 
@@ -244,6 +244,17 @@ def test_failed_deck_leaves_its_points_out_with_the_reason():
     assert found == {}
     assert set(failed) == {(chosen, (0.01, 0.001)), (chosen, (0.1, 0.01))}
     assert failed[chosen, (0.01, 0.001)].startswith("its ngspice run failed: ")
+
+
+def test_characterisation_writes_its_models_and_netlists_in_the_runner_build(tmp_path):
+    from robustmargin import cells, kit
+    engine = FailingEngine()
+    engine.build = tmp_path / "other"
+    results = timing.characterise(kit.corner("ss_125C_1v60"), [cells.cell("inv_1").name], "test", "none", engine)
+    assert not any(arc["kept"] for arc in results[0]["arcs"])
+    assert (engine.build / "models" / "sky130.ss.lib.spice").is_file()
+    assert (engine.build / "netlists" / "sky130_fd_sc_hd__inv_1.spice").is_file()
+    assert all('.lib "../../../models/sky130.ss.lib.spice" ss' in batch.deck for batch in engine.batches)
 
 
 def test_cell_without_committed_lists_is_refused(monkeypatch):

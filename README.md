@@ -48,4 +48,4 @@ The `robustmargin` command has the subcommands below.
 | `robustmargin report` | writes the short timing report `reports/timing.md` from the written tables |
 | `robustmargin bench` | times the project's runner against one ngspice run a point with the combined model library, on one core (`--points`, `--naive`) |
 
-A run stopped by SIGINT or SIGTERM ends its own ngspice processes, caches nothing from the runs it ended, and exits with status 128 plus the signal number. The next run resumes from the cache. A cache entry whose rawfiles fail their read is reported, removed and run again. An unknown cell or corner name is refused with a one-line error before any simulation starts.
+A run stopped by SIGINT, SIGTERM or SIGHUP ends its own ngspice processes, caches nothing from the runs it ended, and exits with status 128 plus the signal number. The next run resumes from the cache. A cache entry whose rawfiles fail their read is reported, removed and run again. An unknown cell or corner name is refused with a one-line error before any simulation starts.
