@@ -160,7 +160,7 @@ The unseen-point check simulates the centre of every grid cell in a full run, an
 5.1 CI sample
 ~~~~~~~~~~~~~
 
-The figures below come from the CI job ``.ci/run`` on a fresh clone of commit 92cc274, run on 2026-12-20 from 02:15 UTC with an empty ``HOME`` and bound to two cores by ``taskset -c 0,1``. The job's own printout and the ``signoff`` report are the source of each figure.
+The figures below come from the CI job ``.ci/run`` on a fresh clone of commit ef7f2ef, run on 2026-12-20 from 02:30 UTC with an empty ``HOME`` and bound to two cores by ``taskset -c 0,1``. The job's own printout and the ``signoff`` report are the source of each figure. Note that the full run of section 5.2 and the benchmark of section 5.4 ran on other cores of the same machine during the job.
 
 .. list-table::
    :header-rows: 1
@@ -168,9 +168,9 @@ The figures below come from the CI job ``.ci/run`` on a fresh clone of commit 92
    * - figure
      - value
    * - wall time of the whole job on 2 cores (limit 60 min, plan 40 min)
-     - 4 min 15 s
+     - 5 min 11 s
    * - tests
-     - 653 passed
+     - 661 passed
    * - ``signoff run signoff/robustmargin.toml``
      - SIGNOFF PASS, arcs 189 of 189 items passed
    * - kit median error at tt_025C_1v80 (limit 25 %)
@@ -182,11 +182,11 @@ The figures below come from the CI job ``.ci/run`` on a fresh clone of commit 92
    * - mapping of the comparator
      - 36 cells at each corner, of inv_1, nand2_1 and o21ai_2
    * - benchmark on 48 points of inv_1, 2 of them the naive way
-     - exit 0, ratio 186 in points per core-second
+     - exit 0, ratio 192 in points per core-second
    * - rawfile cache after the job
      - 110 MB, 5822 rawfiles in 96 decks
 
-The same job on commit 81efa8d, before the model files and the larger batches, took 8 min 57 s on two cores.
+The same job took 4 min 15 s on commit 92cc274, with fewer runs beside it, and 8 min 57 s on commit 81efa8d, before the model files and the larger batches.
 
 The output limits written by this job are given in the table below, in pF and ns.
 
@@ -224,17 +224,17 @@ The ``max_capacitance`` of inv_1 at ss_125C_1v60 was computed a second time from
 5.2 Full run
 ~~~~~~~~~~~~
 
-The full run judged every grid cell of every table at the three corners, each at its centre and at a third and two thirds of its diagonal. It ran as 2026-12-19T22:48Z of commit c15ca99 in 4 min 28 s on 8 cores. Its figures are in the timing report, which ``robustmargin report`` wrote from that run. Every arc passed, and the worst table of any arc reached 0.50 of its bound. The refinement that made the committed index lists ran as 2026-12-19T22:30Z of commit ebbb9a3 in 5 min 46 s on 8 cores.
+The full run judged every grid cell of every table at the three corners, each at its centre and at a third and two thirds of its diagonal. It ran as 2026-12-19T22:48Z of commit c15ca99 in 4 min 28 s on 8 cores, and again as 2026-12-20T02:30Z of commit ef7f2ef, from a cache that held part of its points. The timing report, which ``robustmargin report`` wrote from the later run, is the same as that of the earlier run but for the run name. Every arc passed, and the worst table of any arc reached 0.50 of its bound. The refinement that made the committed index lists ran as 2026-12-19T22:30Z of commit ebbb9a3 in 5 min 46 s on 8 cores.
 
 5.3 Model files and batches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The CI sample was characterised at commit 6ad5aef, whose decks call ``.lib`` into the combined library with batches of 48 points, as run 2026-12-20T01:05Z, and again by the CI job of section 5.1 with the one-section model files and batches of up to 256 points. All 16815 numbers of the 12 table files were identical, and the three Liberty files differed only in the run names and in the output limits that the later commit adds. With four workers on an eight-core machine, the characterise step took 4 min 29 s before the change and 1 min 22 s after it (run 2026-12-20T01:21Z, from a copy of the working tree of that time).
+The CI sample was characterised at commit 6ad5aef, whose decks call ``.lib`` into the combined library with batches of 48 points, as run 2026-12-20T01:05Z, and again by the CI jobs of commits 92cc274 and ef7f2ef with the one-section model files and batches of up to 256 points. All 16815 numbers of the 12 table files were identical each time, and the three Liberty files differed only in the run names and in the output and input limits that the later commits add. With four workers on an eight-core machine, the characterise step took 4 min 29 s before the change and 1 min 22 s after it (run 2026-12-20T01:21Z, from a copy of the working tree of that time).
 
 5.4 Speed benchmark
 ~~~~~~~~~~~~~~~~~~~
 
-``robustmargin bench`` runs the grid points of inv_1 A to Y at ss_125C_1v60 two ways on one core. The first is the project's runner with a cold cache, through the probe and grid stages of a characterisation. The second is the flow a user writes first, one ngspice run a point with a ``.lib`` call into the combined library, on a fixed, evenly spread sample of the points, each deck cut from the project's own deck of that point. The share of model loading is the time of a deck that loads the models and the cell and runs ``op``, times the number of decks, over the wall time. The figures below come from run 2026-12-20T02:15Z of commit 92cc274, pinned to one CPU of an eight-core machine.
+``robustmargin bench`` runs the grid points of inv_1 A to Y at ss_125C_1v60 two ways on one core. The first is the project's runner with a cold cache, through the probe and grid stages of a characterisation. The second is the flow a user writes first, one ngspice run a point with a ``.lib`` call into the combined library, on a fixed, evenly spread sample of the points, each deck cut from the project's own deck of that point. The share of model loading is the time of a deck that loads the models and the cell and runs ``op``, times the number of decks, over the wall time. The figures below come from run 2026-12-20T02:33Z of commit ef7f2ef, pinned to one CPU of an eight-core machine.
 
 .. list-table::
    :header-rows: 1
@@ -246,19 +246,19 @@ The CI sample was characterised at commit 6ad5aef, whose decks call ``.lib`` int
      - 288, in 3 decks
      - 20 of the 288
    * - wall time
-     - 3.82 s
-     - 78.67 s
+     - 3.67 s
+     - 84.78 s
    * - points per core-second
-     - 75.4
-     - 0.254
+     - 78.5
+     - 0.236
    * - model load with the cell and ``op``
-     - 0.193 s
-     - 3.863 s
+     - 0.194 s, 0.190 to 0.200 s over 5 runs
+     - 4.448 s, 3.861 to 5.671 s over 5 runs
    * - share of wall time loading models
-     - 15.1 %
-     - 98.2 %
+     - 15.9 %
+     - 104.9 %
 
-The project ran 296.5 times as many points per core-second as the naive flow by wall time, and 296.8 times by CPU time. The sides run one after the other, so a change in the machine's load between them enters the ratio.
+The project ran 332.8 times as many points per core-second as the naive flow by wall time, and 333.4 times by CPU time. The sides and the load decks run one after the other, so a change in the machine's load between them enters the figures. The naive share above 100 % shows this, since the median load deck took longer than the points themselves. Run 2026-12-20T02:15Z of commit 92cc274 gave a ratio of 296.5 and shares of 15.1 % and 98.2 %.
 
 6 Limits of the checks
 ----------------------
