@@ -172,14 +172,14 @@ def made_up_inverter(folder):
     return liberty.write(folder / "one_inverter.lib", corner, kit.header(corner.name), [result], "made-up test numbers")
 
 
-def capacitance_check(library, load, folder):
-    """{report: text} of max_capacitance.tcl at one load."""
+def limit_check(check, library, netlist, net, load, folder):
+    """{report: text} of limit_check.tcl, with one net loaded."""
     sta = shutil.which("sta")
     assert sta is not None, "sta is not on PATH"
     environment = {"PATH": str(pathlib.Path(sta).parent), "ROBUSTMARGIN_LIBERTY": str(library),
-                   "ROBUSTMARGIN_NETLIST": str(CASES / "one_inverter.v"), "ROBUSTMARGIN_TOP": "one_inverter",
-                   "ROBUSTMARGIN_LOAD": f"{load:.9g}"}
-    done = subprocess.run([sta, "-no_splash", "-exit", str(CASES / "max_capacitance.tcl")], cwd=folder,
+                   "ROBUSTMARGIN_NETLIST": str(CASES / f"{netlist}.v"), "ROBUSTMARGIN_TOP": netlist,
+                   "ROBUSTMARGIN_NET": net, "ROBUSTMARGIN_LOAD": f"{load:.9g}", "ROBUSTMARGIN_CHECK": check}
+    done = subprocess.run([sta, "-no_splash", "-exit", str(CASES / "limit_check.tcl")], cwd=folder,
                           env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
     output = done.stdout + done.stderr
     assert done.returncode == 0 and not re.search(r"^\s*(warning|error)\b", output, re.I | re.M), output
@@ -199,7 +199,7 @@ def test_sta_flags_a_load_past_max_capacitance(tmp_path, scale, flagged):
     # OpenSTA's violator list leaves out an excess below 1 fF, so the load
     # steps 2 % (about 2 fF) from the limit
     library = made_up_inverter(tmp_path)
-    reports = capacitance_check(library, STA_LIMIT * scale, tmp_path)
+    reports = limit_check("max_capacitance", library, "one_inverter", "out", STA_LIMIT * scale, tmp_path)
     violators = re.findall(r"^driver/Y\s+(\S+)\s+(\S+)\s+(\S+) \(VIOLATED\)$", reports["violators"], re.M)
     assert bool(violators) == flagged, reports["violators"]
     limit = re.search(r"^max capacitance\s+(\S+)$", reports["verbose"], re.M)
@@ -237,29 +237,13 @@ def buffer_and_inverter(folder):
     return liberty.write(folder / "buffer_to_inverter.lib", corner, header, results, "made-up test numbers")
 
 
-def slew_check(library, load, folder):
-    """{report: text} of max_slew.tcl at one load."""
-    sta = shutil.which("sta")
-    assert sta is not None, "sta is not on PATH"
-    environment = {"PATH": str(pathlib.Path(sta).parent), "ROBUSTMARGIN_LIBERTY": str(library),
-                   "ROBUSTMARGIN_NETLIST": str(CASES / "buffer_to_inverter.v"), "ROBUSTMARGIN_TOP": "buffer_to_inverter",
-                   "ROBUSTMARGIN_LOAD": f"{load:.9g}"}
-    done = subprocess.run([sta, "-no_splash", "-exit", str(CASES / "max_slew.tcl")], cwd=folder,
-                          env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=120)
-    output = done.stdout + done.stderr
-    assert done.returncode == 0 and not re.search(r"^\s*(warning|error)\b", output, re.I | re.M), output
-    parts = re.split(r"^robustmargin check (\w+)$", output, flags=re.M)
-    assert parts[1::2] == ["violators", "verbose", "end"], output
-    return dict(zip(parts[1::2], parts[2::2]))
-
-
 @pytest.mark.parametrize("slew, flagged", [(1.6, True), (1.4, False)], ids=["past", "inside"])
 def test_sta_flags_a_slew_past_an_inputs_max_transition(tmp_path, slew, flagged):
     library = buffer_and_inverter(tmp_path)
 
     # Net load that gives this rise transition, less the inverter's own pin
     load = SLEW_LOADS[0] + (slew - 0.1) / (3.0 - 0.1) * (SLEW_LOADS[1] - SLEW_LOADS[0]) - 0.002
-    reports = slew_check(library, load, tmp_path)
+    reports = limit_check("max_slew", library, "buffer_to_inverter", "middle", load, tmp_path)
     violators = re.findall(r"^(\S+)\s+(\S+)\s+(\S+)\s+(\S+) \(VIOLATED\)$", reports["violators"], re.M)
     assert [row[0] for row in violators] == (["load/A"] if flagged else []), reports["violators"]
     if flagged:

@@ -1,6 +1,6 @@
 # ==============================================================================
-# max_capacitance.tcl
-# Capacitance check of one loaded output
+# limit_check.tcl
+# Capacitance or slew check of one loaded net
 # ==============================================================================
 
 # ------------------------------------------------------------------------------
@@ -9,10 +9,14 @@
 
 # The caller passes every input through the environment, so that a path with
 # blanks never has to be quoted in Tcl
-foreach name {LIBERTY NETLIST TOP LOAD} {
+foreach name {LIBERTY NETLIST TOP LOAD NET CHECK} {
     if {![info exists ::env(ROBUSTMARGIN_$name)]} {
         error "environment variable ROBUSTMARGIN_$name is not set"
     }
+}
+set check $::env(ROBUSTMARGIN_CHECK)
+if {$check ni {max_capacitance max_slew}} {
+    error "check $check is neither max_capacitance nor max_slew"
 }
 
 # ------------------------------------------------------------------------------
@@ -24,7 +28,8 @@ read_verilog $::env(ROBUSTMARGIN_NETLIST)
 link_design  $::env(ROBUSTMARGIN_TOP)
 
 # Load in the library's capacitance unit
-set_load $::env(ROBUSTMARGIN_LOAD) [get_ports out]
+set_input_transition 0.01 [get_ports in]
+set_load $::env(ROBUSTMARGIN_LOAD) [get_nets $::env(ROBUSTMARGIN_NET)]
 
 # ------------------------------------------------------------------------------
 # Reports
@@ -32,7 +37,7 @@ set_load $::env(ROBUSTMARGIN_LOAD) [get_ports out]
 
 # Each report follows a marker line that the caller splits the output on
 puts "robustmargin check violators"
-report_check_types -max_capacitance -violators -digits 6
+report_check_types -$check -violators -digits 6
 puts "robustmargin check verbose"
-report_check_types -max_capacitance -verbose -digits 6
+report_check_types -$check -verbose -digits 6
 puts "robustmargin check end"
