@@ -126,7 +126,7 @@ Every output pin carries ``max_capacitance`` and ``max_transition``, so that the
      - the worst output transition at the last load
      - buf_8
 
-The worst output transition is the greatest over the arcs kept, over ``rise_transition`` and ``fall_transition``, and over input slews up to the ``max_transition`` that the shipped library gives the cell's input pins, 1.5 ns for most cells and 5 ns for buf_8. The row at that slew is interpolated as STA does, and the crossing is found by linear interpolation in load. A cell's rule is found by applying both rules to the shipped tables and comparing with the shipped values. The transition-limit rule reproduces the shipped ``max_capacitance`` of the eight cells of the plan within 3.04 % at tt_025C_1v80 and ss_100C_1v60, the furthest being inv_1 at ss_100C_1v60, so a rule is accepted within 3.5 %. At ss_100C_1v60 the shipped value over the rule's value, over the cells of the plan, runs from 0.970 for inv_1 to 1.024 for o21ai_2, so a written limit may lie up to 3 % above the load at which the kit itself would stop. A cell whose shipped values fit neither rule is refused with an error. Every input pin carries the shipped ``max_transition`` of its cell as its own, so that OpenSTA flags a slew into the cell beyond it. The value must lie within the characterised slews. Note that at tt_025C_1v80 the shipped ``max_capacitance`` of inv_1 equals its last load index, 0.1813 pF, where the shipped transition stays just under 1.5 ns, while the project's tables reach 1.5 ns at 0.1407 pF.
+The worst output transition is the greatest over the arcs kept, over ``rise_transition`` and ``fall_transition``, and over input slews up to the ``max_transition`` that the shipped library gives the cell's input pins, 1.5 ns for most cells and 5 ns for buf_8. The row at that slew is interpolated as STA does, and the crossing is found by linear interpolation in load. A cell's rule is found by applying both rules to the shipped tables and comparing with the shipped values. For each of the eight cells of the plan, one of the two rules reproduces the shipped ``max_capacitance`` within 3.04 % at tt_025C_1v80 and ss_100C_1v60, the furthest being inv_1 at ss_100C_1v60 under the transition-limit rule, so a rule is accepted within 3.5 %. At ss_100C_1v60 the shipped value over the rule's value, over the cells of the plan, runs from 0.970 for inv_1 to 1.024 for o21ai_2, so a written limit may lie up to 3 % above the load at which the kit itself would stop. A cell whose shipped values fit neither rule is refused with an error. Every input pin carries the shipped ``max_transition`` of its cell as its own, so that OpenSTA flags a slew into the cell beyond it. The value must lie within the characterised slews. Note that at tt_025C_1v80 the shipped ``max_capacitance`` of inv_1 equals its last load index, 0.1813 pF, where the shipped transition stays just under 1.5 ns, while the project's tables reach 1.5 ns at 0.1407 pF.
 
 4 Verification
 --------------

@@ -787,11 +787,11 @@ TRANSITION_LIMIT = "transition limit"
 LAST_LOAD        = "last load"
 OUTPUT_RULES     = (TRANSITION_LIMIT, LAST_LOAD)
 
-# The transition-limit rule applied to the kit's own tables reproduces its
-# max_capacitance of the plan's eight cells within 3.04 % at tt_025C_1v80 and
-# ss_100C_1v60, the worst being inv_1 at ss_100C_1v60. The kit's figures at
-# ss_100C_1v60 do not follow from its tables exactly, so the tolerance is wider
-# than the printed rounding.
+# Applied to the kit's own tables, one of the two rules reproduces the
+# max_capacitance of each of the plan's eight cells within 3.04 % at
+# tt_025C_1v80 and ss_100C_1v60, the worst being inv_1 at ss_100C_1v60. The
+# kit's figures at ss_100C_1v60 do not follow from its tables exactly, so the
+# tolerance is wider than the printed rounding.
 RULE_TOLERANCE = 0.035
 
 # The kit rounds max_capacitance to six decimals of its unit and load indices
