@@ -9,7 +9,7 @@ robustmargin datasheet
 1 Design
 --------
 
-robustmargin characterises sky130_fd_sc_hd cells at corners that the PDK does not ship. It simulates the PDK's transistor netlists in ngspice 45 with the combined device models, reads every binary rawfile with its own reader, and writes one Liberty file per corner with NLDM delay and slew tables and pin capacitances. The stages of a run are given in the table below. Each stage reads only what the stage before it wrote.
+robustmargin characterises sky130_fd_sc_hd cells at corners that the PDK does not ship. It simulates the PDK's transistor netlists in ngspice 45 with the combined device models, reads every binary rawfile with its own reader, and writes one Liberty file per corner with NLDM delay and slew tables, pin capacitances, and noise immunity and propagated noise tables. The stages of a run are given in the table below. Each stage reads only what the stage before it wrote.
 
 .. list-table::
    :header-rows: 1
@@ -33,13 +33,13 @@ robustmargin characterises sky130_fd_sc_hd cells at corners that the PDK does no
      - ``rawfile.py``, ``measure.py``
      - crossings, delays, slews and charges
    * - method
-     - ``timing.py``
-     - delay and slew tables and pin capacitances
+     - ``timing.py``, ``noise.py``
+     - delay and slew tables, pin capacitances, immunity and propagated noise tables
    * - models
      - ``liberty.py``
      - ``build/lib/sky130_fd_sc_hd__CORNER.lib``
    * - checks
-     - ``unseen.py``, ``mapping.py``, ``paths.py``
+     - ``unseen.py``, ``playback.py``, ``mapping.py``, ``paths.py``
      - the project's own checks of each written library
 
 2 Corners and cells
@@ -128,7 +128,63 @@ Every output pin carries ``max_capacitance`` and ``max_transition``, so that the
 
 The worst output transition is the greatest over the arcs kept, over ``rise_transition`` and ``fall_transition``, and over input slews up to the ``max_transition`` that the shipped library gives the cell's input pins, 1.5 ns for most cells and 5 ns for buf_8. The row at that slew is interpolated as STA does, and the crossing is found by linear interpolation in load. A cell's rule is found by applying both rules to the shipped tables and comparing with the shipped values. For each of the eight cells of the plan, one of the two rules reproduces the shipped ``max_capacitance`` within 3.04 % at tt_025C_1v80 and ss_100C_1v60, the furthest being inv_1 at ss_100C_1v60 under the transition-limit rule, so a rule is accepted within 3.5 %. At ss_100C_1v60 the shipped value over the rule's value, over the cells of the plan, runs from 0.970 for inv_1 to 1.024 for o21ai_2, so a written limit may lie up to 3 % above the load at which the kit itself would stop. A cell whose shipped values fit neither rule is refused with an error. Every input pin carries the shipped ``max_transition`` of its cell as its own, so that OpenSTA flags a slew into the cell beyond it. The value must lie within the characterised slews. Note that at tt_025C_1v80 the shipped ``max_capacitance`` of inv_1 equals its last load index, 0.1813 pF, where the shipped transition stays just under 1.5 ns, while the project's tables reach 1.5 ns at 0.1407 pF.
 
-4 Verification
+4 Noise method
+--------------
+
+4.1 Testbench and glitch
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each input pin under each side state and each noise region is one testbench, ``decks/noise.sp``. The driven pin carries a symmetric triangular glitch that starts and ends on the pin's resting rail. Its height is the peak excursion from that rail in volts, and its width is the full width at half height, so the triangle's base is twice the width. The other inputs are held at the side state's levels, and the load is a capacitor on the output. The four regions take Liberty's names, as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - region
+     - input rests at
+     - glitch goes
+     - search limit
+   * - ``low``
+     - VSS
+     - up, inside the rails
+     - vdd
+   * - ``high``
+     - vdd
+     - down, inside the rails
+     - vdd
+   * - ``below_low``
+     - VSS
+     - below VSS
+     - vdd beyond the rail
+   * - ``above_high``
+     - vdd
+     - above vdd
+     - vdd beyond the rail
+
+Each point is a transient of its own from its own operating point. It starts the glitch at 20 ps, runs to twice the width plus a tail of twice the width or 0.1 ns plus 2 ns/pF of load, whichever is longer, and limits its step to a twentieth of the width. The output fails when it crosses 50 % of vdd, the input threshold of the shipped header. Otherwise its bump is measured toward the other rail of the output, as the peak of a parabola through the samples around the extreme and as the full width at half height. An overshoot beyond the output's own rail is not tabulated, since it cannot flip a fanout. A bump that is still above half height at the end of its window is run again with a tail twice as long, at most four times, and a point that never ends, or whose deck fails, stops the run with an error. No value is written for it.
+
+4.2 Immunity search
+~~~~~~~~~~~~~~~~~~~
+
+For each side state, width and load, the search first simulates the limit height. If the output does not fail there, the entry is the limit, a measured bound from a good run. Otherwise the height is bisected between 0 and the limit until the bracket is narrower than 1 mV, and the entry is the bracket's upper end, so that an entry never lies below a height that failed. All open points of a pin advance one bisection step per batch, in decks of up to 256 points of one testbench. A table entry is the least immunity over the side states, and the side state that gave it is kept with the results. Every entry at the limit is listed in the Liberty file's comment and in the playback report. The beyond-rail searches end at their limit on every cell built so far, since these inputs drive gates only.
+
+4.3 Propagated noise
+~~~~~~~~~~~~~~~~~~~~
+
+A propagated table runs over width, input height and load. Its height axis runs from 0.1 vdd to 95 % of the lowest immunity over the table's widths and loads, so that no grid point lies above the immunity of any side state. An entry holds the side state whose bump is the largest, and that bump's width. Heights, of the input glitch and of the output bump, are written as positive magnitudes from their rails, in the header's voltage unit. A bump lower than 1 mV, or with fewer than five steps above half its height, has a width that moves with the time step, and the playback report counts those entries for each table.
+
+4.4 Grids
+~~~~~~~~~
+
+The width axis starts with the eight values 0.02, 0.04, 0.07, 0.12, 0.2, 0.35, 0.6 and 1.0 ns, and the load axis with every load index of the cell's shipped delay tables at the nearest shipped corner, to the last. Each height axis starts at the shares 0, 0.25, 0.5, 0.75 and 1 of its span. ``robustmargin refine --noise`` simulates every grid point, every midpoint of each interval at the other axes' grid values, and every cell centre, and adds the midpoint of each interval whose linear error exceeds half the playback bound, for the immunity tables and the propagated height tables. The height axes are kept as shares of their span, so that a committed list still ends below the immunity when the immunity moves. The lists run outside CI and are committed in ``robustmargin/noise_grids.toml`` with the run that made them.
+
+Note that the propagated width tables grow no axis. The bump width changes character along the height axis, from a filtered copy of the glitch at low heights to a short pulse near the immunity, and it jumps where the largest side state changes, so a grid that met half the bound for widths would run to the limit of 24 points on each axis. The width tables are judged by the playback like the others, and a table that misses is left out of the library and listed.
+
+4.5 Liberty groups
+~~~~~~~~~~~~~~~~~~
+
+The groups of an input pin are written inside that pin's timing group of the output. The immunity groups ``noise_immunity_low``, ``_high``, ``_below_low`` and ``_above_high`` use a ``noise_lut_template`` over ``input_noise_width`` and ``total_output_net_capacitance``. The groups ``propagated_noise_height_*`` and ``propagated_noise_width_*`` of the four regions use a ``propagation_lut_template`` over ``input_noise_width``, ``input_noise_height`` and ``total_output_net_capacitance``. The ``signoff`` liberty check reads the file with OpenSTA and Yosys, and both read it with no warning. OpenSTA does not use the groups, so the project's playback reads them back with its own reader.
+
+5 Verification
 --------------
 
 The project's own checks of a written library are given in the table below. Each exits non-zero when it misses or cannot run.
@@ -151,16 +207,22 @@ The project's own checks of a written library are given in the table below. Each
    * - left-out arcs
      - ``robustmargin characterise``
      - every arc left out stands on ``signoff/pending``, and no other arc does
+   * - noise playback
+     - ``robustmargin playback``
+     - the worst error of each noise table within 5 % or 15 mV for heights and 5 % or 2 ps for widths, whichever is larger
+   * - left-out noise tables
+     - ``robustmargin playback``
+     - every noise table that misses stands on ``signoff/pending`` and is absent from the library, and no other table is
 
-The unseen-point check simulates the centre of every grid cell in a full run, and in CI a fixed subset of eight cells a table that holds the last interval of each axis. Each chosen cell is also judged at a third and at two thirds of its diagonal. An arc whose table misses is left out of the Liberty file and listed by name with its measured error. The ``signoff`` command then judges each library as ``signoff/robustmargin.toml`` configures it. Only ``SIGNOFF PASS`` is signed off.
+The unseen-point check simulates the centre of every grid cell in a full run, and in CI a fixed subset of eight cells a table that holds the last interval of each axis. Each chosen cell is also judged at a third and at two thirds of its diagonal. An arc whose table misses is left out of the Liberty file and listed by name with its measured error. The noise playback reads the noise groups back from a fresh write of every table with the project's own reader, which fails on any line of a noise group that it cannot parse. It interpolates each table multilinearly, as STA tools do, at the centre of each chosen grid cell and at a third and two thirds of its diagonal, and simulates those points afresh, an immunity by a new search and a propagated entry by a new run of every side state. A full playback takes every grid cell. CI takes a fixed subset, the cells at the corners of the grid and the middle cell, which holds the narrowest widths and the last interval of every axis. A table whose height axis runs past twice vdd is refused without a simulation. A table that misses is left out of the library and listed on ``signoff/pending`` with its measured error, and the library must hold every other table as a fresh write gives it. The ``signoff`` command then judges each library as ``signoff/robustmargin.toml`` configures it. Only ``SIGNOFF PASS`` is signed off.
 
-5 Measured figures
+6 Measured figures
 ------------------
 
-5.1 CI sample
+6.1 CI sample
 ~~~~~~~~~~~~~
 
-The figures below come from the CI job ``.ci/run`` on a fresh clone of commit ef7f2ef, run on 2026-12-20 from 02:30 UTC with an empty ``HOME`` and bound to two cores by ``taskset -c 0,1``. The job's own printout and the ``signoff`` report are the source of each figure. Note that the full run of section 5.2 and the benchmark of section 5.4 ran on other cores of the same machine during the job.
+The figures below come from the CI job ``.ci/run`` on a fresh clone of commit ef7f2ef, run on 2026-12-20 from 02:30 UTC with an empty ``HOME`` and bound to two cores by ``taskset -c 0,1``. The job's own printout and the ``signoff`` report are the source of each figure. Note that the full run of section 6.2 and the benchmark of section 6.4 ran on other cores of the same machine during the job.
 
 .. list-table::
    :header-rows: 1
@@ -221,17 +283,17 @@ The output limits written by this job are given in the table below, in pF and ns
 
 The ``max_capacitance`` of inv_1 at ss_125C_1v60 was computed a second time from the same tables by dense sampling and bisection, and the two agree to seven digits (0.1065202 pF).
 
-5.2 Full run
+6.2 Full run
 ~~~~~~~~~~~~
 
 The full run judged every grid cell of every table at the three corners, each at its centre and at a third and two thirds of its diagonal. It ran as 2026-12-19T22:48Z of commit c15ca99 in 4 min 28 s on 8 cores, and again as 2026-12-20T02:30Z of commit ef7f2ef, from a cache that held part of its points. The timing report, which ``robustmargin report`` wrote from the later run, is the same as that of the earlier run but for the run name. Every arc passed, and the worst table of any arc reached 0.50 of its bound. The refinement that made the committed index lists ran as 2026-12-19T22:30Z of commit ebbb9a3 in 5 min 46 s on 8 cores.
 
-5.3 Model files and batches
+6.3 Model files and batches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The CI sample was characterised at commit 6ad5aef, whose decks call ``.lib`` into the combined library with batches of 48 points, as run 2026-12-20T01:05Z, and again by the CI jobs of commits 92cc274 and ef7f2ef with the one-section model files and batches of up to 256 points. All 16815 numbers of the 12 table files were identical each time, and the three Liberty files differed only in the run names and in the output and input limits that the later commits add. With four workers on an eight-core machine, the characterise step took 4 min 29 s before the change and 1 min 22 s after it (run 2026-12-20T01:21Z, from a copy of the working tree of that time).
 
-5.4 Speed benchmark
+6.4 Speed benchmark
 ~~~~~~~~~~~~~~~~~~~
 
 ``robustmargin bench`` runs the grid points of inv_1 A to Y at ss_125C_1v60 two ways on one core. The first is the project's runner with a cold cache, through the probe and grid stages of a characterisation. The second is the flow a user writes first, one ngspice run a point with a ``.lib`` call into the combined library, on a fixed, evenly spread sample of the points, each deck cut from the project's own deck of that point. The share of model loading is the time of a deck that loads the models and the cell and runs ``op``, times the number of decks, over the wall time. The figures below come from run 2026-12-20T02:33Z of commit ef7f2ef, pinned to one CPU of an eight-core machine.
@@ -260,7 +322,7 @@ The CI sample was characterised at commit 6ad5aef, whose decks call ``.lib`` int
 
 The project ran 332.8 times as many points per core-second as the naive flow by wall time, and 333.4 times by CPU time. The sides and the load decks run one after the other, so a change in the machine's load between them enters the figures. The naive share above 100 % shows this, since the median load deck took longer than the points themselves. Run 2026-12-20T02:15Z of commit 92cc274 gave a ratio of 296.5 and shares of 15.1 % and 98.2 %.
 
-6 Limits of the checks
+7 Limits of the checks
 ----------------------
 
 The refinement judged the cell centres against half of the bound, so at the centres the unseen-point check repeats the refinement's own runs. The points at a third and at two thirds of each diagonal are the ones that the refinement never simulated. Other points between the grid points are judged only by the ``signoff`` arcs check, which draws one such point for each table.
@@ -272,3 +334,11 @@ The planted temperature fault rebuilds o21ai_2 at ss_125C_1v60 with the unseen-p
 OpenSTA's ``report_check_types -max_capacitance -violators`` does not list an excess below about 1 fF. A load 2 % past ``max_capacitance`` is flagged in ``tests/test_output_limits.py``. For a cell whose limit is near 16 fF, as the shipped a2111oi_1 at ss_100C_1v60 has, an excess of 1 fF is 6 %.
 
 The benchmark's load deck holds the models, the cell and an ``op``, so the share of model loading includes one operating point of the cell for each deck.
+
+The noise refinement judged the centres of the immunity and propagated height tables against half of the bound, so at the centres the noise playback repeats points that the refinement simulated in decks of other composition. The points at a third and at two thirds of each diagonal are the ones that it never simulated. The propagated width tables were not refined, and only the playback judges them.
+
+The CI subset plays back five cells of each immunity table and nine of each propagated table. Other cells are judged only by the full playback, which runs outside CI.
+
+The beyond-rail immunity of every pin built so far is the search limit at every entry, so those tables check that the output does not fail and nothing more.
+
+``.measure`` is used only in the tests. On a coarse maximum step it finds the same narrow failure as the rawfile measure, since ngspice places a time point at each corner of the glitch and its error control keeps the steps short there. It misses that failure when the output is written on a coarse step of its own with ``.option interp``, as ``tests/test_coarse_step.py`` shows.

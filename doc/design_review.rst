@@ -33,18 +33,18 @@ The table below holds each finding of the review of the plan, with the failing c
    * - 3
      - The propagated noise height axis crossed the immunity, and interpolation around it failed by 81 mV.
      - high
-     - Each height axis ends at 95 % of its lowest immunity.
-     - pending (``plan:noise:propagated``).
+     - Each height axis ends at 95 % of its lowest immunity, the midpoint rule covers the height axis, and the playback report gives the gap from each axis end to the largest immunity.
+     - ``tests/test_noise.py::test_height_axis_from_a_tenth_of_vdd_to_95_percent_of_the_lowest_immunity``, ``test_propagated_point_that_fails_below_the_immunity_raises``; the CI playback and the full playback of section 6.5 of the datasheet.
    * - 4
      - The CI budget was wrong by half, and a 5 ns ramp into 5 pF ran at a 0.5 ps step.
      - high
      - Each point sets its own stop time and maximum step from a probe of its set, one transient measures both edges, and the whole CI run is timed on 2 cores.
-     - ``tests/test_timing_tables.py::test_window_grows_with_load_and_ramp``; the timed CI run in section 3 of the datasheet.
+     - ``tests/test_timing_tables.py::test_window_grows_with_load_and_ramp``; the timed CI run in section 6.1 of the datasheet.
    * - 5
      - The above-high and below-low swap fault was dropped on a false premise.
      - medium
-     - The fault is planted on the beyond-rail propagated tables, which differ at narrow widths.
-     - pending (``plan:fault:propagated_swap``).
+     - The fault is planted on the beyond-rail propagated tables of o21ai_2. On B1 the largest-bump tables agree within 0.39 of the bound, so CI also builds A2, whose below-low bumps are 5 to 17 times the bound larger than its above-high ones at 20 to 70 ps (finding N2).
+     - The ``propagated_swap`` fault in the faults check of every CI run; ``tests/test_playback.py::test_subset_holds_the_corner_cells_and_the_middle``.
    * - 6
      - The three-state arcs of ebufn_2 could not be measured from an unset Z.
      - high
@@ -59,7 +59,7 @@ The table below holds each finding of the review of the plan, with the failing c
      - Rawfiles with every vector filled the disk.
      - medium
      - Each deck saves and writes only the input, the output and the input current.
-     - ``tests/test_decks.py::test_points_alter_sources_and_never_reset``; the cache size of the timed CI run in section 3 of the datasheet.
+     - ``tests/test_decks.py::test_points_alter_sources_and_never_reset``; the cache size of the timed CI run in section 6.1 of the datasheet.
    * - 9
      - ngspice exits 0 after an aborted ``tran`` and leaves a cut-off rawfile.
      - medium
@@ -69,7 +69,7 @@ The table below holds each finding of the review of the plan, with the failing c
 2 Cases of the second review
 ----------------------------
 
-The four cases below came from a second reading of the plan. Each was probed by the shortest simulation that could show it, and all four held for the plan. The probes and their figures are in the report of the second review probes, from the run of ``tests/cases/review/probes.py`` on 2026-12-19 at 21:39 UTC. Each concerns a part that is not built yet, so its rule stands in the reason of its pending row until the part is built.
+The four cases below came from a second reading of the plan. Each was probed by the shortest simulation that could show it, and all four held for the plan. The probes and their figures are in the report of the second review probes, from the run of ``tests/cases/review/probes.py`` on 2026-12-19 at 21:39 UTC. Each concerned a part that was not built yet, so its rule stood in the reason of its pending row until the part was built. R4 is built now.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +99,7 @@ The four cases below came from a second reading of the plan. Each was probed by 
      - Immunity above the fifth load was extrapolated. For B1 of o21ai_2 at 1.0 ns, the line through the fourth and fifth loads gives 1.700 V at the sixth against 1.561 V simulated, 139 mV optimistic against a 78 mV bound.
      - high
      - The noise load axis must run to the last load index of the cell's delay tables, for immunity and propagated noise, and the playback must hold its last interval.
-     - pending (``plan:noise:grid``)
+     - ``tests/test_noise_grid_file.py::test_load_axis_runs_to_the_last_shipped_load``, ``tests/test_playback.py::test_subset_holds_the_corner_cells_and_the_middle``
 
 3 Design changes against the plan
 ---------------------------------
@@ -119,7 +119,7 @@ The design changes made while building the pipeline were reviewed once against t
      - The falling input edge of a testbench started from the state that the rising edge left. The pull-up stack of o21ai_2 under A1=1 A2=0 kept charge on its inner node, so the B1 rise transition was 6.8 % below a start from the operating point at 22 of 195 entries at ss_125C_1v60, and it moved with the window length.
      - high
      - Each input edge is a transient of its own from its own operating point, and both are written as two plots of one rawfile. This replaces the plan's one transient for both edges, at the cost of a second operating point a grid point.
-     - ``tests/test_timing_point.py::test_rise_after_a_fall_starts_from_the_operating_point``, ``tests/test_decks.py::test_each_input_edge_is_a_transient_of_its_own``; the refinement and the CI run of section 5 of the datasheet.
+     - ``tests/test_timing_point.py::test_rise_after_a_fall_starts_from_the_operating_point``, ``tests/test_decks.py::test_each_input_edge_is_a_transient_of_its_own``; the refinement and the CI run of section 6 of the datasheet.
    * - D2
      - The unseen-point check judged the same cell centres that the refinement had simulated with the same windows, so it could not fail on a committed grid.
      - medium
@@ -169,12 +169,12 @@ The first build was run again from a clean clone and read against the plan. The 
      - The written output pins carried neither ``max_capacitance`` nor ``max_transition``, while the kit writes both on every output. OpenSTA then flagged no load beyond the characterised range.
      - medium
      - Every output pin carries both, by the rule that the shipped tables of the nearest shipped corner follow, applied to the project's own transition tables.
-     - ``tests/test_output_limits.py::test_hand_calculation_of_a_crossing_off_the_slew_grid``, ``test_written_limit_is_the_hand_crossing``, ``test_sta_flags_a_load_past_max_capacitance``, ``tests/test_kit.py::test_output_rules_of_the_built_cells``, ``test_rule_on_the_kits_own_tables``; the output limits of the CI run in section 5.1 of the datasheet.
+     - ``tests/test_output_limits.py::test_hand_calculation_of_a_crossing_off_the_slew_grid``, ``test_written_limit_is_the_hand_crossing``, ``test_sta_flags_a_load_past_max_capacitance``, ``tests/test_kit.py::test_output_rules_of_the_built_cells``, ``test_rule_on_the_kits_own_tables``; the output limits of the CI run in section 6.1 of the datasheet.
    * - B2
      - A ``.lib`` call into the combined model library, with its 19 sections, took 5.7 to 9 s, so model loading took almost all of a run.
      - high
      - Each deck loads a one-section model file, generated into ``build/models`` from the kit's combined library with absolute include paths. A deck holds up to 256 points of one testbench, cell and corner, split into even chunks without regard to the number of workers.
-     - ``tests/test_models.py::test_model_file_gives_identical_waveforms_at_tt_ss_and_ff``, ``test_missing_or_garbled_section_name_fails``, ``test_cache_key_follows_the_model_file_and_its_includes``, ``tests/test_timing_tables.py::test_decks_of_a_table_do_not_depend_on_the_workers``; the table comparison and the benchmark of section 5 of the datasheet.
+     - ``tests/test_models.py::test_model_file_gives_identical_waveforms_at_tt_ss_and_ff``, ``test_missing_or_garbled_section_name_fails``, ``test_cache_key_follows_the_model_file_and_its_includes``, ``tests/test_timing_tables.py::test_decks_of_a_table_do_not_depend_on_the_workers``; the table comparison and the benchmark of section 6 of the datasheet.
 
 5 Review of the changed plan
 ----------------------------
@@ -194,12 +194,12 @@ The changed plan was reviewed once more, and five findings came back. Four conce
      - A narrow glitch lifts the output beyond its own rail by more than it dips it, so a propagated height taken on the larger side gives the harmless overshoot, and the width jumps where the smaller side crosses half height.
      - high
      - The bump is measured toward the rail that the glitch pushes the output to, with its width on that side, and a test must hold a two-sided bump.
-     - pending (``plan:noise:propagated``)
+     - ``tests/test_noise.py::test_overshoot_beyond_the_own_rail_is_not_the_bump``, ``test_low_output_undershoot_is_not_the_bump``, ``tests/test_noise_second.py::test_propagated_height_agrees_with_second_deck``
    * - P2
      - The immunity knee runs diagonally across the whole grid, so a CI sample on a few shipped loads missed the bound at the load midpoints.
      - high
      - Noise grids are refined outside CI and committed as fixed lists, and the CI sample is drawn from them.
-     - pending (``plan:noise:grid``)
+     - ``robustmargin/noise_grids.toml`` from the refinement runs of section 6.5 of the datasheet; ``tests/test_refine_noise.py``
    * - P3
      - The loss trace had no mobility term, and the threshold terms alone gave ten times the loss of o21ai_2 B1 from 100 C to 125 C.
      - high
@@ -214,7 +214,7 @@ The changed plan was reviewed once more, and five findings came back. Four conce
      - The budget counted one transient for both edges and a rate far above the measured one.
      - medium
      - The budget is recounted at measured rates, and the CI run timed on two cores overrides it.
-     - The timed CI run of section 5 of the datasheet.
+     - The timed CI run of section 6.1 of the datasheet.
 
 6 Review of the repairs
 -----------------------
@@ -253,7 +253,7 @@ The repairs of sections 4 and 5 were reviewed once against the plan. The review 
    * - V5
      - OpenSTA's violator list leaves out a capacitance excess below about 1 fF.
      - low
-     - Kept, since it is OpenSTA's own output, and written in section 6 of the datasheet.
+     - Kept, since it is OpenSTA's own output, and written in section 7 of the datasheet.
      - ``tests/test_output_limits.py::test_sta_flags_a_load_past_max_capacitance`` (2 % past the limit)
    * - V6
      - OpenSTA adds the driver pin's own capacitance to the load it checks, which will matter for the Z pin of ebufn_2.
@@ -274,7 +274,7 @@ The repairs of sections 4 and 5 were reviewed once against the plan. The review 
      - The review table named a placeholder as the test of B1, and the datasheet held the figures of an older commit.
      - low
      - Both are filled in from the runs of this commit.
-     - This table and section 5 of the datasheet.
+     - This table and section 6 of the datasheet.
    * - V10
      - ``timing.chunks`` of no points raised a division error.
      - low
@@ -285,3 +285,83 @@ The repairs of sections 4 and 5 were reviewed once against the plan. The review 
      - low
      - The read is kept, since a damaged entry must be found before it is used. SIGHUP is handled as SIGTERM.
      - ``tests/test_runner.py::test_signal_ends_the_runs_and_keeps_nothing``
+
+7 Review of the noise build
+---------------------------
+
+The noise immunity search, the propagated noise tables and their playback were reviewed once, with the decisions that differ from the plan. The review ran short probes on a copy of the project with its cache, and a cold run for timing. The findings are given below with the fix taken or the reason a finding stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - N1
+     - The committed noise grid was still the starting grid of 8 widths, 7 loads and five height shares, and the CI playback missed four tables by 3.0 to 8.0 times the bound.
+     - high
+     - The grid of o21ai_2 B1 at ss_125C_1v60 was refined to 19 widths, 21 loads and ten in-rail height shares and committed with its run.
+     - The CI playback, PLAYBACK PASS on all twelve tables of B1.
+   * - N2
+     - The above-high and below-low propagated tables of o21ai_2 B1 hold the largest bump over three side states, and they agree within 0.39 of the bound at every point, so their swap was not caught. The plan's 157.6 mV against 118.9 mV is one side state.
+     - high
+     - CI also builds pin A2, which has one side state. Its below-low bumps at 20 to 70 ps are 5 to 17 times the bound larger than its above-high ones, and the fault names A2.
+     - The ``propagated_swap`` fault in the faults check of every CI run.
+   * - N3
+     - The in-rail width tables grow no axis, so they may never pass a full playback, and no release can be cut while they stand on the pending list.
+     - high
+     - Kept. The width of the bump falls from 988 ps to 155 ps along the height axis at 1.0 ns under one side state, and splitting for widths would take every axis to the limit of 24 points, which the review estimated at about 125,000 transients in CI. A width table that misses is left out and listed by name with its error, and the release waits on it.
+     - The full playback of section 6.5 of the datasheet.
+   * - N4
+     - A table left out after a miss came back on the next write, a second playback passed the library without it, and a noise group moved outside its timing group was dropped unread.
+     - medium
+     - Every write leaves out the tables that ``signoff/pending`` lists. The playback judges a fresh write of all tables and checks that the library holds them less the listed ones. A noise group outside a timing group is an error.
+     - ``tests/test_cli.py::test_library_must_hold_the_fresh_tables_less_the_listed``, ``test_pending_rows_leave_their_tables_out``, ``tests/test_playback.py::test_noise_group_outside_a_timing_group_raises``
+   * - N5
+     - A table listed after a miss in the full playback passed the CI subset, which failed CI as a stale row.
+     - medium
+     - A listed table that passes is an error in a full playback and a note in the CI subset.
+     - ``tests/test_cli.py::test_listed_table_that_passed_the_ci_subset_is_a_note``, ``test_listed_table_that_passed_is_caught_in_a_full_playback``
+   * - N6
+     - A timing arc left out made every write of the corner fail, since the pin's noise had no timing group.
+     - medium
+     - The pin's noise is left out with a note in the Liberty comment.
+     - ``tests/test_liberty_noise.py::test_noise_of_a_pin_whose_arc_is_left_out_is_left_out_with_a_note``
+   * - N7
+     - The CI cost of a refined noise grid was not budgeted.
+     - medium
+     - The CI job is timed on two cores with the refined grids, and the figure is in the datasheet.
+     - The timed CI run of section 6.1 of the datasheet.
+   * - N8
+     - One point that failed stopped the noise of every pin of the run.
+     - medium
+     - A pin whose search fails is left out with the reason, the other pins go on, and the command exits 1. No value is written for the failed pin.
+     - ``tests/test_cli.py::test_a_pin_whose_search_fails_is_left_out_and_the_others_go_on``
+   * - N9
+     - ``robustmargin noise`` with no options stopped on the first pin without a committed grid.
+     - low
+     - With no pin named, every pin with a committed grid at the corner is built.
+     - ``tests/test_cli.py::test_default_noise_pins_are_the_committed_grids``
+   * - N10
+     - On a tie at the search limit, a side state that did not fail could mark the entry as a bound while another failed there.
+     - low
+     - On a tie, the side state that failed is taken.
+     - ``tests/test_noise.py::test_tie_at_the_limit_takes_the_side_state_that_failed``
+   * - N11
+     - Pins kept from an earlier run took the new run's name, and the Liberty comment named only the last run.
+     - low
+     - Each pin keeps its own run, which the Liberty comment names, and the first comment line names the run that wrote the file.
+     - ``tests/test_liberty.py`` (the comment's first line)
+   * - N12
+     - The choice of side state in both orders, the retry limit and the written grid file had no tests.
+     - low
+     - Tests added. The playback's ``play`` and the refinement need ngspice and run in CI and in the refinement runs alone.
+     - ``tests/test_noise.py::test_immunity_table_takes_the_least_side_state_in_both_orders``, ``test_propagated_table_takes_the_largest_bump_and_its_width_in_both_orders``, ``test_bump_that_never_ends_raises_after_the_retries``, ``tests/test_refine_noise.py::test_written_noise_lists_read_back``
+   * - N13
+     - The verification table had no playback row, the pending rows of the built parts still said not built, CI wrote no playback report, and widths not resolved were counted but not named.
+     - low
+     - The datasheet and the pending list are brought up to date, CI writes ``build/reports/playback.md``, and the report names each entry whose width is not resolved.
+     - This table and ``signoff/pending``.

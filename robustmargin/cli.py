@@ -10,7 +10,7 @@ import signal
 import subprocess
 import sys
 
-from robustmargin import cells, kit, liberty, runner, timing
+from robustmargin import cells, kit, liberty, noise, playback, runner, timing
 
 PENDING = cells.ROOT / "signoff" / "pending"
 
@@ -39,6 +39,46 @@ def library_path(corner):
     return cells.BUILD / "lib" / f"{cells.KIT_LIBRARY}__{corner}.lib"
 
 
+def noise_path(corner, cell):
+    return cells.BUILD / "noise" / corner / f"{cell}.json"
+
+
+def full_path(corner):
+    return cells.BUILD / "noise" / corner / "full.lib"
+
+
+def pending_leave_out(corner, path=PENDING):
+    """{(cell, pin, group): reason} of the noise tables that the pending list names at a corner."""
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1) if path.is_file() else ():
+        words = line.split(maxsplit=1)
+        if words and words[0].startswith("noise:"):
+            cell, row_corner, pin, group = listed_noise_key(words, path, number)
+            if row_corner == corner:
+                found[cell, pin, group] = words[1].strip()
+    return found
+
+
+def write_library(corner, run, leave_out=None, target=None, quiet=False):
+    """The Liberty file of a corner, from every cell's tables and noise results at it.
+
+    The noise tables that signoff/pending lists are left out, unless
+    leave_out names others.
+    """
+    gathered = [json.loads(tables_path(corner.name, name).read_text())
+                for name in cells.BUILT if tables_path(corner.name, name).is_file()]
+    noises = [json.loads(noise_path(corner.name, name).read_text())
+              for name in noise.CELLS if noise_path(corner.name, name).is_file()]
+    header = kit.header(kit.nearest_shipped(corner).name)
+    leave_out = pending_leave_out(corner.name) if leave_out is None else leave_out
+    written = liberty.write(target or library_path(corner.name), corner, header, gathered, run, noises, leave_out)
+    if not quiet:
+        with_noise = f", noise of {len(noises)}" if noises else ""
+        left = f", {len(leave_out)} noise tables left out" if leave_out else ""
+        print(f"wrote {written.relative_to(cells.ROOT)} with {len(gathered)} cells{with_noise}{left}", flush=True)
+    return written
+
+
 def listed_arcs(path=PENDING):
     """The arc keys that the pending list names as left out."""
     if not path.is_file():
@@ -53,6 +93,63 @@ def listed_arcs(path=PENDING):
             raise PendingError(f"{path.name} line {number}: an arc row needs CELL/CORNER/ARC and its reason")
         keys.append(key)
     return keys
+
+
+def listed_noise_key(words, path, number):
+    key = tuple(words[0].removeprefix("noise:").split("/"))
+    if len(key) != 4 or len(words) < 2 or len(" ".join(words[1:]).split()) < 2:
+        raise PendingError(f"{path.name} line {number}: a noise row needs CELL/CORNER/PIN/GROUP and its reason")
+    return key
+
+
+def listed_noise(path=PENDING):
+    """(cell, corner, pin, group) of every noise table that the pending list names as left out."""
+    if not path.is_file():
+        raise PendingError(f"{path} is missing")
+    keys = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if words and words[0].startswith("noise:"):
+            keys.append(listed_noise_key(words, path, number))
+    return keys
+
+
+def noise_mismatch(found, listed, full=True):
+    """(errors, notes) of played-back tables against the noise rows of the pending list.
+
+    The CI subset cannot clear a table that a full playback found missing, so
+    a listed table that passed is an error only in a full playback.
+    """
+    errors, notes = [], []
+    for _, corner, verdicts in found:
+        for verdict in verdicts:
+            table = verdict.table
+            key = (table.cell, corner.name, table.pin, table.group)
+            if not verdict.passed and key not in listed:
+                errors.append(f"{'/'.join(key)} misses and is not listed in signoff/pending")
+            elif verdict.passed and key in listed:
+                (errors if full else notes).append(f"signoff/pending lists {'/'.join(key)}, which passed")
+    return errors, notes
+
+
+def library_mismatch(full_tables, written_tables, listed, corner):
+    """Why a written library does not hold the full library's noise tables less the listed ones."""
+    problems = []
+    written = {(table.cell, table.pin, table.group): table for table in written_tables}
+    for table in full_tables:
+        key = (table.cell, table.pin, table.group)
+        name = "/".join((table.cell, corner, table.pin, table.group))
+        if (table.cell, corner, table.pin, table.group) in listed:
+            if key in written:
+                problems.append(f"{name} is listed in signoff/pending but stands in the library")
+        elif key not in written:
+            problems.append(f"{name} is missing from the library and not listed in signoff/pending")
+        elif written[key].axes != table.axes or not (written[key].values == table.values).all():
+            problems.append(f"{name} in the library differs from a fresh write of the same results")
+    expected = {(table.cell, table.pin, table.group) for table in full_tables}
+    problems += [f"{'/'.join((key[0], corner, *key[1:]))} stands in the library but not in a fresh write"
+                 for key in written if key not in expected]
+    return problems
 
 
 def pending_mismatch(left, listed, built):
@@ -94,12 +191,7 @@ def characterise_command(arguments):
             left += liberty.left_out(result)
             rows += liberty.left_out_rows(result)
 
-        # The library holds every built cell with tables at this corner
-        gathered = [json.loads(tables_path(corner.name, name).read_text())
-                    for name in cells.BUILT if tables_path(corner.name, name).is_file()]
-        header = kit.header(kit.nearest_shipped(corner).name)
-        written = liberty.write(library_path(corner.name), corner, header, gathered, run)
-        print(f"wrote {written.relative_to(cells.ROOT)} with {len(gathered)} cells", flush=True)
+        write_library(corner, run)
 
     # Arcs left out must stand on the pending list, and only those
     report = cells.BUILD / "reports" / "left_out.txt"
@@ -119,8 +211,102 @@ def characterise_command(arguments):
     return 1 if unlisted or stale else 0
 
 
+def noise_command(arguments):
+    corner_names = [kit.corner(name).name for name in arguments.corner] or [corner.name for corner in kit.NEW_CORNERS]
+    run = run_name()
+    work = runner.Runner(jobs=arguments.jobs)
+    failed = 0
+    for corner_name in corner_names:
+        corner = kit.corner(corner_name)
+        if corner.shipped:
+            raise noise.NoiseError(f"noise is characterised at the new corners only, not at {corner.name}")
+        chosen = noise_pins(arguments, corner)
+        named = ", ".join(f"{cells.cell(name).short} {' '.join(pins)}" for name, pins in chosen)
+        print(f"run {run}: noise of {named or 'no pin'} at {corner.name}", flush=True)
+        for name, pins in chosen:
+            cell = cells.cell(name)
+            path = noise_path(corner.name, cell.name)
+            path.parent.mkdir(parents=True, exist_ok=True)
+
+            # Pins of an earlier run are kept unless simulated again
+            result = json.loads(path.read_text()) if path.is_file() else noise.result_of(corner, cell)
+            for pin in pins:
+                try:
+                    result["pins"][pin] = noise.characterise(corner, cell, pin, run, work)
+                except (noise.NoiseError, runner.RunError) as error:
+                    print(f"error: noise of {cell.short} {pin} at {corner.name} left out: {error}", file=sys.stderr)
+                    result["pins"].pop(pin, None)
+                    failed += 1
+                path.write_text(json.dumps(result, indent=1) + "\n")
+        write_library(corner, run)
+    return 1 if failed else 0
+
+
+def write_command(arguments):
+    corner_names = [kit.corner(name).name for name in arguments.corner] or [corner.name for corner in kit.NEW_CORNERS]
+    run = run_name()
+    for corner_name in corner_names:
+        write_library(kit.corner(corner_name), run)
+    return 0
+
+
+def playback_command(arguments):
+    corner_names = ([kit.corner(name).name for name in arguments.corner] or
+                    [corner.name for corner in kit.NEW_CORNERS if noise_path(corner.name, noise.CELLS[0]).parent.is_dir()])
+    corners = [kit.corner(name) for name in corner_names]
+    if not corners or not all(any(noise_path(corner.name, name).is_file() for name in noise.CELLS) for corner in corners):
+        print(f"error: no noise results to play back at {', '.join(corner_names) or 'the new corners'}", file=sys.stderr)
+        return 1
+    run = run_name()
+    work = runner.Runner(jobs=arguments.jobs)
+    chosen = "the fixed CI subset of grid cells" if arguments.ci else "every grid cell"
+    print(f"run {run}: playback at {', '.join(corner_names)} of {chosen}, each at its centre and at a third and "
+          f"two thirds of its diagonal", flush=True)
+
+    # Every table is judged from a fresh write of all of them, and the built
+    # library must hold those tables less the listed ones
+    listed, found, errors = set(listed_noise()), [], []
+    for corner in corners:
+        full = write_library(corner, run, {}, full_path(corner.name), quiet=True)
+        liberty.require_written(library_path(corner.name))
+        _, written_tables = playback.read(library_path(corner.name))
+        played_corner, verdicts = playback.play(full, arguments.ci, work)
+        errors += library_mismatch([verdict.table for verdict in verdicts], written_tables, listed, corner.name)
+        found.append((str(library_path(corner.name)), played_corner, verdicts))
+    print("\n".join(playback.summary(found)), flush=True)
+    if arguments.report:
+        target = cells.ROOT / arguments.report
+        target.parent.mkdir(parents=True, exist_ok=True)
+        results = [json.loads(noise_path(corner.name, name).read_text()) for corner in corners
+                   for name in noise.CELLS if noise_path(corner.name, name).is_file()]
+        target.write_text(playback.report(found, run, arguments.command_line or "robustmargin noise", results,
+                                          arguments.ci))
+        print(f"wrote {target.relative_to(cells.ROOT)}")
+
+    # Misses must stand on the pending list, and only those
+    mismatched, notes = noise_mismatch(found, listed, full=not arguments.ci)
+    errors += mismatched
+    for note in notes:
+        print(f"note: {note}; only a full playback can clear it")
+    for error in errors:
+        print(f"error: {error}", file=sys.stderr)
+
+    # Verdict line
+    total = sum(len(verdicts) for _, _, verdicts in found)
+    misses = sum(not verdict.passed for _, _, verdicts in found for verdict in verdicts)
+    if errors:
+        print(f"PLAYBACK FAIL: {misses} of {total} noise tables miss, {len(errors)} errors")
+    elif misses:
+        print(f"PLAYBACK OPEN: {misses} of {total} noise tables miss, each listed in signoff/pending and left out")
+    else:
+        print(f"PLAYBACK PASS: {total} of {total} noise tables within their bound")
+    return 1 if errors else 0
+
+
 def refine_command(arguments):
     from robustmargin import refine
+    if arguments.noise:
+        return refine_noise_command(arguments)
     names = [cells.cell(name).name for name in arguments.cell] or list(cells.BUILT)
     corner_names = [kit.corner(name).name for name in arguments.corner] or ["tt_025C_1v80", *(corner.name for corner in kit.NEW_CORNERS)]
     run = run_name()
@@ -134,6 +320,46 @@ def refine_command(arguments):
         print(f"{entry.cell} {entry.corner}: {len(entry.slews)} slews, {len(entry.loads)} loads, "
               f"worst midpoint {entry.worst:.2f} of the bound, {state}")
     print(f"wrote {path.relative_to(cells.ROOT)}")
+    return 0
+
+
+def noise_pins(arguments, corner=None):
+    """[(cell, [pins])] named by --cell and --pin, or at a corner every pin with a committed noise grid."""
+    names = [cells.cell(name).name for name in arguments.cell] or list(noise.CELLS)
+    committed = noise.grids() if corner is not None and not arguments.cell and not arguments.pin else None
+    chosen = []
+    for name in names:
+        inputs = cells.cell(name).inputs
+        unknown = [pin for pin in arguments.pin if pin not in inputs]
+        if unknown and len(names) == 1:
+            raise cells.CellError(f"{name} has no input {', '.join(unknown)}")
+        if committed is not None:
+            pins = [pin for pin in inputs if (name, corner.name, pin) in committed]
+        else:
+            pins = [pin for pin in inputs if pin in arguments.pin] if arguments.pin else list(inputs)
+        if pins:
+            chosen.append((name, pins))
+    return chosen
+
+
+def refine_noise_command(arguments):
+    from robustmargin import refine
+    chosen = noise_pins(arguments)
+    corner_names = [kit.corner(name).name for name in arguments.corner] or [corner.name for corner in kit.NEW_CORNERS]
+    run = run_name()
+    work = runner.Runner(jobs=arguments.jobs)
+    found = []
+    for corner_name in corner_names:
+        for name, pins in chosen:
+            for pin in pins:
+                entry = refine.refine_noise(kit.corner(corner_name), cells.cell(name), pin, work)
+                found.append(entry)
+                state = "converged" if entry.converged else "not converged"
+                print(f"{entry.cell} {entry.pin} {entry.corner}: {len(entry.widths)} widths, {len(entry.loads)} loads, "
+                      f"heights {', '.join(str(len(shares)) for shares in entry.heights.values())}, "
+                      f"worst midpoint {entry.worst:.2f} of the bound, {state}", flush=True)
+                refine.write_noise(found, run)
+    print(f"wrote {noise.GRIDS.relative_to(cells.ROOT)}")
     return 0
 
 
@@ -197,6 +423,24 @@ def main(argv=None):
     grids.add_argument("--cell", action="append", default=[], help="a cell (repeat; default all built so far)")
     grids.add_argument("--corner", action="append", default=[], help="a corner (repeat; default the CI corners)")
     grids.add_argument("--jobs", type=int, default=None, help="ngspice workers (default the number of cores)")
+    grids.add_argument("--noise", action="store_true", help="refine the noise grids of the hot corners instead")
+    grids.add_argument("--pin", action="append", default=[], help="with --noise, an input pin (repeat; default all)")
+
+    glitch = commands.add_parser("noise", help="characterise noise immunity and propagated noise, and rewrite Liberty")
+    glitch.add_argument("--cell", action="append", default=[], help="a cell (repeat; default every noise cell)")
+    glitch.add_argument("--pin", action="append", default=[], help="an input pin (repeat; default all)")
+    glitch.add_argument("--corner", action="append", default=[], help="a new corner (repeat; default both)")
+    glitch.add_argument("--jobs", type=int, default=None, help="ngspice workers (default the number of cores)")
+
+    rewrite = commands.add_parser("write", help="rewrite Liberty from the stored tables and noise results")
+    rewrite.add_argument("--corner", action="append", default=[], help="a corner (repeat; default both new ones)")
+
+    replay = commands.add_parser("playback", help="hold the written noise tables against fresh runs")
+    replay.add_argument("--corner", action="append", default=[], help="a new corner (repeat; default those with noise)")
+    replay.add_argument("--ci", action="store_true", help="the fixed CI subset of grid cells, not every one")
+    replay.add_argument("--jobs", type=int, default=None, help="ngspice workers (default the number of cores)")
+    replay.add_argument("--report", default=None, help="a short report to write, relative to the repository")
+    replay.add_argument("--command-line", default=None, help="the command that made the noise tables, for the report")
 
     check = commands.add_parser("map", help="map a small design onto each written Liberty")
     check.add_argument("liberty", nargs="*", help="Liberty files (default all in build/lib)")
@@ -222,10 +466,11 @@ def main(argv=None):
 
     before = {number: signal.signal(number, stop) for number in (signal.SIGTERM, signal.SIGHUP)}
     try:
-        return {"corners": corners_command, "characterise": characterise_command,
+        return {"corners": corners_command, "characterise": characterise_command, "noise": noise_command,
+                "write": write_command, "playback": playback_command,
                 "refine": refine_command, "map": map_command, "paths": paths_command, "report": report_command,
                 "bench": bench_command}[arguments.command](arguments)
-    except (cells.CellError, kit.KitError, runner.RunError, timing.TimingError, liberty.LibertyError, PendingError,
+    except (cells.CellError, kit.KitError, runner.RunError, timing.TimingError, noise.NoiseError, liberty.LibertyError, PendingError,
             ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

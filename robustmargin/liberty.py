@@ -7,9 +7,10 @@ import bisect
 import math
 import os
 
-from robustmargin import arcs, cells, kit
+from robustmargin import arcs, cells, kit, noise
 
 TEMPLATE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+NOISE_VARIABLES    = ("input_noise_width", "input_noise_height", "total_output_net_capacitance")
 PG_PINS = (
     ("VGND", "primary_ground", "related_bias_pin : \"VNB\""),
     ("VNB",  "pwell",          "physical_connection : \"device_layer\""),
@@ -77,7 +78,7 @@ def voltage_map(header, corner):
     return mapped
 
 
-def write_header(out, corner, header, results, run):
+def write_header(out, corner, header, results, run, noise_results=()):
     library = f"{cells.KIT_LIBRARY}__{corner.name}"
     out.open(f"library (\"{library}\")")
     out.line(f"technology(\"cmos\");")
@@ -113,6 +114,23 @@ def write_header(out, corner, header, results, run):
         out.attribute("variable_2", TEMPLATE_VARIABLES[1], True)
         out.line(f"index_1(\"{listed(range(1, rows + 1))}\");")
         out.line(f"index_2(\"{listed(range(1, columns + 1))}\");")
+        out.close()
+    for widths, loads in sorted({(len(pin["widths"]), len(pin["loads"])) for result in noise_results
+                                 for pin in result["pins"].values()}):
+        out.open(f"noise_lut_template (\"noise_{widths}_{loads}\")")
+        out.attribute("variable_1", NOISE_VARIABLES[0], True)
+        out.attribute("variable_2", NOISE_VARIABLES[2], True)
+        out.line(f"index_1(\"{listed(range(1, widths + 1))}\");")
+        out.line(f"index_2(\"{listed(range(1, loads + 1))}\");")
+        out.close()
+    sizes = {(len(pin["widths"]), len(table["heights"]), len(pin["loads"])) for result in noise_results
+             for pin in result["pins"].values() for table in pin["propagated"].values()}
+    for widths, heights, loads in sorted(sizes):
+        out.open(f"propagation_lut_template (\"propagation_{widths}_{heights}_{loads}\")")
+        for at, variable in enumerate(NOISE_VARIABLES, 1):
+            out.attribute(f"variable_{at}", variable, True)
+        for at, count in enumerate((widths, heights, loads), 1):
+            out.line(f"index_{at}(\"{listed(range(1, count + 1))}\");")
         out.close()
     slews = sorted({slew for result in results for slew in result["slews"]})
     out.open("lu_table_template (\"driver_waveform_template\")")
@@ -225,7 +243,79 @@ def write_table(out, kind, slews, loads, values):
     out.close()
 
 
-def write_cell(out, result, header, rules):
+def noise_scales(header):
+    """Library units of noise widths (from ns), heights (from V) and loads (from pF)."""
+    return 1e-9 / header.time_unit, 1.0 / header.voltage_unit, 1e-12 / header.capacitance_unit
+
+
+def write_noise(out, cell, name, pin, header, leave_out=()):
+    """The immunity and propagated noise groups of one input pin, inside its timing group."""
+    width_scale, volt_scale, load_scale = noise_scales(header)
+    widths = [value * width_scale for value in pin["widths"]]
+    loads = [value * load_scale for value in pin["loads"]]
+
+    # Immunity groups
+    for region in noise.REGIONS:
+        table = pin["immunity"][region.name]
+        if (cell, name, region.immunity) in leave_out:
+            continue
+        out.open(f"{region.immunity} (\"noise_{len(widths)}_{len(loads)}\")")
+        out.line(f"index_1(\"{listed(widths)}\");")
+        out.line(f"index_2(\"{listed(loads)}\");")
+        rows = [f"\"{listed([value * volt_scale for value in row])}\"" for row in table["values"]]
+        out.line("values(" + ", \\\n".join(rows) + ");")
+        out.close()
+
+    # Propagated groups
+    for region in noise.REGIONS:
+        table = pin["propagated"][region.name]
+        heights = [value * volt_scale for value in table["heights"]]
+        for quantity, scale in (("height", volt_scale), ("width", width_scale)):
+            if (cell, name, region.propagated(quantity)) in leave_out:
+                continue
+            out.open(f"{region.propagated(quantity)} (\"propagation_{len(widths)}_{len(heights)}_{len(loads)}\")")
+            out.line(f"index_1(\"{listed(widths)}\");")
+            out.line(f"index_2(\"{listed(heights)}\");")
+            out.line(f"index_3(\"{listed(loads)}\");")
+            rows = [f"\"{listed([value * scale for value in row])}\"" for plane in table[quantity] for row in plane]
+            out.line("values(" + ", \\\n".join(rows) + ");")
+            out.close()
+
+
+def noise_notes(noise_results):
+    """Comment lines on the noise groups: the method and every entry at the search limit."""
+    if not noise_results:
+        return []
+    notes = ["Noise groups: a symmetric triangular glitch, height from the resting rail and width at half height;",
+             "the output fails where it crosses 50 % of vdd. Immunity is the least over the side states, found by",
+             "bisection to 1 mV. Propagated noise is the largest bump over the side states, taken toward the",
+             "other rail of the output, with its width at half height."]
+    for result in sorted(noise_results, key=lambda result: result["cell"]):
+        notes.append(f"{result['cell']}: noise search limit {result['limit']:g} V.")
+        for name, pin in result["pins"].items():
+            notes.append(f"  {name}: noise of run {pin['run']}.")
+            for region in noise.REGIONS:
+                table = pin["immunity"][region.name]
+                marked = [(width, load) for width, row in zip(pin["widths"], table["bound"])
+                          for load, bound in zip(pin["loads"], row) if bound]
+                total = len(pin["widths"]) * len(pin["loads"])
+                if not marked:
+                    continue
+                if len(marked) == total:
+                    notes.append(f"  {name} {region.immunity}: every entry is the search limit, a measured bound "
+                                 f"(the output did not fail there).")
+                    continue
+                notes.append(f"  {name} {region.immunity}: {len(marked)} of {total} entries are the search limit, "
+                             f"a measured bound (the output did not fail there), at width (ns) and load (pF):")
+                by_width = {}
+                for width, load in marked:
+                    by_width.setdefault(width, []).append(load)
+                for width, found in by_width.items():
+                    notes.append(f"    {width:g}: {listed(found)}")
+    return notes
+
+
+def write_cell(out, result, header, rules, noise_result=None, leave_out=()):
     cell = cells.cell(result["cell"])
     out.line()
     out.open(f"cell (\"{cell.name}\")")
@@ -270,6 +360,7 @@ def write_cell(out, result, header, rules):
         out.attribute("max_transition", number(limits[1]))
     out.attribute("related_ground_pin", "VGND", True)
     out.attribute("related_power_pin", "VPWR", True)
+    noise_pins = dict(noise_result["pins"]) if noise_result else {}
     for arc in result["arcs"]:
         if not arc["kept"]:
             continue
@@ -279,7 +370,13 @@ def write_cell(out, result, header, rules):
         out.attribute("timing_type", "combinational", True)
         for kind in ("cell_fall", "cell_rise", "fall_transition", "rise_transition"):
             write_table(out, kind, result["slews"], result["loads"], arc["tables"][kind])
+
+        # Noise of a pin in its first timing group
+        if arc["related"] in noise_pins:
+            write_noise(out, cell.name, arc["related"], noise_pins.pop(arc["related"]), header, leave_out)
         out.close()
+    if noise_pins:
+        raise LibertyError(f"{cell.name}: noise of {', '.join(noise_pins)} has no timing group to go in")
     out.close()
     out.close()
 
@@ -322,12 +419,37 @@ def require_written(path):
         raise LibertyError(f"{path} was not written by robustmargin/liberty.py")
 
 
-def write(path, corner, header, results, run):
-    """One Liberty file of the given cells' results at one corner."""
+def write(path, corner, header, results, run, noise_results=(), leave_out=None):
+    """One Liberty file of the given cells' results at one corner, with their noise tables.
+
+    leave_out maps (cell, pin, group) of a noise table to the reason it is
+    left out, which the file's comment gives.
+    """
+    leave_out = leave_out or {}
     if not results:
         raise LibertyError(f"no cell results for {corner.name}")
+    by_cell = {result["cell"]: result for result in noise_results}
+    timed = {result["cell"] for result in results}
+
+    # Noise of a pin whose every arc is left out has no timing group to go in
+    orphans = []
+    for result in results:
+        if result["cell"] not in by_cell:
+            continue
+        kept = {arc["related"] for arc in result["arcs"] if arc["kept"]}
+        pins = dict(by_cell[result["cell"]]["pins"])
+        for pin in [pin for pin in pins if pin not in kept]:
+            if pin not in {arc["related"] for arc in result["arcs"]}:
+                raise LibertyError(f"{result['cell']}: noise of {pin}, which has no arc")
+            orphans.append(f"Left out: the noise of {result['cell']} pin {pin}, whose timing arcs are left out.")
+            del pins[pin]
+        by_cell[result["cell"]] = by_cell[result["cell"]] | {"pins": pins}
+    if set(by_cell) - timed:
+        raise LibertyError(f"noise of {', '.join(sorted(set(by_cell) - timed))} at {corner.name} has no timing")
+    if any(result["corner"] != corner.name for result in noise_results):
+        raise LibertyError(f"noise results of another corner given for {corner.name}")
     out = Writer()
-    notes = [f"Generated by robustmargin/liberty.py from the ngspice runs of run {run}.",
+    notes = [f"Generated by robustmargin/liberty.py in run {run}, from the tables of the runs named below.",
              f"Corner {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C), "
              f"header conventions of {header.library}."]
     if corner.extrapolated:
@@ -352,13 +474,16 @@ def write(path, corner, header, results, run):
             if rule.default_max_transition != header.default_max_transition:
                 raise LibertyError(f"{result['cell']}: default_max_transition of the rule is "
                                    f"{rule.default_max_transition:g}, of the header {header.default_max_transition:g}")
+    notes += noise_notes(noise_results)
+    notes += orphans
+    notes += [f"Left out: {group} of {cell} pin {pin}. {reason}" for (cell, pin, group), reason in sorted(leave_out.items())]
     out.line("/*")
     for note in notes:
         out.line(f" * {note}")
     out.line(" */")
-    write_header(out, corner, header, results, run)
+    write_header(out, corner, header, results, run, noise_results)
     for result in sorted(results, key=lambda result: result["cell"]):
-        write_cell(out, result, header, rules[result["cell"]])
+        write_cell(out, result, header, rules[result["cell"]], by_cell.get(result["cell"]), leave_out)
     out.close()
 
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import dataclasses
+import itertools
 
 from robustmargin import arcs, cells, kit, timing, unseen
 from robustmargin.timing import middles, rounded
@@ -28,12 +29,12 @@ class Refinement:
 # Midpoint errors
 # ------------------------------------------------------------------------------
 
-def ratio(simulated, interpolated):
+def ratio(simulated, interpolated, allowed=unseen.allowed):
     """Linear error as a share of the unseen-point bound."""
-    return abs(interpolated - simulated) / unseen.allowed(simulated)
+    return abs(interpolated - simulated) / allowed(simulated)
 
 
-def interval_errors(axis, others, value, along_slew):
+def interval_errors(axis, others, value, along_slew, allowed=unseen.allowed):
     """The worst midpoint ratio of each interval of one axis, over the other axis."""
     worst = []
     for at, middle in enumerate(middles(axis)):
@@ -43,31 +44,31 @@ def interval_errors(axis, others, value, along_slew):
                 low, high, mid = value(axis[at], other), value(axis[at + 1], other), value(middle, other)
             else:
                 low, high, mid = value(other, axis[at]), value(other, axis[at + 1]), value(other, middle)
-            found = max(found, ratio(mid, (low + high) / 2))
+            found = max(found, ratio(mid, (low + high) / 2, allowed))
         worst.append(found)
     return worst
 
 
-def centre_errors(slews, loads, value):
+def centre_errors(slews, loads, value, allowed=unseen.allowed):
     """{(i, j): bilinear ratio at each cell centre}."""
     found = {}
     for i, slew in enumerate(middles(slews)):
         for j, load in enumerate(middles(loads)):
             corners = [value(a, b) for a in slews[i:i + 2] for b in loads[j:j + 2]]
-            found[i, j] = ratio(value(slew, load), sum(corners) / 4)
+            found[i, j] = ratio(value(slew, load), sum(corners) / 4, allowed)
     return found
 
 
-def additions(slews, loads, values):
+def additions(slews, loads, values, allowed=unseen.allowed):
     """Slews and loads to add, from every table of every arc."""
     slew_worst, load_worst = [0.0] * (len(slews) - 1), [0.0] * (len(loads) - 1)
     centre_worst = {}
     for value in values:
-        for at, found in enumerate(interval_errors(slews, loads, value, True)):
+        for at, found in enumerate(interval_errors(slews, loads, value, True, allowed)):
             slew_worst[at] = max(slew_worst[at], found)
-        for at, found in enumerate(interval_errors(loads, slews, value, False)):
+        for at, found in enumerate(interval_errors(loads, slews, value, False, allowed)):
             load_worst[at] = max(load_worst[at], found)
-        for key, found in centre_errors(slews, loads, value).items():
+        for key, found in centre_errors(slews, loads, value, allowed).items():
             centre_worst[key] = max(centre_worst.get(key, 0.0), found)
 
     add_slews = {at for at, found in enumerate(slew_worst) if found > HALF_BOUND}
@@ -187,5 +188,222 @@ def write(refinements, run, path=cells.GRIDS):
         lines += [f"[\"{key}\"]", notes.get(key, old.get(key, "# carried over")),
                   "slews = [" + ", ".join(f"{value:.7g}" for value in slews) + "]",
                   "loads = [" + ", ".join(f"{value:.7g}" for value in loads) + "]", ""]
+    path.write_text("\n".join(lines))
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Noise grids
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class NoiseRefinement:
+    cell:         str
+    corner:       str
+    pin:          str
+    widths:       list
+    loads:        list
+    heights:      dict
+    worst:        float
+    iterations:   int
+    converged:    bool
+    widths_worst: float
+
+
+def share_middles(shares):
+    return [(low + high) / 2 for low, high in zip(shares, shares[1:])]
+
+
+def errors_nd(axes, centres_of, value, allowed):
+    """(worst midpoint ratio of each interval of each axis, {cell: ratio at its centre}) of a table."""
+    intervals = [[0.0] * (len(axis) - 1) for axis in axes]
+    for dimension, axis in enumerate(axes):
+        others = [[None] if d == dimension else range(len(other)) for d, other in enumerate(axes)]
+        for place in itertools.product(*others):
+            def at(index, place=place, dimension=dimension):
+                return tuple(index if d == dimension else axes[d][i] for d, i in enumerate(place))
+            for k, middle in enumerate(centres_of[dimension]):
+                low, high = value(at(axis[k])), value(at(axis[k + 1]))
+                intervals[dimension][k] = max(intervals[dimension][k],
+                                              ratio(value(at(middle)), (low + high) / 2, allowed))
+    centres = {}
+    for cell in itertools.product(*(range(len(axis) - 1) for axis in axes)):
+        corners = [value(tuple(axes[d][i + step] for d, (i, step) in enumerate(zip(cell, steps))))
+                   for steps in itertools.product((0, 1), repeat=len(axes))]
+        centre = tuple(centres_of[d][i] for d, i in enumerate(cell))
+        centres[cell] = ratio(value(centre), sum(corners) / len(corners), allowed)
+    return intervals, centres
+
+
+def needed(axes, centres_of):
+    """Every point that the midpoint check of a table reads, in a fixed order."""
+    found = {}
+    errors_nd(axes, centres_of, lambda point: found.setdefault(point, 1.0), lambda value: 1.0)
+    return list(found)
+
+
+def additions_nd(axes, centres_of, values, allowed):
+    """Intervals to split on each axis, from every table given, and the worst ratio."""
+    worst_intervals = [[0.0] * (len(axis) - 1) for axis in axes]
+    worst_centres = {}
+    for value in values:
+        intervals, centres = errors_nd(axes, centres_of, value, allowed)
+        for dimension, found in enumerate(intervals):
+            for at, ratio_found in enumerate(found):
+                worst_intervals[dimension][at] = max(worst_intervals[dimension][at], ratio_found)
+        for cell, ratio_found in centres.items():
+            worst_centres[cell] = max(worst_centres.get(cell, 0.0), ratio_found)
+    chosen = [{at for at, found in enumerate(axis) if found > HALF_BOUND} for axis in worst_intervals]
+
+    # A centre that misses while no axis through it is split gets its worst
+    # axis split, or every axis where none shows a quarter of the bound
+    for cell, found in worst_centres.items():
+        if found <= HALF_BOUND or any(cell[d] in chosen[d] for d in range(len(axes))):
+            continue
+        edges = [worst_intervals[d][cell[d]] for d in range(len(axes))]
+        if max(edges) < HALF_BOUND / 2:
+            for d in range(len(axes)):
+                chosen[d].add(cell[d])
+        else:
+            chosen[edges.index(max(edges))].add(cell[edges.index(max(edges))])
+    worst = max([found for axis in worst_intervals for found in axis] + list(worst_centres.values()) + [0.0])
+    return [sorted(axis) for axis in chosen], worst
+
+
+def with_middles(axis, intervals):
+    added = share_middles(axis)
+    return sorted([*axis, *(added[at] for at in intervals)])
+
+
+def refine_noise(corner, cell, pin, engine):
+    """Width, load and height-share lists of one pin at one corner."""
+    from robustmargin import noise
+    header = kit.header(kit.nearest_shipped(corner).name)
+    bench = noise.Bench(corner, header, engine.build)
+    sides = noise.sets_of(cell, pin)
+    widths = list(noise.WIDTHS)
+    loads = [rounded(value) for value in kit.index_values(cell.name, kit.nearest_shipped(corner).name)[1]]
+    shares = {region.name: [0.0, 0.25, 0.5, 0.75, 1.0] for region in noise.REGIONS}
+    immunity, bumps = {}, {}
+
+    for iteration in range(1, ITERATIONS + 1):
+        # Immunity at grid points and midpoints
+        width_axis = sorted({*widths, *middles(widths)})
+        load_axis = sorted({*loads, *middles(loads)})
+        keys = [(side, width, load) for side in sides for width in width_axis for load in load_axis
+                if (side, width, load) not in immunity]
+        immunity |= noise.search(keys, bench, engine, f"refine {iteration} immunity {cell.short} {pin}")
+
+        def least(width, load, region):
+            return min(immunity[side, width, load].height for side in sides if side.region == region)
+
+        values = [lambda width, load, region=region: least(width, load, region) for region in noise.REGIONS]
+        add_widths, add_loads, worst = additions(widths, loads, values, noise.allowed_height)
+        engine.echo(f"refine {iteration} {cell.short} {pin} immunity: worst {worst:.2f} of the bound, "
+                    f"splits widths {add_widths}, loads {add_loads}")
+
+        # Propagated bumps at grid points, midpoints and centres of each region
+        ends = {}
+        for region in noise.REGIONS:
+            lowest = min(least(width, load, region) for width in widths for load in loads)
+            ends[region.name] = (noise.AXIS_START * bench.vdd, noise.AXIS_END * lowest)
+
+        def height(region, share):
+            start, end = ends[region.name]
+            return rounded(start + share * (end - start))
+
+        work = {}
+        for side in sides:
+            for width, share, load in needed([widths, shares[side.region.name], loads],
+                                             [middles(widths), share_middles(shares[side.region.name]), middles(loads)]):
+                key = (width, height(side.region, share), load)
+                if (side, key) not in bumps:
+                    work.setdefault(side, []).append(key)
+        bumps |= noise.simulate(list(work.items()), bench, engine, f"refine {iteration} propagated {cell.short} {pin}")
+
+        grown, width_worst = {}, {}
+        for region in noise.REGIONS:
+            chosen = [side for side in sides if side.region == region]
+
+            def bump(point, region=region, chosen=chosen):
+                width, share, load = point
+                found = [bumps[side, (width, height(region, share), load)] for side in chosen]
+                if any(entry.failed for entry in found):
+                    raise noise.NoiseError(f"{cell.short} {pin} {region.name} fails at {point} below its immunity")
+                return found[timing.worst([entry.height for entry in found])[1]]
+
+            tables = [lambda point: bump(point).height, lambda point: bump(point).width]
+            bounds = [noise.allowed_height, noise.allowed_width]
+            axes = [widths, shares[region.name], loads]
+            centres_of = [middles(widths), share_middles(shares[region.name]), middles(loads)]
+            for quantity, table, bound in zip(("height", "width"), tables, bounds):
+                chosen_intervals, found_worst = additions_nd(axes, centres_of, [table], bound)
+                engine.echo(f"refine {iteration} {cell.short} {pin} {region.propagated(quantity)}: worst "
+                            f"{found_worst:.2f} of the bound, would split widths {chosen_intervals[0]}, "
+                            f"shares {chosen_intervals[1]}, loads {chosen_intervals[2]}")
+
+                # The bump width jumps where the largest side state changes
+                # or the bump turns from a filtered copy of the glitch into a
+                # pulse, so the width tables are judged by the playback but
+                # grow no axis
+                if quantity == "width":
+                    width_worst[region.name] = found_worst
+                    continue
+                worst = max(worst, found_worst)
+                add_widths = sorted({*add_widths, *chosen_intervals[0]})
+                add_loads = sorted({*add_loads, *chosen_intervals[2]})
+                grown[region.name] = sorted({*grown.get(region.name, []), *chosen_intervals[1]})
+
+        done = not add_widths and not add_loads and not any(grown.values())
+        full = (len(widths) + len(add_widths) > MOST_INDEX or len(loads) + len(add_loads) > MOST_INDEX
+                or any(len(shares[name]) + len(found) > MOST_INDEX for name, found in grown.items()))
+        if done or full or iteration == ITERATIONS:
+            return NoiseRefinement(cell.name, corner.name, pin, widths, loads,
+                                   {name: list(values) for name, values in shares.items()}, worst, iteration, done,
+                                   max(width_worst.values()))
+        widths = midpoints(widths, add_widths)
+        loads = midpoints(loads, add_loads)
+        shares = {name: with_middles(values, grown.get(name, [])) for name, values in shares.items()}
+
+
+def write_noise(refinements, run, path=None):
+    """Merge refined noise lists into the committed noise grid file."""
+    from robustmargin import noise
+    path = path or noise.GRIDS
+    entries = {}
+    if path.exists():
+        for (cell, corner, pin), grid in noise.grids(path).items():
+            entries[f"{cell.removeprefix(cells.PREFIX)}@{corner}/{pin}"] = (
+                grid.widths, grid.loads, grid.heights)
+    notes = {}
+    for found in refinements:
+        key = f"{found.cell.removeprefix(cells.PREFIX)}@{found.corner}/{found.pin}"
+        entries[key] = (found.widths, found.loads, found.heights)
+        notes[key] = (f"# {len(found.widths)} widths by {len(found.loads)} loads, worst midpoint error "
+                      f"{found.worst:.2f} of the bound after {found.iterations} iterations"
+                      + ("" if found.converged else ", not converged")
+                      + f"; bump widths {found.widths_worst:.2f}, which grow no axis")
+    old, lines = {}, path.read_text().splitlines() if path.exists() else []
+    for line, following in zip(lines, lines[1:]):
+        if line.startswith("[\"") and following.startswith("# "):
+            old[line[2:-2]] = following
+    lines = ["# ==============================================================================",
+             "# noise_grids.toml",
+             "# Refined noise index lists, generated by robustmargin refine",
+             "# ==============================================================================",
+             "#",
+             "# Generated by robustmargin/refine.py; the lists are measured outside CI and",
+             f"# kept fixed. Last written by run {run}.",
+             "# Widths in ns, loads in pF, and heights as shares of each table's axis from",
+             "# 0.1 vdd to 95 % of its lowest immunity.",
+             ""]
+    for key in sorted(entries):
+        widths, loads, heights = entries[key]
+        lines += [f"[\"{key}\"]", notes.get(key, old.get(key, "# carried over")),
+                  "widths = [" + ", ".join(f"{value:.7g}" for value in widths) + "]",
+                  "loads = [" + ", ".join(f"{value:.7g}" for value in loads) + "]"]
+        for region in noise.REGIONS:
+            lines.append(f"heights_{region.name} = [" + ", ".join(f"{value:.7g}" for value in heights[region.name]) + "]")
+        lines.append("")
     path.write_text("\n".join(lines))
     return path

@@ -123,18 +123,33 @@ class Bench:
     def ramp(self, slew):
         return measure.ramp_time(slew * self.header.time_unit, self.thresholds, True)
 
-    def deck(self, chosen, points, title):
-        cell = cells.cell(chosen.arc.cell)
+    def render(self, template, cell, driven, side, title, lines, saved, fields=None):
+        """Deck text of a testbench with one pin driven, the others held and the output loaded."""
         ports, path = self.netlist(cell)
-        held = [f"vhold_{pin.lower()} {pin.lower()} 0 {self.vdd * level:g}" for pin, level in chosen.side.levels]
+        held = [f"vhold_{pin.lower()} {pin.lower()} 0 {self.vdd * level:g}" for pin, level in side.levels]
         nodes = []
         for port in ports:
-            if port == chosen.arc.related:
+            if port == driven:
                 nodes.append("in")
             elif port == cell.output:
                 nodes.append("out")
             else:
                 nodes.append(decks.node(port))
+        return decks.render(template, self.corner, {
+            "title":   title,
+            "netlist": runner.from_worker(path, self.build),
+            "driven":  "in",
+            "held":    "\n".join(held),
+            "nodes":   " ".join(nodes),
+            "cell":    cell.name,
+            "output":  "out",
+            "saved":   " ".join(saved),
+            "points":  "\n".join(lines),
+        } | (fields or {}), self.build)
+
+    def deck(self, chosen, points, title):
+        cell = cells.cell(chosen.arc.cell)
+
         # Each input edge is its own transient from its own operating point, so
         # that no inner node carries charge left by the edge before it
         lines, names, stops = [], [], []
@@ -154,17 +169,7 @@ class Bench:
                 ends.append(stop)
             names.append(name)
             stops.append(tuple(ends))
-        text = decks.render("timing", self.corner, {
-            "title":   title,
-            "netlist": runner.from_worker(path, self.build),
-            "driven":  "in",
-            "held":    "\n".join(held),
-            "nodes":   " ".join(nodes),
-            "cell":    cell.name,
-            "output":  "out",
-            "saved":   " ".join(VECTORS),
-            "points":  "\n".join(lines),
-        }, self.build)
+        text = self.render("timing", cell, chosen.arc.related, chosen.side, title, lines, VECTORS)
         return runner.Batch(text, tuple(names), tuple(stops), VECTORS, title)
 
 

@@ -79,3 +79,130 @@ def test_unknown_name_is_one_error_line(capsys, argv, reason):
 def test_unknown_cell_is_a_value_error():
     with pytest.raises(ValueError, match="foo_1 is not a cell of the plan"):
         cells.cell("foo_1")
+
+
+# ------------------------------------------------------------------------------
+# Noise rows of the pending list
+# ------------------------------------------------------------------------------
+
+NOISE_KEY = ("sky130_fd_sc_hd__o21ai_2", "ss_125C_1v60", "B1", "propagated_noise_width_low")
+
+
+def verdict(group, error):
+    """A played-back table with one worst point, 15 mV or 2 ps allowed."""
+    from robustmargin import playback
+    table = playback.Table(NOISE_KEY[0], "B1", group, ((0.02, 0.04), (0.0005, 0.001)), None, 1)
+    return playback.Verdict(table, 3, error, 0.002, 0.1, 0.1 + error, (0.03, 0.0007))
+
+
+def played(*verdicts):
+    from robustmargin import kit
+    return [("build/lib/x.lib", kit.corner("ss_125C_1v60"), list(verdicts))]
+
+
+def test_noise_rows_are_read(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(f"noise:{'/'.join(NOISE_KEY)}  Left out. The table misses.\narc:{ARC}  Left out. x\n")
+    assert cli.listed_noise(path) == [NOISE_KEY]
+
+
+@pytest.mark.parametrize("text", [f"noise:{'/'.join(NOISE_KEY)}\n", "noise:o21ai_2/B1/low  Left out. x y\n"])
+def test_garbled_noise_rows_raise(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    with pytest.raises(PendingError):
+        cli.listed_noise(path)
+
+
+def test_listed_miss_is_accepted():
+    assert cli.noise_mismatch(played(verdict(NOISE_KEY[3], 0.0021)), {NOISE_KEY}) == ([], [])
+
+
+def test_unlisted_miss_is_caught():
+    errors, notes = cli.noise_mismatch(played(verdict(NOISE_KEY[3], 0.0021)), set())
+    assert len(errors) == 1 and "misses and is not listed" in errors[0] and notes == []
+
+
+def test_listed_table_that_passed_is_caught_in_a_full_playback():
+    errors, notes = cli.noise_mismatch(played(verdict(NOISE_KEY[3], 0.0019)), {NOISE_KEY})
+    assert len(errors) == 1 and "which passed" in errors[0] and notes == []
+
+
+def test_listed_table_that_passed_the_ci_subset_is_a_note():
+    errors, notes = cli.noise_mismatch(played(verdict(NOISE_KEY[3], 0.0019)), {NOISE_KEY}, full=False)
+    assert errors == [] and len(notes) == 1 and "which passed" in notes[0]
+
+
+def test_pending_rows_leave_their_tables_out(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(f"noise:{'/'.join(NOISE_KEY)}  Left out. The table misses by 3 ps.\n"
+                    f"noise:{NOISE_KEY[0]}/ss_150C_1v60/B1/noise_immunity_low  Left out. x y\n")
+    assert cli.pending_leave_out("ss_125C_1v60", path) == {(NOISE_KEY[0], "B1", NOISE_KEY[3]):
+                                                           "Left out. The table misses by 3 ps."}
+
+
+def table_of(group, values):
+    from robustmargin import playback
+    import numpy as np
+    return playback.Table(NOISE_KEY[0], "B1", group, ((0.02, 0.04), (0.0005, 0.001)), np.array(values), 1)
+
+
+def test_library_must_hold_the_fresh_tables_less_the_listed():
+    full = [table_of("noise_immunity_low", [[1, 2], [3, 4]]), table_of(NOISE_KEY[3], [[5, 6], [7, 8]])]
+    assert cli.library_mismatch(full, full[:1], {NOISE_KEY}, "ss_125C_1v60") == []
+    assert "missing from the library" in cli.library_mismatch(full, full[:1], set(), "ss_125C_1v60")[0]
+    assert "listed in signoff/pending but stands" in cli.library_mismatch(full, full, {NOISE_KEY}, "ss_125C_1v60")[0]
+    changed = [table_of("noise_immunity_low", [[1, 2], [3, 5]])]
+    assert "differs from a fresh write" in cli.library_mismatch(full, changed, {NOISE_KEY}, "ss_125C_1v60")[0]
+    extra = [*full, table_of("noise_immunity_high", [[1, 2], [3, 4]])]
+    assert "not in a fresh write" in cli.library_mismatch(full, extra, set(), "ss_125C_1v60")[0]
+
+
+def test_playback_of_a_corner_without_noise_fails(capsys):
+    assert cli.main(["playback", "--corner", "tt_025C_1v80"]) == 1
+    assert "error" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Noise command
+# ------------------------------------------------------------------------------
+
+def noise_arguments(*argv):
+    import argparse
+    parsed = argparse.Namespace(cell=[], pin=[], corner=[], jobs=1)
+    for name, value in zip(argv[::2], argv[1::2]):
+        getattr(parsed, name).append(value)
+    return parsed
+
+
+def test_default_noise_pins_are_the_committed_grids():
+    from robustmargin import kit, noise
+    corner = kit.corner("ss_125C_1v60")
+    chosen = cli.noise_pins(noise_arguments(), corner)
+    committed = {(cell, pin) for cell, at, pin in noise.grids() if at == corner.name}
+    assert {(cell, pin) for cell, pins in chosen for pin in pins} == committed
+    assert ("sky130_fd_sc_hd__o21ai_2", "B1") in committed
+
+
+def test_named_noise_pins_are_taken_as_named():
+    assert cli.noise_pins(noise_arguments("cell", "o21ai_2", "pin", "A2")) == [("sky130_fd_sc_hd__o21ai_2", ["A2"])]
+    with pytest.raises(cells.CellError, match="has no input Q"):
+        cli.noise_pins(noise_arguments("cell", "o21ai_2", "pin", "Q"))
+
+
+def test_a_pin_whose_search_fails_is_left_out_and_the_others_go_on(tmp_path, monkeypatch, capsys):
+    from robustmargin import noise
+    monkeypatch.setattr(cli, "noise_path", lambda corner, cell: tmp_path / corner / f"{cell}.json")
+    monkeypatch.setattr(cli, "write_library", lambda corner, run: None)
+
+    def characterise(corner, cell, pin, run, engine):
+        if pin == "A1":
+            raise noise.NoiseError("a deck failed")
+        return {"run": run, "pin": pin}
+    monkeypatch.setattr(noise, "characterise", characterise)
+    argv = ["noise", "--cell", "o21ai_2", "--pin", "A1", "--pin", "B1", "--corner", "ss_125C_1v60", "--jobs", "1"]
+    assert cli.main(argv) == 1
+    assert "noise of o21ai_2 A1 at ss_125C_1v60 left out: a deck failed" in capsys.readouterr().err
+    import json
+    written = json.loads((tmp_path / "ss_125C_1v60" / "sky130_fd_sc_hd__o21ai_2.json").read_text())
+    assert list(written["pins"]) == ["B1"]

@@ -1,0 +1,469 @@
+# ==============================================================================
+# playback.py
+# Noise tables read back and held against fresh runs
+# ==============================================================================
+
+import dataclasses
+import itertools
+import math
+import pathlib
+
+import numpy as np
+
+from robustmargin import cells, kit, noise, timing
+
+IMMUNITY_GROUPS   = tuple(region.immunity for region in noise.REGIONS)
+PROPAGATED_GROUPS = tuple(region.propagated(quantity) for region in noise.REGIONS for quantity in ("height", "width"))
+INDEXES           = {2: ("index_1", "index_2"), 3: ("index_1", "index_2", "index_3")}
+
+# Heights beyond this share of vdd cannot be a glitch on the supply
+HIGHEST_SHARE = 2.0
+
+
+class PlaybackError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Reader
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True, eq=False)
+class Table:
+    """One noise group as read: axes in ns, V and pF, values in V or ns."""
+    cell:   str
+    pin:    str
+    group:  str
+    axes:   tuple
+    values: np.ndarray
+    line:   int
+
+    @property
+    def region(self):
+        return noise.REGION[next(name for name in sorted(noise.REGION, key=len, reverse=True)
+                                 if self.group.endswith("_" + name))]
+
+    @property
+    def quantity(self):
+        if self.group.startswith("noise_immunity_"):
+            return "immunity"
+        return "height" if self.group.startswith("propagated_noise_height_") else "width"
+
+
+def _numbers(attribute, path, what):
+    """Every number of a complex attribute's quoted lists."""
+    found = []
+    for text in attribute.values:
+        for item in text.split(","):
+            item = item.strip()
+            if not kit._NUMBER.fullmatch(item):
+                raise PlaybackError(f"{path}: line {attribute.line}: {what} holds {item!r}, which is not a number")
+            found.append(float(item))
+    return found
+
+
+def read_group(group, path, scales):
+    """(axes, values) of one noise group, failing on anything it cannot read."""
+    dimensions = 2 if group.name.startswith("noise_immunity_") else 3
+    names = INDEXES[dimensions]
+    width_scale, volt_scale, load_scale = scales
+    axis_scales = (width_scale, load_scale) if dimensions == 2 else (width_scale, volt_scale, load_scale)
+    value_scale = width_scale if group.name.startswith("propagated_noise_width_") else volt_scale
+    for item in group.children:
+        if isinstance(item, kit.Group) or item.kind != "complex" or item.name not in (*names, "values"):
+            raise PlaybackError(f"{path}: line {item.line}: {group.name} holds {item.name}, which it cannot read")
+    axes = []
+    for name, scale in zip(names, axis_scales):
+        found = group.attributes(name, "complex")
+        if len(found) != 1:
+            raise PlaybackError(f"{path}: line {group.line}: {group.name} needs one {name}, has {len(found)}")
+        axis = [value * scale for value in _numbers(found[0], path, name)]
+        if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
+            raise PlaybackError(f"{path}: line {found[0].line}: {name} of {group.name} must rise through two or more values")
+        axes.append(tuple(axis))
+    found = group.attributes("values", "complex")
+    if len(found) != 1:
+        raise PlaybackError(f"{path}: line {group.line}: {group.name} needs one values, has {len(found)}")
+    shape = tuple(len(axis) for axis in axes)
+    rows = found[0].values
+    if len(rows) != math.prod(shape[:-1]):
+        raise PlaybackError(f"{path}: line {found[0].line}: {group.name} has {len(rows)} value rows, "
+                            f"{math.prod(shape[:-1])} expected")
+    values = []
+    for row in rows:
+        numbers = _numbers(kit.Attribute("values", "complex", (row,), found[0].line, ()), path, "values")
+        if len(numbers) != shape[-1]:
+            raise PlaybackError(f"{path}: line {found[0].line}: a row of {group.name} holds {len(numbers)} values, "
+                                f"{shape[-1]} expected")
+        values += numbers
+    return tuple(axes), np.array(values).reshape(shape) * value_scale
+
+
+def noisy(name):
+    """Whether a group name is that of a noise table, known or not."""
+    return name.startswith(("noise_immunity", "propagated_noise", "propagation_noise"))
+
+
+def groups_of(group, parent=None):
+    """Every group below a group, with its parent."""
+    for item in group.children:
+        if isinstance(item, kit.Group):
+            yield item, group
+            yield from groups_of(item, group)
+
+
+def read(path):
+    """(corner, [Table]) of a written Liberty file."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PlaybackError(f"{path}: cannot read the file ({error})") from None
+    try:
+        library = kit._parse(text, path)
+        header = kit.read_header(path)
+    except kit.KitError as error:
+        raise PlaybackError(str(error)) from None
+    corner = kit.corner(header.operating_conditions["name"])
+    scales = (header.time_unit / 1e-9, header.voltage_unit, header.capacitance_unit / 1e-12)
+    tables = []
+    for cell in library.groups("cell"):
+        name = cell.arguments[0]
+        for pin in cell.groups("pin"):
+            for timing_group in pin.groups("timing"):
+                related = timing_group.attributes("related_pin")
+                for group in timing_group.children:
+                    if not isinstance(group, kit.Group) or not noisy(group.name):
+                        continue
+                    if group.name not in (*IMMUNITY_GROUPS, *PROPAGATED_GROUPS):
+                        raise PlaybackError(f"{path}: line {group.line}: unknown noise group {group.name}")
+                    if len(related) != 1:
+                        raise PlaybackError(f"{path}: line {timing_group.line}: a timing group with noise needs one related_pin")
+                    axes, values = read_group(group, path, scales)
+                    tables.append(Table(name, related[0].values[0], group.name, axes, values, group.line))
+
+    # A noise group anywhere but in a timing group would go unread
+    for group, parent in groups_of(library):
+        if noisy(group.name) and not (parent is not None and parent.name == "timing"):
+            raise PlaybackError(f"{path}: line {group.line}: {group.name} stands outside a timing group")
+    keys = [(table.cell, table.pin, table.group) for table in tables]
+    if len(set(keys)) != len(keys):
+        raise PlaybackError(f"{path}: a noise group is given twice for one pin")
+    return corner, tables
+
+
+# ------------------------------------------------------------------------------
+# Interpolation
+# ------------------------------------------------------------------------------
+
+def interpolate(axes, values, point):
+    """Multilinear interpolation as STA tools do, extrapolating linearly outside."""
+    values = np.asarray(values, float)
+    if values.shape != tuple(len(axis) for axis in axes) or len(point) != len(axes):
+        raise PlaybackError(f"a table of {values.shape} does not fit axes of {[len(axis) for axis in axes]} "
+                            f"and a point of {len(point)} values")
+    if any(len(axis) < 2 or np.any(np.diff(axis) <= 0) for axis in axes):
+        raise PlaybackError("table axes must rise through two or more values")
+    if not np.all(np.isfinite(values)):
+        raise PlaybackError("a table holds a value that is not finite")
+    if not all(math.isfinite(value) for value in point):
+        raise PlaybackError(f"the point {point} holds a value that is not finite")
+    places, shares = [], []
+    for axis, value in zip(axes, point):
+        axis = np.asarray(axis, float)
+        at = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
+        places.append(at)
+        shares.append((value - axis[at]) / (axis[at + 1] - axis[at]))
+    total = 0.0
+    for steps in itertools.product((0, 1), repeat=len(axes)):
+        weight = math.prod(share if step else 1 - share for share, step in zip(shares, steps))
+        total += weight * values[tuple(at + step for at, step in zip(places, steps))]
+    return float(total)
+
+
+# ------------------------------------------------------------------------------
+# Gating points
+# ------------------------------------------------------------------------------
+
+def chosen_cells(axes, subset):
+    """Index tuples of the grid cells whose centres are played back."""
+    last = [len(axis) - 2 for axis in axes]
+    if not subset:
+        return list(itertools.product(*(range(count + 1) for count in last)))
+
+    # Every corner cell of the grid, which holds the narrowest widths and the
+    # last interval of every axis, and the middle cell
+    wanted = list(itertools.product(*((0, count) for count in last)))
+    wanted.append(tuple(count // 2 for count in last))
+    return list(dict.fromkeys(wanted))
+
+
+def along(axes, cell, share):
+    """The point a share of the way along a grid cell's diagonal."""
+    return tuple(timing.rounded(axis[at] + share * (axis[at + 1] - axis[at])) for axis, at in zip(axes, cell))
+
+
+def points_of(axes, cell):
+    """The centre of a grid cell and its points a third and two thirds along the diagonal.
+
+    The refinement judged the centres, so the thirds are points that it
+    never simulated.
+    """
+    return [along(axes, cell, share) for share in (0.5, 1 / 3, 2 / 3)]
+
+
+# ------------------------------------------------------------------------------
+# Judgement
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Verdict:
+    """The worst point of one table against its bound."""
+    table:       Table
+    points:      int
+    error:       float
+    allowed:     float
+    simulated:   float
+    interpolated: float
+    point:       tuple
+    problem:     str = ""
+
+    @property
+    def ratio(self):
+        return abs(self.error) / self.allowed if not self.problem else math.inf
+
+    @property
+    def passed(self):
+        return not self.problem and self.ratio <= 1.0
+
+
+def judge(table, judged):
+    """The Verdict of [(point, simulated, interpolated)] of one table."""
+    if not judged:
+        raise PlaybackError(f"{table.cell} {table.pin} {table.group}: no point to judge")
+    bound = noise.allowed_width if table.quantity == "width" else noise.allowed_height
+    worst = None
+    for point, simulated, interpolated in judged:
+        if not (math.isfinite(simulated) and math.isfinite(interpolated)):
+            raise PlaybackError(f"{table.cell} {table.pin} {table.group}: a value at {point} is not finite")
+        found = Verdict(table, len(judged), interpolated - simulated, bound(simulated), simulated, interpolated, point)
+        if worst is None or found.ratio > worst.ratio:
+            worst = found
+    return worst
+
+
+def plausible(table, vdd):
+    """Why a table's heights cannot be glitches on this supply, or an empty string."""
+    heights = []
+    if table.quantity in ("immunity", "height"):
+        heights += list(table.values.ravel())
+    if len(table.axes) == 3:
+        heights += list(table.axes[1])
+    if any(value < 0 or value > HIGHEST_SHARE * vdd for value in heights):
+        return (f"heights run from {min(heights):g} to {max(heights):g} V, outside 0 to "
+                f"{HIGHEST_SHARE * vdd:g} V on a {vdd:g} V supply")
+    return ""
+
+
+def play(path, subset, engine):
+    """[Verdict] of every noise table of a written Liberty file."""
+    corner, tables = read(path)
+    if not tables:
+        raise PlaybackError(f"{path} holds no noise group")
+    header = kit.header(kit.nearest_shipped(corner).name)
+    bench = noise.Bench(corner, header, engine.build)
+
+    # Points of every table
+    wanted, problems = {}, {}
+    for table in tables:
+        problem = plausible(table, corner.vdd)
+        if problem:
+            problems[table] = problem
+            continue
+        wanted[table] = [point for cell in chosen_cells(table.axes, subset) for point in points_of(table.axes, cell)]
+
+    # Fresh immunity searches at the width and load points
+    keys = []
+    for table, points in wanted.items():
+        if table.quantity != "immunity":
+            continue
+        sides = noise.sets_of(cells.cell(table.cell), table.pin, (table.region,))
+        keys += [(side, width, load) for width, load in points for side in sides]
+    found = noise.search(list(dict.fromkeys(keys)), bench, engine, "playback immunity")
+
+    # Fresh bumps at the width, height and load points
+    work = {}
+    for table, points in wanted.items():
+        if table.quantity == "immunity":
+            continue
+        for side in noise.sets_of(cells.cell(table.cell), table.pin, (table.region,)):
+            for point in points:
+                if point not in work.setdefault(side, []):
+                    work[side].append(point)
+    bumps = noise.simulate(list(work.items()), bench, engine, "playback propagated")
+
+    verdicts = []
+    for table in tables:
+        if table in problems:
+            verdicts.append(Verdict(table, 0, math.nan, math.nan, math.nan, math.nan, (), problems[table]))
+            continue
+        sides = noise.sets_of(cells.cell(table.cell), table.pin, (table.region,))
+        judged = []
+        for point in wanted[table]:
+            if table.quantity == "immunity":
+                simulated = noise.least([found[side, point[0], point[1]].height for side in sides])[0]
+            else:
+                answers = [bumps[side, point] for side in sides]
+                if any(answer.failed for answer in answers):
+                    verdicts.append(Verdict(table, 0, math.nan, math.nan, math.nan, math.nan, point,
+                                            f"the output fails at {point}, inside the table"))
+                    break
+                largest = timing.worst([answer.height for answer in answers])[1]
+                simulated = answers[largest].height if table.quantity == "height" else answers[largest].width
+            judged.append((point, simulated, interpolate(table.axes, table.values, point)))
+        else:
+            verdicts.append(judge(table, judged))
+    return corner, verdicts
+
+
+# ------------------------------------------------------------------------------
+# Summary and report
+# ------------------------------------------------------------------------------
+
+def unit_of(table):
+    return "ps" if table.quantity == "width" else "mV"
+
+
+def shown(table, value):
+    """A height in mV or a width in ps."""
+    return 1000 * value
+
+
+def line_of(corner, verdict):
+    table = verdict.table
+    name = f"{table.cell}/{corner.name} {table.pin} {table.group}"
+    if verdict.problem:
+        return f"miss  {name}: {verdict.problem}"
+    unit = unit_of(table)
+    state = "pass" if verdict.passed else "miss"
+    where = ", ".join(f"{value:g}" for value in verdict.point)
+    return (f"{state}  {name}: {verdict.points} points, worst error {shown(table, verdict.error):+.2f} {unit} "
+            f"against {shown(table, verdict.allowed):.2f} {unit} allowed ({verdict.ratio:.2f} of the bound) at ({where})")
+
+
+def summary(found):
+    """One line a table."""
+    return [line_of(corner, verdict) for _, corner, verdicts in found for verdict in verdicts]
+
+
+def load_list(loads, axis):
+    """Loads named one by one, or as a run to the last load of the axis."""
+    loads = sorted(loads)
+    if len(loads) > 2 and loads == list(axis[len(axis) - len(loads):]):
+        return f"every load from {loads[0]:g} to the last, {axis[-1]:g}"
+    return ", ".join(f"{load:g}" for load in loads)
+
+
+def report(found, run, command, noise_results=(), subset=False):
+    """A short Markdown report of a playback, with the search limits, gaps and widths of the noise results."""
+    lines = ["# Noise playback report",
+             "",
+             f"This report is written by `robustmargin playback` (robustmargin/playback.py) in run {run}. "
+             f"The tables were made by `{command}`. Each table was read back from a fresh write of the Liberty file "
+             "that holds every table, "
+             f"interpolated at {'the fixed CI subset of grid cells' if subset else 'every grid cell'}, each at its "
+             "centre and at a third and two thirds of its diagonal, and held against a fresh simulation of each point. "
+             "The bound is 5 % or 15 mV, whichever is larger, for heights, and 5 % or 2 ps for widths.",
+             "",
+             "## 1 Worst error of each table",
+             "",
+             "The table below gives, for each noise table, the number of points played back and its worst signed "
+             "error, table less simulation, in mV for heights and in ps for widths.",
+             "",
+             "| corner | cell | pin | table | points | worst error | unit | share of bound | passed |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for _, corner, verdicts in found:
+        for verdict in verdicts:
+            table = verdict.table
+            short = table.cell.removeprefix(cells.PREFIX)
+            if verdict.problem:
+                lines.append(f"| {corner.name} | {short} | {table.pin} | {table.group} | 0 | {verdict.problem} | | | no |")
+                continue
+            lines.append(f"| {corner.name} | {short} | {table.pin} | {table.group} | {verdict.points} | "
+                         f"{shown(table, verdict.error):+.2f} | {unit_of(table)} | {verdict.ratio:.2f} | "
+                         f"{'yes' if verdict.passed else 'no'} |")
+
+    # Tables left out
+    missed = [(corner, verdict) for _, corner, verdicts in found for verdict in verdicts if not verdict.passed]
+    lines += ["",
+              "## 2 Tables left out",
+              "",
+              ("Every table lies within its bound, and none is left out." if not missed else
+               "The tables below miss their bound. Each is left out of the written Liberty file and stands on "
+               "`signoff/pending` with its measured error."),
+              ""]
+    lines += [f"- `{line_of(corner, verdict)}`" for corner, verdict in missed]
+
+    # Height axes against the immunity
+    lines += ["",
+              "## 3 Height axes",
+              "",
+              "Each propagated table's height axis ends at 95 % of the lowest immunity over its widths and loads. "
+              "The table below gives that end and the gap from it to the largest immunity of the same region. "
+              "Heights in the gap lie outside the table.",
+              "",
+              "| corner | cell | pin | region | axis end (V) | largest immunity (V) | gap (V) |",
+              "|---|---|---|---|---|---|---|"]
+    for result in noise_results:
+        for name, pin in result["pins"].items():
+            for region in noise.REGIONS:
+                end = pin["propagated"][region.name]["heights"][-1]
+                largest = max(value for row in pin["immunity"][region.name]["values"] for value in row)
+                lines.append(f"| {result['corner']} | {result['cell'].removeprefix(cells.PREFIX)} | {name} | "
+                             f"{region.name} | {end:.4f} | {largest:.4f} | {pin['gap'][region.name]:.4f} |")
+
+    # Entries at the search limit
+    lines += ["",
+              "## 4 Entries at the search limit",
+              "",
+              "An immunity entry at the search limit means that the output did not fail at that height. It is a "
+              "measured bound from a good run. The entries are listed below by width, with the loads in pF.",
+              ""]
+    for result in noise_results:
+        for name, pin in result["pins"].items():
+            for region in noise.REGIONS:
+                table = pin["immunity"][region.name]
+                marked = {}
+                for width, row in zip(pin["widths"], table["bound"]):
+                    loads = [load for load, bound in zip(pin["loads"], row) if bound]
+                    if loads:
+                        marked[width] = loads
+                total = sum(len(loads) for loads in marked.values())
+                title = (f"- {result['corner']} {result['cell'].removeprefix(cells.PREFIX)} {name} {region.immunity}: "
+                         f"{total} of {len(pin['widths']) * len(pin['loads'])} entries at {result['limit']:g} V")
+                lines.append(title + ("." if not marked else ","))
+                for width, loads in marked.items():
+                    lines.append(f"  - width {width:g} ns: {load_list(loads, pin['loads'])}")
+
+    # Widths not resolved
+    lines += ["",
+              "## 5 Bump widths not resolved",
+              "",
+              "A bump lower than 1 mV, or with fewer than five time steps above its half height, has a width that "
+              "moves with the time step. Each such entry is listed below for each propagated width table, by width "
+              "and input height, with the loads in pF.",
+              ""]
+    for result in noise_results:
+        for name, pin in result["pins"].items():
+            for region in noise.REGIONS:
+                table = pin["propagated"][region.name]
+                total = len(pin["widths"]) * len(table["heights"]) * len(pin["loads"])
+                grouped = {}
+                for i, j, k in table["unresolved"]:
+                    grouped.setdefault((pin["widths"][i], table["heights"][j]), []).append(pin["loads"][k])
+                lines.append(f"- {result['corner']} {result['cell'].removeprefix(cells.PREFIX)} {name} "
+                             f"{region.propagated('width')}: {len(table['unresolved'])} of {total} entries"
+                             + ("," if grouped else "."))
+                for (width, height), loads in grouped.items():
+                    lines.append(f"  - width {width:g} ns, height {height:g} V: {load_list(loads, pin['loads'])}")
+    return "\n".join(lines) + "\n"

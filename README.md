@@ -1,13 +1,13 @@
 # robustmargin
 
-robustmargin re-characterises sky130_fd_sc_hd standard cells at hot automotive corners that the PDK does not ship, 125 C and 150 C at 1.60 V on the slow process. It simulates the PDK's own transistor netlists in ngspice, measures every figure from the binary rawfiles, and writes Liberty files with NLDM timing. The design, the method and the measured figures are described in the datasheet, `doc/datasheet.rst`.
+robustmargin re-characterises sky130_fd_sc_hd standard cells at hot automotive corners that the PDK does not ship, 125 C and 150 C at 1.60 V on the slow process. It simulates the PDK's own transistor netlists in ngspice, measures every figure from the binary rawfiles, and writes Liberty files with NLDM timing, noise immunity and propagated noise tables. The design, the method and the measured figures are described in the datasheet, `doc/datasheet.rst`.
 
 ## 1 Set-up
 
-Two commands set the project up on a fresh machine, run from the repository's root. The first installs the package and builds the hot-corner library of every cell built so far, into `build/lib/`. The second installs the package with its test tools and runs the tests.
+Two commands set the project up on a fresh machine, run from the repository's root. The first installs the package and builds the hot-corner library of every cell built so far, with the noise tables of the noise cells, into `build/lib/`. The second installs the package with its test tools and runs the tests.
 
 ```sh
-python3 -m pip install -e . && robustmargin characterise
+python3 -m pip install -e . && robustmargin characterise && robustmargin noise
 python3 -m pip install -e ".[test]" && python3 -m pytest -q
 ```
 
@@ -34,6 +34,8 @@ signoff run signoff/robustmargin.toml
 
 Only the last line `SIGNOFF PASS` means that a library is signed off. `SIGNOFF OPEN` means that every failing item stands on the list of open items, `signoff/pending`, and such a library must not be released. The CI job `.ci/run` builds the sample library afresh, prints `signoff/pending` and runs the command above.
 
+`signoff` confirms that OpenSTA and Yosys read the noise groups cleanly but does not simulate them. The noise tables are judged by `robustmargin playback`, whose last line is `PLAYBACK PASS` when every table lies within its bound. `PLAYBACK OPEN` means that every table that missed is listed on `signoff/pending` and was left out of the Liberty file, and `PLAYBACK FAIL` (exit 1) means a miss that is not listed, or a listed table that passed.
+
 ## 4 Commands
 
 The `robustmargin` command has the subcommands below.
@@ -42,7 +44,10 @@ The `robustmargin` command has the subcommands below.
 |---|---|
 | `robustmargin corners` | lists the sixteen shipped corners and the two new ones |
 | `robustmargin characterise` | characterises cells and writes one Liberty file per corner (`--cell`, `--corner`, `--unseen full\|ci\|none`, `--jobs`) |
-| `robustmargin refine` | refines the index lists by the midpoint check and rewrites `robustmargin/grids.toml`; it runs outside CI |
+| `robustmargin noise` | characterises noise immunity and propagated noise at the new corners and rewrites their Liberty files (`--cell`, `--pin`, `--corner`, `--jobs`) |
+| `robustmargin write` | rewrites the Liberty files of the named corners from the stored tables and noise results (`--corner`) |
+| `robustmargin playback` | reads the noise groups back from the written Liberty, simulates unseen points afresh and judges each table (`--ci`, `--report`, `--jobs`) |
+| `robustmargin refine` | refines the index lists by the midpoint check and rewrites `robustmargin/grids.toml`, or with `--noise` the noise lists in `robustmargin/noise_grids.toml`; it runs outside CI |
 | `robustmargin map` | maps a small design onto each written Liberty file with Yosys |
 | `robustmargin paths` | times short chains of cells with OpenSTA and with ngspice, and compares them |
 | `robustmargin report` | writes the short timing report `reports/timing.md` from the written tables |
