@@ -379,8 +379,8 @@ def write_noise(refinements, run, path=None):
     for found in refinements:
         key = f"{found.cell.removeprefix(cells.PREFIX)}@{found.corner}/{found.pin}"
         entries[key] = (found.widths, found.loads, found.heights)
-        notes[key] = (f"# {len(found.widths)} widths by {len(found.loads)} loads, worst midpoint error "
-                      f"{found.worst:.2f} of the bound after {found.iterations} iterations"
+        notes[key] = (f"# run {run}: {len(found.widths)} widths by {len(found.loads)} loads, worst midpoint "
+                      f"error {found.worst:.2f} of the bound after {found.iterations} iterations"
                       + ("" if found.converged else ", not converged")
                       + f"; bump widths {found.widths_worst:.2f}, which grow no axis")
     old, lines = {}, path.read_text().splitlines() if path.exists() else []

@@ -216,7 +216,8 @@ def test_written_noise_lists_read_back(tmp_path):
     assert grid.heights == {name: tuple(values) for name, values in heights.items()}
     text = path.read_text()
     assert "Last written by run test run." in text
-    assert "worst midpoint error 0.45 of the bound after 3 iterations; bump widths 7.50, which grow no axis" in text
+    assert ("# run test run: 3 widths by 2 loads, worst midpoint error 0.45 of the bound after 3 iterations; "
+            "bump widths 7.50, which grow no axis") in text
 
     # A second pin merges, and the first keeps its note
     other = refine.NoiseRefinement("sky130_fd_sc_hd__o21ai_2", "ss_125C_1v60", "A2", [0.02, 1.0],

@@ -347,7 +347,10 @@ def test_signal_ends_the_runs_and_keeps_nothing(tmp_path, number, send):
         assert started and ngspice_under(build / "run"), "the long run never started its ngspice"
         assert all(os.getpgid(pid) != child.pid for pid in ngspice_under(build / "run"))
         send(child.pid, number)
-        assert within(lambda: child.poll() is not None, 100), "the runner did not end within 100 polls of the signal"
+
+        # The runner kills a stopped ngspice after 2 s; the exit itself can
+        # take seconds more on a machine whose disk is busy
+        assert within(lambda: child.poll() is not None, 400), "the runner did not end within 400 polls of the signal"
         _, err = child.communicate()
         assert child.returncode == 128 + number
         assert err.splitlines() == [f"error: stopped by {signal.Signals(number).name}, runs in progress ended and not cached"]
