@@ -71,7 +71,7 @@ The corners of the CI sample are given in the table below. The hot corners take 
      - 150
      - model extrapolation
 
-The library built so far holds sky130_fd_sc_hd__inv_1, __nand2_1, __o21ai_2 and __buf_8. The remaining cells, corners, arc types, use cases and faults of the plan stand on ``signoff/pending`` until they are built.
+The library built so far holds sky130_fd_sc_hd__inv_1, __nand2_1, __o21ai_2 and __buf_8. Noise tables are built for pins B1 and A2 of o21ai_2 at ss_125C_1v60, which the CI sample holds, and for B1 at ss_150C_1v60 outside CI. The remaining cells, corners, pins, arc types, use cases and faults of the plan stand on ``signoff/pending`` until they are built.
 
 3 Timing method
 ---------------
@@ -321,6 +321,92 @@ The CI sample was characterised at commit 6ad5aef, whose decks call ``.lib`` int
      - 104.9 %
 
 The project ran 332.8 times as many points per core-second as the naive flow by wall time, and 333.4 times by CPU time. The sides and the load decks run one after the other, so a change in the machine's load between them enters the figures. The naive share above 100 % shows this, since the median load deck took longer than the points themselves. Run 2026-12-20T02:15Z of commit 92cc274 gave a ratio of 296.5 and shares of 15.1 % and 98.2 %.
+
+6.5 Noise
+~~~~~~~~~
+
+The noise index lists were refined outside CI by ``robustmargin refine --noise``. The refinement of o21ai_2 B1 at ss_125C_1v60 ran as 2026-12-20T03:51Z from the working tree of commit 482185f, in five iterations on seven cores, the refinement of A2 at the same corner in six iterations and that of B1 at ss_150C_1v60 in four, each on four cores. They were replayed from the cache as runs 2026-12-20T05:28Z and 2026-12-20T05:52Z, which wrote the lists and the run names that ``robustmargin/noise_grids.toml`` holds. The committed lists are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - corner
+     - widths
+     - loads
+     - height shares, low, high, below_low, above_high
+     - side states
+   * - o21ai_2 B1
+     - ss_125C_1v60
+     - 19
+     - 21
+     - 10, 10, 5, 5
+     - 3
+   * - o21ai_2 A2
+     - ss_125C_1v60
+     - 16
+     - 22
+     - 10, 10, 5, 5
+     - 1
+   * - o21ai_2 B1
+     - ss_150C_1v60
+     - 15
+     - 19
+     - 10, 9, 5, 5
+     - 3
+
+The full playback of B1 and A2 at ss_125C_1v60 and of B1 at ss_150C_1v60 judged every grid cell of the 36 tables at its centre and at a third and two thirds of its diagonal. Its report, ``reports/noise.md``, was written by run 2026-12-20T06:03Z of commit 716d8ae with the lists and pending rows of this section, which took every point from the cache of runs 2026-12-20T04:33Z (B1 at ss_125C_1v60), 2026-12-20T04:59Z (A2) and 2026-12-20T05:29Z (B1 at ss_150C_1v60). Twenty-eight tables lie within their bound. Every immunity table and every propagated height table reached at most 0.51 of its bound. Eight propagated width tables missed, as the table below gives, and each is left out of the library and listed on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin, at ss_125C_1v60 unless named
+     - table
+     - points
+     - worst error
+     - share of bound
+   * - A2
+     - ``propagated_noise_width_low``
+     - 8505
+     - +142.67 ps
+     - 9.33
+   * - A2
+     - ``propagated_noise_width_high``
+     - 8505
+     - +211.00 ps
+     - 105.50
+   * - B1
+     - ``propagated_noise_width_low``
+     - 9720
+     - +104.55 ps
+     - 7.72
+   * - B1
+     - ``propagated_noise_width_high``
+     - 9720
+     - +166.59 ps
+     - 13.52
+   * - B1
+     - ``propagated_noise_width_below_low``
+     - 4320
+     - +4.69 ps
+     - 1.82
+   * - B1 at ss_150C_1v60
+     - ``propagated_noise_width_low``
+     - 6804
+     - +105.50 ps
+     - 9.15
+   * - B1 at ss_150C_1v60
+     - ``propagated_noise_width_high``
+     - 6048
+     - +179.46 ps
+     - 17.43
+   * - B1 at ss_150C_1v60
+     - ``propagated_noise_width_below_low``
+     - 3024
+     - +3.23 ps
+     - 1.13
+
+One immunity entry and one propagated height were compared with a second simulation, a hand-written deck of one point with its glitch written on the source line and its own bisection, in the run of ``tests/test_noise_second.py`` at commit 716d8ae on 2026-12-20 at 05:36 UTC. At 0.2 ns and 0.00415474 pF the least immunity of B1 over its three side states was 1.094531 V against 1.095312 V, both from the side state A1=1 A2=1. At 0.2 ns, 0.6 V and 0.00415474 pF under A1=1 A2=0 the bump was 17.680 mV against 17.565 mV, while the overshoot above vdd on the other side was 25.7 mV. In the same run, ``tests/test_coarse_step.py`` drove B1 5 mV above its immunity of 1.464063 V at 0.07 ns and 0.0005 pF. The project's deck fell to 0.781653 V, and a deck with a 50 ps maximum step fell to 0.782463 V, both below 0.8 V. With the output written on a 50 ps step by ``.option interp``, ``.measure`` found a minimum of 1.015898 V and missed the failure.
 
 7 Limits of the checks
 ----------------------

@@ -1,6 +1,6 @@
 # Noise playback report
 
-This report is written by `robustmargin playback` (robustmargin/playback.py) in run 2026-12-20T05:24Z f78b2fe. The tables were made by `robustmargin noise --cell o21ai_2 --pin B1 --pin A2 --corner ss_125C_1v60`. Each table was read back from a fresh write of the Liberty file that holds every table, interpolated at every grid cell, each at its centre and at a third and two thirds of its diagonal, and held against a fresh simulation of each point. The bound is 5 % or 15 mV, whichever is larger, for heights, and 5 % or 2 ps for widths.
+This report is written by `robustmargin playback` (robustmargin/playback.py) in run 2026-12-20T06:03Z 716d8ae-dirty. The tables were made by `robustmargin noise --cell o21ai_2 --pin B1 --pin A2 --corner ss_125C_1v60 and robustmargin noise --cell o21ai_2 --pin B1 --corner ss_150C_1v60`. Each table was read back from a fresh write of the Liberty file that holds every table, interpolated at every grid cell, each at its centre and at a third and two thirds of its diagonal, and held against a fresh simulation of each point. The bound is 5 % or 15 mV, whichever is larger, for heights, and 5 % or 2 ps for widths.
 
 ## 1 Worst error of each table
 
@@ -32,6 +32,18 @@ The table below gives, for each noise table, the number of points played back an
 | ss_125C_1v60 | o21ai_2 | B1 | propagated_noise_width_below_low | 4320 | +4.69 | ps | 1.82 | no |
 | ss_125C_1v60 | o21ai_2 | B1 | propagated_noise_height_above_high | 4320 | -4.76 | mV | 0.32 | yes |
 | ss_125C_1v60 | o21ai_2 | B1 | propagated_noise_width_above_high | 4320 | +15.22 | ps | 0.40 | yes |
+| ss_150C_1v60 | o21ai_2 | B1 | noise_immunity_low | 756 | -39.26 | mV | 0.49 | yes |
+| ss_150C_1v60 | o21ai_2 | B1 | noise_immunity_high | 756 | -40.80 | mV | 0.51 | yes |
+| ss_150C_1v60 | o21ai_2 | B1 | noise_immunity_below_low | 756 | -0.00 | mV | 0.00 | yes |
+| ss_150C_1v60 | o21ai_2 | B1 | noise_immunity_above_high | 756 | -0.00 | mV | 0.00 | yes |
+| ss_150C_1v60 | o21ai_2 | B1 | propagated_noise_height_low | 6804 | +5.25 | mV | 0.35 | yes |
+| ss_150C_1v60 | o21ai_2 | B1 | propagated_noise_width_low | 6804 | +105.50 | ps | 9.15 | no |
+| ss_150C_1v60 | o21ai_2 | B1 | propagated_noise_height_high | 6048 | +6.34 | mV | 0.42 | yes |
+| ss_150C_1v60 | o21ai_2 | B1 | propagated_noise_width_high | 6048 | +179.46 | ps | 17.43 | no |
+| ss_150C_1v60 | o21ai_2 | B1 | propagated_noise_height_below_low | 3024 | +4.82 | mV | 0.32 | yes |
+| ss_150C_1v60 | o21ai_2 | B1 | propagated_noise_width_below_low | 3024 | +3.23 | ps | 1.13 | no |
+| ss_150C_1v60 | o21ai_2 | B1 | propagated_noise_height_above_high | 3024 | +3.75 | mV | 0.25 | yes |
+| ss_150C_1v60 | o21ai_2 | B1 | propagated_noise_width_above_high | 3024 | +0.91 | ps | 0.43 | yes |
 
 ## 2 Tables left out
 
@@ -42,6 +54,9 @@ The tables below miss their bound. Each is left out of the written Liberty file 
 - `miss  sky130_fd_sc_hd__o21ai_2/ss_125C_1v60 B1 propagated_noise_width_low: 9720 points, worst error +104.55 ps against 13.54 ps allowed (7.72 of the bound) at (0.933333, 0.57237, 0.00081377)`
 - `miss  sky130_fd_sc_hd__o21ai_2/ss_125C_1v60 B1 propagated_noise_width_high: 9720 points, worst error +166.59 ps against 12.32 ps allowed (13.52 of the bound) at (0.933333, 0.648073, 0.00081377)`
 - `miss  sky130_fd_sc_hd__o21ai_2/ss_125C_1v60 B1 propagated_noise_width_below_low: 4320 points, worst error +4.69 ps against 2.57 ps allowed (1.82 of the bound) at (0.06, 0.613333, 0.000656885)`
+- `miss  sky130_fd_sc_hd__o21ai_2/ss_150C_1v60 B1 propagated_noise_width_low: 6804 points, worst error +105.50 ps against 11.53 ps allowed (9.15 of the bound) at (0.866667, 0.576328, 0.00081377)`
+- `miss  sky130_fd_sc_hd__o21ai_2/ss_150C_1v60 B1 propagated_noise_width_high: 6048 points, worst error +179.46 ps against 10.29 ps allowed (17.43 of the bound) at (0.866667, 0.633229, 0.00081377)`
+- `miss  sky130_fd_sc_hd__o21ai_2/ss_150C_1v60 B1 propagated_noise_width_below_low: 3024 points, worst error +3.23 ps against 2.85 ps allowed (1.13 of the bound) at (0.065, 1.40667, 0.00081377)`
 
 ## 3 Height axes
 
@@ -57,6 +72,10 @@ Each propagated table's height axis ends at 95 % of the lowest immunity over its
 | ss_125C_1v60 | o21ai_2 | A2 | high | 0.9893 | 1.6000 | 0.6107 |
 | ss_125C_1v60 | o21ai_2 | A2 | below_low | 1.5200 | 1.6000 | 0.0800 |
 | ss_125C_1v60 | o21ai_2 | A2 | above_high | 1.5200 | 1.6000 | 0.0800 |
+| ss_150C_1v60 | o21ai_2 | B1 | low | 0.7845 | 1.6000 | 0.8155 |
+| ss_150C_1v60 | o21ai_2 | B1 | high | 0.8698 | 1.6000 | 0.7302 |
+| ss_150C_1v60 | o21ai_2 | B1 | below_low | 1.5200 | 1.6000 | 0.0800 |
+| ss_150C_1v60 | o21ai_2 | B1 | above_high | 1.5200 | 1.6000 | 0.0800 |
 
 ## 4 Entries at the search limit
 
@@ -209,6 +228,70 @@ An immunity entry at the search limit means that the output did not fail at that
   - width 0.475 ns: every load from 0.0005 to the last, 0.286875
   - width 0.6 ns: every load from 0.0005 to the last, 0.286875
   - width 0.8 ns: every load from 0.0005 to the last, 0.286875
+  - width 1 ns: every load from 0.0005 to the last, 0.286875
+- ss_150C_1v60 o21ai_2 B1 noise_immunity_low: 164 of 285 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.000970655 to the last, 0.286875
+  - width 0.025 ns: every load from 0.00144131 to the last, 0.286875
+  - width 0.03 ns: every load from 0.00279802 to the last, 0.286875
+  - width 0.04 ns: every load from 0.00415474 to the last, 0.286875
+  - width 0.055 ns: every load from 0.00611018 to the last, 0.286875
+  - width 0.07 ns: every load from 0.00806562 to the last, 0.286875
+  - width 0.095 ns: every load from 0.0119765 to the last, 0.286875
+  - width 0.12 ns: every load from 0.0176133 to the last, 0.286875
+  - width 0.16 ns: every load from 0.0232502 to the last, 0.286875
+  - width 0.2 ns: every load from 0.0345238 to the last, 0.286875
+  - width 0.275 ns: every load from 0.0426482 to the last, 0.286875
+  - width 0.35 ns: every load from 0.0507726 to the last, 0.286875
+  - width 0.475 ns: every load from 0.0670214 to the last, 0.286875
+  - width 0.6 ns: every load from 0.0832702 to the last, 0.286875
+  - width 1 ns: every load from 0.146358 to the last, 0.286875
+- ss_150C_1v60 o21ai_2 B1 noise_immunity_high: 184 of 285 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.025 ns: every load from 0.000970655 to the last, 0.286875
+  - width 0.03 ns: every load from 0.000970655 to the last, 0.286875
+  - width 0.04 ns: every load from 0.00279802 to the last, 0.286875
+  - width 0.055 ns: every load from 0.00415474 to the last, 0.286875
+  - width 0.07 ns: every load from 0.00611018 to the last, 0.286875
+  - width 0.095 ns: every load from 0.00806562 to the last, 0.286875
+  - width 0.12 ns: every load from 0.0119765 to the last, 0.286875
+  - width 0.16 ns: every load from 0.0176133 to the last, 0.286875
+  - width 0.2 ns: every load from 0.0176133 to the last, 0.286875
+  - width 0.275 ns: every load from 0.0232502 to the last, 0.286875
+  - width 0.35 ns: every load from 0.0345238 to the last, 0.286875
+  - width 0.475 ns: every load from 0.0426482 to the last, 0.286875
+  - width 0.6 ns: every load from 0.0670214 to the last, 0.286875
+  - width 1 ns: every load from 0.099519 to the last, 0.286875
+- ss_150C_1v60 o21ai_2 B1 noise_immunity_below_low: 285 of 285 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.025 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.03 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.04 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.055 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.07 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.095 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.12 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.16 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.2 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.275 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.35 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.475 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.6 ns: every load from 0.0005 to the last, 0.286875
+  - width 1 ns: every load from 0.0005 to the last, 0.286875
+- ss_150C_1v60 o21ai_2 B1 noise_immunity_above_high: 285 of 285 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.025 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.03 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.04 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.055 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.07 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.095 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.12 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.16 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.2 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.275 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.35 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.475 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.6 ns: every load from 0.0005 to the last, 0.286875
   - width 1 ns: every load from 0.0005 to the last, 0.286875
 
 ## 5 Bump widths not resolved
@@ -786,3 +869,213 @@ A bump lower than 1 mV, or with fewer than five time steps above its half height
   - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
   - width 1 ns, height 0.5 V: every load from 0.0005 to the last, 0.286875
   - width 1 ns, height 0.84 V: every load from 0.146358 to the last, 0.286875
+- ss_150C_1v60 o21ai_2 B1 propagated_noise_width_low: 330 of 2850 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.02 ns, height 0.316123 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.02 ns, height 0.472246 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.02 ns, height 0.628369 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.02 ns, height 0.6674 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.02 ns, height 0.706431 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.02 ns, height 0.725946 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.02 ns, height 0.745461 V: every load from 0.099519 to the last, 0.286875
+  - width 0.02 ns, height 0.764977 V: every load from 0.099519 to the last, 0.286875
+  - width 0.02 ns, height 0.784492 V: every load from 0.146358 to the last, 0.286875
+  - width 0.025 ns, height 0.16 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.025 ns, height 0.316123 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.025 ns, height 0.472246 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.025 ns, height 0.628369 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.025 ns, height 0.6674 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.025 ns, height 0.706431 V: every load from 0.099519 to the last, 0.286875
+  - width 0.025 ns, height 0.725946 V: every load from 0.099519 to the last, 0.286875
+  - width 0.025 ns, height 0.745461 V: every load from 0.146358 to the last, 0.286875
+  - width 0.025 ns, height 0.764977 V: every load from 0.146358 to the last, 0.286875
+  - width 0.025 ns, height 0.784492 V: every load from 0.146358 to the last, 0.286875
+  - width 0.03 ns, height 0.16 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.03 ns, height 0.316123 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.03 ns, height 0.472246 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.03 ns, height 0.628369 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.03 ns, height 0.6674 V: every load from 0.099519 to the last, 0.286875
+  - width 0.03 ns, height 0.706431 V: every load from 0.146358 to the last, 0.286875
+  - width 0.03 ns, height 0.725946 V: every load from 0.146358 to the last, 0.286875
+  - width 0.03 ns, height 0.745461 V: every load from 0.146358 to the last, 0.286875
+  - width 0.03 ns, height 0.764977 V: every load from 0.146358 to the last, 0.286875
+  - width 0.03 ns, height 0.784492 V: 0.193197, 0.286875
+  - width 0.04 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.04 ns, height 0.316123 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.04 ns, height 0.472246 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.04 ns, height 0.628369 V: every load from 0.099519 to the last, 0.286875
+  - width 0.04 ns, height 0.6674 V: every load from 0.146358 to the last, 0.286875
+  - width 0.04 ns, height 0.706431 V: every load from 0.146358 to the last, 0.286875
+  - width 0.04 ns, height 0.725946 V: every load from 0.146358 to the last, 0.286875
+  - width 0.04 ns, height 0.745461 V: 0.193197, 0.286875
+  - width 0.04 ns, height 0.764977 V: 0.193197, 0.286875
+  - width 0.04 ns, height 0.784492 V: 0.193197, 0.286875
+  - width 0.055 ns, height 0.16 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.055 ns, height 0.316123 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.055 ns, height 0.472246 V: every load from 0.099519 to the last, 0.286875
+  - width 0.055 ns, height 0.628369 V: every load from 0.146358 to the last, 0.286875
+  - width 0.055 ns, height 0.6674 V: every load from 0.146358 to the last, 0.286875
+  - width 0.055 ns, height 0.706431 V: 0.193197, 0.286875
+  - width 0.055 ns, height 0.725946 V: 0.193197, 0.286875
+  - width 0.055 ns, height 0.745461 V: 0.193197, 0.286875
+  - width 0.055 ns, height 0.764977 V: 0.286875
+  - width 0.055 ns, height 0.784492 V: 0.286875
+  - width 0.07 ns, height 0.16 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.07 ns, height 0.316123 V: every load from 0.099519 to the last, 0.286875
+  - width 0.07 ns, height 0.472246 V: every load from 0.146358 to the last, 0.286875
+  - width 0.07 ns, height 0.628369 V: every load from 0.146358 to the last, 0.286875
+  - width 0.07 ns, height 0.6674 V: 0.193197, 0.286875
+  - width 0.07 ns, height 0.706431 V: 0.193197, 0.286875
+  - width 0.07 ns, height 0.725946 V: 0.286875
+  - width 0.07 ns, height 0.745461 V: 0.286875
+  - width 0.07 ns, height 0.764977 V: 0.286875
+  - width 0.095 ns, height 0.16 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.095 ns, height 0.316123 V: every load from 0.146358 to the last, 0.286875
+  - width 0.095 ns, height 0.472246 V: every load from 0.146358 to the last, 0.286875
+  - width 0.095 ns, height 0.628369 V: 0.193197, 0.286875
+  - width 0.095 ns, height 0.6674 V: 0.193197, 0.286875
+  - width 0.095 ns, height 0.706431 V: 0.286875
+  - width 0.095 ns, height 0.725946 V: 0.286875
+  - width 0.12 ns, height 0.16 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.12 ns, height 0.316123 V: every load from 0.146358 to the last, 0.286875
+  - width 0.12 ns, height 0.472246 V: every load from 0.146358 to the last, 0.286875
+  - width 0.12 ns, height 0.628369 V: 0.193197, 0.286875
+  - width 0.12 ns, height 0.6674 V: 0.286875
+  - width 0.12 ns, height 0.706431 V: 0.286875
+  - width 0.16 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.16 ns, height 0.316123 V: every load from 0.146358 to the last, 0.286875
+  - width 0.16 ns, height 0.472246 V: 0.193197, 0.286875
+  - width 0.16 ns, height 0.628369 V: 0.286875
+  - width 0.16 ns, height 0.6674 V: 0.286875
+  - width 0.2 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.2 ns, height 0.316123 V: every load from 0.146358 to the last, 0.286875
+  - width 0.2 ns, height 0.472246 V: 0.193197, 0.286875
+  - width 0.2 ns, height 0.628369 V: 0.286875
+  - width 0.275 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.275 ns, height 0.316123 V: 0.193197, 0.286875
+  - width 0.275 ns, height 0.472246 V: 0.193197, 0.286875
+  - width 0.35 ns, height 0.16 V: every load from 0.146358 to the last, 0.286875
+  - width 0.35 ns, height 0.316123 V: 0.193197, 0.286875
+  - width 0.35 ns, height 0.472246 V: 0.286875
+  - width 0.475 ns, height 0.16 V: every load from 0.146358 to the last, 0.286875
+  - width 0.475 ns, height 0.316123 V: 0.193197, 0.286875
+  - width 0.475 ns, height 0.472246 V: 0.286875
+  - width 0.6 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.6 ns, height 0.316123 V: 0.193197, 0.286875
+  - width 0.6 ns, height 0.472246 V: 0.286875
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 1 ns, height 0.316123 V: 0.286875
+- ss_150C_1v60 o21ai_2 B1 propagated_noise_width_high: 247 of 2565 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.02 ns, height 0.337461 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.02 ns, height 0.514922 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.02 ns, height 0.692383 V: every load from 0.099519 to the last, 0.286875
+  - width 0.02 ns, height 0.781113 V: every load from 0.146358 to the last, 0.286875
+  - width 0.02 ns, height 0.803296 V: every load from 0.146358 to the last, 0.286875
+  - width 0.02 ns, height 0.825479 V: every load from 0.146358 to the last, 0.286875
+  - width 0.02 ns, height 0.847661 V: every load from 0.146358 to the last, 0.286875
+  - width 0.02 ns, height 0.869844 V: 0.193197, 0.286875
+  - width 0.025 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.025 ns, height 0.337461 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.025 ns, height 0.514922 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.025 ns, height 0.692383 V: every load from 0.146358 to the last, 0.286875
+  - width 0.025 ns, height 0.781113 V: every load from 0.146358 to the last, 0.286875
+  - width 0.025 ns, height 0.803296 V: every load from 0.146358 to the last, 0.286875
+  - width 0.025 ns, height 0.825479 V: 0.193197, 0.286875
+  - width 0.025 ns, height 0.847661 V: 0.193197, 0.286875
+  - width 0.025 ns, height 0.869844 V: 0.193197, 0.286875
+  - width 0.03 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.03 ns, height 0.337461 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.03 ns, height 0.514922 V: every load from 0.099519 to the last, 0.286875
+  - width 0.03 ns, height 0.692383 V: every load from 0.146358 to the last, 0.286875
+  - width 0.03 ns, height 0.781113 V: every load from 0.146358 to the last, 0.286875
+  - width 0.03 ns, height 0.803296 V: 0.193197, 0.286875
+  - width 0.03 ns, height 0.825479 V: 0.193197, 0.286875
+  - width 0.03 ns, height 0.847661 V: 0.193197, 0.286875
+  - width 0.03 ns, height 0.869844 V: 0.193197, 0.286875
+  - width 0.04 ns, height 0.16 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.04 ns, height 0.337461 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.04 ns, height 0.514922 V: every load from 0.146358 to the last, 0.286875
+  - width 0.04 ns, height 0.692383 V: every load from 0.146358 to the last, 0.286875
+  - width 0.04 ns, height 0.781113 V: 0.193197, 0.286875
+  - width 0.04 ns, height 0.803296 V: 0.193197, 0.286875
+  - width 0.04 ns, height 0.825479 V: 0.193197, 0.286875
+  - width 0.04 ns, height 0.847661 V: 0.286875
+  - width 0.04 ns, height 0.869844 V: 0.286875
+  - width 0.055 ns, height 0.16 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.055 ns, height 0.337461 V: every load from 0.099519 to the last, 0.286875
+  - width 0.055 ns, height 0.514922 V: every load from 0.146358 to the last, 0.286875
+  - width 0.055 ns, height 0.692383 V: 0.193197, 0.286875
+  - width 0.055 ns, height 0.781113 V: 0.193197, 0.286875
+  - width 0.055 ns, height 0.803296 V: 0.286875
+  - width 0.055 ns, height 0.825479 V: 0.286875
+  - width 0.055 ns, height 0.847661 V: 0.286875
+  - width 0.055 ns, height 0.869844 V: 0.286875
+  - width 0.07 ns, height 0.16 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.07 ns, height 0.337461 V: every load from 0.146358 to the last, 0.286875
+  - width 0.07 ns, height 0.514922 V: every load from 0.146358 to the last, 0.286875
+  - width 0.07 ns, height 0.692383 V: 0.193197, 0.286875
+  - width 0.07 ns, height 0.781113 V: 0.286875
+  - width 0.07 ns, height 0.803296 V: 0.286875
+  - width 0.07 ns, height 0.825479 V: 0.286875
+  - width 0.095 ns, height 0.16 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.095 ns, height 0.337461 V: every load from 0.146358 to the last, 0.286875
+  - width 0.095 ns, height 0.514922 V: 0.193197, 0.286875
+  - width 0.095 ns, height 0.692383 V: 0.286875
+  - width 0.095 ns, height 0.781113 V: 0.286875
+  - width 0.12 ns, height 0.16 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.12 ns, height 0.337461 V: every load from 0.146358 to the last, 0.286875
+  - width 0.12 ns, height 0.514922 V: 0.193197, 0.286875
+  - width 0.12 ns, height 0.692383 V: 0.286875
+  - width 0.16 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.16 ns, height 0.337461 V: every load from 0.146358 to the last, 0.286875
+  - width 0.16 ns, height 0.514922 V: 0.193197, 0.286875
+  - width 0.16 ns, height 0.692383 V: 0.286875
+  - width 0.2 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.2 ns, height 0.337461 V: 0.193197, 0.286875
+  - width 0.2 ns, height 0.514922 V: 0.286875
+  - width 0.275 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.275 ns, height 0.337461 V: 0.193197, 0.286875
+  - width 0.275 ns, height 0.514922 V: 0.286875
+  - width 0.35 ns, height 0.16 V: every load from 0.146358 to the last, 0.286875
+  - width 0.35 ns, height 0.337461 V: 0.193197, 0.286875
+  - width 0.35 ns, height 0.514922 V: 0.286875
+  - width 0.475 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.475 ns, height 0.337461 V: 0.286875
+  - width 0.475 ns, height 0.514922 V: 0.286875
+  - width 0.6 ns, height 0.16 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.6 ns, height 0.337461 V: 0.286875
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 1 ns, height 0.337461 V: 0.286875
+- ss_150C_1v60 o21ai_2 B1 propagated_noise_width_below_low: 37 of 1425 entries,
+  - width 0.02 ns, height 0.16 V: 0.286875
+  - width 0.025 ns, height 0.16 V: 0.286875
+  - width 0.03 ns, height 0.16 V: 0.286875
+  - width 0.04 ns, height 0.16 V: 0.286875
+  - width 0.055 ns, height 0.16 V: 0.286875
+  - width 0.07 ns, height 0.16 V: 0.286875
+  - width 0.095 ns, height 0.16 V: 0.286875
+  - width 0.12 ns, height 0.16 V: 0.286875
+  - width 0.16 ns, height 0.16 V: 0.286875
+  - width 0.2 ns, height 0.16 V: 0.286875
+  - width 0.275 ns, height 0.16 V: 0.286875
+  - width 0.35 ns, height 0.16 V: 0.193197, 0.286875
+  - width 0.475 ns, height 0.16 V: 0.193197, 0.286875
+  - width 0.6 ns, height 0.16 V: every load from 0.146358 to the last, 0.286875
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+- ss_150C_1v60 o21ai_2 B1 propagated_noise_width_above_high: 39 of 1425 entries,
+  - width 0.02 ns, height 0.16 V: 0.286875
+  - width 0.025 ns, height 0.16 V: 0.286875
+  - width 0.03 ns, height 0.16 V: 0.286875
+  - width 0.04 ns, height 0.16 V: 0.286875
+  - width 0.055 ns, height 0.16 V: 0.286875
+  - width 0.07 ns, height 0.16 V: 0.286875
+  - width 0.095 ns, height 0.16 V: 0.286875
+  - width 0.12 ns, height 0.16 V: 0.286875
+  - width 0.16 ns, height 0.16 V: 0.286875
+  - width 0.2 ns, height 0.16 V: 0.286875
+  - width 0.275 ns, height 0.16 V: 0.286875
+  - width 0.35 ns, height 0.16 V: 0.193197, 0.286875
+  - width 0.475 ns, height 0.16 V: every load from 0.146358 to the last, 0.286875
+  - width 0.6 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
