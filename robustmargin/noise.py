@@ -10,7 +10,7 @@ import tomllib
 
 import numpy as np
 
-from robustmargin import arcs, cells, decks, kit, measure, rawfile, runner, timing
+from robustmargin import arcs, cells, decks, kit, measure, rawfile, runner, timing, unseen
 
 WIDTHS        = (0.02, 0.04, 0.07, 0.12, 0.2, 0.35, 0.6, 1.0)
 RESOLUTION    = 0.001
@@ -31,10 +31,9 @@ VOLTAGE_TOLERANCE = 1e-6
 # Cells whose noise is built so far
 CELLS = tuple(cells.PREFIX + short for short in ("o21ai_2", "buf_8"))
 
-# Playback bounds, heights in V and widths in ns
+# Playback bound of heights in V
 BOUND_PERCENT = 5.0
 BOUND_VOLTS   = 0.015
-BOUND_NS      = 0.002
 
 
 class NoiseError(RuntimeError):
@@ -76,8 +75,8 @@ def allowed_height(simulated):
 
 
 def allowed_width(simulated):
-    """5 % of the simulated width or 2 ps, whichever is larger, in ns."""
-    return max(BOUND_PERCENT / 100 * abs(simulated), BOUND_NS)
+    """5 % of the simulated width or 2 ps, whichever is larger, in ns, the bound of the timing tables."""
+    return unseen.allowed(simulated)
 
 
 # ------------------------------------------------------------------------------

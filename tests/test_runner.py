@@ -340,17 +340,17 @@ def test_ngspice_deaf_to_sigterm_is_killed(monkeypatch, tmp_path):
 def test_signal_ends_the_runs_and_keeps_nothing(tmp_path, number, send):
     build = tmp_path / "build"
     environment = dict(os.environ, PYTHONPATH=str(cells.ROOT))
+    # A shell that starts a job in the background sets SIGINT to ignored, and
+    # Python keeps it so. The child is given the default, as a terminal gives it.
     child = subprocess.Popen([sys.executable, str(LONG_RUN), str(build)], env=environment, stdout=subprocess.PIPE,
-                             stderr=subprocess.PIPE, text=True, process_group=0)
+                             stderr=subprocess.PIPE, text=True, process_group=0,
+                             preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     try:
         started = within(lambda: ngspice_under(build / "run") or child.poll() is not None, 400)
         assert started and ngspice_under(build / "run"), "the long run never started its ngspice"
         assert all(os.getpgid(pid) != child.pid for pid in ngspice_under(build / "run"))
         send(child.pid, number)
-
-        # The runner kills a stopped ngspice after 2 s; the exit itself can
-        # take seconds more on a machine whose disk is busy
-        assert within(lambda: child.poll() is not None, 400), "the runner did not end within 400 polls of the signal"
+        assert within(lambda: child.poll() is not None, 100), "the runner did not end within 100 polls of the signal"
         _, err = child.communicate()
         assert child.returncode == 128 + number
         assert err.splitlines() == [f"error: stopped by {signal.Signals(number).name}, runs in progress ended and not cached"]
