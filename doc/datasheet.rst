@@ -222,7 +222,7 @@ The unseen-point check simulates the centre of every grid cell in a full run, an
 6.1 CI sample
 ~~~~~~~~~~~~~
 
-The figures below come from the CI job ``.ci/run`` on a fresh clone of commit ef7f2ef, run on 2026-12-20 from 02:30 UTC with an empty ``HOME`` and bound to two cores by ``taskset -c 0,1``. The job's own printout and the ``signoff`` report are the source of each figure. Note that the full run of section 6.2 and the benchmark of section 6.4 ran on other cores of the same machine during the job.
+The figures below come from the CI job ``.ci/run`` on a fresh clone of commit 5c2fcd0, run on 2026-12-20 from 06:27 UTC with an empty ``HOME`` and bound to two cores by ``taskset -c 0,1``, with no other run on the machine. The job's own printout and the ``signoff`` report are the source of each figure.
 
 .. list-table::
    :header-rows: 1
@@ -230,25 +230,31 @@ The figures below come from the CI job ``.ci/run`` on a fresh clone of commit ef
    * - figure
      - value
    * - wall time of the whole job on 2 cores (limit 60 min, plan 40 min)
-     - 5 min 11 s
+     - 24 min 57 s
+   * - noise of o21ai_2 B1 and A2 at ss_125C_1v60 and its CI playback
+     - about 15 min, from run 2026-12-20T06:33Z to the playback's end at 06:48
    * - tests
-     - 661 passed
+     - 901 passed
    * - ``signoff run signoff/robustmargin.toml``
-     - SIGNOFF PASS, arcs 189 of 189 items passed
+     - SIGNOFF PASS, arcs 189 of 189 items passed, liberty 60 of 60 with the noise groups
    * - kit median error at tt_025C_1v80 (limit 25 %)
      - 7.68 % over 4724 entries, buf_8 furthest at 14.8 %
    * - planted fault, temperature left at 25 C
      - caught by ``arcs`` on o21ai_2 at ss_125C_1v60 (+6.9 % against 5 %)
+   * - planted faults, immunity swap, propagated swap and heights in mV
+     - each caught by the noise playback, on B1 ``noise_immunity_low``, A2 ``propagated_noise_height_below_low`` and B1 ``noise_immunity_low``
+   * - noise playback of the CI subset
+     - PLAYBACK OPEN, 23 of 24 tables within their bound; A2 ``propagated_noise_width_high`` missed at 3.60 of the bound and stands on the pending list with the other listed width tables
    * - whole paths, largest error (limit 10 %)
      - 4.82 %, at ss_125C_1v60
    * - mapping of the comparator
      - 36 cells at each corner, of inv_1, nand2_1 and o21ai_2
    * - benchmark on 48 points of inv_1, 2 of them the naive way
-     - exit 0, ratio 192 in points per core-second
+     - exit 0, ratio 166 in points per core-second
    * - rawfile cache after the job
-     - 110 MB, 5822 rawfiles in 96 decks
+     - 547 MB, 71603 rawfiles in 533 decks
 
-The same job took 4 min 15 s on commit 92cc274, with fewer runs beside it, and 8 min 57 s on commit 81efa8d, before the model files and the larger batches.
+Before the noise was added, the same job took 5 min 11 s on commit ef7f2ef and 4 min 15 s on commit 92cc274. Three earlier jobs of this build stopped in the tests. The stop test sent SIGINT to a child that had inherited SIGINT as ignored from the background shell that started the job, and the test now gives the child the default, as a terminal does.
 
 The output limits written by this job are given in the table below, in pF and ns.
 

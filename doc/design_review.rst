@@ -304,7 +304,7 @@ The noise immunity search, the propagated noise tables and their playback were r
      - The committed noise grid was still the starting grid of 8 widths, 7 loads and five height shares, and the CI playback missed four tables by 3.0 to 8.0 times the bound.
      - high
      - The grid of o21ai_2 B1 at ss_125C_1v60 was refined to 19 widths, 21 loads and ten in-rail height shares and committed with its run.
-     - The CI playback, PLAYBACK PASS on all twelve tables of B1.
+     - The CI playback of commit 5c2fcd0 in section 6.1 of the datasheet, where all twelve tables of B1 lie within their bound at the CI subset.
    * - N2
      - The above-high and below-low propagated tables of o21ai_2 B1 hold the largest bump over three side states, and they agree within 0.39 of the bound at every point, so their swap was not caught. The plan's 157.6 mV against 118.9 mV is one side state.
      - high

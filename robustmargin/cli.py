@@ -71,6 +71,10 @@ def write_library(corner, run, leave_out=None, target=None, quiet=False):
               for name in noise.CELLS if noise_path(corner.name, name).is_file()]
     header = kit.header(kit.nearest_shipped(corner).name)
     leave_out = pending_leave_out(corner.name) if leave_out is None else leave_out
+
+    # Only tables that the results hold can be left out
+    present = {(result["cell"], pin) for result in noises for pin in result["pins"]}
+    leave_out = {key: reason for key, reason in leave_out.items() if key[:2] in present}
     written = liberty.write(target or library_path(corner.name), corner, header, gathered, run, noises, leave_out)
     if not quiet:
         with_noise = f", noise of {len(noises)}" if noises else ""

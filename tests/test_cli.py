@@ -206,3 +206,21 @@ def test_a_pin_whose_search_fails_is_left_out_and_the_others_go_on(tmp_path, mon
     import json
     written = json.loads((tmp_path / "ss_125C_1v60" / "sky130_fd_sc_hd__o21ai_2.json").read_text())
     assert list(written["pins"]) == ["B1"]
+
+
+def test_rows_of_pins_without_noise_results_leave_nothing_out(tmp_path, monkeypatch):
+    import json
+    from robustmargin import kit
+    written = {}
+    monkeypatch.setattr(cli, "tables_path", lambda corner, cell: tmp_path / "none.json")
+    monkeypatch.setattr(cli, "noise_path", lambda corner, cell: tmp_path / f"{cell}.json")
+
+    def write(path, corner, header, results, run, noises, leave_out):
+        written["leave_out"] = leave_out
+        return path
+    monkeypatch.setattr(cli.liberty, "write", write)
+    (tmp_path / "sky130_fd_sc_hd__o21ai_2.json").write_text(json.dumps({"pins": {"A2": {}}, "cell": "sky130_fd_sc_hd__o21ai_2"}))
+    rows = {("sky130_fd_sc_hd__o21ai_2", "A2", "propagated_noise_width_low"): "Left out. a",
+            ("sky130_fd_sc_hd__o21ai_2", "B1", "propagated_noise_width_low"): "Left out. b"}
+    cli.write_library(kit.corner("ss_125C_1v60"), "test run", rows, tmp_path / "out.lib", quiet=True)
+    assert list(written["leave_out"]) == [("sky130_fd_sc_hd__o21ai_2", "A2", "propagated_noise_width_low")]
