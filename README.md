@@ -34,7 +34,7 @@ signoff run signoff/robustmargin.toml
 
 Only the last line `SIGNOFF PASS` means that a library is signed off. `SIGNOFF OPEN` means that every failing item stands on the list of open items, `signoff/pending`, and such a library must not be released. The CI job `.ci/run` builds the sample library afresh, prints `signoff/pending` and runs the command above.
 
-`signoff` confirms that OpenSTA and Yosys read the noise groups cleanly but does not simulate them. The noise tables are judged by `robustmargin playback`, whose last line is `PLAYBACK PASS` when every table lies within its bound. `PLAYBACK OPEN` means that every table that missed is listed on `signoff/pending` and was left out of the Liberty file, and `PLAYBACK FAIL` (exit 1) means a miss that is not listed, or a listed table that passed.
+`signoff` confirms that OpenSTA and Yosys read the noise groups cleanly but does not simulate them. The noise tables are judged by `robustmargin playback`, whose last line is `PLAYBACK PASS` when every table lies within its bound. `PLAYBACK OPEN` means that every table that missed is listed on `signoff/pending` and was left out of the Liberty file, and `PLAYBACK FAIL` (exit 1) means a miss that is not listed, a library that does not hold the tables less the listed ones, or, in a full playback, a listed table that passed.
 
 ## 4 Commands
 
@@ -46,7 +46,7 @@ The `robustmargin` command has the subcommands below.
 | `robustmargin characterise` | characterises cells and writes one Liberty file per corner (`--cell`, `--corner`, `--unseen full\|ci\|none`, `--jobs`) |
 | `robustmargin noise` | characterises noise immunity and propagated noise at the new corners and rewrites their Liberty files (`--cell`, `--pin`, `--corner`, `--jobs`) |
 | `robustmargin write` | rewrites the Liberty files of the named corners from the stored tables and noise results (`--corner`) |
-| `robustmargin playback` | reads the noise groups back from the written Liberty, simulates unseen points afresh and judges each table (`--ci`, `--report`, `--jobs`) |
+| `robustmargin playback` | writes every noise table afresh, reads the groups back, simulates unseen points and judges each table, and checks that the library holds the tables less the listed ones (`--corner`, `--ci`, `--report`, `--jobs`) |
 | `robustmargin refine` | refines the index lists by the midpoint check and rewrites `robustmargin/grids.toml`, or with `--noise` the noise lists in `robustmargin/noise_grids.toml`; it runs outside CI |
 | `robustmargin map` | maps a small design onto each written Liberty file with Yosys |
 | `robustmargin paths` | times short chains of cells with OpenSTA and with ngspice, and compares them |
