@@ -33,6 +33,11 @@ class Cell:
     def short(self):
         return self.name.removeprefix(PREFIX)
 
+    @property
+    def drive(self):
+        """The drive strength in the kit's cell name, 1 for a unit cell."""
+        return int(self.name.rpartition("_")[2])
+
 
 # ------------------------------------------------------------------------------
 # The eight cells of the plan

@@ -17,7 +17,7 @@ RESOLUTION    = 0.001
 START_NS      = 0.02
 STEPS_A_WIDTH = 20
 TAIL_NS       = 0.1
-TAIL_NS_PF    = 2.0
+TAIL_NS_PF    = 4.0
 RETRIES       = 4
 AXIS_START    = 0.1
 AXIS_END      = 0.95
@@ -149,9 +149,14 @@ class Glitch:
         return self.width * 1e-9 / STEPS_A_WIDTH
 
 
-def first_tail(width, load):
-    """A first time after the glitch, grown by the retries where the bump is not over."""
-    return max(2 * width, TAIL_NS + TAIL_NS_PF * load)
+def first_tail(width, load, drive):
+    """A first time after the glitch, grown by the retries where the bump is not over.
+
+    The time per pF is that of a unit drive divided by the drive strength in
+    the cell's name, so a strong buffer at 5 pF does not run 10 ns at a 1 ps
+    step.
+    """
+    return max(2 * width, TAIL_NS + TAIL_NS_PF / drive * load)
 
 
 class Bench(timing.Bench):
@@ -243,7 +248,7 @@ def simulate(work, bench, engine, stage):
     a longer one. A run that fails, or a bump still not over after the
     retries, raises, and no value is kept for it.
     """
-    planned = [(chosen, Glitch(width, height, load, first_tail(width, load)))
+    planned = [(chosen, Glitch(width, height, load, first_tail(width, load, cells.cell(chosen.cell).drive)))
                for chosen, keys in work for width, height, load in keys]
     found, attempt = {}, 0
     while planned:

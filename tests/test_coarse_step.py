@@ -92,7 +92,7 @@ def project(tmp_path_factory):
 def project_point(project, width, height, load, stage):
     """The project's own deck of one point: the output trace and judge_output's bump."""
     bench, chosen = project["bench"], project["chosen"]
-    glitch = noise.Glitch(width, height, load, noise.first_tail(width, load))
+    glitch = noise.Glitch(width, height, load, noise.first_tail(width, load, cells.cell(chosen.cell).drive))
     paths, = project["engine"].run([bench.deck(chosen, [glitch], f"robustmargin coarse-step {stage}")], stage)
     plot = rawfile.read_one(paths[0])
     time, vout = plot["time"].real, plot["v(out)"].real

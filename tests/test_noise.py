@@ -555,7 +555,7 @@ def test_bump_that_never_ends_raises_after_the_retries(tmp_path, monkeypatch):
         noise.simulate([(chosen, [(0.2, 0.5, 0.001)])], retry_bench(tmp_path), engine, "retry")
     assert len(engine.stops) == noise.RETRIES + 1
     tails = [(stop[0] * 1e9 - noise.START_NS - 2 * 0.2) for stop in engine.stops]
-    assert tails == pytest.approx([noise.first_tail(0.2, 0.001) * 2 ** at for at in range(noise.RETRIES + 1)], rel=1e-6)
+    assert tails == pytest.approx([noise.first_tail(0.2, 0.001, 2) * 2 ** at for at in range(noise.RETRIES + 1)], rel=1e-6)
 
 
 def test_bump_that_ends_on_a_retry_is_kept(tmp_path, monkeypatch):
@@ -588,3 +588,21 @@ def test_excursion_below_the_voltage_tolerance_is_no_bump(peak, flat):
     else:
         with pytest.raises(NoiseError, match="cannot be measured"):
             noise.judge_output(time, vout, VDD, 1, 0.8)
+
+
+# ------------------------------------------------------------------------------
+# Time after the glitch
+# ------------------------------------------------------------------------------
+
+def test_drive_strength_is_read_from_the_cell_name():
+    assert [cells.cell(name).drive for name in ("inv_1", "o21ai_2", "buf_8")] == [1, 2, 8]
+
+
+def test_first_tail_shrinks_with_the_drive():
+    assert noise.first_tail(0.02, 0.1, 2) == pytest.approx(0.3)
+    assert noise.first_tail(0.02, 5.0, 8) == pytest.approx(2.6)
+    assert noise.first_tail(0.02, 5.0, 2) == pytest.approx(10.1)
+
+
+def test_first_tail_is_at_least_twice_the_width():
+    assert noise.first_tail(1.0, 0.0005, 8) == pytest.approx(2.0)
