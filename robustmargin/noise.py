@@ -221,7 +221,7 @@ def judge_output(time, vout, vdd, rest, level):
 
     # A bump still above half its height at the end needs a longer window
     if excursion[-1] >= excursion.max() / 2:
-        return Bump(False, math.nan, math.nan, 0, False)
+        return Bump(False, float(excursion.max()), math.nan, 0, False)
 
     # The bump is taken toward the other rail; an overshoot beyond the own rail
     # cannot flip a fanout and is not tabulated
@@ -263,7 +263,7 @@ def simulate(work, bench, engine, stage):
         label = f"{stage} {bench.corner.name}" + (f" retry {attempt}" if attempt else "")
         paths = engine.run(batches, label)
 
-        again = []
+        again, quiet = [], 0
         for (chosen, part), files in zip(owners, paths):
             for at, glitch in enumerate(part):
                 bump = measure_point(files[at], chosen, bench)
@@ -271,10 +271,19 @@ def simulate(work, bench, engine, stage):
                     found[chosen, glitch.key] = bump
                 elif attempt < RETRIES:
                     again.append((chosen, Glitch(glitch.width, glitch.height, glitch.load, 2 * glitch.tail)))
+
+                # A slow tail below the resolution is an inner node's leakage
+                # recovery, which no fanout sees, so the output counts as quiet
+                elif bump.height < RESOLUTION:
+                    found[chosen, glitch.key] = Bump(False, 0.0, 0.0, 0, True)
+                    quiet += 1
                 else:
                     raise NoiseError(f"{chosen.label}: the output bump at width {glitch.width:g} ns, height "
                                      f"{glitch.height:g} V and load {glitch.load:g} pF is not over after "
                                      f"{glitch.tail:g} ns")
+        if quiet:
+            engine.echo(f"{label}: {quiet} bumps below {RESOLUTION * 1e3:g} mV not over after the retries, "
+                        f"taken as no bump")
         planned, attempt = again, attempt + 1
     return found
 

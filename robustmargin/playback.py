@@ -297,10 +297,9 @@ def play(path, subset, engine):
         if table.quantity == "immunity":
             continue
         for side in noise.sets_of(cells.cell(table.cell), table.pin, (table.region,)):
-            for point in points:
-                if point not in work.setdefault(side, []):
-                    work[side].append(point)
-    bumps = noise.simulate(list(work.items()), bench, engine, "playback propagated")
+            work.setdefault(side, {}).update(dict.fromkeys(points))
+    bumps = noise.simulate([(side, list(points)) for side, points in work.items()], bench, engine,
+                           "playback propagated")
 
     verdicts = []
     for table in tables:

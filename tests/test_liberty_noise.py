@@ -137,6 +137,10 @@ def test_noise_of_a_pin_whose_arc_is_left_out_is_left_out_with_a_note(tmp_path):
     assert "noise_immunity_low (" not in text
     assert "Left out: the noise of sky130_fd_sc_hd__nand2_1 pin A, whose timing arcs are left out." in text
 
+    # Neither its limit entries nor its templates remain
+    assert "entries are the search limit" not in text
+    assert "noise_lut_template" not in text and "propagation_lut_template" not in text
+
 
 def test_heights_follow_the_voltage_unit(tmp_path):
     corner = kit.corner("ss_125C_1v60")

@@ -246,6 +246,7 @@ def test_bump_still_above_half_height_at_the_end_is_incomplete():
     bump = noise.judge_output(time, vout, VDD, 1, 0.5 * VDD)
     assert not bump.failed and not bump.complete
     assert not bump.resolved
+    assert bump.height == pytest.approx(0.7, rel=1e-9)
 
 
 def test_low_bump_still_above_half_height_at_the_end_is_incomplete():
@@ -548,7 +549,7 @@ def retry_bench(tmp_path):
 
 
 def test_bump_that_never_ends_raises_after_the_retries(tmp_path, monkeypatch):
-    monkeypatch.setattr(noise, "measure_point", lambda path, chosen, bench: noise.Bump(False, math.nan, math.nan, 0, False))
+    monkeypatch.setattr(noise, "measure_point", lambda path, chosen, bench: noise.Bump(False, 0.0011, math.nan, 0, False))
     engine = Engine(tmp_path)
     chosen = two_sides()[0]
     with pytest.raises(NoiseError, match="is not over after"):
@@ -556,6 +557,16 @@ def test_bump_that_never_ends_raises_after_the_retries(tmp_path, monkeypatch):
     assert len(engine.stops) == noise.RETRIES + 1
     tails = [(stop[0] * 1e9 - noise.START_NS - 2 * 0.2) for stop in engine.stops]
     assert tails == pytest.approx([noise.first_tail(0.2, 0.001, 2) * 2 ** at for at in range(noise.RETRIES + 1)], rel=1e-6)
+
+
+def test_bump_below_the_resolution_that_never_ends_is_no_bump(tmp_path, monkeypatch):
+    monkeypatch.setattr(noise, "measure_point", lambda path, chosen, bench: noise.Bump(False, 0.0009, math.nan, 0, False))
+    engine = Engine(tmp_path)
+    engine.echo = lambda text: None
+    chosen = two_sides()[0]
+    found = noise.simulate([(chosen, [(0.2, 0.5, 0.001)])], retry_bench(tmp_path), engine, "retry")
+    assert found == {(chosen, (0.2, 0.5, 0.001)): noise.Bump(False, 0.0, 0.0, 0, True)}
+    assert len(engine.stops) == noise.RETRIES + 1
 
 
 def test_bump_that_ends_on_a_retry_is_kept(tmp_path, monkeypatch):
