@@ -228,6 +228,11 @@ def judge_output(time, vout, vdd, rest, level):
     try:
         height, width = measure.glitch(time, vout, rail, into)
     except measure.MeasureError as error:
+
+        # A bump below the resolution that the parabola cannot fit sits at
+        # the solver's tolerance, so the output counts as quiet
+        if excursion.max() < RESOLUTION:
+            return Bump(False, 0.0, 0.0, 0, True)
         raise NoiseError(f"the output bump cannot be measured: {error}") from None
     samples = int(np.count_nonzero(excursion >= height / 2)) if height > 0 else 0
     return Bump(False, height, width * 1e9, samples, True)

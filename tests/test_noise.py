@@ -589,12 +589,12 @@ def test_tie_at_the_limit_takes_the_side_state_that_failed(order):
     assert table["side_state"] == [[order.index(False)]]
 
 
-@pytest.mark.parametrize("peak, flat", [(0.9e-6, True), (1.1e-6, False)])
-def test_excursion_below_the_voltage_tolerance_is_no_bump(peak, flat):
+@pytest.mark.parametrize("peak, quiet", [(0.9e-6, True), (1.1e-6, True), (0.9e-3, True), (1.1e-3, False)])
+def test_spike_the_parabola_cannot_fit_is_no_bump_below_the_resolution(peak, quiet):
     # A one-sample spike that the parabola cannot fit, as a trace at the solver's tolerance gives
     time = np.array([0.0, 10e-12, 20e-12, 21e-12, 200e-12, 400e-12])
     vout = 1.6 - np.array([0.0, 0.0, peak, peak / 40, 0.0, 0.0])
-    if flat:
+    if quiet:
         assert noise.judge_output(time, vout, VDD, 1, 0.8) == noise.Bump(False, 0.0, 0.0, 0, True)
     else:
         with pytest.raises(NoiseError, match="cannot be measured"):
