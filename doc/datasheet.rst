@@ -160,7 +160,9 @@ Each input pin under each side state and each noise region is one testbench, ``d
      - above vdd
      - vdd beyond the rail
 
-Each point is a transient of its own from its own operating point. It starts the glitch at 20 ps, runs to twice the width plus a tail of twice the width or 0.1 ns plus 2 ns/pF of load, whichever is longer, and limits its step to a twentieth of the width. The output fails when it crosses 50 % of vdd, the input threshold of the shipped header. Otherwise its bump is measured toward the other rail of the output, as the peak of a parabola through the samples around the extreme and as the full width at half height. An overshoot beyond the output's own rail is not tabulated, since it cannot flip a fanout. A bump that is still above half height at the end of its window is run again with a tail twice as long, at most four times, and a point that never ends, or whose deck fails, stops the run with an error. No value is written for it.
+Each point is a transient of its own from its own operating point. It starts the glitch at 20 ps, runs to twice the width plus a tail, and limits its step to a twentieth of the width. The tail is twice the width or 0.1 ns plus 4 ns/pF of load divided by the drive strength in the cell's name, whichever is longer. That gives 2 ns/pF for o21ai_2 and 0.5 ns/pF for buf_8, whose 5 pF load would otherwise run 10 ns at a 1 ps step. The output fails when it crosses 50 % of vdd, the input threshold of the shipped header. Otherwise its bump is measured toward the other rail of the output, as the peak of a parabola through the samples around the extreme and as the full width at half height. An overshoot beyond the output's own rail is not tabulated, since it cannot flip a fanout. A bump that is still above half height at the end of its window is run again with a tail twice as long, at most four times, and a point that never ends, or whose deck fails, stops the run with an error. No value is written for it.
+
+Three kinds of output are taken as no bump, written as height 0 and width 0. The first is an excursion toward the other rail below 1 uV, ngspice's voltage tolerance. The second is an excursion below the 1 mV resolution that the parabola cannot fit, which lies at the solver's tolerance. The third is an excursion below 1 mV that is still not over after the four retries. It is the slow leakage recovery of an inner node after the output was coupled past its own rail. ``tests/test_noise_quiet.py`` simulates such a point of o21ai_2 A1 at ss_125C_1v60 (A2=0 B1=1, a 0.04 ns dip of 0.99 V into 0.067 pF), where the output is pulled more than 5 mV below ground and then rises by microvolts that are still above half their peak after 3.7 ns. An excursion of 1 mV or more that cannot be measured or never ends still stops the run.
 
 4.2 Immunity search
 ~~~~~~~~~~~~~~~~~~~

@@ -358,10 +358,40 @@ The noise immunity search, the propagated noise tables and their playback were r
    * - N12
      - The choice of side state in both orders, the retry limit and the written grid file had no tests.
      - low
-     - Tests added. The playback's ``play`` and the refinement need ngspice and run in CI and in the refinement runs alone.
-     - ``tests/test_noise.py::test_immunity_table_takes_the_least_side_state_in_both_orders``, ``test_propagated_table_takes_the_largest_bump_and_its_width_in_both_orders``, ``test_bump_that_never_ends_raises_after_the_retries``, ``tests/test_refine_noise.py::test_written_noise_lists_read_back``
+     - Tests added. The playback's ``play`` and the noise refinement are run end to end with synthetic searches and bumps in place of ngspice.
+     - ``tests/test_noise.py::test_immunity_table_takes_the_least_side_state_in_both_orders``, ``test_propagated_table_takes_the_largest_bump_and_its_width_in_both_orders``, ``test_bump_that_never_ends_raises_after_the_retries``, ``tests/test_refine_noise.py::test_written_noise_lists_read_back``, ``tests/test_play_and_refine.py``
    * - N13
      - The verification table had no playback row, the pending rows of the built parts still said not built, CI wrote no playback report, and widths not resolved were counted but not named.
      - low
      - The datasheet and the pending list are brought up to date, CI writes ``build/reports/playback.md``, and the report names each entry whose width is not resolved.
      - This table and ``signoff/pending``.
+
+8 Findings of the full noise run
+--------------------------------
+
+The full noise run over the remaining pins stopped three times before it finished. Each stop is given below with the fix taken and the test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - F1
+     - The time after the glitch grew by 2 ns/pF of load, sized for o21ai_2, so buf_8 at its 5 pF load ran 10 ns at a 1 ps step.
+     - medium
+     - The time per pF is 4 ns/pF divided by the drive strength in the cell's name, which leaves o21ai_2 at 2 ns/pF and its decks unchanged. A bump that is not over still runs again with twice the time.
+     - ``tests/test_noise.py::test_first_tail_shrinks_with_the_drive``, ``test_drive_strength_is_read_from_the_cell_name``
+   * - F2
+     - o21ai_2 A1 at ss_125C_1v60 stopped on a point whose output, coupled below ground by the falling glitch, crept back above ground by microvolts that were still above half their peak after the fourth retry.
+     - high
+     - An excursion below the 1 mV resolution that is not over after the retries is taken as no bump, height 0 and width 0. One of 1 mV or more still stops the run.
+     - ``tests/test_noise_quiet.py``, ``tests/test_noise.py::test_bump_below_the_resolution_that_never_ends_is_no_bump``, ``test_bump_that_never_ends_raises_after_the_retries``
+   * - F3
+     - buf_8 A at ss_125C_1v60 stopped on a bump of 1.3 uV whose parabola peak was above twice its largest sample.
+     - high
+     - An excursion below the 1 mV resolution that the parabola cannot fit is taken as no bump. One of 1 mV or more still stops the run.
+     - ``tests/test_noise.py::test_spike_the_parabola_cannot_fit_is_no_bump_below_the_resolution``
