@@ -234,14 +234,22 @@ def noise_command(arguments):
 
             # Pins of an earlier run are kept unless simulated again
             result = json.loads(path.read_text()) if path.is_file() else noise.result_of(corner, cell)
-            for pin in pins:
-                try:
-                    result["pins"][pin] = noise.characterise(corner, cell, pin, run, work)
-                except (noise.NoiseError, runner.RunError) as error:
-                    print(f"error: noise of {cell.short} {pin} at {corner.name} left out: {error}", file=sys.stderr)
-                    result["pins"].pop(pin, None)
-                    failed += 1
-                path.write_text(json.dumps(result, indent=1) + "\n")
+            try:
+                result["pins"] |= noise.characterise(corner, cell, pins, run, work)
+            except (noise.NoiseError, runner.RunError) as error:
+
+                # The pins run again one by one, so that only the pin that fails is left out
+                if len(pins) > 1:
+                    print(f"note: noise of {cell.short} {' '.join(pins)} at {corner.name} stopped: {error}; "
+                          f"each pin runs again alone", flush=True)
+                for pin in pins:
+                    try:
+                        result["pins"] |= noise.characterise(corner, cell, [pin], run, work)
+                    except (noise.NoiseError, runner.RunError) as error:
+                        print(f"error: noise of {cell.short} {pin} at {corner.name} left out: {error}", file=sys.stderr)
+                        result["pins"].pop(pin, None)
+                        failed += 1
+            path.write_text(json.dumps(result, indent=1) + "\n")
         write_library(corner, run)
     return 1 if failed else 0
 

@@ -489,41 +489,56 @@ def committed_grid(cell, corner, pin):
 # Characterisation of one pin
 # ------------------------------------------------------------------------------
 
-def characterise_pin(corner, cell, pin, grid, bench, engine):
-    """Immunity and propagated tables of one input pin at one corner."""
-    sides = sets_of(cell, pin)
-    widths, loads = list(grid.widths), list(grid.loads)
-    keys = [(side, width, load) for side in sides for width in widths for load in loads]
-    found = search(keys, bench, engine, f"immunity {cell.short} {pin}")
-    immunity = immunity_tables(sides, widths, loads, found)
+def characterise_pins(corner, cell, grids, bench, engine):
+    """{pin: immunity and propagated tables} of the given input pins of one cell at one corner.
 
-    heights = {region: height_axis(immunity[region]["values"], bench.vdd, grid.heights[region])
-               for region in REGION}
-    work = {}
-    for side in sides:
-        for width in widths:
-            for height in heights[side.region.name]:
-                for load in loads:
-                    work.setdefault(side, []).append((width, height, load))
-    bumps = simulate(list(work.items()), bench, engine, f"propagated {cell.short} {pin}")
-    propagated = propagated_tables(sides, widths, heights, loads, bumps)
+    The open points of every pin advance together, one bisection step a
+    batch, so that a pin of one side state does not leave the workers idle.
+    """
+    pins = list(grids)
+    sides = {pin: sets_of(cell, pin) for pin in pins}
+    named = f"{cell.short} {' '.join(pins)}"
+    keys = [(side, width, load) for pin in pins for side in sides[pin]
+            for width in grids[pin].widths for load in grids[pin].loads]
+    found = search(keys, bench, engine, f"immunity {named}")
 
-    # Largest immunity above each axis end
-    gaps = {region: max(value for row in immunity[region]["values"] for value in row) - heights[region][-1]
-            for region in REGION}
-    names = {region.name: [side.side.text for side in sides if side.region == region] for region in REGIONS}
-    return {"widths": widths, "loads": loads, "side_states": names, "immunity": immunity,
-            "propagated": propagated, "gap": gaps}
+    # Height axes of each pin from its own immunity
+    immunity, heights, work = {}, {}, {}
+    for pin in pins:
+        widths, loads = list(grids[pin].widths), list(grids[pin].loads)
+        immunity[pin] = immunity_tables(sides[pin], widths, loads, found)
+        heights[pin] = {region: height_axis(immunity[pin][region]["values"], bench.vdd, grids[pin].heights[region])
+                        for region in REGION}
+        for side in sides[pin]:
+            for width in widths:
+                for height in heights[pin][side.region.name]:
+                    for load in loads:
+                        work.setdefault(side, []).append((width, height, load))
+    bumps = simulate(list(work.items()), bench, engine, f"propagated {named}")
+
+    tables = {}
+    for pin in pins:
+        widths, loads = list(grids[pin].widths), list(grids[pin].loads)
+        propagated = propagated_tables(sides[pin], widths, heights[pin], loads, bumps)
+
+        # Largest immunity above each axis end
+        gaps = {region: max(value for row in immunity[pin][region]["values"] for value in row) - heights[pin][region][-1]
+                for region in REGION}
+        names = {region.name: [side.side.text for side in sides[pin] if side.region == region] for region in REGIONS}
+        tables[pin] = {"widths": widths, "loads": loads, "side_states": names, "immunity": immunity[pin],
+                       "propagated": propagated, "gap": gaps}
+    return tables
 
 
-def characterise(corner, cell, pin, run, engine):
-    """Immunity and propagated tables of one pin at one corner, with the run and grid that made them."""
+def characterise(corner, cell, pins, run, engine):
+    """{pin: tables} of the given pins of one cell at one corner, with the run and grid that made them."""
     header = kit.header(kit.nearest_shipped(corner).name)
     bench = Bench(corner, header, engine.build)
-    grid = committed_grid(cell, corner, pin)
-    found = characterise_pin(corner, cell, pin, grid, bench, engine)
-    return found | {"run": run, "grid": {"widths": len(grid.widths), "loads": len(grid.loads),
-                                         "heights": {name: len(shares) for name, shares in grid.heights.items()}}}
+    grids = {pin: committed_grid(cell, corner, pin) for pin in pins}
+    found = characterise_pins(corner, cell, grids, bench, engine)
+    return {pin: found[pin] | {"run": run, "grid": {"widths": len(grid.widths), "loads": len(grid.loads),
+                                                    "heights": {name: len(shares) for name, shares in grid.heights.items()}}}
+            for pin, grid in grids.items()}
 
 
 def result_of(corner, cell):

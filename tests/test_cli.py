@@ -195,13 +195,17 @@ def test_a_pin_whose_search_fails_is_left_out_and_the_others_go_on(tmp_path, mon
     monkeypatch.setattr(cli, "noise_path", lambda corner, cell: tmp_path / corner / f"{cell}.json")
     monkeypatch.setattr(cli, "write_library", lambda corner, run: None)
 
-    def characterise(corner, cell, pin, run, engine):
-        if pin == "A1":
+    calls = []
+
+    def characterise(corner, cell, pins, run, engine):
+        calls.append(list(pins))
+        if "A1" in pins:
             raise noise.NoiseError("a deck failed")
-        return {"run": run, "pin": pin}
+        return {pin: {"run": run, "pin": pin} for pin in pins}
     monkeypatch.setattr(noise, "characterise", characterise)
     argv = ["noise", "--cell", "o21ai_2", "--pin", "A1", "--pin", "B1", "--corner", "ss_125C_1v60", "--jobs", "1"]
     assert cli.main(argv) == 1
+    assert calls == [["A1", "B1"], ["A1"], ["B1"]]
     assert "noise of o21ai_2 A1 at ss_125C_1v60 left out: a deck failed" in capsys.readouterr().err
     import json
     written = json.loads((tmp_path / "ss_125C_1v60" / "sky130_fd_sc_hd__o21ai_2.json").read_text())

@@ -617,3 +617,41 @@ def test_first_tail_shrinks_with_the_drive():
 
 def test_first_tail_is_at_least_twice_the_width():
     assert noise.first_tail(1.0, 0.0005, 8) == pytest.approx(2.0)
+
+
+# ------------------------------------------------------------------------------
+# Pins of one cell batched together
+# ------------------------------------------------------------------------------
+
+def test_pins_of_a_cell_share_each_search_step_and_keep_their_own_axes(tmp_path, monkeypatch):
+    cell = cells.cell("o21ai_2")
+    grid = noise.Grid((0.02, 0.2), (0.0005, 0.01), {region.name: (0.0, 0.5, 1.0) for region in noise.REGIONS})
+    searched, simulated = [], []
+
+    # A2 is 0.2 V less immune than B1, so its height axes end lower
+    def search(keys, bench, engine, stage="immunity"):
+        searched.append(list(keys))
+        return {(side, width, load): Immunity((0.6 if side.pin == "A2" else 0.8) + width + load, False)
+                for side, width, load in keys}
+
+    def simulate(work, bench, engine, stage):
+        simulated.append([side.pin for side, _ in work])
+        return {(side, key): noise.Bump(False, 0.01 * key[1], 0.1, 10, True) for side, keys in work for key in keys}
+
+    monkeypatch.setattr(noise, "search", search)
+    monkeypatch.setattr(noise, "simulate", simulate)
+    found = noise.characterise_pins(kit_corner(), cell, {"A2": grid, "B1": grid}, retry_bench(tmp_path), None)
+    assert len(searched) == 1 and len(simulated) == 1
+    assert {side.pin for side, _, _ in searched[0]} == {"A2", "B1"}
+    assert len(searched[0]) == (1 + 3) * 4 * 2 * 2
+    assert set(simulated[0]) == {"A2", "B1"}
+    for pin, least in (("A2", 0.6205), ("B1", 0.8205)):
+        for region in noise.REGIONS:
+            heights = found[pin]["propagated"][region.name]["heights"]
+            assert heights[-1] == pytest.approx(noise.AXIS_END * least, rel=1e-6)
+    assert list(found) == ["A2", "B1"]
+
+
+def kit_corner():
+    from robustmargin import kit
+    return kit.corner("ss_125C_1v60")
