@@ -86,6 +86,73 @@ def test_ebufn_data_arc_only_while_enabled():
     assert states("ebufn_2", "TE_B") == {}
 
 
+# Side states of every input, written out by hand from each cell's function:
+# {cell: {pin: {sense: [side states]}}}
+SIDE_STATES = {
+    "inv_1":     {"A": {"negative_unate": ["none"]}},
+    "buf_8":     {"A": {"positive_unate": ["none"]}},
+    "nand2_1":   {"A": {"negative_unate": ["B=1"]},
+                  "B": {"negative_unate": ["A=1"]}},
+    "xnor2_1":   {"A": {"positive_unate": ["B=1"], "negative_unate": ["B=0"]},
+                  "B": {"positive_unate": ["A=1"], "negative_unate": ["A=0"]}},
+    "o21ai_2":   {"A1": {"negative_unate": ["A2=0 B1=1"]},
+                  "A2": {"negative_unate": ["A1=0 B1=1"]},
+                  "B1": {"negative_unate": ["A1=0 A2=1", "A1=1 A2=0", "A1=1 A2=1"]}},
+    "mux2i_2":   {"A0": {"negative_unate": ["A1=0 S=0", "A1=1 S=0"]},
+                  "A1": {"negative_unate": ["A0=0 S=1", "A0=1 S=1"]},
+                  "S":  {"positive_unate": ["A0=1 A1=0"], "negative_unate": ["A0=0 A1=1"]}},
+    "a2111oi_1": {"A1": {"negative_unate": ["A2=1 B1=0 C1=0 D1=0"]},
+                  "A2": {"negative_unate": ["A1=1 B1=0 C1=0 D1=0"]},
+                  "B1": {"negative_unate": ["A1=0 A2=0 C1=0 D1=0", "A1=0 A2=1 C1=0 D1=0", "A1=1 A2=0 C1=0 D1=0"]},
+                  "C1": {"negative_unate": ["A1=0 A2=0 B1=0 D1=0", "A1=0 A2=1 B1=0 D1=0", "A1=1 A2=0 B1=0 D1=0"]},
+                  "D1": {"negative_unate": ["A1=0 A2=0 B1=0 C1=0", "A1=0 A2=1 B1=0 C1=0", "A1=1 A2=0 B1=0 C1=0"]}},
+    "ebufn_2":   {"A": {"positive_unate": ["TE_B=0"]},
+                  "TE_B": {}},
+}
+
+
+def side_state_mismatch(short, expected):
+    """Pins whose enumerated side states differ from the expected ones."""
+    cell = cells.cell(short)
+    if set(expected) != set(cell.inputs):
+        return sorted(set(expected) ^ set(cell.inputs))
+    return [pin for pin in cell.inputs if states(short, pin) != expected[pin]]
+
+
+@pytest.mark.parametrize("short", sorted(SIDE_STATES))
+def test_side_states_against_the_hand_table(short):
+    assert side_state_mismatch(short, SIDE_STATES[short]) == []
+
+
+@pytest.mark.parametrize("short, pin, wrong", [
+    ("mux2i_2",   "A0", {"negative_unate": ["A1=0 S=0", "A1=1 S=1"]}),
+    ("xnor2_1",   "A",  {"positive_unate": ["B=0"], "negative_unate": ["B=1"]}),
+    ("a2111oi_1", "B1", {"negative_unate": ["A1=0 A2=0 C1=0 D1=0", "A1=0 A2=1 C1=0 D1=0", "A1=1 A2=1 C1=0 D1=0"]}),
+    ("a2111oi_1", "D1", {"negative_unate": ["A1=0 A2=0 B1=0 C1=0", "A1=0 A2=1 B1=0 C1=0"]}),
+])
+def test_a_wrong_side_state_in_the_hand_table_is_found(short, pin, wrong):
+    assert side_state_mismatch(short, SIDE_STATES[short] | {pin: wrong}) == [pin]
+
+
+def test_a_missing_pin_in_the_hand_table_is_found():
+    table = dict(SIDE_STATES["a2111oi_1"])
+    del table["C1"]
+    assert side_state_mismatch("a2111oi_1", table) == ["C1"]
+
+
+@pytest.mark.parametrize("short", sorted(SIDE_STATES))
+def test_every_hand_side_state_flips_the_output(short):
+    cell = cells.cell(short)
+    tree = arcs.parse(cell.function)
+    for pin, senses in SIDE_STATES[short].items():
+        for sense, texts in senses.items():
+            for text in texts:
+                levels = {} if text == "none" else {name: int(level) for name, level in
+                                                    (part.split("=") for part in text.split())}
+                low, high = (arcs.evaluate(tree, levels | {pin: level}) for level in (0, 1))
+                assert (high - low) == (1 if sense == "positive_unate" else -1), (short, pin, text)
+
+
 def test_a2111oi_sets():
     found = arcs.arcs(cells.cell("a2111oi_1"))
     assert sum(len(arc.side_states) for arc in found) == 11
