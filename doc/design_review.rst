@@ -395,3 +395,23 @@ The full noise run over the remaining pins stopped three times before it finishe
      - high
      - An excursion below the 1 mV resolution that the parabola cannot fit is taken as no bump. One of 1 mV or more still stops the run.
      - ``tests/test_noise.py::test_spike_the_parabola_cannot_fit_is_no_bump_below_the_resolution``
+
+9 Findings on the remaining cells
+---------------------------------
+
+The remaining cells of the specification were probed before their build. The finding below changes the plan for ebufn_2 and is not fixed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - T1
+     - The 10 kOhm pull of the disable run and of the TE_B noise keeper is stronger than the enabled ebufn_2 driver at ss_125C_1v60. With A high and the pull to ground, Z rests at 0.711 V, below the 50 % threshold, and with A low and the pull to vdd at 0.389 V. A disable run would start far more than 10 % of vdd from the rail, and a TE_B dip could never take the kept output across 50 %.
+     - high
+     - Open. The pull must be chosen again before ebufn_2 is built. Through 1 MOhm the enabled output rests within 0.6 % of vdd of its rail, but the 10 % move after a disable is then set by the pull and the load rather than by the cell. Both three-state rows of ``signoff/pending`` name the finding.
+     - ``tests/test_three_state_pull.py``

@@ -6,6 +6,7 @@
 import argparse
 import datetime
 import json
+import re
 import signal
 import subprocess
 import sys
@@ -31,12 +32,21 @@ def run_name():
     return f"{stamp} {revision}"
 
 
-def tables_path(corner, cell):
-    return cells.BUILD / "tables" / corner / f"{cell}.json"
+def tables_path(corner, cell, folder=cells.BUILD):
+    return folder / "tables" / corner / f"{cell}.json"
 
 
-def library_path(corner):
-    return cells.BUILD / "lib" / f"{cells.KIT_LIBRARY}__{corner}.lib"
+def library_path(corner, folder=cells.BUILD):
+    return folder / "lib" / f"{cells.KIT_LIBRARY}__{corner}.lib"
+
+
+def library_folder(name):
+    """The build folder of the main library, or of a separate one under build/NAME."""
+    if name is None:
+        return cells.BUILD
+    if not re.fullmatch(r"[a-z][a-z0-9_]*", name) or name in ("tables", "lib", "noise", "cache", "run"):
+        raise cells.CellError(f"library name {name!r} must be a lower-case word other than a build folder's")
+    return cells.BUILD / name
 
 
 def noise_path(corner, cell):
@@ -59,14 +69,14 @@ def pending_leave_out(corner, path=PENDING):
     return found
 
 
-def write_library(corner, run, leave_out=None, target=None, quiet=False):
+def write_library(corner, run, leave_out=None, target=None, quiet=False, folder=cells.BUILD):
     """The Liberty file of a corner, from every cell's tables and noise results at it.
 
     The noise tables that signoff/pending lists are left out, unless
     leave_out names others.
     """
-    gathered = [json.loads(tables_path(corner.name, name).read_text())
-                for name in cells.BUILT if tables_path(corner.name, name).is_file()]
+    gathered = [json.loads(tables_path(corner.name, name, folder).read_text())
+                for name in cells.BUILT if tables_path(corner.name, name, folder).is_file()]
     noises = [json.loads(noise_path(corner.name, name).read_text())
               for name in noise.CELLS if noise_path(corner.name, name).is_file()]
     header = kit.header(kit.nearest_shipped(corner).name)
@@ -75,7 +85,8 @@ def write_library(corner, run, leave_out=None, target=None, quiet=False):
     # Only tables that the results hold can be left out
     present = {(result["cell"], pin) for result in noises for pin in result["pins"]}
     leave_out = {key: reason for key, reason in leave_out.items() if key[:2] in present}
-    written = liberty.write(target or library_path(corner.name), corner, header, gathered, run, noises, leave_out)
+    written = liberty.write(target or library_path(corner.name, folder), corner, header, gathered, run, noises,
+                            leave_out)
     if not quiet:
         with_noise = f", noise of {len(noises)}" if noises else ""
         left = f", {len(leave_out)} noise tables left out" if leave_out else ""
@@ -180,6 +191,7 @@ def corners_command(arguments):
 def characterise_command(arguments):
     names = [cells.cell(name).name for name in arguments.cell] or list(cells.BUILT)
     corner_names = [kit.corner(name).name for name in arguments.corner] or [corner.name for corner in kit.NEW_CORNERS]
+    folder = library_folder(arguments.library)
     run = run_name()
     work = runner.Runner(jobs=arguments.jobs)
     print(f"run {run}: {len(names)} cells at {', '.join(corner_names)}, unseen-point check {arguments.unseen}", flush=True)
@@ -189,16 +201,16 @@ def characterise_command(arguments):
         corner = kit.corner(corner_name)
         results = timing.characterise(corner, names, run, arguments.unseen, work)
         for result in results:
-            path = tables_path(corner.name, result["cell"])
+            path = tables_path(corner.name, result["cell"], folder)
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(result, indent=1) + "\n")
             left += liberty.left_out(result)
             rows += liberty.left_out_rows(result)
 
-        write_library(corner, run)
+        write_library(corner, run, folder=folder)
 
     # Arcs left out must stand on the pending list, and only those
-    report = cells.BUILD / "reports" / "left_out.txt"
+    report = folder / "reports" / "left_out.txt"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text("".join(row + "\n" for row in rows))
     if rows:
@@ -430,6 +442,8 @@ def main(argv=None):
     build.add_argument("--unseen", choices=("full", "ci", "none"), default="full",
                        help="unseen-point check at every cell centre, the fixed CI subset, or none")
     build.add_argument("--jobs", type=int, default=None, help="ngspice workers (default the number of cores)")
+    build.add_argument("--library", default=None, help="a separate library under build/NAME, for cells judged "
+                                                       "at other corners than the main library's")
 
     grids = commands.add_parser("refine", help="refine the index lists by the midpoint check (outside CI)")
     grids.add_argument("--cell", action="append", default=[], help="a cell (repeat; default all built so far)")

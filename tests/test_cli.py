@@ -216,7 +216,7 @@ def test_rows_of_pins_without_noise_results_leave_nothing_out(tmp_path, monkeypa
     import json
     from robustmargin import kit
     written = {}
-    monkeypatch.setattr(cli, "tables_path", lambda corner, cell: tmp_path / "none.json")
+    monkeypatch.setattr(cli, "tables_path", lambda corner, cell, folder=None: tmp_path / "none.json")
     monkeypatch.setattr(cli, "noise_path", lambda corner, cell: tmp_path / f"{cell}.json")
 
     def write(path, corner, header, results, run, noises, leave_out):
@@ -228,3 +228,42 @@ def test_rows_of_pins_without_noise_results_leave_nothing_out(tmp_path, monkeypa
             ("sky130_fd_sc_hd__o21ai_2", "B1", "propagated_noise_width_low"): "Left out. b"}
     cli.write_library(kit.corner("ss_125C_1v60"), "test run", rows, tmp_path / "out.lib", quiet=True)
     assert list(written["leave_out"]) == [("sky130_fd_sc_hd__o21ai_2", "A2", "propagated_noise_width_low")]
+
+
+# ------------------------------------------------------------------------------
+# Separate libraries
+# ------------------------------------------------------------------------------
+
+def test_a_separate_library_lives_under_its_own_build_folder():
+    folder = cli.library_folder("a2111oi")
+    assert folder == cells.BUILD / "a2111oi"
+    assert cli.tables_path("tt_025C_1v80", "x", folder) == cells.BUILD / "a2111oi" / "tables" / "tt_025C_1v80" / "x.json"
+    assert cli.library_path("tt_025C_1v80", folder).parent == cells.BUILD / "a2111oi" / "lib"
+    assert cli.library_folder(None) == cells.BUILD
+
+
+@pytest.mark.parametrize("name", ["", "A2111oi", "lib", "cache", "../up", "a b"])
+def test_a_library_name_that_is_no_plain_word_or_a_build_folder_is_refused(name):
+    with pytest.raises(cells.CellError, match="library name"):
+        cli.library_folder(name)
+
+
+def test_a_separate_library_holds_only_its_own_tables(tmp_path, monkeypatch):
+    import json
+    from robustmargin import kit
+    written = {}
+    main, separate = tmp_path, tmp_path / "a2111oi"
+    for folder, cell in ((main, "sky130_fd_sc_hd__inv_1"), (separate, "sky130_fd_sc_hd__a2111oi_1")):
+        path = cli.tables_path("tt_025C_1v80", cell, folder)
+        path.parent.mkdir(parents=True)
+        path.write_text(json.dumps({"cell": cell}))
+
+    def write(path, corner, header, results, run, noises, leave_out):
+        written[path] = [result["cell"] for result in results]
+        return path
+    monkeypatch.setattr(cli.liberty, "write", write)
+    monkeypatch.setattr(cli, "noise_path", lambda corner, cell: tmp_path / "none.json")
+    monkeypatch.setattr(cli.cells, "BUILT", (*cli.cells.BUILT, "sky130_fd_sc_hd__a2111oi_1")
+                        if "sky130_fd_sc_hd__a2111oi_1" not in cli.cells.BUILT else cli.cells.BUILT)
+    cli.write_library(kit.corner("tt_025C_1v80"), "test run", {}, quiet=True, folder=separate)
+    assert written == {cli.library_path("tt_025C_1v80", separate): ["sky130_fd_sc_hd__a2111oi_1"]}
