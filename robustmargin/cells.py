@@ -57,7 +57,7 @@ CELLS = {cell.name: cell for cell in (
 )}
 
 # Cells whose timing is built so far, in the order the library lists them
-BUILT = tuple(PREFIX + short for short in ("inv_1", "nand2_1", "o21ai_2", "buf_8"))
+BUILT = tuple(PREFIX + short for short in ("inv_1", "nand2_1", "o21ai_2", "buf_8", "a2111oi_1", "mux2i_2", "xnor2_1"))
 
 
 def cell(name):
