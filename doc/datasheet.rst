@@ -167,7 +167,7 @@ Three kinds of output are taken as no bump, written as height 0 and width 0. The
 4.2 Immunity search
 ~~~~~~~~~~~~~~~~~~~
 
-For each side state, width and load, the search first simulates the limit height. If the output does not fail there, the entry is the limit, a measured bound from a good run. Otherwise the height is bisected between 0 and the limit until the bracket is narrower than 1 mV, and the entry is the bracket's upper end, so that an entry never lies below a height that failed. All open points of a pin advance one bisection step per batch, in decks of up to 256 points of one testbench. A table entry is the least immunity over the side states, and the side state that gave it is kept with the results. Every entry at the limit is listed in the Liberty file's comment and in the playback report. The beyond-rail searches end at their limit on every cell built so far, since these inputs drive gates only.
+For each side state, width and load, the search first simulates the limit height. If the output does not fail there, the entry is the limit, a measured bound from a good run. Otherwise the height is bisected between 0 and the limit until the bracket is narrower than 1 mV, and the entry is the bracket's upper end, so that an entry never lies below a height that failed. All open points of a cell advance together, one bisection step per batch for every pin named, in decks of up to 256 points of one testbench. If such a run stops, each pin runs again alone, so that only the pin that fails is left out. A table entry is the least immunity over the side states, and the side state that gave it is kept with the results. Every entry at the limit is listed in the Liberty file's comment and in the playback report. The beyond-rail searches end at their limit on every cell built so far, since these inputs drive gates only.
 
 4.3 Propagated noise
 ~~~~~~~~~~~~~~~~~~~~

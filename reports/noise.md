@@ -1,6 +1,6 @@
 # Noise playback report
 
-This report is written by `robustmargin playback` (robustmargin/playback.py) in run 2026-12-20T06:03Z 716d8ae-dirty. The tables were made by `robustmargin noise --cell o21ai_2 --pin B1 --pin A2 --corner ss_125C_1v60 and robustmargin noise --cell o21ai_2 --pin B1 --corner ss_150C_1v60`. Each table was read back from a fresh write of the Liberty file that holds every table, interpolated at every grid cell, each at its centre and at a third and two thirds of its diagonal, and held against a fresh simulation of each point. The bound is 5 % or 15 mV, whichever is larger, for heights, and 5 % or 2 ps for widths.
+This report is written by `robustmargin playback` (robustmargin/playback.py) in run 2026-12-20T10:21Z 1e444c8. The tables were made by `robustmargin noise`. Each table was read back from a fresh write of the Liberty file that holds every table, interpolated at every grid cell, each at its centre and at a third and two thirds of its diagonal, and held against a fresh simulation of each point. The bound is 5 % or 15 mV, whichever is larger, for heights, and 5 % or 2 ps for widths.
 
 ## 1 Worst error of each table
 
@@ -8,6 +8,30 @@ The table below gives, for each noise table, the number of points played back an
 
 | corner | cell | pin | table | points | worst error | unit | share of bound | passed |
 |---|---|---|---|---|---|---|---|---|
+| ss_125C_1v60 | buf_8 | A | noise_immunity_low | 1140 | -58.33 | mV | 0.73 | yes |
+| ss_125C_1v60 | buf_8 | A | noise_immunity_high | 1140 | -30.27 | mV | 0.38 | yes |
+| ss_125C_1v60 | buf_8 | A | noise_immunity_below_low | 1140 | +0.00 | mV | 0.00 | yes |
+| ss_125C_1v60 | buf_8 | A | noise_immunity_above_high | 1140 | +0.00 | mV | 0.00 | yes |
+| ss_125C_1v60 | buf_8 | A | propagated_noise_height_low | 4560 | +2.18 | mV | 0.15 | yes |
+| ss_125C_1v60 | buf_8 | A | propagated_noise_width_low | 4560 | +125.22 | ps | 62.61 | no |
+| ss_125C_1v60 | buf_8 | A | propagated_noise_height_high | 4560 | +5.42 | mV | 0.36 | yes |
+| ss_125C_1v60 | buf_8 | A | propagated_noise_width_high | 4560 | +479.18 | ps | 239.59 | no |
+| ss_125C_1v60 | buf_8 | A | propagated_noise_height_below_low | 4560 | +1.19 | mV | 0.08 | yes |
+| ss_125C_1v60 | buf_8 | A | propagated_noise_width_below_low | 4560 | -532.13 | ps | 11.55 | no |
+| ss_125C_1v60 | buf_8 | A | propagated_noise_height_above_high | 4560 | +2.08 | mV | 0.14 | yes |
+| ss_125C_1v60 | buf_8 | A | propagated_noise_width_above_high | 4560 | -623.89 | ps | 12.98 | no |
+| ss_125C_1v60 | o21ai_2 | A1 | noise_immunity_low | 756 | -32.42 | mV | 0.41 | yes |
+| ss_125C_1v60 | o21ai_2 | A1 | noise_immunity_high | 756 | -33.79 | mV | 0.42 | yes |
+| ss_125C_1v60 | o21ai_2 | A1 | noise_immunity_below_low | 756 | +0.00 | mV | 0.00 | yes |
+| ss_125C_1v60 | o21ai_2 | A1 | noise_immunity_above_high | 756 | +0.00 | mV | 0.00 | yes |
+| ss_125C_1v60 | o21ai_2 | A1 | propagated_noise_height_low | 6804 | +5.74 | mV | 0.38 | yes |
+| ss_125C_1v60 | o21ai_2 | A1 | propagated_noise_width_low | 6804 | +4444.58 | ps | 2222.29 | no |
+| ss_125C_1v60 | o21ai_2 | A1 | propagated_noise_height_high | 6804 | +5.25 | mV | 0.35 | yes |
+| ss_125C_1v60 | o21ai_2 | A1 | propagated_noise_width_high | 6804 | +3311.26 | ps | 1655.63 | no |
+| ss_125C_1v60 | o21ai_2 | A1 | propagated_noise_height_below_low | 3024 | +0.84 | mV | 0.06 | yes |
+| ss_125C_1v60 | o21ai_2 | A1 | propagated_noise_width_below_low | 3024 | +0.26 | ps | 0.13 | yes |
+| ss_125C_1v60 | o21ai_2 | A1 | propagated_noise_height_above_high | 3024 | +3.24 | mV | 0.22 | yes |
+| ss_125C_1v60 | o21ai_2 | A1 | propagated_noise_width_above_high | 3024 | +4.56 | ps | 0.16 | yes |
 | ss_125C_1v60 | o21ai_2 | A2 | noise_immunity_low | 945 | -39.26 | mV | 0.49 | yes |
 | ss_125C_1v60 | o21ai_2 | A2 | noise_immunity_high | 945 | -32.81 | mV | 0.41 | yes |
 | ss_125C_1v60 | o21ai_2 | A2 | noise_immunity_below_low | 945 | +0.00 | mV | 0.00 | yes |
@@ -32,6 +56,42 @@ The table below gives, for each noise table, the number of points played back an
 | ss_125C_1v60 | o21ai_2 | B1 | propagated_noise_width_below_low | 4320 | +4.69 | ps | 1.82 | no |
 | ss_125C_1v60 | o21ai_2 | B1 | propagated_noise_height_above_high | 4320 | -4.76 | mV | 0.32 | yes |
 | ss_125C_1v60 | o21ai_2 | B1 | propagated_noise_width_above_high | 4320 | +15.22 | ps | 0.40 | yes |
+| ss_150C_1v60 | buf_8 | A | noise_immunity_low | 1311 | -37.89 | mV | 0.48 | yes |
+| ss_150C_1v60 | buf_8 | A | noise_immunity_high | 1311 | -33.01 | mV | 0.41 | yes |
+| ss_150C_1v60 | buf_8 | A | noise_immunity_below_low | 1311 | +0.00 | mV | 0.00 | yes |
+| ss_150C_1v60 | buf_8 | A | noise_immunity_above_high | 1311 | +0.00 | mV | 0.00 | yes |
+| ss_150C_1v60 | buf_8 | A | propagated_noise_height_low | 5244 | +3.08 | mV | 0.21 | yes |
+| ss_150C_1v60 | buf_8 | A | propagated_noise_width_low | 5244 | +122.55 | ps | 61.27 | no |
+| ss_150C_1v60 | buf_8 | A | propagated_noise_height_high | 5244 | +5.75 | mV | 0.38 | yes |
+| ss_150C_1v60 | buf_8 | A | propagated_noise_width_high | 5244 | +424.44 | ps | 212.22 | no |
+| ss_150C_1v60 | buf_8 | A | propagated_noise_height_below_low | 5244 | +1.26 | mV | 0.08 | yes |
+| ss_150C_1v60 | buf_8 | A | propagated_noise_width_below_low | 5244 | -532.85 | ps | 11.45 | no |
+| ss_150C_1v60 | buf_8 | A | propagated_noise_height_above_high | 5244 | +2.10 | mV | 0.14 | yes |
+| ss_150C_1v60 | buf_8 | A | propagated_noise_width_above_high | 5244 | -408.00 | ps | 8.82 | no |
+| ss_150C_1v60 | o21ai_2 | A1 | noise_immunity_low | 810 | -33.59 | mV | 0.42 | yes |
+| ss_150C_1v60 | o21ai_2 | A1 | noise_immunity_high | 810 | -31.45 | mV | 0.40 | yes |
+| ss_150C_1v60 | o21ai_2 | A1 | noise_immunity_below_low | 810 | +0.00 | mV | 0.00 | yes |
+| ss_150C_1v60 | o21ai_2 | A1 | noise_immunity_above_high | 810 | +0.00 | mV | 0.00 | yes |
+| ss_150C_1v60 | o21ai_2 | A1 | propagated_noise_height_low | 7290 | +5.85 | mV | 0.39 | yes |
+| ss_150C_1v60 | o21ai_2 | A1 | propagated_noise_width_low | 7290 | +2793.49 | ps | 1396.75 | no |
+| ss_150C_1v60 | o21ai_2 | A1 | propagated_noise_height_high | 7290 | +4.93 | mV | 0.33 | yes |
+| ss_150C_1v60 | o21ai_2 | A1 | propagated_noise_width_high | 7290 | +2694.50 | ps | 1347.25 | no |
+| ss_150C_1v60 | o21ai_2 | A1 | propagated_noise_height_below_low | 3240 | +0.82 | mV | 0.05 | yes |
+| ss_150C_1v60 | o21ai_2 | A1 | propagated_noise_width_below_low | 3240 | +0.25 | ps | 0.13 | yes |
+| ss_150C_1v60 | o21ai_2 | A1 | propagated_noise_height_above_high | 3240 | +3.04 | mV | 0.20 | yes |
+| ss_150C_1v60 | o21ai_2 | A1 | propagated_noise_width_above_high | 3240 | +4.77 | ps | 0.17 | yes |
+| ss_150C_1v60 | o21ai_2 | A2 | noise_immunity_low | 855 | -39.06 | mV | 0.49 | yes |
+| ss_150C_1v60 | o21ai_2 | A2 | noise_immunity_high | 855 | -35.74 | mV | 0.45 | yes |
+| ss_150C_1v60 | o21ai_2 | A2 | noise_immunity_below_low | 855 | +0.00 | mV | 0.00 | yes |
+| ss_150C_1v60 | o21ai_2 | A2 | noise_immunity_above_high | 855 | +0.00 | mV | 0.00 | yes |
+| ss_150C_1v60 | o21ai_2 | A2 | propagated_noise_height_low | 7695 | +5.40 | mV | 0.36 | yes |
+| ss_150C_1v60 | o21ai_2 | A2 | propagated_noise_width_low | 7695 | +353.42 | ps | 5.77 | no |
+| ss_150C_1v60 | o21ai_2 | A2 | propagated_noise_height_high | 8550 | +5.27 | mV | 0.35 | yes |
+| ss_150C_1v60 | o21ai_2 | A2 | propagated_noise_width_high | 8550 | -286.14 | ps | 13.44 | no |
+| ss_150C_1v60 | o21ai_2 | A2 | propagated_noise_height_below_low | 3420 | +4.74 | mV | 0.32 | yes |
+| ss_150C_1v60 | o21ai_2 | A2 | propagated_noise_width_below_low | 3420 | +9.21 | ps | 0.31 | yes |
+| ss_150C_1v60 | o21ai_2 | A2 | propagated_noise_height_above_high | 3420 | +1.65 | mV | 0.11 | yes |
+| ss_150C_1v60 | o21ai_2 | A2 | propagated_noise_width_above_high | 3420 | +3.12 | ps | 0.18 | yes |
 | ss_150C_1v60 | o21ai_2 | B1 | noise_immunity_low | 756 | -39.26 | mV | 0.49 | yes |
 | ss_150C_1v60 | o21ai_2 | B1 | noise_immunity_high | 756 | -40.80 | mV | 0.51 | yes |
 | ss_150C_1v60 | o21ai_2 | B1 | noise_immunity_below_low | 756 | -0.00 | mV | 0.00 | yes |
@@ -49,11 +109,25 @@ The table below gives, for each noise table, the number of points played back an
 
 The tables below miss their bound. Each is left out of the written Liberty file and stands on `signoff/pending` with its measured error.
 
+- `miss  sky130_fd_sc_hd__buf_8/ss_125C_1v60 A propagated_noise_width_low: 4560 points, worst error +125.22 ps against 2.00 ps allowed (62.61 of the bound) at (0.966667, 0.646589, 0.00171386)`
+- `miss  sky130_fd_sc_hd__buf_8/ss_125C_1v60 A propagated_noise_width_high: 4560 points, worst error +479.18 ps against 2.00 ps allowed (239.59 of the bound) at (0.866667, 0.308737, 3.69241)`
+- `miss  sky130_fd_sc_hd__buf_8/ss_125C_1v60 A propagated_noise_width_below_low: 4560 points, worst error -532.13 ps against 46.08 ps allowed (11.55 of the bound) at (0.95, 0.33, 3.03861)`
+- `miss  sky130_fd_sc_hd__buf_8/ss_125C_1v60 A propagated_noise_width_above_high: 4560 points, worst error -623.89 ps against 48.06 ps allowed (12.98 of the bound) at (0.966667, 0.386667, 3.69241)`
+- `miss  sky130_fd_sc_hd__o21ai_2/ss_125C_1v60 A1 propagated_noise_width_low: 6804 points, worst error +4444.58 ps against 2.00 ps allowed (2222.29 of the bound) at (0.146667, 0.748574, 0.255649)`
+- `miss  sky130_fd_sc_hd__o21ai_2/ss_125C_1v60 A1 propagated_noise_width_high: 6804 points, worst error +3311.26 ps against 2.00 ps allowed (1655.63 of the bound) at (0.0783333, 0.904941, 0.255649)`
 - `miss  sky130_fd_sc_hd__o21ai_2/ss_125C_1v60 A2 propagated_noise_width_low: 8505 points, worst error +142.67 ps against 15.30 ps allowed (9.33 of the bound) at (0.866667, 0.732074, 0.000656885)`
 - `miss  sky130_fd_sc_hd__o21ai_2/ss_125C_1v60 A2 propagated_noise_width_high: 8505 points, worst error +211.00 ps against 2.00 ps allowed (105.50 of the bound) at (0.025, 0.678335, 0.240036)`
 - `miss  sky130_fd_sc_hd__o21ai_2/ss_125C_1v60 B1 propagated_noise_width_low: 9720 points, worst error +104.55 ps against 13.54 ps allowed (7.72 of the bound) at (0.933333, 0.57237, 0.00081377)`
 - `miss  sky130_fd_sc_hd__o21ai_2/ss_125C_1v60 B1 propagated_noise_width_high: 9720 points, worst error +166.59 ps against 12.32 ps allowed (13.52 of the bound) at (0.933333, 0.648073, 0.00081377)`
 - `miss  sky130_fd_sc_hd__o21ai_2/ss_125C_1v60 B1 propagated_noise_width_below_low: 4320 points, worst error +4.69 ps against 2.57 ps allowed (1.82 of the bound) at (0.06, 0.613333, 0.000656885)`
+- `miss  sky130_fd_sc_hd__buf_8/ss_150C_1v60 A propagated_noise_width_low: 5244 points, worst error +122.55 ps against 2.00 ps allowed (61.27 of the bound) at (0.966667, 0.645599, 0.00171386)`
+- `miss  sky130_fd_sc_hd__buf_8/ss_150C_1v60 A propagated_noise_width_high: 5244 points, worst error +424.44 ps against 2.00 ps allowed (212.22 of the bound) at (0.966667, 0.303913, 3.69241)`
+- `miss  sky130_fd_sc_hd__buf_8/ss_150C_1v60 A propagated_noise_width_below_low: 5244 points, worst error -532.85 ps against 46.54 ps allowed (11.45 of the bound) at (0.95, 0.33, 3.03861)`
+- `miss  sky130_fd_sc_hd__buf_8/ss_150C_1v60 A propagated_noise_width_above_high: 5244 points, worst error -408.00 ps against 46.25 ps allowed (8.82 of the bound) at (0.933333, 0.273333, 2.38481)`
+- `miss  sky130_fd_sc_hd__o21ai_2/ss_150C_1v60 A1 propagated_noise_width_low: 7290 points, worst error +2793.49 ps against 2.00 ps allowed (1396.75 of the bound) at (0.0866667, 0.797442, 0.255649)`
+- `miss  sky130_fd_sc_hd__o21ai_2/ss_150C_1v60 A1 propagated_noise_width_high: 7290 points, worst error +2694.50 ps against 2.00 ps allowed (1347.25 of the bound) at (0.065, 0.875022, 0.255649)`
+- `miss  sky130_fd_sc_hd__o21ai_2/ss_150C_1v60 A2 propagated_noise_width_low: 7695 points, worst error +353.42 ps against 61.25 ps allowed (5.77 of the bound) at (0.933333, 0.585234, 0.255649)`
+- `miss  sky130_fd_sc_hd__o21ai_2/ss_150C_1v60 A2 propagated_noise_width_high: 8550 points, worst error -286.14 ps against 21.30 ps allowed (13.44 of the bound) at (0.0233333, 0.695078, 0.224423)`
 - `miss  sky130_fd_sc_hd__o21ai_2/ss_150C_1v60 B1 propagated_noise_width_low: 6804 points, worst error +105.50 ps against 11.53 ps allowed (9.15 of the bound) at (0.866667, 0.576328, 0.00081377)`
 - `miss  sky130_fd_sc_hd__o21ai_2/ss_150C_1v60 B1 propagated_noise_width_high: 6048 points, worst error +179.46 ps against 10.29 ps allowed (17.43 of the bound) at (0.866667, 0.633229, 0.00081377)`
 - `miss  sky130_fd_sc_hd__o21ai_2/ss_150C_1v60 B1 propagated_noise_width_below_low: 3024 points, worst error +3.23 ps against 2.85 ps allowed (1.13 of the bound) at (0.065, 1.40667, 0.00081377)`
@@ -64,23 +138,175 @@ Each propagated table's height axis ends at 95 % of the lowest immunity over its
 
 | corner | cell | pin | region | axis end (V) | largest immunity (V) | gap (V) |
 |---|---|---|---|---|---|---|
-| ss_125C_1v60 | o21ai_2 | B1 | low | 0.7786 | 1.6000 | 0.8214 |
-| ss_125C_1v60 | o21ai_2 | B1 | high | 0.8921 | 1.6000 | 0.7079 |
-| ss_125C_1v60 | o21ai_2 | B1 | below_low | 1.5200 | 1.6000 | 0.0800 |
-| ss_125C_1v60 | o21ai_2 | B1 | above_high | 1.5200 | 1.6000 | 0.0800 |
+| ss_125C_1v60 | o21ai_2 | A1 | low | 0.8491 | 1.6000 | 0.7509 |
+| ss_125C_1v60 | o21ai_2 | A1 | high | 0.9916 | 1.6000 | 0.6084 |
+| ss_125C_1v60 | o21ai_2 | A1 | below_low | 1.5200 | 1.6000 | 0.0800 |
+| ss_125C_1v60 | o21ai_2 | A1 | above_high | 1.5200 | 1.6000 | 0.0800 |
 | ss_125C_1v60 | o21ai_2 | A2 | low | 0.7986 | 1.6000 | 0.8014 |
 | ss_125C_1v60 | o21ai_2 | A2 | high | 0.9893 | 1.6000 | 0.6107 |
 | ss_125C_1v60 | o21ai_2 | A2 | below_low | 1.5200 | 1.6000 | 0.0800 |
 | ss_125C_1v60 | o21ai_2 | A2 | above_high | 1.5200 | 1.6000 | 0.0800 |
+| ss_125C_1v60 | o21ai_2 | B1 | low | 0.7786 | 1.6000 | 0.8214 |
+| ss_125C_1v60 | o21ai_2 | B1 | high | 0.8921 | 1.6000 | 0.7079 |
+| ss_125C_1v60 | o21ai_2 | B1 | below_low | 1.5200 | 1.6000 | 0.0800 |
+| ss_125C_1v60 | o21ai_2 | B1 | above_high | 1.5200 | 1.6000 | 0.0800 |
+| ss_125C_1v60 | buf_8 | A | low | 0.8899 | 1.6000 | 0.7101 |
+| ss_125C_1v60 | buf_8 | A | high | 1.0524 | 1.6000 | 0.5476 |
+| ss_125C_1v60 | buf_8 | A | below_low | 1.5200 | 1.6000 | 0.0800 |
+| ss_125C_1v60 | buf_8 | A | above_high | 1.5200 | 1.6000 | 0.0800 |
+| ss_150C_1v60 | o21ai_2 | A1 | low | 0.8476 | 1.6000 | 0.7524 |
+| ss_150C_1v60 | o21ai_2 | A1 | high | 0.9582 | 1.6000 | 0.6418 |
+| ss_150C_1v60 | o21ai_2 | A1 | below_low | 1.5200 | 1.6000 | 0.0800 |
+| ss_150C_1v60 | o21ai_2 | A1 | above_high | 1.5200 | 1.6000 | 0.0800 |
+| ss_150C_1v60 | o21ai_2 | A2 | low | 0.7979 | 1.6000 | 0.8021 |
+| ss_150C_1v60 | o21ai_2 | A2 | high | 0.9626 | 1.6000 | 0.6374 |
+| ss_150C_1v60 | o21ai_2 | A2 | below_low | 1.5200 | 1.6000 | 0.0800 |
+| ss_150C_1v60 | o21ai_2 | A2 | above_high | 1.5200 | 1.6000 | 0.0800 |
 | ss_150C_1v60 | o21ai_2 | B1 | low | 0.7845 | 1.6000 | 0.8155 |
 | ss_150C_1v60 | o21ai_2 | B1 | high | 0.8698 | 1.6000 | 0.7302 |
 | ss_150C_1v60 | o21ai_2 | B1 | below_low | 1.5200 | 1.6000 | 0.0800 |
 | ss_150C_1v60 | o21ai_2 | B1 | above_high | 1.5200 | 1.6000 | 0.0800 |
+| ss_150C_1v60 | buf_8 | A | low | 0.8884 | 1.6000 | 0.7116 |
+| ss_150C_1v60 | buf_8 | A | high | 1.0235 | 1.6000 | 0.5765 |
+| ss_150C_1v60 | buf_8 | A | below_low | 1.5200 | 1.6000 | 0.0800 |
+| ss_150C_1v60 | buf_8 | A | above_high | 1.5200 | 1.6000 | 0.0800 |
 
 ## 4 Entries at the search limit
 
 An immunity entry at the search limit means that the output did not fail at that height. It is a measured bound from a good run. The entries are listed below by width, with the loads in pF.
 
+- ss_125C_1v60 o21ai_2 A1 noise_immunity_low: 177 of 285 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.04 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.055 ns: every load from 0.00144131 to the last, 0.286875
+  - width 0.07 ns: every load from 0.00279802 to the last, 0.286875
+  - width 0.0825 ns: every load from 0.00611018 to the last, 0.286875
+  - width 0.095 ns: every load from 0.00611018 to the last, 0.286875
+  - width 0.12 ns: every load from 0.0119765 to the last, 0.286875
+  - width 0.16 ns: every load from 0.0176133 to the last, 0.286875
+  - width 0.2 ns: every load from 0.0232502 to the last, 0.286875
+  - width 0.275 ns: every load from 0.0345238 to the last, 0.286875
+  - width 0.35 ns: every load from 0.0507726 to the last, 0.286875
+  - width 0.475 ns: every load from 0.0670214 to the last, 0.286875
+  - width 0.6 ns: every load from 0.0832702 to the last, 0.286875
+  - width 0.8 ns: every load from 0.099519 to the last, 0.286875
+  - width 1 ns: every load from 0.146358 to the last, 0.286875
+- ss_125C_1v60 o21ai_2 A1 noise_immunity_high: 228 of 285 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.04 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.055 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.07 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.0825 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.095 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.12 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.16 ns: every load from 0.00279802 to the last, 0.286875
+  - width 0.2 ns: every load from 0.00611018 to the last, 0.286875
+  - width 0.275 ns: every load from 0.0119765 to the last, 0.286875
+  - width 0.35 ns: every load from 0.0119765 to the last, 0.286875
+  - width 0.475 ns: every load from 0.0232502 to the last, 0.286875
+  - width 0.6 ns: every load from 0.028887 to the last, 0.286875
+  - width 0.8 ns: every load from 0.0507726 to the last, 0.286875
+  - width 1 ns: every load from 0.0507726 to the last, 0.286875
+- ss_125C_1v60 o21ai_2 A1 noise_immunity_below_low: 285 of 285 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.04 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.055 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.07 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.0825 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.095 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.12 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.16 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.2 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.275 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.35 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.475 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.6 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.8 ns: every load from 0.0005 to the last, 0.286875
+  - width 1 ns: every load from 0.0005 to the last, 0.286875
+- ss_125C_1v60 o21ai_2 A1 noise_immunity_above_high: 285 of 285 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.04 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.055 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.07 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.0825 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.095 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.12 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.16 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.2 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.275 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.35 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.475 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.6 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.8 ns: every load from 0.0005 to the last, 0.286875
+  - width 1 ns: every load from 0.0005 to the last, 0.286875
+- ss_125C_1v60 o21ai_2 A2 noise_immunity_low: 198 of 352 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.03 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.04 ns: every load from 0.00279802 to the last, 0.286875
+  - width 0.055 ns: every load from 0.00415474 to the last, 0.286875
+  - width 0.07 ns: every load from 0.00611018 to the last, 0.286875
+  - width 0.095 ns: every load from 0.0100211 to the last, 0.286875
+  - width 0.12 ns: every load from 0.0119765 to the last, 0.286875
+  - width 0.16 ns: every load from 0.0176133 to the last, 0.286875
+  - width 0.2 ns: every load from 0.0232502 to the last, 0.286875
+  - width 0.275 ns: every load from 0.0345238 to the last, 0.286875
+  - width 0.35 ns: every load from 0.0426482 to the last, 0.286875
+  - width 0.4125 ns: every load from 0.0507726 to the last, 0.286875
+  - width 0.475 ns: every load from 0.058897 to the last, 0.286875
+  - width 0.6 ns: every load from 0.099519 to the last, 0.286875
+  - width 0.8 ns: every load from 0.122939 to the last, 0.286875
+  - width 1 ns: every load from 0.146358 to the last, 0.286875
+- ss_125C_1v60 o21ai_2 A2 noise_immunity_high: 277 of 352 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.03 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.04 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.055 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.07 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.095 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.12 ns: every load from 0.000970655 to the last, 0.286875
+  - width 0.16 ns: every load from 0.00279802 to the last, 0.286875
+  - width 0.2 ns: every load from 0.00415474 to the last, 0.286875
+  - width 0.275 ns: every load from 0.00806562 to the last, 0.286875
+  - width 0.35 ns: every load from 0.0119765 to the last, 0.286875
+  - width 0.4125 ns: every load from 0.0176133 to the last, 0.286875
+  - width 0.475 ns: every load from 0.0176133 to the last, 0.286875
+  - width 0.6 ns: every load from 0.0232502 to the last, 0.286875
+  - width 0.8 ns: every load from 0.0345238 to the last, 0.286875
+  - width 1 ns: every load from 0.0426482 to the last, 0.286875
+- ss_125C_1v60 o21ai_2 A2 noise_immunity_below_low: 352 of 352 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.03 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.04 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.055 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.07 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.095 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.12 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.16 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.2 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.275 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.35 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.4125 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.475 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.6 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.8 ns: every load from 0.0005 to the last, 0.286875
+  - width 1 ns: every load from 0.0005 to the last, 0.286875
+- ss_125C_1v60 o21ai_2 A2 noise_immunity_above_high: 352 of 352 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.03 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.04 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.055 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.07 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.095 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.12 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.16 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.2 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.275 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.35 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.4125 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.475 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.6 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.8 ns: every load from 0.0005 to the last, 0.286875
+  - width 1 ns: every load from 0.0005 to the last, 0.286875
 - ss_125C_1v60 o21ai_2 B1 noise_immunity_low: 239 of 399 entries at 1.6 V,
   - width 0.02 ns: every load from 0.000970655 to the last, 0.286875
   - width 0.025 ns: every load from 0.00144131 to the last, 0.286875
@@ -161,41 +387,193 @@ An immunity entry at the search limit means that the output did not fail at that
   - width 0.6 ns: every load from 0.0005 to the last, 0.286875
   - width 0.8 ns: every load from 0.0005 to the last, 0.286875
   - width 1 ns: every load from 0.0005 to the last, 0.286875
-- ss_125C_1v60 o21ai_2 A2 noise_immunity_low: 198 of 352 entries at 1.6 V,
+- ss_125C_1v60 buf_8 A noise_immunity_low: 243 of 420 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 5
+  - width 0.04 ns: every load from 0.0005 to the last, 5
+  - width 0.07 ns: every load from 0.0005 to the last, 5
+  - width 0.095 ns: every load from 0.05 to the last, 5
+  - width 0.12 ns: every load from 0.0955198 to the last, 5
+  - width 0.16 ns: every load from 0.11828 to the last, 5
+  - width 0.18 ns: every load from 0.11828 to the last, 5
+  - width 0.2 ns: every load from 0.14104 to the last, 5
+  - width 0.2375 ns: every load from 0.163799 to the last, 5
+  - width 0.275 ns: every load from 0.209319 to the last, 5
+  - width 0.3125 ns: every load from 0.232079 to the last, 5
+  - width 0.35 ns: every load from 0.2849 to the last, 5
+  - width 0.4125 ns: every load from 0.337722 to the last, 5
+  - width 0.475 ns: every load from 0.443364 to the last, 5
+  - width 0.5375 ns: every load from 0.443364 to the last, 5
+  - width 0.6 ns: every load from 0.549007 to the last, 5
+  - width 0.7 ns: every load from 0.549007 to the last, 5
+  - width 0.8 ns: every load from 0.654649 to the last, 5
+  - width 0.9 ns: every load from 0.760292 to the last, 5
+  - width 1 ns: every load from 0.865935 to the last, 5
+- ss_125C_1v60 buf_8 A noise_immunity_high: 244 of 420 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 5
+  - width 0.04 ns: every load from 0.0005 to the last, 5
+  - width 0.07 ns: every load from 0.0005 to the last, 5
+  - width 0.095 ns: every load from 0.0005 to the last, 5
+  - width 0.12 ns: every load from 0.0005 to the last, 5
+  - width 0.16 ns: every load from 0.0107722 to the last, 5
+  - width 0.18 ns: every load from 0.05 to the last, 5
+  - width 0.2 ns: every load from 0.05 to the last, 5
+  - width 0.2375 ns: every load from 0.11828 to the last, 5
+  - width 0.275 ns: every load from 0.186559 to the last, 5
+  - width 0.3125 ns: every load from 0.2849 to the last, 5
+  - width 0.35 ns: every load from 0.337722 to the last, 5
+  - width 0.4125 ns: every load from 0.443364 to the last, 5
+  - width 0.475 ns: every load from 0.549007 to the last, 5
+  - width 0.5375 ns: every load from 0.549007 to the last, 5
+  - width 0.6 ns: every load from 0.654649 to the last, 5
+  - width 0.7 ns: every load from 0.760292 to the last, 5
+  - width 0.8 ns: 1.07722, 5
+  - width 0.9 ns: 1.07722, 5
+  - width 1 ns: 5
+- ss_125C_1v60 buf_8 A noise_immunity_below_low: 420 of 420 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 5
+  - width 0.04 ns: every load from 0.0005 to the last, 5
+  - width 0.07 ns: every load from 0.0005 to the last, 5
+  - width 0.095 ns: every load from 0.0005 to the last, 5
+  - width 0.12 ns: every load from 0.0005 to the last, 5
+  - width 0.16 ns: every load from 0.0005 to the last, 5
+  - width 0.18 ns: every load from 0.0005 to the last, 5
+  - width 0.2 ns: every load from 0.0005 to the last, 5
+  - width 0.2375 ns: every load from 0.0005 to the last, 5
+  - width 0.275 ns: every load from 0.0005 to the last, 5
+  - width 0.3125 ns: every load from 0.0005 to the last, 5
+  - width 0.35 ns: every load from 0.0005 to the last, 5
+  - width 0.4125 ns: every load from 0.0005 to the last, 5
+  - width 0.475 ns: every load from 0.0005 to the last, 5
+  - width 0.5375 ns: every load from 0.0005 to the last, 5
+  - width 0.6 ns: every load from 0.0005 to the last, 5
+  - width 0.7 ns: every load from 0.0005 to the last, 5
+  - width 0.8 ns: every load from 0.0005 to the last, 5
+  - width 0.9 ns: every load from 0.0005 to the last, 5
+  - width 1 ns: every load from 0.0005 to the last, 5
+- ss_125C_1v60 buf_8 A noise_immunity_above_high: 420 of 420 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 5
+  - width 0.04 ns: every load from 0.0005 to the last, 5
+  - width 0.07 ns: every load from 0.0005 to the last, 5
+  - width 0.095 ns: every load from 0.0005 to the last, 5
+  - width 0.12 ns: every load from 0.0005 to the last, 5
+  - width 0.16 ns: every load from 0.0005 to the last, 5
+  - width 0.18 ns: every load from 0.0005 to the last, 5
+  - width 0.2 ns: every load from 0.0005 to the last, 5
+  - width 0.2375 ns: every load from 0.0005 to the last, 5
+  - width 0.275 ns: every load from 0.0005 to the last, 5
+  - width 0.3125 ns: every load from 0.0005 to the last, 5
+  - width 0.35 ns: every load from 0.0005 to the last, 5
+  - width 0.4125 ns: every load from 0.0005 to the last, 5
+  - width 0.475 ns: every load from 0.0005 to the last, 5
+  - width 0.5375 ns: every load from 0.0005 to the last, 5
+  - width 0.6 ns: every load from 0.0005 to the last, 5
+  - width 0.7 ns: every load from 0.0005 to the last, 5
+  - width 0.8 ns: every load from 0.0005 to the last, 5
+  - width 0.9 ns: every load from 0.0005 to the last, 5
+  - width 1 ns: every load from 0.0005 to the last, 5
+- ss_150C_1v60 o21ai_2 A1 noise_immunity_low: 179 of 304 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.04 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.055 ns: every load from 0.00144131 to the last, 0.286875
+  - width 0.07 ns: every load from 0.00279802 to the last, 0.286875
+  - width 0.095 ns: every load from 0.00611018 to the last, 0.286875
+  - width 0.12 ns: every load from 0.0119765 to the last, 0.286875
+  - width 0.16 ns: every load from 0.0176133 to the last, 0.286875
+  - width 0.2 ns: every load from 0.0232502 to the last, 0.286875
+  - width 0.2375 ns: every load from 0.028887 to the last, 0.286875
+  - width 0.275 ns: every load from 0.028887 to the last, 0.286875
+  - width 0.35 ns: every load from 0.0507726 to the last, 0.286875
+  - width 0.475 ns: every load from 0.0670214 to the last, 0.286875
+  - width 0.6 ns: every load from 0.0832702 to the last, 0.286875
+  - width 0.7 ns: every load from 0.099519 to the last, 0.286875
+  - width 0.8 ns: every load from 0.099519 to the last, 0.286875
+  - width 1 ns: every load from 0.122939 to the last, 0.286875
+- ss_150C_1v60 o21ai_2 A1 noise_immunity_high: 229 of 304 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.04 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.055 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.07 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.095 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.12 ns: every load from 0.00144131 to the last, 0.286875
+  - width 0.16 ns: every load from 0.00415474 to the last, 0.286875
+  - width 0.2 ns: every load from 0.00611018 to the last, 0.286875
+  - width 0.2375 ns: every load from 0.00806562 to the last, 0.286875
+  - width 0.275 ns: every load from 0.0119765 to the last, 0.286875
+  - width 0.35 ns: every load from 0.0176133 to the last, 0.286875
+  - width 0.475 ns: every load from 0.0232502 to the last, 0.286875
+  - width 0.6 ns: every load from 0.028887 to the last, 0.286875
+  - width 0.7 ns: every load from 0.0345238 to the last, 0.286875
+  - width 0.8 ns: every load from 0.0507726 to the last, 0.286875
+  - width 1 ns: every load from 0.0507726 to the last, 0.286875
+- ss_150C_1v60 o21ai_2 A1 noise_immunity_below_low: 304 of 304 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.04 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.055 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.07 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.095 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.12 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.16 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.2 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.2375 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.275 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.35 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.475 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.6 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.7 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.8 ns: every load from 0.0005 to the last, 0.286875
+  - width 1 ns: every load from 0.0005 to the last, 0.286875
+- ss_150C_1v60 o21ai_2 A1 noise_immunity_above_high: 304 of 304 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.04 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.055 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.07 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.095 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.12 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.16 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.2 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.2375 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.275 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.35 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.475 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.6 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.7 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.8 ns: every load from 0.0005 to the last, 0.286875
+  - width 1 ns: every load from 0.0005 to the last, 0.286875
+- ss_150C_1v60 o21ai_2 A2 noise_immunity_low: 187 of 320 entries at 1.6 V,
   - width 0.02 ns: every load from 0.0005 to the last, 0.286875
   - width 0.03 ns: every load from 0.0005 to the last, 0.286875
   - width 0.04 ns: every load from 0.00279802 to the last, 0.286875
   - width 0.055 ns: every load from 0.00415474 to the last, 0.286875
   - width 0.07 ns: every load from 0.00611018 to the last, 0.286875
-  - width 0.095 ns: every load from 0.0100211 to the last, 0.286875
+  - width 0.095 ns: every load from 0.0119765 to the last, 0.286875
   - width 0.12 ns: every load from 0.0119765 to the last, 0.286875
   - width 0.16 ns: every load from 0.0176133 to the last, 0.286875
+  - width 0.18 ns: every load from 0.0232502 to the last, 0.286875
   - width 0.2 ns: every load from 0.0232502 to the last, 0.286875
   - width 0.275 ns: every load from 0.0345238 to the last, 0.286875
   - width 0.35 ns: every load from 0.0426482 to the last, 0.286875
-  - width 0.4125 ns: every load from 0.0507726 to the last, 0.286875
-  - width 0.475 ns: every load from 0.058897 to the last, 0.286875
-  - width 0.6 ns: every load from 0.099519 to the last, 0.286875
+  - width 0.475 ns: every load from 0.0670214 to the last, 0.286875
+  - width 0.6 ns: every load from 0.0832702 to the last, 0.286875
   - width 0.8 ns: every load from 0.122939 to the last, 0.286875
   - width 1 ns: every load from 0.146358 to the last, 0.286875
-- ss_125C_1v60 o21ai_2 A2 noise_immunity_high: 277 of 352 entries at 1.6 V,
+- ss_150C_1v60 o21ai_2 A2 noise_immunity_high: 249 of 320 entries at 1.6 V,
   - width 0.02 ns: every load from 0.0005 to the last, 0.286875
   - width 0.03 ns: every load from 0.0005 to the last, 0.286875
   - width 0.04 ns: every load from 0.0005 to the last, 0.286875
   - width 0.055 ns: every load from 0.0005 to the last, 0.286875
   - width 0.07 ns: every load from 0.0005 to the last, 0.286875
   - width 0.095 ns: every load from 0.0005 to the last, 0.286875
-  - width 0.12 ns: every load from 0.000970655 to the last, 0.286875
-  - width 0.16 ns: every load from 0.00279802 to the last, 0.286875
-  - width 0.2 ns: every load from 0.00415474 to the last, 0.286875
-  - width 0.275 ns: every load from 0.00806562 to the last, 0.286875
-  - width 0.35 ns: every load from 0.0119765 to the last, 0.286875
-  - width 0.4125 ns: every load from 0.0176133 to the last, 0.286875
-  - width 0.475 ns: every load from 0.0176133 to the last, 0.286875
-  - width 0.6 ns: every load from 0.0232502 to the last, 0.286875
+  - width 0.12 ns: every load from 0.00144131 to the last, 0.286875
+  - width 0.16 ns: every load from 0.00415474 to the last, 0.286875
+  - width 0.18 ns: every load from 0.00415474 to the last, 0.286875
+  - width 0.2 ns: every load from 0.00611018 to the last, 0.286875
+  - width 0.275 ns: every load from 0.0119765 to the last, 0.286875
+  - width 0.35 ns: every load from 0.0176133 to the last, 0.286875
+  - width 0.475 ns: every load from 0.0232502 to the last, 0.286875
+  - width 0.6 ns: every load from 0.0345238 to the last, 0.286875
   - width 0.8 ns: every load from 0.0345238 to the last, 0.286875
-  - width 1 ns: every load from 0.0426482 to the last, 0.286875
-- ss_125C_1v60 o21ai_2 A2 noise_immunity_below_low: 352 of 352 entries at 1.6 V,
+  - width 1 ns: every load from 0.0507726 to the last, 0.286875
+- ss_150C_1v60 o21ai_2 A2 noise_immunity_below_low: 320 of 320 entries at 1.6 V,
   - width 0.02 ns: every load from 0.0005 to the last, 0.286875
   - width 0.03 ns: every load from 0.0005 to the last, 0.286875
   - width 0.04 ns: every load from 0.0005 to the last, 0.286875
@@ -204,15 +582,15 @@ An immunity entry at the search limit means that the output did not fail at that
   - width 0.095 ns: every load from 0.0005 to the last, 0.286875
   - width 0.12 ns: every load from 0.0005 to the last, 0.286875
   - width 0.16 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.18 ns: every load from 0.0005 to the last, 0.286875
   - width 0.2 ns: every load from 0.0005 to the last, 0.286875
   - width 0.275 ns: every load from 0.0005 to the last, 0.286875
   - width 0.35 ns: every load from 0.0005 to the last, 0.286875
-  - width 0.4125 ns: every load from 0.0005 to the last, 0.286875
   - width 0.475 ns: every load from 0.0005 to the last, 0.286875
   - width 0.6 ns: every load from 0.0005 to the last, 0.286875
   - width 0.8 ns: every load from 0.0005 to the last, 0.286875
   - width 1 ns: every load from 0.0005 to the last, 0.286875
-- ss_125C_1v60 o21ai_2 A2 noise_immunity_above_high: 352 of 352 entries at 1.6 V,
+- ss_150C_1v60 o21ai_2 A2 noise_immunity_above_high: 320 of 320 entries at 1.6 V,
   - width 0.02 ns: every load from 0.0005 to the last, 0.286875
   - width 0.03 ns: every load from 0.0005 to the last, 0.286875
   - width 0.04 ns: every load from 0.0005 to the last, 0.286875
@@ -221,10 +599,10 @@ An immunity entry at the search limit means that the output did not fail at that
   - width 0.095 ns: every load from 0.0005 to the last, 0.286875
   - width 0.12 ns: every load from 0.0005 to the last, 0.286875
   - width 0.16 ns: every load from 0.0005 to the last, 0.286875
+  - width 0.18 ns: every load from 0.0005 to the last, 0.286875
   - width 0.2 ns: every load from 0.0005 to the last, 0.286875
   - width 0.275 ns: every load from 0.0005 to the last, 0.286875
   - width 0.35 ns: every load from 0.0005 to the last, 0.286875
-  - width 0.4125 ns: every load from 0.0005 to the last, 0.286875
   - width 0.475 ns: every load from 0.0005 to the last, 0.286875
   - width 0.6 ns: every load from 0.0005 to the last, 0.286875
   - width 0.8 ns: every load from 0.0005 to the last, 0.286875
@@ -293,11 +671,666 @@ An immunity entry at the search limit means that the output did not fail at that
   - width 0.475 ns: every load from 0.0005 to the last, 0.286875
   - width 0.6 ns: every load from 0.0005 to the last, 0.286875
   - width 1 ns: every load from 0.0005 to the last, 0.286875
+- ss_150C_1v60 buf_8 A noise_immunity_low: 286 of 480 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 5
+  - width 0.04 ns: every load from 0.0005 to the last, 5
+  - width 0.07 ns: every load from 0.0005 to the last, 5
+  - width 0.095 ns: every load from 0.05 to the last, 5
+  - width 0.12 ns: every load from 0.0955198 to the last, 5
+  - width 0.16 ns: every load from 0.11828 to the last, 5
+  - width 0.18 ns: every load from 0.11828 to the last, 5
+  - width 0.2 ns: every load from 0.14104 to the last, 5
+  - width 0.2375 ns: every load from 0.186559 to the last, 5
+  - width 0.275 ns: every load from 0.209319 to the last, 5
+  - width 0.3125 ns: every load from 0.232079 to the last, 5
+  - width 0.35 ns: every load from 0.25849 to the last, 5
+  - width 0.4125 ns: every load from 0.337722 to the last, 5
+  - width 0.475 ns: every load from 0.390543 to the last, 5
+  - width 0.5375 ns: every load from 0.443364 to the last, 5
+  - width 0.6 ns: every load from 0.496186 to the last, 5
+  - width 0.7 ns: every load from 0.549007 to the last, 5
+  - width 0.8 ns: every load from 0.654649 to the last, 5
+  - width 0.9 ns: every load from 0.707471 to the last, 5
+  - width 1 ns: every load from 0.865935 to the last, 5
+- ss_150C_1v60 buf_8 A noise_immunity_high: 280 of 480 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 5
+  - width 0.04 ns: every load from 0.0005 to the last, 5
+  - width 0.07 ns: every load from 0.0005 to the last, 5
+  - width 0.095 ns: every load from 0.0005 to the last, 5
+  - width 0.12 ns: every load from 0.0005 to the last, 5
+  - width 0.16 ns: every load from 0.0107722 to the last, 5
+  - width 0.18 ns: every load from 0.05 to the last, 5
+  - width 0.2 ns: every load from 0.0955198 to the last, 5
+  - width 0.2375 ns: every load from 0.14104 to the last, 5
+  - width 0.275 ns: every load from 0.209319 to the last, 5
+  - width 0.3125 ns: every load from 0.25849 to the last, 5
+  - width 0.35 ns: every load from 0.337722 to the last, 5
+  - width 0.4125 ns: every load from 0.390543 to the last, 5
+  - width 0.475 ns: every load from 0.496186 to the last, 5
+  - width 0.5375 ns: every load from 0.549007 to the last, 5
+  - width 0.6 ns: every load from 0.654649 to the last, 5
+  - width 0.7 ns: every load from 0.760292 to the last, 5
+  - width 0.8 ns: 1.07722, 5
+  - width 0.9 ns: 1.07722, 5
+  - width 1 ns: 5
+- ss_150C_1v60 buf_8 A noise_immunity_below_low: 480 of 480 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 5
+  - width 0.04 ns: every load from 0.0005 to the last, 5
+  - width 0.07 ns: every load from 0.0005 to the last, 5
+  - width 0.095 ns: every load from 0.0005 to the last, 5
+  - width 0.12 ns: every load from 0.0005 to the last, 5
+  - width 0.16 ns: every load from 0.0005 to the last, 5
+  - width 0.18 ns: every load from 0.0005 to the last, 5
+  - width 0.2 ns: every load from 0.0005 to the last, 5
+  - width 0.2375 ns: every load from 0.0005 to the last, 5
+  - width 0.275 ns: every load from 0.0005 to the last, 5
+  - width 0.3125 ns: every load from 0.0005 to the last, 5
+  - width 0.35 ns: every load from 0.0005 to the last, 5
+  - width 0.4125 ns: every load from 0.0005 to the last, 5
+  - width 0.475 ns: every load from 0.0005 to the last, 5
+  - width 0.5375 ns: every load from 0.0005 to the last, 5
+  - width 0.6 ns: every load from 0.0005 to the last, 5
+  - width 0.7 ns: every load from 0.0005 to the last, 5
+  - width 0.8 ns: every load from 0.0005 to the last, 5
+  - width 0.9 ns: every load from 0.0005 to the last, 5
+  - width 1 ns: every load from 0.0005 to the last, 5
+- ss_150C_1v60 buf_8 A noise_immunity_above_high: 480 of 480 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 5
+  - width 0.04 ns: every load from 0.0005 to the last, 5
+  - width 0.07 ns: every load from 0.0005 to the last, 5
+  - width 0.095 ns: every load from 0.0005 to the last, 5
+  - width 0.12 ns: every load from 0.0005 to the last, 5
+  - width 0.16 ns: every load from 0.0005 to the last, 5
+  - width 0.18 ns: every load from 0.0005 to the last, 5
+  - width 0.2 ns: every load from 0.0005 to the last, 5
+  - width 0.2375 ns: every load from 0.0005 to the last, 5
+  - width 0.275 ns: every load from 0.0005 to the last, 5
+  - width 0.3125 ns: every load from 0.0005 to the last, 5
+  - width 0.35 ns: every load from 0.0005 to the last, 5
+  - width 0.4125 ns: every load from 0.0005 to the last, 5
+  - width 0.475 ns: every load from 0.0005 to the last, 5
+  - width 0.5375 ns: every load from 0.0005 to the last, 5
+  - width 0.6 ns: every load from 0.0005 to the last, 5
+  - width 0.7 ns: every load from 0.0005 to the last, 5
+  - width 0.8 ns: every load from 0.0005 to the last, 5
+  - width 0.9 ns: every load from 0.0005 to the last, 5
+  - width 1 ns: every load from 0.0005 to the last, 5
 
 ## 5 Bump widths not resolved
 
 A bump lower than 1 mV, or with fewer than five time steps above its half height, has a width that moves with the time step. Each such entry is listed below for each propagated width table, by width and input height, with the loads in pF.
 
+- ss_125C_1v60 o21ai_2 A1 propagated_noise_width_low: 898 of 2850 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0176133 to the last, 0.286875
+  - width 0.02 ns, height 0.332266 V: every load from 0.0176133 to the last, 0.286875
+  - width 0.02 ns, height 0.504531 V: every load from 0.0176133 to the last, 0.286875
+  - width 0.02 ns, height 0.676797 V: every load from 0.0176133 to the last, 0.286875
+  - width 0.02 ns, height 0.719863 V: every load from 0.0176133 to the last, 0.286875
+  - width 0.02 ns, height 0.76293 V: every load from 0.0119765 to the last, 0.286875
+  - width 0.02 ns, height 0.784463 V: every load from 0.0119765 to the last, 0.286875
+  - width 0.02 ns, height 0.805996 V: every load from 0.0119765 to the last, 0.286875
+  - width 0.02 ns, height 0.827529 V: every load from 0.0119765 to the last, 0.286875
+  - width 0.02 ns, height 0.849063 V: every load from 0.0119765 to the last, 0.286875
+  - width 0.04 ns, height 0.16 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.04 ns, height 0.332266 V: every load from 0.028887 to the last, 0.286875
+  - width 0.04 ns, height 0.504531 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.04 ns, height 0.676797 V: every load from 0.028887 to the last, 0.286875
+  - width 0.04 ns, height 0.719863 V: every load from 0.028887 to the last, 0.286875
+  - width 0.04 ns, height 0.76293 V: every load from 0.028887 to the last, 0.286875
+  - width 0.04 ns, height 0.784463 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.04 ns, height 0.805996 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.04 ns, height 0.827529 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.04 ns, height 0.849063 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.055 ns, height 0.16 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.055 ns, height 0.332266 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.055 ns, height 0.504531 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.055 ns, height 0.676797 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.055 ns, height 0.719863 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.055 ns, height 0.76293 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.055 ns, height 0.784463 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.055 ns, height 0.805996 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.055 ns, height 0.827529 V: every load from 0.028887 to the last, 0.286875
+  - width 0.055 ns, height 0.849063 V: every load from 0.028887 to the last, 0.286875
+  - width 0.07 ns, height 0.16 V: every load from 0.028887 to the last, 0.286875
+  - width 0.07 ns, height 0.332266 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.504531 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.676797 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.719863 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.76293 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.784463 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.805996 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.827529 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.849063 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.0825 ns, height 0.16 V: every load from 0.028887 to the last, 0.286875
+  - width 0.0825 ns, height 0.332266 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.0825 ns, height 0.504531 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.0825 ns, height 0.676797 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.0825 ns, height 0.719863 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.0825 ns, height 0.76293 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.0825 ns, height 0.784463 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.0825 ns, height 0.805996 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.0825 ns, height 0.827529 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.0825 ns, height 0.849063 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.095 ns, height 0.16 V: every load from 0.028887 to the last, 0.286875
+  - width 0.095 ns, height 0.332266 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.095 ns, height 0.504531 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.095 ns, height 0.676797 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.095 ns, height 0.719863 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.095 ns, height 0.76293 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.095 ns, height 0.784463 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.095 ns, height 0.805996 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.095 ns, height 0.827529 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.095 ns, height 0.849063 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.12 ns, height 0.16 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.12 ns, height 0.332266 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.12 ns, height 0.504531 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.12 ns, height 0.676797 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.12 ns, height 0.719863 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.12 ns, height 0.76293 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.12 ns, height 0.784463 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.12 ns, height 0.805996 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.12 ns, height 0.827529 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.12 ns, height 0.849063 V: every load from 0.146358 to the last, 0.286875
+  - width 0.16 ns, height 0.16 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.16 ns, height 0.332266 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.16 ns, height 0.504531 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.16 ns, height 0.676797 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.16 ns, height 0.719863 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.16 ns, height 0.76293 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.16 ns, height 0.784463 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.16 ns, height 0.805996 V: every load from 0.099519 to the last, 0.286875
+  - width 0.16 ns, height 0.827529 V: 0.193197, 0.286875
+  - width 0.2 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.2 ns, height 0.332266 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.2 ns, height 0.504531 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.2 ns, height 0.676797 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.2 ns, height 0.719863 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.2 ns, height 0.76293 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.2 ns, height 0.784463 V: every load from 0.122939 to the last, 0.286875
+  - width 0.2 ns, height 0.805996 V: 0.193197, 0.286875
+  - width 0.275 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.275 ns, height 0.332266 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.275 ns, height 0.504531 V: every load from 0.099519 to the last, 0.286875
+  - width 0.275 ns, height 0.676797 V: every load from 0.099519 to the last, 0.286875
+  - width 0.275 ns, height 0.719863 V: every load from 0.099519 to the last, 0.286875
+  - width 0.275 ns, height 0.76293 V: every load from 0.146358 to the last, 0.286875
+  - width 0.275 ns, height 0.784463 V: 0.286875
+  - width 0.35 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.35 ns, height 0.332266 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.35 ns, height 0.504531 V: every load from 0.099519 to the last, 0.286875
+  - width 0.35 ns, height 0.676797 V: every load from 0.122939 to the last, 0.286875
+  - width 0.35 ns, height 0.719863 V: every load from 0.122939 to the last, 0.286875
+  - width 0.35 ns, height 0.76293 V: 0.286875
+  - width 0.475 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.475 ns, height 0.332266 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.475 ns, height 0.504531 V: every load from 0.122939 to the last, 0.286875
+  - width 0.475 ns, height 0.676797 V: every load from 0.122939 to the last, 0.286875
+  - width 0.475 ns, height 0.719863 V: 0.193197, 0.286875
+  - width 0.6 ns, height 0.16 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.6 ns, height 0.332266 V: every load from 0.099519 to the last, 0.286875
+  - width 0.6 ns, height 0.504531 V: every load from 0.122939 to the last, 0.286875
+  - width 0.6 ns, height 0.676797 V: every load from 0.146358 to the last, 0.286875
+  - width 0.6 ns, height 0.719863 V: 0.286875
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.8 ns, height 0.332266 V: every load from 0.099519 to the last, 0.286875
+  - width 0.8 ns, height 0.504531 V: every load from 0.146358 to the last, 0.286875
+  - width 0.8 ns, height 0.676797 V: 0.193197, 0.286875
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 1 ns, height 0.332266 V: every load from 0.0832702 to the last, 0.286875
+  - width 1 ns, height 0.504531 V: every load from 0.146358 to the last, 0.286875
+  - width 1 ns, height 0.676797 V: 0.286875
+- ss_125C_1v60 o21ai_2 A1 propagated_noise_width_high: 893 of 2850 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0176133 to the last, 0.286875
+  - width 0.02 ns, height 0.367891 V: every load from 0.028887 to the last, 0.286875
+  - width 0.02 ns, height 0.575781 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.02 ns, height 0.783672 V: every load from 0.028887 to the last, 0.286875
+  - width 0.02 ns, height 0.835645 V: every load from 0.028887 to the last, 0.286875
+  - width 0.02 ns, height 0.887617 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.02 ns, height 0.913604 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.02 ns, height 0.93959 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.02 ns, height 0.965576 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.02 ns, height 0.991563 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.04 ns, height 0.16 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.04 ns, height 0.367891 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.04 ns, height 0.575781 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.04 ns, height 0.783672 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.04 ns, height 0.835645 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.04 ns, height 0.887617 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.04 ns, height 0.913604 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.04 ns, height 0.93959 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.04 ns, height 0.965576 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.04 ns, height 0.991563 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.055 ns, height 0.16 V: every load from 0.028887 to the last, 0.286875
+  - width 0.055 ns, height 0.367891 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.055 ns, height 0.575781 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.055 ns, height 0.783672 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.055 ns, height 0.835645 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.055 ns, height 0.887617 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.055 ns, height 0.913604 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.055 ns, height 0.93959 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.055 ns, height 0.965576 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.055 ns, height 0.991563 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.16 V: every load from 0.028887 to the last, 0.286875
+  - width 0.07 ns, height 0.367891 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.575781 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.07 ns, height 0.783672 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.07 ns, height 0.835645 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.07 ns, height 0.887617 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.07 ns, height 0.913604 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.07 ns, height 0.93959 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.07 ns, height 0.965576 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.991563 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.0825 ns, height 0.16 V: every load from 0.028887 to the last, 0.286875
+  - width 0.0825 ns, height 0.367891 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.0825 ns, height 0.575781 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.0825 ns, height 0.783672 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.0825 ns, height 0.835645 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.0825 ns, height 0.887617 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.0825 ns, height 0.913604 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.0825 ns, height 0.93959 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.0825 ns, height 0.965576 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.0825 ns, height 0.991563 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.095 ns, height 0.16 V: every load from 0.028887 to the last, 0.286875
+  - width 0.095 ns, height 0.367891 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.095 ns, height 0.575781 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.095 ns, height 0.783672 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.095 ns, height 0.835645 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.095 ns, height 0.887617 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.095 ns, height 0.913604 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.095 ns, height 0.93959 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.095 ns, height 0.965576 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.095 ns, height 0.991563 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.12 ns, height 0.16 V: every load from 0.028887 to the last, 0.286875
+  - width 0.12 ns, height 0.367891 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.12 ns, height 0.575781 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.12 ns, height 0.783672 V: every load from 0.099519 to the last, 0.286875
+  - width 0.12 ns, height 0.835645 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.12 ns, height 0.887617 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.12 ns, height 0.913604 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.12 ns, height 0.93959 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.12 ns, height 0.965576 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.12 ns, height 0.991563 V: every load from 0.122939 to the last, 0.286875
+  - width 0.16 ns, height 0.16 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.16 ns, height 0.367891 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.16 ns, height 0.575781 V: every load from 0.099519 to the last, 0.286875
+  - width 0.16 ns, height 0.783672 V: every load from 0.099519 to the last, 0.286875
+  - width 0.16 ns, height 0.835645 V: every load from 0.099519 to the last, 0.286875
+  - width 0.16 ns, height 0.887617 V: every load from 0.099519 to the last, 0.286875
+  - width 0.16 ns, height 0.913604 V: every load from 0.099519 to the last, 0.286875
+  - width 0.16 ns, height 0.93959 V: every load from 0.122939 to the last, 0.286875
+  - width 0.16 ns, height 0.965576 V: 0.193197, 0.286875
+  - width 0.16 ns, height 0.991563 V: 0.286875
+  - width 0.2 ns, height 0.16 V: every load from 0.00415474 to the last, 0.286875
+  - width 0.2 ns, height 0.367891 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.2 ns, height 0.575781 V: every load from 0.099519 to the last, 0.286875
+  - width 0.2 ns, height 0.783672 V: every load from 0.122939 to the last, 0.286875
+  - width 0.2 ns, height 0.835645 V: every load from 0.099519 to the last, 0.286875
+  - width 0.2 ns, height 0.887617 V: every load from 0.099519 to the last, 0.286875
+  - width 0.2 ns, height 0.913604 V: every load from 0.146358 to the last, 0.286875
+  - width 0.2 ns, height 0.93959 V: 0.286875
+  - width 0.275 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.275 ns, height 0.367891 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.275 ns, height 0.575781 V: every load from 0.122939 to the last, 0.286875
+  - width 0.275 ns, height 0.783672 V: every load from 0.122939 to the last, 0.286875
+  - width 0.275 ns, height 0.835645 V: every load from 0.122939 to the last, 0.286875
+  - width 0.275 ns, height 0.887617 V: 0.193197, 0.286875
+  - width 0.275 ns, height 0.913604 V: 0.286875
+  - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.35 ns, height 0.367891 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.35 ns, height 0.575781 V: every load from 0.122939 to the last, 0.286875
+  - width 0.35 ns, height 0.783672 V: every load from 0.122939 to the last, 0.286875
+  - width 0.35 ns, height 0.835645 V: every load from 0.146358 to the last, 0.286875
+  - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.475 ns, height 0.367891 V: every load from 0.028887 to the last, 0.286875
+  - width 0.475 ns, height 0.575781 V: every load from 0.122939 to the last, 0.286875
+  - width 0.475 ns, height 0.783672 V: every load from 0.146358 to the last, 0.286875
+  - width 0.475 ns, height 0.835645 V: 0.286875
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.6 ns, height 0.367891 V: every load from 0.00144131 to the last, 0.286875
+  - width 0.6 ns, height 0.575781 V: every load from 0.099519 to the last, 0.286875
+  - width 0.6 ns, height 0.783672 V: 0.193197, 0.286875
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.8 ns, height 0.367891 V: every load from 0.0005 to the last, 0.286875
+  - width 0.8 ns, height 0.575781 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.8 ns, height 0.783672 V: 0.286875
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 1 ns, height 0.367891 V: every load from 0.0005 to the last, 0.286875
+  - width 1 ns, height 0.575781 V: every load from 0.028887 to the last, 0.286875
+- ss_125C_1v60 o21ai_2 A1 propagated_noise_width_below_low: 143 of 1425 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.02 ns, height 0.5 V: 0.286875
+  - width 0.04 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.04 ns, height 0.5 V: 0.286875
+  - width 0.055 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.055 ns, height 0.5 V: 0.286875
+  - width 0.07 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.07 ns, height 0.5 V: 0.286875
+  - width 0.0825 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.0825 ns, height 0.5 V: 0.286875
+  - width 0.095 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.095 ns, height 0.5 V: 0.286875
+  - width 0.12 ns, height 0.16 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.12 ns, height 0.5 V: 0.286875
+  - width 0.16 ns, height 0.16 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.16 ns, height 0.5 V: 0.286875
+  - width 0.2 ns, height 0.16 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.2 ns, height 0.5 V: 0.286875
+  - width 0.275 ns, height 0.16 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.275 ns, height 0.5 V: 0.286875
+  - width 0.35 ns, height 0.16 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.35 ns, height 0.5 V: 0.286875
+  - width 0.475 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.475 ns, height 0.5 V: 0.286875
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.6 ns, height 0.5 V: 0.286875
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.8 ns, height 0.5 V: 0.286875
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 1 ns, height 0.5 V: 0.193197, 0.286875
+- ss_125C_1v60 o21ai_2 A1 propagated_noise_width_above_high: 313 of 1425 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.02 ns, height 0.5 V: 0.286875
+  - width 0.04 ns, height 0.16 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.04 ns, height 0.5 V: 0.286875
+  - width 0.055 ns, height 0.16 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.055 ns, height 0.5 V: 0.286875
+  - width 0.07 ns, height 0.16 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.07 ns, height 0.5 V: 0.286875
+  - width 0.0825 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.0825 ns, height 0.5 V: 0.286875
+  - width 0.095 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.095 ns, height 0.5 V: 0.286875
+  - width 0.12 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.12 ns, height 0.5 V: 0.193197, 0.286875
+  - width 0.16 ns, height 0.16 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.16 ns, height 0.5 V: 0.193197, 0.286875
+  - width 0.2 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.2 ns, height 0.5 V: 0.193197, 0.286875
+  - width 0.275 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.275 ns, height 0.5 V: 0.193197, 0.286875
+  - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.35 ns, height 0.5 V: every load from 0.122939 to the last, 0.286875
+  - width 0.35 ns, height 0.84 V: 0.286875
+  - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.475 ns, height 0.5 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.475 ns, height 0.84 V: 0.286875
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.6 ns, height 0.5 V: every load from 0.0005 to the last, 0.286875
+  - width 0.6 ns, height 0.84 V: 0.193197, 0.286875
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.8 ns, height 0.5 V: every load from 0.0005 to the last, 0.286875
+  - width 0.8 ns, height 0.84 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.8 ns, height 1.18 V: 0.286875
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 1 ns, height 0.5 V: every load from 0.0005 to the last, 0.286875
+  - width 1 ns, height 0.84 V: every load from 0.0005 to the last, 0.286875
+  - width 1 ns, height 1.18 V: every load from 0.122939 to the last, 0.286875
+- ss_125C_1v60 o21ai_2 A2 propagated_noise_width_low: 463 of 3520 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.028887 to the last, 0.286875
+  - width 0.02 ns, height 0.319648 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.02 ns, height 0.479297 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.02 ns, height 0.638945 V: every load from 0.099519 to the last, 0.286875
+  - width 0.02 ns, height 0.678857 V: every load from 0.099519 to the last, 0.286875
+  - width 0.02 ns, height 0.718769 V: every load from 0.099519 to the last, 0.286875
+  - width 0.02 ns, height 0.758682 V: every load from 0.122939 to the last, 0.286875
+  - width 0.02 ns, height 0.778638 V: every load from 0.122939 to the last, 0.286875
+  - width 0.02 ns, height 0.788616 V: every load from 0.122939 to the last, 0.286875
+  - width 0.02 ns, height 0.798594 V: every load from 0.122939 to the last, 0.286875
+  - width 0.03 ns, height 0.16 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.03 ns, height 0.319648 V: every load from 0.058897 to the last, 0.286875
+  - width 0.03 ns, height 0.479297 V: every load from 0.099519 to the last, 0.286875
+  - width 0.03 ns, height 0.638945 V: every load from 0.099519 to the last, 0.286875
+  - width 0.03 ns, height 0.678857 V: every load from 0.099519 to the last, 0.286875
+  - width 0.03 ns, height 0.718769 V: every load from 0.099519 to the last, 0.286875
+  - width 0.03 ns, height 0.758682 V: every load from 0.122939 to the last, 0.286875
+  - width 0.03 ns, height 0.778638 V: every load from 0.122939 to the last, 0.286875
+  - width 0.03 ns, height 0.788616 V: every load from 0.122939 to the last, 0.286875
+  - width 0.03 ns, height 0.798594 V: every load from 0.122939 to the last, 0.286875
+  - width 0.04 ns, height 0.16 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.04 ns, height 0.319648 V: every load from 0.058897 to the last, 0.286875
+  - width 0.04 ns, height 0.479297 V: every load from 0.099519 to the last, 0.286875
+  - width 0.04 ns, height 0.638945 V: every load from 0.099519 to the last, 0.286875
+  - width 0.04 ns, height 0.678857 V: every load from 0.099519 to the last, 0.286875
+  - width 0.04 ns, height 0.718769 V: every load from 0.122939 to the last, 0.286875
+  - width 0.04 ns, height 0.758682 V: every load from 0.122939 to the last, 0.286875
+  - width 0.04 ns, height 0.778638 V: every load from 0.122939 to the last, 0.286875
+  - width 0.04 ns, height 0.788616 V: every load from 0.122939 to the last, 0.286875
+  - width 0.04 ns, height 0.798594 V: every load from 0.122939 to the last, 0.286875
+  - width 0.055 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.055 ns, height 0.319648 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.055 ns, height 0.479297 V: every load from 0.099519 to the last, 0.286875
+  - width 0.055 ns, height 0.638945 V: every load from 0.099519 to the last, 0.286875
+  - width 0.055 ns, height 0.678857 V: every load from 0.122939 to the last, 0.286875
+  - width 0.055 ns, height 0.718769 V: every load from 0.122939 to the last, 0.286875
+  - width 0.055 ns, height 0.758682 V: every load from 0.122939 to the last, 0.286875
+  - width 0.055 ns, height 0.778638 V: every load from 0.122939 to the last, 0.286875
+  - width 0.055 ns, height 0.788616 V: every load from 0.122939 to the last, 0.286875
+  - width 0.055 ns, height 0.798594 V: every load from 0.122939 to the last, 0.286875
+  - width 0.07 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.319648 V: every load from 0.099519 to the last, 0.286875
+  - width 0.07 ns, height 0.479297 V: every load from 0.099519 to the last, 0.286875
+  - width 0.07 ns, height 0.638945 V: every load from 0.122939 to the last, 0.286875
+  - width 0.07 ns, height 0.678857 V: every load from 0.122939 to the last, 0.286875
+  - width 0.07 ns, height 0.718769 V: every load from 0.122939 to the last, 0.286875
+  - width 0.07 ns, height 0.758682 V: every load from 0.122939 to the last, 0.286875
+  - width 0.07 ns, height 0.778638 V: every load from 0.122939 to the last, 0.286875
+  - width 0.07 ns, height 0.788616 V: every load from 0.122939 to the last, 0.286875
+  - width 0.07 ns, height 0.798594 V: every load from 0.122939 to the last, 0.286875
+  - width 0.095 ns, height 0.16 V: every load from 0.058897 to the last, 0.286875
+  - width 0.095 ns, height 0.319648 V: every load from 0.099519 to the last, 0.286875
+  - width 0.095 ns, height 0.479297 V: every load from 0.122939 to the last, 0.286875
+  - width 0.095 ns, height 0.638945 V: every load from 0.122939 to the last, 0.286875
+  - width 0.095 ns, height 0.678857 V: every load from 0.122939 to the last, 0.286875
+  - width 0.095 ns, height 0.718769 V: every load from 0.122939 to the last, 0.286875
+  - width 0.095 ns, height 0.758682 V: every load from 0.122939 to the last, 0.286875
+  - width 0.095 ns, height 0.778638 V: every load from 0.122939 to the last, 0.286875
+  - width 0.095 ns, height 0.788616 V: every load from 0.122939 to the last, 0.286875
+  - width 0.095 ns, height 0.798594 V: every load from 0.122939 to the last, 0.286875
+  - width 0.12 ns, height 0.16 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.12 ns, height 0.319648 V: every load from 0.099519 to the last, 0.286875
+  - width 0.12 ns, height 0.479297 V: every load from 0.122939 to the last, 0.286875
+  - width 0.12 ns, height 0.638945 V: every load from 0.146358 to the last, 0.286875
+  - width 0.12 ns, height 0.678857 V: every load from 0.146358 to the last, 0.286875
+  - width 0.12 ns, height 0.718769 V: every load from 0.146358 to the last, 0.286875
+  - width 0.12 ns, height 0.758682 V: every load from 0.146358 to the last, 0.286875
+  - width 0.12 ns, height 0.778638 V: every load from 0.146358 to the last, 0.286875
+  - width 0.12 ns, height 0.788616 V: every load from 0.146358 to the last, 0.286875
+  - width 0.12 ns, height 0.798594 V: every load from 0.146358 to the last, 0.286875
+  - width 0.16 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.16 ns, height 0.319648 V: every load from 0.122939 to the last, 0.286875
+  - width 0.16 ns, height 0.479297 V: every load from 0.146358 to the last, 0.286875
+  - width 0.16 ns, height 0.638945 V: every load from 0.146358 to the last, 0.286875
+  - width 0.16 ns, height 0.678857 V: every load from 0.146358 to the last, 0.286875
+  - width 0.16 ns, height 0.718769 V: every load from 0.146358 to the last, 0.286875
+  - width 0.16 ns, height 0.758682 V: every load from 0.146358 to the last, 0.286875
+  - width 0.16 ns, height 0.778638 V: every load from 0.146358 to the last, 0.286875
+  - width 0.16 ns, height 0.788616 V: every load from 0.146358 to the last, 0.286875
+  - width 0.16 ns, height 0.798594 V: 0.193197, 0.286875
+  - width 0.2 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.2 ns, height 0.319648 V: every load from 0.122939 to the last, 0.286875
+  - width 0.2 ns, height 0.479297 V: every load from 0.146358 to the last, 0.286875
+  - width 0.2 ns, height 0.638945 V: 0.193197, 0.286875
+  - width 0.2 ns, height 0.678857 V: 0.193197, 0.286875
+  - width 0.2 ns, height 0.718769 V: 0.193197, 0.286875
+  - width 0.2 ns, height 0.758682 V: 0.193197, 0.286875
+  - width 0.2 ns, height 0.778638 V: 0.193197, 0.286875
+  - width 0.2 ns, height 0.788616 V: 0.193197, 0.286875
+  - width 0.2 ns, height 0.798594 V: 0.286875
+  - width 0.275 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.275 ns, height 0.319648 V: every load from 0.146358 to the last, 0.286875
+  - width 0.275 ns, height 0.479297 V: 0.193197, 0.286875
+  - width 0.275 ns, height 0.638945 V: 0.193197, 0.286875
+  - width 0.275 ns, height 0.678857 V: 0.193197, 0.286875
+  - width 0.275 ns, height 0.718769 V: 0.193197, 0.286875
+  - width 0.275 ns, height 0.758682 V: 0.286875
+  - width 0.35 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.35 ns, height 0.319648 V: 0.193197, 0.286875
+  - width 0.35 ns, height 0.479297 V: 0.193197, 0.286875
+  - width 0.35 ns, height 0.638945 V: 0.286875
+  - width 0.35 ns, height 0.678857 V: 0.286875
+  - width 0.35 ns, height 0.718769 V: 0.286875
+  - width 0.4125 ns, height 0.16 V: every load from 0.122939 to the last, 0.286875
+  - width 0.4125 ns, height 0.319648 V: 0.193197, 0.286875
+  - width 0.4125 ns, height 0.479297 V: 0.193197, 0.286875
+  - width 0.4125 ns, height 0.638945 V: 0.286875
+  - width 0.4125 ns, height 0.678857 V: 0.286875
+  - width 0.4125 ns, height 0.718769 V: 0.286875
+  - width 0.475 ns, height 0.16 V: every load from 0.122939 to the last, 0.286875
+  - width 0.475 ns, height 0.319648 V: 0.193197, 0.286875
+  - width 0.475 ns, height 0.479297 V: 0.286875
+  - width 0.475 ns, height 0.638945 V: 0.286875
+  - width 0.475 ns, height 0.678857 V: 0.286875
+  - width 0.475 ns, height 0.718769 V: 0.286875
+  - width 0.6 ns, height 0.16 V: every load from 0.122939 to the last, 0.286875
+  - width 0.6 ns, height 0.319648 V: 0.193197, 0.286875
+  - width 0.6 ns, height 0.479297 V: 0.286875
+  - width 0.6 ns, height 0.638945 V: 0.286875
+  - width 0.6 ns, height 0.678857 V: 0.286875
+  - width 0.8 ns, height 0.16 V: every load from 0.122939 to the last, 0.286875
+  - width 0.8 ns, height 0.319648 V: 0.286875
+  - width 0.8 ns, height 0.479297 V: 0.286875
+  - width 0.8 ns, height 0.638945 V: 0.286875
+  - width 1 ns, height 0.16 V: every load from 0.122939 to the last, 0.286875
+  - width 1 ns, height 0.319648 V: 0.286875
+  - width 1 ns, height 0.479297 V: 0.286875
+- ss_125C_1v60 o21ai_2 A2 propagated_noise_width_high: 605 of 3520 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.02 ns, height 0.367334 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.02 ns, height 0.574668 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.02 ns, height 0.782002 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.02 ns, height 0.833835 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.02 ns, height 0.859752 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.02 ns, height 0.885669 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.02 ns, height 0.911586 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.02 ns, height 0.937502 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.02 ns, height 0.989336 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.03 ns, height 0.16 V: every load from 0.028887 to the last, 0.286875
+  - width 0.03 ns, height 0.367334 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.03 ns, height 0.574668 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.03 ns, height 0.782002 V: every load from 0.058897 to the last, 0.286875
+  - width 0.03 ns, height 0.833835 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.03 ns, height 0.859752 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.03 ns, height 0.885669 V: every load from 0.099519 to the last, 0.286875
+  - width 0.03 ns, height 0.911586 V: every load from 0.099519 to the last, 0.286875
+  - width 0.03 ns, height 0.937502 V: every load from 0.099519 to the last, 0.286875
+  - width 0.03 ns, height 0.989336 V: every load from 0.099519 to the last, 0.286875
+  - width 0.04 ns, height 0.16 V: every load from 0.028887 to the last, 0.286875
+  - width 0.04 ns, height 0.367334 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.04 ns, height 0.574668 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.04 ns, height 0.782002 V: every load from 0.099519 to the last, 0.286875
+  - width 0.04 ns, height 0.833835 V: every load from 0.099519 to the last, 0.286875
+  - width 0.04 ns, height 0.859752 V: every load from 0.099519 to the last, 0.286875
+  - width 0.04 ns, height 0.885669 V: every load from 0.099519 to the last, 0.286875
+  - width 0.04 ns, height 0.911586 V: every load from 0.122939 to the last, 0.286875
+  - width 0.04 ns, height 0.937502 V: every load from 0.122939 to the last, 0.286875
+  - width 0.04 ns, height 0.989336 V: 0.193197, 0.286875
+  - width 0.055 ns, height 0.16 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.055 ns, height 0.367334 V: every load from 0.058897 to the last, 0.286875
+  - width 0.055 ns, height 0.574668 V: every load from 0.099519 to the last, 0.286875
+  - width 0.055 ns, height 0.782002 V: every load from 0.099519 to the last, 0.286875
+  - width 0.055 ns, height 0.833835 V: every load from 0.122939 to the last, 0.286875
+  - width 0.055 ns, height 0.859752 V: every load from 0.122939 to the last, 0.286875
+  - width 0.055 ns, height 0.885669 V: every load from 0.146358 to the last, 0.286875
+  - width 0.055 ns, height 0.911586 V: 0.193197, 0.286875
+  - width 0.055 ns, height 0.937502 V: 0.193197, 0.286875
+  - width 0.055 ns, height 0.989336 V: 0.286875
+  - width 0.07 ns, height 0.16 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.07 ns, height 0.367334 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.07 ns, height 0.574668 V: every load from 0.099519 to the last, 0.286875
+  - width 0.07 ns, height 0.782002 V: every load from 0.122939 to the last, 0.286875
+  - width 0.07 ns, height 0.833835 V: every load from 0.146358 to the last, 0.286875
+  - width 0.07 ns, height 0.859752 V: 0.193197, 0.286875
+  - width 0.07 ns, height 0.885669 V: 0.193197, 0.286875
+  - width 0.07 ns, height 0.911586 V: 0.286875
+  - width 0.07 ns, height 0.937502 V: 0.286875
+  - width 0.095 ns, height 0.16 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.095 ns, height 0.367334 V: every load from 0.099519 to the last, 0.286875
+  - width 0.095 ns, height 0.574668 V: every load from 0.099519 to the last, 0.286875
+  - width 0.095 ns, height 0.782002 V: every load from 0.146358 to the last, 0.286875
+  - width 0.095 ns, height 0.833835 V: 0.193197, 0.286875
+  - width 0.095 ns, height 0.859752 V: 0.286875
+  - width 0.095 ns, height 0.885669 V: 0.286875
+  - width 0.095 ns, height 0.911586 V: 0.286875
+  - width 0.12 ns, height 0.16 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.12 ns, height 0.367334 V: every load from 0.099519 to the last, 0.286875
+  - width 0.12 ns, height 0.574668 V: every load from 0.122939 to the last, 0.286875
+  - width 0.12 ns, height 0.782002 V: 0.193197, 0.286875
+  - width 0.12 ns, height 0.833835 V: 0.286875
+  - width 0.12 ns, height 0.859752 V: 0.286875
+  - width 0.16 ns, height 0.16 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.16 ns, height 0.367334 V: every load from 0.099519 to the last, 0.286875
+  - width 0.16 ns, height 0.574668 V: every load from 0.122939 to the last, 0.286875
+  - width 0.16 ns, height 0.782002 V: 0.286875
+  - width 0.16 ns, height 0.833835 V: 0.286875
+  - width 0.2 ns, height 0.16 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.2 ns, height 0.367334 V: every load from 0.099519 to the last, 0.286875
+  - width 0.2 ns, height 0.574668 V: every load from 0.146358 to the last, 0.286875
+  - width 0.2 ns, height 0.782002 V: 0.286875
+  - width 0.275 ns, height 0.16 V: every load from 0.00611018 to the last, 0.286875
+  - width 0.275 ns, height 0.367334 V: every load from 0.099519 to the last, 0.286875
+  - width 0.275 ns, height 0.574668 V: every load from 0.146358 to the last, 0.286875
+  - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.35 ns, height 0.367334 V: every load from 0.099519 to the last, 0.286875
+  - width 0.35 ns, height 0.574668 V: 0.193197, 0.286875
+  - width 0.4125 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.4125 ns, height 0.367334 V: every load from 0.099519 to the last, 0.286875
+  - width 0.4125 ns, height 0.574668 V: 0.193197, 0.286875
+  - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.475 ns, height 0.367334 V: every load from 0.099519 to the last, 0.286875
+  - width 0.475 ns, height 0.574668 V: 0.193197, 0.286875
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.6 ns, height 0.367334 V: every load from 0.058897 to the last, 0.286875
+  - width 0.6 ns, height 0.574668 V: 0.193197, 0.286875
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.8 ns, height 0.367334 V: every load from 0.0176133 to the last, 0.286875
+  - width 0.8 ns, height 0.574668 V: 0.193197, 0.286875
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 1 ns, height 0.367334 V: every load from 0.0005 to the last, 0.286875
+  - width 1 ns, height 0.574668 V: every load from 0.146358 to the last, 0.286875
+- ss_125C_1v60 o21ai_2 A2 propagated_noise_width_below_low: 8 of 1760 entries,
+  - width 0.02 ns, height 0.16 V: 0.286875
+  - width 0.03 ns, height 0.16 V: 0.286875
+  - width 0.35 ns, height 0.16 V: 0.286875
+  - width 0.4125 ns, height 0.16 V: 0.286875
+  - width 0.475 ns, height 0.16 V: 0.286875
+  - width 0.6 ns, height 0.16 V: 0.286875
+  - width 0.8 ns, height 0.16 V: 0.286875
+  - width 1 ns, height 0.16 V: 0.286875
+- ss_125C_1v60 o21ai_2 A2 propagated_noise_width_above_high: 273 of 1760 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.02 ns, height 0.5 V: 0.286875
+  - width 0.03 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.03 ns, height 0.5 V: 0.286875
+  - width 0.04 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.04 ns, height 0.5 V: 0.286875
+  - width 0.055 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.055 ns, height 0.5 V: 0.286875
+  - width 0.07 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.07 ns, height 0.5 V: 0.286875
+  - width 0.095 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.095 ns, height 0.5 V: 0.286875
+  - width 0.12 ns, height 0.16 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.12 ns, height 0.5 V: 0.286875
+  - width 0.16 ns, height 0.16 V: every load from 0.058897 to the last, 0.286875
+  - width 0.16 ns, height 0.5 V: 0.286875
+  - width 0.2 ns, height 0.16 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.2 ns, height 0.5 V: 0.286875
+  - width 0.275 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.275 ns, height 0.5 V: 0.286875
+  - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.35 ns, height 0.5 V: 0.286875
+  - width 0.4125 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.4125 ns, height 0.5 V: 0.193197, 0.286875
+  - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.475 ns, height 0.5 V: 0.193197, 0.286875
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.6 ns, height 0.5 V: every load from 0.122939 to the last, 0.286875
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.8 ns, height 0.5 V: every load from 0.0005 to the last, 0.286875
+  - width 0.8 ns, height 0.84 V: 0.286875
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 1 ns, height 0.5 V: every load from 0.0005 to the last, 0.286875
+  - width 1 ns, height 0.84 V: every load from 0.146358 to the last, 0.286875
 - ss_125C_1v60 o21ai_2 B1 propagated_noise_width_low: 555 of 3990 entries,
   - width 0.02 ns, height 0.16 V: every load from 0.0426482 to the last, 0.286875
   - width 0.02 ns, height 0.314639 V: every load from 0.0507726 to the last, 0.286875
@@ -603,238 +1636,949 @@ A bump lower than 1 mV, or with fewer than five time steps above its half height
   - width 0.6 ns, height 0.16 V: every load from 0.0670214 to the last, 0.286875
   - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
   - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
-- ss_125C_1v60 o21ai_2 A2 propagated_noise_width_low: 463 of 3520 entries,
-  - width 0.02 ns, height 0.16 V: every load from 0.028887 to the last, 0.286875
-  - width 0.02 ns, height 0.319648 V: every load from 0.0507726 to the last, 0.286875
-  - width 0.02 ns, height 0.479297 V: every load from 0.0670214 to the last, 0.286875
-  - width 0.02 ns, height 0.638945 V: every load from 0.099519 to the last, 0.286875
-  - width 0.02 ns, height 0.678857 V: every load from 0.099519 to the last, 0.286875
-  - width 0.02 ns, height 0.718769 V: every load from 0.099519 to the last, 0.286875
-  - width 0.02 ns, height 0.758682 V: every load from 0.122939 to the last, 0.286875
-  - width 0.02 ns, height 0.778638 V: every load from 0.122939 to the last, 0.286875
-  - width 0.02 ns, height 0.788616 V: every load from 0.122939 to the last, 0.286875
-  - width 0.02 ns, height 0.798594 V: every load from 0.122939 to the last, 0.286875
-  - width 0.03 ns, height 0.16 V: every load from 0.0345238 to the last, 0.286875
-  - width 0.03 ns, height 0.319648 V: every load from 0.058897 to the last, 0.286875
-  - width 0.03 ns, height 0.479297 V: every load from 0.099519 to the last, 0.286875
-  - width 0.03 ns, height 0.638945 V: every load from 0.099519 to the last, 0.286875
-  - width 0.03 ns, height 0.678857 V: every load from 0.099519 to the last, 0.286875
-  - width 0.03 ns, height 0.718769 V: every load from 0.099519 to the last, 0.286875
-  - width 0.03 ns, height 0.758682 V: every load from 0.122939 to the last, 0.286875
-  - width 0.03 ns, height 0.778638 V: every load from 0.122939 to the last, 0.286875
-  - width 0.03 ns, height 0.788616 V: every load from 0.122939 to the last, 0.286875
-  - width 0.03 ns, height 0.798594 V: every load from 0.122939 to the last, 0.286875
-  - width 0.04 ns, height 0.16 V: every load from 0.0426482 to the last, 0.286875
-  - width 0.04 ns, height 0.319648 V: every load from 0.058897 to the last, 0.286875
-  - width 0.04 ns, height 0.479297 V: every load from 0.099519 to the last, 0.286875
-  - width 0.04 ns, height 0.638945 V: every load from 0.099519 to the last, 0.286875
-  - width 0.04 ns, height 0.678857 V: every load from 0.099519 to the last, 0.286875
-  - width 0.04 ns, height 0.718769 V: every load from 0.122939 to the last, 0.286875
-  - width 0.04 ns, height 0.758682 V: every load from 0.122939 to the last, 0.286875
-  - width 0.04 ns, height 0.778638 V: every load from 0.122939 to the last, 0.286875
-  - width 0.04 ns, height 0.788616 V: every load from 0.122939 to the last, 0.286875
-  - width 0.04 ns, height 0.798594 V: every load from 0.122939 to the last, 0.286875
-  - width 0.055 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
-  - width 0.055 ns, height 0.319648 V: every load from 0.0670214 to the last, 0.286875
-  - width 0.055 ns, height 0.479297 V: every load from 0.099519 to the last, 0.286875
-  - width 0.055 ns, height 0.638945 V: every load from 0.099519 to the last, 0.286875
-  - width 0.055 ns, height 0.678857 V: every load from 0.122939 to the last, 0.286875
-  - width 0.055 ns, height 0.718769 V: every load from 0.122939 to the last, 0.286875
-  - width 0.055 ns, height 0.758682 V: every load from 0.122939 to the last, 0.286875
-  - width 0.055 ns, height 0.778638 V: every load from 0.122939 to the last, 0.286875
-  - width 0.055 ns, height 0.788616 V: every load from 0.122939 to the last, 0.286875
-  - width 0.055 ns, height 0.798594 V: every load from 0.122939 to the last, 0.286875
-  - width 0.07 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
-  - width 0.07 ns, height 0.319648 V: every load from 0.099519 to the last, 0.286875
-  - width 0.07 ns, height 0.479297 V: every load from 0.099519 to the last, 0.286875
-  - width 0.07 ns, height 0.638945 V: every load from 0.122939 to the last, 0.286875
-  - width 0.07 ns, height 0.678857 V: every load from 0.122939 to the last, 0.286875
-  - width 0.07 ns, height 0.718769 V: every load from 0.122939 to the last, 0.286875
-  - width 0.07 ns, height 0.758682 V: every load from 0.122939 to the last, 0.286875
-  - width 0.07 ns, height 0.778638 V: every load from 0.122939 to the last, 0.286875
-  - width 0.07 ns, height 0.788616 V: every load from 0.122939 to the last, 0.286875
-  - width 0.07 ns, height 0.798594 V: every load from 0.122939 to the last, 0.286875
-  - width 0.095 ns, height 0.16 V: every load from 0.058897 to the last, 0.286875
-  - width 0.095 ns, height 0.319648 V: every load from 0.099519 to the last, 0.286875
-  - width 0.095 ns, height 0.479297 V: every load from 0.122939 to the last, 0.286875
-  - width 0.095 ns, height 0.638945 V: every load from 0.122939 to the last, 0.286875
-  - width 0.095 ns, height 0.678857 V: every load from 0.122939 to the last, 0.286875
-  - width 0.095 ns, height 0.718769 V: every load from 0.122939 to the last, 0.286875
-  - width 0.095 ns, height 0.758682 V: every load from 0.122939 to the last, 0.286875
-  - width 0.095 ns, height 0.778638 V: every load from 0.122939 to the last, 0.286875
-  - width 0.095 ns, height 0.788616 V: every load from 0.122939 to the last, 0.286875
-  - width 0.095 ns, height 0.798594 V: every load from 0.122939 to the last, 0.286875
-  - width 0.12 ns, height 0.16 V: every load from 0.0670214 to the last, 0.286875
-  - width 0.12 ns, height 0.319648 V: every load from 0.099519 to the last, 0.286875
-  - width 0.12 ns, height 0.479297 V: every load from 0.122939 to the last, 0.286875
-  - width 0.12 ns, height 0.638945 V: every load from 0.146358 to the last, 0.286875
-  - width 0.12 ns, height 0.678857 V: every load from 0.146358 to the last, 0.286875
-  - width 0.12 ns, height 0.718769 V: every load from 0.146358 to the last, 0.286875
-  - width 0.12 ns, height 0.758682 V: every load from 0.146358 to the last, 0.286875
-  - width 0.12 ns, height 0.778638 V: every load from 0.146358 to the last, 0.286875
-  - width 0.12 ns, height 0.788616 V: every load from 0.146358 to the last, 0.286875
-  - width 0.12 ns, height 0.798594 V: every load from 0.146358 to the last, 0.286875
-  - width 0.16 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
-  - width 0.16 ns, height 0.319648 V: every load from 0.122939 to the last, 0.286875
-  - width 0.16 ns, height 0.479297 V: every load from 0.146358 to the last, 0.286875
-  - width 0.16 ns, height 0.638945 V: every load from 0.146358 to the last, 0.286875
-  - width 0.16 ns, height 0.678857 V: every load from 0.146358 to the last, 0.286875
-  - width 0.16 ns, height 0.718769 V: every load from 0.146358 to the last, 0.286875
-  - width 0.16 ns, height 0.758682 V: every load from 0.146358 to the last, 0.286875
-  - width 0.16 ns, height 0.778638 V: every load from 0.146358 to the last, 0.286875
-  - width 0.16 ns, height 0.788616 V: every load from 0.146358 to the last, 0.286875
-  - width 0.16 ns, height 0.798594 V: 0.193197, 0.286875
-  - width 0.2 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
-  - width 0.2 ns, height 0.319648 V: every load from 0.122939 to the last, 0.286875
-  - width 0.2 ns, height 0.479297 V: every load from 0.146358 to the last, 0.286875
-  - width 0.2 ns, height 0.638945 V: 0.193197, 0.286875
-  - width 0.2 ns, height 0.678857 V: 0.193197, 0.286875
-  - width 0.2 ns, height 0.718769 V: 0.193197, 0.286875
-  - width 0.2 ns, height 0.758682 V: 0.193197, 0.286875
-  - width 0.2 ns, height 0.778638 V: 0.193197, 0.286875
-  - width 0.2 ns, height 0.788616 V: 0.193197, 0.286875
-  - width 0.2 ns, height 0.798594 V: 0.286875
-  - width 0.275 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
-  - width 0.275 ns, height 0.319648 V: every load from 0.146358 to the last, 0.286875
-  - width 0.275 ns, height 0.479297 V: 0.193197, 0.286875
-  - width 0.275 ns, height 0.638945 V: 0.193197, 0.286875
-  - width 0.275 ns, height 0.678857 V: 0.193197, 0.286875
-  - width 0.275 ns, height 0.718769 V: 0.193197, 0.286875
-  - width 0.275 ns, height 0.758682 V: 0.286875
-  - width 0.35 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
-  - width 0.35 ns, height 0.319648 V: 0.193197, 0.286875
-  - width 0.35 ns, height 0.479297 V: 0.193197, 0.286875
-  - width 0.35 ns, height 0.638945 V: 0.286875
-  - width 0.35 ns, height 0.678857 V: 0.286875
-  - width 0.35 ns, height 0.718769 V: 0.286875
-  - width 0.4125 ns, height 0.16 V: every load from 0.122939 to the last, 0.286875
-  - width 0.4125 ns, height 0.319648 V: 0.193197, 0.286875
-  - width 0.4125 ns, height 0.479297 V: 0.193197, 0.286875
-  - width 0.4125 ns, height 0.638945 V: 0.286875
-  - width 0.4125 ns, height 0.678857 V: 0.286875
-  - width 0.4125 ns, height 0.718769 V: 0.286875
-  - width 0.475 ns, height 0.16 V: every load from 0.122939 to the last, 0.286875
-  - width 0.475 ns, height 0.319648 V: 0.193197, 0.286875
-  - width 0.475 ns, height 0.479297 V: 0.286875
-  - width 0.475 ns, height 0.638945 V: 0.286875
-  - width 0.475 ns, height 0.678857 V: 0.286875
-  - width 0.475 ns, height 0.718769 V: 0.286875
-  - width 0.6 ns, height 0.16 V: every load from 0.122939 to the last, 0.286875
-  - width 0.6 ns, height 0.319648 V: 0.193197, 0.286875
-  - width 0.6 ns, height 0.479297 V: 0.286875
-  - width 0.6 ns, height 0.638945 V: 0.286875
-  - width 0.6 ns, height 0.678857 V: 0.286875
-  - width 0.8 ns, height 0.16 V: every load from 0.122939 to the last, 0.286875
-  - width 0.8 ns, height 0.319648 V: 0.286875
-  - width 0.8 ns, height 0.479297 V: 0.286875
-  - width 0.8 ns, height 0.638945 V: 0.286875
-  - width 1 ns, height 0.16 V: every load from 0.122939 to the last, 0.286875
-  - width 1 ns, height 0.319648 V: 0.286875
-  - width 1 ns, height 0.479297 V: 0.286875
-- ss_125C_1v60 o21ai_2 A2 propagated_noise_width_high: 605 of 3520 entries,
-  - width 0.02 ns, height 0.16 V: every load from 0.0232502 to the last, 0.286875
-  - width 0.02 ns, height 0.367334 V: every load from 0.0345238 to the last, 0.286875
-  - width 0.02 ns, height 0.574668 V: every load from 0.0426482 to the last, 0.286875
-  - width 0.02 ns, height 0.782002 V: every load from 0.0426482 to the last, 0.286875
-  - width 0.02 ns, height 0.833835 V: every load from 0.0426482 to the last, 0.286875
-  - width 0.02 ns, height 0.859752 V: every load from 0.0426482 to the last, 0.286875
-  - width 0.02 ns, height 0.885669 V: every load from 0.0426482 to the last, 0.286875
-  - width 0.02 ns, height 0.911586 V: every load from 0.0426482 to the last, 0.286875
-  - width 0.02 ns, height 0.937502 V: every load from 0.0507726 to the last, 0.286875
-  - width 0.02 ns, height 0.989336 V: every load from 0.0507726 to the last, 0.286875
-  - width 0.03 ns, height 0.16 V: every load from 0.028887 to the last, 0.286875
-  - width 0.03 ns, height 0.367334 V: every load from 0.0426482 to the last, 0.286875
-  - width 0.03 ns, height 0.574668 V: every load from 0.0507726 to the last, 0.286875
-  - width 0.03 ns, height 0.782002 V: every load from 0.058897 to the last, 0.286875
-  - width 0.03 ns, height 0.833835 V: every load from 0.0670214 to the last, 0.286875
-  - width 0.03 ns, height 0.859752 V: every load from 0.0670214 to the last, 0.286875
-  - width 0.03 ns, height 0.885669 V: every load from 0.099519 to the last, 0.286875
-  - width 0.03 ns, height 0.911586 V: every load from 0.099519 to the last, 0.286875
-  - width 0.03 ns, height 0.937502 V: every load from 0.099519 to the last, 0.286875
-  - width 0.03 ns, height 0.989336 V: every load from 0.099519 to the last, 0.286875
-  - width 0.04 ns, height 0.16 V: every load from 0.028887 to the last, 0.286875
-  - width 0.04 ns, height 0.367334 V: every load from 0.0507726 to the last, 0.286875
-  - width 0.04 ns, height 0.574668 V: every load from 0.0670214 to the last, 0.286875
-  - width 0.04 ns, height 0.782002 V: every load from 0.099519 to the last, 0.286875
-  - width 0.04 ns, height 0.833835 V: every load from 0.099519 to the last, 0.286875
-  - width 0.04 ns, height 0.859752 V: every load from 0.099519 to the last, 0.286875
-  - width 0.04 ns, height 0.885669 V: every load from 0.099519 to the last, 0.286875
-  - width 0.04 ns, height 0.911586 V: every load from 0.122939 to the last, 0.286875
-  - width 0.04 ns, height 0.937502 V: every load from 0.122939 to the last, 0.286875
-  - width 0.04 ns, height 0.989336 V: 0.193197, 0.286875
-  - width 0.055 ns, height 0.16 V: every load from 0.0345238 to the last, 0.286875
-  - width 0.055 ns, height 0.367334 V: every load from 0.058897 to the last, 0.286875
-  - width 0.055 ns, height 0.574668 V: every load from 0.099519 to the last, 0.286875
-  - width 0.055 ns, height 0.782002 V: every load from 0.099519 to the last, 0.286875
-  - width 0.055 ns, height 0.833835 V: every load from 0.122939 to the last, 0.286875
-  - width 0.055 ns, height 0.859752 V: every load from 0.122939 to the last, 0.286875
-  - width 0.055 ns, height 0.885669 V: every load from 0.146358 to the last, 0.286875
-  - width 0.055 ns, height 0.911586 V: 0.193197, 0.286875
-  - width 0.055 ns, height 0.937502 V: 0.193197, 0.286875
-  - width 0.055 ns, height 0.989336 V: 0.286875
-  - width 0.07 ns, height 0.16 V: every load from 0.0345238 to the last, 0.286875
-  - width 0.07 ns, height 0.367334 V: every load from 0.0670214 to the last, 0.286875
-  - width 0.07 ns, height 0.574668 V: every load from 0.099519 to the last, 0.286875
-  - width 0.07 ns, height 0.782002 V: every load from 0.122939 to the last, 0.286875
-  - width 0.07 ns, height 0.833835 V: every load from 0.146358 to the last, 0.286875
-  - width 0.07 ns, height 0.859752 V: 0.193197, 0.286875
-  - width 0.07 ns, height 0.885669 V: 0.193197, 0.286875
-  - width 0.07 ns, height 0.911586 V: 0.286875
-  - width 0.07 ns, height 0.937502 V: 0.286875
-  - width 0.095 ns, height 0.16 V: every load from 0.0426482 to the last, 0.286875
-  - width 0.095 ns, height 0.367334 V: every load from 0.099519 to the last, 0.286875
-  - width 0.095 ns, height 0.574668 V: every load from 0.099519 to the last, 0.286875
-  - width 0.095 ns, height 0.782002 V: every load from 0.146358 to the last, 0.286875
-  - width 0.095 ns, height 0.833835 V: 0.193197, 0.286875
-  - width 0.095 ns, height 0.859752 V: 0.286875
-  - width 0.095 ns, height 0.885669 V: 0.286875
-  - width 0.095 ns, height 0.911586 V: 0.286875
-  - width 0.12 ns, height 0.16 V: every load from 0.0426482 to the last, 0.286875
-  - width 0.12 ns, height 0.367334 V: every load from 0.099519 to the last, 0.286875
-  - width 0.12 ns, height 0.574668 V: every load from 0.122939 to the last, 0.286875
-  - width 0.12 ns, height 0.782002 V: 0.193197, 0.286875
-  - width 0.12 ns, height 0.833835 V: 0.286875
-  - width 0.12 ns, height 0.859752 V: 0.286875
-  - width 0.16 ns, height 0.16 V: every load from 0.0426482 to the last, 0.286875
-  - width 0.16 ns, height 0.367334 V: every load from 0.099519 to the last, 0.286875
-  - width 0.16 ns, height 0.574668 V: every load from 0.122939 to the last, 0.286875
-  - width 0.16 ns, height 0.782002 V: 0.286875
-  - width 0.16 ns, height 0.833835 V: 0.286875
-  - width 0.2 ns, height 0.16 V: every load from 0.0426482 to the last, 0.286875
-  - width 0.2 ns, height 0.367334 V: every load from 0.099519 to the last, 0.286875
-  - width 0.2 ns, height 0.574668 V: every load from 0.146358 to the last, 0.286875
-  - width 0.2 ns, height 0.782002 V: 0.286875
-  - width 0.275 ns, height 0.16 V: every load from 0.00611018 to the last, 0.286875
-  - width 0.275 ns, height 0.367334 V: every load from 0.099519 to the last, 0.286875
-  - width 0.275 ns, height 0.574668 V: every load from 0.146358 to the last, 0.286875
-  - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
-  - width 0.35 ns, height 0.367334 V: every load from 0.099519 to the last, 0.286875
-  - width 0.35 ns, height 0.574668 V: 0.193197, 0.286875
-  - width 0.4125 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
-  - width 0.4125 ns, height 0.367334 V: every load from 0.099519 to the last, 0.286875
-  - width 0.4125 ns, height 0.574668 V: 0.193197, 0.286875
-  - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
-  - width 0.475 ns, height 0.367334 V: every load from 0.099519 to the last, 0.286875
-  - width 0.475 ns, height 0.574668 V: 0.193197, 0.286875
-  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
-  - width 0.6 ns, height 0.367334 V: every load from 0.058897 to the last, 0.286875
-  - width 0.6 ns, height 0.574668 V: 0.193197, 0.286875
+- ss_125C_1v60 buf_8 A propagated_noise_width_low: 1797 of 2100 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.05 to the last, 5
+  - width 0.02 ns, height 0.342471 V: every load from 0.163799 to the last, 5
+  - width 0.02 ns, height 0.524941 V: every load from 0.2849 to the last, 5
+  - width 0.02 ns, height 0.707412 V: every load from 0.443364 to the last, 5
+  - width 0.02 ns, height 0.889883 V: every load from 0.549007 to the last, 5
+  - width 0.04 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.04 ns, height 0.342471 V: every load from 0.05 to the last, 5
+  - width 0.04 ns, height 0.524941 V: every load from 0.186559 to the last, 5
+  - width 0.04 ns, height 0.707412 V: every load from 0.2849 to the last, 5
+  - width 0.04 ns, height 0.889883 V: every load from 0.443364 to the last, 5
+  - width 0.07 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.07 ns, height 0.342471 V: every load from 0.0005 to the last, 5
+  - width 0.07 ns, height 0.524941 V: every load from 0.05 to the last, 5
+  - width 0.07 ns, height 0.707412 V: every load from 0.11828 to the last, 5
+  - width 0.07 ns, height 0.889883 V: every load from 0.209319 to the last, 5
+  - width 0.095 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.095 ns, height 0.342471 V: every load from 0.0005 to the last, 5
+  - width 0.095 ns, height 0.524941 V: every load from 0.0107722 to the last, 5
+  - width 0.095 ns, height 0.707412 V: every load from 0.05 to the last, 5
+  - width 0.095 ns, height 0.889883 V: every load from 0.0955198 to the last, 5
+  - width 0.12 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.12 ns, height 0.342471 V: every load from 0.0005 to the last, 5
+  - width 0.12 ns, height 0.524941 V: every load from 0.0005 to the last, 5
+  - width 0.12 ns, height 0.707412 V: every load from 0.0107722 to the last, 5
+  - width 0.12 ns, height 0.889883 V: every load from 0.0955198 to the last, 5
+  - width 0.16 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.16 ns, height 0.342471 V: every load from 0.0005 to the last, 5
+  - width 0.16 ns, height 0.524941 V: every load from 0.0005 to the last, 5
+  - width 0.16 ns, height 0.707412 V: every load from 0.0005 to the last, 5
+  - width 0.16 ns, height 0.889883 V: every load from 0.11828 to the last, 5
+  - width 0.18 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.18 ns, height 0.342471 V: every load from 0.0005 to the last, 5
+  - width 0.18 ns, height 0.524941 V: every load from 0.0005 to the last, 5
+  - width 0.18 ns, height 0.707412 V: every load from 0.0005 to the last, 5
+  - width 0.18 ns, height 0.889883 V: every load from 0.11828 to the last, 5
+  - width 0.2 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.2 ns, height 0.342471 V: every load from 0.0005 to the last, 5
+  - width 0.2 ns, height 0.524941 V: every load from 0.0005 to the last, 5
+  - width 0.2 ns, height 0.707412 V: every load from 0.0005 to the last, 5
+  - width 0.2 ns, height 0.889883 V: every load from 0.11828 to the last, 5
+  - width 0.2375 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.2375 ns, height 0.342471 V: every load from 0.0005 to the last, 5
+  - width 0.2375 ns, height 0.524941 V: every load from 0.0005 to the last, 5
+  - width 0.2375 ns, height 0.707412 V: every load from 0.0005 to the last, 5
+  - width 0.2375 ns, height 0.889883 V: every load from 0.186559 to the last, 5
+  - width 0.275 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.275 ns, height 0.342471 V: every load from 0.0005 to the last, 5
+  - width 0.275 ns, height 0.524941 V: every load from 0.0005 to the last, 5
+  - width 0.275 ns, height 0.707412 V: every load from 0.0005 to the last, 5
+  - width 0.275 ns, height 0.889883 V: every load from 0.232079 to the last, 5
+  - width 0.3125 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 0.342471 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 0.524941 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 0.707412 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 0.889883 V: every load from 0.2849 to the last, 5
+  - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 0.342471 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 0.524941 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 0.707412 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 0.889883 V: every load from 0.337722 to the last, 5
+  - width 0.4125 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 0.342471 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 0.524941 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 0.707412 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 0.889883 V: every load from 0.443364 to the last, 5
+  - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 0.342471 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 0.524941 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 0.707412 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 0.889883 V: every load from 0.549007 to the last, 5
+  - width 0.5375 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 0.342471 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 0.524941 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 0.707412 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 0.889883 V: every load from 0.601828 to the last, 5
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 0.342471 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 0.524941 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 0.707412 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 0.889883 V: every load from 0.654649 to the last, 5
+  - width 0.7 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.342471 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.524941 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.707412 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.889883 V: every load from 0.760292 to the last, 5
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.342471 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.524941 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.707412 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.889883 V: every load from 0.865935 to the last, 5
+  - width 0.9 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.342471 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.524941 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.707412 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.889883 V: 1.07722, 5
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.342471 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.524941 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.707412 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.889883 V: 5
+- ss_125C_1v60 buf_8 A propagated_noise_width_high: 1740 of 2100 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.05 to the last, 5
+  - width 0.02 ns, height 0.383105 V: every load from 0.14104 to the last, 5
+  - width 0.02 ns, height 0.606211 V: every load from 0.2849 to the last, 5
+  - width 0.02 ns, height 0.829316 V: every load from 0.443364 to the last, 5
+  - width 0.02 ns, height 1.05242 V: every load from 0.601828 to the last, 5
+  - width 0.04 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.04 ns, height 0.383105 V: every load from 0.0955198 to the last, 5
+  - width 0.04 ns, height 0.606211 V: every load from 0.163799 to the last, 5
+  - width 0.04 ns, height 0.829316 V: every load from 0.337722 to the last, 5
+  - width 0.04 ns, height 1.05242 V: every load from 0.443364 to the last, 5
+  - width 0.07 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.07 ns, height 0.383105 V: every load from 0.0107722 to the last, 5
+  - width 0.07 ns, height 0.606211 V: every load from 0.0955198 to the last, 5
+  - width 0.07 ns, height 0.829316 V: every load from 0.186559 to the last, 5
+  - width 0.07 ns, height 1.05242 V: every load from 0.2849 to the last, 5
+  - width 0.095 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.095 ns, height 0.383105 V: every load from 0.0005 to the last, 5
+  - width 0.095 ns, height 0.606211 V: every load from 0.05 to the last, 5
+  - width 0.095 ns, height 0.829316 V: every load from 0.0955198 to the last, 5
+  - width 0.095 ns, height 1.05242 V: every load from 0.163799 to the last, 5
+  - width 0.12 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.12 ns, height 0.383105 V: every load from 0.0005 to the last, 5
+  - width 0.12 ns, height 0.606211 V: every load from 0.0107722 to the last, 5
+  - width 0.12 ns, height 0.829316 V: every load from 0.05 to the last, 5
+  - width 0.12 ns, height 1.05242 V: every load from 0.11828 to the last, 5
+  - width 0.16 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.16 ns, height 0.383105 V: every load from 0.0005 to the last, 5
+  - width 0.16 ns, height 0.606211 V: every load from 0.0005 to the last, 5
+  - width 0.16 ns, height 0.829316 V: every load from 0.05 to the last, 5
+  - width 0.16 ns, height 1.05242 V: every load from 0.14104 to the last, 5
+  - width 0.18 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.18 ns, height 0.383105 V: every load from 0.0005 to the last, 5
+  - width 0.18 ns, height 0.606211 V: every load from 0.0005 to the last, 5
+  - width 0.18 ns, height 0.829316 V: every load from 0.0107722 to the last, 5
+  - width 0.18 ns, height 1.05242 V: every load from 0.163799 to the last, 5
+  - width 0.2 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.2 ns, height 0.383105 V: every load from 0.0005 to the last, 5
+  - width 0.2 ns, height 0.606211 V: every load from 0.0005 to the last, 5
+  - width 0.2 ns, height 0.829316 V: every load from 0.0107722 to the last, 5
+  - width 0.2 ns, height 1.05242 V: every load from 0.186559 to the last, 5
+  - width 0.2375 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.2375 ns, height 0.383105 V: every load from 0.0005 to the last, 5
+  - width 0.2375 ns, height 0.606211 V: every load from 0.0005 to the last, 5
+  - width 0.2375 ns, height 0.829316 V: every load from 0.0005 to the last, 5
+  - width 0.2375 ns, height 1.05242 V: every load from 0.232079 to the last, 5
+  - width 0.275 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.275 ns, height 0.383105 V: every load from 0.0005 to the last, 5
+  - width 0.275 ns, height 0.606211 V: every load from 0.0005 to the last, 5
+  - width 0.275 ns, height 0.829316 V: every load from 0.0005 to the last, 5
+  - width 0.275 ns, height 1.05242 V: every load from 0.2849 to the last, 5
+  - width 0.3125 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 0.383105 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 0.606211 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 0.829316 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 1.05242 V: every load from 0.337722 to the last, 5
+  - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 0.383105 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 0.606211 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 0.829316 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 1.05242 V: every load from 0.443364 to the last, 5
+  - width 0.4125 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 0.383105 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 0.606211 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 0.829316 V: every load from 0.0107722 to the last, 5
+  - width 0.4125 ns, height 1.05242 V: every load from 0.443364 to the last, 5
+  - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 0.383105 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 0.606211 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 0.829316 V: every load from 0.05 to the last, 5
+  - width 0.475 ns, height 1.05242 V: every load from 0.549007 to the last, 5
+  - width 0.5375 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 0.383105 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 0.606211 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 0.829316 V: every load from 0.05 to the last, 5
+  - width 0.5375 ns, height 1.05242 V: every load from 0.549007 to the last, 5
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 0.383105 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 0.606211 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 0.829316 V: every load from 0.05 to the last, 5
+  - width 0.6 ns, height 1.05242 V: every load from 0.601828 to the last, 5
+  - width 0.7 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.383105 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.606211 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.829316 V: every load from 0.05 to the last, 5
+  - width 0.7 ns, height 1.05242 V: every load from 0.760292 to the last, 5
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.383105 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.606211 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.829316 V: every load from 0.05 to the last, 5
+  - width 0.8 ns, height 1.05242 V: every load from 0.865935 to the last, 5
+  - width 0.9 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.383105 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.606211 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.829316 V: every load from 0.05 to the last, 5
+  - width 0.9 ns, height 1.05242 V: 1.07722, 5
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.383105 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.606211 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.829316 V: every load from 0.05 to the last, 5
+  - width 1 ns, height 1.05242 V: 5
+- ss_125C_1v60 buf_8 A propagated_noise_width_below_low: 1850 of 2100 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.05 to the last, 5
+  - width 0.02 ns, height 0.5 V: every load from 0.186559 to the last, 5
+  - width 0.02 ns, height 0.84 V: every load from 0.2849 to the last, 5
+  - width 0.02 ns, height 1.18 V: every load from 0.443364 to the last, 5
+  - width 0.02 ns, height 1.52 V: every load from 0.549007 to the last, 5
+  - width 0.04 ns, height 0.16 V: every load from 0.0107722 to the last, 5
+  - width 0.04 ns, height 0.5 V: every load from 0.163799 to the last, 5
+  - width 0.04 ns, height 0.84 V: every load from 0.2849 to the last, 5
+  - width 0.04 ns, height 1.18 V: every load from 0.443364 to the last, 5
+  - width 0.04 ns, height 1.52 V: every load from 0.549007 to the last, 5
+  - width 0.07 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.07 ns, height 0.5 V: every load from 0.0955198 to the last, 5
+  - width 0.07 ns, height 0.84 V: every load from 0.163799 to the last, 5
+  - width 0.07 ns, height 1.18 V: every load from 0.232079 to the last, 5
+  - width 0.07 ns, height 1.52 V: every load from 0.337722 to the last, 5
+  - width 0.095 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.095 ns, height 0.5 V: every load from 0.05 to the last, 5
+  - width 0.095 ns, height 0.84 V: every load from 0.11828 to the last, 5
+  - width 0.095 ns, height 1.18 V: every load from 0.186559 to the last, 5
+  - width 0.095 ns, height 1.52 V: every load from 0.2849 to the last, 5
+  - width 0.12 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.12 ns, height 0.5 V: every load from 0.05 to the last, 5
+  - width 0.12 ns, height 0.84 V: every load from 0.0955198 to the last, 5
+  - width 0.12 ns, height 1.18 V: every load from 0.14104 to the last, 5
+  - width 0.12 ns, height 1.52 V: every load from 0.209319 to the last, 5
+  - width 0.16 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.16 ns, height 0.5 V: every load from 0.0107722 to the last, 5
+  - width 0.16 ns, height 0.84 V: every load from 0.05 to the last, 5
+  - width 0.16 ns, height 1.18 V: every load from 0.0955198 to the last, 5
+  - width 0.16 ns, height 1.52 V: every load from 0.14104 to the last, 5
+  - width 0.18 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.18 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.18 ns, height 0.84 V: every load from 0.05 to the last, 5
+  - width 0.18 ns, height 1.18 V: every load from 0.0955198 to the last, 5
+  - width 0.18 ns, height 1.52 V: every load from 0.14104 to the last, 5
+  - width 0.2 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.2 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.2 ns, height 0.84 V: every load from 0.05 to the last, 5
+  - width 0.2 ns, height 1.18 V: every load from 0.0955198 to the last, 5
+  - width 0.2 ns, height 1.52 V: every load from 0.11828 to the last, 5
+  - width 0.2375 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.2375 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.2375 ns, height 0.84 V: every load from 0.0107722 to the last, 5
+  - width 0.2375 ns, height 1.18 V: every load from 0.05 to the last, 5
+  - width 0.2375 ns, height 1.52 V: every load from 0.0955198 to the last, 5
+  - width 0.275 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.275 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.275 ns, height 0.84 V: every load from 0.00232079 to the last, 5
+  - width 0.275 ns, height 1.18 V: every load from 0.05 to the last, 5
+  - width 0.275 ns, height 1.52 V: every load from 0.05 to the last, 5
+  - width 0.3125 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 1.18 V: every load from 0.05 to the last, 5
+  - width 0.3125 ns, height 1.52 V: every load from 0.05 to the last, 5
+  - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 1.18 V: every load from 0.0107722 to the last, 5
+  - width 0.35 ns, height 1.52 V: every load from 0.05 to the last, 5
+  - width 0.4125 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 1.52 V: every load from 0.05 to the last, 5
+  - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 1.52 V: every load from 0.0107722 to the last, 5
+  - width 0.5375 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 1.52 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 1.52 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 1.52 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 1.52 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 1.52 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 1.52 V: every load from 0.0005 to the last, 5
+- ss_125C_1v60 buf_8 A propagated_noise_width_above_high: 1897 of 2100 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.05 to the last, 5
+  - width 0.02 ns, height 0.5 V: every load from 0.14104 to the last, 5
+  - width 0.02 ns, height 0.84 V: every load from 0.232079 to the last, 5
+  - width 0.02 ns, height 1.18 V: every load from 0.337722 to the last, 5
+  - width 0.02 ns, height 1.52 V: every load from 0.443364 to the last, 5
+  - width 0.04 ns, height 0.16 V: every load from 0.05 to the last, 5
+  - width 0.04 ns, height 0.5 V: every load from 0.0955198 to the last, 5
+  - width 0.04 ns, height 0.84 V: every load from 0.163799 to the last, 5
+  - width 0.04 ns, height 1.18 V: every load from 0.209319 to the last, 5
+  - width 0.04 ns, height 1.52 V: every load from 0.2849 to the last, 5
+  - width 0.07 ns, height 0.16 V: every load from 0.00232079 to the last, 5
+  - width 0.07 ns, height 0.5 V: every load from 0.05 to the last, 5
+  - width 0.07 ns, height 0.84 V: every load from 0.0955198 to the last, 5
+  - width 0.07 ns, height 1.18 V: every load from 0.14104 to the last, 5
+  - width 0.07 ns, height 1.52 V: every load from 0.163799 to the last, 5
+  - width 0.095 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.095 ns, height 0.5 V: every load from 0.05 to the last, 5
+  - width 0.095 ns, height 0.84 V: every load from 0.0955198 to the last, 5
+  - width 0.095 ns, height 1.18 V: every load from 0.0955198 to the last, 5
+  - width 0.095 ns, height 1.52 V: every load from 0.14104 to the last, 5
+  - width 0.12 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.12 ns, height 0.5 V: every load from 0.05 to the last, 5
+  - width 0.12 ns, height 0.84 V: every load from 0.0955198 to the last, 5
+  - width 0.12 ns, height 1.18 V: every load from 0.0955198 to the last, 5
+  - width 0.12 ns, height 1.52 V: every load from 0.11828 to the last, 5
+  - width 0.16 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.16 ns, height 0.5 V: every load from 0.0107722 to the last, 5
+  - width 0.16 ns, height 0.84 V: every load from 0.05 to the last, 5
+  - width 0.16 ns, height 1.18 V: every load from 0.0955198 to the last, 5
+  - width 0.16 ns, height 1.52 V: every load from 0.0955198 to the last, 5
+  - width 0.18 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.18 ns, height 0.5 V: every load from 0.00232079 to the last, 5
+  - width 0.18 ns, height 0.84 V: every load from 0.05 to the last, 5
+  - width 0.18 ns, height 1.18 V: every load from 0.05 to the last, 5
+  - width 0.18 ns, height 1.52 V: every load from 0.0955198 to the last, 5
+  - width 0.2 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.2 ns, height 0.5 V: every load from 0.00232079 to the last, 5
+  - width 0.2 ns, height 0.84 V: every load from 0.05 to the last, 5
+  - width 0.2 ns, height 1.18 V: every load from 0.05 to the last, 5
+  - width 0.2 ns, height 1.52 V: every load from 0.0955198 to the last, 5
+  - width 0.2375 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.2375 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.2375 ns, height 0.84 V: 0.0005, 0.05, 0.0955198, 0.11828, 0.14104, 0.163799, 0.186559, 0.209319, 0.232079, 0.2849, 0.337722, 0.443364, 0.549007, 0.601828, 0.654649, 0.760292, 0.865935, 1.07722, 5
+  - width 0.2375 ns, height 1.18 V: every load from 0.05 to the last, 5
+  - width 0.2375 ns, height 1.52 V: every load from 0.05 to the last, 5
+  - width 0.275 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.275 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.275 ns, height 0.84 V: every load from 0.00232079 to the last, 5
+  - width 0.275 ns, height 1.18 V: every load from 0.05 to the last, 5
+  - width 0.275 ns, height 1.52 V: every load from 0.05 to the last, 5
+  - width 0.3125 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 0.84 V: every load from 0.0107722 to the last, 5
+  - width 0.3125 ns, height 1.18 V: every load from 0.05 to the last, 5
+  - width 0.3125 ns, height 1.52 V: every load from 0.05 to the last, 5
+  - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 1.18 V: every load from 0.0107722 to the last, 5
+  - width 0.35 ns, height 1.52 V: every load from 0.05 to the last, 5
+  - width 0.4125 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 1.18 V: every load from 0.00232079 to the last, 5
+  - width 0.4125 ns, height 1.52 V: every load from 0.05 to the last, 5
+  - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 1.52 V: every load from 0.0107722 to the last, 5
+  - width 0.5375 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 1.52 V: every load from 0.0107722 to the last, 5
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 1.52 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 1.52 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 1.52 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 1.52 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 1.52 V: every load from 0.0005 to the last, 5
+- ss_150C_1v60 o21ai_2 A1 propagated_noise_width_low: 847 of 3040 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0176133 to the last, 0.286875
+  - width 0.02 ns, height 0.331894 V: every load from 0.0176133 to the last, 0.286875
+  - width 0.02 ns, height 0.503789 V: every load from 0.0176133 to the last, 0.286875
+  - width 0.02 ns, height 0.675684 V: every load from 0.0176133 to the last, 0.286875
+  - width 0.02 ns, height 0.718657 V: every load from 0.0176133 to the last, 0.286875
+  - width 0.02 ns, height 0.761631 V: every load from 0.0176133 to the last, 0.286875
+  - width 0.02 ns, height 0.783118 V: every load from 0.0119765 to the last, 0.286875
+  - width 0.02 ns, height 0.804604 V: every load from 0.0119765 to the last, 0.286875
+  - width 0.02 ns, height 0.826091 V: every load from 0.0119765 to the last, 0.286875
+  - width 0.02 ns, height 0.847578 V: every load from 0.0119765 to the last, 0.286875
+  - width 0.04 ns, height 0.16 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.04 ns, height 0.331894 V: every load from 0.028887 to the last, 0.286875
+  - width 0.04 ns, height 0.503789 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.04 ns, height 0.675684 V: every load from 0.028887 to the last, 0.286875
+  - width 0.04 ns, height 0.718657 V: every load from 0.028887 to the last, 0.286875
+  - width 0.04 ns, height 0.761631 V: every load from 0.028887 to the last, 0.286875
+  - width 0.04 ns, height 0.783118 V: every load from 0.028887 to the last, 0.286875
+  - width 0.04 ns, height 0.804604 V: every load from 0.028887 to the last, 0.286875
+  - width 0.04 ns, height 0.826091 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.04 ns, height 0.847578 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.055 ns, height 0.16 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.055 ns, height 0.331894 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.055 ns, height 0.503789 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.055 ns, height 0.675684 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.055 ns, height 0.718657 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.055 ns, height 0.761631 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.055 ns, height 0.783118 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.055 ns, height 0.804604 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.055 ns, height 0.826091 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.055 ns, height 0.847578 V: every load from 0.028887 to the last, 0.286875
+  - width 0.07 ns, height 0.16 V: every load from 0.028887 to the last, 0.286875
+  - width 0.07 ns, height 0.331894 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.503789 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.675684 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.718657 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.761631 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.783118 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.804604 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.826091 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.847578 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.095 ns, height 0.16 V: every load from 0.028887 to the last, 0.286875
+  - width 0.095 ns, height 0.331894 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.095 ns, height 0.503789 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.095 ns, height 0.675684 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.095 ns, height 0.718657 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.095 ns, height 0.761631 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.095 ns, height 0.783118 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.095 ns, height 0.804604 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.095 ns, height 0.826091 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.095 ns, height 0.847578 V: every load from 0.099519 to the last, 0.286875
+  - width 0.12 ns, height 0.16 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.12 ns, height 0.331894 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.12 ns, height 0.503789 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.12 ns, height 0.675684 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.12 ns, height 0.718657 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.12 ns, height 0.761631 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.12 ns, height 0.783118 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.12 ns, height 0.804604 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.12 ns, height 0.826091 V: every load from 0.122939 to the last, 0.286875
+  - width 0.12 ns, height 0.847578 V: 0.286875
+  - width 0.16 ns, height 0.16 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.16 ns, height 0.331894 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.16 ns, height 0.503789 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.16 ns, height 0.675684 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.16 ns, height 0.718657 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.16 ns, height 0.761631 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.16 ns, height 0.783118 V: every load from 0.099519 to the last, 0.286875
+  - width 0.16 ns, height 0.804604 V: 0.193197, 0.286875
+  - width 0.16 ns, height 0.826091 V: 0.286875
+  - width 0.2 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.2 ns, height 0.331894 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.2 ns, height 0.503789 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.2 ns, height 0.675684 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.2 ns, height 0.718657 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.2 ns, height 0.761631 V: every load from 0.099519 to the last, 0.286875
+  - width 0.2 ns, height 0.783118 V: 0.193197, 0.286875
+  - width 0.2 ns, height 0.804604 V: 0.286875
+  - width 0.2375 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.2375 ns, height 0.331894 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.2375 ns, height 0.503789 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.2375 ns, height 0.675684 V: every load from 0.099519 to the last, 0.286875
+  - width 0.2375 ns, height 0.718657 V: every load from 0.099519 to the last, 0.286875
+  - width 0.2375 ns, height 0.761631 V: 0.193197, 0.286875
+  - width 0.2375 ns, height 0.783118 V: 0.286875
+  - width 0.275 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.275 ns, height 0.331894 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.275 ns, height 0.503789 V: every load from 0.099519 to the last, 0.286875
+  - width 0.275 ns, height 0.675684 V: every load from 0.099519 to the last, 0.286875
+  - width 0.275 ns, height 0.718657 V: every load from 0.099519 to the last, 0.286875
+  - width 0.275 ns, height 0.761631 V: 0.286875
+  - width 0.35 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.35 ns, height 0.331894 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.35 ns, height 0.503789 V: every load from 0.099519 to the last, 0.286875
+  - width 0.35 ns, height 0.675684 V: every load from 0.122939 to the last, 0.286875
+  - width 0.35 ns, height 0.718657 V: every load from 0.146358 to the last, 0.286875
+  - width 0.475 ns, height 0.16 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.475 ns, height 0.331894 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.475 ns, height 0.503789 V: every load from 0.122939 to the last, 0.286875
+  - width 0.475 ns, height 0.675684 V: every load from 0.146358 to the last, 0.286875
+  - width 0.475 ns, height 0.718657 V: 0.286875
+  - width 0.6 ns, height 0.16 V: every load from 0.0176133 to the last, 0.286875
+  - width 0.6 ns, height 0.331894 V: every load from 0.099519 to the last, 0.286875
+  - width 0.6 ns, height 0.503789 V: every load from 0.122939 to the last, 0.286875
+  - width 0.6 ns, height 0.675684 V: 0.193197, 0.286875
+  - width 0.7 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.7 ns, height 0.331894 V: every load from 0.099519 to the last, 0.286875
+  - width 0.7 ns, height 0.503789 V: every load from 0.122939 to the last, 0.286875
+  - width 0.7 ns, height 0.675684 V: 0.286875
   - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
-  - width 0.8 ns, height 0.367334 V: every load from 0.0176133 to the last, 0.286875
-  - width 0.8 ns, height 0.574668 V: 0.193197, 0.286875
+  - width 0.8 ns, height 0.331894 V: every load from 0.099519 to the last, 0.286875
+  - width 0.8 ns, height 0.503789 V: every load from 0.146358 to the last, 0.286875
+  - width 0.8 ns, height 0.675684 V: 0.286875
   - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
-  - width 1 ns, height 0.367334 V: every load from 0.0005 to the last, 0.286875
-  - width 1 ns, height 0.574668 V: every load from 0.146358 to the last, 0.286875
-- ss_125C_1v60 o21ai_2 A2 propagated_noise_width_below_low: 8 of 1760 entries,
+  - width 1 ns, height 0.331894 V: every load from 0.0832702 to the last, 0.286875
+  - width 1 ns, height 0.503789 V: every load from 0.146358 to the last, 0.286875
+- ss_150C_1v60 o21ai_2 A1 propagated_noise_width_high: 888 of 3040 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0176133 to the last, 0.286875
+  - width 0.02 ns, height 0.359541 V: every load from 0.028887 to the last, 0.286875
+  - width 0.02 ns, height 0.559082 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.02 ns, height 0.758623 V: every load from 0.028887 to the last, 0.286875
+  - width 0.02 ns, height 0.808508 V: every load from 0.028887 to the last, 0.286875
+  - width 0.02 ns, height 0.858394 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.02 ns, height 0.883336 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.02 ns, height 0.908279 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.02 ns, height 0.933221 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.02 ns, height 0.958164 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.04 ns, height 0.16 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.04 ns, height 0.359541 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.04 ns, height 0.559082 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.04 ns, height 0.758623 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.04 ns, height 0.808508 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.04 ns, height 0.858394 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.04 ns, height 0.883336 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.04 ns, height 0.908279 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.04 ns, height 0.933221 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.04 ns, height 0.958164 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.055 ns, height 0.16 V: every load from 0.028887 to the last, 0.286875
+  - width 0.055 ns, height 0.359541 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.055 ns, height 0.559082 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.055 ns, height 0.758623 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.055 ns, height 0.808508 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.055 ns, height 0.858394 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.055 ns, height 0.883336 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.055 ns, height 0.908279 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.055 ns, height 0.933221 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.055 ns, height 0.958164 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.16 V: every load from 0.028887 to the last, 0.286875
+  - width 0.07 ns, height 0.359541 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.559082 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.07 ns, height 0.758623 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.07 ns, height 0.808508 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.07 ns, height 0.858394 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.07 ns, height 0.883336 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.07 ns, height 0.908279 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.933221 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.958164 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.095 ns, height 0.16 V: every load from 0.028887 to the last, 0.286875
+  - width 0.095 ns, height 0.359541 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.095 ns, height 0.559082 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.095 ns, height 0.758623 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.095 ns, height 0.808508 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.095 ns, height 0.858394 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.095 ns, height 0.883336 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.095 ns, height 0.908279 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.095 ns, height 0.933221 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.095 ns, height 0.958164 V: every load from 0.099519 to the last, 0.286875
+  - width 0.12 ns, height 0.16 V: every load from 0.028887 to the last, 0.286875
+  - width 0.12 ns, height 0.359541 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.12 ns, height 0.559082 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.12 ns, height 0.758623 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.12 ns, height 0.808508 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.12 ns, height 0.858394 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.12 ns, height 0.883336 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.12 ns, height 0.908279 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.12 ns, height 0.933221 V: every load from 0.122939 to the last, 0.286875
+  - width 0.12 ns, height 0.958164 V: 0.193197, 0.286875
+  - width 0.16 ns, height 0.16 V: every load from 0.028887 to the last, 0.286875
+  - width 0.16 ns, height 0.359541 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.16 ns, height 0.559082 V: every load from 0.099519 to the last, 0.286875
+  - width 0.16 ns, height 0.758623 V: every load from 0.099519 to the last, 0.286875
+  - width 0.16 ns, height 0.808508 V: every load from 0.099519 to the last, 0.286875
+  - width 0.16 ns, height 0.858394 V: every load from 0.099519 to the last, 0.286875
+  - width 0.16 ns, height 0.883336 V: every load from 0.122939 to the last, 0.286875
+  - width 0.16 ns, height 0.908279 V: 0.193197, 0.286875
+  - width 0.16 ns, height 0.933221 V: 0.286875
+  - width 0.2 ns, height 0.16 V: every load from 0.0119765 to the last, 0.286875
+  - width 0.2 ns, height 0.359541 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.2 ns, height 0.559082 V: every load from 0.099519 to the last, 0.286875
+  - width 0.2 ns, height 0.758623 V: every load from 0.099519 to the last, 0.286875
+  - width 0.2 ns, height 0.808508 V: every load from 0.099519 to the last, 0.286875
+  - width 0.2 ns, height 0.858394 V: every load from 0.146358 to the last, 0.286875
+  - width 0.2 ns, height 0.883336 V: 0.286875
+  - width 0.2375 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.2375 ns, height 0.359541 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.2375 ns, height 0.559082 V: every load from 0.099519 to the last, 0.286875
+  - width 0.2375 ns, height 0.758623 V: every load from 0.122939 to the last, 0.286875
+  - width 0.2375 ns, height 0.808508 V: every load from 0.122939 to the last, 0.286875
+  - width 0.2375 ns, height 0.858394 V: 0.286875
+  - width 0.275 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.275 ns, height 0.359541 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.275 ns, height 0.559082 V: every load from 0.099519 to the last, 0.286875
+  - width 0.275 ns, height 0.758623 V: every load from 0.122939 to the last, 0.286875
+  - width 0.275 ns, height 0.808508 V: every load from 0.146358 to the last, 0.286875
+  - width 0.275 ns, height 0.858394 V: 0.286875
+  - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.35 ns, height 0.359541 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.35 ns, height 0.559082 V: every load from 0.122939 to the last, 0.286875
+  - width 0.35 ns, height 0.758623 V: every load from 0.122939 to the last, 0.286875
+  - width 0.35 ns, height 0.808508 V: 0.286875
+  - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.475 ns, height 0.359541 V: every load from 0.028887 to the last, 0.286875
+  - width 0.475 ns, height 0.559082 V: every load from 0.122939 to the last, 0.286875
+  - width 0.475 ns, height 0.758623 V: 0.193197, 0.286875
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.6 ns, height 0.359541 V: every load from 0.00144131 to the last, 0.286875
+  - width 0.6 ns, height 0.559082 V: every load from 0.099519 to the last, 0.286875
+  - width 0.6 ns, height 0.758623 V: 0.286875
+  - width 0.7 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.7 ns, height 0.359541 V: every load from 0.0005 to the last, 0.286875
+  - width 0.7 ns, height 0.559082 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.8 ns, height 0.359541 V: every load from 0.0005 to the last, 0.286875
+  - width 0.8 ns, height 0.559082 V: every load from 0.0507726 to the last, 0.286875
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 1 ns, height 0.359541 V: every load from 0.0005 to the last, 0.286875
+  - width 1 ns, height 0.559082 V: every load from 0.0176133 to the last, 0.286875
+- ss_150C_1v60 o21ai_2 A1 propagated_noise_width_below_low: 165 of 1520 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.02 ns, height 0.5 V: 0.286875
+  - width 0.04 ns, height 0.16 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.04 ns, height 0.5 V: 0.286875
+  - width 0.055 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.055 ns, height 0.5 V: 0.286875
+  - width 0.07 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.07 ns, height 0.5 V: 0.286875
+  - width 0.095 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.095 ns, height 0.5 V: 0.286875
+  - width 0.12 ns, height 0.16 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.12 ns, height 0.5 V: 0.286875
+  - width 0.16 ns, height 0.16 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.16 ns, height 0.5 V: 0.286875
+  - width 0.2 ns, height 0.16 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.2 ns, height 0.5 V: 0.286875
+  - width 0.2375 ns, height 0.16 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.2375 ns, height 0.5 V: 0.286875
+  - width 0.275 ns, height 0.16 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.275 ns, height 0.5 V: 0.286875
+  - width 0.35 ns, height 0.16 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.35 ns, height 0.5 V: 0.286875
+  - width 0.475 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.475 ns, height 0.5 V: 0.286875
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.6 ns, height 0.5 V: 0.286875
+  - width 0.7 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.7 ns, height 0.5 V: 0.286875
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.8 ns, height 0.5 V: 0.286875
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 1 ns, height 0.5 V: 0.193197, 0.286875
+- ss_150C_1v60 o21ai_2 A1 propagated_noise_width_above_high: 353 of 1520 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.02 ns, height 0.5 V: 0.286875
+  - width 0.04 ns, height 0.16 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.04 ns, height 0.5 V: 0.286875
+  - width 0.055 ns, height 0.16 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.055 ns, height 0.5 V: 0.286875
+  - width 0.07 ns, height 0.16 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.07 ns, height 0.5 V: 0.286875
+  - width 0.095 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.095 ns, height 0.5 V: 0.286875
+  - width 0.12 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.12 ns, height 0.5 V: 0.193197, 0.286875
+  - width 0.16 ns, height 0.16 V: every load from 0.028887 to the last, 0.286875
+  - width 0.16 ns, height 0.5 V: 0.193197, 0.286875
+  - width 0.2 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.2 ns, height 0.5 V: 0.193197, 0.286875
+  - width 0.2375 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.2375 ns, height 0.5 V: 0.193197, 0.286875
+  - width 0.275 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.275 ns, height 0.5 V: 0.193197, 0.286875
+  - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.35 ns, height 0.5 V: every load from 0.146358 to the last, 0.286875
+  - width 0.35 ns, height 0.84 V: 0.286875
+  - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.475 ns, height 0.5 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.475 ns, height 0.84 V: 0.286875
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.6 ns, height 0.5 V: every load from 0.00279802 to the last, 0.286875
+  - width 0.6 ns, height 0.84 V: 0.286875
+  - width 0.7 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.7 ns, height 0.5 V: every load from 0.0005 to the last, 0.286875
+  - width 0.7 ns, height 0.84 V: 0.193197, 0.286875
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.8 ns, height 0.5 V: every load from 0.0005 to the last, 0.286875
+  - width 0.8 ns, height 0.84 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.8 ns, height 1.18 V: 0.286875
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 1 ns, height 0.5 V: every load from 0.0005 to the last, 0.286875
+  - width 1 ns, height 0.84 V: every load from 0.00415474 to the last, 0.286875
+  - width 1 ns, height 1.18 V: 0.193197, 0.286875
+- ss_150C_1v60 o21ai_2 A2 propagated_noise_width_low: 478 of 3200 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.02 ns, height 0.319463 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.02 ns, height 0.478926 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.02 ns, height 0.638389 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.02 ns, height 0.678254 V: every load from 0.099519 to the last, 0.286875
+  - width 0.02 ns, height 0.71812 V: every load from 0.099519 to the last, 0.286875
+  - width 0.02 ns, height 0.757986 V: every load from 0.122939 to the last, 0.286875
+  - width 0.02 ns, height 0.777919 V: every load from 0.122939 to the last, 0.286875
+  - width 0.02 ns, height 0.787885 V: every load from 0.122939 to the last, 0.286875
+  - width 0.02 ns, height 0.797852 V: every load from 0.122939 to the last, 0.286875
+  - width 0.03 ns, height 0.16 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.03 ns, height 0.319463 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.03 ns, height 0.478926 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.03 ns, height 0.638389 V: every load from 0.099519 to the last, 0.286875
+  - width 0.03 ns, height 0.678254 V: every load from 0.099519 to the last, 0.286875
+  - width 0.03 ns, height 0.71812 V: every load from 0.099519 to the last, 0.286875
+  - width 0.03 ns, height 0.757986 V: every load from 0.122939 to the last, 0.286875
+  - width 0.03 ns, height 0.777919 V: every load from 0.122939 to the last, 0.286875
+  - width 0.03 ns, height 0.787885 V: every load from 0.122939 to the last, 0.286875
+  - width 0.03 ns, height 0.797852 V: every load from 0.122939 to the last, 0.286875
+  - width 0.04 ns, height 0.16 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.04 ns, height 0.319463 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.04 ns, height 0.478926 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.04 ns, height 0.638389 V: every load from 0.099519 to the last, 0.286875
+  - width 0.04 ns, height 0.678254 V: every load from 0.099519 to the last, 0.286875
+  - width 0.04 ns, height 0.71812 V: every load from 0.099519 to the last, 0.286875
+  - width 0.04 ns, height 0.757986 V: every load from 0.122939 to the last, 0.286875
+  - width 0.04 ns, height 0.777919 V: every load from 0.122939 to the last, 0.286875
+  - width 0.04 ns, height 0.787885 V: every load from 0.122939 to the last, 0.286875
+  - width 0.04 ns, height 0.797852 V: every load from 0.122939 to the last, 0.286875
+  - width 0.055 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.055 ns, height 0.319463 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.055 ns, height 0.478926 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.055 ns, height 0.638389 V: every load from 0.099519 to the last, 0.286875
+  - width 0.055 ns, height 0.678254 V: every load from 0.122939 to the last, 0.286875
+  - width 0.055 ns, height 0.71812 V: every load from 0.122939 to the last, 0.286875
+  - width 0.055 ns, height 0.757986 V: every load from 0.122939 to the last, 0.286875
+  - width 0.055 ns, height 0.777919 V: every load from 0.122939 to the last, 0.286875
+  - width 0.055 ns, height 0.787885 V: every load from 0.122939 to the last, 0.286875
+  - width 0.055 ns, height 0.797852 V: every load from 0.122939 to the last, 0.286875
+  - width 0.07 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.07 ns, height 0.319463 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.07 ns, height 0.478926 V: every load from 0.099519 to the last, 0.286875
+  - width 0.07 ns, height 0.638389 V: every load from 0.122939 to the last, 0.286875
+  - width 0.07 ns, height 0.678254 V: every load from 0.122939 to the last, 0.286875
+  - width 0.07 ns, height 0.71812 V: every load from 0.122939 to the last, 0.286875
+  - width 0.07 ns, height 0.757986 V: every load from 0.122939 to the last, 0.286875
+  - width 0.07 ns, height 0.777919 V: every load from 0.122939 to the last, 0.286875
+  - width 0.07 ns, height 0.787885 V: every load from 0.122939 to the last, 0.286875
+  - width 0.07 ns, height 0.797852 V: every load from 0.122939 to the last, 0.286875
+  - width 0.095 ns, height 0.16 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.095 ns, height 0.319463 V: every load from 0.099519 to the last, 0.286875
+  - width 0.095 ns, height 0.478926 V: every load from 0.122939 to the last, 0.286875
+  - width 0.095 ns, height 0.638389 V: every load from 0.122939 to the last, 0.286875
+  - width 0.095 ns, height 0.678254 V: every load from 0.122939 to the last, 0.286875
+  - width 0.095 ns, height 0.71812 V: every load from 0.122939 to the last, 0.286875
+  - width 0.095 ns, height 0.757986 V: every load from 0.122939 to the last, 0.286875
+  - width 0.095 ns, height 0.777919 V: every load from 0.122939 to the last, 0.286875
+  - width 0.095 ns, height 0.787885 V: every load from 0.122939 to the last, 0.286875
+  - width 0.095 ns, height 0.797852 V: every load from 0.122939 to the last, 0.286875
+  - width 0.12 ns, height 0.16 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.12 ns, height 0.319463 V: every load from 0.099519 to the last, 0.286875
+  - width 0.12 ns, height 0.478926 V: every load from 0.122939 to the last, 0.286875
+  - width 0.12 ns, height 0.638389 V: every load from 0.146358 to the last, 0.286875
+  - width 0.12 ns, height 0.678254 V: every load from 0.146358 to the last, 0.286875
+  - width 0.12 ns, height 0.71812 V: every load from 0.146358 to the last, 0.286875
+  - width 0.12 ns, height 0.757986 V: every load from 0.146358 to the last, 0.286875
+  - width 0.12 ns, height 0.777919 V: every load from 0.146358 to the last, 0.286875
+  - width 0.12 ns, height 0.787885 V: every load from 0.146358 to the last, 0.286875
+  - width 0.12 ns, height 0.797852 V: every load from 0.146358 to the last, 0.286875
+  - width 0.16 ns, height 0.16 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.16 ns, height 0.319463 V: every load from 0.122939 to the last, 0.286875
+  - width 0.16 ns, height 0.478926 V: every load from 0.146358 to the last, 0.286875
+  - width 0.16 ns, height 0.638389 V: every load from 0.146358 to the last, 0.286875
+  - width 0.16 ns, height 0.678254 V: every load from 0.146358 to the last, 0.286875
+  - width 0.16 ns, height 0.71812 V: every load from 0.146358 to the last, 0.286875
+  - width 0.16 ns, height 0.757986 V: every load from 0.146358 to the last, 0.286875
+  - width 0.16 ns, height 0.777919 V: 0.193197, 0.286875
+  - width 0.16 ns, height 0.787885 V: 0.193197, 0.286875
+  - width 0.16 ns, height 0.797852 V: 0.286875
+  - width 0.18 ns, height 0.16 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.18 ns, height 0.319463 V: every load from 0.122939 to the last, 0.286875
+  - width 0.18 ns, height 0.478926 V: every load from 0.146358 to the last, 0.286875
+  - width 0.18 ns, height 0.638389 V: 0.193197, 0.286875
+  - width 0.18 ns, height 0.678254 V: 0.193197, 0.286875
+  - width 0.18 ns, height 0.71812 V: 0.193197, 0.286875
+  - width 0.18 ns, height 0.757986 V: 0.193197, 0.286875
+  - width 0.18 ns, height 0.777919 V: 0.193197, 0.286875
+  - width 0.18 ns, height 0.787885 V: 0.286875
+  - width 0.18 ns, height 0.797852 V: 0.286875
+  - width 0.2 ns, height 0.16 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.2 ns, height 0.319463 V: every load from 0.122939 to the last, 0.286875
+  - width 0.2 ns, height 0.478926 V: every load from 0.146358 to the last, 0.286875
+  - width 0.2 ns, height 0.638389 V: 0.193197, 0.286875
+  - width 0.2 ns, height 0.678254 V: 0.193197, 0.286875
+  - width 0.2 ns, height 0.71812 V: 0.193197, 0.286875
+  - width 0.2 ns, height 0.757986 V: 0.193197, 0.286875
+  - width 0.2 ns, height 0.777919 V: 0.286875
+  - width 0.2 ns, height 0.787885 V: 0.286875
+  - width 0.275 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.275 ns, height 0.319463 V: every load from 0.146358 to the last, 0.286875
+  - width 0.275 ns, height 0.478926 V: 0.193197, 0.286875
+  - width 0.275 ns, height 0.638389 V: 0.193197, 0.286875
+  - width 0.275 ns, height 0.678254 V: 0.193197, 0.286875
+  - width 0.275 ns, height 0.71812 V: 0.193197, 0.286875
+  - width 0.275 ns, height 0.757986 V: 0.286875
+  - width 0.35 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.35 ns, height 0.319463 V: 0.193197, 0.286875
+  - width 0.35 ns, height 0.478926 V: 0.193197, 0.286875
+  - width 0.35 ns, height 0.638389 V: 0.286875
+  - width 0.35 ns, height 0.678254 V: 0.286875
+  - width 0.35 ns, height 0.71812 V: 0.286875
+  - width 0.475 ns, height 0.16 V: every load from 0.122939 to the last, 0.286875
+  - width 0.475 ns, height 0.319463 V: 0.193197, 0.286875
+  - width 0.475 ns, height 0.478926 V: 0.286875
+  - width 0.475 ns, height 0.638389 V: 0.286875
+  - width 0.475 ns, height 0.678254 V: 0.286875
+  - width 0.6 ns, height 0.16 V: every load from 0.122939 to the last, 0.286875
+  - width 0.6 ns, height 0.319463 V: 0.193197, 0.286875
+  - width 0.6 ns, height 0.478926 V: 0.286875
+  - width 0.6 ns, height 0.638389 V: 0.286875
+  - width 0.8 ns, height 0.16 V: every load from 0.122939 to the last, 0.286875
+  - width 0.8 ns, height 0.319463 V: 0.286875
+  - width 0.8 ns, height 0.478926 V: 0.286875
+  - width 1 ns, height 0.16 V: every load from 0.122939 to the last, 0.286875
+  - width 1 ns, height 0.319463 V: 0.286875
+  - width 1 ns, height 0.478926 V: 0.286875
+- ss_150C_1v60 o21ai_2 A2 propagated_noise_width_high: 587 of 3520 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.02 ns, height 0.360654 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.02 ns, height 0.561309 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.02 ns, height 0.661636 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.02 ns, height 0.761963 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.02 ns, height 0.812126 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.02 ns, height 0.86229 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.02 ns, height 0.887372 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.02 ns, height 0.912454 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.02 ns, height 0.937535 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.02 ns, height 0.962617 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.03 ns, height 0.16 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.03 ns, height 0.360654 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.03 ns, height 0.561309 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.03 ns, height 0.661636 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.03 ns, height 0.761963 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.03 ns, height 0.812126 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.03 ns, height 0.86229 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.03 ns, height 0.887372 V: every load from 0.099519 to the last, 0.286875
+  - width 0.03 ns, height 0.912454 V: every load from 0.099519 to the last, 0.286875
+  - width 0.03 ns, height 0.937535 V: every load from 0.122939 to the last, 0.286875
+  - width 0.03 ns, height 0.962617 V: every load from 0.122939 to the last, 0.286875
+  - width 0.04 ns, height 0.16 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.04 ns, height 0.360654 V: every load from 0.0507726 to the last, 0.286875
+  - width 0.04 ns, height 0.561309 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.04 ns, height 0.661636 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.04 ns, height 0.761963 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.04 ns, height 0.812126 V: every load from 0.099519 to the last, 0.286875
+  - width 0.04 ns, height 0.86229 V: every load from 0.122939 to the last, 0.286875
+  - width 0.04 ns, height 0.887372 V: every load from 0.122939 to the last, 0.286875
+  - width 0.04 ns, height 0.912454 V: every load from 0.146358 to the last, 0.286875
+  - width 0.04 ns, height 0.937535 V: 0.193197, 0.286875
+  - width 0.04 ns, height 0.962617 V: 0.193197, 0.286875
+  - width 0.055 ns, height 0.16 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.055 ns, height 0.360654 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.055 ns, height 0.561309 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.055 ns, height 0.661636 V: every load from 0.099519 to the last, 0.286875
+  - width 0.055 ns, height 0.761963 V: every load from 0.122939 to the last, 0.286875
+  - width 0.055 ns, height 0.812126 V: every load from 0.146358 to the last, 0.286875
+  - width 0.055 ns, height 0.86229 V: 0.193197, 0.286875
+  - width 0.055 ns, height 0.887372 V: 0.193197, 0.286875
+  - width 0.055 ns, height 0.912454 V: 0.286875
+  - width 0.055 ns, height 0.937535 V: 0.286875
+  - width 0.055 ns, height 0.962617 V: 0.286875
+  - width 0.07 ns, height 0.16 V: every load from 0.0345238 to the last, 0.286875
+  - width 0.07 ns, height 0.360654 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.07 ns, height 0.561309 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.07 ns, height 0.661636 V: every load from 0.099519 to the last, 0.286875
+  - width 0.07 ns, height 0.761963 V: every load from 0.146358 to the last, 0.286875
+  - width 0.07 ns, height 0.812126 V: 0.193197, 0.286875
+  - width 0.07 ns, height 0.86229 V: 0.286875
+  - width 0.07 ns, height 0.887372 V: 0.286875
+  - width 0.07 ns, height 0.912454 V: 0.286875
+  - width 0.095 ns, height 0.16 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.095 ns, height 0.360654 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.095 ns, height 0.561309 V: every load from 0.099519 to the last, 0.286875
+  - width 0.095 ns, height 0.661636 V: every load from 0.122939 to the last, 0.286875
+  - width 0.095 ns, height 0.761963 V: 0.193197, 0.286875
+  - width 0.095 ns, height 0.812126 V: 0.286875
+  - width 0.095 ns, height 0.86229 V: 0.286875
+  - width 0.12 ns, height 0.16 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.12 ns, height 0.360654 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.12 ns, height 0.561309 V: every load from 0.122939 to the last, 0.286875
+  - width 0.12 ns, height 0.661636 V: every load from 0.146358 to the last, 0.286875
+  - width 0.12 ns, height 0.761963 V: 0.286875
+  - width 0.12 ns, height 0.812126 V: 0.286875
+  - width 0.16 ns, height 0.16 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.16 ns, height 0.360654 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.16 ns, height 0.561309 V: every load from 0.122939 to the last, 0.286875
+  - width 0.16 ns, height 0.661636 V: 0.193197, 0.286875
+  - width 0.16 ns, height 0.761963 V: 0.286875
+  - width 0.18 ns, height 0.16 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.18 ns, height 0.360654 V: every load from 0.099519 to the last, 0.286875
+  - width 0.18 ns, height 0.561309 V: every load from 0.146358 to the last, 0.286875
+  - width 0.18 ns, height 0.661636 V: 0.193197, 0.286875
+  - width 0.18 ns, height 0.761963 V: 0.286875
+  - width 0.2 ns, height 0.16 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.2 ns, height 0.360654 V: every load from 0.099519 to the last, 0.286875
+  - width 0.2 ns, height 0.561309 V: every load from 0.146358 to the last, 0.286875
+  - width 0.2 ns, height 0.661636 V: 0.193197, 0.286875
+  - width 0.275 ns, height 0.16 V: every load from 0.0176133 to the last, 0.286875
+  - width 0.275 ns, height 0.360654 V: every load from 0.099519 to the last, 0.286875
+  - width 0.275 ns, height 0.561309 V: 0.193197, 0.286875
+  - width 0.275 ns, height 0.661636 V: 0.286875
+  - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.35 ns, height 0.360654 V: every load from 0.099519 to the last, 0.286875
+  - width 0.35 ns, height 0.561309 V: 0.193197, 0.286875
+  - width 0.35 ns, height 0.661636 V: 0.286875
+  - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.475 ns, height 0.360654 V: every load from 0.099519 to the last, 0.286875
+  - width 0.475 ns, height 0.561309 V: 0.193197, 0.286875
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.6 ns, height 0.360654 V: every load from 0.0832702 to the last, 0.286875
+  - width 0.6 ns, height 0.561309 V: 0.193197, 0.286875
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 0.8 ns, height 0.360654 V: every load from 0.0232502 to the last, 0.286875
+  - width 0.8 ns, height 0.561309 V: 0.193197, 0.286875
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+  - width 1 ns, height 0.360654 V: every load from 0.00279802 to the last, 0.286875
+  - width 1 ns, height 0.561309 V: 0.193197, 0.286875
+- ss_150C_1v60 o21ai_2 A2 propagated_noise_width_below_low: 7 of 1600 entries,
   - width 0.02 ns, height 0.16 V: 0.286875
   - width 0.03 ns, height 0.16 V: 0.286875
   - width 0.35 ns, height 0.16 V: 0.286875
-  - width 0.4125 ns, height 0.16 V: 0.286875
   - width 0.475 ns, height 0.16 V: 0.286875
   - width 0.6 ns, height 0.16 V: 0.286875
   - width 0.8 ns, height 0.16 V: 0.286875
   - width 1 ns, height 0.16 V: 0.286875
-- ss_125C_1v60 o21ai_2 A2 propagated_noise_width_above_high: 273 of 1760 entries,
+- ss_150C_1v60 o21ai_2 A2 propagated_noise_width_above_high: 234 of 1600 entries,
   - width 0.02 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
   - width 0.02 ns, height 0.5 V: 0.286875
   - width 0.03 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
@@ -843,32 +2587,32 @@ A bump lower than 1 mV, or with fewer than five time steps above its half height
   - width 0.04 ns, height 0.5 V: 0.286875
   - width 0.055 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
   - width 0.055 ns, height 0.5 V: 0.286875
-  - width 0.07 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.07 ns, height 0.16 V: every load from 0.0832702 to the last, 0.286875
   - width 0.07 ns, height 0.5 V: 0.286875
-  - width 0.095 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
+  - width 0.095 ns, height 0.16 V: every load from 0.0832702 to the last, 0.286875
   - width 0.095 ns, height 0.5 V: 0.286875
-  - width 0.12 ns, height 0.16 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.12 ns, height 0.16 V: every load from 0.0832702 to the last, 0.286875
   - width 0.12 ns, height 0.5 V: 0.286875
-  - width 0.16 ns, height 0.16 V: every load from 0.058897 to the last, 0.286875
+  - width 0.16 ns, height 0.16 V: every load from 0.0670214 to the last, 0.286875
   - width 0.16 ns, height 0.5 V: 0.286875
-  - width 0.2 ns, height 0.16 V: every load from 0.0426482 to the last, 0.286875
+  - width 0.18 ns, height 0.16 V: every load from 0.0670214 to the last, 0.286875
+  - width 0.18 ns, height 0.5 V: 0.286875
+  - width 0.2 ns, height 0.16 V: every load from 0.0507726 to the last, 0.286875
   - width 0.2 ns, height 0.5 V: 0.286875
   - width 0.275 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
   - width 0.275 ns, height 0.5 V: 0.286875
   - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
   - width 0.35 ns, height 0.5 V: 0.286875
-  - width 0.4125 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
-  - width 0.4125 ns, height 0.5 V: 0.193197, 0.286875
   - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
   - width 0.475 ns, height 0.5 V: 0.193197, 0.286875
   - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
-  - width 0.6 ns, height 0.5 V: every load from 0.122939 to the last, 0.286875
+  - width 0.6 ns, height 0.5 V: every load from 0.146358 to the last, 0.286875
   - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
-  - width 0.8 ns, height 0.5 V: every load from 0.0005 to the last, 0.286875
+  - width 0.8 ns, height 0.5 V: every load from 0.00806562 to the last, 0.286875
   - width 0.8 ns, height 0.84 V: 0.286875
   - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
   - width 1 ns, height 0.5 V: every load from 0.0005 to the last, 0.286875
-  - width 1 ns, height 0.84 V: every load from 0.146358 to the last, 0.286875
+  - width 1 ns, height 0.84 V: 0.193197, 0.286875
 - ss_150C_1v60 o21ai_2 B1 propagated_noise_width_low: 330 of 2850 entries,
   - width 0.02 ns, height 0.16 V: every load from 0.0426482 to the last, 0.286875
   - width 0.02 ns, height 0.316123 V: every load from 0.0507726 to the last, 0.286875
@@ -1079,3 +2823,407 @@ A bump lower than 1 mV, or with fewer than five time steps above its half height
   - width 0.475 ns, height 0.16 V: every load from 0.146358 to the last, 0.286875
   - width 0.6 ns, height 0.16 V: every load from 0.099519 to the last, 0.286875
   - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.286875
+- ss_150C_1v60 buf_8 A propagated_noise_width_low: 2061 of 2400 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.05 to the last, 5
+  - width 0.02 ns, height 0.3421 V: every load from 0.163799 to the last, 5
+  - width 0.02 ns, height 0.524199 V: every load from 0.2849 to the last, 5
+  - width 0.02 ns, height 0.706299 V: every load from 0.443364 to the last, 5
+  - width 0.02 ns, height 0.888398 V: every load from 0.496186 to the last, 5
+  - width 0.04 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.04 ns, height 0.3421 V: every load from 0.05 to the last, 5
+  - width 0.04 ns, height 0.524199 V: every load from 0.186559 to the last, 5
+  - width 0.04 ns, height 0.706299 V: every load from 0.2849 to the last, 5
+  - width 0.04 ns, height 0.888398 V: every load from 0.390543 to the last, 5
+  - width 0.07 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.07 ns, height 0.3421 V: every load from 0.0005 to the last, 5
+  - width 0.07 ns, height 0.524199 V: every load from 0.05 to the last, 5
+  - width 0.07 ns, height 0.706299 V: every load from 0.11828 to the last, 5
+  - width 0.07 ns, height 0.888398 V: every load from 0.209319 to the last, 5
+  - width 0.095 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.095 ns, height 0.3421 V: every load from 0.0005 to the last, 5
+  - width 0.095 ns, height 0.524199 V: every load from 0.0107722 to the last, 5
+  - width 0.095 ns, height 0.706299 V: every load from 0.05 to the last, 5
+  - width 0.095 ns, height 0.888398 V: every load from 0.0955198 to the last, 5
+  - width 0.12 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.12 ns, height 0.3421 V: every load from 0.0005 to the last, 5
+  - width 0.12 ns, height 0.524199 V: every load from 0.0005 to the last, 5
+  - width 0.12 ns, height 0.706299 V: every load from 0.05 to the last, 5
+  - width 0.12 ns, height 0.888398 V: every load from 0.11828 to the last, 5
+  - width 0.16 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.16 ns, height 0.3421 V: every load from 0.0005 to the last, 5
+  - width 0.16 ns, height 0.524199 V: every load from 0.0005 to the last, 5
+  - width 0.16 ns, height 0.706299 V: every load from 0.0005 to the last, 5
+  - width 0.16 ns, height 0.888398 V: every load from 0.14104 to the last, 5
+  - width 0.18 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.18 ns, height 0.3421 V: every load from 0.0005 to the last, 5
+  - width 0.18 ns, height 0.524199 V: every load from 0.0005 to the last, 5
+  - width 0.18 ns, height 0.706299 V: every load from 0.0005 to the last, 5
+  - width 0.18 ns, height 0.888398 V: every load from 0.14104 to the last, 5
+  - width 0.2 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.2 ns, height 0.3421 V: every load from 0.0005 to the last, 5
+  - width 0.2 ns, height 0.524199 V: every load from 0.0005 to the last, 5
+  - width 0.2 ns, height 0.706299 V: every load from 0.0005 to the last, 5
+  - width 0.2 ns, height 0.888398 V: every load from 0.14104 to the last, 5
+  - width 0.2375 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.2375 ns, height 0.3421 V: every load from 0.0005 to the last, 5
+  - width 0.2375 ns, height 0.524199 V: every load from 0.0005 to the last, 5
+  - width 0.2375 ns, height 0.706299 V: every load from 0.0005 to the last, 5
+  - width 0.2375 ns, height 0.888398 V: every load from 0.186559 to the last, 5
+  - width 0.275 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.275 ns, height 0.3421 V: every load from 0.0005 to the last, 5
+  - width 0.275 ns, height 0.524199 V: every load from 0.0005 to the last, 5
+  - width 0.275 ns, height 0.706299 V: every load from 0.0005 to the last, 5
+  - width 0.275 ns, height 0.888398 V: every load from 0.232079 to the last, 5
+  - width 0.3125 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 0.3421 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 0.524199 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 0.706299 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 0.888398 V: every load from 0.2849 to the last, 5
+  - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 0.3421 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 0.524199 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 0.706299 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 0.888398 V: every load from 0.337722 to the last, 5
+  - width 0.4125 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 0.3421 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 0.524199 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 0.706299 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 0.888398 V: every load from 0.443364 to the last, 5
+  - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 0.3421 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 0.524199 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 0.706299 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 0.888398 V: every load from 0.496186 to the last, 5
+  - width 0.5375 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 0.3421 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 0.524199 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 0.706299 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 0.888398 V: every load from 0.549007 to the last, 5
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 0.3421 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 0.524199 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 0.706299 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 0.888398 V: every load from 0.654649 to the last, 5
+  - width 0.7 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.3421 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.524199 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.706299 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.888398 V: every load from 0.760292 to the last, 5
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.3421 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.524199 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.706299 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.888398 V: 1.07722, 5
+  - width 0.9 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.3421 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.524199 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.706299 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.888398 V: 5
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.3421 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.524199 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.706299 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.888398 V: 5
+- ss_150C_1v60 buf_8 A propagated_noise_width_high: 1998 of 2400 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.05 to the last, 5
+  - width 0.02 ns, height 0.375869 V: every load from 0.14104 to the last, 5
+  - width 0.02 ns, height 0.591738 V: every load from 0.25849 to the last, 5
+  - width 0.02 ns, height 0.807607 V: every load from 0.443364 to the last, 5
+  - width 0.02 ns, height 1.02348 V: every load from 0.549007 to the last, 5
+  - width 0.04 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.04 ns, height 0.375869 V: every load from 0.0955198 to the last, 5
+  - width 0.04 ns, height 0.591738 V: every load from 0.163799 to the last, 5
+  - width 0.04 ns, height 0.807607 V: every load from 0.2849 to the last, 5
+  - width 0.04 ns, height 1.02348 V: every load from 0.390543 to the last, 5
+  - width 0.07 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.07 ns, height 0.375869 V: every load from 0.0107722 to the last, 5
+  - width 0.07 ns, height 0.591738 V: every load from 0.0955198 to the last, 5
+  - width 0.07 ns, height 0.807607 V: every load from 0.163799 to the last, 5
+  - width 0.07 ns, height 1.02348 V: every load from 0.232079 to the last, 5
+  - width 0.095 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.095 ns, height 0.375869 V: every load from 0.0005 to the last, 5
+  - width 0.095 ns, height 0.591738 V: every load from 0.05 to the last, 5
+  - width 0.095 ns, height 0.807607 V: every load from 0.0955198 to the last, 5
+  - width 0.095 ns, height 1.02348 V: every load from 0.14104 to the last, 5
+  - width 0.12 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.12 ns, height 0.375869 V: every load from 0.0005 to the last, 5
+  - width 0.12 ns, height 0.591738 V: every load from 0.05 to the last, 5
+  - width 0.12 ns, height 0.807607 V: every load from 0.05 to the last, 5
+  - width 0.12 ns, height 1.02348 V: every load from 0.11828 to the last, 5
+  - width 0.16 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.16 ns, height 0.375869 V: every load from 0.0005 to the last, 5
+  - width 0.16 ns, height 0.591738 V: every load from 0.0005 to the last, 5
+  - width 0.16 ns, height 0.807607 V: every load from 0.05 to the last, 5
+  - width 0.16 ns, height 1.02348 V: every load from 0.163799 to the last, 5
+  - width 0.18 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.18 ns, height 0.375869 V: every load from 0.0005 to the last, 5
+  - width 0.18 ns, height 0.591738 V: every load from 0.0005 to the last, 5
+  - width 0.18 ns, height 0.807607 V: every load from 0.0107722 to the last, 5
+  - width 0.18 ns, height 1.02348 V: every load from 0.186559 to the last, 5
+  - width 0.2 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.2 ns, height 0.375869 V: every load from 0.0005 to the last, 5
+  - width 0.2 ns, height 0.591738 V: every load from 0.0005 to the last, 5
+  - width 0.2 ns, height 0.807607 V: every load from 0.0107722 to the last, 5
+  - width 0.2 ns, height 1.02348 V: every load from 0.186559 to the last, 5
+  - width 0.2375 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.2375 ns, height 0.375869 V: every load from 0.0005 to the last, 5
+  - width 0.2375 ns, height 0.591738 V: every load from 0.0005 to the last, 5
+  - width 0.2375 ns, height 0.807607 V: every load from 0.0005 to the last, 5
+  - width 0.2375 ns, height 1.02348 V: every load from 0.232079 to the last, 5
+  - width 0.275 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.275 ns, height 0.375869 V: every load from 0.0005 to the last, 5
+  - width 0.275 ns, height 0.591738 V: every load from 0.0005 to the last, 5
+  - width 0.275 ns, height 0.807607 V: every load from 0.0107722 to the last, 5
+  - width 0.275 ns, height 1.02348 V: every load from 0.2849 to the last, 5
+  - width 0.3125 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 0.375869 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 0.591738 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 0.807607 V: every load from 0.05 to the last, 5
+  - width 0.3125 ns, height 1.02348 V: every load from 0.337722 to the last, 5
+  - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 0.375869 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 0.591738 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 0.807607 V: every load from 0.05 to the last, 5
+  - width 0.35 ns, height 1.02348 V: every load from 0.390543 to the last, 5
+  - width 0.4125 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 0.375869 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 0.591738 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 0.807607 V: every load from 0.05 to the last, 5
+  - width 0.4125 ns, height 1.02348 V: every load from 0.443364 to the last, 5
+  - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 0.375869 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 0.591738 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 0.807607 V: every load from 0.05 to the last, 5
+  - width 0.475 ns, height 1.02348 V: every load from 0.496186 to the last, 5
+  - width 0.5375 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 0.375869 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 0.591738 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 0.807607 V: every load from 0.05 to the last, 5
+  - width 0.5375 ns, height 1.02348 V: every load from 0.549007 to the last, 5
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 0.375869 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 0.591738 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 0.807607 V: every load from 0.05 to the last, 5
+  - width 0.6 ns, height 1.02348 V: every load from 0.654649 to the last, 5
+  - width 0.7 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.375869 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.591738 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.807607 V: every load from 0.05 to the last, 5
+  - width 0.7 ns, height 1.02348 V: every load from 0.707471 to the last, 5
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.375869 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.591738 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.807607 V: every load from 0.0955198 to the last, 5
+  - width 0.8 ns, height 1.02348 V: every load from 0.865935 to the last, 5
+  - width 0.9 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.375869 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.591738 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.807607 V: every load from 0.0955198 to the last, 5
+  - width 0.9 ns, height 1.02348 V: 5
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.375869 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.591738 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.807607 V: every load from 0.0955198 to the last, 5
+  - width 1 ns, height 1.02348 V: 5
+- ss_150C_1v60 buf_8 A propagated_noise_width_below_low: 2129 of 2400 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.05 to the last, 5
+  - width 0.02 ns, height 0.5 V: every load from 0.186559 to the last, 5
+  - width 0.02 ns, height 0.84 V: every load from 0.2849 to the last, 5
+  - width 0.02 ns, height 1.18 V: every load from 0.390543 to the last, 5
+  - width 0.02 ns, height 1.52 V: every load from 0.496186 to the last, 5
+  - width 0.04 ns, height 0.16 V: every load from 0.05 to the last, 5
+  - width 0.04 ns, height 0.5 V: every load from 0.163799 to the last, 5
+  - width 0.04 ns, height 0.84 V: every load from 0.2849 to the last, 5
+  - width 0.04 ns, height 1.18 V: every load from 0.390543 to the last, 5
+  - width 0.04 ns, height 1.52 V: every load from 0.496186 to the last, 5
+  - width 0.07 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.07 ns, height 0.5 V: every load from 0.0955198 to the last, 5
+  - width 0.07 ns, height 0.84 V: every load from 0.163799 to the last, 5
+  - width 0.07 ns, height 1.18 V: every load from 0.25849 to the last, 5
+  - width 0.07 ns, height 1.52 V: every load from 0.337722 to the last, 5
+  - width 0.095 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.095 ns, height 0.5 V: every load from 0.05 to the last, 5
+  - width 0.095 ns, height 0.84 V: every load from 0.14104 to the last, 5
+  - width 0.095 ns, height 1.18 V: every load from 0.186559 to the last, 5
+  - width 0.095 ns, height 1.52 V: every load from 0.25849 to the last, 5
+  - width 0.12 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.12 ns, height 0.5 V: every load from 0.05 to the last, 5
+  - width 0.12 ns, height 0.84 V: every load from 0.0955198 to the last, 5
+  - width 0.12 ns, height 1.18 V: every load from 0.163799 to the last, 5
+  - width 0.12 ns, height 1.52 V: every load from 0.209319 to the last, 5
+  - width 0.16 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.16 ns, height 0.5 V: every load from 0.0107722 to the last, 5
+  - width 0.16 ns, height 0.84 V: every load from 0.05 to the last, 5
+  - width 0.16 ns, height 1.18 V: every load from 0.11828 to the last, 5
+  - width 0.16 ns, height 1.52 V: every load from 0.163799 to the last, 5
+  - width 0.18 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.18 ns, height 0.5 V: every load from 0.00232079 to the last, 5
+  - width 0.18 ns, height 0.84 V: every load from 0.05 to the last, 5
+  - width 0.18 ns, height 1.18 V: every load from 0.0955198 to the last, 5
+  - width 0.18 ns, height 1.52 V: every load from 0.14104 to the last, 5
+  - width 0.2 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.2 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.2 ns, height 0.84 V: every load from 0.05 to the last, 5
+  - width 0.2 ns, height 1.18 V: every load from 0.0955198 to the last, 5
+  - width 0.2 ns, height 1.52 V: every load from 0.11828 to the last, 5
+  - width 0.2375 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.2375 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.2375 ns, height 0.84 V: every load from 0.05 to the last, 5
+  - width 0.2375 ns, height 1.18 V: every load from 0.05 to the last, 5
+  - width 0.2375 ns, height 1.52 V: every load from 0.0955198 to the last, 5
+  - width 0.275 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.275 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.275 ns, height 0.84 V: every load from 0.0107722 to the last, 5
+  - width 0.275 ns, height 1.18 V: every load from 0.05 to the last, 5
+  - width 0.275 ns, height 1.52 V: every load from 0.0955198 to the last, 5
+  - width 0.3125 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 1.18 V: every load from 0.05 to the last, 5
+  - width 0.3125 ns, height 1.52 V: every load from 0.05 to the last, 5
+  - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 1.18 V: every load from 0.0107722 to the last, 5
+  - width 0.35 ns, height 1.52 V: every load from 0.05 to the last, 5
+  - width 0.4125 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 1.18 V: every load from 0.00232079 to the last, 5
+  - width 0.4125 ns, height 1.52 V: every load from 0.05 to the last, 5
+  - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 1.52 V: every load from 0.0107722 to the last, 5
+  - width 0.5375 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 1.52 V: every load from 0.00232079 to the last, 5
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 1.52 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 1.52 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 1.52 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 1.52 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 1.52 V: every load from 0.0005 to the last, 5
+- ss_150C_1v60 buf_8 A propagated_noise_width_above_high: 2186 of 2400 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.05 to the last, 5
+  - width 0.02 ns, height 0.5 V: every load from 0.14104 to the last, 5
+  - width 0.02 ns, height 0.84 V: every load from 0.232079 to the last, 5
+  - width 0.02 ns, height 1.18 V: every load from 0.337722 to the last, 5
+  - width 0.02 ns, height 1.52 V: every load from 0.443364 to the last, 5
+  - width 0.04 ns, height 0.16 V: every load from 0.05 to the last, 5
+  - width 0.04 ns, height 0.5 V: every load from 0.0955198 to the last, 5
+  - width 0.04 ns, height 0.84 V: every load from 0.163799 to the last, 5
+  - width 0.04 ns, height 1.18 V: every load from 0.232079 to the last, 5
+  - width 0.04 ns, height 1.52 V: every load from 0.2849 to the last, 5
+  - width 0.07 ns, height 0.16 V: every load from 0.00232079 to the last, 5
+  - width 0.07 ns, height 0.5 V: every load from 0.0955198 to the last, 5
+  - width 0.07 ns, height 0.84 V: every load from 0.0955198 to the last, 5
+  - width 0.07 ns, height 1.18 V: every load from 0.14104 to the last, 5
+  - width 0.07 ns, height 1.52 V: every load from 0.163799 to the last, 5
+  - width 0.095 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.095 ns, height 0.5 V: every load from 0.05 to the last, 5
+  - width 0.095 ns, height 0.84 V: every load from 0.0955198 to the last, 5
+  - width 0.095 ns, height 1.18 V: every load from 0.11828 to the last, 5
+  - width 0.095 ns, height 1.52 V: every load from 0.14104 to the last, 5
+  - width 0.12 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.12 ns, height 0.5 V: every load from 0.05 to the last, 5
+  - width 0.12 ns, height 0.84 V: every load from 0.0955198 to the last, 5
+  - width 0.12 ns, height 1.18 V: every load from 0.0955198 to the last, 5
+  - width 0.12 ns, height 1.52 V: every load from 0.11828 to the last, 5
+  - width 0.16 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.16 ns, height 0.5 V: every load from 0.05 to the last, 5
+  - width 0.16 ns, height 0.84 V: every load from 0.05 to the last, 5
+  - width 0.16 ns, height 1.18 V: every load from 0.0955198 to the last, 5
+  - width 0.16 ns, height 1.52 V: every load from 0.0955198 to the last, 5
+  - width 0.18 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.18 ns, height 0.5 V: every load from 0.0107722 to the last, 5
+  - width 0.18 ns, height 0.84 V: every load from 0.05 to the last, 5
+  - width 0.18 ns, height 1.18 V: every load from 0.05 to the last, 5
+  - width 0.18 ns, height 1.52 V: every load from 0.0955198 to the last, 5
+  - width 0.2 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.2 ns, height 0.5 V: every load from 0.0107722 to the last, 5
+  - width 0.2 ns, height 0.84 V: every load from 0.05 to the last, 5
+  - width 0.2 ns, height 1.18 V: every load from 0.05 to the last, 5
+  - width 0.2 ns, height 1.52 V: every load from 0.0955198 to the last, 5
+  - width 0.2375 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.2375 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.2375 ns, height 0.84 V: every load from 0.05 to the last, 5
+  - width 0.2375 ns, height 1.18 V: every load from 0.05 to the last, 5
+  - width 0.2375 ns, height 1.52 V: every load from 0.05 to the last, 5
+  - width 0.275 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.275 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.275 ns, height 0.84 V: every load from 0.00232079 to the last, 5
+  - width 0.275 ns, height 1.18 V: every load from 0.05 to the last, 5
+  - width 0.275 ns, height 1.52 V: every load from 0.05 to the last, 5
+  - width 0.3125 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.3125 ns, height 1.18 V: every load from 0.05 to the last, 5
+  - width 0.3125 ns, height 1.52 V: every load from 0.05 to the last, 5
+  - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.35 ns, height 1.18 V: every load from 0.0107722 to the last, 5
+  - width 0.35 ns, height 1.52 V: every load from 0.05 to the last, 5
+  - width 0.4125 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.4125 ns, height 1.18 V: every load from 0.0107722 to the last, 5
+  - width 0.4125 ns, height 1.52 V: every load from 0.05 to the last, 5
+  - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.475 ns, height 1.52 V: every load from 0.0107722 to the last, 5
+  - width 0.5375 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.5375 ns, height 1.52 V: every load from 0.0107722 to the last, 5
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.6 ns, height 1.52 V: every load from 0.00232079 to the last, 5
+  - width 0.7 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.7 ns, height 1.52 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.8 ns, height 1.52 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 0.9 ns, height 1.52 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.5 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 0.84 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 1.18 V: every load from 0.0005 to the last, 5
+  - width 1 ns, height 1.52 V: every load from 0.0005 to the last, 5
