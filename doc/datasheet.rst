@@ -333,7 +333,7 @@ The project ran 332.8 times as many points per core-second as the naive flow by 
 6.5 Noise
 ~~~~~~~~~
 
-The noise index lists were refined outside CI by ``robustmargin refine --noise``. The refinement of o21ai_2 B1 at ss_125C_1v60 ran as 2026-12-20T03:51Z from the working tree of commit 482185f, in five iterations on seven cores, the refinement of A2 at the same corner in six iterations and that of B1 at ss_150C_1v60 in four, each on four cores. They were replayed from the cache as runs 2026-12-20T05:28Z and 2026-12-20T05:52Z, which wrote the lists and the run names that ``robustmargin/noise_grids.toml`` holds. The committed lists are given in the table below.
+The noise index lists were refined outside CI by ``robustmargin refine --noise``. The refinement of o21ai_2 B1 at ss_125C_1v60 ran as 2026-12-20T03:51Z from the working tree of commit 482185f, in five iterations on seven cores, the refinement of A2 at the same corner in six iterations and that of B1 at ss_150C_1v60 in four, each on four cores. They were replayed from the cache as runs 2026-12-20T05:28Z and 2026-12-20T05:52Z. The refinements of A1 at both new corners ran as 2026-12-20T09:32Z of commit 832531b and that of A2 at ss_150C_1v60 as 2026-12-20T09:48Z from the working tree of commit 31c1d17, on four cores. The refinements of buf_8 A ran as 2026-12-20T09:33Z of commit 10282ab on three cores. Both stopped before they converged, at 0.84 and 0.53 of the bound at the midpoints, the first because its load axis would have passed 24 points and the second at the limit of six iterations. ``robustmargin/noise_grids.toml`` holds the lists with the run that made each, as the table below gives.
 
 .. list-table::
    :header-rows: 1
@@ -344,12 +344,12 @@ The noise index lists were refined outside CI by ``robustmargin refine --noise``
      - loads
      - height shares, low, high, below_low, above_high
      - side states
-   * - o21ai_2 B1
+   * - o21ai_2 A1
      - ss_125C_1v60
+     - 15
      - 19
-     - 21
      - 10, 10, 5, 5
-     - 3
+     - 1
    * - o21ai_2 A2
      - ss_125C_1v60
      - 16
@@ -357,62 +357,103 @@ The noise index lists were refined outside CI by ``robustmargin refine --noise``
      - 10, 10, 5, 5
      - 1
    * - o21ai_2 B1
+     - ss_125C_1v60
+     - 19
+     - 21
+     - 10, 10, 5, 5
+     - 3
+   * - buf_8 A
+     - ss_125C_1v60
+     - 20
+     - 21
+     - 5, 5, 5, 5
+     - 1
+   * - o21ai_2 A1
+     - ss_150C_1v60
+     - 16
+     - 19
+     - 10, 10, 5, 5
+     - 1
+   * - o21ai_2 A2
+     - ss_150C_1v60
+     - 16
+     - 20
+     - 10, 11, 5, 5
+     - 1
+   * - o21ai_2 B1
      - ss_150C_1v60
      - 15
      - 19
      - 10, 9, 5, 5
      - 3
+   * - buf_8 A
+     - ss_150C_1v60
+     - 20
+     - 24
+     - 5, 5, 5, 5
+     - 1
 
-The full playback of B1 and A2 at ss_125C_1v60 and of B1 at ss_150C_1v60 judged every grid cell of the 36 tables at its centre and at a third and two thirds of its diagonal. Its report, ``reports/noise.md``, was written by run 2026-12-20T06:03Z of commit 716d8ae with the lists and pending rows of this section, which took every point from the cache of runs 2026-12-20T04:33Z (B1 at ss_125C_1v60), 2026-12-20T04:59Z (A2) and 2026-12-20T05:29Z (B1 at ss_150C_1v60). Twenty-eight tables lie within their bound. Every immunity table and every propagated height table reached at most 0.51 of its bound. Eight propagated width tables missed, as the table below gives, and each is left out of the library and listed on ``signoff/pending``.
+The full noise run, ``robustmargin noise`` as run 2026-12-20T10:06Z of commit 1e444c8 on seven cores, characterised every pin of o21ai_2 and buf_8 at both new corners in 15 minutes, after ``robustmargin characterise --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full`` of commit dcc490e. Its full playback, run 2026-12-20T10:21Z on seven cores, judged every grid cell of the 96 tables at its centre and at a third and two thirds of its diagonal, 379,746 table points in all. The report, ``reports/noise.md``, was written by run 2026-12-20T10:53Z of commit bed7557, which took every point from the cache of the run before with the pending rows of that run in place. Every immunity table and every propagated height table lies within its bound, and 22 of the 32 propagated width tables miss. Each of those is left out of the library and listed on ``signoff/pending``. The table below gives the result for each pin.
 
 .. list-table::
    :header-rows: 1
 
-   * - pin, at ss_125C_1v60 unless named
-     - table
+   * - pin
+     - corner
      - points
-     - worst error
-     - share of bound
-   * - A2
-     - ``propagated_noise_width_low``
-     - 8505
-     - +142.67 ps
-     - 9.33
-   * - A2
-     - ``propagated_noise_width_high``
-     - 8505
-     - +211.00 ps
-     - 105.50
-   * - B1
-     - ``propagated_noise_width_low``
-     - 9720
-     - +104.55 ps
-     - 7.72
-   * - B1
-     - ``propagated_noise_width_high``
-     - 9720
-     - +166.59 ps
-     - 13.52
-   * - B1
-     - ``propagated_noise_width_below_low``
-     - 4320
-     - +4.69 ps
-     - 1.82
-   * - B1 at ss_150C_1v60
-     - ``propagated_noise_width_low``
-     - 6804
-     - +105.50 ps
-     - 9.15
-   * - B1 at ss_150C_1v60
-     - ``propagated_noise_width_high``
-     - 6048
-     - +179.46 ps
-     - 17.43
-   * - B1 at ss_150C_1v60
-     - ``propagated_noise_width_below_low``
-     - 3024
-     - +3.23 ps
-     - 1.13
+     - tables within the bound
+     - worst immunity or height table, share of bound
+     - width tables left out
+   * - o21ai_2 A1
+     - ss_125C_1v60
+     - 42,336
+     - 10 of 12
+     - 0.42
+     - 2
+   * - o21ai_2 A2
+     - ss_125C_1v60
+     - 52,920
+     - 10 of 12
+     - 0.49
+     - 2
+   * - o21ai_2 B1
+     - ss_125C_1v60
+     - 60,480
+     - 9 of 12
+     - 0.49
+     - 3
+   * - buf_8 A
+     - ss_125C_1v60
+     - 41,040
+     - 8 of 12
+     - 0.73
+     - 4
+   * - o21ai_2 A1
+     - ss_150C_1v60
+     - 45,360
+     - 10 of 12
+     - 0.42
+     - 2
+   * - o21ai_2 A2
+     - ss_150C_1v60
+     - 49,590
+     - 10 of 12
+     - 0.49
+     - 2
+   * - o21ai_2 B1
+     - ss_150C_1v60
+     - 40,824
+     - 9 of 12
+     - 0.51
+     - 3
+   * - buf_8 A
+     - ss_150C_1v60
+     - 47,196
+     - 8 of 12
+     - 0.48
+     - 4
+
+The width tables of A1 miss by the most, 2222 times the bound at ss_125C_1v60. Each miss, with its point, stands in its row of ``signoff/pending`` and in section 2 of the report.
 
 One immunity entry and one propagated height were compared with a second simulation, a hand-written deck of one point with its glitch written on the source line and its own bisection, in the run of ``tests/test_noise_second.py`` at commit 716d8ae on 2026-12-20 at 05:36 UTC. At 0.2 ns and 0.00415474 pF the least immunity of B1 over its three side states was 1.094531 V against 1.095312 V, both from the side state A1=1 A2=1. At 0.2 ns, 0.6 V and 0.00415474 pF under A1=1 A2=0 the bump was 17.680 mV against 17.565 mV, while the overshoot above vdd on the other side was 25.7 mV. In the same run, ``tests/test_coarse_step.py`` drove B1 5 mV above its immunity of 1.464063 V at 0.07 ns and 0.0005 pF. The project's deck fell to 0.781653 V, and a deck with a 50 ps maximum step fell to 0.782463 V, both below 0.8 V. With the output written on a 50 ps step by ``.option interp``, ``.measure`` found a minimum of 1.015898 V and missed the failure.
 

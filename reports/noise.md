@@ -1,6 +1,6 @@
 # Noise playback report
 
-This report is written by `robustmargin playback` (robustmargin/playback.py) in run 2026-12-20T10:21Z 1e444c8. The tables were made by `robustmargin noise`. Each table was read back from a fresh write of the Liberty file that holds every table, interpolated at every grid cell, each at its centre and at a third and two thirds of its diagonal, and held against a fresh simulation of each point. The bound is 5 % or 15 mV, whichever is larger, for heights, and 5 % or 2 ps for widths.
+This report is written by `robustmargin playback` (robustmargin/playback.py) in run 2026-12-20T10:53Z bed7557. The tables were made by `robustmargin noise`. Each table was read back from a fresh write of the Liberty file that holds every table, interpolated at every grid cell, each at its centre and at a third and two thirds of its diagonal, and held against a fresh simulation of each point. The bound is 5 % or 15 mV, whichever is larger, for heights, and 5 % or 2 ps for widths.
 
 ## 1 Worst error of each table
 
