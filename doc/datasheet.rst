@@ -71,7 +71,45 @@ The corners of the CI sample are given in the table below. The hot corners take 
      - 150
      - model extrapolation
 
-The library built so far holds sky130_fd_sc_hd__inv_1, __nand2_1, __o21ai_2 and __buf_8. Noise tables are built for pins B1 and A2 of o21ai_2 at ss_125C_1v60, which the CI sample holds, and for B1 at ss_150C_1v60 outside CI. The remaining cells, corners, pins, arc types, use cases and faults of the plan stand on ``signoff/pending`` until they are built.
+The library built so far holds the cells of the table below. The CI sample holds the first four at the three corners above, and a2111oi_1 at tt_025C_1v80 in a library of its own. The full run outside CI holds all seven at the three corners. The remaining cell, ebufn_2, and the remaining corners, arc types, use cases and faults of the plan stand on ``signoff/pending`` until they are built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - function
+     - timing in CI
+     - noise tables
+   * - sky130_fd_sc_hd__inv_1
+     - !A
+     - three corners
+     - none
+   * - sky130_fd_sc_hd__nand2_1
+     - !(A&B)
+     - three corners
+     - none
+   * - sky130_fd_sc_hd__o21ai_2
+     - !((A1|A2)&B1)
+     - three corners
+     - every pin at both hot corners; B1 and A2 at ss_125C_1v60 in CI
+   * - sky130_fd_sc_hd__buf_8
+     - A
+     - three corners
+     - A at both hot corners, outside CI
+   * - sky130_fd_sc_hd__a2111oi_1
+     - !((A1&A2)|B1|C1|D1)
+     - tt_025C_1v80, in its own library
+     - none yet
+   * - sky130_fd_sc_hd__mux2i_2
+     - !((A0&!S)|(A1&S))
+     - none
+     - none yet
+   * - sky130_fd_sc_hd__xnor2_1
+     - !(A^B)
+     - none
+     - none yet
+
+The select pin of mux2i_2 and both pins of xnor2_1 are non-unate, and each is written as one timing group for each sense without ``when``. Each table holds the slowest side state of its sense.
 
 3 Timing method
 ---------------

@@ -69,16 +69,17 @@ def pending_leave_out(corner, path=PENDING):
     return found
 
 
-def write_library(corner, run, leave_out=None, target=None, quiet=False, folder=cells.BUILD):
+def write_library(corner, run, leave_out=None, target=None, quiet=False, folder=cells.BUILD, names=None):
     """The Liberty file of a corner, from every cell's tables and noise results at it.
 
     The noise tables that signoff/pending lists are left out, unless
     leave_out names others.
     """
+    chosen = cells.BUILT if names is None else [name for name in cells.BUILT if name in names]
     gathered = [json.loads(tables_path(corner.name, name, folder).read_text())
-                for name in cells.BUILT if tables_path(corner.name, name, folder).is_file()]
+                for name in chosen if tables_path(corner.name, name, folder).is_file()]
     noises = [json.loads(noise_path(corner.name, name).read_text())
-              for name in noise.CELLS if noise_path(corner.name, name).is_file()]
+              for name in noise.CELLS if name in chosen and noise_path(corner.name, name).is_file()]
     header = kit.header(kit.nearest_shipped(corner).name)
     leave_out = pending_leave_out(corner.name) if leave_out is None else leave_out
 
@@ -268,9 +269,17 @@ def noise_command(arguments):
 
 def write_command(arguments):
     corner_names = [kit.corner(name).name for name in arguments.corner] or [corner.name for corner in kit.NEW_CORNERS]
+    names = [cells.cell(name).name for name in arguments.cell] or None
     run = run_name()
     for corner_name in corner_names:
-        write_library(kit.corner(corner_name), run)
+        missing = [name for name in names or () if not tables_path(corner_name, name).is_file()]
+        if missing:
+            print(f"error: {', '.join(missing)} has no tables at {corner_name}", file=sys.stderr)
+            return 1
+        target = None
+        if arguments.into:
+            target = cells.ROOT / arguments.into / f"{cells.KIT_LIBRARY}__{corner_name}.lib"
+        write_library(kit.corner(corner_name), run, target=target, names=names)
     return 0
 
 
@@ -460,6 +469,9 @@ def main(argv=None):
 
     rewrite = commands.add_parser("write", help="rewrite Liberty from the stored tables and noise results")
     rewrite.add_argument("--corner", action="append", default=[], help="a corner (repeat; default both new ones)")
+    rewrite.add_argument("--cell", action="append", default=[], help="a cell to write alone (repeat; default all)")
+    rewrite.add_argument("--into", default=None, help="a folder for the files, relative to the repository "
+                                                      "(default build/lib)")
 
     replay = commands.add_parser("playback", help="hold the written noise tables against fresh runs")
     replay.add_argument("--corner", action="append", default=[], help="a new corner (repeat; default those with noise)")

@@ -52,14 +52,22 @@ def render(results, command):
              "|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         grid = f"{len(result['slews'])} x {len(result['loads'])}"
+        senses = {}
         for arc in result["arcs"]:
+            senses.setdefault(arc["related"], []).append(arc["sense"])
+        for arc in result["arcs"]:
+
+            # A non-unate pin has one arc for each sense
+            name = f"{arc['related']}-{arc['output']}"
+            if len(senses[arc["related"]]) > 1:
+                name += f" {arc['sense'].split('_')[0]}"
             if arc.get("failure"):
                 lines.append(f"| {result['corner']} | {result['cell'].removeprefix(cells.PREFIX)} | "
-                             f"{arc['related']}-{arc['output']} | {grid} | run failed | | | | no |")
+                             f"{name} | {grid} | run failed | | | | no |")
                 continue
             table, miss = worst_table(arc)
             lines.append(f"| {result['corner']} | {result['cell'].removeprefix(cells.PREFIX)} | "
-                         f"{arc['related']}-{arc['output']} | {grid} | {table} | {1000 * miss['error']:+.2f} | "
+                         f"{name} | {grid} | {table} | {1000 * miss['error']:+.2f} | "
                          f"{100 * miss['error'] / abs(miss['simulated']):+.2f} | "
                          f"{abs(miss['error']) / miss['allowed']:.2f} | {'yes' if arc['kept'] else 'no'} |")
     lines += ["",

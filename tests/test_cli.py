@@ -267,3 +267,32 @@ def test_a_separate_library_holds_only_its_own_tables(tmp_path, monkeypatch):
                         if "sky130_fd_sc_hd__a2111oi_1" not in cli.cells.BUILT else cli.cells.BUILT)
     cli.write_library(kit.corner("tt_025C_1v80"), "test run", {}, quiet=True, folder=separate)
     assert written == {cli.library_path("tt_025C_1v80", separate): ["sky130_fd_sc_hd__a2111oi_1"]}
+
+
+def test_written_cells_can_be_chosen(tmp_path, monkeypatch):
+    import json
+    from robustmargin import kit
+    written = {}
+    for cell in ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__o21ai_2"):
+        path = cli.tables_path("ss_125C_1v60", cell, tmp_path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps({"cell": cell}))
+        noise_file = tmp_path / "noise" / f"{cell}.json"
+        noise_file.parent.mkdir(parents=True, exist_ok=True)
+        noise_file.write_text(json.dumps({"cell": cell, "pins": {}}))
+
+    def write(path, corner, header, results, run, noises, leave_out):
+        written["cells"] = [result["cell"] for result in results]
+        written["noise"] = [result["cell"] for result in noises]
+        return path
+    monkeypatch.setattr(cli.liberty, "write", write)
+    monkeypatch.setattr(cli, "noise_path", lambda corner, cell: tmp_path / "noise" / f"{cell}.json")
+    cli.write_library(kit.corner("ss_125C_1v60"), "test run", {}, tmp_path / "out.lib", quiet=True, folder=tmp_path,
+                      names=["sky130_fd_sc_hd__o21ai_2"])
+    assert written == {"cells": ["sky130_fd_sc_hd__o21ai_2"], "noise": ["sky130_fd_sc_hd__o21ai_2"]}
+
+
+def test_writing_a_cell_without_tables_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(cli, "tables_path", lambda corner, cell, folder=None: tmp_path / "none.json")
+    assert cli.main(["write", "--cell", "xnor2_1", "--corner", "ss_125C_1v60", "--into", "build/sample"]) == 1
+    assert "sky130_fd_sc_hd__xnor2_1 has no tables at ss_125C_1v60" in capsys.readouterr().err

@@ -44,3 +44,12 @@ def test_arc_without_unseen_result_raises():
 def test_missing_tables_raise(tmp_path):
     with pytest.raises(ReportError, match="missing"):
         report.gather(["ss_125C_1v60"], build=tmp_path)
+
+
+def test_arcs_of_a_non_unate_pin_are_named_by_sense():
+    found = result(0.0015)
+    second = dict(found["arcs"][0], sense="positive_unate")
+    found["arcs"].append(second)
+    text = report.render([found], "command")
+    assert "| ss_125C_1v60 | inv_1 | A-Y negative | 2 x 3 |" in text
+    assert "| ss_125C_1v60 | inv_1 | A-Y positive | 2 x 3 |" in text

@@ -1,6 +1,6 @@
 # Timing report
 
-This report is written by `robustmargin report` (robustmargin/report.py) from the tables of the run 2026-12-20T02:30Z ef7f2ef, made by `robustmargin characterise --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full`. The unseen-point check simulated every grid cell, each at its centre and at a third and two thirds of its diagonal.
+This report is written by `robustmargin report` (robustmargin/report.py) from the tables of the run 2026-12-20T10:59Z fbf3064, made by `robustmargin characterise --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full`. The unseen-point check simulated every grid cell, each at its centre and at a third and two thirds of its diagonal.
 
 ## 1 Grids and unseen points
 
@@ -15,6 +15,19 @@ The table below gives, for each arc, the size of its index lists and the table o
 | tt_025C_1v80 | o21ai_2 | A2-Y | 13 x 12 | cell_fall | -0.94 | -1.97 | 0.39 | yes |
 | tt_025C_1v80 | o21ai_2 | B1-Y | 13 x 12 | rise_transition | +0.78 | +2.47 | 0.39 | yes |
 | tt_025C_1v80 | buf_8 | A-X | 13 x 14 | cell_rise | -3.61 | -2.42 | 0.48 | yes |
+| tt_025C_1v80 | a2111oi_1 | A1-Y | 13 x 10 | cell_fall | -3.95 | -1.83 | 0.37 | yes |
+| tt_025C_1v80 | a2111oi_1 | A2-Y | 13 x 10 | cell_fall | -2.69 | -1.34 | 0.27 | yes |
+| tt_025C_1v80 | a2111oi_1 | B1-Y | 13 x 10 | cell_fall | -4.73 | -2.11 | 0.42 | yes |
+| tt_025C_1v80 | a2111oi_1 | C1-Y | 13 x 10 | cell_fall | -4.84 | -2.20 | 0.44 | yes |
+| tt_025C_1v80 | a2111oi_1 | D1-Y | 13 x 10 | cell_fall | -3.69 | -2.47 | 0.49 | yes |
+| tt_025C_1v80 | mux2i_2 | A0-Y | 12 x 10 | fall_transition | +0.88 | +2.54 | 0.44 | yes |
+| tt_025C_1v80 | mux2i_2 | A1-Y | 12 x 10 | cell_fall | -2.65 | -2.19 | 0.44 | yes |
+| tt_025C_1v80 | mux2i_2 | S-Y positive | 12 x 10 | cell_fall | -1.63 | -0.68 | 0.14 | yes |
+| tt_025C_1v80 | mux2i_2 | S-Y negative | 12 x 10 | cell_fall | -2.59 | -2.03 | 0.41 | yes |
+| tt_025C_1v80 | xnor2_1 | A-Y positive | 13 x 12 | cell_rise | -1.11 | -1.01 | 0.20 | yes |
+| tt_025C_1v80 | xnor2_1 | A-Y negative | 13 x 12 | cell_fall | -11.74 | -1.95 | 0.39 | yes |
+| tt_025C_1v80 | xnor2_1 | B-Y positive | 13 x 12 | cell_rise | -1.08 | -1.02 | 0.20 | yes |
+| tt_025C_1v80 | xnor2_1 | B-Y negative | 13 x 12 | cell_fall | -12.76 | -2.16 | 0.43 | yes |
 | ss_125C_1v60 | inv_1 | A-Y | 16 x 18 | cell_fall | -15.84 | -2.41 | 0.48 | yes |
 | ss_125C_1v60 | nand2_1 | A-Y | 15 x 15 | cell_fall | -4.66 | -2.47 | 0.49 | yes |
 | ss_125C_1v60 | nand2_1 | B-Y | 15 x 15 | rise_transition | +1.08 | +2.12 | 0.42 | yes |
@@ -22,6 +35,19 @@ The table below gives, for each arc, the size of its index lists and the table o
 | ss_125C_1v60 | o21ai_2 | A2-Y | 15 x 13 | cell_fall | -2.04 | -2.04 | 0.41 | yes |
 | ss_125C_1v60 | o21ai_2 | B1-Y | 15 x 13 | rise_transition | +1.11 | +2.31 | 0.46 | yes |
 | ss_125C_1v60 | buf_8 | A-X | 11 x 10 | cell_rise | -3.32 | -2.49 | 0.50 | yes |
+| ss_125C_1v60 | a2111oi_1 | A1-Y | 15 x 14 | fall_transition | +1.10 | +1.97 | 0.39 | yes |
+| ss_125C_1v60 | a2111oi_1 | A2-Y | 15 x 14 | fall_transition | +0.74 | +1.36 | 0.27 | yes |
+| ss_125C_1v60 | a2111oi_1 | B1-Y | 15 x 14 | fall_transition | +1.01 | +1.78 | 0.36 | yes |
+| ss_125C_1v60 | a2111oi_1 | C1-Y | 15 x 14 | cell_fall | -3.30 | -1.84 | 0.37 | yes |
+| ss_125C_1v60 | a2111oi_1 | D1-Y | 15 x 14 | cell_fall | -0.84 | -3.53 | 0.42 | yes |
+| ss_125C_1v60 | mux2i_2 | A0-Y | 13 x 11 | cell_fall | -13.95 | -2.41 | 0.48 | yes |
+| ss_125C_1v60 | mux2i_2 | A1-Y | 13 x 11 | cell_fall | -13.95 | -2.41 | 0.48 | yes |
+| ss_125C_1v60 | mux2i_2 | S-Y positive | 13 x 11 | cell_rise | -3.74 | -1.21 | 0.24 | yes |
+| ss_125C_1v60 | mux2i_2 | S-Y negative | 13 x 11 | cell_fall | -4.57 | -2.20 | 0.44 | yes |
+| ss_125C_1v60 | xnor2_1 | A-Y positive | 13 x 12 | cell_rise | -3.86 | -1.63 | 0.33 | yes |
+| ss_125C_1v60 | xnor2_1 | A-Y negative | 13 x 12 | cell_fall | -48.56 | -2.30 | 0.46 | yes |
+| ss_125C_1v60 | xnor2_1 | B-Y positive | 13 x 12 | cell_rise | -3.70 | -1.61 | 0.32 | yes |
+| ss_125C_1v60 | xnor2_1 | B-Y negative | 13 x 12 | cell_fall | -3.27 | -2.47 | 0.49 | yes |
 | ss_150C_1v60 | inv_1 | A-Y | 15 x 16 | cell_fall | -15.29 | -2.45 | 0.49 | yes |
 | ss_150C_1v60 | nand2_1 | A-Y | 15 x 13 | cell_fall | -4.66 | -2.45 | 0.49 | yes |
 | ss_150C_1v60 | nand2_1 | B-Y | 15 x 13 | rise_transition | +1.20 | +2.17 | 0.43 | yes |
@@ -29,6 +55,19 @@ The table below gives, for each arc, the size of its index lists and the table o
 | ss_150C_1v60 | o21ai_2 | A2-Y | 16 x 13 | cell_fall | -9.10 | -2.00 | 0.40 | yes |
 | ss_150C_1v60 | o21ai_2 | B1-Y | 16 x 13 | cell_rise | -3.58 | -2.10 | 0.42 | yes |
 | ss_150C_1v60 | buf_8 | A-X | 12 x 10 | fall_transition | -1.10 | -2.44 | 0.49 | yes |
+| ss_150C_1v60 | a2111oi_1 | A1-Y | 15 x 13 | fall_transition | +1.12 | +1.88 | 0.38 | yes |
+| ss_150C_1v60 | a2111oi_1 | A2-Y | 15 x 13 | fall_transition | +0.80 | +1.37 | 0.27 | yes |
+| ss_150C_1v60 | a2111oi_1 | B1-Y | 15 x 13 | cell_fall | -3.35 | -1.79 | 0.36 | yes |
+| ss_150C_1v60 | a2111oi_1 | C1-Y | 15 x 13 | cell_fall | -3.32 | -1.85 | 0.37 | yes |
+| ss_150C_1v60 | a2111oi_1 | D1-Y | 15 x 13 | cell_fall | -1.33 | -2.38 | 0.48 | yes |
+| ss_150C_1v60 | mux2i_2 | A0-Y | 13 x 11 | cell_fall | -13.93 | -2.39 | 0.48 | yes |
+| ss_150C_1v60 | mux2i_2 | A1-Y | 13 x 11 | cell_fall | -13.92 | -2.39 | 0.48 | yes |
+| ss_150C_1v60 | mux2i_2 | S-Y positive | 13 x 11 | cell_fall | -4.97 | -1.19 | 0.24 | yes |
+| ss_150C_1v60 | mux2i_2 | S-Y negative | 13 x 11 | cell_fall | -4.29 | -2.11 | 0.42 | yes |
+| ss_150C_1v60 | xnor2_1 | A-Y positive | 13 x 12 | cell_rise | -3.54 | -1.54 | 0.31 | yes |
+| ss_150C_1v60 | xnor2_1 | A-Y negative | 13 x 12 | cell_fall | -47.63 | -2.26 | 0.45 | yes |
+| ss_150C_1v60 | xnor2_1 | B-Y positive | 13 x 12 | cell_rise | -3.47 | -1.52 | 0.30 | yes |
+| ss_150C_1v60 | xnor2_1 | B-Y negative | 13 x 12 | cell_fall | -49.80 | -2.39 | 0.48 | yes |
 
 ## 2 Pin capacitance
 
@@ -43,6 +82,16 @@ The table below gives the pin capacitances written, in fF, from the charge over 
 | tt_025C_1v80 | o21ai_2 | A2 | 4.0417 | 3.9722 |
 | tt_025C_1v80 | o21ai_2 | B1 | 4.1133 | 4.1118 |
 | tt_025C_1v80 | buf_8 | A | 6.1705 | 6.1637 |
+| tt_025C_1v80 | a2111oi_1 | A1 | 1.9914 | 2.0333 |
+| tt_025C_1v80 | a2111oi_1 | A2 | 1.9639 | 1.9693 |
+| tt_025C_1v80 | a2111oi_1 | B1 | 2.0071 | 2.0346 |
+| tt_025C_1v80 | a2111oi_1 | C1 | 2.0149 | 2.0353 |
+| tt_025C_1v80 | a2111oi_1 | D1 | 2.0567 | 2.0541 |
+| tt_025C_1v80 | mux2i_2 | A0 | 4.1123 | 4.1109 |
+| tt_025C_1v80 | mux2i_2 | A1 | 4.1121 | 4.1109 |
+| tt_025C_1v80 | mux2i_2 | S | 6.0173 | 5.9945 |
+| tt_025C_1v80 | xnor2_1 | A | 3.8140 | 3.8079 |
+| tt_025C_1v80 | xnor2_1 | B | 3.4646 | 3.4438 |
 | ss_125C_1v60 | inv_1 | A | 2.0284 | 2.0278 |
 | ss_125C_1v60 | nand2_1 | A | 2.0287 | 2.0279 |
 | ss_125C_1v60 | nand2_1 | B | 2.0003 | 1.9533 |
@@ -50,6 +99,16 @@ The table below gives the pin capacitances written, in fF, from the charge over 
 | ss_125C_1v60 | o21ai_2 | A2 | 3.9967 | 3.9079 |
 | ss_125C_1v60 | o21ai_2 | B1 | 4.0571 | 4.0567 |
 | ss_125C_1v60 | buf_8 | A | 6.0870 | 6.0764 |
+| ss_125C_1v60 | a2111oi_1 | A1 | 1.9637 | 2.0102 |
+| ss_125C_1v60 | a2111oi_1 | A2 | 1.9421 | 1.9460 |
+| ss_125C_1v60 | a2111oi_1 | B1 | 1.9785 | 2.0116 |
+| ss_125C_1v60 | a2111oi_1 | C1 | 1.9874 | 2.0130 |
+| ss_125C_1v60 | a2111oi_1 | D1 | 2.0281 | 2.0259 |
+| ss_125C_1v60 | mux2i_2 | A0 | 4.0582 | 4.0532 |
+| ss_125C_1v60 | mux2i_2 | A1 | 4.0582 | 4.0528 |
+| ss_125C_1v60 | mux2i_2 | S | 5.9494 | 5.9152 |
+| ss_125C_1v60 | xnor2_1 | A | 3.7663 | 3.7567 |
+| ss_125C_1v60 | xnor2_1 | B | 3.4557 | 3.4100 |
 | ss_150C_1v60 | inv_1 | A | 2.0523 | 2.0511 |
 | ss_150C_1v60 | nand2_1 | A | 2.0521 | 2.0512 |
 | ss_150C_1v60 | nand2_1 | B | 2.0236 | 1.9776 |
@@ -57,6 +116,16 @@ The table below gives the pin capacitances written, in fF, from the charge over 
 | ss_150C_1v60 | o21ai_2 | A2 | 4.0430 | 3.9563 |
 | ss_150C_1v60 | o21ai_2 | B1 | 4.1038 | 4.1029 |
 | ss_150C_1v60 | buf_8 | A | 6.1582 | 6.1453 |
+| ss_150C_1v60 | a2111oi_1 | A1 | 1.9890 | 2.0340 |
+| ss_150C_1v60 | a2111oi_1 | A2 | 1.9687 | 1.9713 |
+| ss_150C_1v60 | a2111oi_1 | B1 | 2.0028 | 2.0358 |
+| ss_150C_1v60 | a2111oi_1 | C1 | 2.0127 | 2.0366 |
+| ss_150C_1v60 | a2111oi_1 | D1 | 2.0518 | 2.0489 |
+| ss_150C_1v60 | mux2i_2 | A0 | 4.1049 | 4.0988 |
+| ss_150C_1v60 | mux2i_2 | A1 | 4.1046 | 4.0985 |
+| ss_150C_1v60 | mux2i_2 | S | 6.0209 | 5.9883 |
+| ss_150C_1v60 | xnor2_1 | A | 3.8141 | 3.8028 |
+| ss_150C_1v60 | xnor2_1 | B | 3.4983 | 3.4535 |
 
 ## 3 Arcs left out
 
