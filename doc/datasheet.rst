@@ -254,7 +254,29 @@ The project's own checks of a written library are given in the table below. Each
      - ``robustmargin playback``
      - every noise table that misses stands on ``signoff/pending`` and is absent from the library, and no other table is
 
-The unseen-point check simulates the centre of every grid cell in a full run, and in CI a fixed subset of eight cells a table that holds the last interval of each axis. Each chosen cell is also judged at a third and at two thirds of its diagonal. An arc whose table misses is left out of the Liberty file and listed by name with its measured error. The noise playback reads the noise groups back from a fresh write of every table with the project's own reader, which fails on any line of a noise group that it cannot parse. It interpolates each table multilinearly, as STA tools do, at the centre of each chosen grid cell and at a third and two thirds of its diagonal, and simulates those points afresh, an immunity by a new search and a propagated entry by a new run of every side state. A full playback takes every grid cell. CI takes a fixed subset, the cells at the corners of the grid and the middle cell, which holds the narrowest widths and the last interval of every axis. A table whose height axis runs past twice vdd is refused without a simulation. A table that misses is left out of the library and listed on ``signoff/pending`` with its measured error, and the library must hold every other table as a fresh write gives it. The ``signoff`` command then judges each library as ``signoff/robustmargin.toml`` configures it. Only ``SIGNOFF PASS`` is signed off.
+The unseen-point check simulates the centre of every grid cell in a full run, and in CI a fixed subset of eight cells a table that holds the last interval of each axis. Each chosen cell is also judged at a third and at two thirds of its diagonal. An arc whose table misses is left out of the Liberty file and listed by name with its measured error. The noise playback reads the noise groups back from a fresh write of every table with the project's own reader, which fails on any line of a noise group that it cannot parse. It interpolates each table multilinearly, as STA tools do, at the centre of each chosen grid cell and at a third and two thirds of its diagonal, and simulates those points afresh, an immunity by a new search and a propagated entry by a new run of every side state. A full playback takes every grid cell. CI takes a fixed subset, the cells at the corners of the grid and the middle cell, which holds the narrowest widths and the last interval of every axis. A table whose height axis runs past twice vdd is refused without a simulation. A table that misses is left out of the library and listed on ``signoff/pending`` with its measured error, and the library must hold every other table as a fresh write gives it. The ``signoff`` command then judges each library. Only ``SIGNOFF PASS`` is signed off. The configurations are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration
+     - library
+     - cells and corners
+     - run by
+   * - ``signoff/robustmargin.toml``
+     - ``build/lib/``
+     - inv_1, nand2_1, o21ai_2 and buf_8 at the three locked corners, with the committed sample of ``lib/`` held against ``build/sample/``
+     - CI
+   * - ``signoff/a2111oi.toml``
+     - ``build/a2111oi/lib/``
+     - a2111oi_1 at tt_025C_1v80
+     - CI
+   * - ``signoff/release.toml``
+     - ``build/lib/`` of the full run
+     - all eight cells at the three locked corners
+     - the full run
+
+Note that ``signoff/a2111oi.toml`` declares its one corner itself, with the process, vdd and temperature of the locked limits file, and includes no limits file. The locked file names the two hot corners too, and ``signoff`` fails a corner that holds no library. The locked file sets no limit of its own, so the bars of both configurations are those of ``signoff``.
 
 6 Measured figures
 ------------------
@@ -332,7 +354,9 @@ The ``max_capacitance`` of inv_1 at ss_125C_1v60 was computed a second time from
 6.2 Full run
 ~~~~~~~~~~~~
 
-The full run judged every grid cell of every table at the three corners, each at its centre and at a third and two thirds of its diagonal. It ran as 2026-12-19T22:48Z of commit c15ca99 in 4 min 28 s on 8 cores, and again as 2026-12-20T02:30Z of commit ef7f2ef, from a cache that held part of its points. The timing report, which ``robustmargin report`` wrote from the later run, is the same as that of the earlier run but for the run name. Every arc passed, and the worst table of any arc reached 0.50 of its bound. The refinement that made the committed index lists ran as 2026-12-19T22:30Z of commit ebbb9a3 in 5 min 46 s on 8 cores.
+The full run judged every grid cell of every table of seven cells at the three corners, each at its centre and at a third and two thirds of its diagonal. It ran as 2026-12-20T10:59Z of commit fbf3064 in 13 min on six cores, while a CI job held the other two, and ``robustmargin report`` wrote ``reports/timing.md`` from it. Every one of the 60 arcs passed, and the worst table of any arc reached 0.50 of its bound. The index lists of inv_1, nand2_1, o21ai_2 and buf_8 were refined as 2026-12-19T22:30Z of commit ebbb9a3 in 5 min 46 s on 8 cores, and those of a2111oi_1, mux2i_2 and xnor2_1 as 2026-12-20T10:48Z from the working tree of commit 0d274b3, on one core and then on six.
+
+``signoff run signoff/release.toml`` judged that library, with the noise tables of section 6.5, at 11:14 UTC from commit 37bcfc6. It passed 531 of 531 arc items and 21 of 21 logic items, with a kit median error of 12.51 % at tt_025C_1v80. Its verdict is SIGNOFF OPEN, since ebufn_2 is not built and stands on ``signoff/pending`` at each corner. ``reports/release.md`` gives the figures.
 
 6.3 Model files and batches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
