@@ -71,7 +71,7 @@ The corners of the CI sample are given in the table below. The hot corners take 
      - 150
      - model extrapolation
 
-The library built so far holds the cells of the table below. The CI sample holds the first four at the three corners above, and a2111oi_1 at tt_025C_1v80 in a library of its own. The full run outside CI holds all seven at the three corners. The remaining cell, ebufn_2, and the remaining corners, arc types, use cases and faults of the plan stand on ``signoff/pending`` until they are built.
+The library built so far holds the cells of the table below. The CI sample holds six of them at the three corners above, and a2111oi_1 at tt_025C_1v80 in a library of its own. The full run outside CI holds all seven at the three corners, in ``build/release/``. The remaining cell, ebufn_2, and the remaining corners, arc types, use cases and faults of the plan stand on ``signoff/pending`` until they are built.
 
 .. list-table::
    :header-rows: 1
@@ -102,11 +102,11 @@ The library built so far holds the cells of the table below. The CI sample holds
      - none yet
    * - sky130_fd_sc_hd__mux2i_2
      - !((A0&!S)|(A1&S))
-     - none
+     - three corners
      - none yet
    * - sky130_fd_sc_hd__xnor2_1
      - !(A^B)
-     - none
+     - three corners
      - none yet
 
 The select pin of mux2i_2 and both pins of xnor2_1 are non-unate, and each is written as one timing group for each sense without ``when``. Each table holds the slowest side state of its sense.
@@ -265,18 +265,18 @@ The unseen-point check simulates the centre of every grid cell in a full run, an
      - run by
    * - ``signoff/robustmargin.toml``
      - ``build/lib/``
-     - inv_1, nand2_1, o21ai_2 and buf_8 at the three locked corners, with the committed sample of ``lib/`` held against ``build/sample/``
+     - inv_1, nand2_1, o21ai_2, buf_8, xnor2_1 and mux2i_2 at the three locked corners, with the committed sample of ``lib/`` held against ``build/sample/``
      - CI
    * - ``signoff/a2111oi.toml``
      - ``build/a2111oi/lib/``
      - a2111oi_1 at tt_025C_1v80
      - CI
    * - ``signoff/release.toml``
-     - ``build/lib/`` of the full run
+     - ``build/release/lib/``
      - all eight cells at the three locked corners
      - the full run
 
-Note that ``signoff/a2111oi.toml`` declares its one corner itself, with the process, vdd and temperature of the locked limits file, and includes no limits file. The locked file names the two hot corners too, and ``signoff`` fails a corner that holds no library. The locked file sets no limit of its own, so the bars of both configurations are those of ``signoff``.
+Note that ``signoff/a2111oi.toml`` includes the locked limits file, which names the two hot corners too, while its library holds tt_025C_1v80 alone. ``signoff/pending`` lists the two hot corners for it in ``signoff``'s own form, so its verdict is SIGNOFF OPEN by design. a2111oi_1 at the hot corners is judged by ``signoff/release.toml``.
 
 6 Measured figures
 ------------------
@@ -354,7 +354,7 @@ The ``max_capacitance`` of inv_1 at ss_125C_1v60 was computed a second time from
 6.2 Full run
 ~~~~~~~~~~~~
 
-The full run judged every grid cell of every table of seven cells at the three corners, each at its centre and at a third and two thirds of its diagonal. It ran as 2026-12-20T10:59Z of commit fbf3064 in 13 min on six cores, while a CI job held the other two, and ``robustmargin report`` wrote ``reports/timing.md`` from it. Every one of the 60 arcs passed, and the worst table of any arc reached 0.50 of its bound. The index lists of inv_1, nand2_1, o21ai_2 and buf_8 were refined as 2026-12-19T22:30Z of commit ebbb9a3 in 5 min 46 s on 8 cores, and those of a2111oi_1, mux2i_2 and xnor2_1 as 2026-12-20T10:48Z from the working tree of commit 0d274b3, on one core and then on six.
+The full run judged every grid cell of every table of seven cells at the three corners, each at its centre and at a third and two thirds of its diagonal. It ran as 2026-12-20T10:59Z of commit fbf3064 in 13 min on six cores, while a CI job held the other two, and ``robustmargin report`` wrote ``reports/timing.md`` from it. Every one of the 60 arcs passed, and the worst table of any arc reached 0.50 of its bound. The index lists of inv_1, nand2_1, o21ai_2 and buf_8 were refined as 2026-12-19T22:30Z of commit ebbb9a3 in 5 min 46 s on 8 cores, and those of a2111oi_1, mux2i_2 and xnor2_1 as 2026-12-20T10:48Z from the working tree of commit 0d274b3, on one core and then on six, and replayed from the cache as 2026-12-20T11:31Z of commit 9262fa7.
 
 ``signoff run signoff/release.toml`` judged that library, with the noise tables of section 6.5, at 11:14 UTC from commit 37bcfc6. It passed 531 of 531 arc items and 21 of 21 logic items, with a kit median error of 12.51 % at tt_025C_1v80. Its verdict is SIGNOFF OPEN, since ebufn_2 is not built and stands on ``signoff/pending`` at each corner. ``reports/release.md`` gives the figures.
 

@@ -29,7 +29,7 @@ The table below holds each finding of the review of the plan, with the failing c
      - A length fault planted in the netlist reader reached no deck, because decks included the kit netlist directly.
      - high
      - Every deck includes the subcircuit that ``netlist.py`` re-emits into ``build/netlists``, written from the parsed devices, and the cache key hashes that file.
-     - ``tests/test_netlist.py`` (all eight cells equal to the kit's text, device by device), ``tests/test_decks.py::test_title_is_the_first_line_and_netlist_is_the_re_emitted_one``, ``tests/test_runner.py::test_relative_include_is_hashed_from_the_worker_folder``. The a2111oi_1 fault and its configuration are pending (``plan:fault:a2111oi_length``, ``plan:config:a2111oi``).
+     - ``tests/test_netlist.py`` (all eight cells equal to the kit's text, device by device), ``tests/test_decks.py::test_title_is_the_first_line_and_netlist_is_the_re_emitted_one``, ``tests/test_runner.py::test_relative_include_is_hashed_from_the_worker_folder``. The fault ``a2111oi_length`` of ``signoff/a2111oi.toml`` doubles the length of X3 in the reader, and the ``signoff`` faults check catches it on the a2111oi_1 arcs in CI.
    * - 3
      - The propagated noise height axis crossed the immunity, and interpolation around it failed by 81 mV.
      - high
@@ -89,7 +89,7 @@ The four cases below came from a second reading of the plan. Each was probed by 
      - mux2i_2, xnor2_1 and ebufn_2 are judged by no configuration, and a2111oi_1 only at tt_025C_1v80, so a wrong hot-corner table could reach a release.
      - high
      - A release configuration must judge all eight cells at the three locked corners, and no release is cut before it gets SIGNOFF PASS and the full noise playback passes.
-     - pending (``plan:config:release``, ``plan:release:signoff``)
+     - ``signoff/release.toml`` and ``reports/release.md``; the release itself is pending (``plan:release:signoff``). CI also builds mux2i_2 and xnor2_1 at the three locked corners.
    * - R3
      - The disabled Z of ebufn_2 rests at 1.202 V with A high at ss_125C_1v60, so a full dip on TE_B never takes it across 0.8 V. From a Z preset to 0 V and released, a dip of 1.005 V flips it.
      - high
@@ -399,7 +399,7 @@ The full noise run over the remaining pins stopped three times before it finishe
 9 Findings on the remaining cells
 ---------------------------------
 
-The remaining cells of the specification were probed before their build. The finding below changes the plan for ebufn_2 and is not fixed yet.
+The remaining cells of the specification were probed before their build, and the change that adds a2111oi_1, mux2i_2 and xnor2_1 was reviewed once. Finding T1 changes the plan for ebufn_2 and is not fixed yet. Findings V1 to V9 are those of the review, and F4 was found in the first noise refinement of xnor2_1.
 
 .. list-table::
    :header-rows: 1
@@ -411,7 +411,57 @@ The remaining cells of the specification were probed before their build. The fin
      - fix or reason
      - covering test or run
    * - T1
-     - The 10 kOhm pull of the disable run and of the TE_B noise keeper is stronger than the enabled ebufn_2 driver at ss_125C_1v60. With A high and the pull to ground, Z rests at 0.711 V, below the 50 % threshold, and with A low and the pull to vdd at 0.389 V. A disable run would start far more than 10 % of vdd from the rail, and a TE_B dip could never take the kept output across 50 %.
+     - The 10 kOhm pull of the disable run and of the TE_B noise keeper is stronger than the enabled ebufn_2 driver at ss_125C_1v60. With A high and the pull to ground, Z rests at 0.710 V, below the 50 % threshold, and with A low and the pull to vdd at 0.389 V. At ss_150C_1v60 the figures are 0.738 V and 0.407 V. A disable run would start far more than 10 % of vdd from the rail, and a TE_B dip could never take the kept output across 50 %.
      - high
      - Open. The pull must be chosen again before ebufn_2 is built. Through 1 MOhm the enabled output rests within 0.6 % of vdd of its rail, but the 10 % move after a disable is then set by the pull and the load rather than by the cell. Both three-state rows of ``signoff/pending`` name the finding.
      - ``tests/test_three_state_pull.py``
+   * - V1
+     - The made-up library of ``tests/test_paths.py`` took every built cell, so a2111oi_1 had no made-up numbers and eleven tests failed, which stopped the CI job in its first stage.
+     - high
+     - The made-up library holds the cells that it has numbers for.
+     - ``tests/test_paths.py`` and the CI run of section 6.1 of the datasheet.
+   * - V2
+     - ``[[rebuilt]]`` named ``lib/*.lib`` before the sample was committed, and a failing first configuration would have hidden the verdict of the second.
+     - high
+     - The sample of nand2_1 at both hot corners is written from a CI-state build and committed, and ``.ci/run`` runs both configurations before it fails.
+     - ``rebuilt`` in the CI run.
+   * - V3
+     - ``signoff/a2111oi.toml`` declared its one corner itself and included no locked limits file, so a bar later added to the locked file would not reach it.
+     - medium
+     - The configuration includes the locked limits file, and ``signoff/pending`` lists the two hot corners for it with rows of ``signoff``'s own form. Its verdict is SIGNOFF OPEN by design, and ``signoff/release.toml`` judges a2111oi_1 at the hot corners.
+     - ``signoff run signoff/a2111oi.toml`` in the CI run.
+   * - V4
+     - ``robustmargin write --cell`` without a folder wrote the named cell alone over the main library.
+     - low
+     - ``--cell`` needs ``--into``, and a folder that the commands build themselves is refused.
+     - ``tests/test_cli.py::test_chosen_cells_need_a_folder_of_their_own``, ``test_written_cells_do_not_go_into_a_built_folder``
+   * - V5
+     - A library folder holds every cell characterised into it, so the full run's tables in ``build/`` would have entered the CI library.
+     - low
+     - The full run writes into ``build/release/`` with ``--library release``, apart from the CI library. A folder still gathers every cell characterised into it, since a fault build remakes one cell inside its library, so the review's case that expects the named cells alone is not taken.
+     - ``tests/test_cli.py::test_a_separate_library_holds_only_its_own_tables``, ``signoff/release.toml``
+   * - V6
+     - CI built no non-unate arc.
+     - medium
+     - xnor2_1 and mux2i_2 join the CI library at the three locked corners and ``signoff/robustmargin.toml``.
+     - ``arcs`` in the CI run.
+   * - V7
+     - The pull test ran ngspice without the runner's start-up file, so with more than one thread and without the kit's behaviour setting.
+     - low
+     - The test writes the runner's start-up file, and its figures were taken again with it at both hot corners.
+     - ``tests/test_three_state_pull.py``
+   * - V8
+     - Two rows of this review named pending rows that the change had removed, the release verdict had no report, and the refined lists named a working tree as their run.
+     - low
+     - The rows name the configurations, ``reports/release.md`` gives the release run, and the refinement was replayed from the cache on a clean tree.
+     - This table, ``reports/release.md``, ``robustmargin/grids.toml``
+   * - V9
+     - The CI time in the datasheet was not measured again after the change.
+     - low
+     - The whole job was timed again on two cores.
+     - Section 6.1 of the datasheet.
+   * - F4
+     - The first noise refinement of xnor2_1 A at ss_125C_1v60 stopped on a bump of 1.07 mV, just above the resolution, whose parabola peak lay above twice its largest sample at a step of a twentieth of the width.
+     - medium
+     - Open. A bump that the parabola cannot fit must run again with a shorter step before the noise of xnor2_1 can be built. The pending row of the cell names the stop.
+     - ``robustmargin refine --noise --cell xnor2_1``, started at 11:21 UTC on 2026-12-20 from commit 9262fa7

@@ -32,6 +32,10 @@ def run_name():
     return f"{stamp} {revision}"
 
 
+# Folders under build/ that the commands fill themselves
+BUILT_FOLDERS = ("lib", "tables", "noise", "cache", "run", "failed", "reports", "models", "netlists", "signoff")
+
+
 def tables_path(corner, cell, folder=cells.BUILD):
     return folder / "tables" / corner / f"{cell}.json"
 
@@ -44,7 +48,7 @@ def library_folder(name):
     """The build folder of the main library, or of a separate one under build/NAME."""
     if name is None:
         return cells.BUILD
-    if not re.fullmatch(r"[a-z][a-z0-9_]*", name) or name in ("tables", "lib", "noise", "cache", "run"):
+    if not re.fullmatch(r"[a-z][a-z0-9_]*", name) or name in BUILT_FOLDERS:
         raise cells.CellError(f"library name {name!r} must be a lower-case word other than a build folder's")
     return cells.BUILD / name
 
@@ -270,6 +274,15 @@ def noise_command(arguments):
 def write_command(arguments):
     corner_names = [kit.corner(name).name for name in arguments.corner] or [corner.name for corner in kit.NEW_CORNERS]
     names = [cells.cell(name).name for name in arguments.cell] or None
+
+    # Cells written alone must not replace a library that holds more
+    if names and not arguments.into:
+        print("error: --cell writes the named cells alone and needs --into", file=sys.stderr)
+        return 1
+    folder = (cells.ROOT / arguments.into).resolve() if arguments.into else None
+    if folder and folder.is_relative_to(cells.BUILD.resolve()) and folder.name in BUILT_FOLDERS:
+        print(f"error: --into {arguments.into} is a folder that robustmargin builds itself", file=sys.stderr)
+        return 1
     run = run_name()
     for corner_name in corner_names:
         missing = [name for name in names or () if not tables_path(corner_name, name).is_file()]

@@ -296,3 +296,14 @@ def test_writing_a_cell_without_tables_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(cli, "tables_path", lambda corner, cell, folder=None: tmp_path / "none.json")
     assert cli.main(["write", "--cell", "xnor2_1", "--corner", "ss_125C_1v60", "--into", "build/sample"]) == 1
     assert "sky130_fd_sc_hd__xnor2_1 has no tables at ss_125C_1v60" in capsys.readouterr().err
+
+
+def test_chosen_cells_need_a_folder_of_their_own(capsys):
+    assert cli.main(["write", "--cell", "nand2_1", "--corner", "ss_125C_1v60"]) == 1
+    assert "needs --into" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("folder", ["build/lib", "build/noise", "./build/lib/", "build/a2111oi/lib"])
+def test_written_cells_do_not_go_into_a_built_folder(folder, capsys):
+    assert cli.main(["write", "--cell", "nand2_1", "--corner", "ss_125C_1v60", "--into", folder]) == 1
+    assert "a folder that robustmargin builds itself" in capsys.readouterr().err

@@ -40,7 +40,7 @@ MADE_UP_PATHS = {
 # Helpers
 # ------------------------------------------------------------------------------
 
-def made_up_liberty(folder, names=cells.BUILT, corner=None, header=None):
+def made_up_liberty(folder, names=tuple(cells.PREFIX + short for short in MADE_UP), corner=None, header=None):
     """A Liberty file of made-up numbers, for the plumbing only."""
     corner = corner or kit.corner(CORNER)
     header = header or kit.header(CORNER)

@@ -6,7 +6,7 @@ second deck: the enabled ebufn_2 output against a pull resistor
 
 .lib "{models}" ss
 .include "{netlist}"
-.temp 125
+.temp {temp}
 .option klu method=gear reltol=1e-3
 
 vpower  vpwr 0 1.6

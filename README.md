@@ -30,10 +30,11 @@ A library is signed off by the `signoff` command, which re-simulates the written
 
 ```sh
 signoff run signoff/robustmargin.toml
-signoff run signoff/a2111oi.toml
 ```
 
-Only the last line `SIGNOFF PASS` means that a library is signed off. `SIGNOFF OPEN` means that every failing item stands on the list of open items, `signoff/pending`, and such a library must not be released. The first configuration judges the sample library in `build/lib/` at the three locked corners. The second judges a2111oi_1 at tt_025C_1v80 alone, in a separate library that `robustmargin characterise --library a2111oi` writes into `build/a2111oi/lib/`, because `signoff` judges every cell of a configuration at every corner that it lists. The CI job `.ci/run` builds both libraries afresh, prints `signoff/pending` and runs both commands. The first also holds the committed Liberty sample in `lib/`, nand2_1 at both hot corners, against the one that the job writes into `build/sample/`.
+Only the last line `SIGNOFF PASS` means that a library is signed off. `SIGNOFF OPEN` means that every failing item stands on the list of open items, `signoff/pending`, and such a library must not be released. The configuration judges the sample library in `build/lib/` at the three locked corners, and holds the committed Liberty sample in `lib/`, nand2_1 at both hot corners, against the one that the CI job writes into `build/sample/`.
+
+Two more configurations judge what the sample library does not hold. `signoff/a2111oi.toml` judges a2111oi_1 at tt_025C_1v80, in a separate library that `robustmargin characterise --library a2111oi` writes into `build/a2111oi/lib/`. Its verdict is `SIGNOFF OPEN` by design, because the locked limits name the two hot corners too, and `signoff/pending` lists them for this library. `signoff/release.toml` judges the full library of all eight cells at the three locked corners, which the full run outside CI writes into `build/release/lib/` with `robustmargin characterise --library release --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full`. The CI job `.ci/run` builds the sample and a2111oi_1 libraries afresh, prints `signoff/pending`, and runs `signoff/a2111oi.toml` and then the command above. It fails when either verdict is `SIGNOFF FAIL`.
 
 `signoff` confirms that OpenSTA and Yosys read the noise groups cleanly but does not simulate them. The noise tables are judged by `robustmargin playback`, whose last line is `PLAYBACK PASS` when every table lies within its bound. `PLAYBACK OPEN` means that every table that missed is listed on `signoff/pending` and was left out of the Liberty file, and `PLAYBACK FAIL` (exit 1) means a miss that is not listed, a library that does not hold the tables less the listed ones, or, in a full playback, a listed table that passed.
 
