@@ -356,7 +356,7 @@ The ``max_capacitance`` of inv_1 at ss_125C_1v60 was computed a second time from
 
 The full run judged every grid cell of every table of seven cells at the three corners, each at its centre and at a third and two thirds of its diagonal. It ran as 2026-12-20T10:59Z of commit fbf3064 in 13 min on six cores, while a CI job held the other two, and ``robustmargin report`` wrote ``reports/timing.md`` from it. Every one of the 60 arcs passed, and the worst table of any arc reached 0.50 of its bound. The index lists of inv_1, nand2_1, o21ai_2 and buf_8 were refined as 2026-12-19T22:30Z of commit ebbb9a3 in 5 min 46 s on 8 cores, and those of a2111oi_1, mux2i_2 and xnor2_1 as 2026-12-20T10:48Z from the working tree of commit 0d274b3, on one core and then on six, and replayed from the cache as 2026-12-20T11:31Z of commit 9262fa7.
 
-``signoff run signoff/release.toml`` judged that library, with the noise tables of section 6.5, at 11:14 UTC from commit 37bcfc6. It passed 531 of 531 arc items and 21 of 21 logic items, with a kit median error of 12.51 % at tt_025C_1v80. Its verdict is SIGNOFF OPEN, since ebufn_2 is not built and stands on ``signoff/pending`` at each corner. ``reports/release.md`` gives the figures.
+The same tables were written into ``build/release/`` by run 2026-12-20T11:35Z of commit 3d9b777, ``robustmargin characterise --library release`` with the same corners, from the cache. ``signoff run signoff/release.toml`` judged that library, with the noise tables of section 6.5, at 11:37 UTC from commit 3d9b777. It passed 531 of 531 arc items and 21 of 21 logic items, with a kit median error of 12.51 % at tt_025C_1v80. Its verdict is SIGNOFF OPEN, since ebufn_2 is not built and stands on ``signoff/pending`` at each corner. ``reports/release.md`` gives the figures.
 
 6.3 Model files and batches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

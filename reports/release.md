@@ -1,6 +1,6 @@
 # Release configuration report
 
-This report gives the verdict of `signoff run signoff/release.toml`, run on 2026-12-20 at 11:14 UTC from commit 37bcfc6. It judged the full library that run 2026-12-20T10:59Z fbf3064 of `robustmargin characterise --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full` wrote, with the noise tables of run 2026-12-20T10:06Z 1e444c8 of `robustmargin noise`. The library holds seven of the eight cells, all but ebufn_2, at the three locked corners.
+This report gives the verdict of `signoff run signoff/release.toml`, run on 2026-12-20 at 11:37 UTC from commit 3d9b777. It judged the full library in `build/release/lib/` that run 2026-12-20T11:35Z 3d9b777 of `robustmargin characterise --library release --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full` wrote, with the noise tables of run 2026-12-20T10:06Z 1e444c8 of `robustmargin noise`. That run took every point from the cache of run 2026-12-20T10:59Z fbf3064, which simulated them. The library holds seven of the eight cells, all but ebufn_2, at the three locked corners.
 
 ## 1 Verdict
 
@@ -21,4 +21,4 @@ ebufn_2 is not built, so the library is not released. The rows `release:liberty:
 
 ## 3 The project's own check
 
-The unseen-point check of the same run judged every grid cell of every table, each at its centre and at a third and two thirds of its diagonal. Every arc of the seven cells lies within 5 % or 2 ps, and the worst table of any arc reached 0.50 of its bound. The figures of each arc are in `reports/timing.md`.
+The unseen-point check of run 2026-12-20T10:59Z judged every grid cell of every table, each at its centre and at a third and two thirds of its diagonal. Every arc of the seven cells lies within 5 % or 2 ps, and the worst table of any arc reached 0.50 of its bound. The figures of each arc are in `reports/timing.md`.
