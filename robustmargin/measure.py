@@ -25,6 +25,10 @@ class MeasureError(ValueError):
     pass
 
 
+class CoarseTrace(MeasureError):
+    """A peak that the samples around it do not resolve."""
+
+
 # ------------------------------------------------------------------------------
 # Thresholds
 # ------------------------------------------------------------------------------
@@ -311,7 +315,7 @@ def glitch(time, values, rail, direction):
     height = float(_vertex(time, excursion, index))
     half   = height / 2.0
     if excursion[index] < half:
-        raise MeasureError(f"the parabola peak {height} V is above twice the "
+        raise CoarseTrace(f"the parabola peak {height} V is above twice the "
                            f"largest sample {excursion[index]} V at "
                            f"{time[index]} s, the trace is too coarse")
 

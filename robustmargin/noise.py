@@ -131,10 +131,11 @@ def sets_of(cell, pin, regions=REGIONS):
 @dataclasses.dataclass(frozen=True)
 class Glitch:
     """One glitch point: width in ns, height in V, load in pF and the time after the glitch in ns."""
-    width:  float
-    height: float
-    load:   float
-    tail:   float
+    width:     float
+    height:    float
+    load:      float
+    tail:      float
+    divisions: int = STEPS_A_WIDTH
 
     @property
     def key(self):
@@ -146,7 +147,7 @@ class Glitch:
 
     @property
     def step(self):
-        return self.width * 1e-9 / STEPS_A_WIDTH
+        return self.width * 1e-9 / self.divisions
 
 
 def first_tail(width, load, drive):
@@ -195,6 +196,7 @@ class Bump:
     width:    float
     samples:  int
     complete: bool
+    coarse:   bool = False
 
     @property
     def resolved(self):
@@ -233,6 +235,8 @@ def judge_output(time, vout, vdd, rest, level):
         # the solver's tolerance, so the output counts as quiet
         if excursion.max() < RESOLUTION:
             return Bump(False, 0.0, 0.0, 0, True)
+        if isinstance(error, measure.CoarseTrace):
+            return Bump(False, float(excursion.max()), math.nan, 0, False, True)
         raise NoiseError(f"the output bump cannot be measured: {error}") from None
     samples = int(np.count_nonzero(excursion >= height / 2)) if height > 0 else 0
     return Bump(False, height, width * 1e9, samples, True)
@@ -250,7 +254,8 @@ def simulate(work, bench, engine, stage):
     """{(set, (width, height, load)): Bump} for [(set, [(width, height, load)])].
 
     A point whose bump is not over at the end of its window runs again with
-    a longer one. A run that fails, or a bump still not over after the
+    a longer one, and one whose peak the samples do not resolve with a step
+    half as long. A run that fails, or a bump still not measured after the
     retries, raises, and no value is kept for it.
     """
     planned = [(chosen, Glitch(width, height, load, first_tail(width, load, cells.cell(chosen.cell).drive)))
@@ -274,14 +279,20 @@ def simulate(work, bench, engine, stage):
                 bump = measure_point(files[at], chosen, bench)
                 if bump.complete:
                     found[chosen, glitch.key] = bump
+                elif attempt < RETRIES and bump.coarse:
+                    again.append((chosen, dataclasses.replace(glitch, divisions=2 * glitch.divisions)))
                 elif attempt < RETRIES:
-                    again.append((chosen, Glitch(glitch.width, glitch.height, glitch.load, 2 * glitch.tail)))
+                    again.append((chosen, dataclasses.replace(glitch, tail=2 * glitch.tail)))
 
                 # A slow tail below the resolution is an inner node's leakage
                 # recovery, which no fanout sees, so the output counts as quiet
-                elif bump.height < RESOLUTION:
+                elif bump.height < RESOLUTION and not bump.coarse:
                     found[chosen, glitch.key] = Bump(False, 0.0, 0.0, 0, True)
                     quiet += 1
+                elif bump.coarse:
+                    raise NoiseError(f"{chosen.label}: the output bump at width {glitch.width:g} ns, height "
+                                     f"{glitch.height:g} V and load {glitch.load:g} pF is not resolved at a step "
+                                     f"of {glitch.step * 1e12:g} ps")
                 else:
                     raise NoiseError(f"{chosen.label}: the output bump at width {glitch.width:g} ns, height "
                                      f"{glitch.height:g} V and load {glitch.load:g} pF is not over after "

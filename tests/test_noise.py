@@ -535,10 +535,12 @@ class Engine:
     """A runner that simulates nothing and records each batch's stop times."""
 
     def __init__(self, build):
-        self.build, self.stops = build, []
+        self.build, self.stops, self.steps = build, [], []
 
     def run(self, batches, stage, keep_going=False):
         self.stops.append([stop for batch in batches for stop in batch.stops])
+        self.steps.append([float(line.split()[1]) for batch in batches for line in batch.deck.splitlines()
+                           if line.startswith("tran ")])
         return [tuple(f"{len(self.stops)}/{name}" for name in batch.rawfiles) for batch in batches]
 
 
@@ -569,6 +571,28 @@ def test_bump_below_the_resolution_that_never_ends_is_no_bump(tmp_path, monkeypa
     assert len(engine.stops) == noise.RETRIES + 1
 
 
+def test_coarse_bump_runs_again_at_half_the_step_and_is_kept(tmp_path, monkeypatch):
+    answers = iter([noise.Bump(False, 0.002, math.nan, 0, False, True), noise.Bump(False, 0.0021, 0.05, 8, True)])
+    monkeypatch.setattr(noise, "measure_point", lambda path, chosen, bench: next(answers))
+    engine = Engine(tmp_path)
+    chosen = two_sides()[0]
+    found = noise.simulate([(chosen, [(0.2, 0.5, 0.001)])], retry_bench(tmp_path), engine, "retry")
+    assert found == {(chosen, (0.2, 0.5, 0.001)): noise.Bump(False, 0.0021, 0.05, 8, True)}
+    assert len(engine.steps) == 2
+    assert engine.steps[1][0] == pytest.approx(engine.steps[0][0] / 2, rel=1e-9)
+    assert engine.stops[1] == engine.stops[0]
+
+
+def test_coarse_bump_after_the_retries_raises(tmp_path, monkeypatch):
+    monkeypatch.setattr(noise, "measure_point", lambda path, chosen, bench: noise.Bump(False, 0.002, math.nan, 0, False, True))
+    engine = Engine(tmp_path)
+    chosen = two_sides()[0]
+    with pytest.raises(NoiseError, match="is not resolved at a step of"):
+        noise.simulate([(chosen, [(0.2, 0.5, 0.001)])], retry_bench(tmp_path), engine, "retry")
+    assert len(engine.steps) == noise.RETRIES + 1
+    assert engine.steps[-1][0] == pytest.approx(0.2e-9 / (noise.STEPS_A_WIDTH * 2 ** noise.RETRIES), rel=1e-9)
+
+
 def test_bump_that_ends_on_a_retry_is_kept(tmp_path, monkeypatch):
     answers = iter([noise.Bump(False, math.nan, math.nan, 0, False), noise.Bump(False, 0.05, 0.3, 12, True)])
     monkeypatch.setattr(noise, "measure_point", lambda path, chosen, bench: next(answers))
@@ -594,11 +618,20 @@ def test_spike_the_parabola_cannot_fit_is_no_bump_below_the_resolution(peak, qui
     # A one-sample spike that the parabola cannot fit, as a trace at the solver's tolerance gives
     time = np.array([0.0, 10e-12, 20e-12, 21e-12, 200e-12, 400e-12])
     vout = 1.6 - np.array([0.0, 0.0, peak, peak / 40, 0.0, 0.0])
+    bump = noise.judge_output(time, vout, VDD, 1, 0.8)
     if quiet:
-        assert noise.judge_output(time, vout, VDD, 1, 0.8) == noise.Bump(False, 0.0, 0.0, 0, True)
+        assert bump == noise.Bump(False, 0.0, 0.0, 0, True)
     else:
-        with pytest.raises(NoiseError, match="cannot be measured"):
-            noise.judge_output(time, vout, VDD, 1, 0.8)
+        assert (bump.failed, bump.complete, bump.coarse) == (False, False, True)
+        assert bump.height == pytest.approx(peak, rel=1e-6)
+
+
+def test_bump_that_cannot_be_measured_otherwise_raises():
+    # Still above half height at the start of the trace
+    time = np.array([0.0, 10e-12, 20e-12, 30e-12, 200e-12])
+    vout = 1.6 - np.array([0.010, 0.012, 0.004, 0.0, 0.0])
+    with pytest.raises(NoiseError, match="cannot be measured"):
+        noise.judge_output(time, vout, VDD, 1, 0.8)
 
 
 # ------------------------------------------------------------------------------
