@@ -198,7 +198,7 @@ Each input pin under each side state and each noise region is one testbench, ``d
      - above vdd
      - vdd beyond the rail
 
-Each point is a transient of its own from its own operating point. It starts the glitch at 20 ps, runs to twice the width plus a tail, and limits its step to a twentieth of the width. The tail is twice the width or 0.1 ns plus 4 ns/pF of load divided by the drive strength in the cell's name, whichever is longer. That gives 2 ns/pF for o21ai_2 and 0.5 ns/pF for buf_8, whose 5 pF load would otherwise run 10 ns at a 1 ps step. The output fails when it crosses 50 % of vdd, the input threshold of the shipped header. Otherwise its bump is measured toward the other rail of the output, as the peak of a parabola through the samples around the extreme and as the full width at half height. An overshoot beyond the output's own rail is not tabulated, since it cannot flip a fanout. A bump that is still above half height at the end of its window is run again with a tail twice as long, at most four times, and a point that never ends, or whose deck fails, stops the run with an error. No value is written for it.
+Each point is a transient of its own from its own operating point. It starts the glitch at 20 ps, runs to twice the width plus a tail, and limits its step to a twentieth of the width. The tail is twice the width or 0.1 ns plus 4 ns/pF of load divided by the drive strength in the cell's name, whichever is longer. That gives 2 ns/pF for o21ai_2 and 0.5 ns/pF for buf_8, whose 5 pF load would otherwise run 10 ns at a 1 ps step. The output fails when it crosses 50 % of vdd, the input threshold of the shipped header. Otherwise its bump is measured toward the other rail of the output, as the peak of a parabola through the samples around the extreme and as the full width at half height. An overshoot beyond the output's own rail is not tabulated, since it cannot flip a fanout. A bump that is still above half height at the end of its window is run again with a tail twice as long, and a bump whose parabola peak lies above twice its largest sample is run again with half the step, at most four times in all. A point that is still not measured after that, or whose deck fails, stops the run with an error. No value is written for it.
 
 Three kinds of output are taken as no bump, written as height 0 and width 0. The first is an excursion toward the other rail below 1 uV, ngspice's voltage tolerance. The second is an excursion below the 1 mV resolution that the parabola cannot fit, which lies at the solver's tolerance. The third is an excursion below 1 mV that is still not over after the four retries. It is the slow leakage recovery of an inner node after the output was coupled past its own rail. ``tests/test_noise_quiet.py`` simulates such a point of o21ai_2 A1 at ss_125C_1v60 (A2=0 B1=1, a 0.04 ns dip of 0.99 V into 0.067 pF), where the output is pulled more than 5 mV below ground and then rises by microvolts that are still above half their peak after 3.7 ns. An excursion of 1 mV or more that cannot be measured or never ends still stops the run.
 
@@ -284,7 +284,7 @@ Note that ``signoff/a2111oi.toml`` includes the locked limits file, which names 
 6.1 CI sample
 ~~~~~~~~~~~~~
 
-The figures below come from the CI job ``.ci/run`` on a fresh clone of commit 5c2fcd0, run on 2026-12-20 from 06:27 UTC with an empty ``HOME`` and bound to two cores by ``taskset -c 0,1``, with no other run on the machine. The job's own printout and the ``signoff`` report are the source of each figure.
+The figures below come from the CI job ``.ci/run`` on a fresh clone of commit 8a9fa17, run on 2026-12-20 from 11:37 UTC with an empty ``HOME`` and bound to two cores by ``taskset -c 0,1``. A noise refinement ran on the other six cores at the same time. The job's own printout and the ``signoff`` reports are the source of each figure.
 
 .. list-table::
    :header-rows: 1
@@ -292,17 +292,21 @@ The figures below come from the CI job ``.ci/run`` on a fresh clone of commit 5c
    * - figure
      - value
    * - wall time of the whole job on 2 cores (limit 60 min, plan 40 min)
-     - 24 min 57 s
+     - 22 min 57 s
    * - noise of o21ai_2 B1 and A2 at ss_125C_1v60 and its CI playback
-     - about 15 min, from run 2026-12-20T06:33Z to the playback's end at 06:48
+     - about 11 min, from run 2026-12-20T11:45Z to the playback's end at 11:56
    * - tests
-     - 901 passed
+     - 984 passed
    * - ``signoff run signoff/robustmargin.toml``
-     - SIGNOFF PASS, arcs 189 of 189 items passed, liberty 60 of 60 with the noise groups
+     - SIGNOFF PASS, arcs 396 of 396 items passed, liberty 84 of 84 with the noise groups, rebuilt 2 of 2
    * - kit median error at tt_025C_1v80 (limit 25 %)
-     - 7.68 % over 4724 entries, buf_8 furthest at 14.8 %
+     - 11.38 % over the six cells of the sample library, and 15.73 % for a2111oi_1
+   * - ``signoff run signoff/a2111oi.toml``
+     - SIGNOFF OPEN, open only on the two hot corners that ``signoff/pending`` lists for it
    * - planted fault, temperature left at 25 C
      - caught by ``arcs`` on o21ai_2 at ss_125C_1v60 (+6.9 % against 5 %)
+   * - planted fault, length of X3 of a2111oi_1 doubled
+     - caught by ``arcs`` on a2111oi_1 A1 at tt_025C_1v80 (+22.0 % against 5 %)
    * - planted faults, immunity swap, propagated swap and heights in mV
      - each caught by the noise playback, on B1 ``noise_immunity_low``, A2 ``propagated_noise_height_below_low`` and B1 ``noise_immunity_low``
    * - noise playback of the CI subset
@@ -312,11 +316,11 @@ The figures below come from the CI job ``.ci/run`` on a fresh clone of commit 5c
    * - mapping of the comparator
      - 36 cells at each corner, of inv_1, nand2_1 and o21ai_2
    * - benchmark on 48 points of inv_1, 2 of them the naive way
-     - exit 0, ratio 166 in points per core-second
+     - exit 0, ratio 186 in points per core-second
    * - rawfile cache after the job
-     - 547 MB, 71603 rawfiles in 533 decks
+     - 684 MB, 78407 rawfiles
 
-Before the noise was added, the same job took 5 min 11 s on commit ef7f2ef and 4 min 15 s on commit 92cc274. Three earlier jobs of this build stopped in the tests. The stop test sent SIGINT to a child that had inherited SIGINT as ignored from the background shell that started the job, and the test now gives the child the default, as a terminal does.
+The job took 20 min 26 s on commit ad21315, before a2111oi_1, xnor2_1 and mux2i_2 were added, and 24 min 57 s on commit 5c2fcd0, before the noise points of all pins of a cell were batched together. Before the noise was added, it took 5 min 11 s on commit ef7f2ef and 4 min 15 s on commit 92cc274. Three earlier jobs of the noise build stopped in the tests. The stop test sent SIGINT to a child that had inherited SIGINT as ignored from the background shell that started the job, and the test now gives the child the default, as a terminal does.
 
 The output limits written by this job are given in the table below, in pF and ns.
 
@@ -348,6 +352,16 @@ The output limits written by this job are given in the table below, in pF and ns
      - 0.1389 pF, 1.5 ns
      - 0.09998 pF, 1.5 ns
      - 0.1031 pF, 1.5 ns
+   * - xnor2_1
+     - transition limit
+     - 0.06943 pF, 1.5 ns
+     - 0.04985 pF, 1.5 ns
+     - 0.05149 pF, 1.5 ns
+   * - mux2i_2
+     - transition limit
+     - 0.1080 pF, 1.220 ns, the last load
+     - 0.09780 pF, 1.5 ns
+     - 0.1008 pF, 1.5 ns
 
 The ``max_capacitance`` of inv_1 at ss_125C_1v60 was computed a second time from the same tables by dense sampling and bisection, and the two agree to seven digits (0.1065202 pF).
 

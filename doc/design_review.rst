@@ -463,5 +463,5 @@ The remaining cells of the specification were probed before their build, and the
    * - F4
      - The first noise refinement of xnor2_1 A at ss_125C_1v60 stopped on a bump of 1.07 mV, just above the resolution, whose parabola peak lay above twice its largest sample at a step of a twentieth of the width.
      - medium
-     - Open. A bump that the parabola cannot fit must run again with a shorter step before the noise of xnor2_1 can be built. The pending row of the cell names the stop.
-     - ``robustmargin refine --noise --cell xnor2_1``, started at 11:21 UTC on 2026-12-20 from commit 9262fa7
+     - A bump of 1 mV or more whose peak the samples do not resolve runs again with half the step, at most four times, and one still not resolved stops the run. The refinement of commit 2e376d1 passed the same iteration.
+     - ``tests/test_noise.py::test_coarse_bump_runs_again_at_half_the_step_and_is_kept``, ``test_coarse_bump_after_the_retries_raises``, ``test_spike_the_parabola_cannot_fit_is_no_bump_below_the_resolution``; the stopped refinement, ``robustmargin refine --noise --cell xnor2_1`` started at 11:21 UTC on 2026-12-20 from commit 9262fa7

@@ -29,7 +29,7 @@ GRIDS         = pathlib.Path(__file__).resolve().parent / "noise_grids.toml"
 VOLTAGE_TOLERANCE = 1e-6
 
 # Cells whose noise is built so far
-CELLS = tuple(cells.PREFIX + short for short in ("o21ai_2", "buf_8"))
+CELLS = tuple(cells.PREFIX + short for short in ("o21ai_2", "buf_8", "xnor2_1"))
 
 # Playback bound of heights in V
 BOUND_PERCENT = 5.0
