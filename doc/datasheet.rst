@@ -107,7 +107,7 @@ The library built so far holds the cells of the table below. The CI sample holds
    * - sky130_fd_sc_hd__xnor2_1
      - !(A^B)
      - three corners
-     - none yet
+     - A and B at both hot corners, outside CI
 
 The select pin of mux2i_2 and both pins of xnor2_1 are non-unate, and each is written as one timing group for each sense without ``when``. Each table holds the slowest side state of its sense.
 
@@ -409,7 +409,7 @@ The project ran 332.8 times as many points per core-second as the naive flow by 
 6.5 Noise
 ~~~~~~~~~
 
-The noise index lists were refined outside CI by ``robustmargin refine --noise``. The refinement of o21ai_2 B1 at ss_125C_1v60 ran as 2026-12-20T03:51Z from the working tree of commit 482185f, in five iterations on seven cores, the refinement of A2 at the same corner in six iterations and that of B1 at ss_150C_1v60 in four, each on four cores. They were replayed from the cache as runs 2026-12-20T05:28Z and 2026-12-20T05:52Z. The refinements of A1 at both new corners ran as 2026-12-20T09:32Z of commit 832531b and that of A2 at ss_150C_1v60 as 2026-12-20T09:48Z from the working tree of commit 31c1d17, on four cores. The refinements of buf_8 A ran as 2026-12-20T09:33Z of commit 10282ab on three cores. Both stopped before they converged, at 0.84 and 0.53 of the bound at the midpoints, the first because its load axis would have passed 24 points and the second at the limit of six iterations. ``robustmargin/noise_grids.toml`` holds the lists with the run that made each, as the table below gives.
+The noise index lists were refined outside CI by ``robustmargin refine --noise``. The refinement of o21ai_2 B1 at ss_125C_1v60 ran as 2026-12-20T03:51Z from the working tree of commit 482185f, in five iterations on seven cores, the refinement of A2 at the same corner in six iterations and that of B1 at ss_150C_1v60 in four, each on four cores. They were replayed from the cache as runs 2026-12-20T05:28Z and 2026-12-20T05:52Z. The refinements of A1 at both new corners ran as 2026-12-20T09:32Z of commit 832531b and that of A2 at ss_150C_1v60 as 2026-12-20T09:48Z from the working tree of commit 31c1d17, on four cores. The refinements of buf_8 A ran as 2026-12-20T09:33Z of commit 10282ab on three cores. Both stopped before they converged, at 0.84 and 0.53 of the bound at the midpoints, the first because its load axis would have passed 24 points and the second at the limit of six iterations. The refinements of xnor2_1 A and B ran as 2026-12-20T11:38Z of commit 2e376d1 on six cores, and each stopped after four iterations, between 0.77 and 0.89 of the bound at the midpoints, because an axis would have passed 24 points. ``robustmargin/noise_grids.toml`` holds the lists with the run that made each, as the table below gives.
 
 .. list-table::
    :header-rows: 1
@@ -468,6 +468,30 @@ The noise index lists were refined outside CI by ``robustmargin refine --noise``
      - 24
      - 5, 5, 5, 5
      - 1
+   * - xnor2_1 A
+     - ss_125C_1v60
+     - 22
+     - 23
+     - 10, 10, 5, 5
+     - 2
+   * - xnor2_1 B
+     - ss_125C_1v60
+     - 23
+     - 24
+     - 10, 9, 5, 5
+     - 2
+   * - xnor2_1 A
+     - ss_150C_1v60
+     - 24
+     - 22
+     - 10, 10, 5, 5
+     - 2
+   * - xnor2_1 B
+     - ss_150C_1v60
+     - 21
+     - 23
+     - 9, 10, 5, 5
+     - 2
 
 The full noise run, ``robustmargin noise`` as run 2026-12-20T10:06Z of commit 1e444c8 on seven cores, characterised every pin of o21ai_2 and buf_8 at both new corners in 15 minutes, after ``robustmargin characterise --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full`` of commit dcc490e. Its full playback, run 2026-12-20T10:21Z on seven cores, judged every grid cell of the 96 tables at its centre and at a third and two thirds of its diagonal, 379,746 table points in all. The report, ``reports/noise.md``, was written by run 2026-12-20T10:53Z of commit bed7557, which took every point from the cache of the run before with the pending rows of that run in place. Every immunity table and every propagated height table lies within its bound, and 22 of the 32 propagated width tables miss. Each of those is left out of the library and listed on ``signoff/pending``. The table below gives the result for each pin.
 
