@@ -493,7 +493,7 @@ The noise index lists were refined outside CI by ``robustmargin refine --noise``
      - 9, 10, 5, 5
      - 2
 
-The full noise run, ``robustmargin noise`` as run 2026-12-20T10:06Z of commit 1e444c8 on seven cores, characterised every pin of o21ai_2 and buf_8 at both new corners in 15 minutes, after ``robustmargin characterise --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full`` of commit dcc490e. Its full playback, run 2026-12-20T10:21Z on seven cores, judged every grid cell of the 96 tables at its centre and at a third and two thirds of its diagonal, 379,746 table points in all. The report, ``reports/noise.md``, was written by run 2026-12-20T10:53Z of commit bed7557, which took every point from the cache of the run before with the pending rows of that run in place. Every immunity table and every propagated height table lies within its bound, and 22 of the 32 propagated width tables miss. Each of those is left out of the library and listed on ``signoff/pending``. The table below gives the result for each pin.
+The full noise run, ``robustmargin noise`` as run 2026-12-20T10:06Z of commit 1e444c8 on seven cores, characterised every pin of o21ai_2 and buf_8 at both new corners in 15 minutes, after ``robustmargin characterise --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full`` of commit dcc490e. ``robustmargin noise --cell xnor2_1`` added both pins of xnor2_1 as run 2026-12-20T12:26Z of commit bdff2c3 in about 10 minutes. The full playback, run 2026-12-20T12:38Z of commit bdff2c3 on seven cores, judged every grid cell of the 144 tables at its centre and at a third and two thirds of its diagonal, 691,758 table points in all, and took the points of o21ai_2 and buf_8 from the cache of an earlier full playback of the same tables, run 2026-12-20T10:21Z. The report, ``reports/noise.md``, was written by run 2026-12-20T13:04Z of commit a18ce72, which took every point from the cache with the pending rows of the run before in place. Every immunity table and every propagated height table lies within its bound, and 30 of the 48 propagated width tables miss. Each of those is left out of the library and listed on ``signoff/pending``. The table below gives the result for each pin.
 
 .. list-table::
    :header-rows: 1
@@ -528,6 +528,18 @@ The full noise run, ``robustmargin noise`` as run 2026-12-20T10:06Z of commit 1e
      - 8 of 12
      - 0.73
      - 4
+   * - xnor2_1 A
+     - ss_125C_1v60
+     - 77,616
+     - 10 of 12
+     - 0.85
+     - 2
+   * - xnor2_1 B
+     - ss_125C_1v60
+     - 81,972
+     - 10 of 12
+     - 0.76
+     - 2
    * - o21ai_2 A1
      - ss_150C_1v60
      - 45,360
@@ -552,8 +564,20 @@ The full noise run, ``robustmargin noise`` as run 2026-12-20T10:06Z of commit 1e
      - 8 of 12
      - 0.48
      - 4
+   * - xnor2_1 A
+     - ss_150C_1v60
+     - 81,144
+     - 10 of 12
+     - 0.75
+     - 2
+   * - xnor2_1 B
+     - ss_150C_1v60
+     - 71,280
+     - 10 of 12
+     - 0.77
+     - 2
 
-The width tables of A1 miss by the most, 2222 times the bound at ss_125C_1v60. Each miss, with its point, stands in its row of ``signoff/pending`` and in section 2 of the report.
+The width tables of o21ai_2 A1 miss by the most, 2222 times the bound at ss_125C_1v60. Each miss, with its point, stands in its row of ``signoff/pending`` and in section 2 of the report.
 
 One immunity entry and one propagated height were compared with a second simulation, a hand-written deck of one point with its glitch written on the source line and its own bisection, in the run of ``tests/test_noise_second.py`` at commit 716d8ae on 2026-12-20 at 05:36 UTC. At 0.2 ns and 0.00415474 pF the least immunity of B1 over its three side states was 1.094531 V against 1.095312 V, both from the side state A1=1 A2=1. At 0.2 ns, 0.6 V and 0.00415474 pF under A1=1 A2=0 the bump was 17.680 mV against 17.565 mV, while the overshoot above vdd on the other side was 25.7 mV. In the same run, ``tests/test_coarse_step.py`` drove B1 5 mV above its immunity of 1.464063 V at 0.07 ns and 0.0005 pF. The project's deck fell to 0.781653 V, and a deck with a 50 ps maximum step fell to 0.782463 V, both below 0.8 V. With the output written on a 50 ps step by ``.option interp``, ``.measure`` found a minimum of 1.015898 V and missed the failure.
 

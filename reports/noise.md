@@ -1,6 +1,6 @@
 # Noise playback report
 
-This report is written by `robustmargin playback` (robustmargin/playback.py) in run 2026-12-20T10:53Z bed7557. The tables were made by `robustmargin noise`. Each table was read back from a fresh write of the Liberty file that holds every table, interpolated at every grid cell, each at its centre and at a third and two thirds of its diagonal, and held against a fresh simulation of each point. The bound is 5 % or 15 mV, whichever is larger, for heights, and 5 % or 2 ps for widths.
+This report is written by `robustmargin playback` (robustmargin/playback.py) in run 2026-12-20T13:04Z a18ce72. The tables were made by `robustmargin noise and robustmargin noise --cell xnor2_1`. Each table was read back from a fresh write of the Liberty file that holds every table, interpolated at every grid cell, each at its centre and at a third and two thirds of its diagonal, and held against a fresh simulation of each point. The bound is 5 % or 15 mV, whichever is larger, for heights, and 5 % or 2 ps for widths.
 
 ## 1 Worst error of each table
 
@@ -56,6 +56,30 @@ The table below gives, for each noise table, the number of points played back an
 | ss_125C_1v60 | o21ai_2 | B1 | propagated_noise_width_below_low | 4320 | +4.69 | ps | 1.82 | no |
 | ss_125C_1v60 | o21ai_2 | B1 | propagated_noise_height_above_high | 4320 | -4.76 | mV | 0.32 | yes |
 | ss_125C_1v60 | o21ai_2 | B1 | propagated_noise_width_above_high | 4320 | +15.22 | ps | 0.40 | yes |
+| ss_125C_1v60 | xnor2_1 | A | noise_immunity_low | 1386 | -67.58 | mV | 0.85 | yes |
+| ss_125C_1v60 | xnor2_1 | A | noise_immunity_high | 1386 | -39.65 | mV | 0.50 | yes |
+| ss_125C_1v60 | xnor2_1 | A | noise_immunity_below_low | 1386 | +0.00 | mV | 0.00 | yes |
+| ss_125C_1v60 | xnor2_1 | A | noise_immunity_above_high | 1386 | +0.00 | mV | 0.00 | yes |
+| ss_125C_1v60 | xnor2_1 | A | propagated_noise_height_low | 12474 | +6.57 | mV | 0.44 | yes |
+| ss_125C_1v60 | xnor2_1 | A | propagated_noise_width_low | 12474 | +936.75 | ps | 199.33 | no |
+| ss_125C_1v60 | xnor2_1 | A | propagated_noise_height_high | 12474 | +6.54 | mV | 0.42 | yes |
+| ss_125C_1v60 | xnor2_1 | A | propagated_noise_width_high | 12474 | +676.57 | ps | 259.38 | no |
+| ss_125C_1v60 | xnor2_1 | A | propagated_noise_height_below_low | 5544 | +0.60 | mV | 0.04 | yes |
+| ss_125C_1v60 | xnor2_1 | A | propagated_noise_width_below_low | 5544 | +0.25 | ps | 0.13 | yes |
+| ss_125C_1v60 | xnor2_1 | A | propagated_noise_height_above_high | 5544 | +3.07 | mV | 0.20 | yes |
+| ss_125C_1v60 | xnor2_1 | A | propagated_noise_width_above_high | 5544 | +11.95 | ps | 0.28 | yes |
+| ss_125C_1v60 | xnor2_1 | B | noise_immunity_low | 1518 | -43.58 | mV | 0.54 | yes |
+| ss_125C_1v60 | xnor2_1 | B | noise_immunity_high | 1518 | -41.02 | mV | 0.51 | yes |
+| ss_125C_1v60 | xnor2_1 | B | noise_immunity_below_low | 1518 | +0.00 | mV | 0.00 | yes |
+| ss_125C_1v60 | xnor2_1 | B | noise_immunity_above_high | 1518 | +0.00 | mV | 0.00 | yes |
+| ss_125C_1v60 | xnor2_1 | B | propagated_noise_height_low | 13662 | +11.45 | mV | 0.76 | yes |
+| ss_125C_1v60 | xnor2_1 | B | propagated_noise_width_low | 13662 | +836.52 | ps | 115.62 | no |
+| ss_125C_1v60 | xnor2_1 | B | propagated_noise_height_high | 12144 | +7.26 | mV | 0.48 | yes |
+| ss_125C_1v60 | xnor2_1 | B | propagated_noise_width_high | 12144 | +189.34 | ps | 31.86 | no |
+| ss_125C_1v60 | xnor2_1 | B | propagated_noise_height_below_low | 6072 | +4.55 | mV | 0.30 | yes |
+| ss_125C_1v60 | xnor2_1 | B | propagated_noise_width_below_low | 6072 | +9.37 | ps | 0.38 | yes |
+| ss_125C_1v60 | xnor2_1 | B | propagated_noise_height_above_high | 6072 | +5.26 | mV | 0.35 | yes |
+| ss_125C_1v60 | xnor2_1 | B | propagated_noise_width_above_high | 6072 | +9.16 | ps | 0.37 | yes |
 | ss_150C_1v60 | buf_8 | A | noise_immunity_low | 1311 | -37.89 | mV | 0.48 | yes |
 | ss_150C_1v60 | buf_8 | A | noise_immunity_high | 1311 | -33.01 | mV | 0.41 | yes |
 | ss_150C_1v60 | buf_8 | A | noise_immunity_below_low | 1311 | +0.00 | mV | 0.00 | yes |
@@ -104,6 +128,30 @@ The table below gives, for each noise table, the number of points played back an
 | ss_150C_1v60 | o21ai_2 | B1 | propagated_noise_width_below_low | 3024 | +3.23 | ps | 1.13 | no |
 | ss_150C_1v60 | o21ai_2 | B1 | propagated_noise_height_above_high | 3024 | +3.75 | mV | 0.25 | yes |
 | ss_150C_1v60 | o21ai_2 | B1 | propagated_noise_width_above_high | 3024 | +0.91 | ps | 0.43 | yes |
+| ss_150C_1v60 | xnor2_1 | A | noise_immunity_low | 1449 | -60.07 | mV | 0.75 | yes |
+| ss_150C_1v60 | xnor2_1 | A | noise_immunity_high | 1449 | -37.30 | mV | 0.47 | yes |
+| ss_150C_1v60 | xnor2_1 | A | noise_immunity_below_low | 1449 | +0.00 | mV | 0.00 | yes |
+| ss_150C_1v60 | xnor2_1 | A | noise_immunity_above_high | 1449 | +0.00 | mV | 0.00 | yes |
+| ss_150C_1v60 | xnor2_1 | A | propagated_noise_height_low | 13041 | +6.91 | mV | 0.46 | yes |
+| ss_150C_1v60 | xnor2_1 | A | propagated_noise_width_low | 13041 | +966.54 | ps | 227.05 | no |
+| ss_150C_1v60 | xnor2_1 | A | propagated_noise_height_high | 13041 | +6.39 | mV | 0.43 | yes |
+| ss_150C_1v60 | xnor2_1 | A | propagated_noise_width_high | 13041 | +926.60 | ps | 350.05 | no |
+| ss_150C_1v60 | xnor2_1 | A | propagated_noise_height_below_low | 5796 | -0.71 | mV | 0.05 | yes |
+| ss_150C_1v60 | xnor2_1 | A | propagated_noise_width_below_low | 5796 | +0.25 | ps | 0.13 | yes |
+| ss_150C_1v60 | xnor2_1 | A | propagated_noise_height_above_high | 5796 | +2.88 | mV | 0.19 | yes |
+| ss_150C_1v60 | xnor2_1 | A | propagated_noise_width_above_high | 5796 | +11.77 | ps | 0.27 | yes |
+| ss_150C_1v60 | xnor2_1 | B | noise_immunity_low | 1320 | -61.98 | mV | 0.77 | yes |
+| ss_150C_1v60 | xnor2_1 | B | noise_immunity_high | 1320 | -42.38 | mV | 0.53 | yes |
+| ss_150C_1v60 | xnor2_1 | B | noise_immunity_below_low | 1320 | +0.00 | mV | 0.00 | yes |
+| ss_150C_1v60 | xnor2_1 | B | noise_immunity_above_high | 1320 | +0.00 | mV | 0.00 | yes |
+| ss_150C_1v60 | xnor2_1 | B | propagated_noise_height_low | 10560 | +10.73 | mV | 0.72 | yes |
+| ss_150C_1v60 | xnor2_1 | B | propagated_noise_width_low | 10560 | +692.01 | ps | 114.30 | no |
+| ss_150C_1v60 | xnor2_1 | B | propagated_noise_height_high | 11880 | +6.39 | mV | 0.43 | yes |
+| ss_150C_1v60 | xnor2_1 | B | propagated_noise_width_high | 11880 | +217.11 | ps | 49.60 | no |
+| ss_150C_1v60 | xnor2_1 | B | propagated_noise_height_below_low | 5280 | +4.72 | mV | 0.31 | yes |
+| ss_150C_1v60 | xnor2_1 | B | propagated_noise_width_below_low | 5280 | +9.47 | ps | 0.38 | yes |
+| ss_150C_1v60 | xnor2_1 | B | propagated_noise_height_above_high | 5280 | +5.23 | mV | 0.35 | yes |
+| ss_150C_1v60 | xnor2_1 | B | propagated_noise_width_above_high | 5280 | +15.47 | ps | 0.39 | yes |
 
 ## 2 Tables left out
 
@@ -120,6 +168,10 @@ The tables below miss their bound. Each is left out of the written Liberty file 
 - `miss  sky130_fd_sc_hd__o21ai_2/ss_125C_1v60 B1 propagated_noise_width_low: 9720 points, worst error +104.55 ps against 13.54 ps allowed (7.72 of the bound) at (0.933333, 0.57237, 0.00081377)`
 - `miss  sky130_fd_sc_hd__o21ai_2/ss_125C_1v60 B1 propagated_noise_width_high: 9720 points, worst error +166.59 ps against 12.32 ps allowed (13.52 of the bound) at (0.933333, 0.648073, 0.00081377)`
 - `miss  sky130_fd_sc_hd__o21ai_2/ss_125C_1v60 B1 propagated_noise_width_below_low: 4320 points, worst error +4.69 ps against 2.57 ps allowed (1.82 of the bound) at (0.06, 0.613333, 0.000656885)`
+- `miss  sky130_fd_sc_hd__xnor2_1/ss_125C_1v60 A propagated_noise_width_low: 12474 points, worst error +936.75 ps against 4.70 ps allowed (199.33 of the bound) at (0.153333, 0.848495, 0.131552)`
+- `miss  sky130_fd_sc_hd__xnor2_1/ss_125C_1v60 A propagated_noise_width_high: 12474 points, worst error +676.57 ps against 2.61 ps allowed (259.38 of the bound) at (0.0825, 0.988067, 0.124081)`
+- `miss  sky130_fd_sc_hd__xnor2_1/ss_125C_1v60 B propagated_noise_width_low: 13662 points, worst error +836.52 ps against 7.23 ps allowed (115.62 of the bound) at (0.2125, 0.794737, 0.0941977)`
+- `miss  sky130_fd_sc_hd__xnor2_1/ss_125C_1v60 B propagated_noise_width_high: 12144 points, worst error +189.34 ps against 5.94 ps allowed (31.86 of the bound) at (0.193333, 0.914414, 0.131552)`
 - `miss  sky130_fd_sc_hd__buf_8/ss_150C_1v60 A propagated_noise_width_low: 5244 points, worst error +122.55 ps against 2.00 ps allowed (61.27 of the bound) at (0.966667, 0.645599, 0.00171386)`
 - `miss  sky130_fd_sc_hd__buf_8/ss_150C_1v60 A propagated_noise_width_high: 5244 points, worst error +424.44 ps against 2.00 ps allowed (212.22 of the bound) at (0.966667, 0.303913, 3.69241)`
 - `miss  sky130_fd_sc_hd__buf_8/ss_150C_1v60 A propagated_noise_width_below_low: 5244 points, worst error -532.85 ps against 46.54 ps allowed (11.45 of the bound) at (0.95, 0.33, 3.03861)`
@@ -131,6 +183,10 @@ The tables below miss their bound. Each is left out of the written Liberty file 
 - `miss  sky130_fd_sc_hd__o21ai_2/ss_150C_1v60 B1 propagated_noise_width_low: 6804 points, worst error +105.50 ps against 11.53 ps allowed (9.15 of the bound) at (0.866667, 0.576328, 0.00081377)`
 - `miss  sky130_fd_sc_hd__o21ai_2/ss_150C_1v60 B1 propagated_noise_width_high: 6048 points, worst error +179.46 ps against 10.29 ps allowed (17.43 of the bound) at (0.866667, 0.633229, 0.00081377)`
 - `miss  sky130_fd_sc_hd__o21ai_2/ss_150C_1v60 B1 propagated_noise_width_below_low: 3024 points, worst error +3.23 ps against 2.85 ps allowed (1.13 of the bound) at (0.065, 1.40667, 0.00081377)`
+- `miss  sky130_fd_sc_hd__xnor2_1/ss_150C_1v60 A propagated_noise_width_low: 13041 points, worst error +966.54 ps against 4.26 ps allowed (227.05 of the bound) at (0.133333, 0.847026, 0.131552)`
+- `miss  sky130_fd_sc_hd__xnor2_1/ss_150C_1v60 A propagated_noise_width_high: 13041 points, worst error +926.60 ps against 2.65 ps allowed (350.05 of the bound) at (0.0783333, 0.933442, 0.131552)`
+- `miss  sky130_fd_sc_hd__xnor2_1/ss_150C_1v60 B propagated_noise_width_low: 10560 points, worst error +692.01 ps against 6.05 ps allowed (114.30 of the bound) at (0.173333, 0.800021, 0.0941977)`
+- `miss  sky130_fd_sc_hd__xnor2_1/ss_150C_1v60 B propagated_noise_width_high: 11880 points, worst error +217.11 ps against 4.38 ps allowed (49.60 of the bound) at (0.14, 0.934734, 0.124081)`
 
 ## 3 Height axes
 
@@ -154,6 +210,14 @@ Each propagated table's height axis ends at 95 % of the lowest immunity over its
 | ss_125C_1v60 | buf_8 | A | high | 1.0524 | 1.6000 | 0.5476 |
 | ss_125C_1v60 | buf_8 | A | below_low | 1.5200 | 1.6000 | 0.0800 |
 | ss_125C_1v60 | buf_8 | A | above_high | 1.5200 | 1.6000 | 0.0800 |
+| ss_125C_1v60 | xnor2_1 | A | low | 0.8557 | 1.6000 | 0.7443 |
+| ss_125C_1v60 | xnor2_1 | A | high | 1.0012 | 1.6000 | 0.5988 |
+| ss_125C_1v60 | xnor2_1 | A | below_low | 1.5200 | 1.6000 | 0.0800 |
+| ss_125C_1v60 | xnor2_1 | A | above_high | 1.5200 | 1.6000 | 0.0800 |
+| ss_125C_1v60 | xnor2_1 | B | low | 0.8082 | 1.6000 | 0.7918 |
+| ss_125C_1v60 | xnor2_1 | B | high | 0.9738 | 1.6000 | 0.6263 |
+| ss_125C_1v60 | xnor2_1 | B | below_low | 1.5200 | 1.6000 | 0.0800 |
+| ss_125C_1v60 | xnor2_1 | B | above_high | 1.5200 | 1.6000 | 0.0800 |
 | ss_150C_1v60 | o21ai_2 | A1 | low | 0.8476 | 1.6000 | 0.7524 |
 | ss_150C_1v60 | o21ai_2 | A1 | high | 0.9582 | 1.6000 | 0.6418 |
 | ss_150C_1v60 | o21ai_2 | A1 | below_low | 1.5200 | 1.6000 | 0.0800 |
@@ -170,6 +234,14 @@ Each propagated table's height axis ends at 95 % of the lowest immunity over its
 | ss_150C_1v60 | buf_8 | A | high | 1.0235 | 1.6000 | 0.5765 |
 | ss_150C_1v60 | buf_8 | A | below_low | 1.5200 | 1.6000 | 0.0800 |
 | ss_150C_1v60 | buf_8 | A | above_high | 1.5200 | 1.6000 | 0.0800 |
+| ss_150C_1v60 | xnor2_1 | A | low | 0.8543 | 1.6000 | 0.7457 |
+| ss_150C_1v60 | xnor2_1 | A | high | 0.9671 | 1.6000 | 0.6329 |
+| ss_150C_1v60 | xnor2_1 | A | below_low | 1.5200 | 1.6000 | 0.0800 |
+| ss_150C_1v60 | xnor2_1 | A | above_high | 1.5200 | 1.6000 | 0.0800 |
+| ss_150C_1v60 | xnor2_1 | B | low | 0.8068 | 1.6000 | 0.7932 |
+| ss_150C_1v60 | xnor2_1 | B | high | 0.9470 | 1.6000 | 0.6530 |
+| ss_150C_1v60 | xnor2_1 | B | below_low | 1.5200 | 1.6000 | 0.0800 |
+| ss_150C_1v60 | xnor2_1 | B | above_high | 1.5200 | 1.6000 | 0.0800 |
 
 ## 4 Entries at the search limit
 
@@ -471,6 +543,194 @@ An immunity entry at the search limit means that the output did not fail at that
   - width 0.8 ns: every load from 0.0005 to the last, 5
   - width 0.9 ns: every load from 0.0005 to the last, 5
   - width 1 ns: every load from 0.0005 to the last, 5
+- ss_125C_1v60 xnor2_1 A noise_immunity_low: 273 of 506 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.04 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.055 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.07 ns: every load from 0.00128858 to the last, 0.146494
+  - width 0.095 ns: every load from 0.00332088 to the last, 0.146494
+  - width 0.1075 ns: every load from 0.00593967 to the last, 0.146494
+  - width 0.12 ns: every load from 0.00855846 to the last, 0.146494
+  - width 0.14 ns: every load from 0.011933 to the last, 0.146494
+  - width 0.16 ns: every load from 0.011933 to the last, 0.146494
+  - width 0.18 ns: every load from 0.0153075 to the last, 0.146494
+  - width 0.2 ns: every load from 0.018682 to the last, 0.146494
+  - width 0.2375 ns: every load from 0.0220565 to the last, 0.146494
+  - width 0.275 ns: every load from 0.0264049 to the last, 0.146494
+  - width 0.35 ns: every load from 0.0351016 to the last, 0.146494
+  - width 0.4125 ns: every load from 0.0394499 to the last, 0.146494
+  - width 0.475 ns: every load from 0.0437982 to the last, 0.146494
+  - width 0.5375 ns: every load from 0.0568433 to the last, 0.146494
+  - width 0.6 ns: every load from 0.0568433 to the last, 0.146494
+  - width 0.7 ns: every load from 0.0680496 to the last, 0.146494
+  - width 0.8 ns: every load from 0.079256 to the last, 0.146494
+  - width 0.9 ns: 0.101669, 0.146494
+  - width 1 ns: 0.101669, 0.146494
+- ss_125C_1v60 xnor2_1 A noise_immunity_high: 304 of 506 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.04 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.055 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.07 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.095 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.1075 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.12 ns: every load from 0.00128858 to the last, 0.146494
+  - width 0.14 ns: every load from 0.00463027 to the last, 0.146494
+  - width 0.16 ns: every load from 0.00855846 to the last, 0.146494
+  - width 0.18 ns: every load from 0.011933 to the last, 0.146494
+  - width 0.2 ns: every load from 0.0136202 to the last, 0.146494
+  - width 0.2375 ns: every load from 0.018682 to the last, 0.146494
+  - width 0.275 ns: every load from 0.0220565 to the last, 0.146494
+  - width 0.35 ns: every load from 0.0307532 to the last, 0.146494
+  - width 0.4125 ns: every load from 0.0351016 to the last, 0.146494
+  - width 0.475 ns: every load from 0.0394499 to the last, 0.146494
+  - width 0.5375 ns: every load from 0.0437982 to the last, 0.146494
+  - width 0.6 ns: every load from 0.0568433 to the last, 0.146494
+  - width 0.7 ns: every load from 0.0680496 to the last, 0.146494
+  - width 0.8 ns: every load from 0.0680496 to the last, 0.146494
+  - width 0.9 ns: every load from 0.079256 to the last, 0.146494
+  - width 1 ns: 0.101669, 0.146494
+- ss_125C_1v60 xnor2_1 A noise_immunity_below_low: 506 of 506 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.04 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.055 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.07 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.095 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.1075 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.12 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.14 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.16 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.18 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.2 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.2375 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.275 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.35 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.4125 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.475 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.5375 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.6 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.7 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.8 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns: every load from 0.0005 to the last, 0.146494
+  - width 1 ns: every load from 0.0005 to the last, 0.146494
+- ss_125C_1v60 xnor2_1 A noise_immunity_above_high: 506 of 506 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.04 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.055 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.07 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.095 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.1075 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.12 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.14 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.16 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.18 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.2 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.2375 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.275 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.35 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.4125 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.475 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.5375 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.6 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.7 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.8 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns: every load from 0.0005 to the last, 0.146494
+  - width 1 ns: every load from 0.0005 to the last, 0.146494
+- ss_125C_1v60 xnor2_1 B noise_immunity_low: 293 of 552 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.04 ns: every load from 0.00089429 to the last, 0.146494
+  - width 0.055 ns: every load from 0.00230473 to the last, 0.146494
+  - width 0.07 ns: every load from 0.00332088 to the last, 0.146494
+  - width 0.0825 ns: every load from 0.00332088 to the last, 0.146494
+  - width 0.095 ns: every load from 0.00463027 to the last, 0.146494
+  - width 0.12 ns: every load from 0.00855846 to the last, 0.146494
+  - width 0.14 ns: every load from 0.011933 to the last, 0.146494
+  - width 0.16 ns: every load from 0.011933 to the last, 0.146494
+  - width 0.18 ns: every load from 0.0153075 to the last, 0.146494
+  - width 0.2 ns: every load from 0.018682 to the last, 0.146494
+  - width 0.2375 ns: every load from 0.0220565 to the last, 0.146494
+  - width 0.275 ns: every load from 0.0264049 to the last, 0.146494
+  - width 0.35 ns: every load from 0.0307532 to the last, 0.146494
+  - width 0.4125 ns: every load from 0.0394499 to the last, 0.146494
+  - width 0.44375 ns: every load from 0.0394499 to the last, 0.146494
+  - width 0.475 ns: every load from 0.0437982 to the last, 0.146494
+  - width 0.5375 ns: every load from 0.0568433 to the last, 0.146494
+  - width 0.6 ns: every load from 0.0568433 to the last, 0.146494
+  - width 0.7 ns: every load from 0.0680496 to the last, 0.146494
+  - width 0.8 ns: every load from 0.079256 to the last, 0.146494
+  - width 0.9 ns: every load from 0.0904623 to the last, 0.146494
+  - width 1 ns: 0.101669, 0.146494
+- ss_125C_1v60 xnor2_1 B noise_immunity_high: 324 of 552 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.04 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.055 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.07 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.0825 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.095 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.12 ns: every load from 0.00463027 to the last, 0.146494
+  - width 0.14 ns: every load from 0.00855846 to the last, 0.146494
+  - width 0.16 ns: every load from 0.011933 to the last, 0.146494
+  - width 0.18 ns: every load from 0.011933 to the last, 0.146494
+  - width 0.2 ns: every load from 0.0153075 to the last, 0.146494
+  - width 0.2375 ns: every load from 0.018682 to the last, 0.146494
+  - width 0.275 ns: every load from 0.0220565 to the last, 0.146494
+  - width 0.35 ns: every load from 0.0307532 to the last, 0.146494
+  - width 0.4125 ns: every load from 0.0351016 to the last, 0.146494
+  - width 0.44375 ns: every load from 0.0394499 to the last, 0.146494
+  - width 0.475 ns: every load from 0.0394499 to the last, 0.146494
+  - width 0.5375 ns: every load from 0.0437982 to the last, 0.146494
+  - width 0.6 ns: every load from 0.0568433 to the last, 0.146494
+  - width 0.7 ns: every load from 0.0680496 to the last, 0.146494
+  - width 0.8 ns: every load from 0.0680496 to the last, 0.146494
+  - width 0.9 ns: every load from 0.079256 to the last, 0.146494
+  - width 1 ns: every load from 0.0904623 to the last, 0.146494
+- ss_125C_1v60 xnor2_1 B noise_immunity_below_low: 552 of 552 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.04 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.055 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.07 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.0825 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.095 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.12 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.14 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.16 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.18 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.2 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.2375 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.275 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.35 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.4125 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.44375 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.475 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.5375 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.6 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.7 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.8 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns: every load from 0.0005 to the last, 0.146494
+  - width 1 ns: every load from 0.0005 to the last, 0.146494
+- ss_125C_1v60 xnor2_1 B noise_immunity_above_high: 552 of 552 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.04 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.055 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.07 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.0825 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.095 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.12 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.14 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.16 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.18 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.2 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.2375 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.275 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.35 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.4125 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.44375 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.475 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.5375 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.6 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.7 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.8 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns: every load from 0.0005 to the last, 0.146494
+  - width 1 ns: every load from 0.0005 to the last, 0.146494
 - ss_150C_1v60 o21ai_2 A1 noise_immunity_low: 179 of 304 entries at 1.6 V,
   - width 0.02 ns: every load from 0.0005 to the last, 0.286875
   - width 0.04 ns: every load from 0.0005 to the last, 0.286875
@@ -755,6 +1015,194 @@ An immunity entry at the search limit means that the output did not fail at that
   - width 0.8 ns: every load from 0.0005 to the last, 5
   - width 0.9 ns: every load from 0.0005 to the last, 5
   - width 1 ns: every load from 0.0005 to the last, 5
+- ss_150C_1v60 xnor2_1 A noise_immunity_low: 291 of 528 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.04 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.055 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.07 ns: every load from 0.00128858 to the last, 0.146494
+  - width 0.0825 ns: every load from 0.00179666 to the last, 0.146494
+  - width 0.095 ns: every load from 0.00332088 to the last, 0.146494
+  - width 0.1075 ns: every load from 0.00593967 to the last, 0.146494
+  - width 0.12 ns: every load from 0.00855846 to the last, 0.146494
+  - width 0.14 ns: every load from 0.011933 to the last, 0.146494
+  - width 0.16 ns: every load from 0.011933 to the last, 0.146494
+  - width 0.18 ns: every load from 0.0153075 to the last, 0.146494
+  - width 0.2 ns: every load from 0.018682 to the last, 0.146494
+  - width 0.2375 ns: every load from 0.0220565 to the last, 0.146494
+  - width 0.25625 ns: every load from 0.0264049 to the last, 0.146494
+  - width 0.275 ns: every load from 0.0264049 to the last, 0.146494
+  - width 0.35 ns: every load from 0.0351016 to the last, 0.146494
+  - width 0.4125 ns: every load from 0.0394499 to the last, 0.146494
+  - width 0.475 ns: every load from 0.0481466 to the last, 0.146494
+  - width 0.5375 ns: every load from 0.0568433 to the last, 0.146494
+  - width 0.6 ns: every load from 0.0680496 to the last, 0.146494
+  - width 0.7 ns: every load from 0.079256 to the last, 0.146494
+  - width 0.8 ns: every load from 0.079256 to the last, 0.146494
+  - width 0.9 ns: 0.101669, 0.146494
+  - width 1 ns: 0.101669, 0.146494
+- ss_150C_1v60 xnor2_1 A noise_immunity_high: 327 of 528 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.04 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.055 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.07 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.0825 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.095 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.1075 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.12 ns: every load from 0.00179666 to the last, 0.146494
+  - width 0.14 ns: every load from 0.00593967 to the last, 0.146494
+  - width 0.16 ns: every load from 0.00855846 to the last, 0.146494
+  - width 0.18 ns: every load from 0.011933 to the last, 0.146494
+  - width 0.2 ns: every load from 0.0153075 to the last, 0.146494
+  - width 0.2375 ns: every load from 0.018682 to the last, 0.146494
+  - width 0.25625 ns: every load from 0.018682 to the last, 0.146494
+  - width 0.275 ns: every load from 0.0220565 to the last, 0.146494
+  - width 0.35 ns: every load from 0.0264049 to the last, 0.146494
+  - width 0.4125 ns: every load from 0.0351016 to the last, 0.146494
+  - width 0.475 ns: every load from 0.0394499 to the last, 0.146494
+  - width 0.5375 ns: every load from 0.0437982 to the last, 0.146494
+  - width 0.6 ns: every load from 0.0568433 to the last, 0.146494
+  - width 0.7 ns: every load from 0.0680496 to the last, 0.146494
+  - width 0.8 ns: every load from 0.0680496 to the last, 0.146494
+  - width 0.9 ns: every load from 0.079256 to the last, 0.146494
+  - width 1 ns: 0.101669, 0.146494
+- ss_150C_1v60 xnor2_1 A noise_immunity_below_low: 528 of 528 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.04 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.055 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.07 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.0825 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.095 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.1075 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.12 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.14 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.16 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.18 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.2 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.2375 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.25625 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.275 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.35 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.4125 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.475 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.5375 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.6 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.7 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.8 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns: every load from 0.0005 to the last, 0.146494
+  - width 1 ns: every load from 0.0005 to the last, 0.146494
+- ss_150C_1v60 xnor2_1 A noise_immunity_above_high: 528 of 528 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.04 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.055 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.07 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.0825 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.095 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.1075 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.12 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.14 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.16 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.18 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.2 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.2375 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.25625 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.275 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.35 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.4125 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.475 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.5375 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.6 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.7 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.8 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns: every load from 0.0005 to the last, 0.146494
+  - width 1 ns: every load from 0.0005 to the last, 0.146494
+- ss_150C_1v60 xnor2_1 B noise_immunity_low: 250 of 483 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.04 ns: every load from 0.00089429 to the last, 0.146494
+  - width 0.0475 ns: every load from 0.00128858 to the last, 0.146494
+  - width 0.055 ns: every load from 0.00230473 to the last, 0.146494
+  - width 0.07 ns: every load from 0.00332088 to the last, 0.146494
+  - width 0.095 ns: every load from 0.00463027 to the last, 0.146494
+  - width 0.12 ns: every load from 0.00855846 to the last, 0.146494
+  - width 0.16 ns: every load from 0.011933 to the last, 0.146494
+  - width 0.18 ns: every load from 0.0153075 to the last, 0.146494
+  - width 0.2 ns: every load from 0.018682 to the last, 0.146494
+  - width 0.2375 ns: every load from 0.0220565 to the last, 0.146494
+  - width 0.275 ns: every load from 0.0264049 to the last, 0.146494
+  - width 0.35 ns: every load from 0.0307532 to the last, 0.146494
+  - width 0.4125 ns: every load from 0.0394499 to the last, 0.146494
+  - width 0.475 ns: every load from 0.0437982 to the last, 0.146494
+  - width 0.5375 ns: every load from 0.0568433 to the last, 0.146494
+  - width 0.6 ns: every load from 0.0568433 to the last, 0.146494
+  - width 0.7 ns: every load from 0.0680496 to the last, 0.146494
+  - width 0.8 ns: every load from 0.079256 to the last, 0.146494
+  - width 0.9 ns: 0.101669, 0.146494
+  - width 1 ns: 0.101669, 0.146494
+- ss_150C_1v60 xnor2_1 B noise_immunity_high: 276 of 483 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.04 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.0475 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.055 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.07 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.095 ns: every load from 0.00089429 to the last, 0.146494
+  - width 0.12 ns: every load from 0.00463027 to the last, 0.146494
+  - width 0.16 ns: every load from 0.011933 to the last, 0.146494
+  - width 0.18 ns: every load from 0.011933 to the last, 0.146494
+  - width 0.2 ns: every load from 0.0153075 to the last, 0.146494
+  - width 0.2375 ns: every load from 0.018682 to the last, 0.146494
+  - width 0.275 ns: every load from 0.0220565 to the last, 0.146494
+  - width 0.35 ns: every load from 0.0307532 to the last, 0.146494
+  - width 0.4125 ns: every load from 0.0351016 to the last, 0.146494
+  - width 0.475 ns: every load from 0.0394499 to the last, 0.146494
+  - width 0.5375 ns: every load from 0.0437982 to the last, 0.146494
+  - width 0.6 ns: every load from 0.0568433 to the last, 0.146494
+  - width 0.7 ns: every load from 0.0680496 to the last, 0.146494
+  - width 0.8 ns: every load from 0.0680496 to the last, 0.146494
+  - width 0.9 ns: every load from 0.079256 to the last, 0.146494
+  - width 1 ns: 0.101669, 0.146494
+- ss_150C_1v60 xnor2_1 B noise_immunity_below_low: 483 of 483 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.04 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.0475 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.055 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.07 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.095 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.12 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.16 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.18 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.2 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.2375 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.275 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.35 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.4125 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.475 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.5375 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.6 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.7 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.8 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns: every load from 0.0005 to the last, 0.146494
+  - width 1 ns: every load from 0.0005 to the last, 0.146494
+- ss_150C_1v60 xnor2_1 B noise_immunity_above_high: 483 of 483 entries at 1.6 V,
+  - width 0.02 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.04 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.0475 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.055 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.07 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.095 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.12 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.16 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.18 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.2 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.2375 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.275 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.35 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.4125 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.475 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.5375 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.6 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.7 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.8 ns: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns: every load from 0.0005 to the last, 0.146494
+  - width 1 ns: every load from 0.0005 to the last, 0.146494
 
 ## 5 Bump widths not resolved
 
@@ -2040,6 +2488,641 @@ A bump lower than 1 mV, or with fewer than five time steps above its half height
   - width 1 ns, height 0.84 V: every load from 0.0005 to the last, 5
   - width 1 ns, height 1.18 V: every load from 0.0005 to the last, 5
   - width 1 ns, height 1.52 V: every load from 0.0005 to the last, 5
+- ss_125C_1v60 xnor2_1 A propagated_noise_width_low: 717 of 5060 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.02 ns, height 0.333935 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.02 ns, height 0.507871 V: 0.101669, 0.146494
+  - width 0.04 ns, height 0.16 V: every load from 0.018682 to the last, 0.146494
+  - width 0.04 ns, height 0.333935 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.04 ns, height 0.507871 V: 0.101669, 0.146494
+  - width 0.04 ns, height 0.681807 V: 0.146494
+  - width 0.055 ns, height 0.16 V: every load from 0.0136202 to the last, 0.146494
+  - width 0.055 ns, height 0.333935 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.055 ns, height 0.507871 V: every load from 0.079256 to the last, 0.146494
+  - width 0.055 ns, height 0.681807 V: 0.146494
+  - width 0.055 ns, height 0.72529 V: 0.146494
+  - width 0.07 ns, height 0.16 V: every load from 0.0136202 to the last, 0.146494
+  - width 0.07 ns, height 0.333935 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.07 ns, height 0.507871 V: every load from 0.079256 to the last, 0.146494
+  - width 0.07 ns, height 0.681807 V: 0.146494
+  - width 0.07 ns, height 0.72529 V: 0.146494
+  - width 0.07 ns, height 0.768774 V: 0.146494
+  - width 0.095 ns, height 0.16 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.095 ns, height 0.333935 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.095 ns, height 0.507871 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.095 ns, height 0.681807 V: 0.146494
+  - width 0.095 ns, height 0.72529 V: 0.146494
+  - width 0.095 ns, height 0.768774 V: 0.146494
+  - width 0.095 ns, height 0.790516 V: 0.146494
+  - width 0.095 ns, height 0.812258 V: 0.146494
+  - width 0.1075 ns, height 0.16 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.1075 ns, height 0.333935 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.1075 ns, height 0.507871 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.1075 ns, height 0.681807 V: 0.146494
+  - width 0.1075 ns, height 0.72529 V: 0.146494
+  - width 0.1075 ns, height 0.768774 V: 0.146494
+  - width 0.1075 ns, height 0.790516 V: 0.146494
+  - width 0.1075 ns, height 0.812258 V: 0.146494
+  - width 0.12 ns, height 0.16 V: every load from 0.018682 to the last, 0.146494
+  - width 0.12 ns, height 0.333935 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.12 ns, height 0.507871 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.12 ns, height 0.681807 V: 0.101669, 0.146494
+  - width 0.12 ns, height 0.72529 V: 0.146494
+  - width 0.12 ns, height 0.768774 V: 0.146494
+  - width 0.12 ns, height 0.790516 V: 0.146494
+  - width 0.12 ns, height 0.812258 V: 0.146494
+  - width 0.12 ns, height 0.834 V: 0.146494
+  - width 0.14 ns, height 0.16 V: every load from 0.018682 to the last, 0.146494
+  - width 0.14 ns, height 0.333935 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.14 ns, height 0.507871 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.14 ns, height 0.681807 V: 0.101669, 0.146494
+  - width 0.14 ns, height 0.72529 V: 0.146494
+  - width 0.14 ns, height 0.768774 V: 0.146494
+  - width 0.14 ns, height 0.790516 V: 0.146494
+  - width 0.14 ns, height 0.812258 V: 0.146494
+  - width 0.14 ns, height 0.834 V: 0.146494
+  - width 0.14 ns, height 0.855742 V: 0.146494
+  - width 0.16 ns, height 0.16 V: every load from 0.018682 to the last, 0.146494
+  - width 0.16 ns, height 0.333935 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.16 ns, height 0.507871 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.16 ns, height 0.681807 V: 0.101669, 0.146494
+  - width 0.16 ns, height 0.72529 V: 0.101669, 0.146494
+  - width 0.16 ns, height 0.768774 V: 0.146494
+  - width 0.16 ns, height 0.790516 V: 0.146494
+  - width 0.16 ns, height 0.812258 V: 0.146494
+  - width 0.16 ns, height 0.834 V: 0.146494
+  - width 0.18 ns, height 0.16 V: every load from 0.018682 to the last, 0.146494
+  - width 0.18 ns, height 0.333935 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.18 ns, height 0.507871 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.18 ns, height 0.681807 V: 0.101669, 0.146494
+  - width 0.18 ns, height 0.72529 V: 0.101669, 0.146494
+  - width 0.18 ns, height 0.768774 V: 0.146494
+  - width 0.18 ns, height 0.790516 V: 0.146494
+  - width 0.18 ns, height 0.812258 V: 0.146494
+  - width 0.18 ns, height 0.834 V: 0.146494
+  - width 0.2 ns, height 0.16 V: every load from 0.018682 to the last, 0.146494
+  - width 0.2 ns, height 0.333935 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.2 ns, height 0.507871 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.2 ns, height 0.681807 V: 0.101669, 0.146494
+  - width 0.2 ns, height 0.72529 V: 0.101669, 0.146494
+  - width 0.2 ns, height 0.768774 V: 0.146494
+  - width 0.2 ns, height 0.790516 V: 0.146494
+  - width 0.2 ns, height 0.812258 V: 0.146494
+  - width 0.2375 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.2375 ns, height 0.333935 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.2375 ns, height 0.507871 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.2375 ns, height 0.681807 V: every load from 0.079256 to the last, 0.146494
+  - width 0.2375 ns, height 0.72529 V: 0.101669, 0.146494
+  - width 0.2375 ns, height 0.768774 V: 0.101669, 0.146494
+  - width 0.2375 ns, height 0.790516 V: 0.146494
+  - width 0.275 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.275 ns, height 0.333935 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.275 ns, height 0.507871 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.275 ns, height 0.681807 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.275 ns, height 0.72529 V: 0.101669, 0.146494
+  - width 0.275 ns, height 0.768774 V: 0.101669, 0.146494
+  - width 0.275 ns, height 0.790516 V: 0.146494
+  - width 0.35 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.35 ns, height 0.333935 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.35 ns, height 0.507871 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.35 ns, height 0.681807 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.35 ns, height 0.72529 V: every load from 0.079256 to the last, 0.146494
+  - width 0.35 ns, height 0.768774 V: 0.146494
+  - width 0.4125 ns, height 0.16 V: every load from 0.018682 to the last, 0.146494
+  - width 0.4125 ns, height 0.333935 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.4125 ns, height 0.507871 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.4125 ns, height 0.681807 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.4125 ns, height 0.72529 V: every load from 0.079256 to the last, 0.146494
+  - width 0.475 ns, height 0.16 V: every load from 0.018682 to the last, 0.146494
+  - width 0.475 ns, height 0.333935 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.475 ns, height 0.507871 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.475 ns, height 0.681807 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.475 ns, height 0.72529 V: 0.101669, 0.146494
+  - width 0.5375 ns, height 0.16 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.5375 ns, height 0.333935 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.5375 ns, height 0.507871 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.5375 ns, height 0.681807 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.5375 ns, height 0.72529 V: 0.146494
+  - width 0.6 ns, height 0.16 V: every load from 0.011933 to the last, 0.146494
+  - width 0.6 ns, height 0.333935 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.6 ns, height 0.507871 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.6 ns, height 0.681807 V: every load from 0.079256 to the last, 0.146494
+  - width 0.7 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.7 ns, height 0.333935 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.7 ns, height 0.507871 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.7 ns, height 0.681807 V: 0.101669, 0.146494
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.8 ns, height 0.333935 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.8 ns, height 0.507871 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.8 ns, height 0.681807 V: 0.146494
+  - width 0.9 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns, height 0.333935 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.9 ns, height 0.507871 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.9 ns, height 0.681807 V: 0.146494
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 1 ns, height 0.333935 V: every load from 0.0394499 to the last, 0.146494
+  - width 1 ns, height 0.507871 V: every load from 0.0680496 to the last, 0.146494
+- ss_125C_1v60 xnor2_1 A propagated_noise_width_high: 1390 of 5060 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.011933 to the last, 0.146494
+  - width 0.02 ns, height 0.370303 V: every load from 0.018682 to the last, 0.146494
+  - width 0.02 ns, height 0.580605 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.02 ns, height 0.790908 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.02 ns, height 0.843484 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.02 ns, height 0.89606 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.02 ns, height 0.922347 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.02 ns, height 0.948635 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.02 ns, height 0.974923 V: every load from 0.079256 to the last, 0.146494
+  - width 0.02 ns, height 1.00121 V: every load from 0.079256 to the last, 0.146494
+  - width 0.04 ns, height 0.16 V: every load from 0.0136202 to the last, 0.146494
+  - width 0.04 ns, height 0.370303 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.04 ns, height 0.580605 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.04 ns, height 0.790908 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.04 ns, height 0.843484 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.04 ns, height 0.89606 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.04 ns, height 0.922347 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.04 ns, height 0.948635 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.04 ns, height 0.974923 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.04 ns, height 1.00121 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.055 ns, height 0.16 V: every load from 0.0136202 to the last, 0.146494
+  - width 0.055 ns, height 0.370303 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.055 ns, height 0.580605 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.055 ns, height 0.790908 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.055 ns, height 0.843484 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.055 ns, height 0.89606 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.055 ns, height 0.922347 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.055 ns, height 0.948635 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.055 ns, height 0.974923 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.055 ns, height 1.00121 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.07 ns, height 0.16 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.07 ns, height 0.370303 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.07 ns, height 0.580605 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.07 ns, height 0.790908 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.07 ns, height 0.843484 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.07 ns, height 0.89606 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.07 ns, height 0.922347 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.07 ns, height 0.948635 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.07 ns, height 0.974923 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.07 ns, height 1.00121 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.095 ns, height 0.16 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.095 ns, height 0.370303 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.095 ns, height 0.580605 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.095 ns, height 0.790908 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.095 ns, height 0.843484 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.095 ns, height 0.89606 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.095 ns, height 0.922347 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.095 ns, height 0.948635 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.095 ns, height 0.974923 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.095 ns, height 1.00121 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.1075 ns, height 0.16 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.1075 ns, height 0.370303 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.1075 ns, height 0.580605 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.1075 ns, height 0.790908 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.1075 ns, height 0.843484 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.1075 ns, height 0.89606 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.1075 ns, height 0.922347 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.1075 ns, height 0.948635 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.1075 ns, height 0.974923 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.1075 ns, height 1.00121 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.12 ns, height 0.16 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.12 ns, height 0.370303 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.12 ns, height 0.580605 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.12 ns, height 0.790908 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.12 ns, height 0.843484 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.12 ns, height 0.89606 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.12 ns, height 0.922347 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.12 ns, height 0.948635 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.12 ns, height 0.974923 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.12 ns, height 1.00121 V: every load from 0.079256 to the last, 0.146494
+  - width 0.14 ns, height 0.16 V: every load from 0.0136202 to the last, 0.146494
+  - width 0.14 ns, height 0.370303 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.14 ns, height 0.580605 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.14 ns, height 0.790908 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.14 ns, height 0.843484 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.14 ns, height 0.89606 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.14 ns, height 0.922347 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.14 ns, height 0.948635 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.14 ns, height 0.974923 V: every load from 0.079256 to the last, 0.146494
+  - width 0.14 ns, height 1.00121 V: 0.146494
+  - width 0.16 ns, height 0.16 V: every load from 0.011933 to the last, 0.146494
+  - width 0.16 ns, height 0.370303 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.16 ns, height 0.580605 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.16 ns, height 0.790908 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.16 ns, height 0.843484 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.16 ns, height 0.89606 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.16 ns, height 0.922347 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.16 ns, height 0.948635 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.16 ns, height 0.974923 V: 0.146494
+  - width 0.18 ns, height 0.16 V: every load from 0.011933 to the last, 0.146494
+  - width 0.18 ns, height 0.370303 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.18 ns, height 0.580605 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.18 ns, height 0.790908 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.18 ns, height 0.843484 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.18 ns, height 0.89606 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.18 ns, height 0.922347 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.18 ns, height 0.948635 V: 0.101669, 0.146494
+  - width 0.18 ns, height 0.974923 V: 0.146494
+  - width 0.2 ns, height 0.16 V: every load from 0.00230473 to the last, 0.146494
+  - width 0.2 ns, height 0.370303 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.2 ns, height 0.580605 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.2 ns, height 0.790908 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.2 ns, height 0.843484 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.2 ns, height 0.89606 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.2 ns, height 0.922347 V: every load from 0.079256 to the last, 0.146494
+  - width 0.2 ns, height 0.948635 V: 0.146494
+  - width 0.2375 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.2375 ns, height 0.370303 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.2375 ns, height 0.580605 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.2375 ns, height 0.790908 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.2375 ns, height 0.843484 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.2375 ns, height 0.89606 V: every load from 0.079256 to the last, 0.146494
+  - width 0.2375 ns, height 0.922347 V: 0.146494
+  - width 0.275 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.275 ns, height 0.370303 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.275 ns, height 0.580605 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.275 ns, height 0.790908 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.275 ns, height 0.843484 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.275 ns, height 0.89606 V: 0.101669, 0.146494
+  - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.35 ns, height 0.370303 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.35 ns, height 0.580605 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.35 ns, height 0.790908 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.35 ns, height 0.843484 V: every load from 0.079256 to the last, 0.146494
+  - width 0.4125 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.4125 ns, height 0.370303 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.4125 ns, height 0.580605 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.4125 ns, height 0.790908 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.4125 ns, height 0.843484 V: 0.101669, 0.146494
+  - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.475 ns, height 0.370303 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.475 ns, height 0.580605 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.475 ns, height 0.790908 V: every load from 0.079256 to the last, 0.146494
+  - width 0.475 ns, height 0.843484 V: 0.146494
+  - width 0.5375 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.5375 ns, height 0.370303 V: every load from 0.00593967 to the last, 0.146494
+  - width 0.5375 ns, height 0.580605 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.5375 ns, height 0.790908 V: 0.101669, 0.146494
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.6 ns, height 0.370303 V: every load from 0.00128858 to the last, 0.146494
+  - width 0.6 ns, height 0.580605 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.6 ns, height 0.790908 V: 0.101669, 0.146494
+  - width 0.7 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.7 ns, height 0.370303 V: every load from 0.0005 to the last, 0.146494
+  - width 0.7 ns, height 0.580605 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.7 ns, height 0.790908 V: 0.146494
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.8 ns, height 0.370303 V: every load from 0.0005 to the last, 0.146494
+  - width 0.8 ns, height 0.580605 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.9 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns, height 0.370303 V: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns, height 0.580605 V: every load from 0.018682 to the last, 0.146494
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 1 ns, height 0.370303 V: every load from 0.0005 to the last, 0.146494
+  - width 1 ns, height 0.580605 V: every load from 0.0136202 to the last, 0.146494
+- ss_125C_1v60 xnor2_1 A propagated_noise_width_below_low: 285 of 2530 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.02 ns, height 0.5 V: 0.146494
+  - width 0.04 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.04 ns, height 0.5 V: 0.146494
+  - width 0.055 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.055 ns, height 0.5 V: 0.146494
+  - width 0.07 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.07 ns, height 0.5 V: 0.146494
+  - width 0.095 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.095 ns, height 0.5 V: 0.146494
+  - width 0.1075 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.1075 ns, height 0.5 V: 0.146494
+  - width 0.12 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.12 ns, height 0.5 V: 0.146494
+  - width 0.14 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.14 ns, height 0.5 V: 0.146494
+  - width 0.16 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.16 ns, height 0.5 V: 0.146494
+  - width 0.18 ns, height 0.16 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.18 ns, height 0.5 V: 0.146494
+  - width 0.2 ns, height 0.16 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.2 ns, height 0.5 V: 0.146494
+  - width 0.2375 ns, height 0.16 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.2375 ns, height 0.5 V: 0.146494
+  - width 0.275 ns, height 0.16 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.275 ns, height 0.5 V: 0.146494
+  - width 0.35 ns, height 0.16 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.35 ns, height 0.5 V: 0.146494
+  - width 0.4125 ns, height 0.16 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.4125 ns, height 0.5 V: 0.146494
+  - width 0.475 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.475 ns, height 0.5 V: 0.146494
+  - width 0.5375 ns, height 0.16 V: every load from 0.011933 to the last, 0.146494
+  - width 0.5375 ns, height 0.5 V: 0.146494
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.6 ns, height 0.5 V: 0.146494
+  - width 0.7 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.7 ns, height 0.5 V: 0.146494
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.8 ns, height 0.5 V: 0.146494
+  - width 0.9 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns, height 0.5 V: 0.101669, 0.146494
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 1 ns, height 0.5 V: 0.101669, 0.146494
+- ss_125C_1v60 xnor2_1 A propagated_noise_width_above_high: 642 of 2530 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.02 ns, height 0.5 V: 0.146494
+  - width 0.04 ns, height 0.16 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.04 ns, height 0.5 V: 0.146494
+  - width 0.055 ns, height 0.16 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.055 ns, height 0.5 V: 0.146494
+  - width 0.07 ns, height 0.16 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.07 ns, height 0.5 V: 0.101669, 0.146494
+  - width 0.095 ns, height 0.16 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.095 ns, height 0.5 V: 0.101669, 0.146494
+  - width 0.1075 ns, height 0.16 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.1075 ns, height 0.5 V: 0.101669, 0.146494
+  - width 0.12 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.12 ns, height 0.5 V: 0.101669, 0.146494
+  - width 0.14 ns, height 0.16 V: every load from 0.018682 to the last, 0.146494
+  - width 0.14 ns, height 0.5 V: 0.101669, 0.146494
+  - width 0.16 ns, height 0.16 V: every load from 0.0136202 to the last, 0.146494
+  - width 0.16 ns, height 0.5 V: 0.101669, 0.146494
+  - width 0.18 ns, height 0.16 V: every load from 0.00128858 to the last, 0.146494
+  - width 0.18 ns, height 0.5 V: 0.101669, 0.146494
+  - width 0.2 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.2 ns, height 0.5 V: 0.101669, 0.146494
+  - width 0.2375 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.2375 ns, height 0.5 V: 0.101669, 0.146494
+  - width 0.275 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.275 ns, height 0.5 V: every load from 0.079256 to the last, 0.146494
+  - width 0.275 ns, height 0.84 V: 0.146494
+  - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.35 ns, height 0.5 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.35 ns, height 0.84 V: 0.146494
+  - width 0.4125 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.4125 ns, height 0.5 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.4125 ns, height 0.84 V: 0.146494
+  - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.475 ns, height 0.5 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.475 ns, height 0.84 V: 0.146494
+  - width 0.5375 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.5375 ns, height 0.5 V: every load from 0.00855846 to the last, 0.146494
+  - width 0.5375 ns, height 0.84 V: 0.146494
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.6 ns, height 0.5 V: every load from 0.0005 to the last, 0.146494
+  - width 0.6 ns, height 0.84 V: 0.101669, 0.146494
+  - width 0.7 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.7 ns, height 0.5 V: every load from 0.0005 to the last, 0.146494
+  - width 0.7 ns, height 0.84 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.8 ns, height 0.5 V: every load from 0.0005 to the last, 0.146494
+  - width 0.8 ns, height 0.84 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.8 ns, height 1.18 V: 0.146494
+  - width 0.9 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns, height 0.5 V: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns, height 0.84 V: every load from 0.00855846 to the last, 0.146494
+  - width 0.9 ns, height 1.18 V: 0.146494
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 1 ns, height 0.5 V: every load from 0.0005 to the last, 0.146494
+  - width 1 ns, height 0.84 V: every load from 0.0005 to the last, 0.146494
+  - width 1 ns, height 1.18 V: every load from 0.0680496 to the last, 0.146494
+- ss_125C_1v60 xnor2_1 B propagated_noise_width_low: 352 of 5520 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.02 ns, height 0.322061 V: 0.101669, 0.146494
+  - width 0.04 ns, height 0.16 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.04 ns, height 0.322061 V: every load from 0.0904623 to the last, 0.146494
+  - width 0.04 ns, height 0.484121 V: 0.146494
+  - width 0.055 ns, height 0.16 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.055 ns, height 0.322061 V: every load from 0.079256 to the last, 0.146494
+  - width 0.055 ns, height 0.484121 V: 0.146494
+  - width 0.07 ns, height 0.16 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.07 ns, height 0.322061 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.07 ns, height 0.484121 V: 0.146494
+  - width 0.0825 ns, height 0.16 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.0825 ns, height 0.322061 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.0825 ns, height 0.484121 V: 0.146494
+  - width 0.095 ns, height 0.16 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.095 ns, height 0.322061 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.095 ns, height 0.484121 V: 0.146494
+  - width 0.12 ns, height 0.16 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.12 ns, height 0.322061 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.12 ns, height 0.484121 V: 0.101669, 0.146494
+  - width 0.12 ns, height 0.646182 V: 0.146494
+  - width 0.14 ns, height 0.16 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.14 ns, height 0.322061 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.14 ns, height 0.484121 V: every load from 0.0904623 to the last, 0.146494
+  - width 0.14 ns, height 0.646182 V: 0.146494
+  - width 0.16 ns, height 0.16 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.16 ns, height 0.322061 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.16 ns, height 0.484121 V: every load from 0.0904623 to the last, 0.146494
+  - width 0.16 ns, height 0.646182 V: 0.146494
+  - width 0.16 ns, height 0.686697 V: 0.146494
+  - width 0.18 ns, height 0.16 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.18 ns, height 0.322061 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.18 ns, height 0.484121 V: every load from 0.0904623 to the last, 0.146494
+  - width 0.18 ns, height 0.646182 V: 0.146494
+  - width 0.18 ns, height 0.686697 V: 0.146494
+  - width 0.18 ns, height 0.727212 V: 0.146494
+  - width 0.2 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.2 ns, height 0.322061 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.2 ns, height 0.484121 V: every load from 0.079256 to the last, 0.146494
+  - width 0.2 ns, height 0.646182 V: 0.146494
+  - width 0.2 ns, height 0.686697 V: 0.146494
+  - width 0.2 ns, height 0.727212 V: 0.146494
+  - width 0.2 ns, height 0.74747 V: 0.146494
+  - width 0.2 ns, height 0.767727 V: 0.146494
+  - width 0.2 ns, height 0.787985 V: 0.146494
+  - width 0.2375 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.2375 ns, height 0.322061 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.2375 ns, height 0.484121 V: every load from 0.079256 to the last, 0.146494
+  - width 0.2375 ns, height 0.646182 V: 0.146494
+  - width 0.2375 ns, height 0.686697 V: 0.146494
+  - width 0.2375 ns, height 0.727212 V: 0.146494
+  - width 0.2375 ns, height 0.74747 V: 0.146494
+  - width 0.2375 ns, height 0.767727 V: 0.146494
+  - width 0.2375 ns, height 0.787985 V: 0.146494
+  - width 0.275 ns, height 0.16 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.275 ns, height 0.322061 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.275 ns, height 0.484121 V: every load from 0.0904623 to the last, 0.146494
+  - width 0.275 ns, height 0.646182 V: 0.146494
+  - width 0.275 ns, height 0.686697 V: 0.146494
+  - width 0.275 ns, height 0.727212 V: 0.146494
+  - width 0.275 ns, height 0.74747 V: 0.146494
+  - width 0.275 ns, height 0.767727 V: 0.146494
+  - width 0.35 ns, height 0.16 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.35 ns, height 0.322061 V: every load from 0.079256 to the last, 0.146494
+  - width 0.35 ns, height 0.484121 V: every load from 0.0904623 to the last, 0.146494
+  - width 0.35 ns, height 0.646182 V: 0.101669, 0.146494
+  - width 0.35 ns, height 0.686697 V: 0.101669, 0.146494
+  - width 0.35 ns, height 0.727212 V: 0.101669, 0.146494
+  - width 0.35 ns, height 0.74747 V: 0.146494
+  - width 0.4125 ns, height 0.16 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.4125 ns, height 0.322061 V: every load from 0.0904623 to the last, 0.146494
+  - width 0.4125 ns, height 0.484121 V: 0.101669, 0.146494
+  - width 0.4125 ns, height 0.646182 V: 0.146494
+  - width 0.4125 ns, height 0.686697 V: 0.146494
+  - width 0.4125 ns, height 0.727212 V: 0.146494
+  - width 0.44375 ns, height 0.16 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.44375 ns, height 0.322061 V: every load from 0.0904623 to the last, 0.146494
+  - width 0.44375 ns, height 0.484121 V: 0.101669, 0.146494
+  - width 0.44375 ns, height 0.646182 V: 0.146494
+  - width 0.44375 ns, height 0.686697 V: 0.146494
+  - width 0.44375 ns, height 0.727212 V: 0.146494
+  - width 0.475 ns, height 0.16 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.475 ns, height 0.322061 V: every load from 0.0904623 to the last, 0.146494
+  - width 0.475 ns, height 0.484121 V: 0.146494
+  - width 0.475 ns, height 0.646182 V: 0.146494
+  - width 0.475 ns, height 0.686697 V: 0.146494
+  - width 0.5375 ns, height 0.16 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.5375 ns, height 0.322061 V: every load from 0.0904623 to the last, 0.146494
+  - width 0.5375 ns, height 0.484121 V: 0.146494
+  - width 0.5375 ns, height 0.646182 V: 0.146494
+  - width 0.5375 ns, height 0.686697 V: 0.146494
+  - width 0.6 ns, height 0.16 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.6 ns, height 0.322061 V: 0.101669, 0.146494
+  - width 0.6 ns, height 0.484121 V: 0.146494
+  - width 0.6 ns, height 0.646182 V: 0.146494
+  - width 0.6 ns, height 0.686697 V: 0.146494
+  - width 0.7 ns, height 0.16 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.7 ns, height 0.322061 V: 0.101669, 0.146494
+  - width 0.7 ns, height 0.484121 V: 0.146494
+  - width 0.7 ns, height 0.646182 V: 0.146494
+  - width 0.8 ns, height 0.16 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.8 ns, height 0.322061 V: 0.101669, 0.146494
+  - width 0.8 ns, height 0.484121 V: 0.146494
+  - width 0.8 ns, height 0.646182 V: 0.146494
+  - width 0.9 ns, height 0.16 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.9 ns, height 0.322061 V: 0.146494
+  - width 0.9 ns, height 0.484121 V: 0.146494
+  - width 0.9 ns, height 0.646182 V: 0.146494
+  - width 1 ns, height 0.16 V: every load from 0.0680496 to the last, 0.146494
+  - width 1 ns, height 0.322061 V: 0.146494
+  - width 1 ns, height 0.484121 V: 0.146494
+- ss_125C_1v60 xnor2_1 B propagated_noise_width_high: 690 of 4968 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.02 ns, height 0.363438 V: every load from 0.0904623 to the last, 0.146494
+  - width 0.04 ns, height 0.16 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.04 ns, height 0.363438 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.04 ns, height 0.566875 V: 0.146494
+  - width 0.055 ns, height 0.16 V: every load from 0.018682 to the last, 0.146494
+  - width 0.055 ns, height 0.363438 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.055 ns, height 0.566875 V: 0.146494
+  - width 0.07 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.07 ns, height 0.363438 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.07 ns, height 0.566875 V: 0.146494
+  - width 0.0825 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.0825 ns, height 0.363438 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.0825 ns, height 0.566875 V: 0.146494
+  - width 0.095 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.095 ns, height 0.363438 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.095 ns, height 0.566875 V: 0.146494
+  - width 0.12 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.12 ns, height 0.363438 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.12 ns, height 0.566875 V: 0.101669, 0.146494
+  - width 0.14 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.14 ns, height 0.363438 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.14 ns, height 0.566875 V: 0.101669, 0.146494
+  - width 0.16 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.16 ns, height 0.363438 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.16 ns, height 0.566875 V: every load from 0.0904623 to the last, 0.146494
+  - width 0.18 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.18 ns, height 0.363438 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.18 ns, height 0.566875 V: every load from 0.0904623 to the last, 0.146494
+  - width 0.2 ns, height 0.16 V: every load from 0.018682 to the last, 0.146494
+  - width 0.2 ns, height 0.363438 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.2 ns, height 0.566875 V: every load from 0.0904623 to the last, 0.146494
+  - width 0.2375 ns, height 0.16 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.2375 ns, height 0.363438 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.2375 ns, height 0.566875 V: every load from 0.079256 to the last, 0.146494
+  - width 0.275 ns, height 0.16 V: every load from 0.00332088 to the last, 0.146494
+  - width 0.275 ns, height 0.363438 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.275 ns, height 0.566875 V: every load from 0.079256 to the last, 0.146494
+  - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.35 ns, height 0.363438 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.35 ns, height 0.566875 V: every load from 0.079256 to the last, 0.146494
+  - width 0.4125 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.4125 ns, height 0.363438 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.4125 ns, height 0.566875 V: every load from 0.0904623 to the last, 0.146494
+  - width 0.44375 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.44375 ns, height 0.363438 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.44375 ns, height 0.566875 V: every load from 0.0904623 to the last, 0.146494
+  - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.475 ns, height 0.363438 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.475 ns, height 0.566875 V: every load from 0.0904623 to the last, 0.146494
+  - width 0.5375 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.5375 ns, height 0.363438 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.5375 ns, height 0.566875 V: every load from 0.0904623 to the last, 0.146494
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.6 ns, height 0.363438 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.6 ns, height 0.566875 V: every load from 0.0904623 to the last, 0.146494
+  - width 0.7 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.7 ns, height 0.363438 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.7 ns, height 0.566875 V: every load from 0.0904623 to the last, 0.146494
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.8 ns, height 0.363438 V: every load from 0.00593967 to the last, 0.146494
+  - width 0.8 ns, height 0.566875 V: every load from 0.079256 to the last, 0.146494
+  - width 0.9 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns, height 0.363438 V: every load from 0.00089429 to the last, 0.146494
+  - width 0.9 ns, height 0.566875 V: every load from 0.079256 to the last, 0.146494
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 1 ns, height 0.363438 V: every load from 0.0005 to the last, 0.146494
+  - width 1 ns, height 0.566875 V: every load from 0.0680496 to the last, 0.146494
+- ss_125C_1v60 xnor2_1 B propagated_noise_width_below_low: 13 of 2760 entries,
+  - width 0.02 ns, height 0.16 V: 0.146494
+  - width 0.2375 ns, height 0.16 V: 0.146494
+  - width 0.275 ns, height 0.16 V: 0.146494
+  - width 0.35 ns, height 0.16 V: 0.146494
+  - width 0.4125 ns, height 0.16 V: 0.146494
+  - width 0.44375 ns, height 0.16 V: 0.146494
+  - width 0.475 ns, height 0.16 V: 0.146494
+  - width 0.5375 ns, height 0.16 V: 0.146494
+  - width 0.6 ns, height 0.16 V: 0.146494
+  - width 0.7 ns, height 0.16 V: 0.146494
+  - width 0.8 ns, height 0.16 V: 0.146494
+  - width 0.9 ns, height 0.16 V: 0.146494
+  - width 1 ns, height 0.16 V: 0.146494
+- ss_125C_1v60 xnor2_1 B propagated_noise_width_above_high: 506 of 2760 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.04 ns, height 0.16 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.055 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.07 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.07 ns, height 0.5 V: 0.146494
+  - width 0.0825 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.0825 ns, height 0.5 V: 0.146494
+  - width 0.095 ns, height 0.16 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.095 ns, height 0.5 V: 0.146494
+  - width 0.12 ns, height 0.16 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.12 ns, height 0.5 V: 0.146494
+  - width 0.14 ns, height 0.16 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.14 ns, height 0.5 V: 0.146494
+  - width 0.16 ns, height 0.16 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.16 ns, height 0.5 V: 0.146494
+  - width 0.18 ns, height 0.16 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.18 ns, height 0.5 V: 0.146494
+  - width 0.2 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.2 ns, height 0.5 V: 0.146494
+  - width 0.2375 ns, height 0.16 V: every load from 0.00463027 to the last, 0.146494
+  - width 0.2375 ns, height 0.5 V: 0.146494
+  - width 0.275 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.275 ns, height 0.5 V: 0.146494
+  - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.35 ns, height 0.5 V: 0.146494
+  - width 0.4125 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.4125 ns, height 0.5 V: 0.101669, 0.146494
+  - width 0.44375 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.44375 ns, height 0.5 V: every load from 0.0904623 to the last, 0.146494
+  - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.475 ns, height 0.5 V: every load from 0.0904623 to the last, 0.146494
+  - width 0.5375 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.5375 ns, height 0.5 V: every load from 0.079256 to the last, 0.146494
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.6 ns, height 0.5 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.7 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.7 ns, height 0.5 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.8 ns, height 0.5 V: every load from 0.00089429 to the last, 0.146494
+  - width 0.8 ns, height 0.84 V: 0.146494
+  - width 0.9 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns, height 0.5 V: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns, height 0.84 V: 0.146494
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 1 ns, height 0.5 V: every load from 0.0005 to the last, 0.146494
+  - width 1 ns, height 0.84 V: every load from 0.079256 to the last, 0.146494
 - ss_150C_1v60 o21ai_2 A1 propagated_noise_width_low: 847 of 3040 entries,
   - width 0.02 ns, height 0.16 V: every load from 0.0176133 to the last, 0.286875
   - width 0.02 ns, height 0.331894 V: every load from 0.0176133 to the last, 0.286875
@@ -3227,3 +4310,622 @@ A bump lower than 1 mV, or with fewer than five time steps above its half height
   - width 1 ns, height 0.84 V: every load from 0.0005 to the last, 5
   - width 1 ns, height 1.18 V: every load from 0.0005 to the last, 5
   - width 1 ns, height 1.52 V: every load from 0.0005 to the last, 5
+- ss_150C_1v60 xnor2_1 A propagated_noise_width_low: 750 of 5280 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.02 ns, height 0.333564 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.02 ns, height 0.507129 V: 0.101669, 0.146494
+  - width 0.02 ns, height 0.680693 V: 0.146494
+  - width 0.04 ns, height 0.16 V: every load from 0.018682 to the last, 0.146494
+  - width 0.04 ns, height 0.333564 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.04 ns, height 0.507129 V: 0.101669, 0.146494
+  - width 0.04 ns, height 0.680693 V: 0.146494
+  - width 0.04 ns, height 0.724085 V: 0.146494
+  - width 0.055 ns, height 0.16 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.055 ns, height 0.333564 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.055 ns, height 0.507129 V: every load from 0.079256 to the last, 0.146494
+  - width 0.055 ns, height 0.680693 V: 0.146494
+  - width 0.055 ns, height 0.724085 V: 0.146494
+  - width 0.07 ns, height 0.16 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.07 ns, height 0.333564 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.07 ns, height 0.507129 V: every load from 0.079256 to the last, 0.146494
+  - width 0.07 ns, height 0.680693 V: 0.146494
+  - width 0.07 ns, height 0.724085 V: 0.146494
+  - width 0.07 ns, height 0.767476 V: 0.146494
+  - width 0.0825 ns, height 0.16 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.0825 ns, height 0.333564 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.0825 ns, height 0.507129 V: every load from 0.079256 to the last, 0.146494
+  - width 0.0825 ns, height 0.680693 V: 0.146494
+  - width 0.0825 ns, height 0.724085 V: 0.146494
+  - width 0.0825 ns, height 0.767476 V: 0.146494
+  - width 0.0825 ns, height 0.789171 V: 0.146494
+  - width 0.095 ns, height 0.16 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.095 ns, height 0.333564 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.095 ns, height 0.507129 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.095 ns, height 0.680693 V: 0.146494
+  - width 0.095 ns, height 0.724085 V: 0.146494
+  - width 0.095 ns, height 0.767476 V: 0.146494
+  - width 0.095 ns, height 0.789171 V: 0.146494
+  - width 0.095 ns, height 0.810867 V: 0.146494
+  - width 0.1075 ns, height 0.16 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.1075 ns, height 0.333564 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.1075 ns, height 0.507129 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.1075 ns, height 0.680693 V: 0.146494
+  - width 0.1075 ns, height 0.724085 V: 0.146494
+  - width 0.1075 ns, height 0.767476 V: 0.146494
+  - width 0.1075 ns, height 0.789171 V: 0.146494
+  - width 0.1075 ns, height 0.810867 V: 0.146494
+  - width 0.12 ns, height 0.16 V: every load from 0.018682 to the last, 0.146494
+  - width 0.12 ns, height 0.333564 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.12 ns, height 0.507129 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.12 ns, height 0.680693 V: 0.101669, 0.146494
+  - width 0.12 ns, height 0.724085 V: 0.146494
+  - width 0.12 ns, height 0.767476 V: 0.146494
+  - width 0.12 ns, height 0.789171 V: 0.146494
+  - width 0.12 ns, height 0.810867 V: 0.146494
+  - width 0.12 ns, height 0.832562 V: 0.146494
+  - width 0.14 ns, height 0.16 V: every load from 0.018682 to the last, 0.146494
+  - width 0.14 ns, height 0.333564 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.14 ns, height 0.507129 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.14 ns, height 0.680693 V: 0.101669, 0.146494
+  - width 0.14 ns, height 0.724085 V: 0.146494
+  - width 0.14 ns, height 0.767476 V: 0.146494
+  - width 0.14 ns, height 0.789171 V: 0.146494
+  - width 0.14 ns, height 0.810867 V: 0.146494
+  - width 0.14 ns, height 0.832562 V: 0.146494
+  - width 0.16 ns, height 0.16 V: every load from 0.018682 to the last, 0.146494
+  - width 0.16 ns, height 0.333564 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.16 ns, height 0.507129 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.16 ns, height 0.680693 V: 0.101669, 0.146494
+  - width 0.16 ns, height 0.724085 V: 0.101669, 0.146494
+  - width 0.16 ns, height 0.767476 V: 0.146494
+  - width 0.16 ns, height 0.789171 V: 0.146494
+  - width 0.16 ns, height 0.810867 V: 0.146494
+  - width 0.18 ns, height 0.16 V: every load from 0.018682 to the last, 0.146494
+  - width 0.18 ns, height 0.333564 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.18 ns, height 0.507129 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.18 ns, height 0.680693 V: 0.101669, 0.146494
+  - width 0.18 ns, height 0.724085 V: 0.101669, 0.146494
+  - width 0.18 ns, height 0.767476 V: 0.146494
+  - width 0.18 ns, height 0.789171 V: 0.146494
+  - width 0.18 ns, height 0.810867 V: 0.146494
+  - width 0.2 ns, height 0.16 V: every load from 0.018682 to the last, 0.146494
+  - width 0.2 ns, height 0.333564 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.2 ns, height 0.507129 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.2 ns, height 0.680693 V: 0.101669, 0.146494
+  - width 0.2 ns, height 0.724085 V: 0.101669, 0.146494
+  - width 0.2 ns, height 0.767476 V: 0.146494
+  - width 0.2 ns, height 0.789171 V: 0.146494
+  - width 0.2375 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.2375 ns, height 0.333564 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.2375 ns, height 0.507129 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.2375 ns, height 0.680693 V: every load from 0.079256 to the last, 0.146494
+  - width 0.2375 ns, height 0.724085 V: 0.101669, 0.146494
+  - width 0.2375 ns, height 0.767476 V: 0.101669, 0.146494
+  - width 0.25625 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.25625 ns, height 0.333564 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.25625 ns, height 0.507129 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.25625 ns, height 0.680693 V: every load from 0.079256 to the last, 0.146494
+  - width 0.25625 ns, height 0.724085 V: 0.101669, 0.146494
+  - width 0.25625 ns, height 0.767476 V: 0.146494
+  - width 0.275 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.275 ns, height 0.333564 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.275 ns, height 0.507129 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.275 ns, height 0.680693 V: every load from 0.079256 to the last, 0.146494
+  - width 0.275 ns, height 0.724085 V: 0.101669, 0.146494
+  - width 0.275 ns, height 0.767476 V: 0.146494
+  - width 0.35 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.35 ns, height 0.333564 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.35 ns, height 0.507129 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.35 ns, height 0.680693 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.35 ns, height 0.724085 V: every load from 0.079256 to the last, 0.146494
+  - width 0.4125 ns, height 0.16 V: every load from 0.018682 to the last, 0.146494
+  - width 0.4125 ns, height 0.333564 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.4125 ns, height 0.507129 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.4125 ns, height 0.680693 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.4125 ns, height 0.724085 V: 0.146494
+  - width 0.475 ns, height 0.16 V: every load from 0.018682 to the last, 0.146494
+  - width 0.475 ns, height 0.333564 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.475 ns, height 0.507129 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.475 ns, height 0.680693 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.5375 ns, height 0.16 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.5375 ns, height 0.333564 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.5375 ns, height 0.507129 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.5375 ns, height 0.680693 V: every load from 0.079256 to the last, 0.146494
+  - width 0.6 ns, height 0.16 V: every load from 0.011933 to the last, 0.146494
+  - width 0.6 ns, height 0.333564 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.6 ns, height 0.507129 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.6 ns, height 0.680693 V: 0.101669, 0.146494
+  - width 0.7 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.7 ns, height 0.333564 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.7 ns, height 0.507129 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.7 ns, height 0.680693 V: 0.146494
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.8 ns, height 0.333564 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.8 ns, height 0.507129 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.9 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns, height 0.333564 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.9 ns, height 0.507129 V: every load from 0.0680496 to the last, 0.146494
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 1 ns, height 0.333564 V: every load from 0.0394499 to the last, 0.146494
+  - width 1 ns, height 0.507129 V: every load from 0.0680496 to the last, 0.146494
+- ss_150C_1v60 xnor2_1 A propagated_noise_width_high: 1477 of 5280 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.011933 to the last, 0.146494
+  - width 0.02 ns, height 0.361768 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.02 ns, height 0.563535 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.02 ns, height 0.765303 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.02 ns, height 0.815745 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.02 ns, height 0.866186 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.02 ns, height 0.891408 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.02 ns, height 0.916628 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.02 ns, height 0.941849 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.02 ns, height 0.96707 V: every load from 0.079256 to the last, 0.146494
+  - width 0.04 ns, height 0.16 V: every load from 0.011933 to the last, 0.146494
+  - width 0.04 ns, height 0.361768 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.04 ns, height 0.563535 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.04 ns, height 0.765303 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.04 ns, height 0.815745 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.04 ns, height 0.866186 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.04 ns, height 0.891408 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.04 ns, height 0.916628 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.04 ns, height 0.941849 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.04 ns, height 0.96707 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.055 ns, height 0.16 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.055 ns, height 0.361768 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.055 ns, height 0.563535 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.055 ns, height 0.765303 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.055 ns, height 0.815745 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.055 ns, height 0.866186 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.055 ns, height 0.891408 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.055 ns, height 0.916628 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.055 ns, height 0.941849 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.055 ns, height 0.96707 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.07 ns, height 0.16 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.07 ns, height 0.361768 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.07 ns, height 0.563535 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.07 ns, height 0.765303 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.07 ns, height 0.815745 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.07 ns, height 0.866186 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.07 ns, height 0.891408 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.07 ns, height 0.916628 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.07 ns, height 0.941849 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.07 ns, height 0.96707 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.0825 ns, height 0.16 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.0825 ns, height 0.361768 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.0825 ns, height 0.563535 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.0825 ns, height 0.765303 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.0825 ns, height 0.815745 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.0825 ns, height 0.866186 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.0825 ns, height 0.891408 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.0825 ns, height 0.916628 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.0825 ns, height 0.941849 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.0825 ns, height 0.96707 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.095 ns, height 0.16 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.095 ns, height 0.361768 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.095 ns, height 0.563535 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.095 ns, height 0.765303 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.095 ns, height 0.815745 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.095 ns, height 0.866186 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.095 ns, height 0.891408 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.095 ns, height 0.916628 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.095 ns, height 0.941849 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.095 ns, height 0.96707 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.1075 ns, height 0.16 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.1075 ns, height 0.361768 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.1075 ns, height 0.563535 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.1075 ns, height 0.765303 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.1075 ns, height 0.815745 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.1075 ns, height 0.866186 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.1075 ns, height 0.891408 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.1075 ns, height 0.916628 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.1075 ns, height 0.941849 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.1075 ns, height 0.96707 V: 0.101669, 0.146494
+  - width 0.12 ns, height 0.16 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.12 ns, height 0.361768 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.12 ns, height 0.563535 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.12 ns, height 0.765303 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.12 ns, height 0.815745 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.12 ns, height 0.866186 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.12 ns, height 0.891408 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.12 ns, height 0.916628 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.12 ns, height 0.941849 V: every load from 0.079256 to the last, 0.146494
+  - width 0.12 ns, height 0.96707 V: 0.146494
+  - width 0.14 ns, height 0.16 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.14 ns, height 0.361768 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.14 ns, height 0.563535 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.14 ns, height 0.765303 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.14 ns, height 0.815745 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.14 ns, height 0.866186 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.14 ns, height 0.891408 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.14 ns, height 0.916628 V: every load from 0.079256 to the last, 0.146494
+  - width 0.14 ns, height 0.941849 V: 0.146494
+  - width 0.16 ns, height 0.16 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.16 ns, height 0.361768 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.16 ns, height 0.563535 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.16 ns, height 0.765303 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.16 ns, height 0.815745 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.16 ns, height 0.866186 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.16 ns, height 0.891408 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.16 ns, height 0.916628 V: 0.146494
+  - width 0.18 ns, height 0.16 V: every load from 0.011933 to the last, 0.146494
+  - width 0.18 ns, height 0.361768 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.18 ns, height 0.563535 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.18 ns, height 0.765303 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.18 ns, height 0.815745 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.18 ns, height 0.866186 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.18 ns, height 0.891408 V: 0.101669, 0.146494
+  - width 0.18 ns, height 0.916628 V: 0.146494
+  - width 0.2 ns, height 0.16 V: every load from 0.00593967 to the last, 0.146494
+  - width 0.2 ns, height 0.361768 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.2 ns, height 0.563535 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.2 ns, height 0.765303 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.2 ns, height 0.815745 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.2 ns, height 0.866186 V: every load from 0.079256 to the last, 0.146494
+  - width 0.2 ns, height 0.891408 V: 0.146494
+  - width 0.2375 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.2375 ns, height 0.361768 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.2375 ns, height 0.563535 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.2375 ns, height 0.765303 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.2375 ns, height 0.815745 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.2375 ns, height 0.866186 V: 0.146494
+  - width 0.25625 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.25625 ns, height 0.361768 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.25625 ns, height 0.563535 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.25625 ns, height 0.765303 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.25625 ns, height 0.815745 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.25625 ns, height 0.866186 V: 0.146494
+  - width 0.275 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.275 ns, height 0.361768 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.275 ns, height 0.563535 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.275 ns, height 0.765303 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.275 ns, height 0.815745 V: every load from 0.079256 to the last, 0.146494
+  - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.35 ns, height 0.361768 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.35 ns, height 0.563535 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.35 ns, height 0.765303 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.35 ns, height 0.815745 V: 0.146494
+  - width 0.4125 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.4125 ns, height 0.361768 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.4125 ns, height 0.563535 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.4125 ns, height 0.765303 V: every load from 0.079256 to the last, 0.146494
+  - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.475 ns, height 0.361768 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.475 ns, height 0.563535 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.475 ns, height 0.765303 V: 0.101669, 0.146494
+  - width 0.5375 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.5375 ns, height 0.361768 V: every load from 0.00855846 to the last, 0.146494
+  - width 0.5375 ns, height 0.563535 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.5375 ns, height 0.765303 V: 0.146494
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.6 ns, height 0.361768 V: every load from 0.00128858 to the last, 0.146494
+  - width 0.6 ns, height 0.563535 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.7 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.7 ns, height 0.361768 V: every load from 0.0005 to the last, 0.146494
+  - width 0.7 ns, height 0.563535 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.8 ns, height 0.361768 V: every load from 0.0005 to the last, 0.146494
+  - width 0.8 ns, height 0.563535 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.9 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns, height 0.361768 V: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns, height 0.563535 V: every load from 0.018682 to the last, 0.146494
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 1 ns, height 0.361768 V: every load from 0.0005 to the last, 0.146494
+  - width 1 ns, height 0.563535 V: every load from 0.011933 to the last, 0.146494
+- ss_150C_1v60 xnor2_1 A propagated_noise_width_below_low: 298 of 2640 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.02 ns, height 0.5 V: 0.146494
+  - width 0.04 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.04 ns, height 0.5 V: 0.146494
+  - width 0.055 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.055 ns, height 0.5 V: 0.146494
+  - width 0.07 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.07 ns, height 0.5 V: 0.146494
+  - width 0.0825 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.0825 ns, height 0.5 V: 0.146494
+  - width 0.095 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.095 ns, height 0.5 V: 0.146494
+  - width 0.1075 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.1075 ns, height 0.5 V: 0.146494
+  - width 0.12 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.12 ns, height 0.5 V: 0.146494
+  - width 0.14 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.14 ns, height 0.5 V: 0.146494
+  - width 0.16 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.16 ns, height 0.5 V: 0.146494
+  - width 0.18 ns, height 0.16 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.18 ns, height 0.5 V: 0.146494
+  - width 0.2 ns, height 0.16 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.2 ns, height 0.5 V: 0.146494
+  - width 0.2375 ns, height 0.16 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.2375 ns, height 0.5 V: 0.146494
+  - width 0.25625 ns, height 0.16 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.25625 ns, height 0.5 V: 0.146494
+  - width 0.275 ns, height 0.16 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.275 ns, height 0.5 V: 0.146494
+  - width 0.35 ns, height 0.16 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.35 ns, height 0.5 V: 0.146494
+  - width 0.4125 ns, height 0.16 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.4125 ns, height 0.5 V: 0.146494
+  - width 0.475 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.475 ns, height 0.5 V: 0.146494
+  - width 0.5375 ns, height 0.16 V: every load from 0.00855846 to the last, 0.146494
+  - width 0.5375 ns, height 0.5 V: 0.146494
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.6 ns, height 0.5 V: 0.146494
+  - width 0.7 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.7 ns, height 0.5 V: 0.146494
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.8 ns, height 0.5 V: 0.146494
+  - width 0.9 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns, height 0.5 V: 0.101669, 0.146494
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 1 ns, height 0.5 V: 0.101669, 0.146494
+- ss_150C_1v60 xnor2_1 A propagated_noise_width_above_high: 637 of 2640 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.02 ns, height 0.5 V: 0.146494
+  - width 0.04 ns, height 0.16 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.04 ns, height 0.5 V: 0.146494
+  - width 0.055 ns, height 0.16 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.055 ns, height 0.5 V: 0.146494
+  - width 0.07 ns, height 0.16 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.07 ns, height 0.5 V: 0.101669, 0.146494
+  - width 0.0825 ns, height 0.16 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.0825 ns, height 0.5 V: 0.101669, 0.146494
+  - width 0.095 ns, height 0.16 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.095 ns, height 0.5 V: 0.101669, 0.146494
+  - width 0.1075 ns, height 0.16 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.1075 ns, height 0.5 V: 0.101669, 0.146494
+  - width 0.12 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.12 ns, height 0.5 V: 0.101669, 0.146494
+  - width 0.14 ns, height 0.16 V: every load from 0.018682 to the last, 0.146494
+  - width 0.14 ns, height 0.5 V: 0.101669, 0.146494
+  - width 0.16 ns, height 0.16 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.16 ns, height 0.5 V: 0.101669, 0.146494
+  - width 0.18 ns, height 0.16 V: every load from 0.00593967 to the last, 0.146494
+  - width 0.18 ns, height 0.5 V: 0.101669, 0.146494
+  - width 0.2 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.2 ns, height 0.5 V: 0.101669, 0.146494
+  - width 0.2375 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.2375 ns, height 0.5 V: 0.101669, 0.146494
+  - width 0.25625 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.25625 ns, height 0.5 V: every load from 0.079256 to the last, 0.146494
+  - width 0.275 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.275 ns, height 0.5 V: every load from 0.079256 to the last, 0.146494
+  - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.35 ns, height 0.5 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.35 ns, height 0.84 V: 0.146494
+  - width 0.4125 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.4125 ns, height 0.5 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.4125 ns, height 0.84 V: 0.146494
+  - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.475 ns, height 0.5 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.475 ns, height 0.84 V: 0.146494
+  - width 0.5375 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.5375 ns, height 0.5 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.5375 ns, height 0.84 V: 0.146494
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.6 ns, height 0.5 V: every load from 0.00128858 to the last, 0.146494
+  - width 0.6 ns, height 0.84 V: 0.101669, 0.146494
+  - width 0.7 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.7 ns, height 0.5 V: every load from 0.0005 to the last, 0.146494
+  - width 0.7 ns, height 0.84 V: every load from 0.079256 to the last, 0.146494
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.8 ns, height 0.5 V: every load from 0.0005 to the last, 0.146494
+  - width 0.8 ns, height 0.84 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.8 ns, height 1.18 V: 0.146494
+  - width 0.9 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns, height 0.5 V: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns, height 0.84 V: every load from 0.0153075 to the last, 0.146494
+  - width 0.9 ns, height 1.18 V: 0.146494
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 1 ns, height 0.5 V: every load from 0.0005 to the last, 0.146494
+  - width 1 ns, height 0.84 V: every load from 0.00179666 to the last, 0.146494
+  - width 1 ns, height 1.18 V: 0.101669, 0.146494
+- ss_150C_1v60 xnor2_1 B propagated_noise_width_low: 258 of 4347 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.02 ns, height 0.32169 V: 0.101669, 0.146494
+  - width 0.04 ns, height 0.16 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.04 ns, height 0.32169 V: 0.101669, 0.146494
+  - width 0.04 ns, height 0.483379 V: 0.146494
+  - width 0.0475 ns, height 0.16 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.0475 ns, height 0.32169 V: every load from 0.079256 to the last, 0.146494
+  - width 0.0475 ns, height 0.483379 V: 0.146494
+  - width 0.055 ns, height 0.16 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.055 ns, height 0.32169 V: every load from 0.079256 to the last, 0.146494
+  - width 0.055 ns, height 0.483379 V: 0.146494
+  - width 0.07 ns, height 0.16 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.07 ns, height 0.32169 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.07 ns, height 0.483379 V: 0.146494
+  - width 0.095 ns, height 0.16 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.095 ns, height 0.32169 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.095 ns, height 0.483379 V: 0.146494
+  - width 0.12 ns, height 0.16 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.12 ns, height 0.32169 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.12 ns, height 0.483379 V: 0.101669, 0.146494
+  - width 0.16 ns, height 0.16 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.16 ns, height 0.32169 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.16 ns, height 0.483379 V: 0.101669, 0.146494
+  - width 0.16 ns, height 0.645068 V: 0.146494
+  - width 0.16 ns, height 0.685491 V: 0.146494
+  - width 0.18 ns, height 0.16 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.18 ns, height 0.32169 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.18 ns, height 0.483379 V: 0.101669, 0.146494
+  - width 0.18 ns, height 0.645068 V: 0.146494
+  - width 0.18 ns, height 0.685491 V: 0.146494
+  - width 0.18 ns, height 0.725913 V: 0.146494
+  - width 0.2 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.2 ns, height 0.32169 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.2 ns, height 0.483379 V: 0.101669, 0.146494
+  - width 0.2 ns, height 0.645068 V: 0.146494
+  - width 0.2 ns, height 0.685491 V: 0.146494
+  - width 0.2 ns, height 0.725913 V: 0.146494
+  - width 0.2 ns, height 0.766335 V: 0.146494
+  - width 0.2 ns, height 0.786547 V: 0.146494
+  - width 0.2375 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.2375 ns, height 0.32169 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.2375 ns, height 0.483379 V: every load from 0.079256 to the last, 0.146494
+  - width 0.2375 ns, height 0.645068 V: 0.146494
+  - width 0.2375 ns, height 0.685491 V: 0.146494
+  - width 0.2375 ns, height 0.725913 V: 0.146494
+  - width 0.2375 ns, height 0.766335 V: 0.146494
+  - width 0.275 ns, height 0.16 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.275 ns, height 0.32169 V: every load from 0.079256 to the last, 0.146494
+  - width 0.275 ns, height 0.483379 V: 0.101669, 0.146494
+  - width 0.275 ns, height 0.645068 V: 0.146494
+  - width 0.275 ns, height 0.685491 V: 0.146494
+  - width 0.275 ns, height 0.725913 V: 0.146494
+  - width 0.35 ns, height 0.16 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.35 ns, height 0.32169 V: every load from 0.079256 to the last, 0.146494
+  - width 0.35 ns, height 0.483379 V: 0.101669, 0.146494
+  - width 0.35 ns, height 0.645068 V: 0.101669, 0.146494
+  - width 0.35 ns, height 0.685491 V: 0.101669, 0.146494
+  - width 0.35 ns, height 0.725913 V: 0.146494
+  - width 0.4125 ns, height 0.16 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.4125 ns, height 0.32169 V: 0.101669, 0.146494
+  - width 0.4125 ns, height 0.483379 V: 0.101669, 0.146494
+  - width 0.4125 ns, height 0.645068 V: 0.146494
+  - width 0.4125 ns, height 0.685491 V: 0.146494
+  - width 0.475 ns, height 0.16 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.475 ns, height 0.32169 V: 0.101669, 0.146494
+  - width 0.475 ns, height 0.483379 V: 0.146494
+  - width 0.475 ns, height 0.645068 V: 0.146494
+  - width 0.475 ns, height 0.685491 V: 0.146494
+  - width 0.5375 ns, height 0.16 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.5375 ns, height 0.32169 V: 0.101669, 0.146494
+  - width 0.5375 ns, height 0.483379 V: 0.146494
+  - width 0.5375 ns, height 0.645068 V: 0.146494
+  - width 0.5375 ns, height 0.685491 V: 0.146494
+  - width 0.6 ns, height 0.16 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.6 ns, height 0.32169 V: 0.101669, 0.146494
+  - width 0.6 ns, height 0.483379 V: 0.146494
+  - width 0.6 ns, height 0.645068 V: 0.146494
+  - width 0.7 ns, height 0.16 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.7 ns, height 0.32169 V: 0.101669, 0.146494
+  - width 0.7 ns, height 0.483379 V: 0.146494
+  - width 0.7 ns, height 0.645068 V: 0.146494
+  - width 0.8 ns, height 0.16 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.8 ns, height 0.32169 V: 0.101669, 0.146494
+  - width 0.8 ns, height 0.483379 V: 0.146494
+  - width 0.9 ns, height 0.16 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.9 ns, height 0.32169 V: 0.146494
+  - width 0.9 ns, height 0.483379 V: 0.146494
+  - width 1 ns, height 0.16 V: every load from 0.0680496 to the last, 0.146494
+  - width 1 ns, height 0.32169 V: 0.146494
+  - width 1 ns, height 0.483379 V: 0.146494
+- ss_150C_1v60 xnor2_1 B propagated_noise_width_high: 544 of 4830 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.02 ns, height 0.356758 V: 0.101669, 0.146494
+  - width 0.04 ns, height 0.16 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.04 ns, height 0.356758 V: every load from 0.079256 to the last, 0.146494
+  - width 0.04 ns, height 0.553516 V: 0.146494
+  - width 0.0475 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.0475 ns, height 0.356758 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.0475 ns, height 0.553516 V: 0.146494
+  - width 0.055 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.055 ns, height 0.356758 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.055 ns, height 0.553516 V: 0.146494
+  - width 0.07 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.07 ns, height 0.356758 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.07 ns, height 0.553516 V: 0.146494
+  - width 0.095 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.095 ns, height 0.356758 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.095 ns, height 0.553516 V: 0.146494
+  - width 0.12 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.12 ns, height 0.356758 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.12 ns, height 0.553516 V: 0.146494
+  - width 0.16 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.16 ns, height 0.356758 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.16 ns, height 0.553516 V: 0.101669, 0.146494
+  - width 0.18 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.18 ns, height 0.356758 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.18 ns, height 0.553516 V: 0.101669, 0.146494
+  - width 0.2 ns, height 0.16 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.2 ns, height 0.356758 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.2 ns, height 0.553516 V: 0.101669, 0.146494
+  - width 0.2375 ns, height 0.16 V: every load from 0.018682 to the last, 0.146494
+  - width 0.2375 ns, height 0.356758 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.2375 ns, height 0.553516 V: 0.101669, 0.146494
+  - width 0.275 ns, height 0.16 V: every load from 0.00855846 to the last, 0.146494
+  - width 0.275 ns, height 0.356758 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.275 ns, height 0.553516 V: 0.101669, 0.146494
+  - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.35 ns, height 0.356758 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.35 ns, height 0.553516 V: 0.101669, 0.146494
+  - width 0.4125 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.4125 ns, height 0.356758 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.4125 ns, height 0.553516 V: 0.101669, 0.146494
+  - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.475 ns, height 0.356758 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.475 ns, height 0.553516 V: 0.101669, 0.146494
+  - width 0.5375 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.5375 ns, height 0.356758 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.5375 ns, height 0.553516 V: 0.101669, 0.146494
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.6 ns, height 0.356758 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.6 ns, height 0.553516 V: 0.101669, 0.146494
+  - width 0.7 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.7 ns, height 0.356758 V: every load from 0.0220565 to the last, 0.146494
+  - width 0.7 ns, height 0.553516 V: 0.101669, 0.146494
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.8 ns, height 0.356758 V: every load from 0.011933 to the last, 0.146494
+  - width 0.8 ns, height 0.553516 V: 0.101669, 0.146494
+  - width 0.9 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns, height 0.356758 V: every load from 0.00463027 to the last, 0.146494
+  - width 0.9 ns, height 0.553516 V: 0.101669, 0.146494
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 1 ns, height 0.356758 V: every load from 0.00128858 to the last, 0.146494
+  - width 1 ns, height 0.553516 V: every load from 0.079256 to the last, 0.146494
+- ss_150C_1v60 xnor2_1 B propagated_noise_width_below_low: 12 of 2415 entries,
+  - width 0.02 ns, height 0.16 V: 0.146494
+  - width 0.2375 ns, height 0.16 V: 0.146494
+  - width 0.275 ns, height 0.16 V: 0.146494
+  - width 0.35 ns, height 0.16 V: 0.146494
+  - width 0.4125 ns, height 0.16 V: 0.146494
+  - width 0.475 ns, height 0.16 V: 0.146494
+  - width 0.5375 ns, height 0.16 V: 0.146494
+  - width 0.6 ns, height 0.16 V: 0.146494
+  - width 0.7 ns, height 0.16 V: 0.146494
+  - width 0.8 ns, height 0.16 V: 0.146494
+  - width 0.9 ns, height 0.16 V: 0.146494
+  - width 1 ns, height 0.16 V: 0.146494
+- ss_150C_1v60 xnor2_1 B propagated_noise_width_above_high: 415 of 2415 entries,
+  - width 0.02 ns, height 0.16 V: every load from 0.0568433 to the last, 0.146494
+  - width 0.04 ns, height 0.16 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.0475 ns, height 0.16 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.055 ns, height 0.16 V: every load from 0.0481466 to the last, 0.146494
+  - width 0.07 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.07 ns, height 0.5 V: 0.146494
+  - width 0.095 ns, height 0.16 V: every load from 0.0437982 to the last, 0.146494
+  - width 0.095 ns, height 0.5 V: 0.146494
+  - width 0.12 ns, height 0.16 V: every load from 0.0394499 to the last, 0.146494
+  - width 0.12 ns, height 0.5 V: 0.146494
+  - width 0.16 ns, height 0.16 V: every load from 0.0351016 to the last, 0.146494
+  - width 0.16 ns, height 0.5 V: 0.146494
+  - width 0.18 ns, height 0.16 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.18 ns, height 0.5 V: 0.146494
+  - width 0.2 ns, height 0.16 V: every load from 0.0264049 to the last, 0.146494
+  - width 0.2 ns, height 0.5 V: 0.146494
+  - width 0.2375 ns, height 0.16 V: every load from 0.018682 to the last, 0.146494
+  - width 0.2375 ns, height 0.5 V: 0.146494
+  - width 0.275 ns, height 0.16 V: every load from 0.00089429 to the last, 0.146494
+  - width 0.275 ns, height 0.5 V: 0.146494
+  - width 0.35 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.35 ns, height 0.5 V: 0.146494
+  - width 0.4125 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.4125 ns, height 0.5 V: 0.101669, 0.146494
+  - width 0.475 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.475 ns, height 0.5 V: 0.101669, 0.146494
+  - width 0.5375 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.5375 ns, height 0.5 V: every load from 0.079256 to the last, 0.146494
+  - width 0.6 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.6 ns, height 0.5 V: every load from 0.0680496 to the last, 0.146494
+  - width 0.7 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.7 ns, height 0.5 V: every load from 0.0307532 to the last, 0.146494
+  - width 0.8 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.8 ns, height 0.5 V: every load from 0.00463027 to the last, 0.146494
+  - width 0.8 ns, height 0.84 V: 0.146494
+  - width 0.9 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns, height 0.5 V: every load from 0.0005 to the last, 0.146494
+  - width 0.9 ns, height 0.84 V: 0.146494
+  - width 1 ns, height 0.16 V: every load from 0.0005 to the last, 0.146494
+  - width 1 ns, height 0.5 V: every load from 0.0005 to the last, 0.146494
+  - width 1 ns, height 0.84 V: 0.101669, 0.146494
