@@ -111,6 +111,11 @@ class SideState:
     def label(self):
         return "_".join(f"{pin}{level}" for pin, level in self.levels) or "alone"
 
+    @property
+    def when(self):
+        """The state as a Liberty condition, such as A1&!A2."""
+        return "&".join(pin if level else f"!{pin}" for pin, level in self.levels)
+
 
 @dataclasses.dataclass(frozen=True)
 class Arc:
@@ -170,3 +175,50 @@ def timing_sense(cell, pin):
 
 def by_name(name):
     return arcs(cells.cell(name))
+
+
+# ------------------------------------------------------------------------------
+# Timing groups
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Group:
+    """One arc under one side state, written as one timing group."""
+    arc:         Arc
+    side:        SideState
+    conditional: bool
+
+    @property
+    def when(self):
+        """The group's condition, empty for a pin with one side state."""
+        return self.side.when if self.conditional else ""
+
+    @property
+    def key(self):
+        return self.arc.key + (f"[{self.when}]" if self.conditional else "")
+
+
+def groups(cell):
+    """Every timing group of a cell: a pin with several side states gets one group for each."""
+    found = []
+    for pin in cell.inputs:
+        senses = side_states(cell, pin)
+        conditional = sum(len(states) for states in senses.values()) > 1
+        for sense, states in senses.items():
+            arc = Arc(cell.name, pin, cell.output, sense, tuple(states))
+            found += [Group(arc, side, conditional) for side in states]
+    return found
+
+
+def state_of(cell, pin, when):
+    """The side state of a pin that a Liberty condition names, or its one state for no condition."""
+    states = [side for found in side_states(cell, pin).values() for side in found]
+    if not when:
+        if len(states) != 1:
+            raise FunctionError(f"{cell.name} pin {pin} has {len(states)} side states, so each group needs a when")
+        return states[0]
+    for side in states:
+        if side.when == when.replace(" ", ""):
+            return side
+    raise FunctionError(f"{cell.name} pin {pin}: when {when!r} names none of its side states "
+                        f"({', '.join(side.when for side in states)})")

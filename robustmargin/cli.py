@@ -27,9 +27,14 @@ class PendingError(ValueError):
 def run_name():
     """The start time and source revision that name a run."""
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%MZ")
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=cells.ROOT, capture_output=True, text=True)
-    revision = done.stdout.strip() if done.returncode == 0 and done.stdout.strip() else "no-git"
-    return f"{stamp} {revision}"
+    done = subprocess.run(["git", "describe", "--always"], cwd=cells.ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or not done.stdout.strip():
+        return f"{stamp} no-git"
+
+    # git describe --dirty does not see untracked files, such as a new module
+    changed = subprocess.run(["git", "status", "--porcelain"], cwd=cells.ROOT, capture_output=True, text=True)
+    dirty = changed.returncode != 0 or bool(changed.stdout.strip())
+    return f"{stamp} {done.stdout.strip()}" + ("-dirty" if dirty else "")
 
 
 # Folders under build/ that the commands fill themselves
@@ -88,7 +93,8 @@ def write_library(corner, run, leave_out=None, target=None, quiet=False, folder=
     leave_out = pending_leave_out(corner.name) if leave_out is None else leave_out
 
     # Only tables that the results hold can be left out
-    present = {(result["cell"], pin) for result in noises for pin in result["pins"]}
+    present = {(result["cell"], noise.pin_key(name, state["when"])) for result in noises
+               for name, pin in result["pins"].items() for state in pin["states"]}
     leave_out = {key: reason for key, reason in leave_out.items() if key[:2] in present}
     written = liberty.write(target or library_path(corner.name, folder), corner, header, gathered, run, noises,
                             leave_out)
@@ -140,33 +146,40 @@ def noise_mismatch(found, listed, full=True):
     The CI subset cannot clear a table that a full playback found missing, so
     a listed table that passed is an error only in a full playback.
     """
-    errors, notes = [], []
+    errors, notes, played = [], [], set()
     for _, corner, verdicts in found:
         for verdict in verdicts:
             table = verdict.table
-            key = (table.cell, corner.name, table.pin, table.group)
+            key = (table.cell, corner.name, table.key, table.group)
+            played.add(key)
             if not verdict.passed and key not in listed:
                 errors.append(f"{'/'.join(key)} misses and is not listed in signoff/pending")
             elif verdict.passed and key in listed:
                 (errors if full else notes).append(f"signoff/pending lists {'/'.join(key)}, which passed")
+
+    # A row of a played cell and corner that names no table can never be cleared
+    cells_played = {key[:2] for key in played}
+    for key in sorted(listed):
+        if full and key[:2] in cells_played and key not in played:
+            errors.append(f"signoff/pending lists {'/'.join(key)}, which names no noise table of the library")
     return errors, notes
 
 
 def library_mismatch(full_tables, written_tables, listed, corner):
     """Why a written library does not hold the full library's noise tables less the listed ones."""
     problems = []
-    written = {(table.cell, table.pin, table.group): table for table in written_tables}
+    written = {(table.cell, table.key, table.group): table for table in written_tables}
     for table in full_tables:
-        key = (table.cell, table.pin, table.group)
-        name = "/".join((table.cell, corner, table.pin, table.group))
-        if (table.cell, corner, table.pin, table.group) in listed:
+        key = (table.cell, table.key, table.group)
+        name = "/".join((table.cell, corner, table.key, table.group))
+        if (table.cell, corner, table.key, table.group) in listed:
             if key in written:
                 problems.append(f"{name} is listed in signoff/pending but stands in the library")
         elif key not in written:
             problems.append(f"{name} is missing from the library and not listed in signoff/pending")
         elif written[key].axes != table.axes or not (written[key].values == table.values).all():
             problems.append(f"{name} in the library differs from a fresh write of the same results")
-    expected = {(table.cell, table.pin, table.group) for table in full_tables}
+    expected = {(table.cell, table.key, table.group) for table in full_tables}
     problems += [f"{'/'.join((key[0], corner, *key[1:]))} stands in the library but not in a fresh write"
                  for key in written if key not in expected]
     return problems
@@ -249,8 +262,11 @@ def noise_command(arguments):
             path = noise_path(corner.name, cell.name)
             path.parent.mkdir(parents=True, exist_ok=True)
 
-            # Pins of an earlier run are kept unless simulated again
-            result = json.loads(path.read_text()) if path.is_file() else noise.result_of(corner, cell)
+            # Pins of an earlier run are kept unless simulated again, and only
+            # where they were measured with the same floor
+            result = json.loads(path.read_text()) if path.is_file() else None
+            if result is None or result.get("floor") != noise.FLOOR:
+                result = noise.result_of(corner, cell)
             try:
                 result["pins"] |= noise.characterise(corner, cell, pins, run, work)
             except (noise.NoiseError, runner.RunError) as error:
@@ -306,8 +322,8 @@ def playback_command(arguments):
     run = run_name()
     work = runner.Runner(jobs=arguments.jobs)
     chosen = "the fixed CI subset of grid cells" if arguments.ci else "every grid cell"
-    print(f"run {run}: playback at {', '.join(corner_names)} of {chosen}, each at its centre and at a third and "
-          f"two thirds of its diagonal", flush=True)
+    print(f"run {run}: playback at {', '.join(corner_names)} of {chosen}, each at a third and two thirds of its "
+          f"diagonal", flush=True)
 
     # Every table is judged from a fresh write of all of them, and the built
     # library must hold those tables less the listed ones
@@ -359,7 +375,7 @@ def refine_command(arguments):
     work = runner.Runner(jobs=arguments.jobs)
     found = []
     for corner_name in corner_names:
-        found += refine.refine(kit.corner(corner_name), names, work)
+        found += refine.refine(kit.corner(corner_name), names, work, arguments.resume)
     path = refine.write(found, run)
     for entry in found:
         state = "converged" if entry.converged else "not converged"
@@ -398,7 +414,7 @@ def refine_noise_command(arguments):
     for corner_name in corner_names:
         for name, pins in chosen:
             for pin in pins:
-                entry = refine.refine_noise(kit.corner(corner_name), cells.cell(name), pin, work)
+                entry = refine.refine_noise(kit.corner(corner_name), cells.cell(name), pin, work, arguments.resume)
                 found.append(entry)
                 state = "converged" if entry.converged else "not converged"
                 print(f"{entry.cell} {entry.pin} {entry.corner}: {len(entry.widths)} widths, {len(entry.loads)} loads, "
@@ -473,6 +489,7 @@ def main(argv=None):
     grids.add_argument("--jobs", type=int, default=None, help="ngspice workers (default the number of cores)")
     grids.add_argument("--noise", action="store_true", help="refine the noise grids of the hot corners instead")
     grids.add_argument("--pin", action="append", default=[], help="with --noise, an input pin (repeat; default all)")
+    grids.add_argument("--resume", action="store_true", help="start from the committed lists where they exist")
 
     glitch = commands.add_parser("noise", help="characterise noise immunity and propagated noise, and rewrite Liberty")
     glitch.add_argument("--cell", action="append", default=[], help="a cell (repeat; default every noise cell)")

@@ -124,7 +124,7 @@ def write_header(out, corner, header, results, run, noise_results=()):
         out.line(f"index_2(\"{listed(range(1, loads + 1))}\");")
         out.close()
     sizes = {(len(pin["widths"]), len(table["heights"]), len(pin["loads"])) for result in noise_results
-             for pin in result["pins"].values() for table in pin["propagated"].values()}
+             for pin in result["pins"].values() for state in pin["states"] for table in state["propagated"].values()}
     for widths, heights, loads in sorted(sizes):
         out.open(f"propagation_lut_template (\"propagation_{widths}_{heights}_{loads}\")")
         for at, variable in enumerate(NOISE_VARIABLES, 1):
@@ -248,16 +248,17 @@ def noise_scales(header):
     return 1e-9 / header.time_unit, 1.0 / header.voltage_unit, 1e-12 / header.capacitance_unit
 
 
-def write_noise(out, cell, name, pin, header, leave_out=()):
-    """The immunity and propagated noise groups of one input pin, inside its timing group."""
+def write_noise(out, cell, name, pin, state, header, leave_out=()):
+    """The immunity and propagated noise groups of one input pin under one side state, inside its timing group."""
     width_scale, volt_scale, load_scale = noise_scales(header)
     widths = [value * width_scale for value in pin["widths"]]
     loads = [value * load_scale for value in pin["loads"]]
+    key = noise.pin_key(name, state["when"])
 
     # Immunity groups
     for region in noise.REGIONS:
-        table = pin["immunity"][region.name]
-        if (cell, name, region.immunity) in leave_out:
+        table = state["immunity"][region.name]
+        if (cell, key, region.immunity) in leave_out:
             continue
         out.open(f"{region.immunity} (\"noise_{len(widths)}_{len(loads)}\")")
         out.line(f"index_1(\"{listed(widths)}\");")
@@ -268,10 +269,10 @@ def write_noise(out, cell, name, pin, header, leave_out=()):
 
     # Propagated groups
     for region in noise.REGIONS:
-        table = pin["propagated"][region.name]
+        table = state["propagated"][region.name]
         heights = [value * volt_scale for value in table["heights"]]
         for quantity, scale in (("height", volt_scale), ("width", width_scale)):
-            if (cell, name, region.propagated(quantity)) in leave_out:
+            if (cell, key, region.propagated(quantity)) in leave_out:
                 continue
             out.open(f"{region.propagated(quantity)} (\"propagation_{len(widths)}_{len(heights)}_{len(loads)}\")")
             out.line(f"index_1(\"{listed(widths)}\");")
@@ -286,32 +287,38 @@ def noise_notes(noise_results):
     """Comment lines on the noise groups: the method and every entry at the search limit."""
     if not noise_results:
         return []
+    floors = sorted({result["floor"] for result in noise_results})
     notes = ["Noise groups: a symmetric triangular glitch, height from the resting rail and width at half height;",
-             "the output fails where it crosses 50 % of vdd. Immunity is the least over the side states, found by",
-             "bisection to 1 mV. Propagated noise is the largest bump over the side states, taken toward the",
-             "other rail of the output, with its width at half height."]
+             "the output fails where it crosses 50 % of vdd. Each timing group holds the noise tables of its own",
+             "side state. Immunity is found by bisection to 1 mV. Propagated noise is the bump taken toward the",
+             "other rail of the output. A peak below the floor of "
+             + " and ".join(f"{1000 * floor:g} mV" for floor in floors) + " is no bump (height 0, width 0);",
+             "a width is the time above half the peak or above the floor, whichever is higher."]
     for result in sorted(noise_results, key=lambda result: result["cell"]):
         notes.append(f"{result['cell']}: noise search limit {result['limit']:g} V.")
         for name, pin in result["pins"].items():
             notes.append(f"  {name}: noise of run {pin['run']}.")
-            for region in noise.REGIONS:
-                table = pin["immunity"][region.name]
-                marked = [(width, load) for width, row in zip(pin["widths"], table["bound"])
-                          for load, bound in zip(pin["loads"], row) if bound]
-                total = len(pin["widths"]) * len(pin["loads"])
-                if not marked:
-                    continue
-                if len(marked) == total:
-                    notes.append(f"  {name} {region.immunity}: every entry is the search limit, a measured bound "
-                                 f"(the output did not fail there).")
-                    continue
-                notes.append(f"  {name} {region.immunity}: {len(marked)} of {total} entries are the search limit, "
-                             f"a measured bound (the output did not fail there), at width (ns) and load (pF):")
-                by_width = {}
-                for width, load in marked:
-                    by_width.setdefault(width, []).append(load)
-                for width, found in by_width.items():
-                    notes.append(f"    {width:g}: {listed(found)}")
+            for state in pin["states"]:
+                key = noise.pin_key(name, state["when"])
+                for region in noise.REGIONS:
+                    table = state["immunity"][region.name]
+                    marked = [(width, load) for width, row in zip(pin["widths"], table["bound"])
+                              for load, bound in zip(pin["loads"], row) if bound]
+                    total = len(pin["widths"]) * len(pin["loads"])
+                    if not marked:
+                        continue
+                    if len(marked) == total:
+                        notes.append(f"  {key} {region.immunity}: every entry is the search limit, a measured bound "
+                                     f"(the output did not fail there).")
+                        continue
+                    notes.append(f"  {key} {region.immunity}: {len(marked)} of {total} entries are the search "
+                                 f"limit, a measured bound (the output did not fail there), at width (ns) and "
+                                 f"load (pF):")
+                    by_width = {}
+                    for width, load in marked:
+                        by_width.setdefault(width, []).append(load)
+                    for width, found in by_width.items():
+                        notes.append(f"    {width:g}: {listed(found)}")
     return notes
 
 
@@ -361,28 +368,40 @@ def write_cell(out, result, header, rules, noise_result=None, leave_out=()):
     out.attribute("related_ground_pin", "VGND", True)
     out.attribute("related_power_pin", "VPWR", True)
     noise_pins = dict(noise_result["pins"]) if noise_result else {}
+    placed = set()
     for arc in result["arcs"]:
         if not arc["kept"]:
             continue
         out.open("timing ()")
         out.attribute("related_pin", arc["related"], True)
+        if arc["when"]:
+            out.attribute("when", arc["when"], True)
         out.attribute("timing_sense", arc["sense"], True)
         out.attribute("timing_type", "combinational", True)
         for kind in ("cell_fall", "cell_rise", "fall_transition", "rise_transition"):
             write_table(out, kind, result["slews"], result["loads"], arc["tables"][kind])
 
-        # Noise of a pin in its first timing group
-        if arc["related"] in noise_pins:
-            write_noise(out, cell.name, arc["related"], noise_pins.pop(arc["related"]), header, leave_out)
+        # Noise of the group's own side state
+        pin = noise_pins.get(arc["related"])
+        state = next((state for state in pin["states"] if state["side_state"] == arc["side_state"]), None) if pin else None
+        if state is not None:
+            if state["when"] != arc["when"]:
+                raise LibertyError(f"{cell.name} {arc['related']}: noise of side state {arc['side_state']} has "
+                                   f"when {state['when']!r}, its timing group {arc['when']!r}")
+            write_noise(out, cell.name, arc["related"], pin, state, header, leave_out)
+            placed.add((arc["related"], arc["side_state"]))
         out.close()
-    if noise_pins:
-        raise LibertyError(f"{cell.name}: noise of {', '.join(noise_pins)} has no timing group to go in")
+    unplaced = [f"{name} {state['side_state']}" for name, pin in noise_pins.items() for state in pin["states"]
+                if (name, state["side_state"]) not in placed]
+    if unplaced:
+        raise LibertyError(f"{cell.name}: noise of {', '.join(unplaced)} has no timing group to go in")
     out.close()
     out.close()
 
 
 def arc_key(result, arc):
-    return f"{result['cell']}/{result['corner']}/{arc['related']}-{arc['output']}~{arc['sense']}"
+    key = f"{result['cell']}/{result['corner']}/{arc['related']}-{arc['output']}~{arc['sense']}"
+    return key + (f"[{arc['when']}]" if arc["when"] else "")
 
 
 def left_out(result):
@@ -431,18 +450,27 @@ def write(path, corner, header, results, run, noise_results=(), leave_out=None):
     by_cell = {result["cell"]: result for result in noise_results}
     timed = {result["cell"] for result in results}
 
-    # Noise of a pin whose every arc is left out has no timing group to go in
+    # Noise of a side state whose timing group is left out has no group to go in
     orphans = []
     for result in results:
         if result["cell"] not in by_cell:
             continue
-        kept = {arc["related"] for arc in result["arcs"] if arc["kept"]}
-        pins = dict(by_cell[result["cell"]]["pins"])
-        for pin in [pin for pin in pins if pin not in kept]:
-            if pin not in {arc["related"] for arc in result["arcs"]}:
-                raise LibertyError(f"{result['cell']}: noise of {pin}, which has no arc")
-            orphans.append(f"Left out: the noise of {result['cell']} pin {pin}, whose timing arcs are left out.")
-            del pins[pin]
+        kept = {(arc["related"], arc["side_state"]) for arc in result["arcs"] if arc["kept"]}
+        known = {(arc["related"], arc["side_state"]) for arc in result["arcs"]}
+        pins = {}
+        for name, pin in by_cell[result["cell"]]["pins"].items():
+            states = []
+            for state in pin["states"]:
+                if (name, state["side_state"]) not in known:
+                    raise LibertyError(f"{result['cell']}: noise of {name} under {state['side_state']}, which has "
+                                       f"no arc")
+                if (name, state["side_state"]) in kept:
+                    states.append(state)
+                else:
+                    orphans.append(f"Left out: the noise of {result['cell']} pin "
+                                   f"{noise.pin_key(name, state['when'])}, whose timing group is left out.")
+            if states:
+                pins[name] = pin | {"states": states}
         by_cell[result["cell"]] = by_cell[result["cell"]] | {"pins": pins}
     if set(by_cell) - timed:
         raise LibertyError(f"noise of {', '.join(sorted(set(by_cell) - timed))} at {corner.name} has no timing")

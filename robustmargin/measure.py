@@ -29,6 +29,14 @@ class CoarseTrace(MeasureError):
     """A peak that the samples around it do not resolve."""
 
 
+class OpenBump(MeasureError):
+    """An excursion still above its level at the end of the trace."""
+
+    def __init__(self, message, peak):
+        super().__init__(message)
+        self.peak = peak
+
+
 # ------------------------------------------------------------------------------
 # Thresholds
 # ------------------------------------------------------------------------------
@@ -281,18 +289,30 @@ def settled(time, values, target, tolerance, at):
 # Glitch
 # ------------------------------------------------------------------------------
 
-def _vertex(time, excursion, index):
-    """Peak of the parabola through the samples around index."""
+def _parabola(time, excursion, index):
+    """(peak, curvature, time of the peak) of the parabola through the samples around index.
+
+    At either end of the trace, or where the samples bend upward, the sample
+    itself is the peak and the curvature is 0.
+    """
     if index == 0 or index == excursion.size - 1:
-        return excursion[index]
+        return float(excursion[index]), 0.0, float(time[index])
 
     time_before, time_peak, time_after    = time[index - 1:index + 2]
     value_before, value_peak, value_after = excursion[index - 1:index + 2]
     slope_before = (value_peak - value_before) / (time_peak - time_before)
     slope_after  = (value_after - value_peak) / (time_after - time_peak)
     curvature    = (slope_after - slope_before) / (time_after - time_before)
-    slope_peak   = slope_before + curvature * (time_peak - time_before)
-    return value_peak - slope_peak ** 2 / (4.0 * curvature)
+    if not curvature < 0.0:
+        return float(value_peak), 0.0, float(time_peak)
+    slope_peak = slope_before + curvature * (time_peak - time_before)
+    return (float(value_peak - slope_peak ** 2 / (4.0 * curvature)), float(curvature),
+            float(time_peak - slope_peak / (2.0 * curvature)))
+
+
+def _vertex(time, excursion, index):
+    """Peak of the parabola through the samples around index."""
+    return _parabola(time, excursion, index)[0]
 
 
 def glitch(time, values, rail, direction):
@@ -334,3 +354,61 @@ def glitch(time, values, rail, direction):
     fall = crossings(time[right[0]:right[0] + 2],
                      excursion[right[0]:right[0] + 2], half, False)[0]
     return height, float(fall - rise)
+
+
+def bump(time, values, rail, direction, floor):
+    """(peak, width, samples) of an excursion from rail, with no bump below the floor.
+
+    A peak below the floor is no bump, (0, 0, 0), whatever the trace does
+    after it. Otherwise the width is the time spent above half the peak or
+    above the floor, whichever is higher, so it equals the full width at
+    half height from twice the floor up and falls to 0 at the floor without
+    a step. Samples counts the samples at or above that level.
+    """
+    time, values = _trace(time, values)
+    rail         = _number(rail, "rail")
+    floor        = _number(floor, "floor")
+    if not floor > 0.0:
+        raise MeasureError(f"floor is {floor} V, it must be above 0")
+    if direction not in (1, -1):
+        raise MeasureError(f"direction is {direction!r}, +1 or -1 expected")
+    if time.size < 3:
+        raise MeasureError(f"a bump needs three samples, the trace has {time.size}")
+
+    # Peak, decided alone. A trace still rising at its end at half the floor
+    # or more has not shown its peak yet.
+    excursion               = direction * (values - rail)
+    index                   = int(np.argmax(excursion))
+    largest                 = float(excursion[index])
+    peak, curvature, centre = _parabola(time, excursion, index)
+    if index == excursion.size - 1 and largest >= floor / 2.0:
+        raise OpenBump(f"the excursion still rises at the trace's end, {time[-1]} s, at {largest} V", largest)
+    if peak < floor:
+        return 0.0, 0.0, 0
+    if largest < peak / 2.0:
+        raise CoarseTrace(f"the parabola peak {peak} V is above twice the largest sample {largest} V at "
+                          f"{time[index]} s, the trace is too coarse")
+    level = max(peak / 2.0, floor)
+    if excursion[-1] >= level:
+        raise OpenBump(f"the excursion is still above {level} V at the trace's end, {time[-1]} s", peak)
+
+    # Level crossings on either side of the peak. Next to the peak they lie
+    # on the parabola, so that the width does not step where a sample passes
+    # the level.
+    spread = math.sqrt((peak - level) / -curvature) if curvature < 0.0 else 0.0
+    if largest < level:
+        return peak, 2.0 * spread, 0
+    below = np.flatnonzero(excursion[:index] < level)
+    if below.size == 0:
+        raise MeasureError(f"the excursion is above {level} V at the trace's start, so its width cannot be measured")
+    before = int(below[-1])
+    after  = index + int(np.flatnonzero(excursion[index:] < level)[0])
+    rise = centre - spread if before == index - 1 and curvature < 0.0 else _between(time, excursion, before, level)
+    fall = centre + spread if after == index + 1 and curvature < 0.0 else _between(time, excursion, after - 1, level)
+    return peak, float(fall - rise), int(np.count_nonzero(excursion[before + 1:after] >= level))
+
+
+def _between(time, values, index, level):
+    """The time at which a straight line from sample index to the next meets level."""
+    share = (level - values[index]) / (values[index + 1] - values[index])
+    return float(time[index] + share * (time[index + 1] - time[index]))

@@ -25,8 +25,12 @@ LEAST_SAMPLES = 5
 VECTORS       = ("v(in)", "v(out)")
 GRIDS         = pathlib.Path(__file__).resolve().parent / "noise_grids.toml"
 
-# ngspice's default vntol, below which a node voltage is not resolved
-VOLTAGE_TOLERANCE = 1e-6
+# The resolution floor of an output bump in V, measured by robustmargin floor
+FLOOR = 0.001
+
+# Ten times tighter than the timing decks. At reltol 1e-3 a 40 to 80 ps
+# output spike of xnor2_1 at 0.5 fF came out 38 % high and half as wide.
+OPTIONS = "klu method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15"
 
 # Cells whose noise is built so far
 CELLS = tuple(cells.PREFIX + short for short in ("o21ai_2", "buf_8", "xnor2_1"))
@@ -124,6 +128,16 @@ def sets_of(cell, pin, regions=REGIONS):
     return [Set(cell.name, pin, side, region) for region in regions for side in side_states(cell, pin)]
 
 
+def when_of(cell, pin, side):
+    """The Liberty condition of a side state's timing group, empty for a pin with one side state."""
+    return side.when if len(side_states(cell, pin)) > 1 else ""
+
+
+def pin_key(pin, when):
+    """A pin and the condition of its timing group, as the pending list and the reports name them."""
+    return f"{pin}[{when}]" if when else pin
+
+
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
@@ -180,7 +194,7 @@ class Bench(timing.Bench):
             names.append(name)
             stops.append(glitch.stop)
         text = self.render("noise", cells.cell(chosen.cell), chosen.pin, chosen.side, title, lines, VECTORS,
-                           {"keeper": ""})
+                           {"keeper": "", "options": OPTIONS})
         return runner.Batch(text, tuple(names), tuple(stops), VECTORS, title)
 
 
@@ -200,12 +214,16 @@ class Bump:
 
     @property
     def resolved(self):
-        """Whether the bump is high and long enough in samples for its width to mean something."""
-        return self.height >= RESOLUTION and self.samples >= LEAST_SAMPLES
+        """Whether the bump is no bump or long enough in samples for its width to mean something."""
+        return self.height == 0.0 or self.samples >= LEAST_SAMPLES
 
 
-def judge_output(time, vout, vdd, rest, level):
-    """The bump of an output resting at rest (0 or 1) that fails when it crosses level."""
+def judge_output(time, vout, vdd, rest, level, floor=FLOOR):
+    """The bump of an output resting at rest (0 or 1) that fails when it crosses level.
+
+    A peak below the floor is no bump, whatever the window, so that a slow
+    tail of microvolts never decides a table entry.
+    """
     time, vout = np.asarray(time, float), np.asarray(vout, float)
     if time.size < 3 or time.shape != vout.shape or not (np.all(np.isfinite(vout)) and np.all(np.isfinite(time))):
         raise NoiseError(f"an output trace needs three finite samples, it has {time.size}")
@@ -216,29 +234,16 @@ def judge_output(time, vout, vdd, rest, level):
     if crossed:
         return Bump(True, math.nan, math.nan, 0, True)
 
-    # An excursion below ngspice's voltage tolerance is no bump
-    excursion = into * (vout - rail)
-    if excursion.max() < VOLTAGE_TOLERANCE:
-        return Bump(False, 0.0, 0.0, 0, True)
-
-    # A bump still above half its height at the end needs a longer window
-    if excursion[-1] >= excursion.max() / 2:
-        return Bump(False, float(excursion.max()), math.nan, 0, False)
-
     # The bump is taken toward the other rail; an overshoot beyond the own rail
     # cannot flip a fanout and is not tabulated
     try:
-        height, width = measure.glitch(time, vout, rail, into)
+        height, width, samples = measure.bump(time, vout, rail, into, floor)
+    except measure.CoarseTrace:
+        return Bump(False, math.nan, math.nan, 0, False, True)
+    except measure.OpenBump as error:
+        return Bump(False, error.peak, math.nan, 0, False)
     except measure.MeasureError as error:
-
-        # A bump below the resolution that the parabola cannot fit sits at
-        # the solver's tolerance, so the output counts as quiet
-        if excursion.max() < RESOLUTION:
-            return Bump(False, 0.0, 0.0, 0, True)
-        if isinstance(error, measure.CoarseTrace):
-            return Bump(False, float(excursion.max()), math.nan, 0, False, True)
         raise NoiseError(f"the output bump cannot be measured: {error}") from None
-    samples = int(np.count_nonzero(excursion >= height / 2)) if height > 0 else 0
     return Bump(False, height, width * 1e9, samples, True)
 
 
@@ -273,7 +278,7 @@ def simulate(work, bench, engine, stage):
         label = f"{stage} {bench.corner.name}" + (f" retry {attempt}" if attempt else "")
         paths = engine.run(batches, label)
 
-        again, quiet = [], 0
+        again = []
         for (chosen, part), files in zip(owners, paths):
             for at, glitch in enumerate(part):
                 bump = measure_point(files[at], chosen, bench)
@@ -283,23 +288,14 @@ def simulate(work, bench, engine, stage):
                     again.append((chosen, dataclasses.replace(glitch, divisions=2 * glitch.divisions)))
                 elif attempt < RETRIES:
                     again.append((chosen, dataclasses.replace(glitch, tail=2 * glitch.tail)))
-
-                # A slow tail below the resolution is an inner node's leakage
-                # recovery, which no fanout sees, so the output counts as quiet
-                elif bump.height < RESOLUTION and not bump.coarse:
-                    found[chosen, glitch.key] = Bump(False, 0.0, 0.0, 0, True)
-                    quiet += 1
                 elif bump.coarse:
                     raise NoiseError(f"{chosen.label}: the output bump at width {glitch.width:g} ns, height "
                                      f"{glitch.height:g} V and load {glitch.load:g} pF is not resolved at a step "
                                      f"of {glitch.step * 1e12:g} ps")
                 else:
-                    raise NoiseError(f"{chosen.label}: the output bump at width {glitch.width:g} ns, height "
-                                     f"{glitch.height:g} V and load {glitch.load:g} pF is not over after "
-                                     f"{glitch.tail:g} ns")
-        if quiet:
-            engine.echo(f"{label}: {quiet} bumps below {RESOLUTION * 1e3:g} mV not over after the retries, "
-                        f"taken as no bump")
+                    raise NoiseError(f"{chosen.label}: the output bump of {bump.height * 1e3:.3g} mV at width "
+                                     f"{glitch.width:g} ns, height {glitch.height:g} V and load {glitch.load:g} pF "
+                                     f"is not over after {glitch.tail:g} ns")
         planned, attempt = again, attempt + 1
     return found
 
@@ -372,19 +368,6 @@ def search(keys, bench, engine, stage="immunity"):
 # Tables
 # ------------------------------------------------------------------------------
 
-def least(values):
-    """The smallest value and its index, the first on a tie."""
-    if not values:
-        raise NoiseError("no side state to choose from")
-    best = 0
-    for at, value in enumerate(values):
-        if not math.isfinite(value):
-            raise NoiseError(f"side state {at} gave {value}")
-        if value < values[best]:
-            best = at
-    return values[best], best
-
-
 def height_axis(immunity, vdd, shares):
     """Input heights from a tenth of vdd to 95 % of the lowest immunity, at the committed shares."""
     lowest = min(value for row in immunity for value in row)
@@ -396,57 +379,34 @@ def height_axis(immunity, vdd, shares):
     return [timing.rounded(start + share * (end - start)) for share in shares]
 
 
-def immunity_tables(sides, widths, loads, found):
-    """{region: {values, side_state, bound}} of one pin, the least side state at each entry."""
-    tables = {}
-    for region in REGIONS:
-        chosen = [side for side in sides if side.region == region]
-        values, states, bounds = [], [], []
-        for width in widths:
-            row, state, bound = [], [], []
-            for load in loads:
-                entries = [found[side, width, load] for side in chosen]
-                value, at = least([entry.height for entry in entries])
-
-                # On a tie at the limit, a side state that failed there wins
-                at = next(index for index, entry in enumerate(entries)
-                          if entry.height == value and (not entry.bound or all(other.bound for other in entries
-                                                                               if other.height == value)))
-                row.append(value)
-                state.append(at)
-                bound.append(entries[at].bound)
-            values.append(row)
-            states.append(state)
-            bounds.append(bound)
-        tables[region.name] = {"values": values, "side_state": states, "bound": bounds}
-    return tables
+def immunity_table(chosen, widths, loads, found):
+    """{values, bound} of one side state and region."""
+    entries = [[found[chosen, width, load] for load in loads] for width in widths]
+    for width, row in zip(widths, entries):
+        for load, entry in zip(loads, row):
+            if not (math.isfinite(entry.height) and entry.height > 0):
+                raise NoiseError(f"{chosen.label}: immunity {entry.height!r} at width {width:g} ns and load "
+                                 f"{load:g} pF is not a positive number")
+    return {"values": [[entry.height for entry in row] for row in entries],
+            "bound":  [[entry.bound for entry in row] for row in entries]}
 
 
-def propagated_tables(sides, widths, heights, loads, found):
-    """{region: {heights, height, width, side_state, unresolved}}, the largest bump at each entry."""
-    tables = {}
-    for region in REGIONS:
-        chosen = [side for side in sides if side.region == region]
-        axis = heights[region.name]
-        height = np.zeros((len(widths), len(axis), len(loads)))
-        width = np.zeros_like(height)
-        states = np.zeros(height.shape, dtype=int)
-        unresolved = []
-        for i, glitch_width in enumerate(widths):
-            for j, glitch_height in enumerate(axis):
-                for k, load in enumerate(loads):
-                    bumps = [found[side, (glitch_width, glitch_height, load)] for side in chosen]
-                    for side, bump in zip(chosen, bumps):
-                        if bump.failed:
-                            raise NoiseError(f"{side.label} fails at width {glitch_width:g} ns, height "
-                                             f"{glitch_height:g} V and load {load:g} pF, below its immunity")
-                    height[i, j, k], states[i, j, k] = timing.worst([bump.height for bump in bumps])
-                    width[i, j, k] = bumps[states[i, j, k]].width
-                    if not bumps[states[i, j, k]].resolved:
-                        unresolved.append([i, j, k])
-        tables[region.name] = {"heights": axis, "height": height.tolist(), "width": width.tolist(),
-                               "side_state": states.tolist(), "unresolved": unresolved}
-    return tables
+def propagated_table(chosen, widths, heights, loads, found):
+    """{heights, height, width, unresolved} of one side state and region."""
+    height = np.zeros((len(widths), len(heights), len(loads)))
+    width = np.zeros_like(height)
+    unresolved = []
+    for i, glitch_width in enumerate(widths):
+        for j, glitch_height in enumerate(heights):
+            for k, load in enumerate(loads):
+                bump = found[chosen, (glitch_width, glitch_height, load)]
+                if bump.failed:
+                    raise NoiseError(f"{chosen.label} fails at width {glitch_width:g} ns, height "
+                                     f"{glitch_height:g} V and load {load:g} pF, below its immunity")
+                height[i, j, k], width[i, j, k] = bump.height, bump.width
+                if not bump.resolved:
+                    unresolved.append([i, j, k])
+    return {"heights": list(heights), "height": height.tolist(), "width": width.tolist(), "unresolved": unresolved}
 
 
 # ------------------------------------------------------------------------------
@@ -501,43 +461,45 @@ def committed_grid(cell, corner, pin):
 # ------------------------------------------------------------------------------
 
 def characterise_pins(corner, cell, grids, bench, engine):
-    """{pin: immunity and propagated tables} of the given input pins of one cell at one corner.
+    """{pin: noise tables of each side state} of the given input pins of one cell at one corner.
 
-    The open points of every pin advance together, one bisection step a
+    Each side state keeps tables of its own, for the timing group that names
+    it. The open points of every pin advance together, one bisection step a
     batch, so that a pin of one side state does not leave the workers idle.
     """
     pins = list(grids)
-    sides = {pin: sets_of(cell, pin) for pin in pins}
+    sets = {pin: sets_of(cell, pin) for pin in pins}
     named = f"{cell.short} {' '.join(pins)}"
-    keys = [(side, width, load) for pin in pins for side in sides[pin]
+    keys = [(chosen, width, load) for pin in pins for chosen in sets[pin]
             for width in grids[pin].widths for load in grids[pin].loads]
     found = search(keys, bench, engine, f"immunity {named}")
 
-    # Height axes of each pin from its own immunity
+    # Height axes of each side state and region from its own immunity
     immunity, heights, work = {}, {}, {}
     for pin in pins:
         widths, loads = list(grids[pin].widths), list(grids[pin].loads)
-        immunity[pin] = immunity_tables(sides[pin], widths, loads, found)
-        heights[pin] = {region: height_axis(immunity[pin][region]["values"], bench.vdd, grids[pin].heights[region])
-                        for region in REGION}
-        for side in sides[pin]:
-            for width in widths:
-                for height in heights[pin][side.region.name]:
-                    for load in loads:
-                        work.setdefault(side, []).append((width, height, load))
+        for chosen in sets[pin]:
+            immunity[chosen] = immunity_table(chosen, widths, loads, found)
+            heights[chosen] = height_axis(immunity[chosen]["values"], bench.vdd, grids[pin].heights[chosen.region.name])
+            work[chosen] = [(width, height, load) for width in widths for height in heights[chosen] for load in loads]
     bumps = simulate(list(work.items()), bench, engine, f"propagated {named}")
 
     tables = {}
     for pin in pins:
         widths, loads = list(grids[pin].widths), list(grids[pin].loads)
-        propagated = propagated_tables(sides[pin], widths, heights[pin], loads, bumps)
+        states = []
+        for side in side_states(cell, pin):
+            chosen = {entry.region.name: entry for entry in sets[pin] if entry.side == side}
 
-        # Largest immunity above each axis end
-        gaps = {region: max(value for row in immunity[pin][region]["values"] for value in row) - heights[pin][region][-1]
-                for region in REGION}
-        names = {region.name: [side.side.text for side in sides[pin] if side.region == region] for region in REGIONS}
-        tables[pin] = {"widths": widths, "loads": loads, "side_states": names, "immunity": immunity[pin],
-                       "propagated": propagated, "gap": gaps}
+            # Largest immunity above each axis end
+            gaps = {name: max(value for row in immunity[entry]["values"] for value in row) - heights[entry][-1]
+                    for name, entry in chosen.items()}
+            states.append({"side_state": side.text, "when": when_of(cell, pin, side),
+                           "immunity":   {name: immunity[entry] for name, entry in chosen.items()},
+                           "propagated": {name: propagated_table(entry, widths, heights[entry], loads, bumps)
+                                          for name, entry in chosen.items()},
+                           "gap":        gaps})
+        tables[pin] = {"widths": widths, "loads": loads, "states": states}
     return tables
 
 
@@ -555,4 +517,4 @@ def characterise(corner, cell, pins, run, engine):
 def result_of(corner, cell):
     """An empty noise result of a cell at a corner."""
     return {"cell": cell.name, "corner": corner.name, "vdd": corner.vdd, "limit": corner.vdd,
-            "resolution": RESOLUTION, "pins": {}}
+            "resolution": RESOLUTION, "floor": FLOOR, "pins": {}}

@@ -10,7 +10,7 @@ import pathlib
 
 import numpy as np
 
-from robustmargin import cells, kit, noise, timing
+from robustmargin import arcs, cells, kit, noise, timing
 
 IMMUNITY_GROUPS   = tuple(region.immunity for region in noise.REGIONS)
 PROPAGATED_GROUPS = tuple(region.propagated(quantity) for region in noise.REGIONS for quantity in ("height", "width"))
@@ -33,10 +33,24 @@ class Table:
     """One noise group as read: axes in ns, V and pF, values in V or ns."""
     cell:   str
     pin:    str
+    when:   str
     group:  str
     axes:   tuple
     values: np.ndarray
     line:   int
+
+    @property
+    def key(self):
+        """The pin and the condition of its timing group."""
+        return noise.pin_key(self.pin, self.when)
+
+    @property
+    def side(self):
+        """The side state that the timing group's condition names."""
+        try:
+            return arcs.state_of(cells.cell(self.cell), self.pin, self.when)
+        except (arcs.FunctionError, cells.CellError) as error:
+            raise PlaybackError(f"line {self.line}: {error}") from None
 
     @property
     def region(self):
@@ -132,6 +146,7 @@ def read(path):
         for pin in cell.groups("pin"):
             for timing_group in pin.groups("timing"):
                 related = timing_group.attributes("related_pin")
+                conditions = timing_group.attributes("when")
                 for group in timing_group.children:
                     if not isinstance(group, kit.Group) or not noisy(group.name):
                         continue
@@ -139,16 +154,27 @@ def read(path):
                         raise PlaybackError(f"{path}: line {group.line}: unknown noise group {group.name}")
                     if len(related) != 1:
                         raise PlaybackError(f"{path}: line {timing_group.line}: a timing group with noise needs one related_pin")
+                    if len(conditions) > 1:
+                        raise PlaybackError(f"{path}: line {timing_group.line}: a timing group with noise has "
+                                            f"{len(conditions)} when attributes")
+                    when = conditions[0].values[0] if conditions else ""
                     axes, values = read_group(group, path, scales)
-                    tables.append(Table(name, related[0].values[0], group.name, axes, values, group.line))
+                    tables.append(Table(name, related[0].values[0], when, group.name, axes, values, group.line))
 
     # A noise group anywhere but in a timing group would go unread
     for group, parent in groups_of(library):
         if noisy(group.name) and not (parent is not None and parent.name == "timing"):
             raise PlaybackError(f"{path}: line {group.line}: {group.name} stands outside a timing group")
-    keys = [(table.cell, table.pin, table.group) for table in tables]
+    keys = [(table.cell, table.key, table.group) for table in tables]
     if len(set(keys)) != len(keys):
-        raise PlaybackError(f"{path}: a noise group is given twice for one pin")
+        raise PlaybackError(f"{path}: a noise group is given twice for one timing group")
+
+    # Each table names a side state of its pin
+    for table in tables:
+        try:
+            table.side
+        except PlaybackError as error:
+            raise PlaybackError(f"{path}: {error}") from None
     return corner, tables
 
 
@@ -204,12 +230,12 @@ def along(axes, cell, share):
 
 
 def points_of(axes, cell):
-    """The centre of a grid cell and its points a third and two thirds along the diagonal.
+    """The gating points of a grid cell, a third and two thirds along its diagonal.
 
-    The refinement judged the centres, so the thirds are points that it
-    never simulated.
+    The refinement simulates every cell centre, so a centre is never a
+    gating point.
     """
-    return [along(axes, cell, share) for share in (0.5, 1 / 3, 2 / 3)]
+    return [along(axes, cell, share) for share in (1 / 3, 2 / 3)]
 
 
 # ------------------------------------------------------------------------------
@@ -218,15 +244,16 @@ def points_of(axes, cell):
 
 @dataclasses.dataclass(frozen=True)
 class Verdict:
-    """The worst point of one table against its bound."""
-    table:       Table
-    points:      int
-    error:       float
-    allowed:     float
-    simulated:   float
+    """The worst point of one table against its bound, with the simulated and tabulated peaks there."""
+    table:        Table
+    points:       int
+    error:        float
+    allowed:      float
+    simulated:    float
     interpolated: float
-    point:       tuple
-    problem:     str = ""
+    point:        tuple
+    problem:      str = ""
+    peaks:        tuple = ()
 
     @property
     def ratio(self):
@@ -236,17 +263,24 @@ class Verdict:
     def passed(self):
         return not self.problem and self.ratio <= 1.0
 
+    @property
+    def onset(self):
+        """Whether a width table's worst point lies where the simulated or tabulated peak is below twice the floor."""
+        return bool(self.peaks) and min(self.peaks) < 2 * noise.FLOOR
+
 
 def judge(table, judged):
-    """The Verdict of [(point, simulated, interpolated)] of one table."""
+    """The Verdict of [(point, simulated, interpolated)] or [(point, simulated, interpolated, peaks)] of one table."""
     if not judged:
-        raise PlaybackError(f"{table.cell} {table.pin} {table.group}: no point to judge")
+        raise PlaybackError(f"{table.cell} {table.key} {table.group}: no point to judge")
     bound = noise.allowed_width if table.quantity == "width" else noise.allowed_height
     worst = None
-    for point, simulated, interpolated in judged:
+    for entry in judged:
+        point, simulated, interpolated, *peaks = entry
         if not (math.isfinite(simulated) and math.isfinite(interpolated)):
-            raise PlaybackError(f"{table.cell} {table.pin} {table.group}: a value at {point} is not finite")
-        found = Verdict(table, len(judged), interpolated - simulated, bound(simulated), simulated, interpolated, point)
+            raise PlaybackError(f"{table.cell} {table.key} {table.group}: a value at {point} is not finite")
+        found = Verdict(table, len(judged), interpolated - simulated, bound(simulated), simulated, interpolated, point,
+                        peaks=tuple(peaks[0]) if peaks else ())
         if worst is None or found.ratio > worst.ratio:
             worst = found
     return worst
@@ -266,7 +300,7 @@ def plausible(table, vdd):
 
 
 def play(path, subset, engine):
-    """[Verdict] of every noise table of a written Liberty file."""
+    """[Verdict] of every noise table of a written Liberty file, each against its own side state."""
     corner, tables = read(path)
     if not tables:
         raise PlaybackError(f"{path} holds no noise group")
@@ -274,8 +308,9 @@ def play(path, subset, engine):
     bench = noise.Bench(corner, header, engine.build)
 
     # Points of every table
-    wanted, problems = {}, {}
+    wanted, problems, sets = {}, {}, {}
     for table in tables:
+        sets[table] = noise.Set(table.cell, table.pin, table.side, table.region)
         problem = plausible(table, corner.vdd)
         if problem:
             problems[table] = problem
@@ -283,43 +318,46 @@ def play(path, subset, engine):
         wanted[table] = [point for cell in chosen_cells(table.axes, subset) for point in points_of(table.axes, cell)]
 
     # Fresh immunity searches at the width and load points
-    keys = []
-    for table, points in wanted.items():
-        if table.quantity != "immunity":
-            continue
-        sides = noise.sets_of(cells.cell(table.cell), table.pin, (table.region,))
-        keys += [(side, width, load) for width, load in points for side in sides]
+    keys = [(sets[table], width, load) for table, points in wanted.items() if table.quantity == "immunity"
+            for width, load in points]
     found = noise.search(list(dict.fromkeys(keys)), bench, engine, "playback immunity")
 
     # Fresh bumps at the width, height and load points
     work = {}
     for table, points in wanted.items():
-        if table.quantity == "immunity":
-            continue
-        for side in noise.sets_of(cells.cell(table.cell), table.pin, (table.region,)):
-            work.setdefault(side, {}).update(dict.fromkeys(points))
-    bumps = noise.simulate([(side, list(points)) for side, points in work.items()], bench, engine,
+        if table.quantity != "immunity":
+            work.setdefault(sets[table], {}).update(dict.fromkeys(points))
+    bumps = noise.simulate([(chosen, list(points)) for chosen, points in work.items()], bench, engine,
                            "playback propagated")
+
+    # The height table of each width table, for the peak at its worst point
+    heights = {(table.cell, table.key, table.region.name): table for table in tables if table.quantity == "height"}
 
     verdicts = []
     for table in tables:
         if table in problems:
             verdicts.append(Verdict(table, 0, math.nan, math.nan, math.nan, math.nan, (), problems[table]))
             continue
-        sides = noise.sets_of(cells.cell(table.cell), table.pin, (table.region,))
-        judged = []
+        chosen, judged = sets[table], []
         for point in wanted[table]:
+            interpolated = interpolate(table.axes, table.values, point)
             if table.quantity == "immunity":
-                simulated = noise.least([found[side, point[0], point[1]].height for side in sides])[0]
-            else:
-                answers = [bumps[side, point] for side in sides]
-                if any(answer.failed for answer in answers):
-                    verdicts.append(Verdict(table, 0, math.nan, math.nan, math.nan, math.nan, point,
-                                            f"the output fails at {point}, inside the table"))
-                    break
-                largest = timing.worst([answer.height for answer in answers])[1]
-                simulated = answers[largest].height if table.quantity == "height" else answers[largest].width
-            judged.append((point, simulated, interpolate(table.axes, table.values, point)))
+                judged.append((point, found[chosen, point[0], point[1]].height, interpolated))
+                continue
+            answer = bumps[chosen, point]
+            if answer.failed:
+                verdicts.append(Verdict(table, 0, math.nan, math.nan, math.nan, math.nan, point,
+                                        f"the output fails at {point}, inside the table"))
+                break
+            if table.quantity == "height":
+                judged.append((point, answer.height, interpolated))
+                continue
+            partner = heights.get((table.cell, table.key, table.region.name))
+            if partner is None:
+                raise PlaybackError(f"{table.cell} {table.key} {table.group}: the file holds no height table of "
+                                    f"the same region")
+            judged.append((point, answer.width, interpolated,
+                           (answer.height, interpolate(partner.axes, partner.values, point))))
         else:
             verdicts.append(judge(table, judged))
     return corner, verdicts
@@ -340,14 +378,18 @@ def shown(table, value):
 
 def line_of(corner, verdict):
     table = verdict.table
-    name = f"{table.cell}/{corner.name} {table.pin} {table.group}"
+    name = f"{table.cell}/{corner.name} {table.key} {table.group}"
     if verdict.problem:
         return f"miss  {name}: {verdict.problem}"
     unit = unit_of(table)
     state = "pass" if verdict.passed else "miss"
     where = ", ".join(f"{value:g}" for value in verdict.point)
-    return (f"{state}  {name}: {verdict.points} points, worst error {shown(table, verdict.error):+.2f} {unit} "
+    line = (f"{state}  {name}: {verdict.points} points, worst error {shown(table, verdict.error):+.2f} {unit} "
             f"against {shown(table, verdict.allowed):.2f} {unit} allowed ({verdict.ratio:.2f} of the bound) at ({where})")
+    if verdict.peaks and not verdict.passed:
+        line += (f", {'at' if verdict.onset else 'not at'} the onset (peak {1000 * verdict.peaks[0]:.3f} mV simulated, "
+                 f"{1000 * verdict.peaks[1]:.3f} mV tabulated)")
+    return line
 
 
 def summary(found):
@@ -363,34 +405,53 @@ def load_list(loads, axis):
     return ", ".join(f"{load:g}" for load in loads)
 
 
+def states_of(noise_results):
+    """(corner, cell, pin key, pin, state) of every side state of the noise results."""
+    return [(result["corner"], result["cell"].removeprefix(cells.PREFIX), noise.pin_key(name, state["when"]), pin, state)
+            for result in noise_results for name, pin in result["pins"].items() for state in pin["states"]]
+
+
+def onset_of(verdict):
+    """The onset column of a table: whether a width table's miss lies at the onset."""
+    if verdict.passed or not verdict.peaks:
+        return ""
+    return "yes" if verdict.onset else "no"
+
+
 def report(found, run, command, noise_results=(), subset=False):
     """A short Markdown report of a playback, with the search limits, gaps and widths of the noise results."""
+    floors = sorted({result["floor"] for result in noise_results}) or [noise.FLOOR]
     lines = ["# Noise playback report",
              "",
              f"This report is written by `robustmargin playback` (robustmargin/playback.py) in run {run}. "
              f"The tables were made by `{command}`. Each table was read back from a fresh write of the Liberty file "
              "that holds every table, "
-             f"interpolated at {'the fixed CI subset of grid cells' if subset else 'every grid cell'}, each at its "
-             "centre and at a third and two thirds of its diagonal, and held against a fresh simulation of each point. "
+             f"interpolated at {'the fixed CI subset of grid cells' if subset else 'every grid cell'}, each at a "
+             "third and at two thirds of its diagonal, and held against a fresh simulation of each point under the "
+             "side state of its timing group. The cell centres are the refinement's own points and are not judged. "
              "The bound is 5 % or 15 mV, whichever is larger, for heights, and 5 % or 2 ps for widths.",
              "",
              "## 1 Worst error of each table",
              "",
              "The table below gives, for each noise table, the number of points played back and its worst signed "
-             "error, table less simulation, in mV for heights and in ps for widths.",
+             "error, table less simulation, in mV for heights and in ps for widths. A pin with several side states "
+             "has one table of each kind for each, named by the condition of its timing group. A width table that "
+             "misses is marked at the onset where the simulated or tabulated peak at its worst point lies below "
+             f"twice the floor of {' and '.join(f'{1000 * floor:g} mV' for floor in floors)}.",
              "",
-             "| corner | cell | pin | table | points | worst error | unit | share of bound | passed |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "| corner | cell | pin | table | points | worst error | unit | share of bound | passed | at the onset |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for _, corner, verdicts in found:
         for verdict in verdicts:
             table = verdict.table
             short = table.cell.removeprefix(cells.PREFIX)
             if verdict.problem:
-                lines.append(f"| {corner.name} | {short} | {table.pin} | {table.group} | 0 | {verdict.problem} | | | no |")
+                lines.append(f"| {corner.name} | {short} | {table.key} | {table.group} | 0 | {verdict.problem} "
+                             f"| | | no | |")
                 continue
-            lines.append(f"| {corner.name} | {short} | {table.pin} | {table.group} | {verdict.points} | "
+            lines.append(f"| {corner.name} | {short} | {table.key} | {table.group} | {verdict.points} | "
                          f"{shown(table, verdict.error):+.2f} | {unit_of(table)} | {verdict.ratio:.2f} | "
-                         f"{'yes' if verdict.passed else 'no'} |")
+                         f"{'yes' if verdict.passed else 'no'} | {onset_of(verdict)} |")
 
     # Tables left out
     missed = [(corner, verdict) for _, corner, verdicts in found for verdict in verdicts if not verdict.passed]
@@ -407,19 +468,18 @@ def report(found, run, command, noise_results=(), subset=False):
     lines += ["",
               "## 3 Height axes",
               "",
-              "Each propagated table's height axis ends at 95 % of the lowest immunity over its widths and loads. "
-              "The table below gives that end and the gap from it to the largest immunity of the same region. "
-              "Heights in the gap lie outside the table.",
+              "Each propagated table's height axis ends at 95 % of the lowest immunity of its side state over its "
+              "widths and loads. The table below gives that end and the gap from it to the largest immunity of the "
+              "same side state and region. Heights in the gap lie outside the table.",
               "",
               "| corner | cell | pin | region | axis end (V) | largest immunity (V) | gap (V) |",
               "|---|---|---|---|---|---|---|"]
-    for result in noise_results:
-        for name, pin in result["pins"].items():
-            for region in noise.REGIONS:
-                end = pin["propagated"][region.name]["heights"][-1]
-                largest = max(value for row in pin["immunity"][region.name]["values"] for value in row)
-                lines.append(f"| {result['corner']} | {result['cell'].removeprefix(cells.PREFIX)} | {name} | "
-                             f"{region.name} | {end:.4f} | {largest:.4f} | {pin['gap'][region.name]:.4f} |")
+    for corner, short, key, pin, state in states_of(noise_results):
+        for region in noise.REGIONS:
+            end = state["propagated"][region.name]["heights"][-1]
+            largest = max(value for row in state["immunity"][region.name]["values"] for value in row)
+            lines.append(f"| {corner} | {short} | {key} | {region.name} | {end:.4f} | {largest:.4f} | "
+                         f"{state['gap'][region.name]:.4f} |")
 
     # Entries at the search limit
     lines += ["",
@@ -428,41 +488,39 @@ def report(found, run, command, noise_results=(), subset=False):
               "An immunity entry at the search limit means that the output did not fail at that height. It is a "
               "measured bound from a good run. The entries are listed below by width, with the loads in pF.",
               ""]
-    for result in noise_results:
-        for name, pin in result["pins"].items():
-            for region in noise.REGIONS:
-                table = pin["immunity"][region.name]
-                marked = {}
-                for width, row in zip(pin["widths"], table["bound"]):
-                    loads = [load for load, bound in zip(pin["loads"], row) if bound]
-                    if loads:
-                        marked[width] = loads
-                total = sum(len(loads) for loads in marked.values())
-                title = (f"- {result['corner']} {result['cell'].removeprefix(cells.PREFIX)} {name} {region.immunity}: "
-                         f"{total} of {len(pin['widths']) * len(pin['loads'])} entries at {result['limit']:g} V")
-                lines.append(title + ("." if not marked else ","))
-                for width, loads in marked.items():
-                    lines.append(f"  - width {width:g} ns: {load_list(loads, pin['loads'])}")
+    limits = {result["corner"]: result["limit"] for result in noise_results}
+    for corner, short, key, pin, state in states_of(noise_results):
+        for region in noise.REGIONS:
+            table = state["immunity"][region.name]
+            marked = {}
+            for width, row in zip(pin["widths"], table["bound"]):
+                loads = [load for load, bound in zip(pin["loads"], row) if bound]
+                if loads:
+                    marked[width] = loads
+            total = sum(len(loads) for loads in marked.values())
+            title = (f"- {corner} {short} {key} {region.immunity}: "
+                     f"{total} of {len(pin['widths']) * len(pin['loads'])} entries at {limits[corner]:g} V")
+            lines.append(title + ("." if not marked else ","))
+            for width, loads in marked.items():
+                lines.append(f"  - width {width:g} ns: {load_list(loads, pin['loads'])}")
 
     # Widths not resolved
     lines += ["",
               "## 5 Bump widths not resolved",
               "",
-              "A bump lower than 1 mV, or with fewer than five time steps above its half height, has a width that "
-              "moves with the time step. Each such entry is listed below for each propagated width table, by width "
-              "and input height, with the loads in pF.",
+              "A bump with fewer than five time steps above its level, half its peak or the floor, has a width "
+              "that moves with the time step. Each such entry is listed below for each propagated width table, by "
+              "width and input height, with the loads in pF. A peak below the floor is no bump and is not listed.",
               ""]
-    for result in noise_results:
-        for name, pin in result["pins"].items():
-            for region in noise.REGIONS:
-                table = pin["propagated"][region.name]
-                total = len(pin["widths"]) * len(table["heights"]) * len(pin["loads"])
-                grouped = {}
-                for i, j, k in table["unresolved"]:
-                    grouped.setdefault((pin["widths"][i], table["heights"][j]), []).append(pin["loads"][k])
-                lines.append(f"- {result['corner']} {result['cell'].removeprefix(cells.PREFIX)} {name} "
-                             f"{region.propagated('width')}: {len(table['unresolved'])} of {total} entries"
-                             + ("," if grouped else "."))
-                for (width, height), loads in grouped.items():
-                    lines.append(f"  - width {width:g} ns, height {height:g} V: {load_list(loads, pin['loads'])}")
+    for corner, short, key, pin, state in states_of(noise_results):
+        for region in noise.REGIONS:
+            table = state["propagated"][region.name]
+            total = len(pin["widths"]) * len(table["heights"]) * len(pin["loads"])
+            grouped = {}
+            for i, j, k in table["unresolved"]:
+                grouped.setdefault((pin["widths"][i], table["heights"][j]), []).append(pin["loads"][k])
+            lines.append(f"- {corner} {short} {key} {region.propagated('width')}: {len(table['unresolved'])} of "
+                         f"{total} entries" + ("," if grouped else "."))
+            for (width, height), loads in grouped.items():
+                lines.append(f"  - width {width:g} ns, height {height:g} V: {load_list(loads, pin['loads'])}")
     return "\n".join(lines) + "\n"

@@ -23,6 +23,7 @@ class Refinement:
     worst:      float
     iterations: int
     converged:  bool
+    resumed:    bool = False
 
 
 # ------------------------------------------------------------------------------
@@ -103,12 +104,18 @@ def stop_on(failed):
         raise timing.TimingError(f"refinement stopped: {chosen.label} at {pair}: {reason}")
 
 
-def refine(corner, names, engine):
-    """Refined lists of each named cell at one corner."""
+def refine(corner, names, engine, resume=False):
+    """Refined lists of each named cell at one corner.
+
+    The refinement starts from the shipped lists, or with resume from the
+    committed lists where they exist, which holds every point they have.
+    """
     header = kit.header(kit.nearest_shipped(corner).name)
     bench = timing.Bench(corner, header, engine.build)
     chosen_cells = [cells.cell(name) for name in names]
-    grid = {cell.name: [[rounded(value) for value in axis] for axis in kit.index_values(cell.name, kit.nearest_shipped(corner).name)]
+    committed = cells.grids() if resume else {}
+    grid = {cell.name: [list(axis) for axis in committed[cell.name, corner.name]] if (cell.name, corner.name) in committed
+            else [[rounded(value) for value in axis] for axis in kit.index_values(cell.name, kit.nearest_shipped(corner).name)]
             for cell in chosen_cells}
     sets = [chosen for cell in chosen_cells for chosen in timing.sets_of(cell)]
     failed = {}
@@ -136,17 +143,18 @@ def refine(corner, names, engine):
                 continue
             slews, loads = grid[cell.name]
             values = []
-            for arc in arcs.arcs(cell):
+            for group in arcs.groups(cell):
+                chosen = timing.Set(group.arc, group.side)
                 for table in timing.TABLES:
-                    def value(slew, load, arc=arc, table=table):
-                        return timing.worst([timing.table_entry(known[timing.Set(arc, side), (slew, load)], table, header.time_unit)
-                                             for side in arc.side_states])[0]
+                    def value(slew, load, chosen=chosen, table=table):
+                        return timing.table_entry(known[chosen, (slew, load)], table, header.time_unit)
                     values.append(value)
             add_slews, add_loads, worst = additions(slews, loads, values)
             full = len(slews) + len(add_slews) > MOST_INDEX or len(loads) + len(add_loads) > MOST_INDEX
             done = not add_slews and not add_loads
             if done or full or iteration == ITERATIONS:
-                results[cell.name] = Refinement(cell.name, corner.name, slews, loads, worst, iteration, done)
+                results[cell.name] = Refinement(cell.name, corner.name, slews, loads, worst, iteration, done,
+                                                (cell.name, corner.name) in committed)
                 open_cells.discard(cell.name)
             else:
                 grid[cell.name] = [midpoints(slews, add_slews), midpoints(loads, add_loads)]
@@ -168,6 +176,7 @@ def write(refinements, run, path=cells.GRIDS):
         entries[key] = (found.slews, found.loads)
         notes[key] = (f"# {len(found.slews)} slews by {len(found.loads)} loads, worst midpoint error "
                       f"{found.worst:.2f} of the bound after {found.iterations} iterations"
+                      + (" from the committed lists" if found.resumed else "")
                       + ("" if found.converged else ", not converged"))
 
     # Notes of entries not refined in this run are kept
@@ -198,16 +207,17 @@ def write(refinements, run, path=cells.GRIDS):
 
 @dataclasses.dataclass
 class NoiseRefinement:
-    cell:         str
-    corner:       str
-    pin:          str
-    widths:       list
-    loads:        list
-    heights:      dict
-    worst:        float
-    iterations:   int
-    converged:    bool
-    widths_worst: float
+    cell:       str
+    corner:     str
+    pin:        str
+    widths:     list
+    loads:      list
+    heights:    dict
+    worst:      float
+    iterations: int
+    converged:  bool
+    held:       str = ""
+    resumed:    bool = False
 
 
 def share_middles(shares):
@@ -275,84 +285,90 @@ def with_middles(axis, intervals):
     return sorted([*axis, *(added[at] for at in intervals)])
 
 
-def refine_noise(corner, cell, pin, engine):
-    """Width, load and height-share lists of one pin at one corner."""
+def refine_noise(corner, cell, pin, engine, resume=False):
+    """Width, load and height-share lists of one pin at one corner.
+
+    Every side state's immunity, propagated height and propagated width
+    tables are judged, each on its own height axes. With resume, the
+    refinement starts from the committed lists where they exist.
+    """
     from robustmargin import noise
     header = kit.header(kit.nearest_shipped(corner).name)
     bench = noise.Bench(corner, header, engine.build)
-    sides = noise.sets_of(cell, pin)
-    widths = list(noise.WIDTHS)
-    loads = [rounded(value) for value in kit.index_values(cell.name, kit.nearest_shipped(corner).name)[1]]
-    shares = {region.name: [0.0, 0.25, 0.5, 0.75, 1.0] for region in noise.REGIONS}
+    sets = noise.sets_of(cell, pin)
+    committed = noise.grids().get((cell.name, corner.name, pin)) if resume else None
+    if committed is not None:
+        widths, loads = list(committed.widths), list(committed.loads)
+        shares = {name: list(values) for name, values in committed.heights.items()}
+    else:
+        widths = list(noise.WIDTHS)
+        loads = [rounded(value) for value in kit.index_values(cell.name, kit.nearest_shipped(corner).name)[1]]
+        shares = {region.name: [0.0, 0.25, 0.5, 0.75, 1.0] for region in noise.REGIONS}
     immunity, bumps = {}, {}
 
     for iteration in range(1, ITERATIONS + 1):
         # Immunity at grid points and midpoints
         width_axis = sorted({*widths, *middles(widths)})
         load_axis = sorted({*loads, *middles(loads)})
-        keys = [(side, width, load) for side in sides for width in width_axis for load in load_axis
-                if (side, width, load) not in immunity]
+        keys = [(chosen, width, load) for chosen in sets for width in width_axis for load in load_axis
+                if (chosen, width, load) not in immunity]
         immunity |= noise.search(keys, bench, engine, f"refine {iteration} immunity {cell.short} {pin}")
-
-        def least(width, load, region):
-            return min(immunity[side, width, load].height for side in sides if side.region == region)
-
-        values = [lambda width, load, region=region: least(width, load, region) for region in noise.REGIONS]
-        add_widths, add_loads, worst = additions(widths, loads, values, noise.allowed_height)
-        engine.echo(f"refine {iteration} {cell.short} {pin} immunity: worst {worst:.2f} of the bound, "
+        ratios = {}
+        add_widths, add_loads, worst = [], [], 0.0
+        for chosen in sets:
+            def value(width, load, chosen=chosen):
+                return immunity[chosen, width, load].height
+            found_widths, found_loads, found_worst = additions(widths, loads, [value], noise.allowed_height)
+            add_widths, add_loads = sorted({*add_widths, *found_widths}), sorted({*add_loads, *found_loads})
+            ratios[f"{chosen.region.immunity} {chosen.side.text}"] = found_worst
+        engine.echo(f"refine {iteration} {cell.short} {pin} immunity: worst {max(ratios.values()):.2f} of the bound, "
                     f"splits widths {add_widths}, loads {add_loads}")
 
-        # Propagated bumps at grid points, midpoints and centres of each region
+        # Height axis of each side state and region from its own immunity
         ends = {}
-        for region in noise.REGIONS:
-            lowest = min(least(width, load, region) for width in widths for load in loads)
-            ends[region.name] = (noise.AXIS_START * bench.vdd, noise.AXIS_END * lowest)
+        for chosen in sets:
+            lowest = min(immunity[chosen, width, load].height for width in widths for load in loads)
+            ends[chosen] = (noise.AXIS_START * bench.vdd, noise.AXIS_END * lowest)
 
-        def height(region, share):
-            start, end = ends[region.name]
+        def height(chosen, share):
+            start, end = ends[chosen]
             return rounded(start + share * (end - start))
 
+        # Propagated bumps at grid points, midpoints and centres
         work = {}
-        for side in sides:
-            for width, share, load in needed([widths, shares[side.region.name], loads],
-                                             [middles(widths), share_middles(shares[side.region.name]), middles(loads)]):
-                key = (width, height(side.region, share), load)
-                if (side, key) not in bumps:
-                    work.setdefault(side, []).append(key)
+        for chosen in sets:
+            for width, share, load in needed([widths, shares[chosen.region.name], loads],
+                                             [middles(widths), share_middles(shares[chosen.region.name]),
+                                              middles(loads)]):
+                key = (width, height(chosen, share), load)
+                if (chosen, key) not in bumps:
+                    work.setdefault(chosen, []).append(key)
         bumps |= noise.simulate(list(work.items()), bench, engine, f"refine {iteration} propagated {cell.short} {pin}")
 
-        grown, width_worst = {}, {}
-        for region in noise.REGIONS:
-            chosen = [side for side in sides if side.region == region]
-
-            def bump(point, region=region, chosen=chosen):
+        grown = {}
+        for chosen in sets:
+            def bump(point, chosen=chosen):
                 width, share, load = point
-                found = [bumps[side, (width, height(region, share), load)] for side in chosen]
-                if any(entry.failed for entry in found):
-                    raise noise.NoiseError(f"{cell.short} {pin} {region.name} fails at {point} below its immunity")
-                return found[timing.worst([entry.height for entry in found])[1]]
+                found = bumps[chosen, (width, height(chosen, share), load)]
+                if found.failed:
+                    raise noise.NoiseError(f"{chosen.label} fails at {point} below its immunity")
+                return found
 
-            tables = [lambda point: bump(point).height, lambda point: bump(point).width]
-            bounds = [noise.allowed_height, noise.allowed_width]
-            axes = [widths, shares[region.name], loads]
-            centres_of = [middles(widths), share_middles(shares[region.name]), middles(loads)]
-            for quantity, table, bound in zip(("height", "width"), tables, bounds):
+            axes = [widths, shares[chosen.region.name], loads]
+            centres_of = [middles(widths), share_middles(shares[chosen.region.name]), middles(loads)]
+            for quantity, bound in (("height", noise.allowed_height), ("width", noise.allowed_width)):
+                def table(point, quantity=quantity):
+                    return getattr(bump(point), quantity)
                 chosen_intervals, found_worst = additions_nd(axes, centres_of, [table], bound)
-                engine.echo(f"refine {iteration} {cell.short} {pin} {region.propagated(quantity)}: worst "
-                            f"{found_worst:.2f} of the bound, would split widths {chosen_intervals[0]}, "
-                            f"shares {chosen_intervals[1]}, loads {chosen_intervals[2]}")
-
-                # The bump width jumps where the largest side state changes
-                # or the bump turns from a filtered copy of the glitch into a
-                # pulse, so the width tables are judged by the playback but
-                # grow no axis
-                if quantity == "width":
-                    width_worst[region.name] = found_worst
-                    continue
-                worst = max(worst, found_worst)
+                ratios[f"{chosen.region.propagated(quantity)} {chosen.side.text}"] = found_worst
                 add_widths = sorted({*add_widths, *chosen_intervals[0]})
                 add_loads = sorted({*add_loads, *chosen_intervals[2]})
-                grown[region.name] = sorted({*grown.get(region.name, []), *chosen_intervals[1]})
+                grown[chosen.region.name] = sorted({*grown.get(chosen.region.name, []), *chosen_intervals[1]})
+        worst = max(ratios.values())
+        held = max(ratios, key=ratios.get)
+        engine.echo(f"refine {iteration} {cell.short} {pin}: worst {worst:.2f} of the bound in {held}, "
+                    f"splits widths {add_widths}, loads {add_loads}, shares "
+                    + ", ".join(f"{name} {found}" for name, found in grown.items() if found))
 
         done = not add_widths and not add_loads and not any(grown.values())
         full = (len(widths) + len(add_widths) > MOST_INDEX or len(loads) + len(add_loads) > MOST_INDEX
@@ -360,7 +376,7 @@ def refine_noise(corner, cell, pin, engine):
         if done or full or iteration == ITERATIONS:
             return NoiseRefinement(cell.name, corner.name, pin, widths, loads,
                                    {name: list(values) for name, values in shares.items()}, worst, iteration, done,
-                                   max(width_worst.values()))
+                                   held if full and not done else "", committed is not None)
         widths = midpoints(widths, add_widths)
         loads = midpoints(loads, add_loads)
         shares = {name: with_middles(values, grown.get(name, [])) for name, values in shares.items()}
@@ -381,8 +397,9 @@ def write_noise(refinements, run, path=None):
         entries[key] = (found.widths, found.loads, found.heights)
         notes[key] = (f"# run {run}: {len(found.widths)} widths by {len(found.loads)} loads, worst midpoint "
                       f"error {found.worst:.2f} of the bound after {found.iterations} iterations"
+                      + (" from the committed lists" if found.resumed else "")
                       + ("" if found.converged else ", not converged")
-                      + f"; bump widths {found.widths_worst:.2f}, which grow no axis")
+                      + (f", stopped at the axis limit of {MOST_INDEX} points by {found.held}" if found.held else ""))
     old, lines = {}, path.read_text().splitlines() if path.exists() else []
     for line, following in zip(lines, lines[1:]):
         if line.startswith("[\"") and following.startswith("# "):

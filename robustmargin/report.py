@@ -44,9 +44,9 @@ def render(results, command):
              "",
              "## 1 Grids and unseen points",
              "",
-             "The table below gives, for each arc, the size of its index lists and the table of the arc that lies "
-             "nearest its bound of 5 % or 2 ps at the unseen points, with the signed error of the table against "
-             "the fresh run.",
+             "The table below gives, for each timing group, the size of its index lists and the table of the group "
+             "that lies nearest its bound of 5 % or 2 ps at the unseen points, with the signed error of the table "
+             "against the fresh run. A pin with several side states has one group for each, named by its condition.",
              "",
              "| corner | cell | arc | grid | worst table | error (ps) | error (%) | share of bound | kept |",
              "|---|---|---|---|---|---|---|---|---|"]
@@ -54,13 +54,16 @@ def render(results, command):
         grid = f"{len(result['slews'])} x {len(result['loads'])}"
         senses = {}
         for arc in result["arcs"]:
-            senses.setdefault(arc["related"], []).append(arc["sense"])
+            senses.setdefault(arc["related"], set()).add(arc["sense"])
         for arc in result["arcs"]:
 
-            # A non-unate pin has one arc for each sense
+            # A non-unate pin has one arc for each sense, and a pin with several
+            # side states one group for each, named by its condition
             name = f"{arc['related']}-{arc['output']}"
             if len(senses[arc["related"]]) > 1:
                 name += f" {arc['sense'].split('_')[0]}"
+            if arc["when"]:
+                name += f" when {arc['when']}"
             if arc.get("failure"):
                 lines.append(f"| {result['corner']} | {result['cell'].removeprefix(cells.PREFIX)} | "
                              f"{name} | {grid} | run failed | | | | no |")

@@ -329,32 +329,10 @@ def table_entry(edges, table, time_unit):
     return value / time_unit
 
 
-def worst(values):
-    """The greatest value and its index, the first on a tie."""
-    if not values:
-        raise TimingError("no side state to choose from")
-    best = 0
-    for at, value in enumerate(values):
-        if not math.isfinite(value):
-            raise TimingError(f"side state {at} gave {value}")
-        if value > values[best]:
-            best = at
-    return values[best], best
-
-
-def tables_of(arc, slews, loads, found, time_unit):
-    """{table: 2-D list} of one arc, the slowest side state at each entry, and which it was."""
-    tables, chosen_states = {}, {}
-    for table in TABLES:
-        values = np.zeros((len(slews), len(loads)))
-        states = np.zeros((len(slews), len(loads)), dtype=int)
-        for i, slew in enumerate(slews):
-            for j, load in enumerate(loads):
-                entries = [table_entry(found[Set(arc, side), (slew, load)], table, time_unit)
-                           for side in arc.side_states]
-                values[i, j], states[i, j] = worst(entries)
-        tables[table], chosen_states[table] = values.tolist(), states.tolist()
-    return tables, chosen_states
+def tables_of(chosen, slews, loads, found, time_unit):
+    """{table: 2-D list} of one arc under one side state."""
+    return {table: [[table_entry(found[chosen, (slew, load)], table, time_unit) for load in loads] for slew in slews]
+            for table in TABLES}
 
 
 def interpolate(slews, loads, values, slew, load):
@@ -384,15 +362,12 @@ def capacitance_point(slews, loads):
     return slew, loads[0]
 
 
-def judge_arc(arc, slews, loads, tables, fresh, points, time_unit):
-    """{table: the worst unseen point} of one arc."""
+def judge_group(chosen, slews, loads, tables, fresh, points, time_unit):
+    """{table: the worst unseen point} of one arc under one side state."""
     verdicts = {}
     for table in TABLES:
-        judged = []
-        for slew, load, _, _ in points:
-            simulated, _ = worst([table_entry(fresh[Set(arc, side), (slew, load)], table, time_unit)
-                                  for side in arc.side_states])
-            judged.append((slew, load, simulated, interpolate(slews, loads, tables[table], slew, load)))
+        judged = [(slew, load, table_entry(fresh[chosen, (slew, load)], table, time_unit),
+                   interpolate(slews, loads, tables[table], slew, load)) for slew, load, _, _ in points]
         verdicts[table] = unseen.judge(judged)
     return verdicts
 
@@ -435,18 +410,19 @@ def characterise(corner, names, run, check, engine):
             if measured:
                 result["capacitance"][pin] = {edge: max(entry[edge] for entry in measured) / header.capacitance_unit
                                               for edge in ("rise", "fall")}
-        for arc in arcs.arcs(cell):
-            entry = {"related": arc.related, "output": arc.output, "sense": arc.sense,
-                     "side_states": [side.text for side in arc.side_states], "unseen": {}, "kept": True}
-            reasons = [reason for (chosen, _), reason in failed.items() if chosen.arc == arc]
+        for group in arcs.groups(cell):
+            chosen = Set(group.arc, group.side)
+            entry = {"related": group.arc.related, "output": group.arc.output, "sense": group.arc.sense,
+                     "when": group.when, "side_state": group.side.text, "unseen": {}, "kept": True}
+            reasons = [reason for (other, _), reason in failed.items() if other == chosen]
             if reasons:
                 entry |= {"kept": False, "failure": f"{len(reasons)} points failed; the first: {reasons[0]}"}
                 result["arcs"].append(entry)
                 continue
-            tables, states = tables_of(arc, slews, loads, found, header.time_unit)
-            entry |= {"tables": tables, "slowest": states}
+            tables = tables_of(chosen, slews, loads, found, header.time_unit)
+            entry["tables"] = tables
             if check != "none":
-                verdicts = judge_arc(arc, slews, loads, tables, fresh, points[cell.name], header.time_unit)
+                verdicts = judge_group(chosen, slews, loads, tables, fresh, points[cell.name], header.time_unit)
                 entry["unseen"] = {table: dataclasses.asdict(miss) | {"passed": miss.passed} for table, miss in verdicts.items()}
                 entry["kept"] = all(miss.passed for miss in verdicts.values())
             result["arcs"].append(entry)

@@ -85,13 +85,14 @@ def test_unknown_cell_is_a_value_error():
 # Noise rows of the pending list
 # ------------------------------------------------------------------------------
 
-NOISE_KEY = ("sky130_fd_sc_hd__o21ai_2", "ss_125C_1v60", "B1", "propagated_noise_width_low")
+# B1 of o21ai_2 has three side states, so each of its tables is keyed by its condition
+NOISE_KEY = ("sky130_fd_sc_hd__o21ai_2", "ss_125C_1v60", "B1[A1&!A2]", "propagated_noise_width_low")
 
 
-def verdict(group, error):
+def verdict(group, error, when="A1&!A2"):
     """A played-back table with one worst point, 15 mV or 2 ps allowed."""
     from robustmargin import playback
-    table = playback.Table(NOISE_KEY[0], "B1", group, ((0.02, 0.04), (0.0005, 0.001)), None, 1)
+    table = playback.Table(NOISE_KEY[0], "B1", when, group, ((0.02, 0.04), (0.0005, 0.001)), None, 1)
     return playback.Verdict(table, 3, error, 0.002, 0.1, 0.1 + error, (0.03, 0.0007))
 
 
@@ -137,14 +138,14 @@ def test_pending_rows_leave_their_tables_out(tmp_path):
     path = tmp_path / "pending"
     path.write_text(f"noise:{'/'.join(NOISE_KEY)}  Left out. The table misses by 3 ps.\n"
                     f"noise:{NOISE_KEY[0]}/ss_150C_1v60/B1/noise_immunity_low  Left out. x y\n")
-    assert cli.pending_leave_out("ss_125C_1v60", path) == {(NOISE_KEY[0], "B1", NOISE_KEY[3]):
+    assert cli.pending_leave_out("ss_125C_1v60", path) == {(NOISE_KEY[0], "B1[A1&!A2]", NOISE_KEY[3]):
                                                            "Left out. The table misses by 3 ps."}
 
 
-def table_of(group, values):
+def table_of(group, values, when="A1&!A2"):
     from robustmargin import playback
     import numpy as np
-    return playback.Table(NOISE_KEY[0], "B1", group, ((0.02, 0.04), (0.0005, 0.001)), np.array(values), 1)
+    return playback.Table(NOISE_KEY[0], "B1", when, group, ((0.02, 0.04), (0.0005, 0.001)), np.array(values), 1)
 
 
 def test_library_must_hold_the_fresh_tables_less_the_listed():
@@ -156,6 +157,59 @@ def test_library_must_hold_the_fresh_tables_less_the_listed():
     assert "differs from a fresh write" in cli.library_mismatch(full, changed, {NOISE_KEY}, "ss_125C_1v60")[0]
     extra = [*full, table_of("noise_immunity_high", [[1, 2], [3, 4]])]
     assert "not in a fresh write" in cli.library_mismatch(full, extra, set(), "ss_125C_1v60")[0]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["listed first", "listed second"])
+def test_tables_of_two_side_states_are_keyed_apart(order):
+    # Both side states of B1 miss in the same group, and only A1&!A2 is listed
+    found = played(*[verdict(NOISE_KEY[3], 0.0021, when) for when in ("A1&!A2", "A1&A2")][::order])
+    errors, notes = cli.noise_mismatch(found, {NOISE_KEY})
+    assert errors == [f"{NOISE_KEY[0]}/ss_125C_1v60/B1[A1&A2]/{NOISE_KEY[3]} misses and is not listed in signoff/pending"]
+    assert notes == []
+
+
+def test_a_row_of_the_bare_pin_does_not_cover_a_table_of_a_side_state():
+    bare = (*NOISE_KEY[:2], "B1", NOISE_KEY[3])
+    errors, _ = cli.noise_mismatch(played(verdict(NOISE_KEY[3], 0.0021)), {bare})
+    assert len(errors) == 2 and errors[0].startswith(f"{NOISE_KEY[0]}/ss_125C_1v60/B1[A1&!A2]/")
+    assert "/".join(bare) in errors[1]
+
+
+def test_listed_row_that_names_no_played_table_is_caught_in_a_full_playback():
+    # A row keyed by the bare pin of a pin with several side states names no
+    # table that the playback can judge, so it can never be cleared
+    bare = (*NOISE_KEY[:2], "B1", NOISE_KEY[3])
+    errors, _ = cli.noise_mismatch(played(verdict(NOISE_KEY[3], 0.0019)), {bare})
+    assert len(errors) == 1 and "/".join(bare) in errors[0]
+
+
+def test_library_keys_the_tables_of_each_side_state_apart():
+    group = NOISE_KEY[3]
+    full = [table_of(group, [[5, 6], [7, 8]], "A1&!A2"), table_of(group, [[1, 2], [3, 4]], "A1&A2")]
+    assert cli.library_mismatch(full, full, set(), "ss_125C_1v60") == []
+    assert cli.library_mismatch(full, full[1:], {NOISE_KEY}, "ss_125C_1v60") == []
+    missing = cli.library_mismatch(full, full[:1], set(), "ss_125C_1v60")
+    assert missing == [f"{NOISE_KEY[0]}/ss_125C_1v60/B1[A1&A2]/{group} is missing from the library and not listed "
+                       f"in signoff/pending"]
+
+    # One state's values under the other's condition differ from the fresh write
+    swapped = [table_of(group, [[1, 2], [3, 4]], "A1&!A2"), table_of(group, [[5, 6], [7, 8]], "A1&A2")]
+    assert len(cli.library_mismatch(full, swapped, set(), "ss_125C_1v60")) == 2
+
+
+def test_playback_names_the_thirds_of_each_cell_as_its_points(tmp_path, monkeypatch, capsys):
+    from robustmargin import kit
+    corner = kit.corner("ss_125C_1v60")
+    (tmp_path / "noise.json").write_text("{}")
+    monkeypatch.setattr(cli, "noise_path", lambda corner, cell: tmp_path / "noise.json")
+    monkeypatch.setattr(cli, "write_library", lambda *arguments, **options: tmp_path / "full.lib")
+    monkeypatch.setattr(cli, "listed_noise", lambda: [])
+    monkeypatch.setattr(cli.liberty, "require_written", lambda path: None)
+    monkeypatch.setattr(cli.playback, "read", lambda path: (corner, []))
+    monkeypatch.setattr(cli.playback, "play", lambda path, subset, engine: (corner, []))
+    assert cli.main(["playback", "--corner", corner.name, "--ci", "--jobs", "1"]) == 0
+    first = capsys.readouterr().out.splitlines()[0]
+    assert "at a third and two thirds of its diagonal" in first and "centre" not in first
 
 
 def test_playback_of_a_corner_without_noise_fails(capsys):
@@ -223,11 +277,17 @@ def test_rows_of_pins_without_noise_results_leave_nothing_out(tmp_path, monkeypa
         written["leave_out"] = leave_out
         return path
     monkeypatch.setattr(cli.liberty, "write", write)
-    (tmp_path / "sky130_fd_sc_hd__o21ai_2.json").write_text(json.dumps({"pins": {"A2": {}}, "cell": "sky130_fd_sc_hd__o21ai_2"}))
+    pins = {"A2": {"states": [{"when": ""}]}, "B1": {"states": [{"when": "A1&!A2"}]}}
+    (tmp_path / "sky130_fd_sc_hd__o21ai_2.json").write_text(json.dumps({"pins": pins, "cell": "sky130_fd_sc_hd__o21ai_2"}))
+
+    # B1 has results under A1&!A2 alone, and no group is keyed by the bare pin
     rows = {("sky130_fd_sc_hd__o21ai_2", "A2", "propagated_noise_width_low"): "Left out. a",
-            ("sky130_fd_sc_hd__o21ai_2", "B1", "propagated_noise_width_low"): "Left out. b"}
+            ("sky130_fd_sc_hd__o21ai_2", "B1", "propagated_noise_width_low"): "Left out. b",
+            ("sky130_fd_sc_hd__o21ai_2", "B1[A1&!A2]", "propagated_noise_width_low"): "Left out. c",
+            ("sky130_fd_sc_hd__o21ai_2", "B1[A1&A2]", "propagated_noise_width_low"): "Left out. d"}
     cli.write_library(kit.corner("ss_125C_1v60"), "test run", rows, tmp_path / "out.lib", quiet=True)
-    assert list(written["leave_out"]) == [("sky130_fd_sc_hd__o21ai_2", "A2", "propagated_noise_width_low")]
+    assert list(written["leave_out"]) == [("sky130_fd_sc_hd__o21ai_2", "A2", "propagated_noise_width_low"),
+                                          ("sky130_fd_sc_hd__o21ai_2", "B1[A1&!A2]", "propagated_noise_width_low")]
 
 
 # ------------------------------------------------------------------------------

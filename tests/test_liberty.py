@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from robustmargin import kit, liberty
+from robustmargin import arcs, cells, kit, liberty
 from robustmargin.liberty import LibertyError
 
 SLEWS = [0.01, 0.1, 1.5]
@@ -26,9 +26,9 @@ def table(offset):
 
 
 def result(kept=True, cell="sky130_fd_sc_hd__nand2_1", corner="ss_125C_1v60", slower=False):
-    arcs = [{"related": pin, "output": "Y", "sense": "negative_unate", "side_states": [], "kept": keep,
+    arcs = [{"related": pin, "output": "Y", "sense": "negative_unate", "when": "", "side_state": side, "kept": keep,
              "tables": {"cell_rise": table(0), "cell_fall": table(1)} | (SLOWER if slow else TRANSITIONS)}
-            for pin, keep, slow in (("A", True, False), ("B", kept, slower))]
+            for pin, side, keep, slow in (("A", "B=1", True, False), ("B", "A=1", kept, slower))]
     return {"cell": cell, "corner": corner, "run": "test run", "slews": SLEWS, "loads": LOADS, "grid": "refined", "unseen_check": "ci",
             "capacitance": {"A": {"rise": 0.0021, "fall": 0.0019}, "B": {"rise": 0.0023, "fall": 0.0022}}, "arcs": arcs}
 
@@ -154,6 +154,66 @@ def test_only_written_libraries_are_accepted(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Timing groups of side states
+# ------------------------------------------------------------------------------
+
+XNOR2 = "sky130_fd_sc_hd__xnor2_1"
+
+
+def conditional_result(order=1, kept=True):
+    """xnor2_1 with a timing group of each side state, each group's delays offset by 10 ns a place.
+
+    The last group, B under !A, is kept or not as asked.
+    """
+    groups = arcs.groups(cells.cell(XNOR2))
+    found = [{"related": group.arc.related, "output": "Y", "sense": group.arc.sense, "when": group.when,
+              "side_state": group.side.text, "kept": kept or at < len(groups) - 1, "unseen": {},
+              "tables": {"cell_rise": table(10 * at), "cell_fall": table(10 * at + 1)} | TRANSITIONS}
+             for at, group in enumerate(groups)]
+    return result(cell=XNOR2) | {"arcs": found[::order]}
+
+
+def timing_groups(text):
+    """{(related_pin, when): first row of cell_rise} of every timing group in a written file."""
+    library = kit._parse(text, "out.lib")
+    found = {}
+    for timing_group in library.groups("cell")[0].groups("pin")[-1].groups("timing"):
+        related, = timing_group.attributes("related_pin")
+        conditions = timing_group.attributes("when")
+        when = conditions[0].values[0] if conditions else ""
+        assert len(conditions) <= 1 and (related.values[0], when) not in found
+        rows = timing_group.groups("cell_rise")[0].attributes("values", "complex")[0].values
+        found[related.values[0], when] = [float(value) for value in rows[0].split(",")]
+    return found
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["groups in order", "groups reversed"])
+def test_each_side_state_has_a_timing_group_with_its_own_tables(tmp_path, order):
+    # Every group's delays lie 10 ns from the next, so a group that took
+    # another side state's tables would be seen in either order
+    found = timing_groups(written(tmp_path, results=[conditional_result(order)]))
+    assert found == {("A", "B"): [0, 0.1], ("A", "!B"): [10, 10.1], ("B", "A"): [20, 20.1], ("B", "!A"): [30, 30.1]}
+
+
+def test_pin_of_one_side_state_has_one_group_without_when(tmp_path):
+    text = written(tmp_path)
+    assert "when :" not in text
+    assert timing_groups(text) == {("A", ""): [0, 0.1], ("B", ""): [0, 0.1]}
+
+
+def test_conditional_group_left_out_is_named_by_its_when(tmp_path):
+    partial = conditional_result(kept=False)
+    text = written(tmp_path, results=[partial])
+    assert set(timing_groups(text)) == {("A", "B"), ("A", "!B"), ("B", "A")}
+    key = f"{XNOR2}/ss_125C_1v60/B-Y~negative_unate[!A]"
+    assert liberty.left_out(partial) == [key]
+    assert f"Left out: {key}" in text
+    partial["arcs"][-1]["failure"] = "3 points failed; the first: its ngspice run failed: deck error"
+    assert liberty.left_out_rows(partial) == [f"arc:{key}  Left out. 3 points failed; the first: its ngspice run "
+                                              f"failed: deck error"]
+
+
+# ------------------------------------------------------------------------------
 # Output limits
 # ------------------------------------------------------------------------------
 
@@ -197,7 +257,7 @@ def test_no_arc_kept_writes_no_limits(tmp_path):
 def buffer(slews):
     transitions = {"rise_transition": [[0.1, 3.0], [0.5, 4.0], [2.0, 9.0]],
                    "fall_transition": [[0.1, 2.5], [0.4, 3.5], [1.5, 8.0]]}
-    arc = {"related": "A", "output": "X", "sense": "positive_unate", "side_states": [], "kept": True,
+    arc = {"related": "A", "output": "X", "sense": "positive_unate", "when": "", "side_state": "none", "kept": True,
            "tables": {"cell_rise": table(0), "cell_fall": table(1)} | transitions}
     return result(cell="sky130_fd_sc_hd__buf_8") | {"slews": slews, "loads": [0.001, 0.5], "arcs": [arc],
                                                     "capacitance": {"A": {"rise": 0.01, "fall": 0.01}}}

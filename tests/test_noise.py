@@ -142,23 +142,44 @@ def test_limit_that_is_not_a_positive_number_raises(limit):
 
 
 # ------------------------------------------------------------------------------
-# Least side state
+# Immunity of each side state
 # ------------------------------------------------------------------------------
 
-def test_least_in_both_orders():
-    assert noise.least([0.62, 0.55]) == (0.55, 1)
-    assert noise.least([0.55, 0.62]) == (0.55, 0)
+def o21ai_b1(region_name="low"):
+    """The sets of o21ai_2 B1's three side states in one region."""
+    return [side for side in noise.sets_of(cells.cell("o21ai_2"), "B1") if side.region.name == region_name]
 
 
-def test_least_tie_keeps_the_first():
-    assert noise.least([0.7, 0.4, 0.4]) == (0.4, 1)
-    assert noise.least([0.4, 0.4, 0.7]) == (0.4, 0)
+@pytest.mark.parametrize("order", [(0.62, 0.55), (0.55, 0.62)])
+def test_immunity_of_each_side_state_stays_its_own_in_both_orders(order):
+    # Neither table takes the other state's lower value
+    first, second = o21ai_b1()[:2]
+    found = {(first, 0.2, 0.001): Immunity(order[0], False), (second, 0.2, 0.001): Immunity(order[1], False)}
+    assert noise.immunity_table(first, [0.2], [0.001], found) == {"values": [[order[0]]], "bound": [[False]]}
+    assert noise.immunity_table(second, [0.2], [0.001], found) == {"values": [[order[1]]], "bound": [[False]]}
 
 
-@pytest.mark.parametrize("values", [[], [0.5, math.nan], [math.nan, 0.5], [0.5, math.inf]])
-def test_least_refuses_missing_or_garbled_values(values):
-    with pytest.raises(NoiseError):
-        noise.least(values)
+def test_immunity_table_runs_over_widths_then_loads():
+    chosen, = o21ai_b1()[:1]
+    widths, loads = [0.02, 0.2, 1.0], [0.001, 0.01]
+    found = {(chosen, width, load): Immunity(0.5 + width + load, width == 0.02 and load == 0.01)
+             for width in widths for load in loads}
+    table = noise.immunity_table(chosen, widths, loads, found)
+    assert table["values"] == [[0.521, 0.53], [0.701, 0.71], [1.501, 1.51]]
+    assert table["bound"] == [[False, True], [False, False], [False, False]]
+
+
+@pytest.mark.parametrize("entry", [None, Immunity(math.nan, False), Immunity(math.inf, False)],
+                         ids=["missing", "nan", "inf"])
+def test_immunity_table_refuses_missing_or_garbled_entries(entry):
+    first, second = o21ai_b1()[:2]
+    found = {(first, 0.2, 0.001): Immunity(0.6, False), (second, 0.2, 0.001): Immunity(0.5, False)}
+    if entry is None:
+        del found[first, 0.2, 0.001]
+    else:
+        found[first, 0.2, 0.001] = entry
+    with pytest.raises((NoiseError, KeyError)):
+        noise.immunity_table(first, [0.2], [0.001], found)
 
 
 # ------------------------------------------------------------------------------
@@ -233,20 +254,23 @@ def test_low_output_undershoot_is_not_the_bump():
     assert bump.width == pytest.approx(0.1, rel=1e-6)
 
 
-def test_output_without_a_bump_has_height_zero_and_is_not_resolved():
+def test_output_without_a_bump_is_no_bump_and_resolved():
+    # No bump has no width to resolve, so it never runs again
     time, vout = trace([(0, VDD), (3000, VDD)])
     bump = noise.judge_output(time, vout, VDD, 1, 0.5 * VDD)
-    assert (bump.failed, bump.height, bump.width, bump.complete) == (False, 0.0, 0.0, True)
-    assert not bump.resolved
+    assert bump == noise.Bump(False, 0.0, 0.0, 0, True)
+    assert bump.resolved
 
 
 def test_bump_still_above_half_height_at_the_end_is_incomplete():
-    # 0.7 V deep at 1.2 ns, and still 0.4 V deep at the end
+    # 0.7 V deep at 1.2 ns, and still 0.4 V deep at the end. The parabola
+    # through 1199, 1200 and 1201 ps has slopes 7/2000 and -1/6000 V/ps, so
+    # its vertex lies (1/600)**2 / (4 * 11/6000) = 1/2640 V below the corner
     time, vout = trace([(0, VDD), (1000, VDD), (1200, 0.9), (3000, 1.2)])
     bump = noise.judge_output(time, vout, VDD, 1, 0.5 * VDD)
     assert not bump.failed and not bump.complete
     assert not bump.resolved
-    assert bump.height == pytest.approx(0.7, rel=1e-9)
+    assert bump.height == pytest.approx(0.7 + 1 / 2640, rel=1e-9)
 
 
 def test_low_bump_still_above_half_height_at_the_end_is_incomplete():
@@ -474,46 +498,38 @@ def test_regions_cover_each_rest_and_direction_once():
 
 
 # ------------------------------------------------------------------------------
-# Tables over side states
+# Propagated tables of each side state
 # ------------------------------------------------------------------------------
 
 def two_sides(region_name="low"):
-    cell = cells.cell("o21ai_2")
-    return [side for side in noise.sets_of(cell, "B1") if side.region.name == region_name][:2]
-
-
-def every_region_filled(found, make):
-    """The other regions at one plain value, so that the tables can be built."""
-    cell = cells.cell("o21ai_2")
-    for side in noise.sets_of(cell, "B1"):
-        for key in make(side):
-            found.setdefault(key[0], key[1])
-    return found
-
-
-@pytest.mark.parametrize("order", [(0.9, 1.1), (1.1, 0.9)])
-def test_immunity_table_takes_the_least_side_state_in_both_orders(order):
-    first, second = two_sides()
-    found = {(first, 0.2, 0.001): Immunity(order[0], False), (second, 0.2, 0.001): Immunity(order[1], True)}
-    found = every_region_filled(found, lambda side: [((side, 0.2, 0.001), Immunity(1.6, True))])
-    table = noise.immunity_tables(noise.sets_of(cells.cell("o21ai_2"), "B1"), [0.2], [0.001], found)["low"]
-    assert table["values"] == [[0.9]]
-    assert table["side_state"] == [[order.index(0.9)]]
-    assert table["bound"] == [[order.index(0.9) == 1]]
+    return o21ai_b1(region_name)[:2]
 
 
 @pytest.mark.parametrize("order", [(0.020, 0.030), (0.030, 0.020)])
-def test_propagated_table_takes_the_largest_bump_and_its_width_in_both_orders(order):
+def test_propagated_table_of_each_side_state_holds_its_own_bump_and_width_in_both_orders(order):
+    # The larger bump of the two states is never taken over the other's
     first, second = two_sides()
     point = (0.2, 0.5, 0.001)
     found = {(first, point): noise.Bump(False, order[0], 0.11, 9, True),
-             (second, point): noise.Bump(False, order[1], 0.22, 9, True)}
-    found = every_region_filled(found, lambda side: [((side, point), noise.Bump(False, 0.01, 0.3, 9, True))])
-    heights = {region.name: [0.5] for region in noise.REGIONS}
-    table = noise.propagated_tables(noise.sets_of(cells.cell("o21ai_2"), "B1"), [0.2], heights, [0.001], found)["low"]
-    assert table["height"] == [[[0.030]]]
-    assert table["width"] == [[[0.11 if order[0] == 0.030 else 0.22]]]
-    assert table["side_state"] == [[[order.index(0.030)]]]
+             (second, point): noise.Bump(False, order[1], 0.22, 3, True)}
+    table = noise.propagated_table(first, [0.2], [0.5], [0.001], found)
+    assert table == {"heights": [0.5], "height": [[[order[0]]]], "width": [[[0.11]]], "unresolved": []}
+    table = noise.propagated_table(second, [0.2], [0.5], [0.001], found)
+    assert table == {"heights": [0.5], "height": [[[order[1]]]], "width": [[[0.22]]], "unresolved": [[0, 0, 0]]}
+
+
+def test_propagated_table_runs_over_widths_heights_and_loads():
+    chosen, = two_sides()[:1]
+    widths, heights, loads = [0.02, 0.2], [0.16, 0.4, 0.6], [0.001, 0.01]
+    found = {(chosen, (width, height, load)): noise.Bump(False, width + height + load, 10 * width + load, 9, True)
+             for width in widths for height in heights for load in loads}
+    found[chosen, (0.2, 0.16, 0.01)] = noise.Bump(False, 0.0, 0.0, 0, True)
+    table = noise.propagated_table(chosen, widths, heights, loads, found)
+    assert table["height"][1][2][0] == pytest.approx(0.801) and table["width"][0][1][1] == pytest.approx(0.21)
+    assert (table["height"][1][0][1], table["width"][1][0][1]) == (0.0, 0.0)
+
+    # No bump and a bump of nine samples are both resolved
+    assert table["unresolved"] == []
 
 
 def test_propagated_point_that_fails_below_the_immunity_raises():
@@ -521,10 +537,9 @@ def test_propagated_point_that_fails_below_the_immunity_raises():
     point = (0.2, 0.5, 0.001)
     found = {(first, point): noise.Bump(True, math.nan, math.nan, 0, True),
              (second, point): noise.Bump(False, 0.02, 0.2, 9, True)}
-    found = every_region_filled(found, lambda side: [((side, point), noise.Bump(False, 0.01, 0.3, 9, True))])
-    heights = {region.name: [0.5] for region in noise.REGIONS}
-    with pytest.raises(NoiseError, match="below its immunity"):
-        noise.propagated_tables(noise.sets_of(cells.cell("o21ai_2"), "B1"), [0.2], heights, [0.001], found)
+    assert noise.propagated_table(second, [0.2], [0.5], [0.001], found)["height"] == [[[0.02]]]
+    with pytest.raises(NoiseError, match="o21ai_2 B1 A10_A21 low fails at width 0.2 ns.* below its immunity"):
+        noise.propagated_table(first, [0.2], [0.5], [0.001], found)
 
 
 # ------------------------------------------------------------------------------
@@ -551,7 +566,8 @@ def retry_bench(tmp_path):
 
 
 def test_bump_that_never_ends_raises_after_the_retries(tmp_path, monkeypatch):
-    monkeypatch.setattr(noise, "measure_point", lambda path, chosen, bench: noise.Bump(False, 0.0011, math.nan, 0, False))
+    monkeypatch.setattr(noise, "measure_point",
+                        lambda path, chosen, bench: noise.Bump(False, 1.1 * noise.FLOOR, math.nan, 0, False))
     engine = Engine(tmp_path)
     chosen = two_sides()[0]
     with pytest.raises(NoiseError, match="is not over after"):
@@ -561,14 +577,57 @@ def test_bump_that_never_ends_raises_after_the_retries(tmp_path, monkeypatch):
     assert tails == pytest.approx([noise.first_tail(0.2, 0.001, 2) * 2 ** at for at in range(noise.RETRIES + 1)], rel=1e-6)
 
 
-def test_bump_below_the_resolution_that_never_ends_is_no_bump(tmp_path, monkeypatch):
-    monkeypatch.setattr(noise, "measure_point", lambda path, chosen, bench: noise.Bump(False, 0.0009, math.nan, 0, False))
+def slow_tail(peak):
+    """A high output that dips by peak at 1.1 ns and is still 0.995 of it deep at 3 ns."""
+    return trace([(0, VDD), (1000, VDD), (1100, VDD - peak), (3000, VDD - 0.995 * peak)])
+
+
+def still_sagging(largest):
+    """A high output that sags from 1 ns on and is largest deep, still sagging, at 3 ns."""
+    return trace([(0, VDD), (1000, VDD), (3000, VDD - largest)])
+
+
+def simulated_from(tmp_path, monkeypatch, time, vout):
+    """The table entry and the runs of a point whose every run gives this trace."""
+    monkeypatch.setattr(noise, "measure_point",
+                        lambda path, chosen, bench: noise.judge_output(time, vout, VDD, 1, 0.8))
     engine = Engine(tmp_path)
-    engine.echo = lambda text: None
     chosen = two_sides()[0]
     found = noise.simulate([(chosen, [(0.2, 0.5, 0.001)])], retry_bench(tmp_path), engine, "retry")
-    assert found == {(chosen, (0.2, 0.5, 0.001)): noise.Bump(False, 0.0, 0.0, 0, True)}
-    assert len(engine.stops) == noise.RETRIES + 1
+    return found[chosen, (0.2, 0.5, 0.001)], engine
+
+
+@pytest.mark.parametrize("share, none", [(0.99, True), (1.01, False)])
+def test_tail_that_is_not_over_is_no_bump_below_the_floor_at_the_first_window(tmp_path, monkeypatch, share, none):
+    # The parabola through 1099, 1100 and 1101 ps peaks 1/800 of the dip
+    # above the corner (slopes 1/100 and -1/380000 of it a ps). Below the
+    # floor the point is no bump and never runs again; above it, the tail
+    # stays above the floor at the end of every window and the point stops
+    # the run
+    assert noise.judge_output(*slow_tail(0.5), VDD, 1, 0.8).height == pytest.approx(0.5 * 1.00125, rel=1e-4)
+    time, vout = slow_tail(share * noise.FLOOR)
+    if none:
+        bump, engine = simulated_from(tmp_path, monkeypatch, time, vout)
+        assert bump == noise.Bump(False, 0.0, 0.0, 0, True) and len(engine.stops) == 1
+        return
+    with pytest.raises(NoiseError, match=r"bump of [\d.]+ mV at width 0.2 ns, .* is not over after"):
+        simulated_from(tmp_path, monkeypatch, time, vout)
+
+
+@pytest.mark.parametrize("share, none", [(0.49, True), (0.51, False)])
+def test_trace_still_rising_at_its_end_is_decided_at_half_the_floor(tmp_path, monkeypatch, share, none):
+    # Its last sample is its largest, so the peak may lie beyond the window:
+    # under half the floor it is no bump, from there on it runs again
+    time, vout = still_sagging(share * noise.FLOOR)
+    bump = noise.judge_output(time, vout, VDD, 1, 0.8)
+    if none:
+        assert bump == noise.Bump(False, 0.0, 0.0, 0, True)
+        found, engine = simulated_from(tmp_path, monkeypatch, time, vout)
+        assert found == bump and len(engine.stops) == 1
+        return
+    assert not bump.failed and not bump.complete and bump.height == pytest.approx(share * noise.FLOOR, rel=1e-9)
+    with pytest.raises(NoiseError, match="is not over after"):
+        simulated_from(tmp_path, monkeypatch, time, vout)
 
 
 def test_coarse_bump_runs_again_at_half_the_step_and_is_kept(tmp_path, monkeypatch):
@@ -604,26 +663,43 @@ def test_bump_that_ends_on_a_retry_is_kept(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("order", [(True, False), (False, True)])
-def test_tie_at_the_limit_takes_the_side_state_that_failed(order):
+def test_each_side_state_keeps_its_own_bound_at_the_limit(order):
+    # Both states reach the limit, one without failing and one failing there
     first, second = two_sides()
     found = {(first, 0.2, 0.001): Immunity(1.6, order[0]), (second, 0.2, 0.001): Immunity(1.6, order[1])}
-    found = every_region_filled(found, lambda side: [((side, 0.2, 0.001), Immunity(1.6, True))])
-    table = noise.immunity_tables(noise.sets_of(cells.cell("o21ai_2"), "B1"), [0.2], [0.001], found)["low"]
-    assert table["values"] == [[1.6]] and table["bound"] == [[False]]
-    assert table["side_state"] == [[order.index(False)]]
+    for chosen, bound in zip((first, second), order):
+        assert noise.immunity_table(chosen, [0.2], [0.001], found) == {"values": [[1.6]], "bound": [[bound]]}
 
 
-@pytest.mark.parametrize("peak, quiet", [(0.9e-6, True), (1.1e-6, True), (0.9e-3, True), (1.1e-3, False)])
-def test_spike_the_parabola_cannot_fit_is_no_bump_below_the_resolution(peak, quiet):
-    # A one-sample spike that the parabola cannot fit, as a trace at the solver's tolerance gives
+def spike(largest):
+    """A one-sample spike from a high output, largest deep, back to 1/40 of it 1 ps later."""
     time = np.array([0.0, 10e-12, 20e-12, 21e-12, 200e-12, 400e-12])
-    vout = 1.6 - np.array([0.0, 0.0, peak, peak / 40, 0.0, 0.0])
+    return time, VDD - np.array([0.0, 0.0, largest, largest / 40, 0.0, 0.0])
+
+
+@pytest.mark.parametrize("share, none", [(0.99, True), (1.01, False)])
+def test_spike_is_decided_on_its_parabola_peak_against_the_floor(share, none):
+    # Through 0, 1 and 1/40 of the spike at 10, 20 and 21 ps the parabola has
+    # slopes 1/10 and -39/40 of the spike a ps and curvature -43/440, so it
+    # peaks 193**2 / 220**2 * 110 / 43 = 63/32 of the spike above the sample,
+    # at 95/32 of it. Below the floor that is no bump; above it, more than
+    # twice the largest sample, the trace is too coarse and runs again
+    largest = share * noise.FLOOR * 32 / 95
+    time, vout = spike(largest)
     bump = noise.judge_output(time, vout, VDD, 1, 0.8)
-    if quiet:
+    if none:
         assert bump == noise.Bump(False, 0.0, 0.0, 0, True)
     else:
         assert (bump.failed, bump.complete, bump.coarse) == (False, False, True)
-        assert bump.height == pytest.approx(peak, rel=1e-6)
+        assert math.isnan(bump.height) and math.isnan(bump.width)
+
+
+def test_floor_is_passed_to_the_judgement():
+    # The same spike is no bump under a floor of twice its peak
+    time, vout = spike(noise.FLOOR)
+    assert noise.judge_output(time, vout, VDD, 1, 0.8).coarse
+    assert noise.judge_output(time, vout, VDD, 1, 0.8, floor=2 * 95 / 32 * noise.FLOOR) == \
+        noise.Bump(False, 0.0, 0.0, 0, True)
 
 
 def test_bump_that_cannot_be_measured_otherwise_raises():
@@ -656,16 +732,21 @@ def test_first_tail_is_at_least_twice_the_width():
 # Pins of one cell batched together
 # ------------------------------------------------------------------------------
 
-def test_pins_of_a_cell_share_each_search_step_and_keep_their_own_axes(tmp_path, monkeypatch):
+@pytest.mark.parametrize("offsets", [(0.1, 0.0, 0.2), (0.2, 0.1, 0.0)], ids=["least in the middle", "least last"])
+def test_pins_of_a_cell_share_each_search_step_and_keep_their_own_axes(tmp_path, monkeypatch, offsets):
     cell = cells.cell("o21ai_2")
     grid = noise.Grid((0.02, 0.2), (0.0005, 0.01), {region.name: (0.0, 0.5, 1.0) for region in noise.REGIONS})
     searched, simulated = [], []
+    states = noise.side_states(cell, "B1")
 
-    # A2 is 0.2 V less immune than B1, so its height axes end lower
+    # A2 is 0.2 V less immune than B1, and each side state of B1 lies above
+    # its lowest by its own offset, so that every axis ends at its own height
+    def base(side):
+        return 0.6 if side.pin == "A2" else 0.8 + offsets[states.index(side.side)]
+
     def search(keys, bench, engine, stage="immunity"):
         searched.append(list(keys))
-        return {(side, width, load): Immunity((0.6 if side.pin == "A2" else 0.8) + width + load, False)
-                for side, width, load in keys}
+        return {(side, width, load): Immunity(base(side) + width + load, False) for side, width, load in keys}
 
     def simulate(work, bench, engine, stage):
         simulated.append([side.pin for side, _ in work])
@@ -678,11 +759,24 @@ def test_pins_of_a_cell_share_each_search_step_and_keep_their_own_axes(tmp_path,
     assert {side.pin for side, _, _ in searched[0]} == {"A2", "B1"}
     assert len(searched[0]) == (1 + 3) * 4 * 2 * 2
     assert set(simulated[0]) == {"A2", "B1"}
-    for pin, least in (("A2", 0.6205), ("B1", 0.8205)):
-        for region in noise.REGIONS:
-            heights = found[pin]["propagated"][region.name]["heights"]
-            assert heights[-1] == pytest.approx(noise.AXIS_END * least, rel=1e-6)
     assert list(found) == ["A2", "B1"]
+
+    # One entry of each side state, named by its condition where the pin has several
+    assert [(state["side_state"], state["when"]) for state in found["A2"]["states"]] == [("A1=0 B1=1", "")]
+    assert [(state["side_state"], state["when"]) for state in found["B1"]["states"]] == \
+        [("A1=0 A2=1", "!A1&A2"), ("A1=1 A2=0", "A1&!A2"), ("A1=1 A2=1", "A1&A2")]
+    lowest = {"A2": [0.6205], "B1": [0.8205 + offset for offset in offsets]}
+    for pin in ("A2", "B1"):
+        for state, least in zip(found[pin]["states"], lowest[pin], strict=True):
+            for region in noise.REGIONS:
+                assert state["immunity"][region.name]["values"][0][0] == pytest.approx(least)
+                heights = state["propagated"][region.name]["heights"]
+                assert heights[-1] == pytest.approx(noise.AXIS_END * least, rel=1e-6)
+                assert state["gap"][region.name] == pytest.approx(least + 0.18 + 0.0095 - heights[-1], rel=1e-9)
+
+
+def test_empty_result_names_the_floor():
+    assert noise.result_of(kit_corner(), cells.cell("o21ai_2"))["floor"] == noise.FLOOR
 
 
 def kit_corner():

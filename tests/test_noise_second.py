@@ -21,8 +21,9 @@ PIN    = "B1"
 VDD    = 1.6
 LEVEL  = VDD / 2
 
-# The options and temperature written literally in the hand-written deck
-OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+# The options and temperature written literally in the hand-written deck,
+# the noise decks' own, ten times tighter than the timing decks'
+OPTIONS = "klu method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15"
 TEMP    = 125
 
 # The second deck's own choices, apart from the project's: a later glitch
@@ -78,7 +79,7 @@ def setup(tmp_path_factory):
 
     # The hand-written deck states these literally
     assert (corner.process, corner.temp, corner.vdd) == ("ss", TEMP, VDD)
-    assert decks.OPTIONS == OPTIONS
+    assert noise.OPTIONS == OPTIONS and decks.OPTIONS != OPTIONS
     text = DECK.read_text()
     assert f".temp {TEMP}\n" in text and f".option {OPTIONS}\n" in text
 
@@ -139,17 +140,22 @@ def test_immunity_agrees_with_second_bisection(setup):
         assert found[side, IMMUNITY_WIDTH, BOUND_LOAD] == noise.Immunity(VDD, True)
         assert theirs[side, IMMUNITY_WIDTH, BOUND_LOAD] == (VDD, True)
 
-    # The light load is bisected on every side state, and the least agrees
+    # The light load is bisected on every side state, and each state's own
+    # immunity agrees with the second bisection of the same state
     ours = [found[side, IMMUNITY_WIDTH, IMMUNITY_LOAD] for side in sets]
     second_values = [theirs[side, IMMUNITY_WIDTH, IMMUNITY_LOAD] for side in sets]
     assert not any(entry.bound for entry in ours) and not any(bound for _, bound in second_values)
-    least, at = noise.least([entry.height for entry in ours])
-    second_least = min(value for value, _ in second_values)
-    print(f"least immunity: project {least:.6f} V ({sets[at].side.text}), second {second_least:.6f} V")
-    assert least == pytest.approx(second_least, abs=2 * RESOLUTION)
-    assert at == int(np.argmin([value for value, _ in second_values]))
     for entry, (value, _) in zip(ours, second_values):
         assert entry.height == pytest.approx(value, abs=2 * RESOLUTION)
+
+    # The states lie far enough apart that a table taking another state's
+    # immunity would be told from its own
+    heights = sorted(entry.height for entry in ours)
+    print("immunity by side state: "
+          + ", ".join(f"{side.side.text} {entry.height:.6f} V" for side, entry in zip(sets, ours)))
+    assert all(upper - lower > 4 * RESOLUTION for lower, upper in zip(heights, heights[1:]))
+    assert [entry.height for entry in ours] == [noise.immunity_table(side, [IMMUNITY_WIDTH], [IMMUNITY_LOAD], found)
+                                                ["values"][0][0] for side in sets]
 
 
 # ------------------------------------------------------------------------------

@@ -167,7 +167,7 @@ def made_up_inverter(folder):
     result = {"cell": "sky130_fd_sc_hd__inv_1", "corner": corner.name, "run": "made-up test numbers",
               "slews": STA_SLEWS, "loads": STA_LOADS, "grid": "kit", "unseen_check": "none",
               "capacitance": {"A": {"rise": 0.002, "fall": 0.002}},
-              "arcs": [{"related": "A", "output": "Y", "sense": "negative_unate", "side_states": [],
+              "arcs": [{"related": "A", "output": "Y", "sense": "negative_unate", "when": "", "side_state": "none",
                         "unseen": {}, "kept": True, "tables": tables}]}
     return liberty.write(folder / "one_inverter.lib", corner, kit.header(corner.name), [result], "made-up test numbers")
 
@@ -231,8 +231,8 @@ def buffer_and_inverter(folder):
         results.append({"cell": f"sky130_fd_sc_hd__{cell}", "corner": corner.name, "run": "made-up test numbers",
                         "slews": SLEW_AXIS, "loads": SLEW_LOADS, "grid": "kit", "unseen_check": "none",
                         "capacitance": {pin: {"rise": 0.002, "fall": 0.002}},
-                        "arcs": [{"related": pin, "output": output, "sense": sense, "side_states": [], "unseen": {},
-                                  "kept": True, "tables": tables}]})
+                        "arcs": [{"related": pin, "output": output, "sense": sense, "when": "", "side_state": "none",
+                                  "unseen": {}, "kept": True, "tables": tables}]})
     header = kit.header(kit.nearest_shipped(corner).name)
     return liberty.write(folder / "buffer_to_inverter.lib", corner, header, results, "made-up test numbers")
 

@@ -40,15 +40,27 @@ MADE_UP_PATHS = {
 # Helpers
 # ------------------------------------------------------------------------------
 
-def made_up_liberty(folder, names=tuple(cells.PREFIX + short for short in MADE_UP), corner=None, header=None):
-    """A Liberty file of made-up numbers, for the plumbing only."""
+def made_up_liberty(folder, names=tuple(cells.PREFIX + short for short in MADE_UP), corner=None, header=None,
+                    slower=None, order=1):
+    """A Liberty file of made-up numbers, for the plumbing only.
+
+    slower maps (cell, pin, when) to ns added to both delays of that timing
+    group, and order -1 writes each cell's groups reversed.
+    """
     corner = corner or kit.corner(CORNER)
     header = header or kit.header(CORNER)
+    slower = slower or {}
     results = []
     for name in names:
         cell = cells.cell(name)
-        rise, fall = MADE_UP[cell.short]
-        constant = {"cell_rise": rise, "cell_fall": fall, "rise_transition": 0.05, "fall_transition": 0.05}
+        groups = []
+        for group in arcs.groups(cell):
+            extra = slower.get((cell.short, group.arc.related, group.when), 0.0)
+            rise, fall = (value + extra for value in MADE_UP[cell.short])
+            constant = {"cell_rise": rise, "cell_fall": fall, "rise_transition": 0.05, "fall_transition": 0.05}
+            groups.append({"related": group.arc.related, "output": group.arc.output, "sense": group.arc.sense,
+                           "when": group.when, "side_state": group.side.text, "unseen": {}, "kept": True,
+                           "tables": {kind: [[value] * 2] * 2 for kind, value in constant.items()}})
         results.append({
             "cell":         cell.name,
             "corner":       corner.name,
@@ -58,10 +70,7 @@ def made_up_liberty(folder, names=tuple(cells.PREFIX + short for short in MADE_U
             "grid":         "kit",
             "unseen_check": "none",
             "capacitance":  {pin: {"rise": 0.002, "fall": 0.002} for pin in cell.inputs},
-            "arcs":         [{"related": arc.related, "output": arc.output, "sense": arc.sense,
-                              "side_states": [side.text for side in arc.side_states], "unseen": {}, "kept": True,
-                              "tables": {kind: [[value] * 2] * 2 for kind, value in constant.items()}}
-                             for arc in arcs.arcs(cell)],
+            "arcs":         groups[::order],
         })
     path = pathlib.Path(folder) / f"{cells.PREFIX}{corner.name}.lib"
     return liberty.write(path, corner, header, results, "made-up test numbers")
@@ -281,6 +290,20 @@ def test_liberty_without_a_chain_cell_fails(tmp_path):
 def test_sta_sums_the_made_up_tables_along_each_chain(tmp_path, chain):
     chosen = paths.library(made_up_liberty(tmp_path))
     found = paths.sta_delays(chosen, chain, tmp_path / "sta")
+    for edge in paths.EDGES:
+        assert found[edge] == pytest.approx(MADE_UP_PATHS[chain.name, edge], abs=1e-5)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["groups in order", "groups reversed"])
+def test_sta_takes_the_timing_group_of_the_tied_side_state(tmp_path, order):
+    # The chain ties A1=1 A2=0 on o21ai_2 B1, whose other two groups are 0.2 ns
+    # and 0.4 ns slower, so the worst group would add 0.4 ns to the path
+    chain = CHAIN["buf_o21ai_nand_inv"]
+    assert next(stage for stage in chain.stages if stage.cell == "o21ai_2").levels == {"A1": 1, "A2": 0}
+    slower = {("o21ai_2", "B1", "!A1&A2"): 0.2, ("o21ai_2", "B1", "A1&A2"): 0.4}
+    library = made_up_liberty(tmp_path, slower=slower, order=order)
+    assert library.read_text().count("when : ") == 3
+    found = paths.sta_delays(paths.library(library), chain, tmp_path / "sta")
     for edge in paths.EDGES:
         assert found[edge] == pytest.approx(MADE_UP_PATHS[chain.name, edge], abs=1e-5)
 

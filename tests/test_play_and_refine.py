@@ -14,7 +14,7 @@ from robustmargin import cells, kit, liberty, noise, playback, refine
 from robustmargin.noise import NoiseError
 from robustmargin.timing import rounded
 
-from test_liberty import result
+from test_liberty import conditional_result
 from test_liberty_noise import LOADS, WIDTHS, noise_result, written
 from test_noise import Engine
 
@@ -94,17 +94,17 @@ def width_truth(region, width, height, load):
 
 
 def multilinear_result(cell=NAND2):
-    """The noise result of test_liberty_noise with every table taken from the truths above."""
+    """The noise result of test_liberty_noise with every side state's tables taken from the truths above."""
     found = noise_result(cell=cell)
-    pin = found["pins"]["A"]
-    for region in noise.REGIONS:
-        pin["immunity"][region.name]["values"] = [[immunity_truth(region, width, load) for load in LOADS]
-                                                  for width in WIDTHS]
-        pin["immunity"][region.name]["bound"] = [[False] * len(LOADS) for _ in WIDTHS]
-        table = pin["propagated"][region.name]
-        for quantity, truth in (("height", height_truth), ("width", width_truth)):
-            table[quantity] = [[[truth(region, width, height, load) for load in LOADS] for height in table["heights"]]
-                               for width in WIDTHS]
+    for state in found["pins"]["A"]["states"]:
+        for region in noise.REGIONS:
+            state["immunity"][region.name]["values"] = [[immunity_truth(region, width, load) for load in LOADS]
+                                                        for width in WIDTHS]
+            state["immunity"][region.name]["bound"] = [[False] * len(LOADS) for _ in WIDTHS]
+            table = state["propagated"][region.name]
+            for quantity, truth in (("height", height_truth), ("width", width_truth)):
+                table[quantity] = [[[truth(region, width, height, load) for load in LOADS]
+                                    for height in table["heights"]] for width in WIDTHS]
     return found
 
 
@@ -149,31 +149,33 @@ def test_multilinear_tables_pass_against_the_same_truth(tmp_path, monkeypatch):
     assert sorted(verdict.table.group for verdict in verdicts) == \
         sorted([*playback.IMMUNITY_GROUPS, *playback.PROPAGATED_GROUPS])
     for verdict in verdicts:
-        assert (verdict.table.cell, verdict.table.pin) == (NAND2, "A")
+        assert (verdict.table.cell, verdict.table.pin, verdict.table.key) == (NAND2, "A", "A")
         assert verdict.passed and not verdict.problem
         # Only the seven digits of the Liberty file stand between table and truth
         assert verdict.ratio < 1e-3
 
-        # Three points in each of the 2 immunity and 2 by 2 propagated cells
-        assert verdict.points == (6 if verdict.table.quantity == "immunity" else 12)
+        # The two thirds of each of the 2 immunity and 2 by 2 propagated cells
+        assert verdict.points == (4 if verdict.table.quantity == "immunity" else 8)
     assert [stage for stage, _ in log] == ["playback immunity", "playback propagated"]
     assert built_nothing(tmp_path, "out.lib")
 
 
-# The bent group, its cell, the cell's centre by hand and the bend's height
+# The bent group, its cell, the cell's thirds by hand and the bend's height
 BENT = [
-    ("noise_immunity_high", (1, 0), (0.6, 0.00525), 0.2),
-    ("propagated_noise_height_low", (1, 1, 0), (0.6, 0.475, 0.00525), 0.1),
-    ("propagated_noise_width_above_high", (1, 1, 0), (0.6, 0.475, 0.00525), 0.1),
+    ("noise_immunity_high", (1, 0), [(0.4666667, 0.003666667), (0.7333333, 0.006833333)], 0.2),
+    ("propagated_noise_height_low", (1, 1, 0), [(0.4666667, 0.45, 0.003666667), (0.7333333, 0.5, 0.006833333)], 0.2),
+    ("propagated_noise_width_above_high", (1, 1, 0), [(0.4666667, 0.45, 0.003666667), (0.7333333, 0.5, 0.006833333)],
+     0.3),
 ]
 
 
-@pytest.mark.parametrize("group, cell, centre, amplitude", BENT, ids=[entry[0] for entry in BENT])
-def test_truth_bent_in_one_cell_misses_that_table_alone_at_the_centre(tmp_path, monkeypatch, group, cell, centre,
-                                                                      amplitude):
+@pytest.mark.parametrize("group, cell, thirds, amplitude", BENT, ids=[entry[0] for entry in BENT])
+def test_truth_bent_in_one_cell_misses_that_table_alone_at_a_third(tmp_path, monkeypatch, group, cell, thirds,
+                                                                   amplitude):
     path = written(tmp_path, [multilinear_result()])
     _, tables = playback.read(path)
     table = next(table for table in tables if table.group == group)
+    assert playback.points_of(table.axes, cell) == [pytest.approx(point, rel=1e-12) for point in thirds]
 
     # Every corner of the bent cell holds its own value
     corners = [table.values[tuple(at + step for at, step in zip(cell, steps))]
@@ -186,25 +188,53 @@ def test_truth_bent_in_one_cell_misses_that_table_alone_at_the_centre(tmp_path, 
     assert len(found) == len(verdicts) == 12
     assert all(verdict.passed for name, verdict in found.items() if name != group)
 
-    # The table lies under the truth by the whole bend at the centre, the
-    # worst of its points; a third along the diagonal the bend is 4/9 of it
+    # A third along the diagonal the bend is 2/3 of its height on each axis,
+    # 4/9 of it on two axes and 8/27 on three, and the table lies under the
+    # truth by that much at both thirds
     missed = found[group]
+    share = (2 / 3) ** len(cell)
     assert not missed.passed and not missed.problem and missed.ratio > 1.0
-    assert missed.point == pytest.approx(centre, rel=1e-12)
-    assert missed.error == pytest.approx(-amplitude, abs=1e-5)
-    assert missed.interpolated == pytest.approx(missed.simulated - amplitude, abs=1e-5)
+    assert any(missed.point == pytest.approx(point, rel=1e-12) for point in thirds)
+    assert missed.error == pytest.approx(-share * amplitude, abs=1e-5)
+    assert missed.interpolated == pytest.approx(missed.simulated - share * amplitude, abs=1e-5)
     line = playback.line_of(corner, missed)
     assert line.startswith(f"miss  {NAND2}/{CORNER} A {group}: ")
-    assert line.endswith("at (" + ", ".join(f"{value:g}" for value in centre) + ")")
+    assert line.split(" at (")[1].split(")")[0] == ", ".join(f"{value:g}" for value in missed.point)
     assert built_nothing(tmp_path, "out.lib")
+
+
+def centre_bend(axes, cell, amplitude):
+    """A pyramid over the middle quarter of one grid cell: amplitude at its centre, zero at its thirds and outside."""
+    def value(point):
+        found = amplitude
+        for axis, at, x in zip(axes, cell, point):
+            share = (x - axis[at]) / (axis[at + 1] - axis[at])
+            found *= max(0.0, 1.0 - 4.0 * abs(2.0 * share - 1.0))
+        return found
+    return value
+
+
+@pytest.mark.parametrize("group, cell", [(entry[0], entry[1]) for entry in BENT], ids=[entry[0] for entry in BENT])
+def test_truth_bent_at_a_cell_centre_alone_passes(tmp_path, monkeypatch, group, cell):
+    # The refinement simulates every centre, so a centre is no gating point
+    path = written(tmp_path, [multilinear_result()])
+    _, tables = playback.read(path)
+    table = next(table for table in tables if table.group == group)
+    bent = centre_bend(table.axes, cell, 1.0)
+    centre = playback.along(table.axes, cell, 0.5)
+    assert bent(centre) == pytest.approx(1.0, rel=1e-6)
+    assert all(bent(point) == 0.0 for point in playback.points_of(table.axes, cell))
+    install(monkeypatch, *truths({group: bent}))
+    _, verdicts = playback.play(path, False, Fake(tmp_path))
+    assert len(verdicts) == 12 and all(verdict.passed for verdict in verdicts)
 
 
 # ------------------------------------------------------------------------------
 # An output that fails inside a propagated table
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("failing", [(0.11, 0.28, 0.00525), (0.7333333, 0.5, 0.006833333)],
-                         ids=["centre-of-the-first-cell", "two-thirds-of-the-last-cell"])
+@pytest.mark.parametrize("failing", [(0.08, 0.24, 0.003666667), (0.7333333, 0.5, 0.006833333)],
+                         ids=["a-third-of-the-first-cell", "two-thirds-of-the-last-cell"])
 def test_output_that_fails_inside_a_propagated_table_is_a_problem(tmp_path, monkeypatch, failing):
     path = written(tmp_path, [multilinear_result()])
     immunity, bump = truths()
@@ -239,56 +269,91 @@ def b_level(side):
     return dict(side.side.levels)["B"]
 
 
-@pytest.mark.parametrize("larger", [0, 1], ids=["larger-bump-first", "larger-bump-second"])
-@pytest.mark.parametrize("lower", [0, 1], ids=["lower-immunity-first", "lower-immunity-second"])
-def test_play_takes_the_least_immunity_and_the_largest_bump_over_side_states(tmp_path, monkeypatch, lower, larger):
-    # xnor2_1 pin A follows its input at B = 0 and at B = 1
-    for region in noise.REGIONS:
-        assert [b_level(side) for side in noise.sets_of(cells.cell(XNOR2), "A", (region,))] == [0, 1]
+def side_state_truths(higher, larger):
+    """(immunity, bump) of xnor2_1 pin A, each side state on its own truth.
 
-    # The least immunity lies 0.2 V under the other and the largest bump
-    # 50 mV over the other, each on the side state B = lower or B = larger;
-    # side state B = 1 has bumps 0.3 ns wider. Each difference is over three
-    # times its bound, so the other side state would miss
-
+    The state B = higher is 0.2 V more immune and the state B = larger has
+    bumps 50 mV higher than the other; the state B = 1 has bumps 0.3 ns
+    wider. Each difference is over three times its bound.
+    """
     def immunity(side, width, load):
-        return immunity_truth(side.region, width, load) + (0.0 if b_level(side) == lower else 0.2)
+        return immunity_truth(side.region, width, load) + (0.2 if b_level(side) == higher else 0.0)
 
     def bump(side, width, height, load):
         point = (width, height, load)
         return noise.Bump(False, height_truth(side.region, *point) + (0.05 if b_level(side) == larger else 0.0),
                           width_truth(side.region, *point) + 0.3 * b_level(side), 10, True)
 
-    # The tables hold the least immunity, the largest bump and that bump's width
+    return immunity, bump
+
+
+def side_state_library(tmp_path, higher, larger, swapped=False):
+    """xnor2_1 with pin A's tables of each side state from its own truth, or from the other's when swapped."""
     found = multilinear_result(XNOR2)
-    pin = found["pins"]["A"]
-    for region in noise.REGIONS:
-        table = pin["propagated"][region.name]
-        table["height"] = (np.array(table["height"]) + 0.05).tolist()
-        table["width"] = (np.array(table["width"]) + 0.3 * larger).tolist()
+    states = found["pins"]["A"]["states"]
+    assert [(state["side_state"], state["when"]) for state in states] == [("B=0", "!B"), ("B=1", "B")]
+    for level, state in enumerate(states):
+        for region in noise.REGIONS:
+            immunity = state["immunity"][region.name]
+            immunity["values"] = (np.array(immunity["values"]) + (0.2 if level == higher else 0.0)).tolist()
+            table = state["propagated"][region.name]
+            table["height"] = (np.array(table["height"]) + (0.05 if level == larger else 0.0)).tolist()
+            table["width"] = (np.array(table["width"]) + 0.3 * level).tolist()
+    if swapped:
+        first, second = states
+        for key in ("immunity", "propagated"):
+            first[key], second[key] = second[key], first[key]
     header = kit.header(kit.nearest_shipped(kit.corner(CORNER)).name)
-    path = liberty.write(tmp_path / "out.lib", kit.corner(CORNER), header, [result(cell=XNOR2)], "test run", [found])
+    return liberty.write(tmp_path / "out.lib", kit.corner(CORNER), header, [conditional_result()], "test run", [found])
+
+
+@pytest.mark.parametrize("larger", [0, 1], ids=["larger-bump-at-B0", "larger-bump-at-B1"])
+@pytest.mark.parametrize("higher", [0, 1], ids=["higher-immunity-at-B0", "higher-immunity-at-B1"])
+def test_play_holds_each_side_state_against_its_own_run(tmp_path, monkeypatch, higher, larger):
+    # xnor2_1 pin A follows its input at B = 0 and at B = 1
+    for region in noise.REGIONS:
+        assert [b_level(side) for side in noise.sets_of(cells.cell(XNOR2), "A", (region,))] == [0, 1]
+    path = side_state_library(tmp_path, higher, larger)
 
     # Every point judged, by table
     judged, judge = {}, playback.judge
 
     def recording(table, points):
-        judged[table.group] = list(points)
+        judged[table.key, table.group] = list(points)
         return judge(table, points)
 
     monkeypatch.setattr(playback, "judge", recording)
-    install(monkeypatch, immunity, bump)
+    install(monkeypatch, *side_state_truths(higher, larger))
     _, verdicts = playback.play(path, False, Fake(tmp_path))
-    assert len(verdicts) == 12
+    assert len(verdicts) == 24 and len(judged) == 24
     assert all(verdict.passed and verdict.ratio < 1e-3 for verdict in verdicts)
-    assert len(judged) == 12
-    for region in noise.REGIONS:
-        for point, simulated, _ in judged[region.immunity]:
-            assert simulated == pytest.approx(immunity_truth(region, *point), abs=1e-12)
-        for point, simulated, _ in judged[region.propagated("height")]:
-            assert simulated == pytest.approx(height_truth(region, *point) + 0.05, abs=1e-12)
-        for point, simulated, _ in judged[region.propagated("width")]:
-            assert simulated == pytest.approx(width_truth(region, *point) + 0.3 * larger, abs=1e-12)
+    for level, key in enumerate(("A[!B]", "A[B]")):
+        for region in noise.REGIONS:
+            for point, simulated, _ in judged[key, region.immunity]:
+                assert simulated == pytest.approx(immunity_truth(region, *point) + 0.2 * (level == higher), abs=1e-12)
+            for point, simulated, _ in judged[key, region.propagated("height")]:
+                assert simulated == pytest.approx(height_truth(region, *point) + 0.05 * (level == larger), abs=1e-12)
+
+            # A width point carries its own state's simulated and tabulated peak
+            for point, simulated, _, peaks in judged[key, region.propagated("width")]:
+                assert simulated == pytest.approx(width_truth(region, *point) + 0.3 * level, abs=1e-12)
+                peak = height_truth(region, *point) + 0.05 * (level == larger)
+                assert peaks[0] == pytest.approx(peak, abs=1e-12) and peaks[1] == pytest.approx(peak, abs=1e-5)
+
+
+@pytest.mark.parametrize("higher, larger", [(0, 1), (1, 0)])
+def test_tables_of_the_other_side_state_miss(tmp_path, monkeypatch, higher, larger):
+    # Each group holds the other state's tables, and every one misses
+    path = side_state_library(tmp_path, higher, larger, swapped=True)
+    install(monkeypatch, *side_state_truths(higher, larger))
+    _, verdicts = playback.play(path, False, Fake(tmp_path))
+    assert len(verdicts) == 24
+    assert not any(verdict.passed for verdict in verdicts)
+    for verdict in verdicts:
+        level = 1 if verdict.table.when == "B" else 0
+        offset = {"immunity": 0.2 * (1 - 2 * (level == higher)), "height": 0.05 * (1 - 2 * (level == larger)),
+                  "width": 0.3 * (1 - 2 * level)}[verdict.table.quantity]
+        assert verdict.error == pytest.approx(offset, abs=1e-5)
 
 
 # ------------------------------------------------------------------------------
@@ -305,6 +370,11 @@ def linear_bump(side, width, height, load):
     """A bump linear in width, input height and load, a little larger on each later side state."""
     return noise.Bump(False, 0.01 + 0.01 * side_rank(side) + 0.05 * width + 0.1 * height + 0.2 * load,
                       0.05 + 0.3 * width + 0.2 * height + 0.5 * load, 10, True)
+
+
+def linear_immunity(side, width, load):
+    """Immunity linear in width and load, 0.05 V higher a region and 0.02 V higher each later side state."""
+    return 0.8 + 0.05 * REGION_AT[side.region] + 0.02 * side_rank(side) - 0.4 * width + 0.5 * load
 
 
 def shipped_loads():
@@ -326,16 +396,13 @@ def searched_once(log):
 
 
 def test_linear_truth_converges_first_time_on_the_starting_axes(tmp_path, monkeypatch):
-    def immunity(side, width, load):
-        return 0.8 + 0.05 * REGION_AT[side.region] + 0.02 * side_rank(side) - 0.4 * width + 0.5 * load
-
-    found, engine, log = refined(tmp_path, monkeypatch, immunity)
+    found, engine, log = refined(tmp_path, monkeypatch, linear_immunity)
     assert (found.cell, found.corner, found.pin) == (O21AI, CORNER, "B1")
     assert found.widths == list(noise.WIDTHS)
     assert found.loads == shipped_loads() and found.loads[0] == 0.0005 and len(found.loads) == 7
     assert found.heights == {region.name: SHARES for region in noise.REGIONS}
     assert (found.iterations, found.converged) == (1, True)
-    assert found.worst < 1e-3 and found.widths_worst < 1e-3
+    assert found.worst < 1e-3 and found.held == ""
 
     # One immunity search of every side state at the grid and its midpoints
     assert [stage.split()[:3] for stage, _ in log] == [["refine", "1", "immunity"], ["refine", "1", "propagated"]]
@@ -346,19 +413,22 @@ def test_linear_truth_converges_first_time_on_the_starting_axes(tmp_path, monkey
     assert searched_once(log)
     assert "refine 1 o21ai_2 B1 immunity: worst 0.00 of the bound, splits widths [], loads []" in engine.echoed
 
-    # Bumps at the heights of each region's axis, from a tenth of vdd to 95 %
-    # of the lowest immunity over side states, widths and loads: 0.8 - 0.4 +
-    # 0.5 * 0.0005 V and 0.05 V more a region
-    for region in noise.REGIONS:
-        end = 0.95 * (0.40025 + 0.05 * REGION_AT[region])
-        heights = {key[1] for side, key in log[1][1] if side.region == region}
-        assert heights == {rounded(0.16 + share * (end - 0.16)) for share in [*SHARES, *refine.share_middles(SHARES)]}
+    # Bumps at the heights of each side state's and region's own axis, from
+    # a tenth of vdd to 95 % of its lowest immunity over widths and loads:
+    # 0.8 - 0.4 + 0.5 * 0.0005 V, 0.05 V more a region and 0.02 V more a state
+    for side in noise.sets_of(cells.cell(O21AI), "B1"):
+        lowest = linear_immunity(side, 1.0, 0.0005)
+        assert lowest == pytest.approx(0.40025 + 0.05 * REGION_AT[side.region] + 0.02 * side_rank(side), abs=1e-12)
+        start, end = noise.AXIS_START * 1.6, noise.AXIS_END * lowest
+        heights = {key[1] for chosen, key in log[1][1] if chosen == side}
+        assert heights == {rounded(start + share * (end - start)) for share in [*SHARES, *refine.share_middles(SHARES)]}
+    assert any(line.startswith("refine 1 o21ai_2 B1: worst 0.00 of the bound in ") for line in engine.echoed)
 
 
 def test_immunity_with_a_knee_adds_widths_in_the_knee_interval_alone(tmp_path, monkeypatch):
-    # The second side state is the least everywhere: flat beyond 0.3125 ns
-    # and rising 2 V/ns below it, up to 1.3 V. The other two are flat at
-    # 1.45 V or more, so that only the least side state shows the knee.
+    # The second side state alone has a knee: flat beyond 0.3125 ns and
+    # rising 2 V/ns below it, up to 1.3 V. The other two are flat at 1.45 V
+    # or more, so that only the second state's own tables show the knee.
     # On [0.2, 0.35] the midpoint 0.275 lies 37.5 mV under the mean of its
     # ends, against 5 % of 0.6751 V at the first load of region low, 1.11 of
     # the bound; on [0.275, 0.35] the midpoint 0.3125 lies 37.5 mV under it
@@ -390,6 +460,77 @@ def test_immunity_with_a_knee_adds_widths_in_the_knee_interval_alone(tmp_path, m
     assert searched_once(log)
 
 
+@pytest.mark.parametrize("kinked", [0, 2], ids=["first-state", "last-state"])
+def test_width_table_of_one_side_state_grows_the_widths(tmp_path, monkeypatch, kinked):
+    # One state's bumps in region low are 0.5 ns wide beyond 0.3125 ns and
+    # 2 ns/ns wider below it. On [0.2, 0.35] the midpoint 0.275 lies 37.5 ps
+    # under the mean of its ends, against 5 % of 575 ps, 1.30 of the bound;
+    # on [0.275, 0.35] the midpoint 0.3125 lies 37.5 ps under it again,
+    # against 5 % of 500 ps, 1.50 of the bound. Every other table is linear
+    def bump(side, width, height, load):
+        found = linear_bump(side, width, height, load)
+        if side.region.name == "low" and side_rank(side) == kinked:
+            return noise.Bump(False, found.height, 0.5 + 2.0 * max(0.0, 0.3125 - width), 10, True)
+        return found
+
+    found, engine, log = refined(tmp_path, monkeypatch, linear_immunity, bump)
+    assert (found.iterations, found.converged, found.held) == (3, True, "")
+    assert sorted(set(found.widths) - set(noise.WIDTHS)) == [0.275, 0.3125]
+    assert found.loads == shipped_loads()
+    assert found.heights == {region.name: SHARES for region in noise.REGIONS}
+    assert searched_once(log)
+
+    # The kinked state's own width table splits each interval
+    name = f"propagated_noise_width_low {noise.side_states(cells.cell(O21AI), 'B1')[kinked].text}"
+    splits = [line for line in engine.echoed if line.startswith("refine ") and " B1: worst " in line]
+    assert splits[:2] == [f"refine 1 o21ai_2 B1: worst 1.30 of the bound in {name}, splits widths [4], loads [], "
+                          f"shares ",
+                          f"refine 2 o21ai_2 B1: worst 1.50 of the bound in {name}, splits widths [5], loads [], "
+                          f"shares "]
+    assert splits[2].startswith("refine 3 o21ai_2 B1: worst 0.00 of the bound in ")
+
+
+@pytest.mark.parametrize("quantity, kinked", [("immunity", 0), ("width", 2)])
+def test_refinement_stopped_at_the_axis_limit_names_the_table_that_held_it(tmp_path, monkeypatch, quantity, kinked):
+    # Kinks at 0.3125 ns and 0.8 ns in one table of one state split two width
+    # intervals at once, past an axis limit of 9 points
+    def kinks(width):
+        return 2.0 * max(0.0, 0.3125 - width) + 2.0 * max(0.0, width - 0.8)
+
+    def immunity(side, width, load):
+        bent = quantity == "immunity" and side.region.name == "low" and side_rank(side) == kinked
+        return linear_immunity(side, width, load) + (kinks(width) if bent else 0.0)
+
+    def bump(side, width, height, load):
+        found = linear_bump(side, width, height, load)
+        if quantity == "width" and side.region.name == "low" and side_rank(side) == kinked:
+            return noise.Bump(False, found.height, 0.5 + kinks(width), 10, True)
+        return found
+
+    monkeypatch.setattr(refine, "MOST_INDEX", 9)
+    found, _, _ = refined(tmp_path, monkeypatch, immunity, bump)
+    side = noise.side_states(cells.cell(O21AI), "B1")[kinked].text
+    group = "noise_immunity_low" if quantity == "immunity" else "propagated_noise_width_low"
+    assert (found.iterations, found.converged, found.held) == (1, False, f"{group} {side}")
+    assert found.widths == list(noise.WIDTHS) and found.worst > 1.0
+
+
+def test_resume_starts_from_the_committed_lists(tmp_path, monkeypatch):
+    committed = noise.Grid((0.02, 0.2, 1.0), (0.0005, 0.01, 0.1),
+                           {region.name: (0.0, 0.5, 1.0) for region in noise.REGIONS})
+    monkeypatch.setattr(noise, "grids", lambda path=None: {(O21AI, CORNER, "B1"): committed})
+    log = install(monkeypatch, linear_immunity, linear_bump)
+    found = refine.refine_noise(kit.corner(CORNER), cells.cell(O21AI), "B1", Fake(tmp_path), resume=True)
+    assert (found.widths, found.loads) == ([0.02, 0.2, 1.0], [0.0005, 0.01, 0.1])
+    assert found.heights == {region.name: [0.0, 0.5, 1.0] for region in noise.REGIONS}
+    assert (found.iterations, found.converged) == (1, True)
+    assert {width for _, width, _ in log[0][1]} == {0.02, 0.11, 0.2, 0.6, 1.0}
+
+    # Without resume the committed lists are not read
+    found = refine.refine_noise(kit.corner(CORNER), cells.cell(O21AI), "B1", Fake(tmp_path))
+    assert found.widths == list(noise.WIDTHS)
+
+
 @pytest.mark.parametrize("region_name", ["low", "above_high"])
 def test_output_that_fails_below_the_immunity_raises_and_returns_nothing(tmp_path, monkeypatch, region_name):
     def immunity(side, width, load):
@@ -401,6 +542,6 @@ def test_output_that_fails_below_the_immunity_raises_and_returns_nothing(tmp_pat
         return linear_bump(side, width, height, load)
 
     found = "not set"
-    with pytest.raises(NoiseError, match=f"o21ai_2 B1 {region_name} fails at .* below its immunity"):
+    with pytest.raises(NoiseError, match=f"o21ai_2 B1 A11_A20 {region_name} fails at .* below its immunity"):
         found, _, _ = refined(tmp_path, monkeypatch, immunity, failing_bump)
     assert found == "not set"

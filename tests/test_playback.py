@@ -39,6 +39,15 @@ BAD_GROUPS = {
     "propagated_wrong_rows.lib":     "has 5 value rows, 6 expected",
 }
 
+# Each bad timing group of B1 and what the reader says of it; the line is
+# that of the group's timing () or of its first noise group
+BAD_TIMING = {
+    "timing_when_unknown.lib":     ("noise", "when '!A1&!A2' names none of its side states (!A1&A2, A1&!A2, A1&A2)"),
+    "timing_when_twice.lib":       ("timing", "a timing group with noise has 2 when attributes"),
+    "timing_without_when.lib":     ("noise", "pin B1 has 3 side states, so each group needs a when"),
+    "timing_same_state_twice.lib": (None, "a noise group is given twice for one timing group"),
+}
+
 
 def group_lines(lines, name):
     """First and last line index of the group that opens with name in the good file."""
@@ -56,6 +65,28 @@ def spliced(tmp_path, snippet):
     path = tmp_path / snippet
     path.write_text("\n".join(lines[:start] + [indent + line for line in text] + lines[end + 1:]) + "\n")
     return path
+
+
+def timing_spliced(tmp_path, snippet):
+    """The good file with the timing group of the snippet's related pin replaced by the snippet's groups."""
+    lines = GOOD.read_text().splitlines()
+    text = (CASES / snippet).read_text().splitlines()
+    related = text[1].strip()
+    assert related.startswith("related_pin : ")
+    start = next(at for at, line in enumerate(lines) if line.strip() == related) - 1
+    indent = lines[start][:len(lines[start]) - len(lines[start].lstrip())]
+    assert lines[start] == indent + "timing () {"
+    end = next(at for at in range(start + 1, len(lines)) if lines[at] == indent + "}")
+    shifted = [indent + line if not line.startswith("\"") else line for line in text]
+    path = tmp_path / snippet
+    path.write_text("\n".join(lines[:start] + shifted + lines[end + 1:]) + "\n")
+    return path
+
+
+def line_of(path, start, text):
+    """The number of the first line from start on that begins with text."""
+    lines = path.read_text().splitlines()
+    return next(at + 1 for at in range(start, len(lines)) if lines[at].strip().startswith(text))
 
 
 def edited(tmp_path, old, new, count=1):
@@ -85,7 +116,8 @@ def test_good_file_reads():
     assert corner == kit.corner("ss_125C_1v60") and corner.vdd == VDD
     assert [table.group for table in tables] == ["noise_immunity_low", "propagated_noise_height_low",
                                                  "propagated_noise_width_low"]
-    assert all((table.cell, table.pin) == (O21AI, "B1") for table in tables)
+    assert all((table.cell, table.pin, table.when) == (O21AI, "B1", "A1&!A2") for table in tables)
+    assert all(table.key == "B1[A1&!A2]" and table.side.text == "A1=1 A2=0" for table in tables)
     immunity, height, width = tables
 
     # Two dimensions: widths in ns by loads in pF, values in V
@@ -113,7 +145,7 @@ def test_units_scale_to_volts_nanoseconds_and_picofarads():
     corner, scaled = playback.read(SCALED)
     assert corner.name == "ss_125C_1v60"
     for expected, found in zip(good, scaled, strict=True):
-        assert found.group == expected.group
+        assert (found.group, found.key) == (expected.group, expected.key)
         for axis, other in zip(found.axes, expected.axes, strict=True):
             assert axis == pytest.approx(other, rel=1e-12)
         assert found.values == pytest.approx(expected.values, rel=1e-12)
@@ -141,7 +173,7 @@ def test_read_group_scales_each_quantity_by_its_own_unit():
 
 def test_every_bad_case_is_listed():
     names = {path.name for path in CASES.glob("*.lib") if not path.name.startswith("good")}
-    assert names == set(BAD_GROUPS)
+    assert names == set(BAD_GROUPS) | set(BAD_TIMING)
 
 
 @pytest.mark.parametrize("name", sorted(BAD_GROUPS))
@@ -168,6 +200,49 @@ def test_good_group_spliced_in_reads_as_the_good_file(tmp_path, name):
     assert [(table.group, table.axes, table.values.tolist(), table.line) for table in tables] == \
         [(table.group, table.axes, table.values.tolist(), table.line) for table in expected]
     assert any(table.axes == axes and table.values.tolist() == values.tolist() for table in expected)
+
+
+# ------------------------------------------------------------------------------
+# Timing groups of side states
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", sorted(BAD_TIMING))
+def test_bad_timing_group_raises_at_its_line(tmp_path, name):
+    where, message = BAD_TIMING[name]
+    path = timing_spliced(tmp_path, name)
+    start = line_of(path, 0, "related_pin : \"B1\"") - 2
+    line = {"timing": start + 1, "noise": line_of(path, start, "noise_immunity_low ("), None: None}[where]
+    with pytest.raises(PlaybackError, match=re.escape(message)) as raised:
+        playback.read(path)
+    if line is not None:
+        assert f"line {line}:" in str(raised.value)
+
+
+def test_two_side_states_of_one_pin_read_as_tables_of_their_own(tmp_path):
+    _, tables = playback.read(timing_spliced(tmp_path, "good_timing_two_states.lib"))
+    _, good = playback.read(GOOD)
+    assert [(table.key, table.group) for table in tables] == \
+        [(key, table.group) for key in ("B1[A1&!A2]", "B1[A1&A2]") for table in good]
+    assert [table.side.text for table in tables] == ["A1=1 A2=0"] * 3 + ["A1=1 A2=1"] * 3
+
+    # The second state's values lie 0.1 above the first's
+    for first, second in zip(tables[:3], tables[3:]):
+        assert first.axes == second.axes
+        assert second.values == pytest.approx(first.values + 0.1, abs=1e-12)
+    assert [table.values.tolist() for table in tables[:3]] == [table.values.tolist() for table in good]
+
+
+def test_pin_of_one_side_state_reads_without_when(tmp_path):
+    _, tables = playback.read(timing_spliced(tmp_path, "good_timing_one_state.lib"))
+    assert [(table.pin, table.when, table.key) for table in tables] == \
+        [("A1", "", "A1")] * 3 + [("B1", "A1&!A2", "B1[A1&!A2]")] * 3
+    assert tables[0].side.text == "A2=0 B1=1"
+
+
+def test_table_whose_cell_is_unknown_has_no_side_state():
+    table = playback.Table(cells.PREFIX + "nokit_1", "A", "", "noise_immunity_low", (), np.zeros(0), 7)
+    with pytest.raises(PlaybackError, match="line 7: "):
+        table.side
 
 
 def test_unknown_noise_group_raises(tmp_path):
@@ -206,7 +281,7 @@ def test_region_and_quantity_of_every_group_name():
     for region in noise.REGIONS:
         for group, quantity in ((region.immunity, "immunity"), (region.propagated("height"), "height"),
                                 (region.propagated("width"), "width")):
-            table = playback.Table(O21AI, "B1", group, (), np.zeros(0), 1)
+            table = playback.Table(O21AI, "B1", "A1&!A2", group, (), np.zeros(0), 1)
             assert (table.region, table.quantity) == (region, quantity)
 
 
@@ -314,7 +389,7 @@ def test_garbled_table_raises(axes, values, point):
 # ------------------------------------------------------------------------------
 
 def table(group, values=np.zeros((2, 3, 2)), axes=((0.02, 0.1), (0.16, 0.4, 0.65), (0.001, 0.01))):
-    return playback.Table(O21AI, "B1", group, axes, np.asarray(values, float), 1)
+    return playback.Table(O21AI, "B1", "A1&!A2", group, axes, np.asarray(values, float), 1)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -355,6 +430,61 @@ def test_judge_refuses_missing_or_garbled_points(judged):
         playback.judge(table("propagated_noise_height_low"), judged)
 
 
+# Peaks in V at the worst point of a width table, against twice the floor
+ONSET = 2 * noise.FLOOR
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_judge_of_widths_keeps_the_peaks_of_its_worst_point(order):
+    judged = [((0.05, 0.3, 0.004), 0.5, 0.52, (0.3, 0.31)), ((0.3, 0.6, 0.05), 0.03, 0.0325, (0.0015, 0.0025))][::order]
+    verdict = playback.judge(table("propagated_noise_width_low"), judged)
+    assert verdict.point == (0.3, 0.6, 0.05) and verdict.peaks == (0.0015, 0.0025)
+
+
+@pytest.mark.parametrize("peaks, onset", [
+    ((0.999 * ONSET, 1.0), True),
+    ((1.0, 0.999 * ONSET), True),
+    ((1.001 * ONSET, 1.0), False),
+    ((1.0, 1.001 * ONSET), False),
+    ((0.0, 0.0), True),
+], ids=["simulated-below", "tabulated-below", "simulated-above", "tabulated-above", "no-bump"])
+def test_onset_is_either_peak_below_twice_the_floor(peaks, onset):
+    verdict = playback.judge(table("propagated_noise_width_low"), [((0.3, 0.6, 0.05), 0.03, 0.0325, peaks)])
+    assert verdict.onset is onset and not verdict.passed
+    assert playback.onset_of(verdict) == ("yes" if onset else "no")
+
+
+def test_height_and_immunity_verdicts_carry_no_peaks():
+    verdict = playback.judge(table("propagated_noise_height_low"), [((0.3, 0.6, 0.05), 0.1, 0.2)])
+    assert verdict.peaks == () and not verdict.onset and playback.onset_of(verdict) == ""
+
+
+def test_line_of_a_width_miss_says_whether_it_lies_at_the_onset():
+    corner = kit.corner("ss_125C_1v60")
+    peaks = (0.5 * ONSET, 0.8 * ONSET)
+    at = playback.judge(table("propagated_noise_width_low"), [((0.3, 0.6, 0.05), 0.03, 0.0325, peaks)])
+    assert playback.line_of(corner, at).startswith(f"miss  {O21AI}/ss_125C_1v60 B1[A1&!A2] propagated_noise_width_low: ")
+    assert playback.line_of(corner, at).endswith(f", at the onset (peak {1000 * peaks[0]:.3f} mV simulated, "
+                                                 f"{1000 * peaks[1]:.3f} mV tabulated)")
+    above = playback.judge(table("propagated_noise_width_low"), [((0.3, 0.6, 0.05), 0.03, 0.0325, (1.0, 1.1))])
+    assert playback.line_of(corner, above).endswith(", not at the onset (peak 1000.000 mV simulated, "
+                                                     "1100.000 mV tabulated)")
+    passed = playback.judge(table("propagated_noise_width_low"), [((0.3, 0.6, 0.05), 0.03, 0.031, (1.0, 1.1))])
+    assert passed.passed and "onset" not in playback.line_of(corner, passed)
+
+
+def test_report_names_each_table_by_its_pin_key_with_its_onset():
+    corner = kit.corner("ss_125C_1v60")
+    missed = playback.judge(table("propagated_noise_width_low"), [((0.3, 0.6, 0.05), 0.03, 0.0325, (1.0, 1.1))])
+    passed = playback.judge(table("propagated_noise_height_low"), [((0.3, 0.6, 0.05), 0.1, 0.101)])
+    text = playback.report([("x.lib", corner, [missed, passed])], "test run", "robustmargin noise")
+    assert "| corner | cell | pin | table | points | worst error | unit | share of bound | passed | at the onset |" in text
+    assert "| ss_125C_1v60 | o21ai_2 | B1[A1&!A2] | propagated_noise_width_low | 1 | +2.50 | ps | 1.25 | no | no |" in text
+    assert "| ss_125C_1v60 | o21ai_2 | B1[A1&!A2] | propagated_noise_height_low | 1 | +1.00 | mV | 0.07 | yes |  |" in text
+    assert f"twice the floor of {1000 * noise.FLOOR:g} mV" in text
+    assert "centre" not in text.split("## 1")[0].replace("The cell centres are the refinement's own points", "")
+
+
 # ------------------------------------------------------------------------------
 # Points played back
 # ------------------------------------------------------------------------------
@@ -385,13 +515,19 @@ def test_full_check_takes_every_cell():
     assert len(chosen) == 4 * 3 * 5 == len(set(chosen))
 
 
-def test_points_of_a_cell_are_its_centre_and_thirds_of_its_diagonal():
+def test_points_of_a_cell_are_the_thirds_of_its_diagonal_and_not_its_centre():
+    # The refinement simulates every centre, so the centre is no gating point
     axes = ((0.02, 0.1, 0.5), (0.16, 0.4, 0.65), (0.001, 0.01))
     assert playback.along(axes, (1, 0, 0), 0.5) == pytest.approx((0.3, 0.28, 0.0055), rel=1e-12)
     # Rounded to seven digits as the Liberty prints them
-    assert playback.points_of(axes, (1, 0, 0)) == [pytest.approx((0.3, 0.28, 0.0055), rel=1e-12),
-                                                   pytest.approx((0.2333333, 0.24, 0.004), rel=1e-12),
+    assert playback.points_of(axes, (1, 0, 0)) == [pytest.approx((0.2333333, 0.24, 0.004), rel=1e-12),
                                                    pytest.approx((0.3666667, 0.32, 0.007), rel=1e-12)]
+
+
+def test_points_of_the_last_cell_lie_in_the_last_interval_of_every_axis():
+    axes = ((0.02, 0.1, 0.5), (0.16, 0.4, 0.65), (0.001, 0.01))
+    for point in playback.points_of(axes, (1, 1, 0)):
+        assert all(axis[-2] < value < axis[-1] for axis, value in zip(axes, point))
 
 
 # ------------------------------------------------------------------------------
@@ -405,16 +541,16 @@ def test_sane_tables_are_plausible():
 
 def test_heights_written_in_mv_under_a_volt_header_are_flagged():
     _, (immunity, height, width) = playback.read(GOOD)
-    shifted = playback.Table(O21AI, "B1", immunity.group, immunity.axes, immunity.values * 1000, 1)
+    shifted = playback.Table(O21AI, "B1", "A1&!A2", immunity.group, immunity.axes, immunity.values * 1000, 1)
     assert "outside" in playback.plausible(shifted, VDD)
     axes = (height.axes[0], tuple(1000 * value for value in height.axes[1]), height.axes[2])
-    assert playback.plausible(playback.Table(O21AI, "B1", height.group, axes, height.values * 1000, 1), VDD)
-    assert playback.plausible(playback.Table(O21AI, "B1", width.group, axes, width.values, 1), VDD)
+    assert playback.plausible(playback.Table(O21AI, "B1", "A1&!A2", height.group, axes, height.values * 1000, 1), VDD)
+    assert playback.plausible(playback.Table(O21AI, "B1", "A1&!A2", width.group, axes, width.values, 1), VDD)
 
 
 def test_long_widths_are_not_heights():
     _, (_, _, width) = playback.read(GOOD)
-    longer = playback.Table(O21AI, "B1", width.group, width.axes, width.values * 1000, 1)
+    longer = playback.Table(O21AI, "B1", "A1&!A2", width.group, width.axes, width.values * 1000, 1)
     assert playback.plausible(longer, VDD) == ""
 
 

@@ -209,19 +209,23 @@ def test_written_noise_lists_read_back(tmp_path):
     path = tmp_path / "noise_grids.toml"
     heights = {region.name: [0.0, 0.5, 0.75, 1.0] if not region.beyond else [0.0, 1.0] for region in noise.REGIONS}
     found = refine.NoiseRefinement("sky130_fd_sc_hd__o21ai_2", "ss_125C_1v60", "B1", [0.02, 0.04, 1.0],
-                                   [0.0005, 0.01], heights, 0.45, 3, True, 7.5)
+                                   [0.0005, 0.01], heights, 0.45, 3, True)
     refine.write_noise([found], "test run", path)
     grid = noise.grids(path)["sky130_fd_sc_hd__o21ai_2", "ss_125C_1v60", "B1"]
     assert grid.widths == (0.02, 0.04, 1.0) and grid.loads == (0.0005, 0.01)
     assert grid.heights == {name: tuple(values) for name, values in heights.items()}
     text = path.read_text()
     assert "Last written by run test run." in text
-    assert ("# run test run: 3 widths by 2 loads, worst midpoint error 0.45 of the bound after 3 iterations; "
-            "bump widths 7.50, which grow no axis") in text
+    assert "# run test run: 3 widths by 2 loads, worst midpoint error 0.45 of the bound after 3 iterations\n" in text
+    assert "grow no axis" not in text
 
     # A second pin merges, and the first keeps its note
     other = refine.NoiseRefinement("sky130_fd_sc_hd__o21ai_2", "ss_125C_1v60", "A2", [0.02, 1.0],
-                                   [0.0005, 0.01], heights, 0.3, 2, False, 1.0)
+                                   [0.0005, 0.01], heights, 1.3, 2, False, "propagated_noise_width_low A1=0 B1=1")
     refine.write_noise([other], "second run", path)
     assert len(noise.grids(path)) == 2
-    assert "0.45 of the bound after 3 iterations" in path.read_text() and ", not converged" in path.read_text()
+    text = path.read_text()
+    assert "0.45 of the bound after 3 iterations\n" in text
+    assert (f"# run second run: 2 widths by 2 loads, worst midpoint error 1.30 of the bound after 2 iterations, "
+            f"not converged, stopped at the axis limit of {refine.MOST_INDEX} points by propagated_noise_width_low "
+            f"A1=0 B1=1\n") in text

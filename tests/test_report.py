@@ -12,7 +12,7 @@ from robustmargin.report import ReportError
 def result(error, kept=True):
     miss = {"error": error, "allowed": 0.002, "simulated": 0.020, "table": 0.020 + error, "slew": 0.5, "load": 0.01}
     other = miss | {"error": 0.0001}
-    arc = {"related": "A", "output": "Y", "sense": "negative_unate", "kept": kept,
+    arc = {"related": "A", "output": "Y", "sense": "negative_unate", "when": "", "side_state": "none", "kept": kept,
            "unseen": {"cell_rise": other, "cell_fall": miss}}
     return {"cell": cells.PREFIX + "inv_1", "corner": "ss_125C_1v60", "run": "run X", "unseen_check": "full",
             "slews": [0.01, 0.1], "loads": [0.001, 0.01, 0.1], "capacitance": {"A": {"rise": 0.00201, "fall": 0.00199}},
@@ -53,3 +53,18 @@ def test_arcs_of_a_non_unate_pin_are_named_by_sense():
     text = report.render([found], "command")
     assert "| ss_125C_1v60 | inv_1 | A-Y negative | 2 x 3 |" in text
     assert "| ss_125C_1v60 | inv_1 | A-Y positive | 2 x 3 |" in text
+
+
+def test_groups_of_a_pin_with_several_side_states_are_named_by_their_when():
+    # o21ai_2 B1 has three side states of one sense, each a timing group of its own
+    found = result(0.0015)
+    found["cell"] = cells.PREFIX + "o21ai_2"
+    found["arcs"] = [dict(found["arcs"][0], related="B1", when=when, side_state=side)
+                     for when, side in (("!A1&A2", "A1=0 A2=1"), ("A1&!A2", "A1=1 A2=0"), ("A1&A2", "A1=1 A2=1"))]
+    rows = [line for line in report.render([found], "command").splitlines()
+            if line.startswith("| ss_125C_1v60 | o21ai_2 |") and "x" in line.split("|")[4]]
+    assert len(rows) == 3
+    names = [row.split("|")[3].strip() for row in rows]
+    assert len(set(names)) == 3
+    for name, when in zip(names, ("!A1&A2", "A1&!A2", "A1&A2")):
+        assert when in name

@@ -1,6 +1,6 @@
 # ==============================================================================
 # test_timing_tables.py
-# Tests of table interpolation, worst side state and point plans
+# Tests of table interpolation, side-state tables and point plans
 # ==============================================================================
 
 import math
@@ -61,30 +61,6 @@ def test_one_axis_off_grid():
 def test_garbled_tables_raise(slews, loads, values):
     with pytest.raises(TimingError):
         timing.interpolate(slews, loads, values, 0.05, 0.005)
-
-
-# ------------------------------------------------------------------------------
-# Slowest side state
-# ------------------------------------------------------------------------------
-
-def test_worst_in_both_orders():
-    assert timing.worst([0.10, 0.12]) == (0.12, 1)
-    assert timing.worst([0.12, 0.10]) == (0.12, 0)
-
-
-def test_worst_of_negative_delays():
-    assert timing.worst([-0.05, -0.09]) == (-0.05, 0)
-    assert timing.worst([-0.09, -0.05]) == (-0.05, 1)
-
-
-def test_worst_tie_keeps_the_first():
-    assert timing.worst([0.2, 0.2, 0.1]) == (0.2, 0)
-
-
-@pytest.mark.parametrize("values", [[], [0.1, math.nan], [math.inf]])
-def test_worst_refuses_missing_or_garbled_values(values):
-    with pytest.raises(TimingError):
-        timing.worst(values)
 
 
 # ------------------------------------------------------------------------------
@@ -150,39 +126,87 @@ def test_unseen_points_hold_each_centre_and_two_points_off_it():
 
 
 # ------------------------------------------------------------------------------
-# Tables of an arc
+# Tables of a timing group
 # ------------------------------------------------------------------------------
 
-def test_table_holds_the_slowest_side_state_at_each_entry():
-    from robustmargin import arcs
-    arc = arcs.by_name("o21ai_2")[-1]
-    assert len(arc.side_states) == 3
-    slews, loads = [0.01, 0.1], [0.001, 0.01]
+def edges(delay_ns, slew_ns):
+    return timing.Edges({"rise": delay_ns * 1e-9, "fall": delay_ns * 0.5e-9},
+                        {"rise": slew_ns * 1e-9, "fall": slew_ns * 0.5e-9}, {}, True)
 
-    def edges(delay_ns, slew_ns):
-        return timing.Edges({"rise": delay_ns * 1e-9, "fall": delay_ns * 0.5e-9},
-                            {"rise": slew_ns * 1e-9, "fall": slew_ns * 0.5e-9}, {}, True)
 
-    # The slowest side state differs from entry to entry, and the largest slew
-    # comes from another side state than the slowest delay at one entry
-    delays = {0: [1.0, 2.0, 3.0, 4.0], 1: [1.5, 1.0, 3.5, 2.0], 2: [0.5, 2.5, 1.0, 4.5]}
-    slew_values = {0: [9.0, 1.0, 1.0, 1.0], 1: [1.0, 1.0, 1.0, 1.0], 2: [1.0, 1.0, 1.0, 1.0]}
+# Delays and slews in ns of o21ai_2 B1's three side states at the four points
+# of a 2 by 2 grid. The slowest state changes from entry to entry, and state
+# 0 has the largest slew at the first entry alone
+GROUP_SLEWS, GROUP_LOADS = [0.01, 0.1], [0.001, 0.01]
+DELAYS      = {0: [1.0, 2.0, 3.0, 4.0], 1: [1.5, 1.0, 3.5, 2.0], 2: [0.5, 2.5, 1.0, 4.5]}
+SLEW_VALUES = {0: [9.0, 1.0, 1.0, 1.0], 1: [1.0, 1.0, 1.0, 1.0], 2: [1.0, 1.0, 1.0, 1.0]}
+
+
+def three_state_points(order):
+    """The groups of o21ai_2 B1 in the given order, and every point of every side state."""
+    from robustmargin import arcs, cells
+    groups = [group for group in arcs.groups(cells.cell("o21ai_2")) if group.arc.related == "B1"]
+    assert len(groups) == 3 and all(group.conditional for group in groups)
     found = {}
-    for at, side in enumerate(arc.side_states):
-        for k, (slew, load) in enumerate((a, b) for a in slews for b in loads):
-            found[timing.Set(arc, side), (slew, load)] = edges(delays[at][k], slew_values[at][k])
-    tables, states = timing.tables_of(arc, slews, loads, found, 1e-9)
-    assert tables["cell_rise"] == [[1.5, 2.5], [3.5, 4.5]]
-    assert states["cell_rise"] == [[1, 2], [1, 2]]
-    assert tables["cell_fall"] == [[0.75, 1.25], [1.75, 2.25]]
-    assert tables["rise_transition"][0][0] == 9.0 and states["rise_transition"][0][0] == 0
+    for at, group in enumerate(groups):
+        chosen = timing.Set(group.arc, group.side)
+        for k, (slew, load) in enumerate((a, b) for a in GROUP_SLEWS for b in GROUP_LOADS):
+            found[chosen, (slew, load)] = edges(DELAYS[at][k], SLEW_VALUES[at][k])
+    return [(at, group) for at, group in enumerate(groups)][::order], found
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["states in order", "states reversed"])
+def test_each_group_holds_its_own_side_states_tables(order):
+    ordered, found = three_state_points(order)
+    for at, group in ordered:
+        tables = timing.tables_of(timing.Set(group.arc, group.side), GROUP_SLEWS, GROUP_LOADS, found, 1e-9)
+        assert set(tables) == set(timing.TABLES)
+        assert tables["cell_rise"] == [DELAYS[at][:2], DELAYS[at][2:]]
+        assert tables["cell_fall"] == [[0.5 * value for value in DELAYS[at][:2]], [0.5 * value for value in DELAYS[at][2:]]]
+        assert tables["rise_transition"] == [SLEW_VALUES[at][:2], SLEW_VALUES[at][2:]]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["states in order", "states reversed"])
+def test_each_group_is_judged_against_its_own_side_state(order):
+    # Every state is simulated afresh at a quarter along each axis, 0.0325 ns
+    # and 0.00325 pF, on its own bilinear surface, so each group passes with
+    # no error
+    ordered, found = three_state_points(order)
+    point = (0.0325, 0.00325)
+    for at, group in ordered:
+        chosen = timing.Set(group.arc, group.side)
+        tables = timing.tables_of(chosen, GROUP_SLEWS, GROUP_LOADS, found, 1e-9)
+        fresh = {(chosen, point): edges(timing.interpolate(GROUP_SLEWS, GROUP_LOADS, tables["cell_rise"], *point),
+                                        timing.interpolate(GROUP_SLEWS, GROUP_LOADS, tables["rise_transition"], *point))}
+        verdicts = timing.judge_group(chosen, GROUP_SLEWS, GROUP_LOADS, tables, fresh, [(*point, 0, 0)], 1e-9)
+        assert set(verdicts) == set(timing.TABLES)
+        assert all(miss.passed and miss.error == pytest.approx(0.0, abs=1e-12) for miss in verdicts.values())
+        assert verdicts["cell_rise"].simulated == pytest.approx(
+            0.5625 * DELAYS[at][0] + 0.1875 * (DELAYS[at][1] + DELAYS[at][2]) + 0.0625 * DELAYS[at][3])
+
+
+def test_group_judged_against_another_side_state_misses():
+    # The first state's cell_rise at a quarter along each axis is
+    # 0.5625 * 1 + 0.1875 * (2 + 3) + 0.0625 * 4 = 1.75 ns, the third state's
+    # 0.5625 * 0.5 + 0.1875 * (2.5 + 1) + 0.0625 * 4.5 = 1.21875 ns
+    ordered, found = three_state_points(1)
+    (_, first), (_, third) = ordered[0], ordered[2]
+    point = (0.0325, 0.00325)
+    chosen = timing.Set(first.arc, first.side)
+    tables = timing.tables_of(chosen, GROUP_SLEWS, GROUP_LOADS, found, 1e-9)
+    other = timing.tables_of(timing.Set(third.arc, third.side), GROUP_SLEWS, GROUP_LOADS, found, 1e-9)
+    fresh = {(chosen, point): edges(timing.interpolate(GROUP_SLEWS, GROUP_LOADS, other["cell_rise"], *point),
+                                    timing.interpolate(GROUP_SLEWS, GROUP_LOADS, other["rise_transition"], *point))}
+    verdict = timing.judge_group(chosen, GROUP_SLEWS, GROUP_LOADS, tables, fresh, [(*point, 0, 0)], 1e-9)["cell_rise"]
+    assert (verdict.table, verdict.simulated) == (pytest.approx(1.75), pytest.approx(1.21875))
+    assert verdict.error == pytest.approx(0.53125) and not verdict.passed
 
 
 def test_table_with_a_missing_point_raises():
     from robustmargin import arcs
     arc = arcs.by_name("inv_1")[0]
     with pytest.raises(KeyError):
-        timing.tables_of(arc, [0.01, 0.1], [0.001, 0.01], {}, 1e-9)
+        timing.tables_of(timing.Set(arc, arc.side_states[0]), [0.01, 0.1], [0.001, 0.01], {}, 1e-9)
 
 
 # ------------------------------------------------------------------------------

@@ -1,7 +1,8 @@
 /*
  * Test case of tests/test_playback.py: the header of build/lib/sky130_fd_sc_hd__ss_125C_1v60.lib,
  * trimmed to one delay template and three driver waveform rows, and one minimal cell whose
- * timing group of B1 holds three noise groups. Heights in V, widths in ns, loads in pF.
+ * timing group of B1 under the side state A1=1 A2=0 (when A1&!A2) holds three noise groups.
+ * Heights in V, widths in ns, loads in pF.
  */
 library ("sky130_fd_sc_hd__ss_125C_1v60") {
     technology("cmos");
@@ -96,6 +97,7 @@ library ("sky130_fd_sc_hd__ss_125C_1v60") {
             }
             timing () {
                 related_pin : "B1";
+                when : "A1&!A2";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 noise_immunity_low ("noise_3_2") {
