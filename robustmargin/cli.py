@@ -336,6 +336,13 @@ def playback_command(arguments):
         errors += library_mismatch([verdict.table for verdict in verdicts], written_tables, listed, corner.name)
         found.append((str(library_path(corner.name)), played_corner, verdicts))
     print("\n".join(playback.summary(found)), flush=True)
+
+    # Rows of the tables that missed, in the form of signoff/pending
+    rows = [playback.pending_row(corner, verdict, run, not arguments.ci) for _, corner, verdicts in found
+            for verdict in verdicts if not verdict.passed]
+    listing = cells.BUILD / "reports" / "noise_rows.txt"
+    listing.parent.mkdir(parents=True, exist_ok=True)
+    listing.write_text("".join(row + "\n" for row in rows))
     if arguments.report:
         target = cells.ROOT / arguments.report
         target.parent.mkdir(parents=True, exist_ok=True)
@@ -422,6 +429,25 @@ def refine_noise_command(arguments):
                       f"worst midpoint {entry.worst:.2f} of the bound, {state}", flush=True)
                 refine.write_noise(found, run)
     print(f"wrote {noise.GRIDS.relative_to(cells.ROOT)}")
+    return 0
+
+
+def floor_command(arguments):
+    from robustmargin import floor
+    corner_names = [kit.corner(name).name for name in arguments.corner] or [corner.name for corner in kit.NEW_CORNERS]
+    run = run_name()
+    work = runner.Runner(jobs=arguments.jobs)
+    found = {name: floor.study(kit.corner(name), work, run) for name in corner_names}
+    measured = floor.report(found, run)
+    for name, records in found.items():
+        print(f"{name}: floor {1000 * floor.floor_of(records):g} mV")
+    print(f"floor {1000 * measured:g} mV over {', '.join(corner_names)}; wrote {floor.REPORT.relative_to(cells.ROOT)}")
+
+    # The committed floor must be the measured one
+    if abs(measured - noise.FLOOR) > 1e-9:
+        print(f"error: noise.FLOOR is {1000 * noise.FLOOR:g} mV, the study measured {1000 * measured:g} mV",
+              file=sys.stderr)
+        return 1
     return 0
 
 
@@ -516,6 +542,10 @@ def main(argv=None):
     chains = commands.add_parser("paths", help="time short chains with OpenSTA and with ngspice")
     chains.add_argument("liberty", nargs="*", help="Liberty files (default all in build/lib)")
 
+    least = commands.add_parser("floor", help="measure the resolution floor of the output bump (outside CI)")
+    least.add_argument("--corner", action="append", default=[], help="a new corner (repeat; default both)")
+    least.add_argument("--jobs", type=int, default=None, help="ngspice workers (default the number of cores)")
+
     summary = commands.add_parser("report", help="write a short timing report from the written tables")
     summary.add_argument("--corner", action="append", default=[], help="a corner (repeat; default the CI corners)")
     summary.add_argument("--command-line", required=True, help="the characterise command that made the tables")
@@ -536,7 +566,8 @@ def main(argv=None):
     try:
         return {"corners": corners_command, "characterise": characterise_command, "noise": noise_command,
                 "write": write_command, "playback": playback_command,
-                "refine": refine_command, "map": map_command, "paths": paths_command, "report": report_command,
+                "refine": refine_command, "floor": floor_command, "map": map_command, "paths": paths_command,
+                "report": report_command,
                 "bench": bench_command}[arguments.command](arguments)
     except (cells.CellError, kit.KitError, runner.RunError, timing.TimingError, noise.NoiseError, liberty.LibertyError, PendingError,
             ValueError) as error:

@@ -25,8 +25,10 @@ LEAST_SAMPLES = 5
 VECTORS       = ("v(in)", "v(out)")
 GRIDS         = pathlib.Path(__file__).resolve().parent / "noise_grids.toml"
 
-# The resolution floor of an output bump in V, measured by robustmargin floor
-FLOOR = 0.001
+# The resolution floor of an output bump in V, as robustmargin floor measured
+# it. The bumps that set it are compound xnor2_1 bumps at 0.5 fF, whose width
+# at half height moves with reltol.
+FLOOR = 0.0124
 
 # Ten times tighter than the timing decks. At reltol 1e-3 a 40 to 80 ps
 # output spike of xnor2_1 at 0.5 fF came out 38 % high and half as wide.

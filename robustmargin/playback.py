@@ -392,6 +392,24 @@ def line_of(corner, verdict):
     return line
 
 
+def pending_row(corner, verdict, run, full):
+    """The row of signoff/pending that lists a table that missed, with its measured error."""
+    table = verdict.table
+    key = f"noise:{table.cell}/{corner.name}/{table.key}/{table.group}"
+    playback = "full playback" if full else "playback of the CI subset"
+    if verdict.problem:
+        return f"{key}  Left out. The {playback} of run {run} could not judge it: {verdict.problem}."
+    unit = unit_of(table)
+    units = ("ns", "V", "pF") if len(verdict.point) == 3 else ("ns", "pF")
+    where = ", ".join(f"{value:g} {name}" for value, name in zip(verdict.point, units))
+    row = (f"{key}  Left out. The {playback} of run {run} misses by {shown(table, verdict.error):+.2f} {unit} "
+           f"against {shown(table, verdict.allowed):.2f} {unit} allowed ({verdict.ratio:.2f} of the bound) at {where}")
+    if verdict.peaks:
+        row += (f", {'at' if verdict.onset else 'not at'} the onset (peak {1000 * verdict.peaks[0]:.3f} mV simulated, "
+                f"{1000 * verdict.peaks[1]:.3f} mV tabulated)")
+    return row + "."
+
+
 def summary(found):
     """One line a table."""
     return [line_of(corner, verdict) for _, corner, verdicts in found for verdict in verdicts]

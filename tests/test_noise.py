@@ -705,7 +705,7 @@ def test_floor_is_passed_to_the_judgement():
 def test_bump_that_cannot_be_measured_otherwise_raises():
     # Still above half height at the start of the trace
     time = np.array([0.0, 10e-12, 20e-12, 30e-12, 200e-12])
-    vout = 1.6 - np.array([0.010, 0.012, 0.004, 0.0, 0.0])
+    vout = 1.6 - 2 * noise.FLOOR * np.array([0.8, 1.0, 0.3, 0.0, 0.0])
     with pytest.raises(NoiseError, match="cannot be measured"):
         noise.judge_output(time, vout, VDD, 1, 0.8)
 

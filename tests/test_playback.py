@@ -473,6 +473,28 @@ def test_line_of_a_width_miss_says_whether_it_lies_at_the_onset():
     assert passed.passed and "onset" not in playback.line_of(corner, passed)
 
 
+def test_pending_row_of_a_width_miss_gives_its_error_point_and_onset():
+    corner = kit.corner("ss_125C_1v60")
+    peaks = (0.5 * ONSET, 0.8 * ONSET)
+    at = playback.judge(table("propagated_noise_width_low"), [((0.3, 0.6, 0.05), 0.03, 0.0325, peaks)])
+    assert playback.pending_row(corner, at, "R", True) == (
+        f"noise:{O21AI}/ss_125C_1v60/B1[A1&!A2]/propagated_noise_width_low  Left out. The full playback of run R "
+        f"misses by +2.50 ps against 2.00 ps allowed (1.25 of the bound) at 0.3 ns, 0.6 V, 0.05 pF, at the onset "
+        f"(peak {1000 * peaks[0]:.3f} mV simulated, {1000 * peaks[1]:.3f} mV tabulated).")
+
+
+def test_pending_row_of_an_immunity_miss_and_of_a_problem():
+    corner = kit.corner("ss_125C_1v60")
+    missed = playback.judge(table("noise_immunity_high"), [((0.3, 0.05), 1.0, 1.0625)])
+    assert playback.pending_row(corner, missed, "R", False) == (
+        f"noise:{O21AI}/ss_125C_1v60/B1[A1&!A2]/noise_immunity_high  Left out. The playback of the CI subset of "
+        f"run R misses by +62.50 mV against 50.00 mV allowed (1.25 of the bound) at 0.3 ns, 0.05 pF.")
+    problem = playback.Verdict(table("noise_immunity_high"), 0, math.nan, math.nan, math.nan, math.nan, (),
+                               "heights run past twice vdd")
+    assert playback.pending_row(corner, problem, "R", True).endswith(
+        "could not judge it: heights run past twice vdd.")
+
+
 def test_report_names_each_table_by_its_pin_key_with_its_onset():
     corner = kit.corner("ss_125C_1v60")
     missed = playback.judge(table("propagated_noise_width_low"), [((0.3, 0.6, 0.05), 0.03, 0.0325, (1.0, 1.1))])
