@@ -313,16 +313,6 @@ def refine_noise(corner, cell, pin, engine, resume=False):
         keys = [(chosen, width, load) for chosen in sets for width in width_axis for load in load_axis
                 if (chosen, width, load) not in immunity]
         immunity |= noise.search(keys, bench, engine, f"refine {iteration} immunity {cell.short} {pin}")
-        ratios = {}
-        add_widths, add_loads, worst = [], [], 0.0
-        for chosen in sets:
-            def value(width, load, chosen=chosen):
-                return immunity[chosen, width, load].height
-            found_widths, found_loads, found_worst = additions(widths, loads, [value], noise.allowed_height)
-            add_widths, add_loads = sorted({*add_widths, *found_widths}), sorted({*add_loads, *found_loads})
-            ratios[f"{chosen.region.immunity} {chosen.side.text}"] = found_worst
-        engine.echo(f"refine {iteration} {cell.short} {pin} immunity: worst {max(ratios.values()):.2f} of the bound, "
-                    f"splits widths {add_widths}, loads {add_loads}")
 
         # Height axis of each side state and region from its own immunity
         ends = {}
@@ -345,8 +335,14 @@ def refine_noise(corner, cell, pin, engine, resume=False):
                     work.setdefault(chosen, []).append(key)
         bumps |= noise.simulate(list(work.items()), bench, engine, f"refine {iteration} propagated {cell.short} {pin}")
 
-        grown = {}
+        # Every table of every side state, with the grid axis of each of its own
+        tables = []
         for chosen in sets:
+            def value(point, chosen=chosen):
+                return immunity[chosen, point[0], point[1]].height
+            tables.append((f"{chosen.region.immunity} {chosen.side.text}", value, noise.allowed_height,
+                           [widths, loads], [middles(widths), middles(loads)], ("widths", "loads")))
+
             def bump(point, chosen=chosen):
                 width, share, load = point
                 found = bumps[chosen, (width, height(chosen, share), load)]
@@ -354,32 +350,49 @@ def refine_noise(corner, cell, pin, engine, resume=False):
                     raise noise.NoiseError(f"{chosen.label} fails at {point} below its immunity")
                 return found
 
-            axes = [widths, shares[chosen.region.name], loads]
-            centres_of = [middles(widths), share_middles(shares[chosen.region.name]), middles(loads)]
+            region = chosen.region.name
             for quantity, bound in (("height", noise.allowed_height), ("width", noise.allowed_width)):
-                def table(point, quantity=quantity):
-                    return getattr(bump(point), quantity)
-                chosen_intervals, found_worst = additions_nd(axes, centres_of, [table], bound)
-                ratios[f"{chosen.region.propagated(quantity)} {chosen.side.text}"] = found_worst
-                add_widths = sorted({*add_widths, *chosen_intervals[0]})
-                add_loads = sorted({*add_loads, *chosen_intervals[2]})
-                grown[chosen.region.name] = sorted({*grown.get(chosen.region.name, []), *chosen_intervals[1]})
+                tables.append((f"{chosen.region.propagated(quantity)} {chosen.side.text}",
+                               lambda point, bump=bump, quantity=quantity: getattr(bump(point), quantity), bound,
+                               [widths, shares[region], loads],
+                               [middles(widths), share_middles(shares[region]), middles(loads)],
+                               ("widths", region, "loads")))
+
+        # Splits asked for by each table, scored by the worst ratio through them
+        ratios, asked = {}, {}
+        for name, table, bound, axes, centres_of, roles in tables:
+            chosen_intervals, ratios[name] = additions_nd(axes, centres_of, [table], bound)
+            if not any(chosen_intervals):
+                continue
+            interval_ratios, centres = errors_nd(axes, centres_of, table, bound)
+            for dimension, role in enumerate(roles):
+                for at in chosen_intervals[dimension]:
+                    through = [found for cell, found in centres.items() if cell[dimension] == at]
+                    score = max([interval_ratios[dimension][at], *through])
+                    asked.setdefault(role, {})[at] = max(asked.get(role, {}).get(at, 0.0), score)
         worst = max(ratios.values())
         held = max(ratios, key=ratios.get)
-        engine.echo(f"refine {iteration} {cell.short} {pin}: worst {worst:.2f} of the bound in {held}, "
-                    f"splits widths {add_widths}, loads {add_loads}, shares "
-                    + ", ".join(f"{name} {found}" for name, found in grown.items() if found))
 
-        done = not add_widths and not add_loads and not any(grown.values())
-        full = (len(widths) + len(add_widths) > MOST_INDEX or len(loads) + len(add_loads) > MOST_INDEX
-                or any(len(shares[name]) + len(found) > MOST_INDEX for name, found in grown.items()))
-        if done or full or iteration == ITERATIONS:
+        # Each axis takes the worst splits that fit within the axis limit
+        current = {"widths": widths, "loads": loads, **shares}
+        taken, cut = {}, False
+        for role, found in asked.items():
+            room = max(0, MOST_INDEX - len(current[role]))
+            taken[role] = sorted(sorted(found, key=lambda at: (-found[at], at))[:room])
+            cut |= len(taken[role]) < len(found)
+        engine.echo(f"refine {iteration} {cell.short} {pin}: worst {worst:.2f} of the bound in {held}, splits "
+                    + ", ".join(f"{role} {taken[role]}" + (f" of {sorted(asked[role])}" if len(taken[role]) <
+                                                           len(asked[role]) else "") for role in asked))
+
+        done = not asked
+        stuck = not any(taken.values())
+        if done or stuck or iteration == ITERATIONS:
             return NoiseRefinement(cell.name, corner.name, pin, widths, loads,
                                    {name: list(values) for name, values in shares.items()}, worst, iteration, done,
-                                   held if full and not done else "", committed is not None)
-        widths = midpoints(widths, add_widths)
-        loads = midpoints(loads, add_loads)
-        shares = {name: with_middles(values, grown.get(name, [])) for name, values in shares.items()}
+                                   held if cut and not done else "", committed is not None)
+        widths = midpoints(widths, taken.get("widths", []))
+        loads = midpoints(loads, taken.get("loads", []))
+        shares = {name: with_middles(values, taken.get(name, [])) for name, values in shares.items()}
 
 
 def write_noise(refinements, run, path=None):

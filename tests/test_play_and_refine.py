@@ -411,7 +411,7 @@ def test_linear_truth_converges_first_time_on_the_starting_axes(tmp_path, monkey
     assert sorted(log[0][1], key=repr) == sorted(itertools.product(noise.sets_of(cells.cell(O21AI), "B1"), width_axis,
                                                                    load_axis), key=repr)
     assert searched_once(log)
-    assert "refine 1 o21ai_2 B1 immunity: worst 0.00 of the bound, splits widths [], loads []" in engine.echoed
+    assert [line.split(", splits")[1] for line in engine.echoed if line.startswith("refine 1 o21ai_2 B1: ")] == [" "]
 
     # Bumps at the heights of each side state's and region's own axis, from
     # a tenth of vdd to 95 % of its lowest immunity over widths and loads:
@@ -448,10 +448,11 @@ def test_immunity_with_a_knee_adds_widths_in_the_knee_interval_alone(tmp_path, m
     # Each added width is the midpoint of an interval that missed, the first
     # of [0.2, 0.35] and the second of its upper half
     assert added[0] == (0.2 + 0.35) / 2 and added[1] == (0.275 + 0.35) / 2
-    splits = [line.split(" immunity: ")[1] for line in engine.echoed if " immunity: " in line]
-    assert splits == ["worst 1.11 of the bound, splits widths [4], loads []",
-                      "worst 1.25 of the bound, splits widths [5], loads []",
-                      "worst 0.00 of the bound, splits widths [], loads []"]
+    name = f"noise_immunity_low {noise.side_states(cells.cell(O21AI), 'B1')[1].text}"
+    splits = [line.split(" B1: ")[1] for line in engine.echoed if line.startswith("refine ") and " B1: worst " in line]
+    assert splits[:2] == [f"worst 1.11 of the bound in {name}, splits widths [4]",
+                          f"worst 1.25 of the bound in {name}, splits widths [5]"]
+    assert splits[2].startswith("worst 0.00 of the bound in ") and splits[2].endswith(", splits ")
 
     # Loads and shares stay, and nothing was simulated twice
     assert found.loads == shipped_loads()
@@ -483,17 +484,17 @@ def test_width_table_of_one_side_state_grows_the_widths(tmp_path, monkeypatch, k
     # The kinked state's own width table splits each interval
     name = f"propagated_noise_width_low {noise.side_states(cells.cell(O21AI), 'B1')[kinked].text}"
     splits = [line for line in engine.echoed if line.startswith("refine ") and " B1: worst " in line]
-    assert splits[:2] == [f"refine 1 o21ai_2 B1: worst 1.30 of the bound in {name}, splits widths [4], loads [], "
-                          f"shares ",
-                          f"refine 2 o21ai_2 B1: worst 1.50 of the bound in {name}, splits widths [5], loads [], "
-                          f"shares "]
+    assert splits[:2] == [f"refine 1 o21ai_2 B1: worst 1.30 of the bound in {name}, splits widths [4]",
+                          f"refine 2 o21ai_2 B1: worst 1.50 of the bound in {name}, splits widths [5]"]
     assert splits[2].startswith("refine 3 o21ai_2 B1: worst 0.00 of the bound in ")
 
 
 @pytest.mark.parametrize("quantity, kinked", [("immunity", 0), ("width", 2)])
 def test_refinement_stopped_at_the_axis_limit_names_the_table_that_held_it(tmp_path, monkeypatch, quantity, kinked):
-    # Kinks at 0.3125 ns and 0.8 ns in one table of one state split two width
-    # intervals at once, past an axis limit of 9 points
+    # Kinks at 0.3125 ns and 0.8 ns in one table of one state ask for two
+    # width splits at once, past an axis limit of 9 points. The split at 0.8
+    # ns, 200 mV or ps from the line against 37.5 at 0.275 ns, is taken, and
+    # the next iteration has no room for the other
     def kinks(width):
         return 2.0 * max(0.0, 0.3125 - width) + 2.0 * max(0.0, width - 0.8)
 
@@ -511,8 +512,8 @@ def test_refinement_stopped_at_the_axis_limit_names_the_table_that_held_it(tmp_p
     found, _, _ = refined(tmp_path, monkeypatch, immunity, bump)
     side = noise.side_states(cells.cell(O21AI), "B1")[kinked].text
     group = "noise_immunity_low" if quantity == "immunity" else "propagated_noise_width_low"
-    assert (found.iterations, found.converged, found.held) == (1, False, f"{group} {side}")
-    assert found.widths == list(noise.WIDTHS) and found.worst > 1.0
+    assert (found.iterations, found.converged, found.held) == (2, False, f"{group} {side}")
+    assert found.widths == sorted([*noise.WIDTHS, 0.8]) and found.worst > refine.HALF_BOUND
 
 
 def test_resume_starts_from_the_committed_lists(tmp_path, monkeypatch):
