@@ -516,6 +516,24 @@ def test_refinement_stopped_at_the_axis_limit_names_the_table_that_held_it(tmp_p
     assert found.widths == sorted([*noise.WIDTHS, 0.8]) and found.worst > refine.HALF_BOUND
 
 
+@pytest.mark.parametrize("steep, taken", [((1.0, 2.0), 0.8), ((20.0, 0.2), 0.275)], ids=["upper", "lower"])
+def test_capped_axis_takes_the_worse_split_in_both_orders(tmp_path, monkeypatch, steep, taken):
+    # The same two kinks with the steeper one at either end: only one of the
+    # two width splits fits within an axis limit of 9 points, and it is the
+    # one whose midpoint lies further from the line
+    lower, upper = steep
+
+    def immunity(side, width, load):
+        bent = side.region.name == "low" and side_rank(side) == 0
+        kinks = lower * max(0.0, 0.3125 - width) + upper * max(0.0, width - 0.8)
+        return linear_immunity(side, width, load) + (kinks if bent else 0.0)
+
+    monkeypatch.setattr(refine, "MOST_INDEX", 9)
+    found, _, _ = refined(tmp_path, monkeypatch, immunity)
+    assert found.widths == sorted([*noise.WIDTHS, taken])
+    assert found.held.startswith("noise_immunity_low ") and not found.converged
+
+
 def test_resume_starts_from_the_committed_lists(tmp_path, monkeypatch):
     committed = noise.Grid((0.02, 0.2, 1.0), (0.0005, 0.01, 0.1),
                            {region.name: (0.0, 0.5, 1.0) for region in noise.REGIONS})
