@@ -556,6 +556,9 @@ def main(argv=None):
     speed.add_argument("--naive", type=int, default=20, help="points of the naive flow, evenly spread (default 20)")
 
     arguments = parser.parse_args(argv)
+    if getattr(arguments, "jobs", None) is not None and arguments.jobs < 1:
+        print(f"error: --jobs must be 1 or more, not {arguments.jobs}", file=sys.stderr)
+        return 2
 
     # SIGTERM and SIGHUP raised in the main thread, so that the runner ends
     # its ngspice runs as it does on Ctrl-C

@@ -98,6 +98,16 @@ def _check_corner_header(settings, path, library, name, vdd, temp):
             raise KitError(f"{path}: {label} is {found:g}, but the file name gives {expected:g}")
 
 
+def _shipped_header(path):
+    """The header of a shipped Liberty file, parsed once a process for each text its head holds."""
+    return _header_of(str(path), _head(path))
+
+
+@functools.cache
+def _header_of(path, head):
+    return _conventions(_parse(head, pathlib.Path(path), header=True), pathlib.Path(path))
+
+
 def _shipped(library, root):
     """Shipped corners by name, each with its Liberty files."""
     folder = _library_folder(library, root) / "lib"
@@ -117,7 +127,7 @@ def _shipped(library, root):
         temp = -float(degrees) if minus else float(degrees)
 
         # Cross-check its header
-        _check_corner_header(read_header(path), path, library, name, vdd, temp)
+        _check_corner_header(_shipped_header(path), path, library, name, vdd, temp)
         entry = found.setdefault(name, {"values": (process, vdd, temp), "files": []})
         entry["files"].append((noise is not None, path))
 
@@ -553,7 +563,11 @@ def _head(path):
 def read_header(path):
     """The conventions of a Liberty file, read up to its first cell."""
     path = pathlib.Path(path)
-    library = _parse(_head(path), path, header=True)
+    return _conventions(_parse(_head(path), path, header=True), path)
+
+
+def _conventions(library, path):
+    """The Header of a parsed library group."""
     if len(library.arguments) != 1:
         raise KitError(f"{path}: line {library.line}: library group needs one name")
 
@@ -601,7 +615,7 @@ def read_header(path):
 
 def header(corner_name, library=KIT_LIBRARY, root=None):
     """The header of a shipped corner."""
-    return read_header(_shipped_file(corner_name, library, root))
+    return _shipped_header(_shipped_file(corner_name, library, root))
 
 
 # ------------------------------------------------------------------------------

@@ -14,12 +14,14 @@ import re
 import shutil
 import signal
 import subprocess
+import sys
 import threading
 import time
 
 from robustmargin import cells, rawfile
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+BOUND     = pathlib.Path(__file__).resolve().parent / "bound.py"
 INCLUDE   = re.compile(r"(?im)^\s*\.(include|inc|lib)\s+(.*?)\s*$")
 ERROR     = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                        r"no such command|unable to open|cannot open|could not find|singular matrix|"
@@ -184,8 +186,10 @@ def problems(folder, batch, returncode, log):
 
 class Runner:
     def __init__(self, build=cells.BUILD, jobs=None, echo=None):
+        if jobs is not None and (isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1):
+            raise RunError(f"the number of ngspice workers must be 1 or more, not {jobs!r}")
         self.build  = pathlib.Path(build)
-        self.jobs   = max(1, jobs or len(os.sched_getaffinity(0)))
+        self.jobs   = jobs or len(os.sched_getaffinity(0))
         self.echo   = echo if echo is not None else (lambda text: print(text, flush=True))
         self.cache  = self.build / "cache"
         self.failed = self.build / "failed"
@@ -313,11 +317,13 @@ class Runner:
 
         # Each ngspice runs in a process group of its own, so that a Ctrl-C
         # reaches the runner alone. ngspice -b answers SIGINT by ending its
-        # tran and exiting 0 with a cut-off rawfile.
+        # tran and exiting 0 with a cut-off rawfile. It is started through
+        # bound.py, which asks the kernel to kill it when this process dies.
         with self.lock:
             if self.halted:
                 raise Cancelled(batch.label)
-            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+            command = [sys.executable, "-S", str(BOUND), str(os.getpid()), "ngspice", "-b", "deck.sp"]
+            process = subprocess.Popen(command, cwd=folder, env=environment,
                                        stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
                                        text=True, errors="replace", process_group=0)
             self.live.add(process)

@@ -470,3 +470,31 @@ def test_garbled_output_limit_raises(tmp_path, cell, old, new, reason):
     write_kit(tmp_path, kit_lines(), cells=text[:start] + new + text[start + len(old):])
     with pytest.raises(kit.KitError, match=reason):
         kit.output_rules(cell, "ss_100C_1v60", root=tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Shipped headers read once a process
+# ------------------------------------------------------------------------------
+
+def test_shipped_headers_are_parsed_once_while_they_stay_the_same(tmp_path, monkeypatch):
+    lines = kit_lines()
+    path = write_kit(tmp_path, lines)
+    parsed = []
+    original = kit._parse
+
+    def counting(text, where, *arguments, **keywords):
+        parsed.append(where)
+        return original(text, where, *arguments, **keywords)
+
+    monkeypatch.setattr(kit, "_parse", counting)
+    for _ in range(3):
+        assert kit.shipped_corners(root=tmp_path)[0].name == "ss_100C_1v60"
+        assert kit.header("ss_100C_1v60", root=tmp_path).path == path
+    assert parsed == [path]
+
+    # A changed head is parsed again
+    index = line_of(lines, "temperature :", line_of(lines, "operating_conditions ("))
+    lines[index] = "        temperature : 100.00000090;\n"
+    write_kit(tmp_path, lines)
+    kit.shipped_corners(root=tmp_path)
+    assert parsed == [path, path]
