@@ -30,6 +30,10 @@ GRIDS         = pathlib.Path(__file__).resolve().parent / "noise_grids.toml"
 # at half height moves with reltol.
 FLOOR = 0.0124
 
+# A width whose peak lies below this many floors is at its onset, where it
+# rises from 0 like a square root of the excess peak
+ONSET = 2.0
+
 # Ten times tighter than the timing decks. At reltol 1e-3 a 40 to 80 ps
 # output spike of xnor2_1 at 0.5 fF came out 38 % high and half as wide.
 OPTIONS = "klu method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15"

@@ -266,7 +266,7 @@ class Verdict:
     @property
     def onset(self):
         """Whether a width table's worst point lies where the simulated or tabulated peak is below twice the floor."""
-        return bool(self.peaks) and min(self.peaks) < 2 * noise.FLOOR
+        return bool(self.peaks) and min(self.peaks) < noise.ONSET * noise.FLOOR
 
 
 def judge(table, judged):

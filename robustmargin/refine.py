@@ -225,7 +225,11 @@ def share_middles(shares):
 
 
 def errors_nd(axes, centres_of, value, allowed):
-    """(worst midpoint ratio of each interval of each axis, {cell: ratio at its centre}) of a table."""
+    """(worst midpoint ratio of each interval of each axis, {cell: ratio at its centre}) of a table.
+
+    A value of None is a point that is not judged, and every midpoint or
+    centre that reads it is left out.
+    """
     intervals = [[0.0] * (len(axis) - 1) for axis in axes]
     for dimension, axis in enumerate(axes):
         others = [[None] if d == dimension else range(len(other)) for d, other in enumerate(axes)]
@@ -233,15 +237,15 @@ def errors_nd(axes, centres_of, value, allowed):
             def at(index, place=place, dimension=dimension):
                 return tuple(index if d == dimension else axes[d][i] for d, i in enumerate(place))
             for k, middle in enumerate(centres_of[dimension]):
-                low, high = value(at(axis[k])), value(at(axis[k + 1]))
-                intervals[dimension][k] = max(intervals[dimension][k],
-                                              ratio(value(at(middle)), (low + high) / 2, allowed))
+                low, high, found = value(at(axis[k])), value(at(axis[k + 1])), value(at(middle))
+                if None not in (low, high, found):
+                    intervals[dimension][k] = max(intervals[dimension][k], ratio(found, (low + high) / 2, allowed))
     centres = {}
     for cell in itertools.product(*(range(len(axis) - 1) for axis in axes)):
         corners = [value(tuple(axes[d][i + step] for d, (i, step) in enumerate(zip(cell, steps))))
                    for steps in itertools.product((0, 1), repeat=len(axes))]
-        centre = tuple(centres_of[d][i] for d, i in enumerate(cell))
-        centres[cell] = ratio(value(centre), sum(corners) / len(corners), allowed)
+        centre = value(tuple(centres_of[d][i] for d, i in enumerate(cell)))
+        centres[cell] = 0.0 if None in (centre, *corners) else ratio(centre, sum(corners) / len(corners), allowed)
     return intervals, centres
 
 
@@ -350,10 +354,17 @@ def refine_noise(corner, cell, pin, engine, resume=False):
                     raise noise.NoiseError(f"{chosen.label} fails at {point} below its immunity")
                 return found
 
+            # No grid resolves a width at the onset, where it rises from 0 like
+            # a square root of the excess peak, so points there are not judged
+            # and grow no axis
+            def width(point, bump=bump):
+                found = bump(point)
+                return found.width if found.height >= noise.ONSET * noise.FLOOR else None
+
             region = chosen.region.name
-            for quantity, bound in (("height", noise.allowed_height), ("width", noise.allowed_width)):
-                tables.append((f"{chosen.region.propagated(quantity)} {chosen.side.text}",
-                               lambda point, bump=bump, quantity=quantity: getattr(bump(point), quantity), bound,
+            for quantity, bound, table in (("height", noise.allowed_height, lambda point, bump=bump: bump(point).height),
+                                           ("width", noise.allowed_width, width)):
+                tables.append((f"{chosen.region.propagated(quantity)} {chosen.side.text}", table, bound,
                                [widths, shares[region], loads],
                                [middles(widths), share_middles(shares[region]), middles(loads)],
                                ("widths", region, "loads")))

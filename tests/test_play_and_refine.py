@@ -489,6 +489,22 @@ def test_width_table_of_one_side_state_grows_the_widths(tmp_path, monkeypatch, k
     assert splits[2].startswith("refine 3 o21ai_2 B1: worst 0.00 of the bound in ")
 
 
+@pytest.mark.parametrize("peak, splits", [(0.99, False), (1.01, True)], ids=["at the onset", "past the onset"])
+def test_width_kink_grows_an_axis_only_past_the_onset(tmp_path, monkeypatch, peak, splits):
+    # The kinked width table of the last test, with every bump of its state
+    # just below or just above the onset of twice the floor. Below it no grid
+    # resolves the width, so the kink is not judged and no axis grows
+    def bump(side, width, height, load):
+        found = linear_bump(side, width, height, load)
+        if side.region.name == "low" and side_rank(side) == 0:
+            return noise.Bump(False, peak * noise.ONSET * noise.FLOOR, 0.5 + 2.0 * max(0.0, 0.3125 - width), 10, True)
+        return found
+
+    found, _, _ = refined(tmp_path, monkeypatch, linear_immunity, bump)
+    assert (sorted(set(found.widths) - set(noise.WIDTHS)) == [0.275, 0.3125]) == splits
+    assert found.converged
+
+
 @pytest.mark.parametrize("quantity, kinked", [("immunity", 0), ("width", 2)])
 def test_refinement_stopped_at_the_axis_limit_names_the_table_that_held_it(tmp_path, monkeypatch, quantity, kinked):
     # Kinks at 0.3125 ns and 0.8 ns in one table of one state ask for two
