@@ -11,7 +11,11 @@ import signal
 import subprocess
 import sys
 
-from robustmargin import cells, kit, liberty, noise, playback, runner, timing
+from robustmargin import cells, kit
+from robustmargin.checks import playback, unseen
+from robustmargin.liberty import reader, writer
+from robustmargin.methods import noise, timing
+from robustmargin.spice import runner
 
 PENDING = cells.ROOT / "signoff" / "pending"
 
@@ -96,8 +100,8 @@ def write_library(corner, run, leave_out=None, target=None, quiet=False, folder=
     present = {(result["cell"], noise.pin_key(name, state["when"])) for result in noises
                for name, pin in result["pins"].items() for state in pin["states"]}
     leave_out = {key: reason for key, reason in leave_out.items() if key[:2] in present}
-    written = liberty.write(target or library_path(corner.name, folder), corner, header, gathered, run, noises,
-                            leave_out)
+    written = writer.write(target or library_path(corner.name, folder), corner, header, gathered, run, noises,
+                           leave_out)
     if not quiet:
         with_noise = f", noise of {len(noises)}" if noises else ""
         left = f", {len(leave_out)} noise tables left out" if leave_out else ""
@@ -217,13 +221,14 @@ def characterise_command(arguments):
     left, rows = [], []
     for corner_name in corner_names:
         corner = kit.corner(corner_name)
-        results = timing.characterise(corner, names, run, arguments.unseen, work)
+        results, fresh = timing.characterise(corner, names, run, arguments.unseen, work)
+        unseen.fill(results, fresh)
         for result in results:
             path = tables_path(corner.name, result["cell"], folder)
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(json.dumps(result, indent=1) + "\n")
-            left += liberty.left_out(result)
-            rows += liberty.left_out_rows(result)
+            left += writer.left_out(result)
+            rows += writer.left_out_rows(result)
 
         write_library(corner, run, folder=folder)
 
@@ -330,8 +335,8 @@ def playback_command(arguments):
     listed, found, errors = set(listed_noise()), [], []
     for corner in corners:
         full = write_library(corner, run, {}, full_path(corner.name), quiet=True)
-        liberty.require_written(library_path(corner.name))
-        _, written_tables = playback.read(library_path(corner.name))
+        writer.require_written(library_path(corner.name))
+        _, written_tables = reader.read(library_path(corner.name))
         played_corner, verdicts = playback.play(full, arguments.ci, work)
         errors += library_mismatch([verdict.table for verdict in verdicts], written_tables, listed, corner.name)
         found.append((str(library_path(corner.name)), played_corner, verdicts))
@@ -373,7 +378,7 @@ def playback_command(arguments):
 
 
 def refine_command(arguments):
-    from robustmargin import refine
+    from robustmargin.methods import refine
     if arguments.noise:
         return refine_noise_command(arguments)
     names = [cells.cell(name).name for name in arguments.cell] or list(cells.BUILT)
@@ -412,7 +417,7 @@ def noise_pins(arguments, corner=None):
 
 
 def refine_noise_command(arguments):
-    from robustmargin import refine
+    from robustmargin.methods import refine
     chosen = noise_pins(arguments)
     corner_names = [kit.corner(name).name for name in arguments.corner] or [corner.name for corner in kit.NEW_CORNERS]
     run = run_name()
@@ -433,7 +438,7 @@ def refine_noise_command(arguments):
 
 
 def floor_command(arguments):
-    from robustmargin import floor
+    from robustmargin.methods import floor
     corner_names = [kit.corner(name).name for name in arguments.corner] or [corner.name for corner in kit.NEW_CORNERS]
     run = run_name()
     work = runner.Runner(jobs=arguments.jobs)
@@ -452,7 +457,7 @@ def floor_command(arguments):
 
 
 def report_command(arguments):
-    from robustmargin import report
+    from robustmargin.checks import report
     corner_names = [kit.corner(name).name for name in arguments.corner] or ["tt_025C_1v80", *(corner.name for corner in kit.NEW_CORNERS)]
     text = report.render(report.gather(corner_names), arguments.command_line)
     path = cells.ROOT / arguments.output
@@ -463,23 +468,23 @@ def report_command(arguments):
 
 
 def paths_command(arguments):
-    from robustmargin import paths
+    from robustmargin.checks import paths
     return paths.main(arguments.liberty)
 
 
 def map_command(arguments):
-    from robustmargin import mapping
+    from robustmargin.checks import mapping
     paths = arguments.liberty or [str(path) for path in sorted((cells.BUILD / "lib").glob("*.lib"))]
     if not paths:
         print("error: no Liberty file to map", file=sys.stderr)
         return 1
     for path in paths:
-        liberty.require_written(path)
+        writer.require_written(path)
     return mapping.main(paths)
 
 
 def bench_command(arguments):
-    from robustmargin import bench
+    from robustmargin.checks import bench
     print(f"run {run_name()}", flush=True)
     try:
         figures, cpu, allowed = bench.run(arguments.points, arguments.naive)
@@ -572,7 +577,7 @@ def main(argv=None):
                 "refine": refine_command, "floor": floor_command, "map": map_command, "paths": paths_command,
                 "report": report_command,
                 "bench": bench_command}[arguments.command](arguments)
-    except (cells.CellError, kit.KitError, runner.RunError, timing.TimingError, noise.NoiseError, liberty.LibertyError, PendingError,
+    except (cells.CellError, kit.KitError, runner.RunError, timing.TimingError, noise.NoiseError, writer.LibertyError, PendingError,
             ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

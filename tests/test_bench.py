@@ -9,8 +9,11 @@ import re
 import numpy as np
 import pytest
 
-from robustmargin import bench, cells, cli, kit, rawfile, runner, timing
-from robustmargin.bench import BenchError, Figures, Side
+from robustmargin import cells, cli, kit
+from robustmargin.checks import bench
+from robustmargin.methods import timing
+from robustmargin.spice import rawfile, runner
+from robustmargin.checks.bench import BenchError, Figures, Side
 
 CORNER = "ss_125C_1v60"
 TITLE  = "robustmargin timing bench test 3 points"

@@ -91,8 +91,9 @@ NOISE_KEY = ("sky130_fd_sc_hd__o21ai_2", "ss_125C_1v60", "B1[A1&!A2]", "propagat
 
 def verdict(group, error, when="A1&!A2"):
     """A played-back table with one worst point, 15 mV or 2 ps allowed."""
-    from robustmargin import playback
-    table = playback.Table(NOISE_KEY[0], "B1", when, group, ((0.02, 0.04), (0.0005, 0.001)), None, 1)
+    from robustmargin.checks import playback
+    from robustmargin.liberty import reader
+    table = reader.Table(NOISE_KEY[0], "B1", when, group, ((0.02, 0.04), (0.0005, 0.001)), None, 1)
     return playback.Verdict(table, 3, error, 0.002, 0.1, 0.1 + error, (0.03, 0.0007))
 
 
@@ -143,9 +144,9 @@ def test_pending_rows_leave_their_tables_out(tmp_path):
 
 
 def table_of(group, values, when="A1&!A2"):
-    from robustmargin import playback
+    from robustmargin.liberty import reader
     import numpy as np
-    return playback.Table(NOISE_KEY[0], "B1", when, group, ((0.02, 0.04), (0.0005, 0.001)), np.array(values), 1)
+    return reader.Table(NOISE_KEY[0], "B1", when, group, ((0.02, 0.04), (0.0005, 0.001)), np.array(values), 1)
 
 
 def test_library_must_hold_the_fresh_tables_less_the_listed():
@@ -204,8 +205,8 @@ def test_playback_names_the_thirds_of_each_cell_as_its_points(tmp_path, monkeypa
     monkeypatch.setattr(cli, "noise_path", lambda corner, cell: tmp_path / "noise.json")
     monkeypatch.setattr(cli, "write_library", lambda *arguments, **options: tmp_path / "full.lib")
     monkeypatch.setattr(cli, "listed_noise", lambda: [])
-    monkeypatch.setattr(cli.liberty, "require_written", lambda path: None)
-    monkeypatch.setattr(cli.playback, "read", lambda path: (corner, []))
+    monkeypatch.setattr(cli.writer, "require_written", lambda path: None)
+    monkeypatch.setattr(cli.reader, "read", lambda path: (corner, []))
     monkeypatch.setattr(cli.playback, "play", lambda path, subset, engine: (corner, []))
     assert cli.main(["playback", "--corner", corner.name, "--ci", "--jobs", "1"]) == 0
     first = capsys.readouterr().out.splitlines()[0]
@@ -230,7 +231,8 @@ def noise_arguments(*argv):
 
 
 def test_default_noise_pins_are_the_committed_grids():
-    from robustmargin import kit, noise
+    from robustmargin import kit
+    from robustmargin.methods import noise
     corner = kit.corner("ss_125C_1v60")
     chosen = cli.noise_pins(noise_arguments(), corner)
     committed = {(cell, pin) for cell, at, pin in noise.grids() if at == corner.name}
@@ -245,7 +247,7 @@ def test_named_noise_pins_are_taken_as_named():
 
 
 def test_a_pin_whose_search_fails_is_left_out_and_the_others_go_on(tmp_path, monkeypatch, capsys):
-    from robustmargin import noise
+    from robustmargin.methods import noise
     monkeypatch.setattr(cli, "noise_path", lambda corner, cell: tmp_path / corner / f"{cell}.json")
     monkeypatch.setattr(cli, "write_library", lambda corner, run: None)
 
@@ -276,7 +278,7 @@ def test_rows_of_pins_without_noise_results_leave_nothing_out(tmp_path, monkeypa
     def write(path, corner, header, results, run, noises, leave_out):
         written["leave_out"] = leave_out
         return path
-    monkeypatch.setattr(cli.liberty, "write", write)
+    monkeypatch.setattr(cli.writer, "write", write)
     pins = {"A2": {"states": [{"when": ""}]}, "B1": {"states": [{"when": "A1&!A2"}]}}
     (tmp_path / "sky130_fd_sc_hd__o21ai_2.json").write_text(json.dumps({"pins": pins, "cell": "sky130_fd_sc_hd__o21ai_2"}))
 
@@ -321,7 +323,7 @@ def test_a_separate_library_holds_only_its_own_tables(tmp_path, monkeypatch):
     def write(path, corner, header, results, run, noises, leave_out):
         written[path] = [result["cell"] for result in results]
         return path
-    monkeypatch.setattr(cli.liberty, "write", write)
+    monkeypatch.setattr(cli.writer, "write", write)
     monkeypatch.setattr(cli, "noise_path", lambda corner, cell: tmp_path / "none.json")
     monkeypatch.setattr(cli.cells, "BUILT", (*cli.cells.BUILT, "sky130_fd_sc_hd__a2111oi_1")
                         if "sky130_fd_sc_hd__a2111oi_1" not in cli.cells.BUILT else cli.cells.BUILT)
@@ -345,7 +347,7 @@ def test_written_cells_can_be_chosen(tmp_path, monkeypatch):
         written["cells"] = [result["cell"] for result in results]
         written["noise"] = [result["cell"] for result in noises]
         return path
-    monkeypatch.setattr(cli.liberty, "write", write)
+    monkeypatch.setattr(cli.writer, "write", write)
     monkeypatch.setattr(cli, "noise_path", lambda corner, cell: tmp_path / "noise" / f"{cell}.json")
     cli.write_library(kit.corner("ss_125C_1v60"), "test run", {}, tmp_path / "out.lib", quiet=True, folder=tmp_path,
                       names=["sky130_fd_sc_hd__o21ai_2"])

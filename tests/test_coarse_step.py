@@ -11,7 +11,10 @@ import subprocess
 import numpy as np
 import pytest
 
-from robustmargin import cells, kit, netlist, noise, rawfile, runner
+from robustmargin import cells, kit
+from robustmargin.kit import netlist
+from robustmargin.methods import noise, search
+from robustmargin.spice import rawfile, runner
 
 DECK = pathlib.Path(__file__).resolve().parent / "cases" / "noise" / "glitch.sp"
 
@@ -113,7 +116,7 @@ def test_coarse_step_measure_still_sees_a_narrow_failure(project, tmp_path):
     """
     chosen = project["chosen"]
     found = noise.search([(chosen, NARROWEST, LOAD), (chosen, WIDTH, LOAD)], project["bench"], project["engine"])
-    assert found[chosen, NARROWEST, LOAD] == noise.Immunity(VDD, True)
+    assert found[chosen, NARROWEST, LOAD] == search.Immunity(VDD, True)
     immunity = found[chosen, WIDTH, LOAD]
     assert not immunity.bound and 1.0 < immunity.height < VDD - ABOVE
     height = round(immunity.height + ABOVE, 4)

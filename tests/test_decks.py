@@ -7,8 +7,10 @@ import re
 
 import pytest
 
-from robustmargin import arcs, cells, decks, kit, timing
-from robustmargin.decks import DeckError
+from robustmargin import arcs, cells, kit
+from robustmargin.methods import timing
+from robustmargin.spice import decks
+from robustmargin.spice.decks import DeckError
 
 
 def timing_deck(corner_name, short="o21ai_2"):

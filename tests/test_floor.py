@@ -12,8 +12,11 @@ import subprocess
 import numpy as np
 import pytest
 
-from robustmargin import cells, decks, floor, kit, netlist, noise, rawfile, runner
-from robustmargin.floor import FloorError, Record, Trace
+from robustmargin import cells, kit
+from robustmargin.kit import netlist
+from robustmargin.methods import floor, noise
+from robustmargin.spice import decks, rawfile, runner
+from robustmargin.methods.floor import FloorError, Record, Trace
 
 MV  = 1e-3
 VDD = 1.6

@@ -9,7 +9,8 @@ import sys
 
 import pytest
 
-from robustmargin import cells, cli, runner
+from robustmargin import cells, cli
+from robustmargin.spice import runner
 
 
 @pytest.mark.parametrize("jobs", ["0", "-2"])

@@ -7,9 +7,10 @@ import dataclasses
 
 import pytest
 
-from robustmargin import kit, liberty
+from robustmargin import cells, kit
+from robustmargin.kit import syntax
 
-LIBRARY = kit.KIT_LIBRARY
+LIBRARY = cells.KIT_LIBRARY
 SHIPPED = (
     "ff_100C_1v65", "ff_100C_1v95", "ff_n40C_1v56", "ff_n40C_1v65",
     "ff_n40C_1v76", "ff_n40C_1v95", "ss_100C_1v40", "ss_100C_1v60",
@@ -371,8 +372,8 @@ def test_output_rules_of_the_later_cells(corner, cell, pin, kind):
 
 
 def kit_limits(output, kind=kit.TRANSITION_LIMIT):
-    return liberty.output_limits(output.slews, output.loads, output.tables, output.slew_limit,
-                                 output.default_max_transition, kind)
+    return kit.output_limits(output.slews, output.loads, output.tables, output.slew_limit,
+                             output.default_max_transition, kind)
 
 
 def test_rule_on_the_kits_own_tables():
@@ -480,13 +481,13 @@ def test_shipped_headers_are_parsed_once_while_they_stay_the_same(tmp_path, monk
     lines = kit_lines()
     path = write_kit(tmp_path, lines)
     parsed = []
-    original = kit._parse
+    original = syntax._parse
 
     def counting(text, where, *arguments, **keywords):
         parsed.append(where)
         return original(text, where, *arguments, **keywords)
 
-    monkeypatch.setattr(kit, "_parse", counting)
+    monkeypatch.setattr(syntax, "_parse", counting)
     for _ in range(3):
         assert kit.shipped_corners(root=tmp_path)[0].name == "ss_100C_1v60"
         assert kit.header("ss_100C_1v60", root=tmp_path).path == path

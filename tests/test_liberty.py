@@ -7,8 +7,10 @@ import re
 
 import pytest
 
-from robustmargin import arcs, cells, kit, liberty
-from robustmargin.liberty import LibertyError
+from robustmargin import arcs, cells, kit
+from robustmargin.kit import limits, syntax
+from robustmargin.liberty import writer
+from robustmargin.liberty.writer import LibertyError
 
 SLEWS = [0.01, 0.1, 1.5]
 LOADS = [0.001, 0.01]
@@ -36,7 +38,7 @@ def result(kept=True, cell="sky130_fd_sc_hd__nand2_1", corner="ss_125C_1v60", sl
 def written(tmp_path, corner_name="ss_125C_1v60", results=None):
     corner = kit.corner(corner_name)
     header = kit.header(kit.nearest_shipped(corner).name)
-    path = liberty.write(tmp_path / "out.lib", corner, header, results or [result(corner=corner_name)], "test run")
+    path = writer.write(tmp_path / "out.lib", corner, header, results or [result(corner=corner_name)], "test run")
     return path.read_text()
 
 
@@ -96,7 +98,7 @@ def test_arc_left_out_is_absent_and_named(tmp_path):
     assert text.count("timing ()") == 1
     assert "related_pin : \"B\"" not in text
     assert "Left out: sky130_fd_sc_hd__nand2_1/ss_125C_1v60/B-Y~negative_unate" in text
-    assert liberty.left_out(result(kept=False)) == ["sky130_fd_sc_hd__nand2_1/ss_125C_1v60/B-Y~negative_unate"]
+    assert writer.left_out(result(kept=False)) == ["sky130_fd_sc_hd__nand2_1/ss_125C_1v60/B-Y~negative_unate"]
 
 
 def test_area_comes_from_the_lef(tmp_path):
@@ -113,14 +115,14 @@ def test_missing_capacitance_raises(tmp_path):
 def test_no_results_raise(tmp_path):
     corner = kit.corner("ss_125C_1v60")
     with pytest.raises(LibertyError):
-        liberty.write(tmp_path / "out.lib", corner, kit.header("ss_100C_1v60"), [], "test run")
+        writer.write(tmp_path / "out.lib", corner, kit.header("ss_100C_1v60"), [], "test run")
 
 
 def test_odd_voltage_map_raises(tmp_path):
     header = kit.header("ss_100C_1v60")
     odd = type(header)(**{**header.__dict__, "voltage_map": {"VPWR": 1.6, "VODD": 0.9}})
-    with pytest.raises(LibertyError, match="VODD"):
-        liberty.voltage_map(odd, kit.corner("ss_125C_1v60"))
+    with pytest.raises(kit.LimitError, match="VODD"):
+        kit.voltage_map(odd, kit.corner("ss_125C_1v60"))
 
 
 def test_left_out_row_carries_the_measured_error():
@@ -129,7 +131,7 @@ def test_left_out_row_carries_the_measured_error():
         "cell_rise": {"error": 0.003, "allowed": 0.002, "simulated": 0.020, "slew": 0.5, "load": 0.01},
         "cell_fall": {"error": -0.060, "allowed": 0.050, "simulated": 1.000, "slew": 1.5, "load": 0.02},
     }
-    row, = liberty.left_out_rows(broken)
+    row, = writer.left_out_rows(broken)
     assert row.startswith("arc:sky130_fd_sc_hd__nand2_1/ss_125C_1v60/B-Y~negative_unate  Left out. The cell_rise table")
     assert "+3.0 ps (+15.0 %) against 2.0 ps allowed at slew 0.5 ns and load 0.01 pF" in row
 
@@ -137,20 +139,20 @@ def test_left_out_row_carries_the_measured_error():
 def test_left_out_row_of_a_failed_run_gives_its_reason():
     broken = result(kept=False)
     broken["arcs"][1]["failure"] = "3 points failed; the first: its ngspice run failed: deck error"
-    row, = liberty.left_out_rows(broken)
+    row, = writer.left_out_rows(broken)
     assert row == ("arc:sky130_fd_sc_hd__nand2_1/ss_125C_1v60/B-Y~negative_unate  Left out. "
                    "3 points failed; the first: its ngspice run failed: deck error")
 
 
 def test_only_written_libraries_are_accepted(tmp_path):
     written(tmp_path)
-    liberty.require_written(tmp_path / "out.lib")
+    writer.require_written(tmp_path / "out.lib")
     kit_copy = tmp_path / "kit.lib"
     kit_copy.write_text("library (\"sky130_fd_sc_hd__tt_025C_1v80\") {\n}\n")
     with pytest.raises(LibertyError, match="not written by"):
-        liberty.require_written(kit_copy)
+        writer.require_written(kit_copy)
     with pytest.raises(LibertyError):
-        liberty.require_written(tmp_path / "absent.lib")
+        writer.require_written(tmp_path / "absent.lib")
 
 
 # ------------------------------------------------------------------------------
@@ -175,7 +177,7 @@ def conditional_result(order=1, kept=True):
 
 def timing_groups(text):
     """{(related_pin, when): first row of cell_rise} of every timing group in a written file."""
-    library = kit._parse(text, "out.lib")
+    library = syntax._parse(text, "out.lib")
     found = {}
     for timing_group in library.groups("cell")[0].groups("pin")[-1].groups("timing"):
         related, = timing_group.attributes("related_pin")
@@ -206,10 +208,10 @@ def test_conditional_group_left_out_is_named_by_its_when(tmp_path):
     text = written(tmp_path, results=[partial])
     assert set(timing_groups(text)) == {("A", "B"), ("A", "!B"), ("B", "A")}
     key = f"{XNOR2}/ss_125C_1v60/B-Y~negative_unate[!A]"
-    assert liberty.left_out(partial) == [key]
+    assert writer.left_out(partial) == [key]
     assert f"Left out: {key}" in text
     partial["arcs"][-1]["failure"] = "3 points failed; the first: its ngspice run failed: deck error"
-    assert liberty.left_out_rows(partial) == [f"arc:{key}  Left out. 3 points failed; the first: its ngspice run "
+    assert writer.left_out_rows(partial) == [f"arc:{key}  Left out. 3 points failed; the first: its ngspice run "
                                               f"failed: deck error"]
 
 
@@ -284,8 +286,8 @@ def test_inputs_carry_the_shipped_slew_limit(tmp_path):
 
 
 def test_rules_come_from_the_nearest_shipped_corner(tmp_path, monkeypatch):
-    asked, real = [], kit.output_rules
-    monkeypatch.setattr(kit, "output_rules", lambda cell, corner: asked.append((cell, corner)) or real(cell, corner))
+    asked, real = [], limits.output_rules
+    monkeypatch.setattr(limits, "output_rules", lambda cell, corner: asked.append((cell, corner)) or real(cell, corner))
     written(tmp_path, "ss_150C_1v60")
     written(tmp_path, "tt_025C_1v80", results=[result(corner="tt_025C_1v80")])
     assert asked == [("sky130_fd_sc_hd__nand2_1", "ss_100C_1v60"), ("sky130_fd_sc_hd__nand2_1", "tt_025C_1v80")]
@@ -293,4 +295,4 @@ def test_rules_come_from_the_nearest_shipped_corner(tmp_path, monkeypatch):
 
 def test_header_of_another_corner_raises(tmp_path):
     with pytest.raises(LibertyError, match="tt_025C_1v80 is not that of ss_100C_1v60"):
-        liberty.write(tmp_path / "out.lib", kit.corner("ss_125C_1v60"), kit.header("tt_025C_1v80"), [result()], "test run")
+        writer.write(tmp_path / "out.lib", kit.corner("ss_125C_1v60"), kit.header("tt_025C_1v80"), [result()], "test run")

@@ -8,8 +8,10 @@ import re
 import numpy as np
 import pytest
 
-from robustmargin import cells, kit, liberty, noise, playback
-from robustmargin.liberty import LibertyError
+from robustmargin import cells, kit
+from robustmargin.liberty import reader, writer
+from robustmargin.methods import noise
+from robustmargin.liberty.writer import LibertyError
 
 from test_liberty import XNOR2, conditional_result, result
 
@@ -60,7 +62,7 @@ def noise_result(corner="ss_125C_1v60", cell="sky130_fd_sc_hd__nand2_1"):
 def written(tmp_path, noises, leave_out=None):
     corner = kit.corner("ss_125C_1v60")
     header = kit.header(kit.nearest_shipped(corner).name)
-    return liberty.write(tmp_path / "out.lib", corner, header, [result()], "test run", noises, leave_out)
+    return writer.write(tmp_path / "out.lib", corner, header, [result()], "test run", noises, leave_out)
 
 
 # ------------------------------------------------------------------------------
@@ -69,9 +71,9 @@ def written(tmp_path, noises, leave_out=None):
 
 def test_every_group_reads_back_with_its_values(tmp_path):
     path = written(tmp_path, [noise_result()])
-    corner, tables = playback.read(path)
+    corner, tables = reader.read(path)
     assert corner.name == "ss_125C_1v60"
-    assert sorted(table.group for table in tables) == sorted([*playback.IMMUNITY_GROUPS, *playback.PROPAGATED_GROUPS])
+    assert sorted(table.group for table in tables) == sorted([*reader.IMMUNITY_GROUPS, *reader.PROPAGATED_GROUPS])
     found = {table.group: table for table in tables}
     source, = noise_result()["pins"]["A"]["states"]
     for region in noise.REGIONS:
@@ -143,7 +145,7 @@ def test_noise_of_a_pin_whose_arc_is_left_out_is_left_out_with_a_note(tmp_path):
     header = kit.header(kit.nearest_shipped(corner).name)
     timed = result()
     timed["arcs"][0]["kept"] = False
-    text = liberty.write(tmp_path / "out.lib", corner, header, [timed], "test run", [noise_result()]).read_text()
+    text = writer.write(tmp_path / "out.lib", corner, header, [timed], "test run", [noise_result()]).read_text()
     assert "noise_immunity_low (" not in text
     assert "Left out: the noise of sky130_fd_sc_hd__nand2_1 pin A, whose timing group is left out." in text
 
@@ -156,7 +158,7 @@ def test_heights_follow_the_voltage_unit(tmp_path):
     corner = kit.corner("ss_125C_1v60")
     header = kit.header(kit.nearest_shipped(corner).name)
     assert header.voltage_unit == 1.0
-    width_scale, volt_scale, load_scale = liberty.noise_scales(header)
+    width_scale, volt_scale, load_scale = writer.noise_scales(header)
     assert (width_scale, volt_scale, load_scale) == pytest.approx((1.0, 1.0, 1.0))
 
 
@@ -176,7 +178,7 @@ def conditional(tmp_path, order=1, left=(), leave_out=None):
         arc["kept"] = not (arc["related"] == "A" and arc["when"] in left)
     found = noise_result(cell=XNOR2)
     found["pins"]["A"]["states"] = found["pins"]["A"]["states"][::order]
-    path = liberty.write(tmp_path / "out.lib", corner, header, [timed], "test run", [found], leave_out)
+    path = writer.write(tmp_path / "out.lib", corner, header, [timed], "test run", [found], leave_out)
     return path, {state["when"]: state for state in found["pins"]["A"]["states"]}
 
 
@@ -188,7 +190,7 @@ def test_each_side_state_writes_its_own_tables_in_its_own_group(tmp_path, order)
     assert set(states) == {"B", "!B"} and states["B"]["side_state"] == "B=1"
     lower, upper = (states[when]["immunity"]["low"]["values"][0][0] for when in ("!B", "B"))
     assert upper == pytest.approx(lower + 0.1)
-    _, tables = playback.read(path)
+    _, tables = reader.read(path)
     assert len(tables) == 2 * 12
     assert {table.key for table in tables} == {"A[B]", "A[!B]"}
     for table in tables:
@@ -206,7 +208,7 @@ def test_each_side_state_writes_its_own_tables_in_its_own_group(tmp_path, order)
 def test_noise_of_a_side_state_whose_group_is_left_out_is_left_out_with_a_note(tmp_path):
     path, _ = conditional(tmp_path, left=("!B",))
     text = path.read_text()
-    _, tables = playback.read(path)
+    _, tables = reader.read(path)
     assert {table.key for table in tables} == {"A[B]"} and len(tables) == 12
     assert f"Left out: the noise of {XNOR2} pin A[!B], whose timing group is left out." in text
     assert f"Left out: {XNOR2}/ss_125C_1v60/A-Y~negative_unate[!B]" in text
@@ -217,7 +219,7 @@ def test_noise_of_a_side_state_whose_group_is_left_out_is_left_out_with_a_note(t
 def test_a_table_left_out_of_one_side_state_stays_in_the_other(tmp_path):
     key = (XNOR2, "A[!B]", "propagated_noise_width_high")
     path, _ = conditional(tmp_path, leave_out={key: "misses by 3 ps"})
-    _, tables = playback.read(path)
+    _, tables = reader.read(path)
     found = {(table.key, table.group) for table in tables}
     assert ("A[!B]", "propagated_noise_width_high") not in found
     assert ("A[B]", "propagated_noise_width_high") in found and ("A[!B]", "propagated_noise_height_high") in found
@@ -242,7 +244,7 @@ def test_noise_whose_when_differs_from_its_group_is_refused(tmp_path, cell, wron
     found["pins"]["A"]["states"][-1]["when"] = wrong
     timed = conditional_result() if cell == XNOR2 else result()
     with pytest.raises(LibertyError, match=f"has when '{re.escape(wrong)}', its timing group '{own}'"):
-        liberty.write(tmp_path / "out.lib", corner, header, [timed], "test run", [found])
+        writer.write(tmp_path / "out.lib", corner, header, [timed], "test run", [found])
 
 
 def test_comment_names_the_floor_and_no_least_over_side_states(tmp_path):

@@ -9,8 +9,8 @@ import re
 import pytest
 
 from robustmargin import cells
-from robustmargin import mapping
-from robustmargin.mapping import MappingError, map_design
+from robustmargin.checks import mapping
+from robustmargin.checks.mapping import MappingError, map_design
 
 CASES    = pathlib.Path(__file__).resolve().parent / "cases" / "mapping"
 TWO_CELL = CASES / "two_cells.lib"

@@ -8,7 +8,9 @@ import re
 import numpy as np
 import pytest
 
-from robustmargin import arcs, cells, kit, rawfile, runner, timing
+from robustmargin import arcs, cells, kit
+from robustmargin.methods import timing
+from robustmargin.spice import rawfile, runner
 
 CORNERS = ("tt_025C_1v80", "ss_125C_1v60", "ff_n40C_1v95")
 

@@ -8,9 +8,9 @@ import pathlib
 
 import pytest
 
-from robustmargin import netlist
+from robustmargin.kit import netlist
 from robustmargin.cells import CELLS, PREFIX
-from robustmargin.netlist import NetlistError
+from robustmargin.kit.netlist import NetlistError
 
 KIT_NETLIST = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 INVERTER    = PREFIX + "inv_1"

@@ -8,9 +8,10 @@ import math
 import numpy as np
 import pytest
 
-from robustmargin import cells, kit, measure, noise
+from robustmargin import cells, kit, measure
+from robustmargin.methods import noise
 from robustmargin.measure import CoarseTrace, MeasureError, OpenBump
-from robustmargin.noise import NoiseError
+from robustmargin.methods.noise import NoiseError
 
 VDD   = 1.6
 LEVEL = VDD / 2

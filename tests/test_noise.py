@@ -9,8 +9,10 @@ import math
 import numpy as np
 import pytest
 
-from robustmargin import cells, noise
-from robustmargin.noise import Immunity, NoiseError
+from robustmargin import cells
+from robustmargin.methods import noise, search
+from robustmargin.methods.noise import NoiseError
+from robustmargin.methods.search import Immunity, SearchError
 
 VDD   = 1.6
 LIMIT = 1.6
@@ -40,7 +42,7 @@ def test_bisection_ends_within_one_resolution_above_the_threshold(middle, offset
     # 0.8 is the first midpoint, 0.4 and 1.2 the second, 0.1 the fourth
     threshold = middle + offset
     calls = []
-    found = noise.bisect(["key"], threshold_fails({"key": threshold}, calls), LIMIT, STEP)
+    found = search.bisect(["key"], threshold_fails({"key": threshold}, calls), LIMIT, STEP)
     assert found["key"].bound is False
     assert threshold <= found["key"].height < threshold + STEP
     assert len(calls) == 1 + STEPS
@@ -51,7 +53,7 @@ def test_bisection_by_hand_on_both_sides_of_the_first_midpoint():
     # closes on 0.8 from above in steps of 1.6 / 2**11
     calls = []
     thresholds = {"below": 0.8 - 1e-9, "above": 0.8 + 1e-9}
-    found = noise.bisect(["below", "above"], threshold_fails(thresholds, calls), LIMIT, STEP)
+    found = search.bisect(["below", "above"], threshold_fails(thresholds, calls), LIMIT, STEP)
     assert found["below"] == Immunity(0.8, False)
     assert found["above"].height == pytest.approx(0.8 + 1.6 / 2 ** 11, abs=1e-12)
     assert STEPS == 11 and len(calls) == 12
@@ -60,7 +62,7 @@ def test_bisection_by_hand_on_both_sides_of_the_first_midpoint():
 def test_limit_is_simulated_first_for_every_key_and_then_all_keys_step_together():
     calls = []
     thresholds = {"a": 0.3, "b": 1.1, "c": 0.95}
-    noise.bisect(["a", "b", "c"], threshold_fails(thresholds, calls), LIMIT, STEP)
+    search.bisect(["a", "b", "c"], threshold_fails(thresholds, calls), LIMIT, STEP)
     assert calls[0] == {"a": LIMIT, "b": LIMIT, "c": LIMIT}
     assert calls[1] == {"a": 0.8, "b": 0.8, "c": 0.8}
     assert all(set(step) == {"a", "b", "c"} for step in calls[1:])
@@ -70,7 +72,7 @@ def test_limit_is_simulated_first_for_every_key_and_then_all_keys_step_together(
 def test_key_that_does_not_fail_at_the_limit_is_a_bound():
     calls = []
     thresholds = {"never": LIMIT + 1e-9, "once": 0.5}
-    found = noise.bisect(["never", "once"], threshold_fails(thresholds, calls), LIMIT, STEP)
+    found = search.bisect(["never", "once"], threshold_fails(thresholds, calls), LIMIT, STEP)
     assert found["never"] == Immunity(LIMIT, True)
     assert found["once"].bound is False and 0.5 <= found["once"].height < 0.5 + STEP
     # The bound is not simulated again
@@ -79,20 +81,20 @@ def test_key_that_does_not_fail_at_the_limit_is_a_bound():
 
 def test_every_key_a_bound_takes_one_step():
     calls = []
-    found = noise.bisect(["a", "b"], threshold_fails({"a": 2.0, "b": 3.0}, calls), LIMIT, STEP)
+    found = search.bisect(["a", "b"], threshold_fails({"a": 2.0, "b": 3.0}, calls), LIMIT, STEP)
     assert found == {"a": Immunity(LIMIT, True), "b": Immunity(LIMIT, True)}
     assert len(calls) == 1
 
 
 def test_threshold_at_the_limit_fails_there():
-    found = noise.bisect(["key"], threshold_fails({"key": LIMIT}, []), LIMIT, STEP)
+    found = search.bisect(["key"], threshold_fails({"key": LIMIT}, []), LIMIT, STEP)
     assert found["key"].bound is False
     assert LIMIT - STEP < found["key"].height <= LIMIT
 
 
 def test_repeated_keys_are_searched_once():
     calls = []
-    found = noise.bisect(["a", "a", "b"], threshold_fails({"a": 0.3, "b": 0.6}, calls), LIMIT, STEP)
+    found = search.bisect(["a", "a", "b"], threshold_fails({"a": 0.3, "b": 0.6}, calls), LIMIT, STEP)
     assert set(found) == {"a", "b"}
     assert calls[0] == {"a": LIMIT, "b": LIMIT}
 
@@ -113,7 +115,7 @@ def test_run_that_fails_propagates_and_returns_nothing(failing_call):
 
     found = "not set"
     with pytest.raises(RunFailed):
-        found = noise.bisect(["a", "b"], fails, LIMIT, STEP)
+        found = search.bisect(["a", "b"], fails, LIMIT, STEP)
     assert found == "not set"
     assert len(calls) == failing_call
 
@@ -129,15 +131,15 @@ def test_step_that_leaves_out_a_key_raises(failing_call):
             del answers["b"]
         return answers
 
-    with pytest.raises(NoiseError, match="'b'"):
-        noise.bisect(["a", "b"], fails, LIMIT, STEP)
+    with pytest.raises(SearchError, match="'b'"):
+        search.bisect(["a", "b"], fails, LIMIT, STEP)
 
 
 @pytest.mark.parametrize("limit", [0.0, -1.6, math.nan, math.inf, -math.inf])
 def test_limit_that_is_not_a_positive_number_raises(limit):
     calls = []
-    with pytest.raises(NoiseError, match="limit"):
-        noise.bisect(["key"], threshold_fails({"key": 0.5}, calls), limit, STEP)
+    with pytest.raises(SearchError, match="limit"):
+        search.bisect(["key"], threshold_fails({"key": 0.5}, calls), limit, STEP)
     assert calls == []
 
 

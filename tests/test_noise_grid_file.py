@@ -5,8 +5,9 @@
 
 import pytest
 
-from robustmargin import cells, kit, noise
-from robustmargin.timing import rounded
+from robustmargin import cells, kit
+from robustmargin.methods import noise
+from robustmargin.methods.timing import rounded
 
 COMMITTED = sorted(noise.grids())
 

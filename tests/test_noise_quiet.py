@@ -5,7 +5,9 @@
 
 import pytest
 
-from robustmargin import cells, kit, noise, rawfile, runner
+from robustmargin import cells, kit
+from robustmargin.methods import noise
+from robustmargin.spice import rawfile, runner
 
 CORNER = "ss_125C_1v60"
 HEADER = "ss_100C_1v60"

@@ -9,7 +9,10 @@ import pathlib
 import numpy as np
 import pytest
 
-from robustmargin import cells, decks, kit, netlist, noise, rawfile, runner
+from robustmargin import cells, kit
+from robustmargin.kit import netlist
+from robustmargin.methods import noise, search
+from robustmargin.spice import decks, rawfile, runner
 
 from test_coarse_step import run_deck as run_measured_deck
 
@@ -137,7 +140,7 @@ def test_immunity_agrees_with_second_bisection(setup):
 
     # Both call the heavy load a bound on every side state
     for side in sets:
-        assert found[side, IMMUNITY_WIDTH, BOUND_LOAD] == noise.Immunity(VDD, True)
+        assert found[side, IMMUNITY_WIDTH, BOUND_LOAD] == search.Immunity(VDD, True)
         assert theirs[side, IMMUNITY_WIDTH, BOUND_LOAD] == (VDD, True)
 
     # The light load is bisected on every side state, and each state's own

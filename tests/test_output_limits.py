@@ -11,8 +11,8 @@ import subprocess
 
 import pytest
 
-from robustmargin import kit, liberty
-from robustmargin.liberty import LibertyError
+from robustmargin import kit
+from robustmargin.liberty import writer
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "output_limits"
 
@@ -33,7 +33,7 @@ EARLY = [[0.12, 0.35, 1.55],
 
 
 def limits(tables, slew_limit=1.5, transition_limit=1.5, kind=kit.TRANSITION_LIMIT, slews=SLEWS, loads=LOADS):
-    return liberty.output_limits(slews, loads, tables, slew_limit, transition_limit, kind)
+    return kit.output_limits(slews, loads, tables, slew_limit, transition_limit, kind)
 
 
 def crossing(low, high, limit, left, right):
@@ -109,7 +109,7 @@ def test_limit_never_reached_gives_the_last_load():
 
 
 def test_limit_exceeded_at_the_first_load_raises():
-    with pytest.raises(LibertyError, match="already exceeds the limit 0.3 at the first load 0.01"):
+    with pytest.raises(kit.LimitError, match="already exceeds the limit 0.3 at the first load 0.01"):
         limits([RISE, FALL], transition_limit=0.3)
 
 
@@ -144,7 +144,7 @@ def test_last_load_rule_takes_the_worst_transition_there():
 ])
 def test_garbled_input_raises(change, reason):
     arguments = {"tables": [RISE, FALL]} | change
-    with pytest.raises(LibertyError, match=reason):
+    with pytest.raises(kit.LimitError, match=reason):
         limits(**arguments)
 
 
@@ -169,7 +169,7 @@ def made_up_inverter(folder):
               "capacitance": {"A": {"rise": 0.002, "fall": 0.002}},
               "arcs": [{"related": "A", "output": "Y", "sense": "negative_unate", "when": "", "side_state": "none",
                         "unseen": {}, "kept": True, "tables": tables}]}
-    return liberty.write(folder / "one_inverter.lib", corner, kit.header(corner.name), [result], "made-up test numbers")
+    return writer.write(folder / "one_inverter.lib", corner, kit.header(corner.name), [result], "made-up test numbers")
 
 
 def limit_check(check, library, netlist, net, load, folder):
@@ -234,7 +234,7 @@ def buffer_and_inverter(folder):
                         "arcs": [{"related": pin, "output": output, "sense": sense, "when": "", "side_state": "none",
                                   "unseen": {}, "kept": True, "tables": tables}]})
     header = kit.header(kit.nearest_shipped(corner).name)
-    return liberty.write(folder / "buffer_to_inverter.lib", corner, header, results, "made-up test numbers")
+    return writer.write(folder / "buffer_to_inverter.lib", corner, header, results, "made-up test numbers")
 
 
 @pytest.mark.parametrize("slew, flagged", [(1.6, True), (1.4, False)], ids=["past", "inside"])

@@ -12,7 +12,8 @@ import time
 
 import pytest
 
-from robustmargin import bound, cells
+from robustmargin import cells
+from robustmargin.spice import bound
 
 LONG_RUN = pathlib.Path(__file__).resolve().parent / "cases" / "runner" / "long_run.py"
 

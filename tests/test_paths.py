@@ -11,8 +11,11 @@ import re
 import numpy as np
 import pytest
 
-from robustmargin import arcs, cells, kit, liberty, paths, rawfile, runner
-from robustmargin.paths import Chain, PathError, Stage
+from robustmargin import arcs, cells, kit
+from robustmargin.checks import paths
+from robustmargin.liberty import writer
+from robustmargin.spice import rawfile, runner
+from robustmargin.checks.paths import Chain, PathError, Stage
 
 CASES  = pathlib.Path(__file__).resolve().parent / "cases" / "paths"
 REPORT = CASES / "sta_buf_o21ai_nand_inv_tt_025C_1v80.txt"
@@ -73,7 +76,7 @@ def made_up_liberty(folder, names=tuple(cells.PREFIX + short for short in MADE_U
             "arcs":         groups[::order],
         })
     path = pathlib.Path(folder) / f"{cells.PREFIX}{corner.name}.lib"
-    return liberty.write(path, corner, header, results, "made-up test numbers")
+    return writer.write(path, corner, header, results, "made-up test numbers")
 
 
 def reports():

@@ -10,9 +10,13 @@ import math
 import numpy as np
 import pytest
 
-from robustmargin import cells, kit, liberty, noise, playback, refine
-from robustmargin.noise import NoiseError
-from robustmargin.timing import rounded
+from robustmargin import cells, kit
+from robustmargin.checks import playback
+from robustmargin.liberty import reader, writer
+from robustmargin.methods import noise, refine
+from robustmargin.methods.noise import NoiseError
+from robustmargin.methods.search import Immunity
+from robustmargin.methods.timing import rounded
 
 from test_liberty import conditional_result
 from test_liberty_noise import LOADS, WIDTHS, noise_result, written
@@ -56,7 +60,7 @@ def install(monkeypatch, immunity, bump, log=None):
         found = {}
         for side, width, load in keys:
             value = immunity(side, width, load)
-            found[side, width, load] = noise.Immunity(bench.vdd, True) if value >= bench.vdd else noise.Immunity(value, False)
+            found[side, width, load] = Immunity(bench.vdd, True) if value >= bench.vdd else Immunity(value, False)
         return found
 
     def simulate(work, bench, engine, stage):
@@ -147,7 +151,7 @@ def test_multilinear_tables_pass_against_the_same_truth(tmp_path, monkeypatch):
     corner, verdicts = playback.play(path, False, Fake(tmp_path))
     assert corner.name == CORNER
     assert sorted(verdict.table.group for verdict in verdicts) == \
-        sorted([*playback.IMMUNITY_GROUPS, *playback.PROPAGATED_GROUPS])
+        sorted([*reader.IMMUNITY_GROUPS, *reader.PROPAGATED_GROUPS])
     for verdict in verdicts:
         assert (verdict.table.cell, verdict.table.pin, verdict.table.key) == (NAND2, "A", "A")
         assert verdict.passed and not verdict.problem
@@ -173,7 +177,7 @@ BENT = [
 def test_truth_bent_in_one_cell_misses_that_table_alone_at_a_third(tmp_path, monkeypatch, group, cell, thirds,
                                                                    amplitude):
     path = written(tmp_path, [multilinear_result()])
-    _, tables = playback.read(path)
+    _, tables = reader.read(path)
     table = next(table for table in tables if table.group == group)
     assert playback.points_of(table.axes, cell) == [pytest.approx(point, rel=1e-12) for point in thirds]
 
@@ -218,7 +222,7 @@ def centre_bend(axes, cell, amplitude):
 def test_truth_bent_at_a_cell_centre_alone_passes(tmp_path, monkeypatch, group, cell):
     # The refinement simulates every centre, so a centre is no gating point
     path = written(tmp_path, [multilinear_result()])
-    _, tables = playback.read(path)
+    _, tables = reader.read(path)
     table = next(table for table in tables if table.group == group)
     bent = centre_bend(table.axes, cell, 1.0)
     centre = playback.along(table.axes, cell, 0.5)
@@ -304,7 +308,7 @@ def side_state_library(tmp_path, higher, larger, swapped=False):
         for key in ("immunity", "propagated"):
             first[key], second[key] = second[key], first[key]
     header = kit.header(kit.nearest_shipped(kit.corner(CORNER)).name)
-    return liberty.write(tmp_path / "out.lib", kit.corner(CORNER), header, [conditional_result()], "test run", [found])
+    return writer.write(tmp_path / "out.lib", kit.corner(CORNER), header, [conditional_result()], "test run", [found])
 
 
 @pytest.mark.parametrize("larger", [0, 1], ids=["larger-bump-at-B0", "larger-bump-at-B1"])

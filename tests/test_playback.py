@@ -11,8 +11,13 @@ import re
 import numpy as np
 import pytest
 
-from robustmargin import cells, kit, noise, playback
-from robustmargin.playback import PlaybackError
+from robustmargin import cells, kit
+from robustmargin.checks import playback
+from robustmargin.kit import syntax
+from robustmargin.liberty import reader
+from robustmargin.methods import noise
+from robustmargin.checks.playback import PlaybackError
+from robustmargin.liberty.reader import ReaderError
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "playback"
 GOOD  = CASES / "good.lib"
@@ -112,7 +117,7 @@ def test_headers_of_the_cases_read_with_the_kit():
 
 
 def test_good_file_reads():
-    corner, tables = playback.read(GOOD)
+    corner, tables = reader.read(GOOD)
     assert corner == kit.corner("ss_125C_1v60") and corner.vdd == VDD
     assert [table.group for table in tables] == ["noise_immunity_low", "propagated_noise_height_low",
                                                  "propagated_noise_width_low"]
@@ -141,8 +146,8 @@ def test_good_file_reads():
 
 def test_units_scale_to_volts_nanoseconds_and_picofarads():
     # The same tables in mV, ps and fF read back as the V, ns and pF file
-    _, good = playback.read(GOOD)
-    corner, scaled = playback.read(SCALED)
+    _, good = reader.read(GOOD)
+    corner, scaled = reader.read(SCALED)
     assert corner.name == "ss_125C_1v60"
     for expected, found in zip(good, scaled, strict=True):
         assert (found.group, found.key) == (expected.group, expected.key)
@@ -156,18 +161,18 @@ def test_units_scale_to_volts_nanoseconds_and_picofarads():
 
 def test_read_group_scales_each_quantity_by_its_own_unit():
     # Widths scale by the first factor, heights by the second and loads by the third
-    _, tables = playback.read(GOOD)
-    library = kit._parse(GOOD.read_text(), GOOD)
+    _, tables = reader.read(GOOD)
+    library = syntax._parse(GOOD.read_text(), GOOD)
     timing_group = library.groups("cell")[0].groups("pin")[3].groups("timing")[1]
     immunity, height, width = timing_group.groups("noise_immunity_low") + \
         timing_group.groups("propagated_noise_height_low") + timing_group.groups("propagated_noise_width_low")
-    axes, values = playback.read_group(immunity, GOOD, (2.0, 3.0, 5.0))
+    axes, values = reader.read_group(immunity, GOOD, (2.0, 3.0, 5.0))
     assert axes == (pytest.approx((0.04, 0.2, 1.0)), pytest.approx((0.005, 0.05)))
     assert values == pytest.approx(3.0 * tables[0].values)
-    axes, values = playback.read_group(height, GOOD, (2.0, 3.0, 5.0))
+    axes, values = reader.read_group(height, GOOD, (2.0, 3.0, 5.0))
     assert axes[1] == pytest.approx((0.48, 1.2, 1.95))
     assert values == pytest.approx(3.0 * tables[1].values)
-    axes, values = playback.read_group(width, GOOD, (2.0, 3.0, 5.0))
+    axes, values = reader.read_group(width, GOOD, (2.0, 3.0, 5.0))
     assert values == pytest.approx(2.0 * tables[2].values)
 
 
@@ -179,24 +184,24 @@ def test_every_bad_case_is_listed():
 @pytest.mark.parametrize("name", sorted(BAD_GROUPS))
 def test_bad_group_raises_in_read_group(name):
     path = CASES / name
-    group = kit._parse(path.read_text(), path)
-    with pytest.raises(PlaybackError, match=re.escape(BAD_GROUPS[name])):
-        playback.read_group(group, path, (1.0, 1.0, 1.0))
+    group = syntax._parse(path.read_text(), path)
+    with pytest.raises(ReaderError, match=re.escape(BAD_GROUPS[name])):
+        reader.read_group(group, path, (1.0, 1.0, 1.0))
 
 
 @pytest.mark.parametrize("name", sorted(BAD_GROUPS))
 def test_bad_group_raises_in_a_whole_file(tmp_path, name):
-    with pytest.raises(PlaybackError, match=re.escape(BAD_GROUPS[name])):
-        playback.read(spliced(tmp_path, name))
+    with pytest.raises(ReaderError, match=re.escape(BAD_GROUPS[name])):
+        reader.read(spliced(tmp_path, name))
 
 
 @pytest.mark.parametrize("name", ["good_group_immunity.lib", "good_group_height.lib"])
 def test_good_group_spliced_in_reads_as_the_good_file(tmp_path, name):
     # The splice of the cases above keeps a file readable
     path = CASES / name
-    axes, values = playback.read_group(kit._parse(path.read_text(), path), path, (1.0, 1.0, 1.0))
-    _, tables = playback.read(spliced(tmp_path, name))
-    _, expected = playback.read(GOOD)
+    axes, values = reader.read_group(syntax._parse(path.read_text(), path), path, (1.0, 1.0, 1.0))
+    _, tables = reader.read(spliced(tmp_path, name))
+    _, expected = reader.read(GOOD)
     assert [(table.group, table.axes, table.values.tolist(), table.line) for table in tables] == \
         [(table.group, table.axes, table.values.tolist(), table.line) for table in expected]
     assert any(table.axes == axes and table.values.tolist() == values.tolist() for table in expected)
@@ -212,15 +217,15 @@ def test_bad_timing_group_raises_at_its_line(tmp_path, name):
     path = timing_spliced(tmp_path, name)
     start = line_of(path, 0, "related_pin : \"B1\"") - 2
     line = {"timing": start + 1, "noise": line_of(path, start, "noise_immunity_low ("), None: None}[where]
-    with pytest.raises(PlaybackError, match=re.escape(message)) as raised:
-        playback.read(path)
+    with pytest.raises(ReaderError, match=re.escape(message)) as raised:
+        reader.read(path)
     if line is not None:
         assert f"line {line}:" in str(raised.value)
 
 
 def test_two_side_states_of_one_pin_read_as_tables_of_their_own(tmp_path):
-    _, tables = playback.read(timing_spliced(tmp_path, "good_timing_two_states.lib"))
-    _, good = playback.read(GOOD)
+    _, tables = reader.read(timing_spliced(tmp_path, "good_timing_two_states.lib"))
+    _, good = reader.read(GOOD)
     assert [(table.key, table.group) for table in tables] == \
         [(key, table.group) for key in ("B1[A1&!A2]", "B1[A1&A2]") for table in good]
     assert [table.side.text for table in tables] == ["A1=1 A2=0"] * 3 + ["A1=1 A2=1"] * 3
@@ -233,34 +238,34 @@ def test_two_side_states_of_one_pin_read_as_tables_of_their_own(tmp_path):
 
 
 def test_pin_of_one_side_state_reads_without_when(tmp_path):
-    _, tables = playback.read(timing_spliced(tmp_path, "good_timing_one_state.lib"))
+    _, tables = reader.read(timing_spliced(tmp_path, "good_timing_one_state.lib"))
     assert [(table.pin, table.when, table.key) for table in tables] == \
         [("A1", "", "A1")] * 3 + [("B1", "A1&!A2", "B1[A1&!A2]")] * 3
     assert tables[0].side.text == "A2=0 B1=1"
 
 
 def test_table_whose_cell_is_unknown_has_no_side_state():
-    table = playback.Table(cells.PREFIX + "nokit_1", "A", "", "noise_immunity_low", (), np.zeros(0), 7)
-    with pytest.raises(PlaybackError, match="line 7: "):
+    table = reader.Table(cells.PREFIX + "nokit_1", "A", "", "noise_immunity_low", (), np.zeros(0), 7)
+    with pytest.raises(ReaderError, match="line 7: "):
         table.side
 
 
 def test_unknown_noise_group_raises(tmp_path):
     path = edited(tmp_path, "propagated_noise_height_low (", "propagated_noise_height_middle (")
-    with pytest.raises(PlaybackError, match="unknown noise group"):
-        playback.read(path)
+    with pytest.raises(ReaderError, match="unknown noise group"):
+        reader.read(path)
 
 
 def test_group_given_twice_raises(tmp_path):
     path = edited(tmp_path, "propagated_noise_width_low (", "propagated_noise_height_low (")
-    with pytest.raises(PlaybackError, match="twice"):
-        playback.read(path)
+    with pytest.raises(ReaderError, match="twice"):
+        reader.read(path)
 
 
 def test_noise_in_a_timing_group_without_related_pin_raises(tmp_path):
     path = edited(tmp_path, "related_pin : \"B1\";\n", "")
-    with pytest.raises(PlaybackError, match="related_pin"):
-        playback.read(path)
+    with pytest.raises(ReaderError, match="related_pin"):
+        reader.read(path)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -268,20 +273,20 @@ def test_noise_in_a_timing_group_without_related_pin_raises(tmp_path):
     ("    cell (\"sky130_fd_sc_hd__o21ai_2\") {\n", ""),
 ])
 def test_garbled_liberty_raises(tmp_path, old, new):
-    with pytest.raises(PlaybackError):
-        playback.read(edited(tmp_path, old, new))
+    with pytest.raises(ReaderError):
+        reader.read(edited(tmp_path, old, new))
 
 
 def test_missing_file_raises(tmp_path):
-    with pytest.raises(PlaybackError):
-        playback.read(tmp_path / "absent.lib")
+    with pytest.raises(ReaderError):
+        reader.read(tmp_path / "absent.lib")
 
 
 def test_region_and_quantity_of_every_group_name():
     for region in noise.REGIONS:
         for group, quantity in ((region.immunity, "immunity"), (region.propagated("height"), "height"),
                                 (region.propagated("width"), "width")):
-            table = playback.Table(O21AI, "B1", "A1&!A2", group, (), np.zeros(0), 1)
+            table = reader.Table(O21AI, "B1", "A1&!A2", group, (), np.zeros(0), 1)
             assert (table.region, table.quantity) == (region, quantity)
 
 
@@ -389,7 +394,7 @@ def test_garbled_table_raises(axes, values, point):
 # ------------------------------------------------------------------------------
 
 def table(group, values=np.zeros((2, 3, 2)), axes=((0.02, 0.1), (0.16, 0.4, 0.65), (0.001, 0.01))):
-    return playback.Table(O21AI, "B1", "A1&!A2", group, axes, np.asarray(values, float), 1)
+    return reader.Table(O21AI, "B1", "A1&!A2", group, axes, np.asarray(values, float), 1)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -557,22 +562,22 @@ def test_points_of_the_last_cell_lie_in_the_last_interval_of_every_axis():
 # ------------------------------------------------------------------------------
 
 def test_sane_tables_are_plausible():
-    _, tables = playback.read(GOOD)
+    _, tables = reader.read(GOOD)
     assert [playback.plausible(table, VDD) for table in tables] == ["", "", ""]
 
 
 def test_heights_written_in_mv_under_a_volt_header_are_flagged():
-    _, (immunity, height, width) = playback.read(GOOD)
-    shifted = playback.Table(O21AI, "B1", "A1&!A2", immunity.group, immunity.axes, immunity.values * 1000, 1)
+    _, (immunity, height, width) = reader.read(GOOD)
+    shifted = reader.Table(O21AI, "B1", "A1&!A2", immunity.group, immunity.axes, immunity.values * 1000, 1)
     assert "outside" in playback.plausible(shifted, VDD)
     axes = (height.axes[0], tuple(1000 * value for value in height.axes[1]), height.axes[2])
-    assert playback.plausible(playback.Table(O21AI, "B1", "A1&!A2", height.group, axes, height.values * 1000, 1), VDD)
-    assert playback.plausible(playback.Table(O21AI, "B1", "A1&!A2", width.group, axes, width.values, 1), VDD)
+    assert playback.plausible(reader.Table(O21AI, "B1", "A1&!A2", height.group, axes, height.values * 1000, 1), VDD)
+    assert playback.plausible(reader.Table(O21AI, "B1", "A1&!A2", width.group, axes, width.values, 1), VDD)
 
 
 def test_long_widths_are_not_heights():
-    _, (_, _, width) = playback.read(GOOD)
-    longer = playback.Table(O21AI, "B1", "A1&!A2", width.group, width.axes, width.values * 1000, 1)
+    _, (_, _, width) = reader.read(GOOD)
+    longer = reader.Table(O21AI, "B1", "A1&!A2", width.group, width.axes, width.values * 1000, 1)
     assert playback.plausible(longer, VDD) == ""
 
 
@@ -594,8 +599,8 @@ def test_noise_group_outside_a_timing_group_raises(tmp_path):
     moved = moved.replace("            direction : \"output\";\n", "            direction : \"output\";\n" + group, 1)
     path = tmp_path / "moved.lib"
     path.write_text(moved)
-    with pytest.raises(PlaybackError, match="noise_immunity_low stands outside a timing group"):
-        playback.read(path)
+    with pytest.raises(ReaderError, match="noise_immunity_low stands outside a timing group"):
+        reader.read(path)
 
 
 def test_loads_to_the_end_of_the_axis_are_named_as_a_run():

@@ -8,8 +8,8 @@ import pathlib
 import numpy as np
 import pytest
 
-from robustmargin import rawfile
-from robustmargin.rawfile import RawfileError
+from robustmargin.spice import rawfile
+from robustmargin.spice.rawfile import RawfileError
 
 CASES    = pathlib.Path(__file__).resolve().parent / "cases" / "rawfile"
 INVERTER = CASES / "inverter_ramp.raw"

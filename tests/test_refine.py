@@ -7,7 +7,7 @@ import math
 
 import pytest
 
-from robustmargin import refine
+from robustmargin.methods import refine
 
 SLEWS = [0.1, 0.2, 0.4, 0.8]
 LOADS = [0.01, 0.02, 0.04]

@@ -8,8 +8,8 @@ import math
 
 import pytest
 
-from robustmargin import noise, refine, unseen
-from robustmargin.timing import middles
+from robustmargin.methods import noise, refine, timing
+from robustmargin.methods.timing import middles
 
 WIDTHS = [0.02, 0.04, 0.07, 0.12]
 SHARES = [0.0, 0.5, 0.75, 1.0]
@@ -157,7 +157,7 @@ TIMING_LOADS = [0.01, 0.02, 0.04]
 def test_two_dimensions_split_as_the_timing_check(function):
     slews, loads, worst = refine.additions(SLEWS, TIMING_LOADS, [function])
     chosen, found = refine.additions_nd([SLEWS, TIMING_LOADS], [middles(SLEWS), middles(TIMING_LOADS)],
-                                        [lambda point: function(*point)], unseen.allowed)
+                                        [lambda point: function(*point)], timing.allowed)
     assert chosen == [slews, loads]
     assert found == pytest.approx(worst, rel=1e-12, abs=1e-12)
 
@@ -205,7 +205,7 @@ def test_needed_holds_every_point_that_the_check_reads():
 # ------------------------------------------------------------------------------
 
 def test_written_noise_lists_read_back(tmp_path):
-    from robustmargin import noise
+    from robustmargin.methods import noise
     path = tmp_path / "noise_grids.toml"
     heights = {region.name: [0.0, 0.5, 0.75, 1.0] if not region.beyond else [0.0, 1.0] for region in noise.REGIONS}
     found = refine.NoiseRefinement("sky130_fd_sc_hd__o21ai_2", "ss_125C_1v60", "B1", [0.02, 0.04, 1.0],

@@ -5,8 +5,9 @@
 
 import pytest
 
-from robustmargin import cells, report
-from robustmargin.report import ReportError
+from robustmargin import cells
+from robustmargin.checks import report
+from robustmargin.checks.report import ReportError
 
 
 def result(error, kept=True):

@@ -14,8 +14,9 @@ import time
 
 import pytest
 
-from robustmargin import cells, rawfile, runner
-from robustmargin.runner import Batch, RunError, Runner
+from robustmargin import cells
+from robustmargin.spice import rawfile, runner
+from robustmargin.spice.runner import Batch, RunError, Runner
 
 LONG_RUN = pathlib.Path(__file__).resolve().parent / "cases" / "runner" / "long_run.py"
 

@@ -12,7 +12,10 @@ import subprocess
 
 import pytest
 
-from robustmargin import arcs, cells, kit, liberty, runner, timing, unseen
+from robustmargin import arcs, cells, kit
+from robustmargin.liberty import writer
+from robustmargin.methods import timing
+from robustmargin.spice import runner
 from robustmargin.arcs import FunctionError
 
 CASES   = pathlib.Path(__file__).resolve().parent / "cases" / "side_states"
@@ -128,9 +131,9 @@ def library(tmp_path_factory):
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(cells, "grids", lambda *arguments: {(CELL, CORNER): (SLEWS, LOADS)})
         engine = runner.Runner(build=root / "build", jobs=WORKERS, echo=lambda text: None)
-        result, = timing.characterise(corner, [CELL], "side-state test", "none", engine)
+        (result,), _ = timing.characterise(corner, [CELL], "side-state test", "none", engine)
     header = kit.header(kit.nearest_shipped(corner).name)
-    path = liberty.write(root / f"{cells.PREFIX}{CORNER}.lib", corner, header, [result], "side-state test")
+    path = writer.write(root / f"{cells.PREFIX}{CORNER}.lib", corner, header, [result], "side-state test")
     return {"root": root, "result": result, "path": path, "header": header}
 
 
@@ -267,7 +270,7 @@ def test_states_differ_by_more_than_the_bound_at_the_point(library):
     slowest = table_value(library, "A1&!A2", TABLE)
     for other in ("!A1&A2", "A1&A2"):
         value = table_value(library, other, TABLE)
-        assert abs(slowest - value) > unseen.allowed(slowest) + unseen.allowed(value)
+        assert abs(slowest - value) > timing.allowed(slowest) + timing.allowed(value)
 
 
 # ------------------------------------------------------------------------------
@@ -328,10 +331,10 @@ def second(library):
 def test_sta_delay_agrees_with_the_second_deck(library, second, case, when, tmp_path):
     reported = sta_delays(library, case, tmp_path)["fall"]
     print(f"{case or 'no case'}: OpenSTA {reported * 1e3:.3f} ps, second deck at {when} {second[when] * 1e3:.3f} ps, "
-          f"allowed {unseen.allowed(second[when]) * 1e3:.3f} ps")
-    assert reported == pytest.approx(second[when], abs=unseen.allowed(second[when]))
+          f"allowed {timing.allowed(second[when]) * 1e3:.3f} ps")
+    assert reported == pytest.approx(second[when], abs=timing.allowed(second[when]))
 
     # Every other state lies beyond the bound, so a swapped state would show
     for other in B1_STATES:
         if other != when:
-            assert abs(reported - second[other]) > unseen.allowed(second[other])
+            assert abs(reported - second[other]) > timing.allowed(second[other])

@@ -10,7 +10,9 @@ import subprocess
 
 import pytest
 
-from robustmargin import kit, netlist, runner
+from robustmargin import kit
+from robustmargin.kit import netlist
+from robustmargin.spice import runner
 
 DECK = pathlib.Path(__file__).resolve().parent / "cases" / "three_state" / "pull.sp"
 VDD  = 1.6

@@ -10,7 +10,9 @@ import subprocess
 
 import pytest
 
-from robustmargin import arcs, kit, measure, rawfile, runner, timing
+from robustmargin import arcs, kit, measure
+from robustmargin.methods import timing
+from robustmargin.spice import rawfile, runner
 
 CASES   = pathlib.Path(__file__).resolve().parent / "cases" / "rawfile"
 SLEW    = 0.1

@@ -7,8 +7,9 @@ import math
 
 import pytest
 
-from robustmargin import timing
-from robustmargin.timing import TimingError
+from robustmargin.checks import unseen
+from robustmargin.methods import timing
+from robustmargin.methods.timing import TimingError
 
 SLEWS  = [0.01, 0.1, 1.0]
 LOADS  = [0.001, 0.01, 0.1, 0.3]
@@ -178,7 +179,8 @@ def test_each_group_is_judged_against_its_own_side_state(order):
         tables = timing.tables_of(chosen, GROUP_SLEWS, GROUP_LOADS, found, 1e-9)
         fresh = {(chosen, point): edges(timing.interpolate(GROUP_SLEWS, GROUP_LOADS, tables["cell_rise"], *point),
                                         timing.interpolate(GROUP_SLEWS, GROUP_LOADS, tables["rise_transition"], *point))}
-        verdicts = timing.judge_group(chosen, GROUP_SLEWS, GROUP_LOADS, tables, fresh, [(*point, 0, 0)], 1e-9)
+        values = timing.unseen_values(chosen, fresh, [(*point, 0, 0)], 1e-9)
+        verdicts = unseen.judge_group(GROUP_SLEWS, GROUP_LOADS, tables, values)
         assert set(verdicts) == set(timing.TABLES)
         assert all(miss.passed and miss.error == pytest.approx(0.0, abs=1e-12) for miss in verdicts.values())
         assert verdicts["cell_rise"].simulated == pytest.approx(
@@ -197,7 +199,8 @@ def test_group_judged_against_another_side_state_misses():
     other = timing.tables_of(timing.Set(third.arc, third.side), GROUP_SLEWS, GROUP_LOADS, found, 1e-9)
     fresh = {(chosen, point): edges(timing.interpolate(GROUP_SLEWS, GROUP_LOADS, other["cell_rise"], *point),
                                     timing.interpolate(GROUP_SLEWS, GROUP_LOADS, other["rise_transition"], *point))}
-    verdict = timing.judge_group(chosen, GROUP_SLEWS, GROUP_LOADS, tables, fresh, [(*point, 0, 0)], 1e-9)["cell_rise"]
+    values = timing.unseen_values(chosen, fresh, [(*point, 0, 0)], 1e-9)
+    verdict = unseen.judge_group(GROUP_SLEWS, GROUP_LOADS, tables, values)["cell_rise"]
     assert (verdict.table, verdict.simulated) == (pytest.approx(1.75), pytest.approx(1.21875))
     assert verdict.error == pytest.approx(0.53125) and not verdict.passed
 
@@ -238,7 +241,8 @@ def test_points_keep_library_units_and_load_the_deck_in_farads():
 
 
 def test_decks_of_a_table_do_not_depend_on_the_workers():
-    from robustmargin import arcs, cells, kit, runner
+    from robustmargin import arcs, cells, kit
+    from robustmargin.spice import runner
     corner = kit.corner("ss_125C_1v60")
     bench = timing.Bench(corner, kit.header("ss_100C_1v60"))
     arc = arcs.by_name("inv_1")[0]
@@ -274,7 +278,7 @@ def test_characterisation_writes_its_models_and_netlists_in_the_runner_build(tmp
     from robustmargin import cells, kit
     engine = FailingEngine()
     engine.build = tmp_path / "other"
-    results = timing.characterise(kit.corner("ss_125C_1v60"), [cells.cell("inv_1").name], "test", "none", engine)
+    results, _ = timing.characterise(kit.corner("ss_125C_1v60"), [cells.cell("inv_1").name], "test", "none", engine)
     assert not any(arc["kept"] for arc in results[0]["arcs"])
     assert (engine.build / "models" / "sky130.ss.lib.spice").is_file()
     assert (engine.build / "netlists" / "sky130_fd_sc_hd__inv_1.spice").is_file()

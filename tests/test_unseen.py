@@ -7,15 +7,16 @@ import math
 
 import pytest
 
-from robustmargin import unseen
-from robustmargin.unseen import UnseenError
+from robustmargin.checks import unseen
+from robustmargin.checks.unseen import UnseenError
+from robustmargin.methods import timing
 
 
 def test_bound_is_five_percent_above_forty_ps():
-    assert unseen.allowed(1.0) == pytest.approx(0.05)
-    assert unseen.allowed(-1.0) == pytest.approx(0.05)
-    assert unseen.allowed(0.010) == pytest.approx(0.002)
-    assert unseen.allowed(0.040) == pytest.approx(0.002)
+    assert timing.allowed(1.0) == pytest.approx(0.05)
+    assert timing.allowed(-1.0) == pytest.approx(0.05)
+    assert timing.allowed(0.010) == pytest.approx(0.002)
+    assert timing.allowed(0.040) == pytest.approx(0.002)
 
 
 @pytest.mark.parametrize("table, passed", [(1.0499, True), (1.0501, False), (0.9501, True), (0.9499, False)])
@@ -56,3 +57,62 @@ def test_one_miss_among_passes_fails_the_table():
 def test_missing_or_garbled_points_raise(points):
     with pytest.raises((UnseenError, ValueError)):
         unseen.judge(points)
+
+
+# ------------------------------------------------------------------------------
+# Arcs kept
+# ------------------------------------------------------------------------------
+
+# Every corner differs; the bilinear value at the centre is 0.17 ns
+TABLE  = [[0.10, 0.14], [0.18, 0.26]]
+CENTRE = (0.2, 0.02)
+
+
+def entry(related, side_state):
+    return {"related": related, "output": "Y", "sense": "negative_unate", "when": "", "side_state": side_state,
+            "unseen": {}, "kept": True, "tables": {table: TABLE for table in timing.TABLES}}
+
+
+def result():
+    """One cell with two arcs that ran and one whose points failed."""
+    failed = entry("C", "A=1 B=0") | {"kept": False, "failure": "3 points failed; the first: its ngspice run failed"}
+    del failed["tables"]
+    return {"cell": "nokit_1", "slews": [0.1, 0.3], "loads": [0.01, 0.03],
+            "arcs": [entry("A", "B=0 C=0"), entry("B", "A=1 C=0"), failed]}
+
+
+def fresh(simulated_a, simulated_b):
+    return {("nokit_1", "A", "B=0 C=0"): {table: [(*CENTRE, simulated_a)] for table in timing.TABLES},
+            ("nokit_1", "B", "A=1 C=0"): {table: [(*CENTRE, simulated_b)] for table in timing.TABLES}}
+
+
+@pytest.mark.parametrize("simulated_a, simulated_b", [(0.1620, 0.1619), (0.1619, 0.1620)],
+                         ids=["A inside", "B inside"])
+def test_fill_keeps_the_arc_just_inside_and_leaves_out_the_one_just_past(simulated_a, simulated_b):
+    # 0.17 - 0.1620 = 8.0 ps against 8.1 ps allowed, 0.17 - 0.1619 = 8.1 ps against 8.095 ps
+    found = unseen.fill([result()], fresh(simulated_a, simulated_b))[0]
+    first, second, failed = found["arcs"]
+    assert [first["kept"], second["kept"]] == [simulated_a == 0.1620, simulated_b == 0.1620]
+    for arc, simulated in ((first, simulated_a), (second, simulated_b)):
+        assert set(arc["unseen"]) == set(timing.TABLES)
+        assert arc["unseen"]["cell_rise"]["table"] == pytest.approx(0.17)
+        assert arc["unseen"]["cell_rise"]["error"] == pytest.approx(0.17 - simulated)
+        assert arc["unseen"]["cell_rise"]["passed"] is arc["kept"]
+    assert failed["unseen"] == {} and failed["kept"] is False
+
+
+def test_fill_keeps_the_order_of_each_arcs_fields():
+    before = [list(arc) for arc in result()["arcs"]]
+    found = unseen.fill([result()], fresh(0.17, 0.17))[0]
+    assert [list(arc) for arc in found["arcs"]] == before
+
+
+def test_fill_without_a_table_or_a_point_raises():
+    values = fresh(0.17, 0.17)
+    del values["nokit_1", "A", "B=0 C=0"]["cell_fall"]
+    with pytest.raises(KeyError):
+        unseen.fill([result()], values)
+    values = fresh(0.17, 0.17)
+    values["nokit_1", "B", "A=1 C=0"]["rise_transition"] = []
+    with pytest.raises(UnseenError, match="no unseen point"):
+        unseen.fill([result()], values)

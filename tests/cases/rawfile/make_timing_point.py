@@ -7,7 +7,9 @@ import pathlib
 import shutil
 import sys
 
-from robustmargin import arcs, kit, runner, timing
+from robustmargin import arcs, kit
+from robustmargin.methods import timing
+from robustmargin.spice import runner
 
 HERE    = pathlib.Path(__file__).resolve().parent
 RAWFILE = HERE / "timing_point.raw"

@@ -13,7 +13,9 @@ import tempfile
 
 import numpy as np
 
-from robustmargin import decks, kit, measure, netlist, rawfile, runner
+from robustmargin import kit, measure
+from robustmargin.kit import netlist
+from robustmargin.spice import decks, rawfile, runner
 
 HERE       = pathlib.Path(__file__).resolve().parent
 PREFIX     = "sky130_fd_sc_hd__"

@@ -6,7 +6,8 @@
 import pathlib
 import sys
 
-from robustmargin import cli, runner
+from robustmargin import cli
+from robustmargin.spice import runner
 
 SECTIONS = 200
 STOP     = 1e-6

@@ -18,7 +18,8 @@ import sys
 import threading
 import time
 
-from robustmargin import cells, rawfile
+from robustmargin import cells
+from robustmargin.spice import rawfile
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 BOUND     = pathlib.Path(__file__).resolve().parent / "bound.py"

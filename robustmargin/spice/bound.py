@@ -1,6 +1,6 @@
 # ==============================================================================
 # bound.py
-# Starts a program that the kernel ends with its parent
+# Starts a program the kernel ends with its parent
 # ==============================================================================
 
 import ctypes

@@ -1,13 +1,13 @@
 # ==============================================================================
-# liberty.py
+# writer.py
 # Liberty writer, one library per corner
 # ==============================================================================
 
-import bisect
-import math
 import os
 
-from robustmargin import arcs, cells, kit, noise
+from robustmargin import cells, kit
+from robustmargin.kit import limits
+from robustmargin.methods import noise
 
 TEMPLATE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 NOISE_VARIABLES    = ("input_noise_width", "input_noise_height", "total_output_net_capacitance")
@@ -65,19 +65,6 @@ class Writer:
 # Library header
 # ------------------------------------------------------------------------------
 
-def voltage_map(header, corner):
-    """The shipped map's names, at this corner's supply."""
-    mapped = {}
-    for name, volts in header.voltage_map.items():
-        if abs(volts) < 1e-9:
-            mapped[name] = 0.0
-        elif abs(volts - header.nominal["voltage"]) < 1e-6:
-            mapped[name] = corner.vdd
-        else:
-            raise LibertyError(f"{header.path}: voltage_map {name} is {volts} V, neither 0 nor the nominal supply")
-    return mapped
-
-
 def write_header(out, corner, header, results, run, noise_results=()):
     library = f"{cells.KIT_LIBRARY}__{corner.name}"
     out.open(f"library (\"{library}\")")
@@ -103,7 +90,11 @@ def write_header(out, corner, header, results, run, noise_results=()):
     for name, value in header.thresholds.items():
         out.attribute(name, number(value))
     out.attribute("slew_derate_from_library", number(header.slew_derate))
-    for name, volts in voltage_map(header, corner).items():
+    try:
+        voltages = limits.voltage_map(header, corner)
+    except limits.LimitError as error:
+        raise LibertyError(str(error)) from None
+    for name, volts in voltages.items():
         out.line(f"voltage_map(\"{name}\", {number(volts)});")
 
     # Templates and the straight-ramp driver
@@ -152,71 +143,6 @@ def write_header(out, corner, header, results, run, noise_results=()):
 # Output limits
 # ------------------------------------------------------------------------------
 
-def _rising(values, name):
-    values = [float(value) for value in values]
-    if len(values) < 2 or not all(map(math.isfinite, values)) or any(b <= a for a, b in zip(values, values[1:])):
-        raise LibertyError(f"{name} must rise through two or more finite values")
-    return values
-
-
-def _rows_to_limit(slews, loads, tables, slew_limit):
-    """Rows of every table at the slews up to the limit, with the limit's own row."""
-    if not tables:
-        raise LibertyError("no transition tables")
-    if not slews[0] <= slew_limit <= slews[-1]:
-        raise LibertyError(f"slew limit {slew_limit:g} lies outside the slew axis {slews[0]:g} to {slews[-1]:g}")
-    above = bisect.bisect_left(slews, slew_limit)
-    rows = []
-    for table in tables:
-        if len(table) != len(slews) or any(len(row) != len(loads) for row in table):
-            raise LibertyError(f"transition table is not {len(slews)} slews by {len(loads)} loads")
-        table = [[float(value) for value in row] for row in table]
-        if not all(math.isfinite(value) and value > 0.0 for row in table for value in row):
-            raise LibertyError("transition table holds a value that is not a positive number")
-        rows += table[:above]
-
-        # Limit between two rows, interpolated as STA does
-        if slews[above] == slew_limit:
-            rows.append(table[above])
-        else:
-            fraction = (slew_limit - slews[above - 1]) / (slews[above] - slews[above - 1])
-            rows.append([low + fraction * (high - low) for low, high in zip(table[above - 1], table[above])])
-    return rows
-
-
-def _at_load(loads, row, load):
-    upper = min(max(bisect.bisect_left(loads, load), 1), len(loads) - 1)
-    fraction = (load - loads[upper - 1]) / (loads[upper] - loads[upper - 1])
-    return row[upper - 1] + fraction * (row[upper] - row[upper - 1])
-
-
-def output_limits(slews, loads, tables, slew_limit, transition_limit, kind):
-    """(max_capacitance, max_transition) of an output pin, in the units of its tables."""
-    slews = _rising(slews, "slew axis")
-    loads = _rising(loads, "load axis")
-    if kind not in kit.OUTPUT_RULES:
-        raise LibertyError(f"output rule {kind!r} is not one of {', '.join(kit.OUTPUT_RULES)}")
-    if not (math.isfinite(transition_limit) and transition_limit > 0.0):
-        raise LibertyError(f"transition limit {transition_limit!r} is not a positive number")
-    rows = _rows_to_limit(slews, loads, tables, float(slew_limit))
-    if kind == kit.LAST_LOAD:
-        return loads[-1], max(row[-1] for row in rows)
-
-    # The worst of straight pieces first reaches the limit where the earliest
-    # single row does
-    crossing = loads[-1]
-    for row in rows:
-        reached = next((index for index, value in enumerate(row) if value >= transition_limit), None)
-        if reached == 0:
-            raise LibertyError(f"transition {row[0]:g} already exceeds the limit {transition_limit:g} "
-                               f"at the first load {loads[0]:g}")
-        if reached is not None:
-            low, high = row[reached - 1], row[reached]
-            load = loads[reached - 1] + (transition_limit - low) * (loads[reached] - loads[reached - 1]) / (high - low)
-            crossing = min(crossing, load)
-    return crossing, max(_at_load(loads, row, crossing) for row in rows)
-
-
 def pin_limits(result, rule):
     """(max_capacitance, max_transition) of a result's output, or None without an arc kept."""
     tables = [arc["tables"][kind] for arc in result["arcs"] if arc["kept"]
@@ -224,9 +150,9 @@ def pin_limits(result, rule):
     if not tables:
         return None
     try:
-        return output_limits(result["slews"], result["loads"], tables, rule.slew_limit,
-                             rule.default_max_transition, rule.kind)
-    except LibertyError as error:
+        return limits.output_limits(result["slews"], result["loads"], tables, rule.slew_limit,
+                                    rule.default_max_transition, rule.kind)
+    except limits.LimitError as error:
         raise LibertyError(f"{result['cell']} at {result['corner']}: {error}") from None
 
 
@@ -497,7 +423,7 @@ def write(path, corner, header, results, run, noise_results=(), leave_out=None):
     if header.library != f"{cells.KIT_LIBRARY}__{shipped.name}":
         raise LibertyError(f"header of {header.library} is not that of {shipped.name}, "
                            f"the nearest shipped corner to {corner.name}")
-    rules = {result["cell"]: kit.output_rules(result["cell"], shipped.name) for result in results}
+    rules = {result["cell"]: limits.output_rules(result["cell"], shipped.name) for result in results}
     for result in results:
         for rule in rules[result["cell"]].values():
             if rule.default_max_transition != header.default_max_transition:

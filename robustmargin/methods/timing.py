@@ -9,14 +9,18 @@ import pathlib
 
 import numpy as np
 
-from robustmargin import arcs, cells, decks, kit, measure, netlist, rawfile, runner, unseen
+from robustmargin import arcs, cells, kit, measure
+from robustmargin.kit import netlist
+from robustmargin.spice import decks, rawfile, runner
 
-TABLES   = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-VECTORS  = ("v(in)", "v(out)", "i(vin)")
-SETTLED  = 0.02
-RETRIES  = 2
-BATCH    = 256
-START_NS = 0.02
+TABLES        = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+VECTORS       = ("v(in)", "v(out)", "i(vin)")
+SETTLED       = 0.02
+RETRIES       = 2
+BATCH         = 256
+START_NS      = 0.02
+BOUND_PERCENT = 5.0
+BOUND_NS      = 0.002
 
 
 class TimingError(RuntimeError):
@@ -329,6 +333,11 @@ def table_entry(edges, table, time_unit):
     return value / time_unit
 
 
+def allowed(simulated):
+    """5 % of the simulated value or 2 ps, whichever is larger, in ns."""
+    return max(BOUND_PERCENT / 100 * abs(simulated), BOUND_NS)
+
+
 def tables_of(chosen, slews, loads, found, time_unit):
     """{table: 2-D list} of one arc under one side state."""
     return {table: [[table_entry(found[chosen, (slew, load)], table, time_unit) for load in loads] for slew in slews]
@@ -362,18 +371,19 @@ def capacitance_point(slews, loads):
     return slew, loads[0]
 
 
-def judge_group(chosen, slews, loads, tables, fresh, points, time_unit):
-    """{table: the worst unseen point} of one arc under one side state."""
-    verdicts = {}
-    for table in TABLES:
-        judged = [(slew, load, table_entry(fresh[chosen, (slew, load)], table, time_unit),
-                   interpolate(slews, loads, tables[table], slew, load)) for slew, load, _, _ in points]
-        verdicts[table] = unseen.judge(judged)
-    return verdicts
+def unseen_values(chosen, fresh, points, time_unit):
+    """{table: [(slew, load, simulated)]} of one arc under one side state at its unseen points."""
+    return {table: [(slew, load, table_entry(fresh[chosen, (slew, load)], table, time_unit))
+                    for slew, load, _, _ in points] for table in TABLES}
 
 
 def characterise(corner, names, run, check, engine):
-    """Timing results of the named cells at one corner, one dictionary a cell."""
+    """(results, unseen) of the named cells at one corner.
+
+    The results hold one dictionary a cell. Unseen holds the fresh values of
+    each arc under each side state at its unseen points, keyed by cell,
+    related pin and side state, for the unseen-point check to judge.
+    """
     if check not in ("full", "ci", "none"):
         raise TimingError(f"unseen-point check {check!r} is not full, ci or none")
     header = kit.header(kit.nearest_shipped(corner).name)
@@ -398,7 +408,7 @@ def characterise(corner, names, run, check, engine):
                 for chosen in sets if chosen in estimate]
         fresh = simulate(work, bench, engine, "unseen", failed)
 
-    results = []
+    results, unseen = [], {}
     for cell in chosen_cells:
         slews, loads = grid[cell.name]
         result = {"cell": cell.name, "corner": corner.name, "run": run, "slews": list(slews), "loads": list(loads),
@@ -419,12 +429,10 @@ def characterise(corner, names, run, check, engine):
                 entry |= {"kept": False, "failure": f"{len(reasons)} points failed; the first: {reasons[0]}"}
                 result["arcs"].append(entry)
                 continue
-            tables = tables_of(chosen, slews, loads, found, header.time_unit)
-            entry["tables"] = tables
+            entry["tables"] = tables_of(chosen, slews, loads, found, header.time_unit)
             if check != "none":
-                verdicts = judge_group(chosen, slews, loads, tables, fresh, points[cell.name], header.time_unit)
-                entry["unseen"] = {table: dataclasses.asdict(miss) | {"passed": miss.passed} for table, miss in verdicts.items()}
-                entry["kept"] = all(miss.passed for miss in verdicts.values())
+                unseen[cell.name, group.arc.related, group.side.text] = unseen_values(chosen, fresh, points[cell.name],
+                                                                                      header.time_unit)
             result["arcs"].append(entry)
         results.append(result)
-    return results
+    return results, unseen

@@ -6,8 +6,9 @@
 import dataclasses
 import itertools
 
-from robustmargin import arcs, cells, kit, timing, unseen
-from robustmargin.timing import middles, rounded
+from robustmargin import arcs, cells, kit
+from robustmargin.methods import timing
+from robustmargin.methods.timing import middles, rounded
 
 HALF_BOUND = 0.5
 ITERATIONS = 6
@@ -30,12 +31,12 @@ class Refinement:
 # Midpoint errors
 # ------------------------------------------------------------------------------
 
-def ratio(simulated, interpolated, allowed=unseen.allowed):
+def ratio(simulated, interpolated, allowed=timing.allowed):
     """Linear error as a share of the unseen-point bound."""
     return abs(interpolated - simulated) / allowed(simulated)
 
 
-def interval_errors(axis, others, value, along_slew, allowed=unseen.allowed):
+def interval_errors(axis, others, value, along_slew, allowed=timing.allowed):
     """The worst midpoint ratio of each interval of one axis, over the other axis."""
     worst = []
     for at, middle in enumerate(middles(axis)):
@@ -50,7 +51,7 @@ def interval_errors(axis, others, value, along_slew, allowed=unseen.allowed):
     return worst
 
 
-def centre_errors(slews, loads, value, allowed=unseen.allowed):
+def centre_errors(slews, loads, value, allowed=timing.allowed):
     """{(i, j): bilinear ratio at each cell centre}."""
     found = {}
     for i, slew in enumerate(middles(slews)):
@@ -60,7 +61,7 @@ def centre_errors(slews, loads, value, allowed=unseen.allowed):
     return found
 
 
-def additions(slews, loads, values, allowed=unseen.allowed):
+def additions(slews, loads, values, allowed=timing.allowed):
     """Slews and loads to add, from every table of every arc."""
     slew_worst, load_worst = [0.0] * (len(slews) - 1), [0.0] * (len(loads) - 1)
     centre_worst = {}
@@ -296,7 +297,7 @@ def refine_noise(corner, cell, pin, engine, resume=False):
     tables are judged, each on its own height axes. With resume, the
     refinement starts from the committed lists where they exist.
     """
-    from robustmargin import noise
+    from robustmargin.methods import noise
     header = kit.header(kit.nearest_shipped(corner).name)
     bench = noise.Bench(corner, header, engine.build)
     sets = noise.sets_of(cell, pin)
@@ -408,7 +409,7 @@ def refine_noise(corner, cell, pin, engine, resume=False):
 
 def write_noise(refinements, run, path=None):
     """Merge refined noise lists into the committed noise grid file."""
-    from robustmargin import noise
+    from robustmargin.methods import noise
     path = path or noise.GRIDS
     entries = {}
     if path.exists():

@@ -14,7 +14,10 @@ import signal
 import subprocess
 import sys
 
-from robustmargin import arcs, cells, decks, kit, liberty, measure, netlist, rawfile, runner
+from robustmargin import arcs, cells, kit, measure
+from robustmargin.kit import netlist
+from robustmargin.liberty import writer
+from robustmargin.spice import decks, rawfile, runner
 
 BOUND_PERCENT = 10.0
 SLEW_NS       = 0.05
@@ -147,8 +150,8 @@ def library(path):
     if not path.is_file():
         raise PathError(f"{path}: Liberty file not found")
     try:
-        liberty.require_written(path)
-    except liberty.LibertyError as error:
+        writer.require_written(path)
+    except writer.LibertyError as error:
         raise PathError(str(error)) from None
     match = LIBERTY_NAME.fullmatch(path.name)
     if match is None:

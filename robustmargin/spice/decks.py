@@ -5,7 +5,8 @@
 
 import re
 
-from robustmargin import cells, kit, runner
+from robustmargin import cells, kit
+from robustmargin.spice import runner
 
 TEMPLATES = cells.ROOT / "decks"
 FIELD     = re.compile(r"\{(\w+)\}")

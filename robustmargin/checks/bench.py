@@ -14,7 +14,9 @@ import subprocess
 import tempfile
 import time
 
-from robustmargin import cells, decks, kit, runner, timing
+from robustmargin import cells, kit
+from robustmargin.methods import timing
+from robustmargin.spice import decks, runner
 
 CELL      = "inv_1"
 CORNER    = "ss_125C_1v60"

@@ -5,7 +5,8 @@
 
 import json
 
-from robustmargin import cells, liberty
+from robustmargin import cells
+from robustmargin.liberty import writer
 
 CHECKS = {"full": "every grid cell", "ci": "the fixed CI subset of grid cells", "none": "no point"}
 
@@ -85,7 +86,7 @@ def render(results, command):
         for pin, value in result["capacitance"].items():
             lines.append(f"| {result['corner']} | {result['cell'].removeprefix(cells.PREFIX)} | {pin} | "
                          f"{1000 * value['rise']:.4f} | {1000 * value['fall']:.4f} |")
-    left = [row for result in results for row in liberty.left_out_rows(result)]
+    left = [row for result in results for row in writer.left_out_rows(result)]
     lines += ["",
               "## 3 Arcs left out",
               "",

@@ -10,10 +10,12 @@ import tomllib
 
 import numpy as np
 
-from robustmargin import arcs, cells, decks, kit, measure, rawfile, runner, timing, unseen
+from robustmargin import arcs, cells, kit, measure
+from robustmargin.methods import timing
+from robustmargin.methods.search import RESOLUTION, bisect
+from robustmargin.spice import decks, rawfile, runner
 
 WIDTHS        = (0.02, 0.04, 0.07, 0.12, 0.2, 0.35, 0.6, 1.0)
-RESOLUTION    = 0.001
 START_NS      = 0.02
 STEPS_A_WIDTH = 20
 TAIL_NS       = 0.1
@@ -23,7 +25,7 @@ AXIS_START    = 0.1
 AXIS_END      = 0.95
 LEAST_SAMPLES = 5
 VECTORS       = ("v(in)", "v(out)")
-GRIDS         = pathlib.Path(__file__).resolve().parent / "noise_grids.toml"
+GRIDS         = pathlib.Path(__file__).resolve().parent.parent / "noise_grids.toml"
 
 # The resolution floor of an output bump in V, as robustmargin floor measured
 # it. The bumps that set it are compound xnor2_1 bumps at 0.5 fF, whose width
@@ -86,7 +88,7 @@ def allowed_height(simulated):
 
 def allowed_width(simulated):
     """5 % of the simulated width or 2 ps, whichever is larger, in ns, the bound of the timing tables."""
-    return unseen.allowed(simulated)
+    return timing.allowed(simulated)
 
 
 # ------------------------------------------------------------------------------
@@ -309,49 +311,6 @@ def simulate(work, bench, engine, stage):
 # ------------------------------------------------------------------------------
 # Search
 # ------------------------------------------------------------------------------
-
-@dataclasses.dataclass(frozen=True)
-class Immunity:
-    """The least failing height found, or the search limit when the output never failed there."""
-    height: float
-    bound:  bool
-
-
-def bisect(keys, fails, limit, resolution=RESOLUTION):
-    """{key: Immunity} of each key, with fails({key: height}) -> {key: bool} for one step of all.
-
-    The limit is simulated first. A key that does not fail there is a bound.
-    The others are bisected between 0 and the limit until the bracket is
-    narrower than the resolution, and take the bracket's upper end.
-    """
-    if not (math.isfinite(limit) and limit > 0):
-        raise NoiseError(f"search limit {limit!r} is not a positive number")
-    if not (math.isfinite(resolution) and 0 < resolution < limit):
-        raise NoiseError(f"search resolution {resolution!r} is not a positive number below the limit")
-    keys = list(dict.fromkeys(keys))
-    answers = fails({key: limit for key in keys})
-    brackets, found = {}, {}
-    for key in keys:
-        if key not in answers:
-            raise NoiseError(f"the search step gave no answer for {key!r}")
-        if answers[key]:
-            brackets[key] = (0.0, limit)
-        else:
-            found[key] = Immunity(limit, True)
-    while brackets:
-        middles = {key: (low + high) / 2 for key, (low, high) in brackets.items()}
-        answers = fails(middles)
-        for key, middle in middles.items():
-            if key not in answers:
-                raise NoiseError(f"the search step gave no answer for {key!r}")
-            low, high = brackets[key]
-            brackets[key] = (low, middle) if answers[key] else (middle, high)
-        for key, (low, high) in list(brackets.items()):
-            if high - low < resolution:
-                found[key] = Immunity(high, False)
-                del brackets[key]
-    return found
-
 
 def search(keys, bench, engine, stage="immunity"):
     """{(set, width, load): Immunity} of every key."""

@@ -10,7 +10,9 @@ import re
 
 import numpy as np
 
-from robustmargin import cells, decks, kit, measure, noise, rawfile, timing, unseen
+from robustmargin import cells, kit, measure
+from robustmargin.methods import noise, timing
+from robustmargin.spice import decks, rawfile
 
 COARSE_STEP    = 0.05
 COARSE_STEPS   = 20
@@ -620,7 +622,7 @@ def report(by_corner, run, path=REPORT):
         "| quantity | bound |",
         "|---|---|",
         f"| peak | {noise.BOUND_PERCENT:g} % or {noise.BOUND_VOLTS * 1e3:g} mV, whichever is larger |",
-        f"| width | {unseen.BOUND_PERCENT:g} % or {unseen.BOUND_NS * 1e3:g} ps, whichever is larger |",
+        f"| width | {timing.BOUND_PERCENT:g} % or {timing.BOUND_NS * 1e3:g} ps, whichever is larger |",
         "",
         f"Records are classified by their peak at reltol {project}. The floor is the least stable peak "
         "above the largest unstable peak, rounded up to the next 0.1 mV, and never below 1 mV. A not over or "

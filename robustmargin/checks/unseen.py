@@ -1,0 +1,84 @@
+# ==============================================================================
+# unseen.py
+# Timing tables against fresh runs between grid points
+# ==============================================================================
+
+import dataclasses
+import math
+
+from robustmargin.methods import timing
+
+
+class UnseenError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Judgement
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Miss:
+    """The worst point of one table, judged against its allowance."""
+    error:     float
+    allowed:   float
+    simulated: float
+    table:     float
+    slew:      float
+    load:      float
+
+    @property
+    def ratio(self):
+        return abs(self.error) / self.allowed
+
+    @property
+    def percent(self):
+        return 100 * self.error / abs(self.simulated) if self.simulated else math.inf
+
+    @property
+    def passed(self):
+        return self.ratio <= 1.0
+
+
+def judge(points):
+    """The worst of [(slew, load, simulated, interpolated)] in ns and pF."""
+    if not points:
+        raise UnseenError("no unseen point to judge")
+    worst = None
+    for entry in points:
+        if len(entry) != 4:
+            raise UnseenError(f"an unseen point needs slew, load, simulated and table values: {entry!r}")
+        slew, load, simulated, table = (float(value) for value in entry)
+        if not all(math.isfinite(value) for value in (slew, load, simulated, table)):
+            raise UnseenError(f"an unseen point holds a value that is not finite: {entry!r}")
+        miss = Miss(table - simulated, timing.allowed(simulated), simulated, table, slew, load)
+        if worst is None or miss.ratio > worst.ratio:
+            worst = miss
+    return worst
+
+
+# ------------------------------------------------------------------------------
+# Arcs kept
+# ------------------------------------------------------------------------------
+
+def judge_group(slews, loads, tables, fresh):
+    """{table: the worst unseen point} of one arc under one side state, from its fresh values."""
+    verdicts = {}
+    for table in timing.TABLES:
+        judged = [(slew, load, simulated, timing.interpolate(slews, loads, tables[table], slew, load))
+                  for slew, load, simulated in fresh[table]]
+        verdicts[table] = judge(judged)
+    return verdicts
+
+
+def fill(results, fresh):
+    """Each arc's unseen verdicts and whether it is kept, from the fresh values that timing simulated."""
+    for result in results:
+        for entry in result["arcs"]:
+            key = (result["cell"], entry["related"], entry["side_state"])
+            if key not in fresh:
+                continue
+            verdicts = judge_group(result["slews"], result["loads"], entry["tables"], fresh[key])
+            entry["unseen"] = {table: dataclasses.asdict(miss) | {"passed": miss.passed} for table, miss in verdicts.items()}
+            entry["kept"] = all(miss.passed for miss in verdicts.values())
+    return results
