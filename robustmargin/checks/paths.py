@@ -194,7 +194,7 @@ def verilog(chain):
     """Structural Verilog of a chain, with ties as constants."""
     wires = nets(chain)
     lines = [f"// {chain.name}.v",
-             "// Written by robustmargin/paths.py",
+             "// Written by robustmargin/checks/paths.py",
              "",
              f"module {chain.name} (in, out);",
              "  input in;",

@@ -284,7 +284,7 @@ def report(found, run, command, noise_results=(), subset=False):
     floors = sorted({result["floor"] for result in noise_results}) or [noise.FLOOR]
     lines = ["# Noise playback report",
              "",
-             f"This report is written by `robustmargin playback` (robustmargin/playback.py) in run {run}. "
+             f"This report is written by `robustmargin playback` (robustmargin/checks/playback.py) in run {run}. "
              f"The tables were made by `{command}`. Each table was read back from a fresh write of the Liberty file "
              "that holds every table, "
              f"interpolated at {'the fixed CI subset of grid cells' if subset else 'every grid cell'}, each at a "

@@ -39,7 +39,7 @@ def render(results, command):
     checks = sorted({CHECKS[result["unseen_check"]] for result in results})
     lines = ["# Timing report",
              "",
-             "This report is written by `robustmargin report` (robustmargin/report.py) from the tables of the run "
+             "This report is written by `robustmargin report` (robustmargin/checks/report.py) from the tables of the run "
              f"{' and '.join(runs)}, made by `{command}`. The unseen-point check simulated {' and '.join(checks)}, "
              "each at its centre and at a third and two thirds of its diagonal.",
              "",
