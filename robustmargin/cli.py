@@ -273,7 +273,7 @@ def noise_command(arguments):
             if result is None or result.get("floor") != noise.FLOOR:
                 result = noise.result_of(corner, cell)
             try:
-                result["pins"] |= noise.characterise(corner, cell, pins, run, work)
+                result["pins"] |= noise.characterise(corner, cell, pins, run, work, arguments.ci)
             except (noise.NoiseError, runner.RunError) as error:
 
                 # The pins run again one by one, so that only the pin that fails is left out
@@ -282,7 +282,7 @@ def noise_command(arguments):
                           f"each pin runs again alone", flush=True)
                 for pin in pins:
                     try:
-                        result["pins"] |= noise.characterise(corner, cell, [pin], run, work)
+                        result["pins"] |= noise.characterise(corner, cell, [pin], run, work, arguments.ci)
                     except (noise.NoiseError, runner.RunError) as error:
                         print(f"error: noise of {cell.short} {pin} at {corner.name} left out: {error}", file=sys.stderr)
                         result["pins"].pop(pin, None)
@@ -421,6 +421,13 @@ def refine_noise_command(arguments):
     chosen = noise_pins(arguments)
     corner_names = [kit.corner(name).name for name in arguments.corner] or [corner.name for corner in kit.NEW_CORNERS]
     run = run_name()
+
+    # The CI subset is cut from the committed lists, with no simulation
+    if arguments.ci_subset:
+        keys = [(name, corner_name, pin) for corner_name in corner_names for name, pins in chosen for pin in pins]
+        path = refine.write_ci_subset(keys, run)
+        print(f"wrote {path.relative_to(cells.ROOT)} with {len(keys)} pins")
+        return 0
     work = runner.Runner(jobs=arguments.jobs)
     found = []
     for corner_name in corner_names:
@@ -521,12 +528,15 @@ def main(argv=None):
     grids.add_argument("--noise", action="store_true", help="refine the noise grids of the hot corners instead")
     grids.add_argument("--pin", action="append", default=[], help="with --noise, an input pin (repeat; default all)")
     grids.add_argument("--resume", action="store_true", help="start from the committed lists where they exist")
+    grids.add_argument("--ci-subset", action="store_true", help="with --noise, write the fixed CI subset of the "
+                                                                "committed lists of the pins named, and simulate nothing")
 
     glitch = commands.add_parser("noise", help="characterise noise immunity and propagated noise, and rewrite Liberty")
     glitch.add_argument("--cell", action="append", default=[], help="a cell (repeat; default every noise cell)")
     glitch.add_argument("--pin", action="append", default=[], help="an input pin (repeat; default all)")
     glitch.add_argument("--corner", action="append", default=[], help="a new corner (repeat; default both)")
     glitch.add_argument("--jobs", type=int, default=None, help="ngspice workers (default the number of cores)")
+    glitch.add_argument("--ci", action="store_true", help="the fixed CI subset of each pin's committed lists")
 
     rewrite = commands.add_parser("write", help="rewrite Liberty from the stored tables and noise results")
     rewrite.add_argument("--corner", action="append", default=[], help="a corner (repeat; default both new ones)")

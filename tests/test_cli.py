@@ -253,7 +253,7 @@ def test_a_pin_whose_search_fails_is_left_out_and_the_others_go_on(tmp_path, mon
 
     calls = []
 
-    def characterise(corner, cell, pins, run, engine):
+    def characterise(corner, cell, pins, run, engine, subset=False):
         calls.append(list(pins))
         if "A1" in pins:
             raise noise.NoiseError("a deck failed")

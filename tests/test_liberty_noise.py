@@ -54,7 +54,8 @@ def noise_result(corner="ss_125C_1v60", cell="sky130_fd_sc_hd__nand2_1"):
     """Noise of pin A, whose second side state, where it has one, lies 0.1 V above the first."""
     chosen = cells.cell(cell)
     states = [state(chosen, side, 0.1 * at) for at, side in enumerate(noise.side_states(chosen, "A"))]
-    pin = {"widths": WIDTHS, "loads": LOADS, "states": states, "run": "test run"}
+    pin = {"widths": WIDTHS, "loads": LOADS, "states": states, "run": "test run",
+           "grid": {"widths": len(WIDTHS), "loads": len(LOADS), "subset": "committed"}}
     return {"cell": cell, "corner": corner, "vdd": 1.6, "limit": 1.6, "resolution": 0.001, "floor": noise.FLOOR,
             "pins": {"A": pin}}
 

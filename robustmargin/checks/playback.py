@@ -67,6 +67,38 @@ def chosen_cells(axes, subset):
     return list(dict.fromkeys(wanted))
 
 
+def adjacent(values, full):
+    """Indices of the intervals of an axis whose ends are neighbours on the full axis it was cut from."""
+    places = []
+    for value in values:
+        near = [at for at, other in enumerate(full) if math.isclose(value, other, rel_tol=1e-6, abs_tol=1e-12)]
+        if not near:
+            raise PlaybackError(f"axis value {value:g} is not on the committed axis it was cut from")
+        places.append(near[0])
+    return [at for at in range(len(values) - 1) if places[at + 1] == places[at] + 1]
+
+
+def subset_cells(table, subset, committed):
+    """Corner cells of a table on a CI subset grid, among the cells that are cells of its committed grid.
+
+    The subset leaves out the middle of each axis, so a cell across the gap
+    is not a cell of the committed grid and is never judged.
+    """
+    region = table.region.name
+    if len(table.axes[0]) != len(subset.widths) or len(table.axes[-1]) != len(subset.loads) or (
+            len(table.axes) == 3 and len(table.axes[1]) != len(subset.heights[region])):
+        raise PlaybackError(f"{table.cell} {table.key} {table.group}: its axes do not have the lengths of its CI subset")
+    axes = [adjacent(table.axes[0], committed.widths)]
+    if len(table.axes) == 3:
+        shares = adjacent(subset.heights[region], committed.heights[region])
+        axes.append(shares)
+    axes.append(adjacent(table.axes[-1], committed.loads))
+    if not all(axes):
+        raise PlaybackError(f"{table.cell} {table.key} {table.group}: an axis of its CI subset holds no interval of "
+                            f"the committed grid")
+    return list(dict.fromkeys(itertools.product(*((found[0], found[-1]) for found in axes))))
+
+
 def along(axes, cell, share):
     """The point a share of the way along a grid cell's diagonal."""
     return tuple(timing.rounded(axis[at] + share * (axis[at + 1] - axis[at])) for axis, at in zip(axes, cell))
@@ -150,7 +182,9 @@ def play(path, subset, engine):
     header = kit.header(kit.nearest_shipped(corner).name)
     bench = noise.Bench(corner, header, engine.build)
 
-    # Points of every table
+    # Points of every table; a table on a CI subset grid is judged in cells of its committed grid
+    subsets = noise.ci_grids() if subset else {}
+    committed = noise.grids() if subsets else {}
     wanted, problems, sets = {}, {}, {}
     for table in tables:
         sets[table] = noise.Set(table.cell, table.pin, table.side, table.region)
@@ -158,7 +192,10 @@ def play(path, subset, engine):
         if problem:
             problems[table] = problem
             continue
-        wanted[table] = [point for cell in chosen_cells(table.axes, subset) for point in points_of(table.axes, cell)]
+        key = (table.cell, corner.name, table.pin)
+        chosen = (subset_cells(table, subsets[key], committed[key]) if key in subsets
+                  else chosen_cells(table.axes, subset))
+        wanted[table] = [point for cell in chosen for point in points_of(table.axes, cell)]
 
     # Fresh immunity searches at the width and load points
     keys = [(sets[table], width, load) for table, points in wanted.items() if table.quantity == "immunity"

@@ -223,7 +223,9 @@ def noise_notes(noise_results):
     for result in sorted(noise_results, key=lambda result: result["cell"]):
         notes.append(f"{result['cell']}: noise search limit {result['limit']:g} V.")
         for name, pin in result["pins"].items():
-            notes.append(f"  {name}: noise of run {pin['run']}.")
+            notes.append(f"  {name}: noise of run {pin['run']}"
+                         + (", on the fixed CI subset of its committed lists." if pin["grid"].get("subset") == "ci"
+                            else "."))
             for state in pin["states"]:
                 key = noise.pin_key(name, state["when"])
                 for region in noise.REGIONS:

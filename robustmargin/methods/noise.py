@@ -26,6 +26,9 @@ AXIS_END      = 0.95
 LEAST_SAMPLES = 5
 VECTORS       = ("v(in)", "v(out)")
 GRIDS         = pathlib.Path(__file__).resolve().parent.parent / "noise_grids.toml"
+CI_GRIDS      = pathlib.Path(__file__).resolve().parent.parent / "noise_ci.toml"
+CI_FIRST      = 5
+CI_LAST       = 4
 
 # The resolution floor of an output bump in V, as robustmargin floor measured
 # it. The bumps that set it are compound xnor2_1 bumps at 0.5 fF, whose width
@@ -413,6 +416,36 @@ def grids(path=GRIDS):
     return found
 
 
+def ci_subset(grid):
+    """The CI subset of a committed grid: the first and last values of every axis.
+
+    It holds the narrowest widths and the last interval of every axis, and
+    the noise faults are caught at the narrowest widths.
+    """
+    def cut(values):
+        values = tuple(values)
+        return values if len(values) <= CI_FIRST + CI_LAST else values[:CI_FIRST] + values[-CI_LAST:]
+
+    return Grid(cut(grid.widths), cut(grid.loads), {name: cut(shares) for name, shares in grid.heights.items()})
+
+
+def ci_grids(path=CI_GRIDS, committed_path=GRIDS):
+    """{(cell, corner, pin): Grid} of the fixed CI subset, each checked against its committed grid."""
+    found = grids(path)
+    committed = grids(committed_path)
+    for key, subset in found.items():
+        grid = committed.get(key)
+        if grid is None:
+            raise NoiseError(f"{path.name}: {key[0]} pin {key[2]} at {key[1]} has no committed grid to be a subset of")
+        axes = [("widths", subset.widths, grid.widths), ("loads", subset.loads, grid.loads)]
+        axes += [(f"heights_{name}", subset.heights[name], grid.heights[name]) for name in grid.heights]
+        for name, values, full in axes:
+            if any(value not in full for value in values) or values[:2] != full[:2] or values[-2:] != full[-2:]:
+                raise NoiseError(f"{path.name}: {name} of {key[0]} pin {key[2]} at {key[1]} must be a subset of the "
+                                 f"committed list that holds its first two and last two values")
+    return found
+
+
 def committed_grid(cell, corner, pin):
     committed = grids().get((cell.name, corner.name, pin))
     if committed is None:
@@ -468,14 +501,26 @@ def characterise_pins(corner, cell, grids, bench, engine):
     return tables
 
 
-def characterise(corner, cell, pins, run, engine):
-    """{pin: tables} of the given pins of one cell at one corner, with the run and grid that made them."""
+def characterise(corner, cell, pins, run, engine, subset=False):
+    """{pin: tables} of the given pins of one cell at one corner, with the run and grid that made them.
+
+    With subset, each pin takes the fixed CI subset of its committed grid.
+    """
     header = kit.header(kit.nearest_shipped(corner).name)
     bench = Bench(corner, header, engine.build)
-    grids = {pin: committed_grid(cell, corner, pin) for pin in pins}
+    if subset:
+        chosen = ci_grids()
+        missing = [pin for pin in pins if (cell.name, corner.name, pin) not in chosen]
+        if missing:
+            raise NoiseError(f"{cell.name} pin {', '.join(missing)} has no CI subset at {corner.name} in "
+                             f"{CI_GRIDS.name}")
+        grids = {pin: chosen[cell.name, corner.name, pin] for pin in pins}
+    else:
+        grids = {pin: committed_grid(cell, corner, pin) for pin in pins}
     found = characterise_pins(corner, cell, grids, bench, engine)
     return {pin: found[pin] | {"run": run, "grid": {"widths": len(grid.widths), "loads": len(grid.loads),
-                                                    "heights": {name: len(shares) for name, shares in grid.heights.items()}}}
+                                                    "heights": {name: len(shares) for name, shares in grid.heights.items()},
+                                                    "subset": "ci" if subset else "committed"}}
             for pin, grid in grids.items()}
 
 
