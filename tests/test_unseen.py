@@ -77,7 +77,7 @@ def result():
     """One cell with two arcs that ran and one whose points failed."""
     failed = entry("C", "A=1 B=0") | {"kept": False, "failure": "3 points failed; the first: its ngspice run failed"}
     del failed["tables"]
-    return {"cell": "nokit_1", "slews": [0.1, 0.3], "loads": [0.01, 0.03],
+    return {"cell": "nokit_1", "slews": [0.1, 0.3], "loads": [0.01, 0.03], "unseen_check": "ci",
             "arcs": [entry("A", "B=0 C=0"), entry("B", "A=1 C=0"), failed]}
 
 
@@ -116,3 +116,17 @@ def test_fill_without_a_table_or_a_point_raises():
     values["nokit_1", "B", "A=1 C=0"]["rise_transition"] = []
     with pytest.raises(UnseenError, match="no unseen point"):
         unseen.fill([result()], values)
+
+
+def test_fill_of_a_kept_group_without_fresh_values_raises():
+    values = fresh(0.17, 0.17)
+    del values["nokit_1", "B", "A=1 C=0"]
+    with pytest.raises(UnseenError, match="nokit_1 B under A=1 C=0 has no fresh values"):
+        unseen.fill([result()], values)
+
+
+def test_fill_with_the_check_off_leaves_every_group_as_it_is():
+    off = result() | {"unseen_check": "none"}
+    found = unseen.fill([off], {})[0]
+    assert [arc["kept"] for arc in found["arcs"]] == [True, True, False]
+    assert all(arc["unseen"] == {} for arc in found["arcs"])

@@ -76,8 +76,11 @@ def fill(results, fresh):
     for result in results:
         for entry in result["arcs"]:
             key = (result["cell"], entry["related"], entry["side_state"])
-            if key not in fresh:
+            if "failure" in entry or result["unseen_check"] == "none":
                 continue
+            if key not in fresh:
+                raise UnseenError(f"{result['cell']} {entry['related']} under {entry['side_state']} has no fresh "
+                                  f"values at its unseen points")
             verdicts = judge_group(result["slews"], result["loads"], entry["tables"], fresh[key])
             entry["unseen"] = {table: dataclasses.asdict(miss) | {"passed": miss.passed} for table, miss in verdicts.items()}
             entry["kept"] = all(miss.passed for miss in verdicts.values())
