@@ -32,9 +32,9 @@ A library is signed off by the `signoff` command, which re-simulates the written
 signoff run signoff/robustmargin.toml
 ```
 
-Only the last line `SIGNOFF PASS` means that a library is signed off. `SIGNOFF OPEN` means that every failing item stands on the list of open items, `signoff/pending`, and such a library must not be released. The configuration judges the sample library in `build/lib/` at the three locked corners, and holds the committed Liberty sample in `lib/`, nand2_1 at both hot corners, against the one that the CI job writes into `build/sample/`.
+Only the last line `SIGNOFF PASS` means that a library is signed off. `SIGNOFF OPEN` means that every failing item stands on the list of open items, `signoff/pending`, and such a library must not be released. The configuration judges the sample library in `build/lib/`, seven cells at the three locked corners, and holds the committed Liberty sample in `lib/`, nand2_1 at both hot corners, against the one that the CI job writes into `build/sample/`.
 
-Two more configurations judge what the sample library does not hold. `signoff/a2111oi.toml` judges a2111oi_1 at tt_025C_1v80, in a separate library that `robustmargin characterise --library a2111oi` writes into `build/a2111oi/lib/`. Its verdict is `SIGNOFF OPEN` by design, because the locked limits name the two hot corners too, and `signoff/pending` lists them for this library. `signoff/release.toml` judges the full library of all eight cells at the three locked corners, which the full run outside CI writes into `build/release/lib/` with `robustmargin characterise --library release --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full`. The CI job `.ci/run` builds the sample and a2111oi_1 libraries afresh, prints `signoff/pending`, and runs `signoff/a2111oi.toml` and then the command above. It fails when either verdict is `SIGNOFF FAIL`.
+A second configuration, `signoff/release.toml`, judges the full library of all eight cells at the three locked corners, which the full run outside CI writes into `build/release/lib/` with `robustmargin characterise --library release --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full`. The CI job `.ci/run` builds the sample library afresh, prints `signoff/pending`, and runs the command above. It fails when the verdict is `SIGNOFF FAIL`.
 
 `signoff` confirms that OpenSTA and Yosys read the noise groups cleanly but does not simulate them. The noise tables are judged by `robustmargin playback`, whose last line is `PLAYBACK PASS` when every table lies within its bound. `PLAYBACK OPEN` means that every table that missed is listed on `signoff/pending` and was left out of the Liberty file, and `PLAYBACK FAIL` (exit 1) means a miss that is not listed, a library that does not hold the tables less the listed ones, or, in a full playback, a listed table that passed.
 
@@ -46,13 +46,14 @@ The `robustmargin` command has the subcommands below.
 |---|---|
 | `robustmargin corners` | lists the sixteen shipped corners and the two new ones |
 | `robustmargin characterise` | characterises cells and writes one Liberty file per corner (`--cell`, `--corner`, `--unseen full\|ci\|none`, `--library`, `--jobs`) |
-| `robustmargin noise` | characterises noise immunity and propagated noise at the new corners and rewrites their Liberty files (`--cell`, `--pin`, `--corner`, `--jobs`) |
+| `robustmargin noise` | characterises noise immunity and propagated noise at the new corners and rewrites their Liberty files (`--cell`, `--pin`, `--corner`, `--ci` for the fixed CI subset of the committed lists, `--jobs`) |
 | `robustmargin write` | rewrites the Liberty files of the named corners from the stored tables and noise results, or writes the named cells alone into another folder (`--corner`, `--cell`, `--into`) |
 | `robustmargin playback` | writes every noise table afresh, reads the groups back, simulates unseen points and judges each table, and checks that the library holds the tables less the listed ones (`--corner`, `--ci`, `--report`, `--jobs`) |
-| `robustmargin refine` | refines the index lists by the midpoint check and rewrites `robustmargin/grids.toml`, or with `--noise` the noise lists in `robustmargin/noise_grids.toml`; it runs outside CI |
+| `robustmargin refine` | refines the index lists by the midpoint check and rewrites `robustmargin/grids.toml`, or with `--noise` the noise lists in `robustmargin/noise_grids.toml` (`--resume` starts from the committed lists); with `--noise --ci-subset` it writes the fixed CI subset `robustmargin/noise_ci.toml`; it runs outside CI |
+| `robustmargin floor` | measures the resolution floor of the output bump, writes `reports/floor.md`, and exits 1 when the committed floor differs; it runs outside CI |
 | `robustmargin map` | maps a small design onto each written Liberty file with Yosys |
 | `robustmargin paths` | times short chains of cells with OpenSTA and with ngspice, and compares them |
 | `robustmargin report` | writes the short timing report `reports/timing.md` from the written tables |
 | `robustmargin bench` | times the project's runner against one ngspice run a point with the combined model library, on one core (`--points`, `--naive`) |
 
-A run stopped by SIGINT, SIGTERM or SIGHUP ends its own ngspice processes, caches nothing from the runs it ended, and exits with status 128 plus the signal number. The next run resumes from the cache. A cache entry whose rawfiles fail their read is reported, removed and run again. An unknown cell or corner name is refused with a one-line error before any simulation starts.
+A run stopped by SIGINT, SIGTERM or SIGHUP ends its own ngspice processes, caches nothing from the runs it ended, and exits with status 128 plus the signal number. A run killed outright takes its ngspice processes with it, since the kernel ends each when its parent dies. The next run resumes from the cache. `--jobs` must be 1 or more. A cache entry whose rawfiles fail their read is reported, removed and run again. An unknown cell or corner name is refused with a one-line error before any simulation starts.
