@@ -420,12 +420,12 @@ def test_report_gives_this_runs_figures_of_the_probe_point(tmp_path):
 # ------------------------------------------------------------------------------
 
 def at(width, load, height):
-    """A point of o21ai_2 A1 at ss_125C_1v60, whose committed axes run 0.02 to 1 ns and 0.0005 to 0.287 pF."""
+    """A point of o21ai_2 A1 at ss_125C_1v60, whose study axes run 0.02 to 1 ns and 0.0005 to 0.287 pF."""
     return f"ss_125C_1v60 o21ai_2 A1 A20_B11 low {width:g} ns {load:g} pF {height:g} V"
 
 
 def limit_records():
-    """Records of known figures; the two at 0.0825 ns, the quarter width, are not points of the first study."""
+    """Records of known figures; the two at 0.0825 ns lie off the first, middle and last study width."""
     unresolved = Record(at(0.0825, 0.0005, 0.9), ("over", "unresolved"), (45 * MV, 44 * MV), (0.5, math.nan),
                         (1.0, 1.0))
     return [record(10 * MV, tight_peak=11 * MV, point=at(1, 0.0005, 0.1)),
@@ -434,7 +434,7 @@ def limit_records():
             record(40 * MV, tight_peak=20 * MV, point=at(0.0825, 0.0005, 0.4)),
             unresolved,
             record(42 * MV, point=at(1, 0.0005, 0.5)),
-            record(50 * MV, point=at(0.16, 0.02888698, 0.6))]
+            record(50 * MV, point=at(0.2, 0.0119765, 0.6))]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -481,9 +481,15 @@ def test_garbled_point_label_raises(label):
         floor.label_axes(label)
 
 
-def test_point_without_a_committed_grid_raises():
-    with pytest.raises(FloorError, match="no committed grid"):
+def test_point_of_an_unknown_corner_raises():
+    with pytest.raises(FloorError, match="nokit is not a corner"):
         floor.first_study_share([record(1 * MV, point="nokit o21ai_2 A1 A20_B11 low 1 ns 0.0005 pF 0.1 V")])
+
+
+def test_study_axes_are_the_starting_widths_and_the_shipped_loads():
+    widths, loads = floor.study_axes(cells.cell("o21ai_2"), kit.corner("ss_125C_1v60"))
+    assert widths == (0.02, 0.07, 0.2, 0.35, 1.0)
+    assert loads == (0.0005, 0.00415474, 0.0119765, 0.099519, 0.286875)
 
 
 def test_report_of_no_corner_raises(tmp_path):

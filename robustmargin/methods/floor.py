@@ -143,6 +143,12 @@ def pins_without_grid(corner):
             if (name, corner, pin) not in committed]
 
 
+def study_axes(cell, corner):
+    """(widths, loads) of the study: the starting widths and the shipped loads, which no refinement moves."""
+    shipped = kit.index_values(cell.name, kit.nearest_shipped(corner).name)[1]
+    return axis_points(noise.WIDTHS), axis_points([timing.rounded(value) for value in shipped])
+
+
 def coarse_points(corner):
     """Every coarse point of the noise cells and pins with a committed grid at the corner."""
     committed = noise.grids()
@@ -150,12 +156,12 @@ def coarse_points(corner):
     for name in noise.CELLS:
         cell = cells.cell(name)
         for pin in cell.inputs:
-            grid = committed.get((cell.name, corner.name, pin))
-            if grid is None:
+            if (cell.name, corner.name, pin) not in committed:
                 continue
+            widths, loads = study_axes(cell, corner)
             for chosen in noise.sets_of(cell, pin):
-                for width in axis_points(grid.widths):
-                    for load in axis_points(grid.loads):
+                for width in widths:
+                    for load in loads:
                         for height in coarse_heights(corner.vdd):
                             points.append(Point(corner.name, chosen, width, load, height))
     if not points:
@@ -492,15 +498,15 @@ def on_axis(value, values):
 
 
 def first_study_share(records):
-    """The records at the first, middle and last committed width and load, the points of the first study."""
-    committed = noise.grids()
+    """The records at the first, middle and last width and load of the study's axes."""
     found = []
     for record in records:
         corner, cell, pin, width, load, _ = label_axes(record.point)
-        grid = committed.get((cells.cell(cell).name, corner, pin))
-        if grid is None:
-            raise FloorError(f"{record.point}: no committed grid")
-        chosen = [(values[0], values[len(values) // 2], values[-1]) for values in (grid.widths, grid.loads)]
+        try:
+            axes = study_axes(cells.cell(cell), kit.corner(corner))
+        except (cells.CellError, kit.KitError) as error:
+            raise FloorError(f"{record.point}: {error}") from None
+        chosen = [(values[0], values[len(values) // 2], values[-1]) for values in axes]
         if on_axis(width, chosen[0]) and on_axis(load, chosen[1]):
             found.append(record)
     return found
@@ -512,6 +518,16 @@ def peak_change(record):
     if tight == 0:
         return 0.0 if project == 0 else math.inf
     return abs(project - tight) / tight
+
+
+def floor_or_none(records):
+    """The floor of a share of the records, or None where no stable peak lies above its largest unstable one."""
+    if not records:
+        return None
+    try:
+        return floor_of(records)
+    except FloorError:
+        return None
 
 
 def limits(records):
@@ -532,7 +548,7 @@ def limits(records):
     unread = [record for record in kept if record.status != ("over", "over")]
     return {"kept": len(kept), "below": len(below), "unstable below": len(below) - len(stable_below),
             "largest change": max(stable_below, key=peak_change, default=None), "by peak": len(by_peak),
-            "share": len(share), "share floor": floor_of(share), "share worst": largest_unstable(share),
+            "share": len(share), "share floor": floor_or_none(share), "share worst": largest_unstable(share),
             "unread": unread, "unread worst": max(unread, key=lambda record: record.peak, default=None),
             "floor read": floor_of(measured)}
 
@@ -607,13 +623,14 @@ def report(by_corner, run, path=REPORT):
         "times, and one still not over is recorded as not over. A point whose output crosses 50 % of vdd at "
         "either reltol is dropped.",
         "",
-        "The points cover every side state and all four regions of each pin, at five widths and five loads of "
-        "the pin's committed grid, the first, the quarter, middle and three-quarter points and the last by "
-        "index. Glitch heights run from 0.05 vdd to vdd in steps of 0.05 vdd. "
+        "The points cover every side state and all four regions of each pin with a committed noise grid, at five "
+        "widths of the starting width axis and five loads of the cell's shipped load axis, the first, the "
+        "quarter, middle and three-quarter points and the last by index, so that a refinement of the grids does "
+        "not move them. Glitch heights run from 0.05 vdd to vdd in steps of 0.05 vdd. "
         f"Where the peak at reltol {project} passes from below {DENSE_BELOW * 1e3:g} mV to above "
         f"{DENSE_ABOVE * 1e3:g} mV between two neighbouring heights, {DENSE_HEIGHTS} more heights are placed "
         "evenly inside that interval, and a failed output counts as a peak above it. The other widths and "
-        "loads of the committed grids were not run.",
+        "loads were not run.",
         "",
         f"A record is stable when both traces are over and both its peak and its width move by less than their "
         f"bounds between the two reltols, each bound taken on the value at reltol {tight}. The bounds "
@@ -748,9 +765,10 @@ def report(by_corner, run, path=REPORT):
         "",
         "The floor rests on the points run. Points not run may hold a larger unstable peak, so that more points "
         "can raise the floor, while they can lower it only toward the largest unstable peak already found. In "
-        f"this run the {found['share']} kept records at the first, middle and last committed width and load, the "
-        f"widths and loads of the first study, give a floor of {found['share floor'] * 1e3:.1f} mV against "
-        f"{floor * 1e3:.1f} mV from all five widths and loads, and that share {share_worst}. {dense_text}",
+        f"this run the {found['share']} kept records at the first, middle and last width and load of the "
+        + (f"study's axes give a floor of {found['share floor'] * 1e3:.1f} mV against " if found["share floor"]
+           else "study's axes give no floor, since no stable peak lies above their largest unstable one, against ")
+        + f"{floor * 1e3:.1f} mV from all five widths and loads, and that share {share_worst}. {dense_text}",
         "",
         "A trace that is not over or unresolved makes its record unstable, whatever the other trace shows, so "
         f"that a trace the measurement cannot read may set the floor. {unread_text}",
