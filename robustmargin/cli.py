@@ -11,10 +11,10 @@ import signal
 import subprocess
 import sys
 
-from robustmargin import cells, kit
+from robustmargin import arcs, cells, kit
 from robustmargin.checks import playback, unseen
 from robustmargin.liberty import reader, writer
-from robustmargin.methods import noise, timing
+from robustmargin.methods import floor, noise, search, timing
 from robustmargin.spice import runner
 
 PENDING = cells.ROOT / "signoff" / "pending"
@@ -91,8 +91,17 @@ def write_library(corner, run, leave_out=None, target=None, quiet=False, folder=
     chosen = cells.BUILT if names is None else [name for name in cells.BUILT if name in names]
     gathered = [json.loads(tables_path(corner.name, name, folder).read_text())
                 for name in chosen if tables_path(corner.name, name, folder).is_file()]
+    timed = {result["cell"] for result in gathered}
     noises = [json.loads(noise_path(corner.name, name).read_text())
-              for name in noise.CELLS if name in chosen and noise_path(corner.name, name).is_file()]
+              for name in noise.CELLS if name in timed and noise_path(corner.name, name).is_file()]
+
+    # A separate library, such as the release, takes no noise of the CI subset
+    if folder != cells.BUILD:
+        subset = [f"{result['cell']} {pin}" for result in noises for pin, found in result["pins"].items()
+                  if found["grid"]["subset"] == "ci"]
+        if subset:
+            raise noise.NoiseError(f"the noise of {', '.join(subset)} at {corner.name} is on the CI subset of its "
+                                   f"lists and cannot enter the library in {folder.relative_to(cells.ROOT)}")
     header = kit.header(kit.nearest_shipped(corner).name)
     leave_out = pending_leave_out(corner.name) if leave_out is None else leave_out
 
@@ -125,10 +134,27 @@ def listed_arcs(path=PENDING):
     return keys
 
 
+PIN_KEY = re.compile(r"([A-Z][A-Z0-9_]*)(?:\[([^\]]+)\])?")
+
+
 def listed_noise_key(words, path, number):
+    """(cell, corner, pin key, group) of a noise row, which must name a side state's noise table."""
     key = tuple(words[0].removeprefix("noise:").split("/"))
     if len(key) != 4 or len(words) < 2 or len(" ".join(words[1:]).split()) < 2:
         raise PendingError(f"{path.name} line {number}: a noise row needs CELL/CORNER/PIN/GROUP and its reason")
+    cell, corner, pin_key, group = key
+    match = PIN_KEY.fullmatch(pin_key)
+    if (cell not in noise.CELLS or not cells.CORNER.fullmatch(corner) or match is None
+            or group not in (*reader.IMMUNITY_GROUPS, *reader.PROPAGATED_GROUPS)):
+        raise PendingError(f"{path.name} line {number}: {words[0]} names no noise table of a noise cell")
+    if match[1] not in cells.cell(cell).inputs:
+        raise PendingError(f"{path.name} line {number}: {words[0]}: {cell} has no input {match[1]}")
+    try:
+        side = arcs.state_of(cells.cell(cell), match[1], match[2] or "")
+    except (arcs.FunctionError, cells.CellError) as error:
+        raise PendingError(f"{path.name} line {number}: {words[0]}: {error}") from None
+    if noise.pin_key(match[1], noise.when_of(cells.cell(cell), match[1], side)) != pin_key:
+        raise PendingError(f"{path.name} line {number}: {words[0]} must name the pin as {noise.pin_key(match[1], side.when)}")
     return key
 
 
@@ -274,7 +300,7 @@ def noise_command(arguments):
                 result = noise.result_of(corner, cell)
             try:
                 result["pins"] |= noise.characterise(corner, cell, pins, run, work, arguments.ci)
-            except (noise.NoiseError, runner.RunError) as error:
+            except (noise.NoiseError, search.SearchError, runner.RunError) as error:
 
                 # The pins run again one by one, so that only the pin that fails is left out
                 if len(pins) > 1:
@@ -283,7 +309,7 @@ def noise_command(arguments):
                 for pin in pins:
                     try:
                         result["pins"] |= noise.characterise(corner, cell, [pin], run, work, arguments.ci)
-                    except (noise.NoiseError, runner.RunError) as error:
+                    except (noise.NoiseError, search.SearchError, runner.RunError) as error:
                         print(f"error: noise of {cell.short} {pin} at {corner.name} left out: {error}", file=sys.stderr)
                         result["pins"].pop(pin, None)
                         failed += 1
@@ -317,6 +343,20 @@ def write_command(arguments):
     return 0
 
 
+def subset_pins(corner, ci):
+    """(cell, pin) of the noise results on the CI subset at a corner, which a full playback refuses."""
+    found = set()
+    for name in noise.CELLS:
+        if noise_path(corner.name, name).is_file():
+            result = json.loads(noise_path(corner.name, name).read_text())
+            found |= {(result["cell"], pin) for pin, entry in result["pins"].items() if entry["grid"]["subset"] == "ci"}
+    if found and not ci:
+        named = ", ".join(f"{cell} {pin}" for cell, pin in sorted(found))
+        raise noise.NoiseError(f"the noise of {named} at {corner.name} is on the CI subset of its lists; a full "
+                               f"playback needs the committed lists")
+    return found
+
+
 def playback_command(arguments):
     corner_names = ([kit.corner(name).name for name in arguments.corner] or
                     [corner.name for corner in kit.NEW_CORNERS if noise_path(corner.name, noise.CELLS[0]).parent.is_dir()])
@@ -334,10 +374,11 @@ def playback_command(arguments):
     # library must hold those tables less the listed ones
     listed, found, errors = set(listed_noise()), [], []
     for corner in corners:
+        on_subset = subset_pins(corner, arguments.ci)
         full = write_library(corner, run, {}, full_path(corner.name), quiet=True)
         writer.require_written(library_path(corner.name))
         _, written_tables = reader.read(library_path(corner.name))
-        played_corner, verdicts = playback.play(full, arguments.ci, work)
+        played_corner, verdicts = playback.play(full, arguments.ci, work, on_subset)
         errors += library_mismatch([verdict.table for verdict in verdicts], written_tables, listed, corner.name)
         found.append((str(library_path(corner.name)), played_corner, verdicts))
     print("\n".join(playback.summary(found)), flush=True)
@@ -445,7 +486,6 @@ def refine_noise_command(arguments):
 
 
 def floor_command(arguments):
-    from robustmargin.methods import floor
     corner_names = [kit.corner(name).name for name in arguments.corner] or [corner.name for corner in kit.NEW_CORNERS]
     run = run_name()
     work = runner.Runner(jobs=arguments.jobs)
@@ -587,8 +627,8 @@ def main(argv=None):
                 "refine": refine_command, "floor": floor_command, "map": map_command, "paths": paths_command,
                 "report": report_command,
                 "bench": bench_command}[arguments.command](arguments)
-    except (cells.CellError, kit.KitError, runner.RunError, timing.TimingError, noise.NoiseError, writer.LibertyError, PendingError,
-            ValueError) as error:
+    except (cells.CellError, kit.KitError, runner.RunError, timing.TimingError, noise.NoiseError, search.SearchError,
+            floor.FloorError, writer.LibertyError, PendingError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     except (KeyboardInterrupt, runner.Stopped) as error:

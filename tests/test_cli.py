@@ -3,6 +3,8 @@
 # Tests of the command and its pending-list comparison
 # ==============================================================================
 
+import re
+
 import pytest
 
 from robustmargin import cells, cli
@@ -138,7 +140,7 @@ def test_listed_table_that_passed_the_ci_subset_is_a_note():
 def test_pending_rows_leave_their_tables_out(tmp_path):
     path = tmp_path / "pending"
     path.write_text(f"noise:{'/'.join(NOISE_KEY)}  Left out. The table misses by 3 ps.\n"
-                    f"noise:{NOISE_KEY[0]}/ss_150C_1v60/B1/noise_immunity_low  Left out. x y\n")
+                    f"noise:{NOISE_KEY[0]}/ss_150C_1v60/B1[A1&A2]/noise_immunity_low  Left out. x y\n")
     assert cli.pending_leave_out("ss_125C_1v60", path) == {(NOISE_KEY[0], "B1[A1&!A2]", NOISE_KEY[3]):
                                                            "Left out. The table misses by 3 ps."}
 
@@ -201,13 +203,13 @@ def test_library_keys_the_tables_of_each_side_state_apart():
 def test_playback_names_the_thirds_of_each_cell_as_its_points(tmp_path, monkeypatch, capsys):
     from robustmargin import kit
     corner = kit.corner("ss_125C_1v60")
-    (tmp_path / "noise.json").write_text("{}")
+    (tmp_path / "noise.json").write_text('{"cell": "sky130_fd_sc_hd__o21ai_2", "pins": {}}')
     monkeypatch.setattr(cli, "noise_path", lambda corner, cell: tmp_path / "noise.json")
     monkeypatch.setattr(cli, "write_library", lambda *arguments, **options: tmp_path / "full.lib")
     monkeypatch.setattr(cli, "listed_noise", lambda: [])
     monkeypatch.setattr(cli.writer, "require_written", lambda path: None)
     monkeypatch.setattr(cli.reader, "read", lambda path: (corner, []))
-    monkeypatch.setattr(cli.playback, "play", lambda path, subset, engine: (corner, []))
+    monkeypatch.setattr(cli.playback, "play", lambda path, subset, engine, on_subset: (corner, []))
     assert cli.main(["playback", "--corner", corner.name, "--ci", "--jobs", "1"]) == 0
     first = capsys.readouterr().out.splitlines()[0]
     assert "at a third and two thirds of its diagonal" in first and "centre" not in first
@@ -272,7 +274,9 @@ def test_rows_of_pins_without_noise_results_leave_nothing_out(tmp_path, monkeypa
     import json
     from robustmargin import kit
     written = {}
-    monkeypatch.setattr(cli, "tables_path", lambda corner, cell, folder=None: tmp_path / "none.json")
+    (tmp_path / "tables.json").write_text(json.dumps({"cell": "sky130_fd_sc_hd__o21ai_2"}))
+    monkeypatch.setattr(cli, "tables_path", lambda corner, cell, folder=None: tmp_path / (
+        "tables.json" if cell == "sky130_fd_sc_hd__o21ai_2" else "none.json"))
     monkeypatch.setattr(cli, "noise_path", lambda corner, cell: tmp_path / f"{cell}.json")
 
     def write(path, corner, header, results, run, noises, leave_out):
@@ -369,3 +373,70 @@ def test_chosen_cells_need_a_folder_of_their_own(capsys):
 def test_written_cells_do_not_go_into_a_built_folder(folder, capsys):
     assert cli.main(["write", "--cell", "nand2_1", "--corner", "ss_125C_1v60", "--into", folder]) == 1
     assert "a folder that robustmargin builds itself" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Noise rows of the pending list
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("key, problem", [
+    ("sky130_fd_sc_hd__o21ai_2/ss_125C_1v60/B1/noise_immunity_low", "has 3 side states"),
+    ("sky130_fd_sc_hd__o21ai_2/ss_125C_1v60/B1[A1&A2&A2]/noise_immunity_low", "names none of its side states"),
+    ("sky130_fd_sc_hd__o21ai_2/ss_125C_1v60/A2[A1&B1]/noise_immunity_low", "names none of its side states"),
+    ("sky130_fd_sc_hd__o21ai_2/ss_125C_1v60/B9/noise_immunity_low", "no input B9"),
+    ("sky130_fd_sc_hd__inv_1/ss_125C_1v60/A/noise_immunity_low", "names no noise table of a noise cell"),
+    ("sky130_fd_sc_hd__o21ai_2/ss_125C_1v60/A2/noise_immunity_middle", "names no noise table of a noise cell"),
+    ("sky130_fd_sc_hd__o21ai_2/tt_25C/A2/noise_immunity_low", "names no noise table of a noise cell"),
+])
+def test_noise_row_that_names_no_side_states_table_is_refused(tmp_path, key, problem):
+    path = tmp_path / "pending"
+    path.write_text(f"noise:{key}  Left out. A reason of several words.\n")
+    with pytest.raises(cli.PendingError, match=re.escape(problem)):
+        cli.listed_noise(path)
+
+
+@pytest.mark.parametrize("key", ["sky130_fd_sc_hd__o21ai_2/ss_125C_1v60/B1[A1&!A2]/propagated_noise_width_low",
+                                 "sky130_fd_sc_hd__o21ai_2/ss_125C_1v60/A2/noise_immunity_high",
+                                 "sky130_fd_sc_hd__xnor2_1/ss_150C_1v60/A[!B]/propagated_noise_height_above_high"])
+def test_noise_row_of_a_side_states_table_reads(tmp_path, key):
+    path = tmp_path / "pending"
+    path.write_text(f"noise:{key}  Left out. A reason of several words.\n")
+    assert cli.listed_noise(path) == [tuple(key.split("/"))]
+
+
+def test_every_row_of_the_committed_pending_list_reads():
+    cli.listed_noise()
+    cli.listed_arcs()
+
+
+# ------------------------------------------------------------------------------
+# Errors of every stage end in one line
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("error", ["search", "floor"])
+def test_search_and_floor_errors_end_the_command_in_one_line(monkeypatch, capsys, error):
+    from robustmargin.methods import floor, search
+
+    def failing(arguments):
+        raise (search.SearchError if error == "search" else floor.FloorError)("the bracket never closed")
+
+    monkeypatch.setattr(cli, "corners_command", failing)
+    assert cli.main(["corners"]) == 1
+    assert capsys.readouterr().err == "error: the bracket never closed\n"
+
+
+def test_a_pin_whose_bisection_fails_is_left_out_and_the_others_go_on(tmp_path, monkeypatch, capsys):
+    from robustmargin.methods import noise, search
+    monkeypatch.setattr(cli, "noise_path", lambda corner, cell: tmp_path / corner / f"{cell}.json")
+    monkeypatch.setattr(cli, "write_library", lambda corner, run: None)
+    monkeypatch.setattr(cli, "run_name", lambda: "test run")
+
+    def characterise(corner, cell, pins, run, engine, subset=False):
+        if "A1" in pins:
+            raise search.SearchError("search limit 0 is not a positive number")
+        return {pin: {"run": run} for pin in pins}
+
+    monkeypatch.setattr(noise, "characterise", characterise)
+    assert cli.main(["noise", "--cell", "o21ai_2", "--corner", "ss_125C_1v60", "--jobs", "1"]) == 1
+    err = capsys.readouterr().err
+    assert "noise of o21ai_2 A1 at ss_125C_1v60 left out: search limit 0" in err

@@ -483,3 +483,9 @@ def test_bump_above_the_floor_that_ends_in_a_longer_window_is_kept(tmp_path):
     assert (bump.failed, bump.complete) == (False, True)
     assert bump.height == pytest.approx(vertex, rel=1e-9)
     assert bump.width == pytest.approx(1.9 * (1 - vertex / (2 * peak)), rel=1e-6)
+
+
+def test_floor_lies_below_the_heights_own_bound():
+    # A height entry next to a no-bump entry steps by up to the floor, which
+    # the playback's 15 mV must hold with room to spare
+    assert noise.FLOOR < noise.BOUND_VOLTS and noise.BOUND_VOLTS - noise.FLOOR >= 0.002

@@ -104,15 +104,16 @@ def table_on(subset, group):
 
 
 @pytest.mark.parametrize("group", ["noise_immunity_low", "propagated_noise_width_low"])
-def test_ci_playback_judges_the_corner_cells_of_the_committed_grid_alone(group):
+def test_ci_playback_judges_every_cell_of_the_committed_grid_alone(group):
     subset = noise.ci_subset(GRID)
     cells_found = playback.subset_cells(table_on(subset, group), subset, GRID)
 
-    # The interval from the fifth value to the sixth crosses the gap
-    first, last = 0, len(subset.widths) - 2
-    assert 4 not in {cell[0] for cell in cells_found} and 4 not in {cell[-1] for cell in cells_found}
-    assert {cell[0] for cell in cells_found} == {first, last}
-    assert len(cells_found) == 2 ** len(table_on(subset, group).axes)
+    # The interval from the fifth value to the sixth crosses the gap, and the
+    # four before it and three after it are cells of the committed grid
+    kept = [0, 1, 2, 3, 5, 6, 7]
+    for dimension in range(len(table_on(subset, group).axes)):
+        assert sorted({cell[dimension] for cell in cells_found}) == kept
+    assert len(cells_found) == len(kept) ** len(table_on(subset, group).axes)
 
 
 def test_axis_value_off_the_committed_axis_is_refused():
@@ -130,3 +131,43 @@ def test_table_whose_axes_are_not_its_subset_is_refused():
 def test_adjacent_intervals_in_both_orders_of_the_gap():
     assert playback.adjacent((0.02, 0.025, 0.35, 0.6), WIDTHS) == [0, 2]
     assert playback.adjacent((0.02, 0.2, 0.35, 1.0), WIDTHS) == [1]
+
+
+# ------------------------------------------------------------------------------
+# Results on the subset and the modes that refuse them
+# ------------------------------------------------------------------------------
+
+def results_on(tmp_path, monkeypatch, subset):
+    import json
+    from robustmargin import cli
+    path = tmp_path / "o21ai_2.json"
+    pin = {"widths": [], "loads": [], "states": [], "run": "r", "grid": {"subset": subset}}
+    path.write_text(json.dumps({"cell": O21AI, "pins": {"B1": pin}}))
+    monkeypatch.setattr(cli, "noise_path", lambda corner, cell: path if cell == O21AI else tmp_path / "none.json")
+    return cli
+
+
+def test_full_playback_refuses_results_on_the_subset(tmp_path, monkeypatch):
+    from robustmargin import kit
+    cli = results_on(tmp_path, monkeypatch, "ci")
+    with pytest.raises(noise.NoiseError, match="a full playback needs the committed lists"):
+        cli.subset_pins(kit.corner("ss_125C_1v60"), False)
+    assert cli.subset_pins(kit.corner("ss_125C_1v60"), True) == {(O21AI, "B1")}
+
+
+def test_results_on_the_committed_lists_are_not_on_the_subset(tmp_path, monkeypatch):
+    from robustmargin import kit
+    cli = results_on(tmp_path, monkeypatch, "committed")
+    assert cli.subset_pins(kit.corner("ss_125C_1v60"), False) == set()
+
+
+def test_a_separate_library_refuses_noise_on_the_subset(tmp_path, monkeypatch):
+    import json
+    from robustmargin import cells, kit
+    cli = results_on(tmp_path, monkeypatch, "ci")
+    (tmp_path / "tables.json").write_text(json.dumps({"cell": O21AI}))
+    monkeypatch.setattr(cli, "tables_path", lambda corner, cell, folder=None: tmp_path / (
+        "tables.json" if cell == O21AI else "none.json"))
+    with pytest.raises(noise.NoiseError, match="cannot enter the library in build/release"):
+        cli.write_library(kit.corner("ss_125C_1v60"), "r", {}, tmp_path / "out.lib", quiet=True,
+                          folder=cells.BUILD / "release")

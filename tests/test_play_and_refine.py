@@ -335,14 +335,15 @@ def test_play_holds_each_side_state_against_its_own_run(tmp_path, monkeypatch, h
         for region in noise.REGIONS:
             for point, simulated, _ in judged[key, region.immunity]:
                 assert simulated == pytest.approx(immunity_truth(region, *point) + 0.2 * (level == higher), abs=1e-12)
-            for point, simulated, _ in judged[key, region.propagated("height")]:
-                assert simulated == pytest.approx(height_truth(region, *point) + 0.05 * (level == larger), abs=1e-12)
-
-            # A width point carries its own state's simulated and tabulated peak
-            for point, simulated, _, peaks in judged[key, region.propagated("width")]:
-                assert simulated == pytest.approx(width_truth(region, *point) + 0.3 * level, abs=1e-12)
-                peak = height_truth(region, *point) + 0.05 * (level == larger)
-                assert peaks[0] == pytest.approx(peak, abs=1e-12) and peaks[1] == pytest.approx(peak, abs=1e-5)
+            # A propagated point carries its own state's simulated and tabulated
+            # peak, and the least peak at the corners of its cell
+            for quantity in ("height", "width"):
+                for point, simulated, _, peaks in judged[key, region.propagated(quantity)]:
+                    peak = height_truth(region, *point) + 0.05 * (level == larger)
+                    truth = peak if quantity == "height" else width_truth(region, *point) + 0.3 * level
+                    assert simulated == pytest.approx(truth, abs=1e-12)
+                    assert peaks[0] == pytest.approx(peak, abs=1e-12) and peaks[1] == pytest.approx(peak, abs=1e-5)
+                    assert peaks[2] < peaks[1]
 
 
 @pytest.mark.parametrize("higher, larger", [(0, 1), (1, 0)])

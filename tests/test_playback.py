@@ -435,57 +435,77 @@ def test_judge_refuses_missing_or_garbled_points(judged):
         playback.judge(table("propagated_noise_height_low"), judged)
 
 
-# Peaks in V at the worst point of a width table, against twice the floor
-ONSET = 2 * noise.FLOOR
+# Peaks in V at the worst point of a propagated table, against twice the floor
+ONSET = noise.ONSET * noise.FLOOR
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_judge_of_widths_keeps_the_peaks_of_its_worst_point(order):
-    judged = [((0.05, 0.3, 0.004), 0.5, 0.52, (0.3, 0.31)), ((0.3, 0.6, 0.05), 0.03, 0.0325, (0.0015, 0.0025))][::order]
+    judged = [((0.05, 0.3, 0.004), 0.5, 0.52, (0.3, 0.31, 0.29)),
+              ((0.3, 0.6, 0.05), 0.03, 0.0325, (0.0015, 0.0025, 0.001))][::order]
     verdict = playback.judge(table("propagated_noise_width_low"), judged)
-    assert verdict.point == (0.3, 0.6, 0.05) and verdict.peaks == (0.0015, 0.0025)
+    assert verdict.point == (0.3, 0.6, 0.05) and verdict.peaks == (0.0015, 0.0025, 0.001)
 
 
 @pytest.mark.parametrize("peaks, onset", [
-    ((0.999 * ONSET, 1.0), True),
-    ((1.0, 0.999 * ONSET), True),
-    ((1.001 * ONSET, 1.0), False),
-    ((1.0, 1.001 * ONSET), False),
-    ((0.0, 0.0), True),
-], ids=["simulated-below", "tabulated-below", "simulated-above", "tabulated-above", "no-bump"])
-def test_onset_is_either_peak_below_twice_the_floor(peaks, onset):
+    ((0.999 * ONSET, 1.0, 1.0), True),
+    ((1.0, 0.999 * ONSET, 1.0), True),
+    ((1.0, 1.0, 0.999 * ONSET), True),
+    ((1.001 * ONSET, 1.0, 1.0), False),
+    ((1.0, 1.001 * ONSET, 1.0), False),
+    ((1.0, 1.0, 1.001 * ONSET), False),
+    ((0.0, 0.0, 0.0), True),
+], ids=["simulated-below", "tabulated-below", "corner-below", "simulated-above", "tabulated-above", "corner-above",
+        "no-bump"])
+def test_onset_is_a_peak_or_a_cell_corner_below_twice_the_floor(peaks, onset):
     verdict = playback.judge(table("propagated_noise_width_low"), [((0.3, 0.6, 0.05), 0.03, 0.0325, peaks)])
     assert verdict.onset is onset and not verdict.passed
     assert playback.onset_of(verdict) == ("yes" if onset else "no")
 
 
-def test_height_and_immunity_verdicts_carry_no_peaks():
-    verdict = playback.judge(table("propagated_noise_height_low"), [((0.3, 0.6, 0.05), 0.1, 0.2)])
+def test_immunity_verdicts_carry_no_peaks():
+    verdict = playback.judge(table("noise_immunity_low", np.zeros((2, 2)), ((0.02, 0.1), (0.001, 0.01))),
+                             [((0.03, 0.005), 0.1, 0.2)])
     assert verdict.peaks == () and not verdict.onset and playback.onset_of(verdict) == ""
+
+
+def test_a_height_miss_at_the_floor_is_at_the_onset():
+    # The simulated bump lies below the floor and the table holds 8.96 mV
+    verdict = playback.judge(table("propagated_noise_height_high"), [((0.3, 0.6, 0.05), 0.0, 0.02, (0.0, 0.02, 0.0))])
+    assert verdict.onset and playback.onset_of(verdict) == "yes"
+
+
+def test_cell_corners_are_the_eight_around_a_point_in_the_last_interval_too():
+    values = np.arange(12.0).reshape(2, 3, 2)
+    axes = ((0.02, 0.1), (0.16, 0.4, 0.65), (0.001, 0.01))
+    assert sorted(playback.cell_corners(axes, values, (0.03, 0.5, 0.005))) == [2, 3, 4, 5, 8, 9, 10, 11]
+    assert sorted(playback.cell_corners(axes, values, (0.03, 0.2, 0.005))) == [0, 1, 2, 3, 6, 7, 8, 9]
 
 
 def test_line_of_a_width_miss_says_whether_it_lies_at_the_onset():
     corner = kit.corner("ss_125C_1v60")
-    peaks = (0.5 * ONSET, 0.8 * ONSET)
+    peaks = (0.5 * ONSET, 0.8 * ONSET, 0.25 * ONSET)
     at = playback.judge(table("propagated_noise_width_low"), [((0.3, 0.6, 0.05), 0.03, 0.0325, peaks)])
     assert playback.line_of(corner, at).startswith(f"miss  {O21AI}/ss_125C_1v60 B1[A1&!A2] propagated_noise_width_low: ")
     assert playback.line_of(corner, at).endswith(f", at the onset (peak {1000 * peaks[0]:.3f} mV simulated, "
-                                                 f"{1000 * peaks[1]:.3f} mV tabulated)")
-    above = playback.judge(table("propagated_noise_width_low"), [((0.3, 0.6, 0.05), 0.03, 0.0325, (1.0, 1.1))])
+                                                 f"{1000 * peaks[1]:.3f} mV tabulated, {1000 * peaks[2]:.3f} mV at the "
+                                                 f"least corner of its cell)")
+    above = playback.judge(table("propagated_noise_width_low"), [((0.3, 0.6, 0.05), 0.03, 0.0325, (1.0, 1.1, 0.9))])
     assert playback.line_of(corner, above).endswith(", not at the onset (peak 1000.000 mV simulated, "
-                                                     "1100.000 mV tabulated)")
-    passed = playback.judge(table("propagated_noise_width_low"), [((0.3, 0.6, 0.05), 0.03, 0.031, (1.0, 1.1))])
+                                                     "1100.000 mV tabulated, 900.000 mV at the least corner of its cell)")
+    passed = playback.judge(table("propagated_noise_width_low"), [((0.3, 0.6, 0.05), 0.03, 0.031, (1.0, 1.1, 0.9))])
     assert passed.passed and "onset" not in playback.line_of(corner, passed)
 
 
 def test_pending_row_of_a_width_miss_gives_its_error_point_and_onset():
     corner = kit.corner("ss_125C_1v60")
-    peaks = (0.5 * ONSET, 0.8 * ONSET)
+    peaks = (0.5 * ONSET, 0.8 * ONSET, 0.25 * ONSET)
     at = playback.judge(table("propagated_noise_width_low"), [((0.3, 0.6, 0.05), 0.03, 0.0325, peaks)])
     assert playback.pending_row(corner, at, "R", True) == (
         f"noise:{O21AI}/ss_125C_1v60/B1[A1&!A2]/propagated_noise_width_low  Left out. The full playback of run R "
         f"misses by +2.50 ps against 2.00 ps allowed (1.25 of the bound) at 0.3 ns, 0.6 V, 0.05 pF, at the onset "
-        f"(peak {1000 * peaks[0]:.3f} mV simulated, {1000 * peaks[1]:.3f} mV tabulated).")
+        f"(peak {1000 * peaks[0]:.3f} mV simulated, {1000 * peaks[1]:.3f} mV tabulated, {1000 * peaks[2]:.3f} mV "
+        f"at the least corner of its cell).")
 
 
 def test_pending_row_of_an_immunity_miss_and_of_a_problem():
@@ -502,8 +522,8 @@ def test_pending_row_of_an_immunity_miss_and_of_a_problem():
 
 def test_report_names_each_table_by_its_pin_key_with_its_onset():
     corner = kit.corner("ss_125C_1v60")
-    missed = playback.judge(table("propagated_noise_width_low"), [((0.3, 0.6, 0.05), 0.03, 0.0325, (1.0, 1.1))])
-    passed = playback.judge(table("propagated_noise_height_low"), [((0.3, 0.6, 0.05), 0.1, 0.101)])
+    missed = playback.judge(table("propagated_noise_width_low"), [((0.3, 0.6, 0.05), 0.03, 0.0325, (1.0, 1.1, 0.9))])
+    passed = playback.judge(table("propagated_noise_height_low"), [((0.3, 0.6, 0.05), 0.1, 0.101, (0.1, 0.1, 0.1))])
     text = playback.report([("x.lib", corner, [missed, passed])], "test run", "robustmargin noise")
     assert "| corner | cell | pin | table | points | worst error | unit | share of bound | passed | at the onset |" in text
     assert "| ss_125C_1v60 | o21ai_2 | B1[A1&!A2] | propagated_noise_width_low | 1 | +2.50 | ps | 1.25 | no | no |" in text

@@ -9,6 +9,7 @@ import pytest
 
 from robustmargin.checks import unseen
 from robustmargin.checks.unseen import UnseenError
+from robustmargin.liberty import writer
 from robustmargin.methods import timing
 
 
@@ -130,3 +131,39 @@ def test_fill_with_the_check_off_leaves_every_group_as_it_is():
     found = unseen.fill([off], {})[0]
     assert [arc["kept"] for arc in found["arcs"]] == [True, True, False]
     assert all(arc["unseen"] == {} for arc in found["arcs"])
+
+
+# ------------------------------------------------------------------------------
+# Groups of one pin and sense leave together
+# ------------------------------------------------------------------------------
+
+def three_states():
+    """B1 of a cell with three side states of one sense, each a group of its own."""
+    arcs = [entry("B1", side) | {"when": when} for side, when in (("A1=0 A2=1", "!A1&A2"), ("A1=1 A2=0", "A1&!A2"),
+                                                                 ("A1=1 A2=1", "A1&A2"))]
+    return {"cell": "nokit_1", "slews": [0.1, 0.3], "loads": [0.01, 0.03], "unseen_check": "ci", "arcs": arcs}
+
+
+@pytest.mark.parametrize("missing", [0, 2], ids=["first", "last"])
+def test_a_group_left_out_takes_the_other_groups_of_its_pin_and_sense(missing):
+    values = {("nokit_1", "B1", arc["side_state"]): {table: [(*CENTRE, 0.17)] for table in timing.TABLES}
+              for arc in three_states()["arcs"]}
+    values["nokit_1", "B1", three_states()["arcs"][missing]["side_state"]]["cell_rise"] = [(*CENTRE, 0.15)]
+    found = unseen.fill([three_states()], values)[0]["arcs"]
+    assert [arc["kept"] for arc in found] == [False, False, False]
+    assert "with" not in found[missing]
+    assert all(arc["with"] == found[missing]["when"] for at, arc in enumerate(found) if at != missing)
+    rows = writer.left_out_rows({"cell": "nokit_1", "corner": "ss_125C_1v60", "arcs": found})
+    assert len(rows) == 3 and "misses a fresh run" in rows[missing]
+    assert all(f"Left out with the group of {found[missing]['when']}" in row for at, row in enumerate(rows)
+               if at != missing)
+
+
+def test_groups_of_another_pin_or_sense_stay():
+    values = {("nokit_1", "B1", arc["side_state"]): {table: [(*CENTRE, 0.17)] for table in timing.TABLES}
+              for arc in three_states()["arcs"]}
+    values["nokit_1", "B1", "A1=0 A2=1"]["cell_rise"] = [(*CENTRE, 0.15)]
+    other = three_states()
+    other["arcs"][2] = other["arcs"][2] | {"sense": "positive_unate"}
+    found = unseen.fill([other], values)[0]["arcs"]
+    assert [arc["kept"] for arc in found] == [False, False, True]

@@ -67,6 +67,14 @@ def chosen_cells(axes, subset):
     return list(dict.fromkeys(wanted))
 
 
+def cell_corners(axes, values, point):
+    """The table's values at the corners of the grid cell that holds a point."""
+    places = [int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
+              for axis, value in zip(axes, point)]
+    return [float(values[tuple(at + step for at, step in zip(places, steps))])
+            for steps in itertools.product((0, 1), repeat=len(axes))]
+
+
 def adjacent(values, full):
     """Indices of the intervals of an axis whose ends are neighbours on the full axis it was cut from."""
     places = []
@@ -79,7 +87,7 @@ def adjacent(values, full):
 
 
 def subset_cells(table, subset, committed):
-    """Corner cells of a table on a CI subset grid, among the cells that are cells of its committed grid.
+    """Every cell of a table on a CI subset grid that is a cell of its committed grid.
 
     The subset leaves out the middle of each axis, so a cell across the gap
     is not a cell of the committed grid and is never judged.
@@ -96,7 +104,7 @@ def subset_cells(table, subset, committed):
     if not all(axes):
         raise PlaybackError(f"{table.cell} {table.key} {table.group}: an axis of its CI subset holds no interval of "
                             f"the committed grid")
-    return list(dict.fromkeys(itertools.product(*((found[0], found[-1]) for found in axes))))
+    return list(itertools.product(*axes))
 
 
 def along(axes, cell, share):
@@ -140,7 +148,8 @@ class Verdict:
 
     @property
     def onset(self):
-        """Whether a width table's worst point lies where the simulated or tabulated peak is below twice the floor."""
+        """Whether a propagated table's worst point lies at the onset: its simulated or tabulated peak, or a
+        corner of its grid cell in the height table, below twice the floor, where the refinement judges no width."""
         return bool(self.peaks) and min(self.peaks) < noise.ONSET * noise.FLOOR
 
 
@@ -174,7 +183,7 @@ def plausible(table, vdd):
     return ""
 
 
-def play(path, subset, engine):
+def play(path, subset, engine, on_subset=()):
     """[Verdict] of every noise table of a written Liberty file, each against its own side state."""
     corner, tables = reader.read(path)
     if not tables:
@@ -182,9 +191,10 @@ def play(path, subset, engine):
     header = kit.header(kit.nearest_shipped(corner).name)
     bench = noise.Bench(corner, header, engine.build)
 
-    # Points of every table; a table on a CI subset grid is judged in cells of its committed grid
-    subsets = noise.ci_grids() if subset else {}
-    committed = noise.grids() if subsets else {}
+    # Points of every table; a table whose results lie on the CI subset of
+    # its lists is judged in cells of its committed grid
+    subsets = noise.ci_grids() if on_subset else {}
+    committed = noise.grids() if on_subset else {}
     wanted, problems, sets = {}, {}, {}
     for table in tables:
         sets[table] = noise.Set(table.cell, table.pin, table.side, table.region)
@@ -193,7 +203,10 @@ def play(path, subset, engine):
             problems[table] = problem
             continue
         key = (table.cell, corner.name, table.pin)
-        chosen = (subset_cells(table, subsets[key], committed[key]) if key in subsets
+        if (table.cell, table.pin) in on_subset and key not in subsets:
+            raise PlaybackError(f"{table.cell} {table.key} at {corner.name} is on the CI subset, which "
+                                f"{noise.CI_GRIDS.name} does not hold")
+        chosen = (subset_cells(table, subsets[key], committed[key]) if (table.cell, table.pin) in on_subset
                   else chosen_cells(table.axes, subset))
         wanted[table] = [point for cell in chosen for point in points_of(table.axes, cell)]
 
@@ -229,15 +242,13 @@ def play(path, subset, engine):
                 verdicts.append(Verdict(table, 0, math.nan, math.nan, math.nan, math.nan, point,
                                         f"the output fails at {point}, inside the table"))
                 break
-            if table.quantity == "height":
-                judged.append((point, answer.height, interpolated))
-                continue
             partner = heights.get((table.cell, table.key, table.region.name))
             if partner is None:
                 raise PlaybackError(f"{table.cell} {table.key} {table.group}: the file holds no height table of "
                                     f"the same region")
-            judged.append((point, answer.width, interpolated,
-                           (answer.height, interpolate(partner.axes, partner.values, point))))
+            peaks = (answer.height, interpolate(partner.axes, partner.values, point),
+                     min(cell_corners(partner.axes, partner.values, point)))
+            judged.append((point, answer.height if table.quantity == "height" else answer.width, interpolated, peaks))
         else:
             verdicts.append(judge(table, judged))
     return corner, verdicts
@@ -256,6 +267,13 @@ def shown(table, value):
     return 1000 * value
 
 
+def onset_text(verdict):
+    """Whether a miss lies at the onset, with the peaks that decide it."""
+    simulated, tabulated, corner = verdict.peaks
+    return (f"{'at' if verdict.onset else 'not at'} the onset (peak {1000 * simulated:.3f} mV simulated, "
+            f"{1000 * tabulated:.3f} mV tabulated, {1000 * corner:.3f} mV at the least corner of its cell)")
+
+
 def line_of(corner, verdict):
     table = verdict.table
     name = f"{table.cell}/{corner.name} {table.key} {table.group}"
@@ -267,8 +285,7 @@ def line_of(corner, verdict):
     line = (f"{state}  {name}: {verdict.points} points, worst error {shown(table, verdict.error):+.2f} {unit} "
             f"against {shown(table, verdict.allowed):.2f} {unit} allowed ({verdict.ratio:.2f} of the bound) at ({where})")
     if verdict.peaks and not verdict.passed:
-        line += (f", {'at' if verdict.onset else 'not at'} the onset (peak {1000 * verdict.peaks[0]:.3f} mV simulated, "
-                 f"{1000 * verdict.peaks[1]:.3f} mV tabulated)")
+        line += f", {onset_text(verdict)}"
     return line
 
 
@@ -285,8 +302,7 @@ def pending_row(corner, verdict, run, full):
     row = (f"{key}  Left out. The {playback} of run {run} misses by {shown(table, verdict.error):+.2f} {unit} "
            f"against {shown(table, verdict.allowed):.2f} {unit} allowed ({verdict.ratio:.2f} of the bound) at {where}")
     if verdict.peaks:
-        row += (f", {'at' if verdict.onset else 'not at'} the onset (peak {1000 * verdict.peaks[0]:.3f} mV simulated, "
-                f"{1000 * verdict.peaks[1]:.3f} mV tabulated)")
+        row += f", {onset_text(verdict)}"
     return row + "."
 
 
@@ -333,9 +349,10 @@ def report(found, run, command, noise_results=(), subset=False):
              "",
              "The table below gives, for each noise table, the number of points played back and its worst signed "
              "error, table less simulation, in mV for heights and in ps for widths. A pin with several side states "
-             "has one table of each kind for each, named by the condition of its timing group. A width table that "
-             "misses is marked at the onset where the simulated or tabulated peak at its worst point lies below "
-             f"twice the floor of {' and '.join(f'{1000 * floor:g} mV' for floor in floors)}.",
+             "has one table of each kind for each, named by the condition of its timing group. A propagated table "
+             "that misses is marked at the onset where the simulated or tabulated peak at its worst point, or the "
+             "height table at a corner of the grid cell that holds it, lies below twice the floor of "
+             f"{' and '.join(f'{1000 * floor:g} mV' for floor in floors)}, where the refinement judges no width.",
              "",
              "| corner | cell | pin | table | points | worst error | unit | share of bound | passed | at the onset |",
              "|---|---|---|---|---|---|---|---|---|---|"]

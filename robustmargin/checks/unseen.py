@@ -84,4 +84,14 @@ def fill(results, fresh):
             verdicts = judge_group(result["slews"], result["loads"], entry["tables"], fresh[key])
             entry["unseen"] = {table: dataclasses.asdict(miss) | {"passed": miss.passed} for table, miss in verdicts.items()}
             entry["kept"] = all(miss.passed for miss in verdicts.values())
+
+        # With no case set, STA takes the slowest group of a pin and sense, so
+        # a group left out would leave a faster one in its place. Every group
+        # of that pin and sense goes with it.
+        for entry in result["arcs"]:
+            if entry["kept"]:
+                missing = next((other for other in result["arcs"] if not other["kept"] and "with" not in other
+                                and (other["related"], other["sense"]) == (entry["related"], entry["sense"])), None)
+                if missing is not None:
+                    entry |= {"kept": False, "with": missing["when"] or missing["side_state"]}
     return results

@@ -345,6 +345,10 @@ def left_out_rows(result):
         if arc.get("failure"):
             rows.append(f"arc:{arc_key(result, arc)}  Left out. {arc['failure']}")
             continue
+        if "with" in arc:
+            rows.append(f"arc:{arc_key(result, arc)}  Left out with the group of {arc['with']}, a group of the same "
+                        f"pin and sense that is left out, so that STA cannot take a faster group in its place.")
+            continue
         table, miss = max(arc["unseen"].items(), key=lambda item: abs(item[1]["error"]) / item[1]["allowed"])
         rows.append(f"arc:{arc_key(result, arc)}  Left out. The {table} table misses a fresh run by "
                     f"{1000 * miss['error']:+.1f} ps ({100 * miss['error'] / abs(miss['simulated']):+.1f} %) against "
