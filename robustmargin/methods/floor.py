@@ -145,7 +145,12 @@ def pins_without_grid(corner):
 
 def study_axes(cell, corner):
     """(widths, loads) of the study: the starting widths and the shipped loads, which no refinement moves."""
-    shipped = kit.index_values(cell.name, kit.nearest_shipped(corner).name)[1]
+    return _study_axes(cell.name, corner.name)
+
+
+@functools.cache
+def _study_axes(cell, corner):
+    shipped = kit.index_values(cell, kit.nearest_shipped(kit.corner(corner)).name)[1]
     return axis_points(noise.WIDTHS), axis_points([timing.rounded(value) for value in shipped])
 
 
