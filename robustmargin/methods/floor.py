@@ -452,8 +452,9 @@ def picoseconds(value):
 
 
 @functools.cache
+@functools.cache
 def corner_heights(corner):
-    # Reading a corner takes tens of ms, too long for every record
+    # Reading a corner takes milliseconds, too long for every record
     return tuple(coarse_heights(kit.corner(corner).vdd))
 
 
