@@ -319,9 +319,9 @@ def test_empty_axis_raises():
 
 
 def test_reltols_are_those_of_the_noise_decks_and_ten_times_tighter():
-    assert floor.RELTOLS == (1e-4, 1e-5)
-    assert floor.options(1e-4) == noise.OPTIONS != decks.OPTIONS
-    assert floor.options(1e-5) == noise.OPTIONS.replace("reltol=1e-4", "reltol=1e-5")
+    assert floor.RELTOLS == (1e-5, 1e-6)
+    assert floor.options(1e-5) == noise.OPTIONS != decks.OPTIONS
+    assert floor.options(1e-6) == noise.OPTIONS.replace("reltol=1e-5", "reltol=1e-6")
 
 
 @pytest.mark.parametrize("value, written", [(1e-4, "1e-4"), (1e-5, "1e-5"), (2.5e-5, "2.5e-5"), (0.001, "1e-3")])
@@ -372,7 +372,7 @@ def test_point_on_a_testbench_of_another_corner_raises(tmp_path):
         floor.simulate([(bench, point)], Capture(tmp_path), "corners")
 
 
-@pytest.mark.parametrize("reltol", [1e-4, 1e-5])
+@pytest.mark.parametrize("reltol", [1e-5, 1e-6])
 def test_deck_holds_the_options_of_its_reltol(tmp_path, reltol):
     corner = kit.corner(CORNER)
     bench = floor.Bench(corner, kit.header(HEADER), tmp_path, reltol)
@@ -398,18 +398,22 @@ def test_report_names_the_run_floor_and_nearest_records(tmp_path):
             "| 600.0 | 2.5 |") in text
     assert "| ss_125C_1v60 o21ai_2 A1 A20_B11 1 ns 0.0005 pF | 1 | 2.0000 |" in text
     assert text.count("| yes |") == 3 and text.count("| no |") == 1
-    assert "The noise decks run at reltol 1e-4 and the timing decks at reltol 1e-3." in text
-    assert "| 1e-3 | 10.41 | 39.5 | - | - |" in text and "| 1e-6 | 7.54 | 78.8 | - | - |" in text
+    assert "The noise decks run at reltol 1e-5 and the timing decks at reltol 1e-3." in text
+    first = floor.PROBES[0][0]
+    assert f"| {first} | 1e-3 | 10.41 | 39.5 | - | - |" in text
+    assert "| 2026-12-20T20:54Z 4b17f73 | 1e-4 | 1e-5 | five starting widths and five shipped loads | 14.5 |" in text
     assert re.findall(r"(?m)^## (\d) ", text) == list("1234567")
 
 
 def test_report_gives_this_runs_figures_of_the_probe_point(tmp_path):
-    probe = record(7.7 * MV, 0.0755, 7.5 * MV, 0.0789, point=floor.PROBE_POINT)
+    point = floor.PROBES[0][0]
+    probe = record(7.7 * MV, 0.0755, 7.5 * MV, 0.0789, point=point)
     records = [unstable(2.0 * MV, "ss_125C_1v60 o21ai_2 A1 A20_B11 low 1 ns 0.0005 pF 0.08 V"), probe]
     floor.report({"ss_125C_1v60": records}, "run-name", tmp_path / "floor.md")
     text = (tmp_path / "floor.md").read_text()
-    assert "| 1e-4 | 7.74 | 75.4 | 7.7000 | 75.5 |" in text and "| 1e-5 | 7.54 | 78.8 | 7.5000 | 78.9 |" in text
-    assert "| 1e-3 | 10.41 | 39.5 | - | - |" in text
+    assert f"| {point} | 1e-5 | 7.54 | 78.8 | 7.7000 | 75.5 |" in text
+    assert f"| {point} | 1e-6 | 7.54 | 78.8 | 7.5000 | 78.9 |" in text
+    assert f"| {point} | 1e-3 | 10.41 | 39.5 | - | - |" in text
     assert "Over the whole run no record passes the peak bound" in text
     assert "The dense rule added no height in this run" in text
     assert "In this run no kept record holds such a trace." in text
@@ -461,7 +465,7 @@ def test_limits_report_their_figures(tmp_path):
     floor.report({"ss_125C_1v60": limit_records()}, "run-name", tmp_path / "floor.md")
     text = (tmp_path / "floor.md").read_text().split("## 7 Limits")[1]
     assert "In this run 3 of the 7 kept records have both peaks below 15 mV, 1 of them unstable." in text
-    assert "The largest peak change among the stable ones is 9.1 %, from 11.0000 mV at reltol 1e-5" in text
+    assert "The largest peak change among the stable ones is 9.1 %, from 11.0000 mV at reltol 1e-6" in text
     assert "Over the whole run 1 record passes the peak bound." in text
     assert "In this run 1 kept record holds such a trace, 1 unresolved and 0 not over." in text
     assert "give a floor of 10.0 mV against 50.0 mV" in text

@@ -26,7 +26,7 @@ LEVEL  = VDD / 2
 
 # The options and temperature written literally in the hand-written deck,
 # the noise decks' own, ten times tighter than the timing decks'
-OPTIONS = "klu method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15"
+OPTIONS = "klu method=gear reltol=1e-5 chgtol=1e-16 trtol=0.15"
 TEMP    = 125
 
 # The second deck's own choices, apart from the project's: a later glitch

@@ -29,17 +29,25 @@ REPORT         = cells.ROOT / "reports" / "floor.md"
 
 STATUSES = ("over", "not over", "unresolved", "failed")
 
-# The probe series that moved the noise decks to reltol 1e-4, as (reltol,
-# peak in V, width in ns). It was run outside the study, and its rows at
-# 1e-3 and 1e-4 equal the same point of the first study, whose floor was
-# 16.9 mV.
-PROBE_POINT = "ss_125C_1v60 xnor2_1 B A1 high 0.2375 ns 0.0005 pF 0.72 V"
-PROBE       = ((1e-3, 10.41e-3, 0.0395),
-               (1e-4,  7.74e-3, 0.0754),
-               (1e-5,  7.54e-3, 0.0788),
-               (1e-6,  7.54e-3, 0.0788))
-PROBE_RUN   = "2026-12-20T16:38Z 35a32eb"
-FIRST_FLOOR = 0.0169
+# The earlier studies of the floor, each of which found a floor set by bumps
+# whose width moved with reltol, as (run, reltol, tighter reltol, points,
+# floor in V)
+EARLIER = (
+    ("2026-12-20T16:38Z 35a32eb", 1e-3, 1e-4, "three widths and loads of the grids committed then", 0.0169),
+    ("2026-12-20T16:51Z 35a32eb-dirty", 1e-4, 1e-5, "five widths and loads of the grids committed then", 0.0124),
+    ("2026-12-20T20:54Z 4b17f73", 1e-4, 1e-5, "five starting widths and five shipped loads", 0.0145),
+)
+
+# The probe series at the points that set those floors, run outside the
+# studies, as (point, ((reltol, peak in V, width in ns), ...))
+PROBES = (
+    ("ss_125C_1v60 xnor2_1 B A1 high 0.2375 ns 0.0005 pF 0.72 V",
+     ((1e-3, 10.41e-3, 0.0395), (1e-4, 7.74e-3, 0.0754), (1e-5, 7.54e-3, 0.0788), (1e-6, 7.54e-3, 0.0788))),
+    ("ss_150C_1v60 xnor2_1 A B1 below_low 0.1075 ns 0.0005 pF 1.52 V",
+     ((1e-4, 12.320e-3, 0.0669), (1e-5, 12.291e-3, 0.1019), (1e-6, 12.283e-3, 0.1019), (1e-7, 12.281e-3, 0.1019))),
+    ("ss_150C_1v60 xnor2_1 B A1 above_high 0.07 ns 0.0005 pF 0.88 V",
+     ((1e-4, 14.470e-3, 0.0584), (1e-5, 14.446e-3, 0.0652), (1e-6, 14.439e-3, 0.0652), (1e-7, 14.436e-3, 0.0652))),
+)
 
 
 class FloorError(RuntimeError):
@@ -564,15 +572,17 @@ def limits(records):
 # ------------------------------------------------------------------------------
 
 def probe_rows(everything):
-    """The probe series with this run's figures of the same point where it ran."""
-    found = {record.point: record for record in everything}.get(PROBE_POINT)
+    """The probe series, with this run's figures of the same point where it ran at that reltol."""
+    found = {record.point: record for record in everything}
     rows = []
-    for reltol, height, width in PROBE:
-        here = found is not None and not found.failed and reltol in RELTOLS
-        at = RELTOLS.index(reltol) if here else None
-        rows.append(f"| {power(reltol)} | {height * 1e3:.2f} | {width * 1e3:.1f} "
-                    f"| {millivolts(found.height[at]) if here else '-'} "
-                    f"| {picoseconds(found.width[at]) if here else '-'} |")
+    for point, series in PROBES:
+        record = found.get(point)
+        for reltol, height, width in series:
+            here = record is not None and not record.failed and reltol in RELTOLS
+            at = RELTOLS.index(reltol) if here else None
+            rows.append(f"| {point} | {power(reltol)} | {height * 1e3:.2f} | {width * 1e3:.1f} "
+                        f"| {millivolts(record.height[at]) if here else '-'} "
+                        f"| {picoseconds(record.width[at]) if here else '-'} |")
     return rows
 
 
@@ -587,7 +597,6 @@ def report(by_corner, run, path=REPORT):
     corners = ", ".join(by_corner)
     left_out = [f"{pin} at {corner}" for corner in by_corner for pin in pins_without_grid(corner)]
     project, tight, timing_reltol = power(PROJECT_RELTOL), power(TIGHT_RELTOL), power(reltol_of(decks.OPTIONS))
-    first, last = PROBE[0], PROBE[-1]
 
     lines = [
         "# Resolution floor of the output bump",
@@ -605,18 +614,23 @@ def report(by_corner, run, path=REPORT):
         f"| noise | `{noise.OPTIONS}` |",
         f"| timing | `{decks.OPTIONS}` |",
         "",
-        f"The noise decks were moved to reltol {project} after the probe series in the table below. The first "
-        f"study of the floor, run {PROBE_RUN}, compared reltol {power(PROBE[0][0])} with {power(PROBE[1][0])} and "
-        f"found a floor of {FIRST_FLOOR * 1e3:.1f} mV, set by the series of glitch heights to which the probe "
-        f"point belongs. The point is {PROBE_POINT}, with the maximum step at a twentieth of the glitch width. "
-        f"The series was run outside the study. Its figures at {power(PROBE[0][0])} and {power(PROBE[1][0])} "
-        "equal those of the same point in the first study. "
-        f"At reltol {power(first[0])} the peak came out {(first[1] / last[1] - 1) * 100:.0f} % above its value "
-        f"at {power(last[0])}, with {first[2] / last[2] * 100:.0f} % of the width. The last two columns give "
-        "the same point in this run. Peaks are in mV and widths in ps.",
+        "The noise decks were tightened twice, each time after a study of the floor found it set by bumps of "
+        "xnor2_1 at 0.5 fF whose width moved with reltol. The earlier studies are given in the table below.",
         "",
-        "| reltol | peak | width | peak in this run | width in this run |",
+        "| run | reltol | against | points | floor (mV) |",
         "|---|---|---|---|---|",
+        *[f"| {name} | {power(loose)} | {power(tight_reltol)} | {points} | {value * 1e3:.1f} |"
+          for name, loose, tight_reltol, points, value in EARLIER],
+        "",
+        "The probe series in the table below were run outside the studies, at the points that set those floors, "
+        "with the maximum step at a twentieth of the glitch width. At reltol 1e-3 the first point's spike came out "
+        "38 % high and half as wide, and at 1e-4 the second and third points, bumps of two lobes whose dip sits "
+        "near half the peak, took widths 34 % and 10 % short of their value at tighter settings. From 1e-5 on the "
+        "three points move by less than 0.1 % in width. The last two columns give the same point in this run. "
+        "Peaks are in mV and widths in ps.",
+        "",
+        "| point | reltol | peak | width | peak in this run | width in this run |",
+        "|---|---|---|---|---|---|",
         *probe_rows(everything),
         "",
         "## 2 Method",

@@ -39,9 +39,11 @@ FLOOR = 0.0124
 # rises from 0 like a square root of the excess peak
 ONSET = 2.0
 
-# Ten times tighter than the timing decks. At reltol 1e-3 a 40 to 80 ps
-# output spike of xnor2_1 at 0.5 fF came out 38 % high and half as wide.
-OPTIONS = "klu method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15"
+# A hundred times tighter than the timing decks. At reltol 1e-3 a 40 to 80
+# ps output spike of xnor2_1 at 0.5 fF came out 38 % high and half as wide,
+# and at 1e-4 the width of a bump of two lobes moved by up to 52 % where
+# the dip between them sits at half its peak.
+OPTIONS = "klu method=gear reltol=1e-5 chgtol=1e-16 trtol=0.15"
 
 # Cells whose noise is built so far
 CELLS = tuple(cells.PREFIX + short for short in ("o21ai_2", "buf_8", "xnor2_1"))

@@ -8,7 +8,7 @@
 .lib "{models}" ss
 .include "{netlist}"
 .temp 125
-.option klu method=gear reltol=1e-4 chgtol=1e-16 trtol=0.15
+.option klu method=gear reltol=1e-5 chgtol=1e-16 trtol=0.15
 {output_option}
 
 vpower vpwr 0 1.6
