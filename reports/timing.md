@@ -1,73 +1,103 @@
 # Timing report
 
-This report is written by `robustmargin report` (robustmargin/report.py) from the tables of the run 2026-12-20T10:59Z fbf3064, made by `robustmargin characterise --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full`. The unseen-point check simulated every grid cell, each at its centre and at a third and two thirds of its diagonal.
+This report is written by `robustmargin report` (robustmargin/checks/report.py) from the tables of the run 2026-12-20T20:14Z a227cc4, made by `robustmargin characterise --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full`. The unseen-point check simulated every grid cell, each at its centre and at a third and two thirds of its diagonal.
 
 ## 1 Grids and unseen points
 
-The table below gives, for each arc, the size of its index lists and the table of the arc that lies nearest its bound of 5 % or 2 ps at the unseen points, with the signed error of the table against the fresh run.
+The table below gives, for each timing group, the size of its index lists and the table of the group that lies nearest its bound of 5 % or 2 ps at the unseen points, with the signed error of the table against the fresh run. A pin with several side states has one group for each, named by its condition.
 
 | corner | cell | arc | grid | worst table | error (ps) | error (%) | share of bound | kept |
 |---|---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | inv_1 | A-Y | 13 x 15 | cell_fall | -3.55 | -2.32 | 0.46 | yes |
 | tt_025C_1v80 | nand2_1 | A-Y | 12 x 14 | fall_transition | +19.82 | +2.47 | 0.49 | yes |
 | tt_025C_1v80 | nand2_1 | B-Y | 12 x 14 | rise_transition | +23.20 | +2.18 | 0.44 | yes |
-| tt_025C_1v80 | o21ai_2 | A1-Y | 13 x 12 | cell_fall | -2.08 | -1.51 | 0.30 | yes |
-| tt_025C_1v80 | o21ai_2 | A2-Y | 13 x 12 | cell_fall | -0.94 | -1.97 | 0.39 | yes |
-| tt_025C_1v80 | o21ai_2 | B1-Y | 13 x 12 | rise_transition | +0.78 | +2.47 | 0.39 | yes |
+| tt_025C_1v80 | o21ai_2 | A1-Y | 13 x 13 | cell_fall | -2.08 | -1.51 | 0.30 | yes |
+| tt_025C_1v80 | o21ai_2 | A2-Y | 13 x 13 | cell_fall | -0.94 | -1.97 | 0.39 | yes |
+| tt_025C_1v80 | o21ai_2 | B1-Y when !A1&A2 | 13 x 13 | cell_fall | -2.54 | -2.06 | 0.41 | yes |
+| tt_025C_1v80 | o21ai_2 | B1-Y when A1&!A2 | 13 x 13 | rise_transition | +0.78 | +2.47 | 0.39 | yes |
+| tt_025C_1v80 | o21ai_2 | B1-Y when A1&A2 | 13 x 13 | cell_fall | -2.47 | -2.24 | 0.45 | yes |
 | tt_025C_1v80 | buf_8 | A-X | 13 x 14 | cell_rise | -3.61 | -2.42 | 0.48 | yes |
-| tt_025C_1v80 | a2111oi_1 | A1-Y | 13 x 10 | cell_fall | -3.95 | -1.83 | 0.37 | yes |
-| tt_025C_1v80 | a2111oi_1 | A2-Y | 13 x 10 | cell_fall | -2.69 | -1.34 | 0.27 | yes |
-| tt_025C_1v80 | a2111oi_1 | B1-Y | 13 x 10 | cell_fall | -4.73 | -2.11 | 0.42 | yes |
-| tt_025C_1v80 | a2111oi_1 | C1-Y | 13 x 10 | cell_fall | -4.84 | -2.20 | 0.44 | yes |
-| tt_025C_1v80 | a2111oi_1 | D1-Y | 13 x 10 | cell_fall | -3.69 | -2.47 | 0.49 | yes |
-| tt_025C_1v80 | mux2i_2 | A0-Y | 12 x 10 | fall_transition | +0.88 | +2.54 | 0.44 | yes |
-| tt_025C_1v80 | mux2i_2 | A1-Y | 12 x 10 | cell_fall | -2.65 | -2.19 | 0.44 | yes |
-| tt_025C_1v80 | mux2i_2 | S-Y positive | 12 x 10 | cell_fall | -1.63 | -0.68 | 0.14 | yes |
-| tt_025C_1v80 | mux2i_2 | S-Y negative | 12 x 10 | cell_fall | -2.59 | -2.03 | 0.41 | yes |
-| tt_025C_1v80 | xnor2_1 | A-Y positive | 13 x 12 | cell_rise | -1.11 | -1.01 | 0.20 | yes |
-| tt_025C_1v80 | xnor2_1 | A-Y negative | 13 x 12 | cell_fall | -11.74 | -1.95 | 0.39 | yes |
-| tt_025C_1v80 | xnor2_1 | B-Y positive | 13 x 12 | cell_rise | -1.08 | -1.02 | 0.20 | yes |
-| tt_025C_1v80 | xnor2_1 | B-Y negative | 13 x 12 | cell_fall | -12.76 | -2.16 | 0.43 | yes |
+| tt_025C_1v80 | a2111oi_1 | A1-Y | 13 x 11 | fall_transition | +0.70 | +1.91 | 0.35 | yes |
+| tt_025C_1v80 | a2111oi_1 | A2-Y | 13 x 11 | cell_fall | -6.16 | -1.34 | 0.27 | yes |
+| tt_025C_1v80 | a2111oi_1 | B1-Y when !A1&!A2&!C1&!D1 | 13 x 11 | cell_fall | -4.76 | -2.13 | 0.43 | yes |
+| tt_025C_1v80 | a2111oi_1 | B1-Y when !A1&A2&!C1&!D1 | 13 x 11 | cell_fall | -4.77 | -2.13 | 0.43 | yes |
+| tt_025C_1v80 | a2111oi_1 | B1-Y when A1&!A2&!C1&!D1 | 13 x 11 | cell_fall | -4.73 | -2.11 | 0.42 | yes |
+| tt_025C_1v80 | a2111oi_1 | C1-Y when !A1&!A2&!B1&!D1 | 13 x 11 | cell_fall | -4.85 | -2.21 | 0.44 | yes |
+| tt_025C_1v80 | a2111oi_1 | C1-Y when !A1&A2&!B1&!D1 | 13 x 11 | cell_fall | -4.86 | -2.22 | 0.44 | yes |
+| tt_025C_1v80 | a2111oi_1 | C1-Y when A1&!A2&!B1&!D1 | 13 x 11 | cell_fall | -4.84 | -2.20 | 0.44 | yes |
+| tt_025C_1v80 | a2111oi_1 | D1-Y when !A1&!A2&!B1&!C1 | 13 x 11 | cell_fall | -5.08 | -2.39 | 0.48 | yes |
+| tt_025C_1v80 | a2111oi_1 | D1-Y when !A1&A2&!B1&!C1 | 13 x 11 | cell_fall | -5.10 | -2.40 | 0.48 | yes |
+| tt_025C_1v80 | a2111oi_1 | D1-Y when A1&!A2&!B1&!C1 | 13 x 11 | cell_fall | -5.06 | -2.38 | 0.48 | yes |
+| tt_025C_1v80 | mux2i_2 | A0-Y when !A1&!S | 12 x 13 | fall_transition | +0.78 | +3.76 | 0.39 | yes |
+| tt_025C_1v80 | mux2i_2 | A0-Y when A1&!S | 12 x 13 | cell_fall | -0.84 | -2.47 | 0.42 | yes |
+| tt_025C_1v80 | mux2i_2 | A1-Y when !A0&S | 12 x 13 | fall_transition | +0.77 | +4.25 | 0.38 | yes |
+| tt_025C_1v80 | mux2i_2 | A1-Y when A0&S | 12 x 13 | cell_fall | -0.84 | -2.47 | 0.42 | yes |
+| tt_025C_1v80 | mux2i_2 | S-Y positive when A0&!A1 | 12 x 13 | cell_rise | -1.07 | -0.67 | 0.13 | yes |
+| tt_025C_1v80 | mux2i_2 | S-Y negative when !A0&A1 | 12 x 13 | cell_fall | -1.88 | -1.44 | 0.29 | yes |
+| tt_025C_1v80 | xnor2_1 | A-Y positive when B | 13 x 12 | cell_rise | -1.11 | -1.01 | 0.20 | yes |
+| tt_025C_1v80 | xnor2_1 | A-Y negative when !B | 13 x 12 | cell_fall | -11.74 | -1.95 | 0.39 | yes |
+| tt_025C_1v80 | xnor2_1 | B-Y positive when A | 13 x 12 | cell_rise | -1.08 | -1.02 | 0.20 | yes |
+| tt_025C_1v80 | xnor2_1 | B-Y negative when !A | 13 x 12 | cell_fall | -12.76 | -2.16 | 0.43 | yes |
 | ss_125C_1v60 | inv_1 | A-Y | 16 x 18 | cell_fall | -15.84 | -2.41 | 0.48 | yes |
 | ss_125C_1v60 | nand2_1 | A-Y | 15 x 15 | cell_fall | -4.66 | -2.47 | 0.49 | yes |
 | ss_125C_1v60 | nand2_1 | B-Y | 15 x 15 | rise_transition | +1.08 | +2.12 | 0.42 | yes |
-| ss_125C_1v60 | o21ai_2 | A1-Y | 15 x 13 | cell_fall | -8.28 | -1.62 | 0.32 | yes |
-| ss_125C_1v60 | o21ai_2 | A2-Y | 15 x 13 | cell_fall | -2.04 | -2.04 | 0.41 | yes |
-| ss_125C_1v60 | o21ai_2 | B1-Y | 15 x 13 | rise_transition | +1.11 | +2.31 | 0.46 | yes |
+| ss_125C_1v60 | o21ai_2 | A1-Y | 16 x 15 | cell_fall | -13.33 | -1.61 | 0.32 | yes |
+| ss_125C_1v60 | o21ai_2 | A2-Y | 16 x 15 | cell_fall | -5.38 | -1.99 | 0.40 | yes |
+| ss_125C_1v60 | o21ai_2 | B1-Y when !A1&A2 | 16 x 15 | cell_fall | -3.19 | -2.33 | 0.47 | yes |
+| ss_125C_1v60 | o21ai_2 | B1-Y when A1&!A2 | 16 x 15 | cell_rise | -3.64 | -2.01 | 0.40 | yes |
+| ss_125C_1v60 | o21ai_2 | B1-Y when A1&A2 | 16 x 15 | cell_fall | -2.96 | -2.40 | 0.48 | yes |
 | ss_125C_1v60 | buf_8 | A-X | 11 x 10 | cell_rise | -3.32 | -2.49 | 0.50 | yes |
-| ss_125C_1v60 | a2111oi_1 | A1-Y | 15 x 14 | fall_transition | +1.10 | +1.97 | 0.39 | yes |
-| ss_125C_1v60 | a2111oi_1 | A2-Y | 15 x 14 | fall_transition | +0.74 | +1.36 | 0.27 | yes |
-| ss_125C_1v60 | a2111oi_1 | B1-Y | 15 x 14 | fall_transition | +1.01 | +1.78 | 0.36 | yes |
-| ss_125C_1v60 | a2111oi_1 | C1-Y | 15 x 14 | cell_fall | -3.30 | -1.84 | 0.37 | yes |
-| ss_125C_1v60 | a2111oi_1 | D1-Y | 15 x 14 | cell_fall | -0.84 | -3.53 | 0.42 | yes |
-| ss_125C_1v60 | mux2i_2 | A0-Y | 13 x 11 | cell_fall | -13.95 | -2.41 | 0.48 | yes |
-| ss_125C_1v60 | mux2i_2 | A1-Y | 13 x 11 | cell_fall | -13.95 | -2.41 | 0.48 | yes |
-| ss_125C_1v60 | mux2i_2 | S-Y positive | 13 x 11 | cell_rise | -3.74 | -1.21 | 0.24 | yes |
-| ss_125C_1v60 | mux2i_2 | S-Y negative | 13 x 11 | cell_fall | -4.57 | -2.20 | 0.44 | yes |
-| ss_125C_1v60 | xnor2_1 | A-Y positive | 13 x 12 | cell_rise | -3.86 | -1.63 | 0.33 | yes |
-| ss_125C_1v60 | xnor2_1 | A-Y negative | 13 x 12 | cell_fall | -48.56 | -2.30 | 0.46 | yes |
-| ss_125C_1v60 | xnor2_1 | B-Y positive | 13 x 12 | cell_rise | -3.70 | -1.61 | 0.32 | yes |
-| ss_125C_1v60 | xnor2_1 | B-Y negative | 13 x 12 | cell_fall | -3.27 | -2.47 | 0.49 | yes |
+| ss_125C_1v60 | a2111oi_1 | A1-Y | 16 x 14 | fall_transition | +1.10 | +1.97 | 0.39 | yes |
+| ss_125C_1v60 | a2111oi_1 | A2-Y | 16 x 14 | fall_transition | +0.74 | +1.36 | 0.27 | yes |
+| ss_125C_1v60 | a2111oi_1 | B1-Y when !A1&!A2&!C1&!D1 | 16 x 14 | cell_fall | -3.31 | -1.79 | 0.36 | yes |
+| ss_125C_1v60 | a2111oi_1 | B1-Y when !A1&A2&!C1&!D1 | 16 x 14 | cell_fall | -3.32 | -1.79 | 0.36 | yes |
+| ss_125C_1v60 | a2111oi_1 | B1-Y when A1&!A2&!C1&!D1 | 16 x 14 | fall_transition | +1.01 | +1.78 | 0.36 | yes |
+| ss_125C_1v60 | a2111oi_1 | C1-Y when !A1&!A2&!B1&!D1 | 16 x 14 | fall_transition | +1.29 | +1.87 | 0.37 | yes |
+| ss_125C_1v60 | a2111oi_1 | C1-Y when !A1&A2&!B1&!D1 | 16 x 14 | fall_transition | +1.05 | +1.92 | 0.38 | yes |
+| ss_125C_1v60 | a2111oi_1 | C1-Y when A1&!A2&!B1&!D1 | 16 x 14 | cell_fall | -3.30 | -1.84 | 0.37 | yes |
+| ss_125C_1v60 | a2111oi_1 | D1-Y when !A1&!A2&!B1&!C1 | 16 x 14 | cell_fall | -3.37 | -2.03 | 0.41 | yes |
+| ss_125C_1v60 | a2111oi_1 | D1-Y when !A1&A2&!B1&!C1 | 16 x 14 | cell_fall | -0.87 | -6.62 | 0.43 | yes |
+| ss_125C_1v60 | a2111oi_1 | D1-Y when A1&!A2&!B1&!C1 | 16 x 14 | cell_fall | -0.84 | -3.53 | 0.42 | yes |
+| ss_125C_1v60 | mux2i_2 | A0-Y when !A1&!S | 15 x 13 | rise_transition | -3.29 | -2.34 | 0.47 | yes |
+| ss_125C_1v60 | mux2i_2 | A0-Y when A1&!S | 15 x 13 | cell_fall | -4.88 | -2.27 | 0.45 | yes |
+| ss_125C_1v60 | mux2i_2 | A1-Y when !A0&S | 15 x 13 | rise_transition | -3.36 | -2.39 | 0.48 | yes |
+| ss_125C_1v60 | mux2i_2 | A1-Y when A0&S | 15 x 13 | cell_fall | -4.86 | -2.26 | 0.45 | yes |
+| ss_125C_1v60 | mux2i_2 | S-Y positive when A0&!A1 | 15 x 13 | cell_fall | -2.66 | -1.02 | 0.20 | yes |
+| ss_125C_1v60 | mux2i_2 | S-Y negative when !A0&A1 | 15 x 13 | cell_fall | -12.23 | -1.56 | 0.31 | yes |
+| ss_125C_1v60 | xnor2_1 | A-Y positive when B | 13 x 12 | cell_rise | -3.86 | -1.63 | 0.33 | yes |
+| ss_125C_1v60 | xnor2_1 | A-Y negative when !B | 13 x 12 | cell_fall | -48.56 | -2.30 | 0.46 | yes |
+| ss_125C_1v60 | xnor2_1 | B-Y positive when A | 13 x 12 | cell_rise | -3.70 | -1.61 | 0.32 | yes |
+| ss_125C_1v60 | xnor2_1 | B-Y negative when !A | 13 x 12 | cell_fall | -3.27 | -2.47 | 0.49 | yes |
 | ss_150C_1v60 | inv_1 | A-Y | 15 x 16 | cell_fall | -15.29 | -2.45 | 0.49 | yes |
 | ss_150C_1v60 | nand2_1 | A-Y | 15 x 13 | cell_fall | -4.66 | -2.45 | 0.49 | yes |
 | ss_150C_1v60 | nand2_1 | B-Y | 15 x 13 | rise_transition | +1.20 | +2.17 | 0.43 | yes |
-| ss_150C_1v60 | o21ai_2 | A1-Y | 16 x 13 | cell_fall | -12.95 | -1.58 | 0.32 | yes |
-| ss_150C_1v60 | o21ai_2 | A2-Y | 16 x 13 | cell_fall | -9.10 | -2.00 | 0.40 | yes |
-| ss_150C_1v60 | o21ai_2 | B1-Y | 16 x 13 | cell_rise | -3.58 | -2.10 | 0.42 | yes |
+| ss_150C_1v60 | o21ai_2 | A1-Y | 17 x 14 | cell_fall | -12.95 | -1.58 | 0.32 | yes |
+| ss_150C_1v60 | o21ai_2 | A2-Y | 17 x 14 | cell_fall | -9.10 | -2.00 | 0.40 | yes |
+| ss_150C_1v60 | o21ai_2 | B1-Y when !A1&A2 | 17 x 14 | cell_fall | -9.71 | -2.04 | 0.41 | yes |
+| ss_150C_1v60 | o21ai_2 | B1-Y when A1&!A2 | 17 x 14 | cell_rise | -15.80 | -1.79 | 0.36 | yes |
+| ss_150C_1v60 | o21ai_2 | B1-Y when A1&A2 | 17 x 14 | cell_fall | -9.01 | -2.11 | 0.42 | yes |
 | ss_150C_1v60 | buf_8 | A-X | 12 x 10 | fall_transition | -1.10 | -2.44 | 0.49 | yes |
-| ss_150C_1v60 | a2111oi_1 | A1-Y | 15 x 13 | fall_transition | +1.12 | +1.88 | 0.38 | yes |
-| ss_150C_1v60 | a2111oi_1 | A2-Y | 15 x 13 | fall_transition | +0.80 | +1.37 | 0.27 | yes |
-| ss_150C_1v60 | a2111oi_1 | B1-Y | 15 x 13 | cell_fall | -3.35 | -1.79 | 0.36 | yes |
-| ss_150C_1v60 | a2111oi_1 | C1-Y | 15 x 13 | cell_fall | -3.32 | -1.85 | 0.37 | yes |
-| ss_150C_1v60 | a2111oi_1 | D1-Y | 15 x 13 | cell_fall | -1.33 | -2.38 | 0.48 | yes |
-| ss_150C_1v60 | mux2i_2 | A0-Y | 13 x 11 | cell_fall | -13.93 | -2.39 | 0.48 | yes |
-| ss_150C_1v60 | mux2i_2 | A1-Y | 13 x 11 | cell_fall | -13.92 | -2.39 | 0.48 | yes |
-| ss_150C_1v60 | mux2i_2 | S-Y positive | 13 x 11 | cell_fall | -4.97 | -1.19 | 0.24 | yes |
-| ss_150C_1v60 | mux2i_2 | S-Y negative | 13 x 11 | cell_fall | -4.29 | -2.11 | 0.42 | yes |
-| ss_150C_1v60 | xnor2_1 | A-Y positive | 13 x 12 | cell_rise | -3.54 | -1.54 | 0.31 | yes |
-| ss_150C_1v60 | xnor2_1 | A-Y negative | 13 x 12 | cell_fall | -47.63 | -2.26 | 0.45 | yes |
-| ss_150C_1v60 | xnor2_1 | B-Y positive | 13 x 12 | cell_rise | -3.47 | -1.52 | 0.30 | yes |
-| ss_150C_1v60 | xnor2_1 | B-Y negative | 13 x 12 | cell_fall | -49.80 | -2.39 | 0.48 | yes |
+| ss_150C_1v60 | a2111oi_1 | A1-Y | 17 x 14 | fall_transition | +1.12 | +1.88 | 0.38 | yes |
+| ss_150C_1v60 | a2111oi_1 | A2-Y | 17 x 14 | fall_transition | +0.80 | +1.37 | 0.27 | yes |
+| ss_150C_1v60 | a2111oi_1 | B1-Y when !A1&!A2&!C1&!D1 | 17 x 14 | fall_transition | +1.06 | +1.74 | 0.35 | yes |
+| ss_150C_1v60 | a2111oi_1 | B1-Y when !A1&A2&!C1&!D1 | 17 x 14 | fall_transition | +0.89 | +1.73 | 0.35 | yes |
+| ss_150C_1v60 | a2111oi_1 | B1-Y when A1&!A2&!C1&!D1 | 17 x 14 | fall_transition | +1.03 | +1.75 | 0.35 | yes |
+| ss_150C_1v60 | a2111oi_1 | C1-Y when !A1&!A2&!B1&!D1 | 17 x 14 | fall_transition | +0.98 | +1.86 | 0.37 | yes |
+| ss_150C_1v60 | a2111oi_1 | C1-Y when !A1&A2&!B1&!D1 | 17 x 14 | fall_transition | +0.97 | +1.83 | 0.37 | yes |
+| ss_150C_1v60 | a2111oi_1 | C1-Y when A1&!A2&!B1&!D1 | 17 x 14 | fall_transition | +0.87 | +1.71 | 0.34 | yes |
+| ss_150C_1v60 | a2111oi_1 | D1-Y when !A1&!A2&!B1&!C1 | 17 x 14 | cell_fall | -0.94 | -2.19 | 0.44 | yes |
+| ss_150C_1v60 | a2111oi_1 | D1-Y when !A1&A2&!B1&!C1 | 17 x 14 | cell_fall | -0.88 | -8.72 | 0.44 | yes |
+| ss_150C_1v60 | a2111oi_1 | D1-Y when A1&!A2&!B1&!C1 | 17 x 14 | cell_fall | -0.80 | -3.60 | 0.40 | yes |
+| ss_150C_1v60 | mux2i_2 | A0-Y when !A1&!S | 15 x 12 | fall_transition | +1.07 | +2.11 | 0.42 | yes |
+| ss_150C_1v60 | mux2i_2 | A0-Y when A1&!S | 15 x 12 | cell_fall | -4.87 | -2.25 | 0.45 | yes |
+| ss_150C_1v60 | mux2i_2 | A1-Y when !A0&S | 15 x 12 | fall_transition | +1.09 | +2.14 | 0.43 | yes |
+| ss_150C_1v60 | mux2i_2 | A1-Y when A0&S | 15 x 12 | cell_fall | -4.85 | -2.24 | 0.45 | yes |
+| ss_150C_1v60 | mux2i_2 | S-Y positive when A0&!A1 | 15 x 12 | cell_fall | -2.66 | -1.05 | 0.21 | yes |
+| ss_150C_1v60 | mux2i_2 | S-Y negative when !A0&A1 | 15 x 12 | rise_transition | +1.14 | +1.63 | 0.33 | yes |
+| ss_150C_1v60 | xnor2_1 | A-Y positive when B | 13 x 12 | cell_rise | -3.54 | -1.54 | 0.31 | yes |
+| ss_150C_1v60 | xnor2_1 | A-Y negative when !B | 13 x 12 | cell_fall | -47.63 | -2.26 | 0.45 | yes |
+| ss_150C_1v60 | xnor2_1 | B-Y positive when A | 13 x 12 | cell_rise | -3.47 | -1.52 | 0.30 | yes |
+| ss_150C_1v60 | xnor2_1 | B-Y negative when !A | 13 x 12 | cell_fall | -49.80 | -2.39 | 0.48 | yes |
 
 ## 2 Pin capacitance
 
