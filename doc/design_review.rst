@@ -29,7 +29,7 @@ The table below holds each finding of the review of the plan, with the failing c
      - A length fault planted in the netlist reader reached no deck, because decks included the kit netlist directly.
      - high
      - Every deck includes the subcircuit that ``netlist.py`` re-emits into ``build/netlists``, written from the parsed devices, and the cache key hashes that file.
-     - ``tests/test_netlist.py`` (all eight cells equal to the kit's text, device by device), ``tests/test_decks.py::test_title_is_the_first_line_and_netlist_is_the_re_emitted_one``, ``tests/test_runner.py::test_relative_include_is_hashed_from_the_worker_folder``. The fault ``a2111oi_length`` of ``signoff/a2111oi.toml`` doubles the length of X3 in the reader, and the ``signoff`` faults check catches it on the a2111oi_1 arcs in CI.
+     - ``tests/test_netlist.py`` (all eight cells equal to the kit's text, device by device), ``tests/test_decks.py::test_title_is_the_first_line_and_netlist_is_the_re_emitted_one``, ``tests/test_runner.py::test_relative_include_is_hashed_from_the_worker_folder``. The fault ``a2111oi_length`` of ``signoff/robustmargin.toml`` doubles the length of X3 in the reader, and the ``signoff`` faults check catches it on the a2111oi_1 arcs at tt_025C_1v80 in CI.
    * - 3
      - The propagated noise height axis crossed the immunity, and interpolation around it failed by 81 mV.
      - high
@@ -428,8 +428,8 @@ The remaining cells of the specification were probed before their build, and the
    * - V3
      - ``signoff/a2111oi.toml`` declared its one corner itself and included no locked limits file, so a bar later added to the locked file would not reach it.
      - medium
-     - The configuration includes the locked limits file, and ``signoff/pending`` lists the two hot corners for it with rows of ``signoff``'s own form. Its verdict is SIGNOFF OPEN by design, and ``signoff/release.toml`` judges a2111oi_1 at the hot corners.
-     - ``signoff run signoff/a2111oi.toml`` in the CI run.
+     - The configuration included the locked limits file. It was later removed, and a2111oi_1 is judged in the CI library at the three locked corners (row N5).
+     - ``signoff run signoff/robustmargin.toml`` in the CI run of section 6.1 of the datasheet.
    * - V4
      - ``robustmargin write --cell`` without a folder wrote the named cell alone over the main library.
      - low

@@ -31,9 +31,9 @@ CI_FIRST      = 5
 CI_LAST       = 4
 
 # The resolution floor of an output bump in V, as robustmargin floor measured
-# it. The bumps that set it are compound xnor2_1 bumps at 0.5 fF, whose width
-# at half height moves with reltol.
-FLOOR = 0.0124
+# it. The bumps that set it are xnor2_1 bumps at 0.5 fF, whose width at
+# half height moves with reltol.
+FLOOR = 0.0019
 
 # A width whose peak lies below this many floors is at its onset, where it
 # rises from 0 like a square root of the excess peak
