@@ -9,38 +9,32 @@ robustmargin datasheet
 1 Design
 --------
 
-robustmargin characterises sky130_fd_sc_hd cells at corners that the PDK does not ship. It simulates the PDK's transistor netlists in ngspice 45 with the combined device models, reads every binary rawfile with its own reader, and writes one Liberty file per corner with NLDM delay and slew tables, pin capacitances, and noise immunity and propagated noise tables. The stages of a run are given in the table below. Each stage reads only what the stage before it wrote.
+robustmargin characterises sky130_fd_sc_hd cells at corners that the PDK does not ship. It simulates the PDK's transistor netlists in ngspice 45 with the combined device models, reads every binary rawfile with its own reader, and writes one Liberty file per corner with NLDM delay and slew tables, pin capacitances, and noise immunity and propagated noise tables. The stages of a run are given in the table below. Each stage reads only what the stage before it wrote, and a module never imports one of a later stage.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
-     - module
+     - package or module
      - result
+   * - base
+     - ``cells.py``, ``arcs.py``, ``measure.py``
+     - the cell table, arcs and side states from each cell's function, crossings, delays, slews, charges and bumps
    * - kit
-     - ``kit.py``, ``netlist.py``
-     - corners, header conventions, index values, areas, and each cell's subcircuit re-emitted to ``build/netlists``
-   * - plan
-     - ``arcs.py``, ``cells.py``
-     - arcs and side states from each cell's function, and the index lists
-   * - decks
-     - ``decks.py``, ``decks/*.sp``
-     - one deck for a batch of points
-   * - runs
-     - ``runner.py``
-     - rawfiles in ``build/cache``, keyed by the deck
-   * - measures
-     - ``rawfile.py``, ``measure.py``
-     - crossings, delays, slews and charges
-   * - method
-     - ``timing.py``, ``noise.py``
-     - delay and slew tables, pin capacitances, immunity and propagated noise tables
+     - ``kit/``
+     - corners, shipped header conventions, index values, output rules, areas, one-section model files, and each cell's subcircuit re-emitted to ``build/netlists``
+   * - spice
+     - ``spice/``
+     - deck text from ``decks/*.sp``, ngspice runs, rawfiles in ``build/cache`` keyed by the deck
+   * - methods
+     - ``methods/``
+     - delay and slew tables, pin capacitances, immunity by bisection, propagated noise tables, refined index lists and the resolution floor
    * - models
-     - ``liberty.py``
-     - ``build/lib/sky130_fd_sc_hd__CORNER.lib``
+     - ``liberty/``
+     - ``build/lib/sky130_fd_sc_hd__CORNER.lib``, and the reader of its noise groups
    * - checks
-     - ``unseen.py``, ``playback.py``, ``mapping.py``, ``paths.py``
-     - the project's own checks of each written library
+     - ``checks/``
+     - the unseen-point check, the noise playback, whole paths, mapping, the benchmark and the timing report
 
 2 Corners and cells
 -------------------
@@ -71,45 +65,37 @@ The corners of the CI sample are given in the table below. The hot corners take 
      - 150
      - model extrapolation
 
-The library built so far holds the cells of the table below. The CI sample holds six of them at the three corners above, and a2111oi_1 at tt_025C_1v80 in a library of its own. The full run outside CI holds all seven at the three corners, in ``build/release/``. The remaining cell, ebufn_2, and the remaining corners, arc types, use cases and faults of the plan stand on ``signoff/pending`` until they are built.
+The library built so far holds the cells of the table below, each at the three corners above, in the CI sample and in the full run alike. The remaining cell, ebufn_2, and the remaining corners, arc types, use cases and faults of the plan stand on ``signoff/pending`` until they are built.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - function
-     - timing in CI
      - noise tables
    * - sky130_fd_sc_hd__inv_1
      - !A
-     - three corners
      - none
    * - sky130_fd_sc_hd__nand2_1
      - !(A&B)
-     - three corners
      - none
    * - sky130_fd_sc_hd__o21ai_2
      - !((A1|A2)&B1)
-     - three corners
-     - every pin at both hot corners; B1 and A2 at ss_125C_1v60 in CI
+     - every pin at both hot corners, and B1 and A2 at ss_125C_1v60 in CI
    * - sky130_fd_sc_hd__buf_8
      - A
-     - three corners
      - A at both hot corners, outside CI
    * - sky130_fd_sc_hd__a2111oi_1
      - !((A1&A2)|B1|C1|D1)
-     - tt_025C_1v80, in its own library
      - none yet
    * - sky130_fd_sc_hd__mux2i_2
      - !((A0&!S)|(A1&S))
-     - three corners
      - none yet
    * - sky130_fd_sc_hd__xnor2_1
      - !(A^B)
-     - three corners
      - A and B at both hot corners, outside CI
 
-The select pin of mux2i_2 and both pins of xnor2_1 are non-unate, and each is written as one timing group for each sense without ``when``. Each table holds the slowest side state of its sense.
+A side state is an assignment of the other inputs under which the output follows the driven pin. A pin with one side state in all has one timing group without ``when``. A pin with several, such as B1 of o21ai_2, A0, A1 and S of mux2i_2, B1, C1 and D1 of a2111oi_1 and both pins of xnor2_1, has one timing group for each side state, whose ``when`` names that state, for example ``when : "A1&!A2"``. Each group holds its own state's delay, slew and noise tables, so that every table follows one state over its whole grid. The select pin of mux2i_2 and both pins of xnor2_1 are non-unate, and each of their side states has one sense. Note that OpenSTA takes the slowest of the conditional groups when no case is set, and the group that the case names under ``set_case_analysis``. The library holds 30 timing groups at each corner, ten more than one group for each arc would give.
 
 3 Timing method
 ---------------
@@ -117,31 +103,31 @@ The select pin of mux2i_2 and both pins of xnor2_1 are non-unate, and each is wr
 3.1 Testbench
 ~~~~~~~~~~~~~
 
-Each arc under each side state is one testbench, ``decks/timing.sp``. A side state is an assignment of the other inputs under which the output depends on the driven pin, and all of them are derived from the cell's function. The driven input is a straight ramp whose 20 to 80 % time equals the table's slew, as the shipped header's thresholds and ``slew_derate_from_library`` define it. Each grid point runs two transients, one for the rising and one for the falling input, and each starts from its own DC operating point. Note that a single transient with both edges is not used, because the second edge would start from the charge that the first left on inner nodes. The pull-up stack of o21ai_2 shows this, as section 3 of the design review gives. The load is a capacitor on the output, and the supply pins ``VPWR`` and ``VPB`` are at vdd, ``VGND`` and ``VNB`` at 0 V.
+Each arc under each side state is one testbench, ``decks/timing.sp``. The driven input is a straight ramp whose 20 to 80 % time equals the table's slew, as the shipped header's thresholds and ``slew_derate_from_library`` define it. Each grid point runs two transients, one for the rising and one for the falling input, and each starts from its own DC operating point, because a second edge in the same transient would start from the charge that the first left on inner nodes. The load is a capacitor on the output, and the supply pins ``VPWR`` and ``VPB`` are at vdd, ``VGND`` and ``VNB`` at 0 V.
 
-Every deck loads a model file that holds the corner's process section of the combined model library alone, includes the cell's re-emitted subcircuit, and sets ``.temp`` from the corner. The model file is written into ``build/models`` by the kit reader. It holds the section's lines as the PDK gives them, with each ``.include`` pointing at the PDK's own file by its absolute path. Note that ngspice takes several seconds to read a ``.lib`` call into the combined library with its 19 sections, and a fraction of a second to read the same section alone, with identical waveforms. A deck without exactly one ``.temp`` line is an error, since ngspice would run it at 27 C. The integration settings are ``method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`` with KLU.
+Every deck loads a model file that holds the corner's process section of the combined model library alone, includes the cell's re-emitted subcircuit, and sets ``.temp`` from the corner. The model file is written into ``build/models`` by the kit reader, with each ``.include`` pointing at the PDK's own file by its absolute path. Note that ngspice takes several seconds to read a ``.lib`` call into the combined library with its 19 sections, and a fraction of a second to read the same section alone, with identical waveforms. A deck without exactly one ``.temp`` line is an error, since ngspice would run it at 27 C. The timing decks run with ``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``, the settings of the ``signoff`` re-simulation.
 
 3.2 Batches, windows and steps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A deck carries a batch of up to 256 points of one testbench, cell and corner. A testbench with more points is split into even chunks, and the split never depends on the number of workers, so neither do the decks and their cache keys. Its control block sets each point's load and input ramps with ``alter``, runs the point's two transients, appends both to one rawfile with the input, the output and the input current, and never calls ``reset``. The window of each transient is the ramp plus twice the expected delay plus four expected output transitions plus 50 ps, and its maximum step is a fiftieth of the longer of the ramp and the expected output transition. The expectations come from a probe of the testbench at the least slew and at the lightest and heaviest loads, interpolated linearly in load. A point whose output has not settled within 2 % of vdd at the end of a window is run again with windows twice as long, at most twice. A point that still fails, or whose deck fails, leaves its arc out of the library with the reason.
+A deck carries a batch of up to 256 points of one testbench, cell and corner. A testbench with more points is split into even chunks, and the split never depends on the number of workers, so neither do the decks and their cache keys. Its control block sets each point's load and input ramps with ``alter``, runs the point's two transients, appends both to one rawfile with the input, the output and the input current, and never calls ``reset``. The window of each transient is the ramp plus twice the expected delay plus four expected output transitions plus 50 ps, and its maximum step is a fiftieth of the longer of the ramp and the expected output transition. The expectations come from a probe of the testbench at the least slew and at the lightest and heaviest loads, interpolated linearly in load. A point whose output has not settled within 2 % of vdd at the end of a window is run again with windows twice as long, at most twice. A point that still fails, or whose deck fails, leaves its timing group out of the library with the reason.
 
 3.3 Runs and cache
 ~~~~~~~~~~~~~~~~~~
 
-Each worker runs one ngspice process with ``num_threads=1`` in its own folder. The cache key of a deck is the SHA-256 of its text, the contents of every file it includes, the ngspice start-up file and the ngspice version line. The included files are the model file, every PDK file that it includes, and the cell's subcircuit. A run is good only when ngspice exits 0, its log holds no error line, and every rawfile reads completely with its vectors and its stop time. A good run's rawfiles are moved into the cache under a temporary name and renamed. A failed run raises with its deck and the tail of its log, is kept under ``build/failed``, and is never cached.
+Each worker runs one ngspice process with ``num_threads=1`` in its own folder. The number of workers is the number of cores the process may use, or ``--jobs``, which must be 1 or more. The cache key of a deck is the SHA-256 of its text, the contents of every file it includes, the ngspice start-up file and the ngspice version line. A run is good only when ngspice exits 0, its log holds no error line, and every rawfile reads completely with its vectors and its stop time. A good run's rawfiles are moved into the cache under a temporary name and renamed. A failed run raises with its deck and the tail of its log, is kept under ``build/failed``, and is never cached. A cache entry is read back by the same test before it is used, and an entry that fails it is reported, removed and run again.
 
-A cache entry is read back by the same test before it is used. An entry that fails it is reported with its reason, removed, and run again. Each ngspice process runs in a process group of its own. On SIGINT, SIGTERM or SIGHUP the runner ends every ngspice process it started, starts no new one, caches nothing from the runs it ended, removes its run folder and exits with status 128 plus the signal number. Note that ngspice itself ends a transient early on SIGINT and exits 0 with a cut-off rawfile, which is why the terminal's SIGINT is kept away from it.
+Each ngspice process runs in a process group of its own, so that a terminal's Ctrl-C reaches the runner alone. On SIGINT, SIGTERM or SIGHUP the runner ends every ngspice process it started, caches nothing from the runs it ended, removes its run folder and exits with status 128 plus the signal number. Each ngspice is started through ``spice/bound.py``, which asks the kernel to kill it when its parent dies (``prctl(PR_SET_PDEATHSIG, SIGKILL)`` before ``exec``, with the parent's pid checked afterwards), so that a SIGKILL of the runner or of its process group leaves no ngspice behind.
 
-3.4 Measures and tables
-~~~~~~~~~~~~~~~~~~~~~~~
+3.4 Tables and pin capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Crossings are interpolated linearly between the time steps that ngspice accepted. Delay runs from the input's 50 % crossing to the output's 50 % crossing, and a slew is the time between the 20 % and 80 % crossings divided by the derate. A table without ``when`` holds, at each entry, the slowest side state's delay and the largest slew over the side states. Pin capacitance is the charge that the input source delivers over an input edge, less the standing current, divided by vdd. It is taken at the lightest load and the grid slew nearest 50 ps, as the largest over the side states, and written as ``rise_capacitance``, ``fall_capacitance`` and their mean.
+Crossings are interpolated linearly between the time steps that ngspice accepted. Delay runs from the input's 50 % crossing to the output's 50 % crossing, and a slew is the time between the 20 % and 80 % crossings divided by the derate. Each timing group's tables hold its own side state's values. Pin capacitance is the charge that the input source delivers over an input edge, less the standing current, divided by vdd. It is taken at the lightest load and the grid slew nearest 50 ps, as the largest over the side states, and written as ``rise_capacitance``, ``fall_capacitance`` and their mean.
 
 3.5 Index lists
 ~~~~~~~~~~~~~~~
 
-The index lists start from the shipped lists of each cell at the nearest shipped corner. ``robustmargin refine`` simulates every grid point, every midpoint of each axis interval at the other axis's grid values, and every cell centre, and adds the midpoint of each interval whose linear interpolation error exceeds half of the unseen-point bound. It runs outside CI, and the lists are committed in ``robustmargin/grids.toml`` with the run that made them.
+The index lists start from the shipped lists of each cell at the nearest shipped corner. ``robustmargin refine`` simulates every grid point, every midpoint of each axis interval at the other axis's grid values, and every cell centre, and adds the midpoint of each interval whose linear interpolation error exceeds half of the unseen-point bound in any table of any timing group. With ``--resume`` it starts from the committed lists. It runs outside CI, and the lists are committed in ``robustmargin/grids.toml`` with the run that made them.
 
 3.6 Output limits
 ~~~~~~~~~~~~~~~~~
@@ -158,13 +144,13 @@ Every output pin carries ``max_capacitance`` and ``max_transition``, so that the
    * - transition limit
      - the load at which the worst output transition first reaches ``default_max_transition`` (1.5 ns), or the last load index where it never does
      - the worst output transition at that load
-     - inv_1, nand2_1, o21ai_2
+     - inv_1, nand2_1, o21ai_2, a2111oi_1, mux2i_2, xnor2_1
    * - last load
      - the last load index
      - the worst output transition at the last load
      - buf_8
 
-The worst output transition is the greatest over the arcs kept, over ``rise_transition`` and ``fall_transition``, and over input slews up to the ``max_transition`` that the shipped library gives the cell's input pins, 1.5 ns for most cells and 5 ns for buf_8. The row at that slew is interpolated as STA does, and the crossing is found by linear interpolation in load. A cell's rule is found by applying both rules to the shipped tables and comparing with the shipped values. For each of the eight cells of the plan, one of the two rules reproduces the shipped ``max_capacitance`` within 3.04 % at tt_025C_1v80 and ss_100C_1v60, the furthest being inv_1 at ss_100C_1v60 under the transition-limit rule, so a rule is accepted within 3.5 %. At ss_100C_1v60 the shipped value over the rule's value, over the cells of the plan, runs from 0.970 for inv_1 to 1.024 for o21ai_2, so a written limit may lie up to 3 % above the load at which the kit itself would stop. A cell whose shipped values fit neither rule is refused with an error. Every input pin carries the shipped ``max_transition`` of its cell as its own, so that OpenSTA flags a slew into the cell beyond it. The value must lie within the characterised slews. Note that at tt_025C_1v80 the shipped ``max_capacitance`` of inv_1 equals its last load index, 0.1813 pF, where the shipped transition stays just under 1.5 ns, while the project's tables reach 1.5 ns at 0.1407 pF.
+The worst output transition is the greatest over the timing groups kept, over ``rise_transition`` and ``fall_transition``, and over input slews up to the ``max_transition`` that the shipped library gives the cell's input pins, 1.5 ns for most cells and 5 ns for buf_8. The row at that slew is interpolated as STA does, and the crossing is found by linear interpolation in load. A cell's rule is found by applying both rules to the shipped tables and comparing with the shipped values. For each of the eight cells of the plan, one of the two rules reproduces the shipped ``max_capacitance`` within 3.04 % at tt_025C_1v80 and ss_100C_1v60, the furthest being inv_1 at ss_100C_1v60 under the transition-limit rule, so a rule is accepted within 3.5 %. A cell whose shipped values fit neither rule is refused with an error. Every input pin carries the shipped ``max_transition`` of its cell as its own, which must lie within the characterised slews.
 
 4 Noise method
 --------------
@@ -198,31 +184,38 @@ Each input pin under each side state and each noise region is one testbench, ``d
      - above vdd
      - vdd beyond the rail
 
-Each point is a transient of its own from its own operating point. It starts the glitch at 20 ps, runs to twice the width plus a tail, and limits its step to a twentieth of the width. The tail is twice the width or 0.1 ns plus 4 ns/pF of load divided by the drive strength in the cell's name, whichever is longer. That gives 2 ns/pF for o21ai_2 and 0.5 ns/pF for buf_8, whose 5 pF load would otherwise run 10 ns at a 1 ps step. The output fails when it crosses 50 % of vdd, the input threshold of the shipped header. Otherwise its bump is measured toward the other rail of the output, as the peak of a parabola through the samples around the extreme and as the full width at half height. An overshoot beyond the output's own rail is not tabulated, since it cannot flip a fanout. A bump that is still above half height at the end of its window is run again with a tail twice as long, and a bump whose parabola peak lies above twice its largest sample is run again with half the step, at most four times in all. A point that is still not measured after that, or whose deck fails, stops the run with an error. No value is written for it.
+Each point is a transient of its own from its own operating point. It starts the glitch at 20 ps, runs to twice the width plus a tail, and limits its step to a twentieth of the width. The tail is twice the width or 0.1 ns plus 4 ns/pF of load divided by the drive strength in the cell's name, whichever is longer. The noise decks run with ``klu method=gear reltol=1e-5 chgtol=1e-16 trtol=0.15``, a hundred times tighter than the timing decks. Note that at reltol 1e-3 a 40 to 80 ps output spike of xnor2_1 at 0.5 fF came out 38 % high and half as wide, and that at 1e-4 the width of a bump of two lobes came out up to 34 % short, as section 6.4 gives. The output fails when it crosses 50 % of vdd, the input threshold of the shipped header. Otherwise its bump is measured toward the other rail of the output. An overshoot beyond the output's own rail is not tabulated, since it cannot flip a fanout.
 
-Three kinds of output are taken as no bump, written as height 0 and width 0. The first is an excursion toward the other rail below 1 uV, ngspice's voltage tolerance. The second is an excursion below the 1 mV resolution that the parabola cannot fit, which lies at the solver's tolerance. The third is an excursion below 1 mV that is still not over after the four retries. It is the slow leakage recovery of an inner node after the output was coupled past its own rail. ``tests/test_noise_quiet.py`` simulates such a point of o21ai_2 A1 at ss_125C_1v60 (A2=0 B1=1, a 0.04 ns dip of 0.99 V into 0.067 pF), where the output is pulled more than 5 mV below ground and then rises by microvolts that are still above half their peak after 3.7 ns. An excursion of 1 mV or more that cannot be measured or never ends still stops the run.
+4.2 Bump and resolution floor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-4.2 Immunity search
+The peak of a bump is the vertex of the parabola through the three samples around its largest excursion. A peak below the resolution floor is no bump and is written as height 0 and width 0, decided on the peak alone and whatever the window, in the build and in the playback alike. Otherwise the width is the time that the bump spends above half its peak or above the floor, whichever is higher. Next to the peak the level crossings lie on the same parabola, and further out they are interpolated linearly between samples, so that the width equals the full width at half height from twice the floor up and falls to 0 at the floor without a step.
+
+A bump at or above the floor that is still above its level at the end of its window, or a trace still rising at its end at half the floor or more, runs again with a tail twice as long. A bump whose parabola peak lies above twice its largest sample runs again with half the step. After four retries such a point stops the run with an error, and no value is written for it.
+
+The floor is measured by ``robustmargin floor``. Each study point is simulated at the noise decks' reltol of 1e-5 and at 1e-6, and a bump is stable when both its peak and its full width at half height move by less than the playback bounds. The floor is the least stable peak above the largest unstable one, rounded up to 0.1 mV and never below 1 mV. Its value, 1.9 mV, is that of study run 2026-12-20T21:38Z 0847da5, and the study's figures are given in section 6.4. Note that ``robustmargin floor`` exits 1 when the committed floor differs from the one it measures.
+
+4.3 Immunity search
 ~~~~~~~~~~~~~~~~~~~
 
-For each side state, width and load, the search first simulates the limit height. If the output does not fail there, the entry is the limit, a measured bound from a good run. Otherwise the height is bisected between 0 and the limit until the bracket is narrower than 1 mV, and the entry is the bracket's upper end, so that an entry never lies below a height that failed. All open points of a cell advance together, one bisection step per batch for every pin named, in decks of up to 256 points of one testbench. If such a run stops, each pin runs again alone, so that only the pin that fails is left out. A table entry is the least immunity over the side states, and the side state that gave it is kept with the results. Every entry at the limit is listed in the Liberty file's comment and in the playback report. The beyond-rail searches end at their limit on every cell built so far, since these inputs drive gates only.
+For each side state, width and load, the search first simulates the limit height. If the output does not fail there, the entry is the limit, a measured bound from a good run. Otherwise the height is bisected between 0 and the limit until the bracket is narrower than 1 mV, and the entry is the bracket's upper end, so that an entry never lies below a height that failed. All open points of a cell advance together, one bisection step per batch for every pin named. If such a run stops, each pin runs again alone, so that only the pin that fails is left out. Every entry at the limit is listed in the Liberty file's comment and in the playback report. The beyond-rail searches end at their limit on every cell built so far, since these inputs drive gates only.
 
-4.3 Propagated noise
+4.4 Propagated noise
 ~~~~~~~~~~~~~~~~~~~~
 
-A propagated table runs over width, input height and load. Its height axis runs from 0.1 vdd to 95 % of the lowest immunity over the table's widths and loads, so that no grid point lies above the immunity of any side state. An entry holds the side state whose bump is the largest, and that bump's width. Heights, of the input glitch and of the output bump, are written as positive magnitudes from their rails, in the header's voltage unit. A bump lower than 1 mV, or with fewer than five steps above half its height, has a width that moves with the time step, and the playback report counts those entries for each table.
+A propagated table of a side state runs over width, input height and load. Its height axis runs from 0.1 vdd to 95 % of that state's lowest immunity over the table's widths and loads, so that no grid point lies above the state's immunity. Heights, of the input glitch and of the output bump, are written as positive magnitudes from their rails, in the header's voltage unit. A bump with fewer than five steps above its level has a width that moves with the time step, and the playback report lists those entries for each table.
 
-4.4 Grids
+Just above the floor the width rises from 0 like a square root of the excess peak, so no grid resolves it there. A width whose peak lies below twice the floor is said to lie at its onset. A width table whose domain holds the onset may miss there, and it is then left out and listed like any other table, with the onset named in its row.
+
+4.5 Grids
 ~~~~~~~~~
 
-The width axis starts with the eight values 0.02, 0.04, 0.07, 0.12, 0.2, 0.35, 0.6 and 1.0 ns, and the load axis with every load index of the cell's shipped delay tables at the nearest shipped corner, to the last. Each height axis starts at the shares 0, 0.25, 0.5, 0.75 and 1 of its span. ``robustmargin refine --noise`` simulates every grid point, every midpoint of each interval at the other axes' grid values, and every cell centre, and adds the midpoint of each interval whose linear error exceeds half the playback bound, for the immunity tables and the propagated height tables. The height axes are kept as shares of their span, so that a committed list still ends below the immunity when the immunity moves. The lists run outside CI and are committed in ``robustmargin/noise_grids.toml`` with the run that made them.
+The width axis starts with the eight values 0.02, 0.04, 0.07, 0.12, 0.2, 0.35, 0.6 and 1.0 ns, and the load axis with every load index of the cell's shipped delay tables at the nearest shipped corner, to the last. Each height axis starts at the shares 0, 0.25, 0.5, 0.75 and 1 of its span. ``robustmargin refine --noise`` simulates every grid point, every midpoint of each interval at the other axes' grid values, and every cell centre, and adds the midpoint of each interval whose linear error exceeds half the playback bound, in the immunity, propagated height and propagated width tables of every side state. Points at the onset of a width are not judged, since no grid resolves them. An axis takes at most 24 points. Where more splits are asked for than fit, the axis takes those whose worst midpoint or centre lies furthest from the line, and the grid note names the table that held the axis. The height axes are kept as shares of their span, so that a committed list still ends below the immunity when the immunity moves. The lists run outside CI and are committed in ``robustmargin/noise_grids.toml`` with the run that made them.
 
-Note that the propagated width tables grow no axis. The bump width changes character along the height axis, from a filtered copy of the glitch at low heights to a short pulse near the immunity, and it jumps where the largest side state changes, so a grid that met half the bound for widths would run to the limit of 24 points on each axis. The width tables are judged by the playback like the others, and a table that misses is left out of the library and listed.
-
-4.5 Liberty groups
+4.6 Liberty groups
 ~~~~~~~~~~~~~~~~~~
 
-The groups of an input pin are written inside that pin's timing group of the output. The immunity groups ``noise_immunity_low``, ``_high``, ``_below_low`` and ``_above_high`` use a ``noise_lut_template`` over ``input_noise_width`` and ``total_output_net_capacitance``. The groups ``propagated_noise_height_*`` and ``propagated_noise_width_*`` of the four regions use a ``propagation_lut_template`` over ``input_noise_width``, ``input_noise_height`` and ``total_output_net_capacitance``. The ``signoff`` liberty check reads the file with OpenSTA and Yosys, and both read it with no warning. OpenSTA does not use the groups, so the project's playback reads them back with its own reader.
+The groups of an input pin's side state are written inside that state's timing group of the output. The immunity groups ``noise_immunity_low``, ``_high``, ``_below_low`` and ``_above_high`` use a ``noise_lut_template`` over ``input_noise_width`` and ``total_output_net_capacitance``. The groups ``propagated_noise_height_*`` and ``propagated_noise_width_*`` of the four regions use a ``propagation_lut_template`` over ``input_noise_width``, ``input_noise_height`` and ``total_output_net_capacitance``. The ``signoff`` liberty check reads the file with OpenSTA and Yosys, and both read it with no warning. OpenSTA does not use the groups, so the project's playback reads them back with its own reader.
 
 5 Verification
 --------------
@@ -237,24 +230,31 @@ The project's own checks of a written library are given in the table below. Each
      - bound
    * - timing at unseen points
      - ``robustmargin characterise``
-     - the worst error of each table within 5 % or 2 ps, whichever is larger
-   * - mapping
-     - ``robustmargin map``
-     - Yosys maps a 4-bit comparator with no warning and with library cells alone
-   * - whole paths
-     - ``robustmargin paths``
-     - each path delay of OpenSTA within 10 % of ngspice
-   * - left-out arcs
+     - the worst error of each table of each timing group within 5 % or 2 ps, whichever is larger
+   * - left-out timing groups
      - ``robustmargin characterise``
-     - every arc left out stands on ``signoff/pending``, and no other arc does
+     - every group left out stands on ``signoff/pending``, and no other group does
    * - noise playback
      - ``robustmargin playback``
      - the worst error of each noise table within 5 % or 15 mV for heights and 5 % or 2 ps for widths, whichever is larger
    * - left-out noise tables
      - ``robustmargin playback``
      - every noise table that misses stands on ``signoff/pending`` and is absent from the library, and no other table is
+   * - mapping
+     - ``robustmargin map``
+     - Yosys maps a 4-bit comparator with no warning and with library cells alone
+   * - whole paths
+     - ``robustmargin paths``
+     - each path delay of OpenSTA within 10 % of ngspice
+   * - resolution floor
+     - ``robustmargin floor``, outside CI
+     - the committed floor equals the measured one
 
-The unseen-point check simulates the centre of every grid cell in a full run, and in CI a fixed subset of eight cells a table that holds the last interval of each axis. Each chosen cell is also judged at a third and at two thirds of its diagonal. An arc whose table misses is left out of the Liberty file and listed by name with its measured error. The noise playback reads the noise groups back from a fresh write of every table with the project's own reader, which fails on any line of a noise group that it cannot parse. It interpolates each table multilinearly, as STA tools do, at the centre of each chosen grid cell and at a third and two thirds of its diagonal, and simulates those points afresh, an immunity by a new search and a propagated entry by a new run of every side state. A full playback takes every grid cell. CI takes a fixed subset, the cells at the corners of the grid and the middle cell, which holds the narrowest widths and the last interval of every axis. A table whose height axis runs past twice vdd is refused without a simulation. A table that misses is left out of the library and listed on ``signoff/pending`` with its measured error, and the library must hold every other table as a fresh write gives it. The ``signoff`` command then judges each library. Only ``SIGNOFF PASS`` is signed off. The configurations are given in the table below.
+The unseen-point check simulates the centre of every grid cell in a full run, and in CI a fixed subset of eight cells a table that holds the last interval of each axis. Each chosen cell is also judged at a third and at two thirds of its diagonal, points that the refinement never simulated. A group whose table misses is left out of the Liberty file and listed by name and ``when`` with its measured error.
+
+The noise playback reads the noise groups back from a fresh write of every table with the project's own reader, which fails on any line of a noise group that it cannot parse, and keys each table by its pin and the ``when`` of its timing group. It interpolates each table multilinearly, as STA tools do, at a third and at two thirds of the diagonal of each chosen grid cell, and simulates those points afresh under the table's own side state, an immunity by a new search and a propagated entry by a new run. The refinement simulates every cell centre, so no centre is a gating point. A full playback takes every grid cell. CI takes a fixed subset, the pins and lists of section 6.1. A table whose height axis runs past twice vdd is refused without a simulation. A table that misses is left out of the library and listed on ``signoff/pending`` with its measured error, and for a width table with whether its worst point lies at the onset. The library must hold every other table as a fresh write gives it.
+
+The ``signoff`` command then judges each library. Only ``SIGNOFF PASS`` is signed off. The configurations are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -265,18 +265,36 @@ The unseen-point check simulates the centre of every grid cell in a full run, an
      - run by
    * - ``signoff/robustmargin.toml``
      - ``build/lib/``
-     - inv_1, nand2_1, o21ai_2, buf_8, xnor2_1 and mux2i_2 at the three locked corners, with the committed sample of ``lib/`` held against ``build/sample/``
-     - CI
-   * - ``signoff/a2111oi.toml``
-     - ``build/a2111oi/lib/``
-     - a2111oi_1 at tt_025C_1v80
+     - inv_1, nand2_1, o21ai_2, buf_8, xnor2_1, mux2i_2 and a2111oi_1 at the three locked corners, with the committed sample of ``lib/`` held against ``build/sample/``
      - CI
    * - ``signoff/release.toml``
      - ``build/release/lib/``
      - all eight cells at the three locked corners
      - the full run
 
-Note that ``signoff/a2111oi.toml`` includes the locked limits file, which names the two hot corners too, while its library holds tt_025C_1v80 alone. ``signoff/pending`` lists the two hot corners for it in ``signoff``'s own form, so its verdict is SIGNOFF OPEN by design. a2111oi_1 at the hot corners is judged by ``signoff/release.toml``.
+The faults of the plan are planted by ``signoff`` from the patches under ``tests/faults/``, each in a copy of the project. They are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch changes
+     - caught by
+   * - ``temperature_left_at_25C``
+     - the deck writer's ``.temp``
+     - ``arcs`` of o21ai_2 at ss_125C_1v60
+   * - ``a2111oi_length``
+     - the netlist reader, X3 (the A1 nfet) of a2111oi_1 at twice its length
+     - ``arcs`` of a2111oi_1 at tt_025C_1v80
+   * - ``immunity_swap``
+     - the writer's low and high immunity groups of o21ai_2
+     - the noise playback, on ``noise_immunity_low`` of A2
+   * - ``propagated_swap``
+     - the writer's below-low and above-high propagated groups of o21ai_2
+     - the noise playback, on ``propagated_noise_height_below_low`` of A2
+   * - ``millivolt_heights``
+     - the writer's scaling of noise heights
+     - the noise playback, on ``noise_immunity_low`` of A2
 
 6 Measured figures
 ------------------
@@ -284,7 +302,7 @@ Note that ``signoff/a2111oi.toml`` includes the locked limits file, which names 
 6.1 CI sample
 ~~~~~~~~~~~~~
 
-The figures below come from the CI job ``.ci/run`` on a fresh clone of commit 8a9fa17, run on 2026-12-20 from 11:37 UTC with an empty ``HOME`` and bound to two cores by ``taskset -c 0,1``. A noise refinement ran on the other six cores at the same time. The job's own printout and the ``signoff`` reports are the source of each figure.
+The figures below come from the CI job ``.ci/run`` on a fresh clone of commit a521bfe, run on 2026-12-20 at 22:41 UTC with an empty ``HOME`` and bound to two cores by ``taskset -c 0,1``, while other runs held the remaining cores. The job's own printout and the ``signoff`` report are the source of each figure.
 
 .. list-table::
    :header-rows: 1
@@ -292,35 +310,23 @@ The figures below come from the CI job ``.ci/run`` on a fresh clone of commit 8a
    * - figure
      - value
    * - wall time of the whole job on 2 cores (limit 60 min, plan 40 min)
-     - 22 min 57 s
-   * - noise of o21ai_2 B1 and A2 at ss_125C_1v60 and its CI playback
-     - about 11 min, from run 2026-12-20T11:45Z to the playback's end at 11:56
+     - 2566 s (42.8 min)
    * - tests
-     - 984 passed
+     - 1356 passed in 264 s
    * - ``signoff run signoff/robustmargin.toml``
-     - SIGNOFF PASS, arcs 396 of 396 items passed, liberty 84 of 84 with the noise groups, rebuilt 2 of 2
+     - SIGNOFF PASS, 7 checks passed, spec and goals not applicable
    * - kit median error at tt_025C_1v80 (limit 25 %)
-     - 11.38 % over the six cells of the sample library, and 15.73 % for a2111oi_1
-   * - ``signoff run signoff/a2111oi.toml``
-     - SIGNOFF OPEN, open only on the two hot corners that ``signoff/pending`` lists for it
-   * - planted fault, temperature left at 25 C
-     - caught by ``arcs`` on o21ai_2 at ss_125C_1v60 (+6.9 % against 5 %)
-   * - planted fault, length of X3 of a2111oi_1 doubled
-     - caught by ``arcs`` on a2111oi_1 A1 at tt_025C_1v80 (+22.0 % against 5 %)
-   * - planted faults, immunity swap, propagated swap and heights in mV
-     - each caught by the noise playback, on B1 ``noise_immunity_low``, A2 ``propagated_noise_height_below_low`` and B1 ``noise_immunity_low``
+     - 15.09 % over 18764 entries, mux2i_2 furthest at 21.1 %
+   * - planted faults
+     - 5 of 5 caught
    * - noise playback of the CI subset
-     - PLAYBACK OPEN, 23 of 24 tables within their bound; A2 ``propagated_noise_width_high`` missed at 3.60 of the bound and stands on the pending list with the other listed width tables
+     - PLAYBACK OPEN, 16 of 48 tables miss, each a width table at the onset, listed and left out
    * - whole paths, largest error (limit 10 %)
-     - 4.82 %, at ss_125C_1v60
-   * - mapping of the comparator
-     - 36 cells at each corner, of inv_1, nand2_1 and o21ai_2
-   * - benchmark on 48 points of inv_1, 2 of them the naive way
-     - exit 0, ratio 186 in points per core-second
+     - -4.81 %, the falling chain from buf_8 to inv_1 at ss_125C_1v60
    * - rawfile cache after the job
-     - 684 MB, 78407 rawfiles
+     - 47626 files, 733 MB
 
-The job took 20 min 26 s on commit ad21315, before a2111oi_1, xnor2_1 and mux2i_2 were added, and 24 min 57 s on commit 5c2fcd0, before the noise points of all pins of a cell were batched together. Before the noise was added, it took 5 min 11 s on commit ef7f2ef and 4 min 15 s on commit 92cc274. Three earlier jobs of the noise build stopped in the tests. The stop test sent SIGINT to a child that had inherited SIGINT as ignored from the background shell that started the job, and the test now gives the child the default, as a terminal does.
+The CI noise step builds B1 and A2 of o21ai_2 at ss_125C_1v60 on the fixed CI subset of their committed lists, the first five and last four values of every axis, written in ``robustmargin/noise_ci.toml`` by ``robustmargin refine --noise --ci-subset``. The subset takes 13215 transients, 1321 limit runs, 2332 bisection runs and 9562 propagated points with their retries. On the committed lists themselves the step would take about 89850 transients without retries, 7092 limit runs, 13442 bisection runs and 69318 propagated points, counted from the lists and from the entries of the full noise run that lie below the limit. In the CI job of commit 1d1735c, run the same way, the subset's noise step took 507 s and its playback 518 s, so the committed lists would take the noise step alone to about 57 min on two cores. The subset's playback judges every cell of the subset that is a cell of the committed grid, at a third and two thirds of its diagonal, and the faults are caught there. Note that the whole job still passed the 40 min planned for it by 2.8 min, within the 60 min limit, and the excess stands on ``signoff/pending`` as ``plan:ci:forty_minutes``.
 
 The output limits written by this job are given in the table below, in pF and ns.
 
@@ -328,59 +334,75 @@ The output limits written by this job are given in the table below, in pF and ns
    :header-rows: 1
 
    * - cell
-     - rule
-     - tt_025C_1v80
-     - ss_125C_1v60
-     - ss_150C_1v60
-   * - buf_8
-     - last load
-     - 5 pF, 6.565 ns
-     - 5 pF, 8.644 ns
-     - 5 pF, 8.359 ns
+     - tt_025C_1v80 ``max_capacitance``
+     - tt_025C_1v80 ``max_transition``
+     - ss_125C_1v60 ``max_capacitance``
+     - ss_125C_1v60 ``max_transition``
+     - ss_150C_1v60 ``max_capacitance``
+     - ss_150C_1v60 ``max_transition``
    * - inv_1
-     - transition limit
-     - 0.1407 pF, 1.5 ns
-     - 0.1065 pF, 1.5 ns
-     - 0.1097 pF, 1.5 ns
+     - 0.1407168
+     - 1.5
+     - 0.1065202
+     - 1.5
+     - 0.1096936
+     - 1.5
    * - nand2_1
-     - transition limit
-     - 0.1383 pF, 1.5 ns
-     - 0.1059 pF, 1.5 ns
-     - 0.1092 pF, 1.5 ns
+     - 0.1383474
+     - 1.5
+     - 0.1058638
+     - 1.5
+     - 0.1091757
+     - 1.5
    * - o21ai_2
-     - transition limit
-     - 0.1389 pF, 1.5 ns
-     - 0.09998 pF, 1.5 ns
-     - 0.1031 pF, 1.5 ns
-   * - xnor2_1
-     - transition limit
-     - 0.06943 pF, 1.5 ns
-     - 0.04985 pF, 1.5 ns
-     - 0.05149 pF, 1.5 ns
+     - 0.1388627
+     - 1.5
+     - 0.09998055
+     - 1.5
+     - 0.1030756
+     - 1.5
+   * - buf_8
+     - 5
+     - 6.565049
+     - 5
+     - 8.643585
+     - 5
+     - 8.359108
+   * - a2111oi_1
+     - 0.0311379
+     - 1.433919
+     - 0.02254708
+     - 1.5
+     - 0.02331562
+     - 1.5
    * - mux2i_2
-     - transition limit
-     - 0.1080 pF, 1.220 ns, the last load
-     - 0.09780 pF, 1.5 ns
-     - 0.1008 pF, 1.5 ns
+     - 0.108042
+     - 1.219744
+     - 0.09779944
+     - 1.5
+     - 0.1007598
+     - 1.5
+   * - xnor2_1
+     - 0.06943211
+     - 1.5
+     - 0.04985393
+     - 1.5
+     - 0.05149258
+     - 1.5
 
-The ``max_capacitance`` of inv_1 at ss_125C_1v60 was computed a second time from the same tables by dense sampling and bisection, and the two agree to seven digits (0.1065202 pF).
-
-6.2 Full run
-~~~~~~~~~~~~
-
-The full run judged every grid cell of every table of seven cells at the three corners, each at its centre and at a third and two thirds of its diagonal. It ran as 2026-12-20T10:59Z of commit fbf3064 in 13 min on six cores, while a CI job held the other two, and ``robustmargin report`` wrote ``reports/timing.md`` from it. Every one of the 60 arcs passed, and the worst table of any arc reached 0.50 of its bound. The index lists of inv_1, nand2_1, o21ai_2 and buf_8 were refined as 2026-12-19T22:30Z of commit ebbb9a3 in 5 min 46 s on 8 cores, and those of a2111oi_1, mux2i_2 and xnor2_1 as 2026-12-20T10:48Z from the working tree of commit 0d274b3, on one core and then on six, and replayed from the cache as 2026-12-20T11:31Z of commit 9262fa7.
-
-The same tables were written into ``build/release/`` by run 2026-12-20T11:35Z of commit 3d9b777, ``robustmargin characterise --library release`` with the same corners, from the cache. ``signoff run signoff/release.toml`` judged that library, with the noise tables of section 6.5, at 11:37 UTC from commit 3d9b777. It passed 531 of 531 arc items and 21 of 21 logic items, with a kit median error of 12.51 % at tt_025C_1v80. Its verdict is SIGNOFF OPEN, since ebufn_2 is not built and stands on ``signoff/pending`` at each corner. ``reports/release.md`` gives the figures.
-
-6.3 Model files and batches
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The CI sample was characterised at commit 6ad5aef, whose decks call ``.lib`` into the combined library with batches of 48 points, as run 2026-12-20T01:05Z, and again by the CI jobs of commits 92cc274 and ef7f2ef with the one-section model files and batches of up to 256 points. All 16815 numbers of the 12 table files were identical each time, and the three Liberty files differed only in the run names and in the output and input limits that the later commits add. With four workers on an eight-core machine, the characterise step took 4 min 29 s before the change and 1 min 22 s after it (run 2026-12-20T01:21Z, from a copy of the working tree of that time).
-
-6.4 Speed benchmark
+6.2 Full timing run
 ~~~~~~~~~~~~~~~~~~~
 
-``robustmargin bench`` runs the grid points of inv_1 A to Y at ss_125C_1v60 two ways on one core. The first is the project's runner with a cold cache, through the probe and grid stages of a characterisation. The second is the flow a user writes first, one ngspice run a point with a ``.lib`` call into the combined library, on a fixed, evenly spread sample of the points, each deck cut from the project's own deck of that point. The share of model loading is the time of a deck that loads the models and the cell and runs ``op``, times the number of decks, over the wall time. The figures below come from run 2026-12-20T02:33Z of commit ef7f2ef, pinned to one CPU of an eight-core machine.
+The full run judged every grid cell of every table of every timing group of seven cells at the three corners, each at its centre and at a third and two thirds of its diagonal. It ran as run 2026-12-20T20:14Z of commit a227cc4, and ``robustmargin report`` wrote ``reports/timing.md`` from it. All 90 timing groups were kept, 30 at each corner, and the table nearest its bound, ``cell_rise`` of buf_8 A at ss_125C_1v60, reached 0.498 of it. The index lists of o21ai_2, a2111oi_1, mux2i_2 and xnor2_1, the cells with several side states on a pin, were refined again from the committed lists by ``robustmargin refine --resume`` as run 2026-12-20T16:33Z from the working tree of commit 35a32eb, and replayed from the cache as run 2026-12-20T17:23Z from commit cb88f37 with the lists of 35a32eb as its start. The other lists are those of the earlier refinements that ``robustmargin/grids.toml`` names.
+
+The same tables, with the noise tables of section 6.5, were written into ``build/release/`` by ``robustmargin characterise --library release``, and ``signoff run signoff/release.toml`` judged that library. Its verdict was SIGNOFF OPEN. Every check passed but ``liberty``, which finds ebufn_2 absent at each corner, as ``signoff/pending`` lists, and the ``arcs`` check passed 771 of 771 items. ``reports/release.md`` gives the figures.
+
+6.3 Speed benchmark
+~~~~~~~~~~~~~~~~~~~
+
+``robustmargin bench`` runs the grid points of inv_1 A to Y at ss_125C_1v60 two ways on one core. The first is the project's runner with a cold cache. The second is the flow a user writes first, one ngspice run a point with a ``.lib`` call into the combined library, on a fixed, evenly spread sample of the points. The share of model loading is the time of a deck that loads the models and the cell and runs ``op``, times the number of decks, over the wall time. The figures below come from run 2026-12-20T23:18Z of commit a521bfe, the bench step of the CI job of section 6.1, pinned to one of its two cores.
+
+The two flows compare as the table below gives.
 
 .. list-table::
    :header-rows: 1
@@ -388,216 +410,362 @@ The CI sample was characterised at commit 6ad5aef, whose decks call ``.lib`` int
    * - figure
      - project
      - naive flow
-   * - points run
-     - 288, in 3 decks
-     - 20 of the 288
+   * - points
+     - 48 of the 288 grid points, both input edges
+     - 2 of the 48, one ngspice run each
    * - wall time
-     - 3.67 s
-     - 84.78 s
+     - 2.634 s
+     - 18.223 s, 437.4 s scaled to the 48 points
    * - points per core-second
-     - 78.5
-     - 0.236
-   * - model load with the cell and ``op``
-     - 0.194 s, 0.190 to 0.200 s over 5 runs
-     - 4.448 s, 3.861 to 5.671 s over 5 runs
-   * - share of wall time loading models
-     - 15.9 %
-     - 104.9 %
+     - 18.23
+     - 0.1098
+   * - wall time loading models
+     - 36.6 %
+     - 94.9 %
 
-The project ran 332.8 times as many points per core-second as the naive flow by wall time, and 333.4 times by CPU time. The sides and the load decks run one after the other, so a change in the machine's load between them enters the figures. The naive share above 100 % shows this, since the median load deck took longer than the points themselves. Run 2026-12-20T02:15Z of commit 92cc274 gave a ratio of 296.5 and shares of 15.1 % and 98.2 %.
+The project's flow runs 166.1 times as many points per core-second by wall time. A deck that loads the one-section model file, the cell and an ``op`` takes 0.481 s, and one that loads the combined library 8.644 s, each the median of five runs.
+
+6.4 Resolution floor
+~~~~~~~~~~~~~~~~~~~~
+
+``robustmargin floor`` ran as run 2026-12-20T21:38Z 0847da5. It simulated every side state and region of the noise pins at both hot corners, at five of the starting widths and five of the shipped loads, with glitch heights from 0.05 vdd to vdd in steps of 0.05 vdd, at reltol 1e-5 and 1e-6. A point whose output failed at either reltol was dropped. The counts and floors are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - points simulated
+     - kept
+     - unstable
+     - largest unstable peak (mV)
+     - floor (mV)
+   * - ss_125C_1v60
+     - 20000
+     - 18892
+     - 111
+     - 1.845
+     - 1.9
+   * - ss_150C_1v60
+     - 20000
+     - 18857
+     - 108
+     - 1.611
+     - 1.7
+   * - both
+     - 40000
+     - 37749
+     - 219
+     - 1.845
+     - 1.9
+
+Of the unstable records, 206 hold a trace whose samples do not resolve its peak, and every one above 1 mV is a bump of xnor2_1 B under A1=1 at 0.5 fF, unstable by its width. The largest, 1.845 mV at 0.35 ns and 0.48 V at ss_125C_1v60, measured 193.7 ps wide at reltol 1e-5 and 214.7 ps at 1e-6. ``reports/floor.md`` gives the records nearest the floor and the study's limits.
+
+The noise decks were tightened twice before this study. The earlier studies are given in the table below, and each found its floor set by bumps of xnor2_1 at 0.5 fF whose width moved with reltol.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - reltol against
+     - floor (mV)
+   * - 2026-12-20T16:38Z 35a32eb
+     - 1e-3 against 1e-4
+     - 16.9
+   * - 2026-12-20T20:54Z 4b17f73
+     - 1e-4 against 1e-5
+     - 14.5
+
+At the worst probe point of the first study, 0.2375 ns and 0.72 V on B of xnor2_1 at ss_125C_1v60, the peak and width were 10.41 mV and 39.5 ps at reltol 1e-3, 7.74 mV and 75.4 ps at 1e-4, and 7.54 mV and 78.8 ps at 1e-5 and 1e-6. At the worst point of the second, a bump of two lobes on A of xnor2_1 at ss_150C_1v60, the width was 66.9 ps at reltol 1e-4 and 101.9 ps from 1e-5 to 1e-7.
 
 6.5 Noise
 ~~~~~~~~~
 
-The noise index lists were refined outside CI by ``robustmargin refine --noise``. The refinement of o21ai_2 B1 at ss_125C_1v60 ran as 2026-12-20T03:51Z from the working tree of commit 482185f, in five iterations on seven cores, the refinement of A2 at the same corner in six iterations and that of B1 at ss_150C_1v60 in four, each on four cores. They were replayed from the cache as runs 2026-12-20T05:28Z and 2026-12-20T05:52Z. The refinements of A1 at both new corners ran as 2026-12-20T09:32Z of commit 832531b and that of A2 at ss_150C_1v60 as 2026-12-20T09:48Z from the working tree of commit 31c1d17, on four cores. The refinements of buf_8 A ran as 2026-12-20T09:33Z of commit 10282ab on three cores. Both stopped before they converged, at 0.84 and 0.53 of the bound at the midpoints, the first because its load axis would have passed 24 points and the second at the limit of six iterations. The refinements of xnor2_1 A and B ran as 2026-12-20T11:38Z of commit 2e376d1 on six cores, and each stopped after four iterations, between 0.77 and 0.89 of the bound at the midpoints, because an axis would have passed 24 points. ``robustmargin/noise_grids.toml`` holds the lists with the run that made each, as the table below gives.
+The noise index lists of o21ai_2 A1 and A2 were refined again for one side state a table by ``robustmargin refine --noise --resume``, which judged the immunity, propagated height and propagated width tables of every side state, as runs 2026-12-20T18:20Z and 2026-12-20T18:21Z of commit ab2af2a, one corner each. The lists of the other pins are those of earlier refinements, which judged the immunity and propagated height tables alone. Their refinement for the width tables is not done, and it stands on ``signoff/pending`` as ``plan:noise:width_refinement``. The lists that ``robustmargin/noise_grids.toml`` holds are given in the table below with the runs that made them.
 
 .. list-table::
    :header-rows: 1
 
-   * - pin
+   * - cell and pin
      - corner
-     - widths
-     - loads
-     - height shares, low, high, below_low, above_high
-     - side states
-   * - o21ai_2 A1
-     - ss_125C_1v60
-     - 15
-     - 19
-     - 10, 10, 5, 5
-     - 1
-   * - o21ai_2 A2
-     - ss_125C_1v60
-     - 16
-     - 22
-     - 10, 10, 5, 5
-     - 1
-   * - o21ai_2 B1
-     - ss_125C_1v60
-     - 19
-     - 21
-     - 10, 10, 5, 5
-     - 3
+     - run
+     - widths by loads
+     - heights low, high, below low, above high
+     - worst midpoint error (share of bound)
+     - width tables judged
    * - buf_8 A
      - ss_125C_1v60
-     - 20
-     - 21
+     - 2026-12-20T09:33Z 10282ab
+     - 20 by 21
      - 5, 5, 5, 5
-     - 1
-   * - o21ai_2 A1
-     - ss_150C_1v60
-     - 16
-     - 19
-     - 10, 10, 5, 5
-     - 1
-   * - o21ai_2 A2
-     - ss_150C_1v60
-     - 16
-     - 20
-     - 10, 11, 5, 5
-     - 1
-   * - o21ai_2 B1
-     - ss_150C_1v60
-     - 15
-     - 19
-     - 10, 9, 5, 5
-     - 3
+     - 0.84
+     - no
    * - buf_8 A
      - ss_150C_1v60
-     - 20
-     - 24
+     - 2026-12-20T09:33Z 10282ab
+     - 20 by 24
      - 5, 5, 5, 5
-     - 1
-   * - xnor2_1 A
-     - ss_125C_1v60
-     - 22
-     - 23
-     - 10, 10, 5, 5
-     - 2
-   * - xnor2_1 B
-     - ss_125C_1v60
-     - 23
-     - 24
-     - 10, 9, 5, 5
-     - 2
-   * - xnor2_1 A
-     - ss_150C_1v60
-     - 24
-     - 22
-     - 10, 10, 5, 5
-     - 2
-   * - xnor2_1 B
-     - ss_150C_1v60
-     - 21
-     - 23
-     - 9, 10, 5, 5
-     - 2
-
-The full noise run, ``robustmargin noise`` as run 2026-12-20T10:06Z of commit 1e444c8 on seven cores, characterised every pin of o21ai_2 and buf_8 at both new corners in 15 minutes, after ``robustmargin characterise --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full`` of commit dcc490e. ``robustmargin noise --cell xnor2_1`` added both pins of xnor2_1 as run 2026-12-20T12:26Z of commit bdff2c3 in about 10 minutes. The full playback, run 2026-12-20T12:38Z of commit bdff2c3 on seven cores, judged every grid cell of the 144 tables at its centre and at a third and two thirds of its diagonal, 691,758 table points in all, and took the points of o21ai_2 and buf_8 from the cache of an earlier full playback of the same tables, run 2026-12-20T10:21Z. The report, ``reports/noise.md``, was written by run 2026-12-20T13:04Z of commit a18ce72, which took every point from the cache with the pending rows of the run before in place. Every immunity table and every propagated height table lies within its bound, and 30 of the 48 propagated width tables miss. Each of those is left out of the library and listed on ``signoff/pending``. The table below gives the result for each pin.
-
-.. list-table::
-   :header-rows: 1
-
-   * - pin
-     - corner
-     - points
-     - tables within the bound
-     - worst immunity or height table, share of bound
-     - width tables left out
+     - 0.53
+     - no
    * - o21ai_2 A1
      - ss_125C_1v60
-     - 42,336
-     - 10 of 12
-     - 0.42
-     - 2
+     - 2026-12-20T18:20Z ab2af2a
+     - 24 by 22
+     - 23, 21, 8, 8
+     - 0.83
+     - yes
    * - o21ai_2 A2
      - ss_125C_1v60
-     - 52,920
-     - 10 of 12
-     - 0.49
-     - 2
+     - 2026-12-20T18:20Z ab2af2a
+     - 24 by 24
+     - 24, 18, 8, 8
+     - 3.25
+     - yes
    * - o21ai_2 B1
      - ss_125C_1v60
-     - 60,480
-     - 9 of 12
-     - 0.49
-     - 3
-   * - buf_8 A
-     - ss_125C_1v60
-     - 41,040
-     - 8 of 12
-     - 0.73
-     - 4
-   * - xnor2_1 A
-     - ss_125C_1v60
-     - 77,616
-     - 10 of 12
+     - 2026-12-20T05:28Z f78b2fe-dirty
+     - 19 by 21
+     - 10, 10, 5, 5
+     - 0.50
+     - no
+   * - o21ai_2 A1
+     - ss_150C_1v60
+     - 2026-12-20T18:21Z ab2af2a
+     - 24 by 23
+     - 20, 20, 8, 8
      - 0.85
-     - 2
-   * - xnor2_1 B
-     - ss_125C_1v60
-     - 81,972
-     - 10 of 12
-     - 0.76
-     - 2
-   * - o21ai_2 A1
-     - ss_150C_1v60
-     - 45,360
-     - 10 of 12
-     - 0.42
-     - 2
+     - yes
    * - o21ai_2 A2
      - ss_150C_1v60
-     - 49,590
-     - 10 of 12
-     - 0.49
-     - 2
+     - 2026-12-20T18:21Z ab2af2a
+     - 24 by 24
+     - 24, 18, 9, 8
+     - 3.18
+     - yes
    * - o21ai_2 B1
      - ss_150C_1v60
-     - 40,824
-     - 9 of 12
-     - 0.51
-     - 3
-   * - buf_8 A
-     - ss_150C_1v60
-     - 47,196
-     - 8 of 12
-     - 0.48
-     - 4
+     - 2026-12-20T05:52Z 716d8ae-dirty
+     - 15 by 19
+     - 10, 9, 5, 5
+     - 0.50
+     - no
+   * - xnor2_1 A
+     - ss_125C_1v60
+     - 2026-12-20T11:38Z 2e376d1
+     - 22 by 23
+     - 10, 10, 5, 5
+     - 0.85
+     - no
+   * - xnor2_1 B
+     - ss_125C_1v60
+     - 2026-12-20T11:38Z 2e376d1
+     - 23 by 24
+     - 10, 9, 5, 5
+     - 0.83
+     - no
    * - xnor2_1 A
      - ss_150C_1v60
-     - 81,144
-     - 10 of 12
-     - 0.75
-     - 2
+     - 2026-12-20T11:38Z 2e376d1
+     - 24 by 22
+     - 10, 10, 5, 5
+     - 0.89
+     - no
    * - xnor2_1 B
      - ss_150C_1v60
-     - 71,280
-     - 10 of 12
+     - 2026-12-20T11:38Z 2e376d1
+     - 21 by 23
+     - 9, 10, 5, 5
      - 0.77
-     - 2
+     - no
 
-The width tables of o21ai_2 A1 miss by the most, 2222 times the bound at ss_125C_1v60. Each miss, with its point, stands in its row of ``signoff/pending`` and in section 2 of the report.
 
-One immunity entry and one propagated height were compared with a second simulation, a hand-written deck of one point with its glitch written on the source line and its own bisection, in the run of ``tests/test_noise_second.py`` at commit 716d8ae on 2026-12-20 at 05:36 UTC. At 0.2 ns and 0.00415474 pF the least immunity of B1 over its three side states was 1.094531 V against 1.095312 V, both from the side state A1=1 A2=1. At 0.2 ns, 0.6 V and 0.00415474 pF under A1=1 A2=0 the bump was 17.680 mV against 17.565 mV, while the overshoot above vdd on the other side was 25.7 mV. In the same run, ``tests/test_coarse_step.py`` drove B1 5 mV above its immunity of 1.464063 V at 0.07 ns and 0.0005 pF. The project's deck fell to 0.781653 V, and a deck with a 50 ps maximum step fell to 0.782463 V, both below 0.8 V. With the output written on a 50 ps step by ``.option interp``, ``.measure`` found a minimum of 1.015898 V and missed the failure.
+The full noise run, ``robustmargin noise`` as run 2026-12-20T21:47Z of commit 1d1735c, characterised every pin of o21ai_2, buf_8 and xnor2_1 at both new corners. The full playback, run 2026-12-20T23:34Z of commit a521bfe, judged every grid cell of the 240 tables at a third and two thirds of its diagonal, 1137908 table points in all, and wrote ``reports/noise.md``. 160 of the 240 tables passed, all 80 immunity tables and all 80 propagated height tables. None of the 80 propagated width tables passed, and each missed at the onset, where the simulated or tabulated peak, or the height table at a corner of the grid cell, lies below twice the floor. Their worst errors run from 12.97 ps to 717.17 ps, 6.49 to 358.59 times the bound. Each table that missed is left out of the library and listed on ``signoff/pending`` with its error, and ``reports/noise.md`` gives every table. The table below gives the result for each pin and side state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell and pin
+     - corner
+     - immunity tables passed
+     - height tables passed
+     - width tables passed
+     - width misses at the onset
+   * - buf_8 A
+     - ss_125C_1v60
+     - 4 of 4
+     - 4 of 4
+     - 0 of 4
+     - 4 of 4
+   * - o21ai_2 A1
+     - ss_125C_1v60
+     - 4 of 4
+     - 4 of 4
+     - 0 of 4
+     - 4 of 4
+   * - o21ai_2 A2
+     - ss_125C_1v60
+     - 4 of 4
+     - 4 of 4
+     - 0 of 4
+     - 4 of 4
+   * - o21ai_2 B1[!A1&A2]
+     - ss_125C_1v60
+     - 4 of 4
+     - 4 of 4
+     - 0 of 4
+     - 4 of 4
+   * - o21ai_2 B1[A1&!A2]
+     - ss_125C_1v60
+     - 4 of 4
+     - 4 of 4
+     - 0 of 4
+     - 4 of 4
+   * - o21ai_2 B1[A1&A2]
+     - ss_125C_1v60
+     - 4 of 4
+     - 4 of 4
+     - 0 of 4
+     - 4 of 4
+   * - xnor2_1 A[B]
+     - ss_125C_1v60
+     - 4 of 4
+     - 4 of 4
+     - 0 of 4
+     - 4 of 4
+   * - xnor2_1 A[!B]
+     - ss_125C_1v60
+     - 4 of 4
+     - 4 of 4
+     - 0 of 4
+     - 4 of 4
+   * - xnor2_1 B[A]
+     - ss_125C_1v60
+     - 4 of 4
+     - 4 of 4
+     - 0 of 4
+     - 4 of 4
+   * - xnor2_1 B[!A]
+     - ss_125C_1v60
+     - 4 of 4
+     - 4 of 4
+     - 0 of 4
+     - 4 of 4
+   * - buf_8 A
+     - ss_150C_1v60
+     - 4 of 4
+     - 4 of 4
+     - 0 of 4
+     - 4 of 4
+   * - o21ai_2 A1
+     - ss_150C_1v60
+     - 4 of 4
+     - 4 of 4
+     - 0 of 4
+     - 4 of 4
+   * - o21ai_2 A2
+     - ss_150C_1v60
+     - 4 of 4
+     - 4 of 4
+     - 0 of 4
+     - 4 of 4
+   * - o21ai_2 B1[!A1&A2]
+     - ss_150C_1v60
+     - 4 of 4
+     - 4 of 4
+     - 0 of 4
+     - 4 of 4
+   * - o21ai_2 B1[A1&!A2]
+     - ss_150C_1v60
+     - 4 of 4
+     - 4 of 4
+     - 0 of 4
+     - 4 of 4
+   * - o21ai_2 B1[A1&A2]
+     - ss_150C_1v60
+     - 4 of 4
+     - 4 of 4
+     - 0 of 4
+     - 4 of 4
+   * - xnor2_1 A[B]
+     - ss_150C_1v60
+     - 4 of 4
+     - 4 of 4
+     - 0 of 4
+     - 4 of 4
+   * - xnor2_1 A[!B]
+     - ss_150C_1v60
+     - 4 of 4
+     - 4 of 4
+     - 0 of 4
+     - 4 of 4
+   * - xnor2_1 B[A]
+     - ss_150C_1v60
+     - 4 of 4
+     - 4 of 4
+     - 0 of 4
+     - 4 of 4
+   * - xnor2_1 B[!A]
+     - ss_150C_1v60
+     - 4 of 4
+     - 4 of 4
+     - 0 of 4
+     - 4 of 4
+
+6.6 Second simulations
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each kind of figure that ``signoff`` does not simulate again is compared at one point with a second simulation, a deck of its own written in the test. The figures below were printed by ``tests/test_noise_second.py``, ``tests/test_coarse_step.py`` and ``tests/test_side_state_groups.py`` in a run at commit 1d1735c on 2026-12-20 at 21:56 UTC, the last at 22:00 UTC. Delays, slews and pin capacitance are compared with ``.measure`` and with the integrated input current in ``tests/test_timing_point.py``, which asserts its bounds and prints no figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - point
+     - project
+     - second simulation
+   * - immunity of o21ai_2 B1, ``low``, least over the side states (A1=1 A2=1)
+     - ss_125C_1v60, 0.2 ns, 0.00415474 pF
+     - 1.096094 V
+     - 1.096094 V
+   * - immunity of o21ai_2 B1, ``low``, A1=0 A2=1
+     - ss_125C_1v60, 0.2 ns, 0.00415474 pF
+     - 1.133594 V
+     - 1.134375 V
+   * - propagated height of o21ai_2 B1, ``low``, A1=1 A2=0
+     - ss_125C_1v60, 0.2 ns, 0.6 V, 0.00415474 pF
+     - 17.617 mV
+     - 17.562 mV, with an overshoot above vdd of 25.689 mV on the other side
+   * - OpenSTA delay B1 to Y falling, no case set
+     - tt_025C_1v80, 0.5 ns, 0.002 pF
+     - 80.216 ps, the group of A1&!A2
+     - 80.344 ps under A1&!A2
+   * - OpenSTA delay B1 to Y falling, ``set_case_analysis`` of !A1&A2
+     - tt_025C_1v80, 0.5 ns, 0.002 pF
+     - 45.453 ps
+     - 45.479 ps
+   * - OpenSTA delay B1 to Y falling, ``set_case_analysis`` of A1&A2
+     - tt_025C_1v80, 0.5 ns, 0.002 pF
+     - 38.322 ps
+     - 38.382 ps
+
+In the same run, ``tests/test_coarse_step.py`` drove B1 of o21ai_2 at ss_125C_1v60, 0.07 ns and 0.0005 pF, 5 mV above its immunity of 1.465625 V. The project's deck fell to 0.780067 V, and a deck with a 50 ps maximum step fell to 0.780217 V, both below 0.8 V. With the output written on a 50 ps step by ``.option interp``, ``.measure`` found a minimum of 1.014163 V and missed the failure.
 
 7 Limits of the checks
 ----------------------
 
-The refinement judged the cell centres against half of the bound, so at the centres the unseen-point check repeats the refinement's own runs. The points at a third and at two thirds of each diagonal are the ones that the refinement never simulated. Other points between the grid points are judged only by the ``signoff`` arcs check, which draws one such point for each table.
+The refinement judged the cell centres against half of the bound, so the unseen-point check and the noise playback gate on points at a third and at two thirds of each diagonal, which the refinement never simulated. The timing check also judges the centres, which repeat the refinement's runs. Other points between the grid points are judged only by the ``signoff`` arcs check, which draws one such point for each table.
 
 Pin capacitance is compared by ``signoff`` within a factor of 1.35 only. The project compares it once with the integrated input current of an independent deck, ``tests/test_timing_point.py``, within 3 %.
 
-The planted temperature fault rebuilds o21ai_2 at ss_125C_1v60 with the unseen-point check off, so that only the one cell and corner are simulated again.
+The planted temperature fault rebuilds o21ai_2 at ss_125C_1v60 and the length fault a2111oi_1 at tt_025C_1v80, each with the unseen-point check off, so that only the one cell and corner are simulated again.
 
-OpenSTA's ``report_check_types -max_capacitance -violators`` does not list an excess below about 1 fF. A load 2 % past ``max_capacitance`` is flagged in ``tests/test_output_limits.py``. For a cell whose limit is near 16 fF, as the shipped a2111oi_1 at ss_100C_1v60 has, an excess of 1 fF is 6 %.
+OpenSTA's ``report_check_types -max_capacitance -violators`` does not list an excess below about 1 fF. A load 2 % past ``max_capacitance`` is flagged in ``tests/test_output_limits.py``.
 
-The benchmark's load deck holds the models, the cell and an ``op``, so the share of model loading includes one operating point of the cell for each deck.
-
-The noise refinement judged the centres of the immunity and propagated height tables against half of the bound, so at the centres the noise playback repeats points that the refinement simulated in decks of other composition. The points at a third and at two thirds of each diagonal are the ones that it never simulated. The propagated width tables were not refined, and only the playback judges them.
-
-The CI subset plays back five cells of each immunity table and nine of each propagated table. Other cells are judged only by the full playback, which runs outside CI.
+The CI noise step judges B1 and A2 of o21ai_2 at one corner on a subset of their lists. The other pins and corner, and the cells of the committed grid across the subset's gap, are judged only by the full playback, which runs outside CI.
 
 The beyond-rail immunity of every pin built so far is the search limit at every entry, so those tables check that the output does not fail and nothing more.
 
-``.measure`` is used only in the tests. On a coarse maximum step it finds the same narrow failure as the rawfile measure, since ngspice places a time point at each corner of the glitch and its error control keeps the steps short there. It misses that failure when the output is written on a coarse step of its own with ``.option interp``, as ``tests/test_coarse_step.py`` shows.
+The floor study simulates five widths and five loads of each pin. More points can only raise the floor. Bumps below the floor, 1.9 mV or 0.12 % of vdd, are written as no bump, and a height entry next to one steps by up to the floor, which the 15 mV height bound holds.
+
+A width table whose domain holds the onset may miss there however it is refined, since the width rises from 0 like a square root of the excess peak. Such a table is left out and listed, and its row says that the miss lies at the onset.
+
+``.measure`` is used only in the tests. On a coarse maximum step it finds the same narrow failure as the rawfile measure, since ngspice places a time point at each corner of the glitch. It misses that failure when the output is written on a coarse step of its own with ``.option interp``, as ``tests/test_coarse_step.py`` shows.

@@ -348,8 +348,8 @@ The noise immunity search, the propagated noise tables and their playback were r
    * - N10
      - On a tie at the search limit, a side state that did not fail could mark the entry as a bound while another failed there.
      - low
-     - On a tie, the side state that failed is taken.
-     - ``tests/test_noise.py::test_tie_at_the_limit_takes_the_side_state_that_failed``
+     - On a tie, the side state that failed was taken. Each table now holds one side state (row N1), so no state is chosen between.
+     - ``tests/test_side_state_groups.py``
    * - N11
      - Pins kept from an earlier run took the new run's name, and the Liberty comment named only the last run.
      - low
@@ -359,7 +359,7 @@ The noise immunity search, the propagated noise tables and their playback were r
      - The choice of side state in both orders, the retry limit and the written grid file had no tests.
      - low
      - Tests added. The playback's ``play`` and the noise refinement are run end to end with synthetic searches and bumps in place of ngspice.
-     - ``tests/test_noise.py::test_immunity_table_takes_the_least_side_state_in_both_orders``, ``test_propagated_table_takes_the_largest_bump_and_its_width_in_both_orders``, ``test_bump_that_never_ends_raises_after_the_retries``, ``tests/test_refine_noise.py::test_written_noise_lists_read_back``, ``tests/test_play_and_refine.py``
+     - ``tests/test_timing_tables.py::test_each_group_holds_its_own_side_states_tables``, ``tests/test_noise.py::test_bump_that_never_ends_raises_after_the_retries``, ``tests/test_refine_noise.py::test_written_noise_lists_read_back``, ``tests/test_play_and_refine.py``
    * - N13
      - The verification table had no playback row, the pending rows of the built parts still said not built, CI wrote no playback report, and widths not resolved were counted but not named.
      - low
@@ -389,12 +389,12 @@ The full noise run over the remaining pins stopped three times before it finishe
      - o21ai_2 A1 at ss_125C_1v60 stopped on a point whose output, coupled below ground by the falling glitch, crept back above ground by microvolts that were still above half their peak after the fourth retry.
      - high
      - An excursion below the 1 mV resolution that is not over after the retries is taken as no bump, height 0 and width 0. One of 1 mV or more still stops the run.
-     - ``tests/test_noise_quiet.py``, ``tests/test_noise.py::test_bump_below_the_resolution_that_never_ends_is_no_bump``, ``test_bump_that_never_ends_raises_after_the_retries``
+     - ``tests/test_noise_quiet.py``, ``tests/test_no_bump.py::test_sub_floor_bump_whose_tail_outlasts_every_window_is_no_bump_without_a_retry``, ``tests/test_noise.py::test_bump_that_never_ends_raises_after_the_retries``
    * - F3
      - buf_8 A at ss_125C_1v60 stopped on a bump of 1.3 uV whose parabola peak was above twice its largest sample.
      - high
      - An excursion below the 1 mV resolution that the parabola cannot fit is taken as no bump. One of 1 mV or more still stops the run.
-     - ``tests/test_noise.py::test_spike_the_parabola_cannot_fit_is_no_bump_below_the_resolution``
+     - ``tests/test_noise.py::test_spike_is_decided_on_its_parabola_peak_against_the_floor``
 
 9 Findings on the remaining cells
 ---------------------------------
@@ -464,4 +464,214 @@ The remaining cells of the specification were probed before their build, and the
      - The first noise refinement of xnor2_1 A at ss_125C_1v60 stopped on a bump of 1.07 mV, just above the resolution, whose parabola peak lay above twice its largest sample at a step of a twentieth of the width.
      - medium
      - A bump of 1 mV or more whose peak the samples do not resolve runs again with half the step, at most four times, and one still not resolved stops the run. The refinement of commit 2e376d1 passed the same iteration.
-     - ``tests/test_noise.py::test_coarse_bump_runs_again_at_half_the_step_and_is_kept``, ``test_coarse_bump_after_the_retries_raises``, ``test_spike_the_parabola_cannot_fit_is_no_bump_below_the_resolution``; the stopped refinement, ``robustmargin refine --noise --cell xnor2_1`` started at 11:21 UTC on 2026-12-20 from commit 9262fa7
+     - ``tests/test_noise.py::test_coarse_bump_runs_again_at_half_the_step_and_is_kept``, ``test_coarse_bump_after_the_retries_raises``, ``test_spike_is_decided_on_its_parabola_peak_against_the_floor``; the stopped refinement, ``robustmargin refine --noise --cell xnor2_1`` started at 11:21 UTC on 2026-12-20 from commit 9262fa7
+
+10 Findings after the noise build
+---------------------------------
+
+The noise build of o21ai_2, buf_8 and xnor2_1 and the timing of a2111oi_1, mux2i_2 and xnor2_1 were run again from a clean clone and read against the plan. The findings below changed the plan, and each is given with the fix taken and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - N1
+     - A propagated width table changed side state between its entries. On xnor2_1 A low at ss_125C_1v60 (0.153 ns, 0.848 V, 0.132 pF) the largest bump was B=1's at six corners of a grid cell, 87 to 98 ps wide, and B=0's at two, 1748 and 2433 ps, so the table missed by +937 ps.
+     - high
+     - One timing group per side state, named by its ``when``, with that state's delay, slew and noise tables. The playback keys a table by its pin and ``when`` and holds it against its own state's run.
+     - ``tests/test_side_state_groups.py`` (the groups and ``when`` of o21ai_2 B1, OpenSTA with no case and under ``set_case_analysis`` against ngspice), ``tests/test_timing_tables.py::test_each_group_holds_its_own_side_states_tables``, ``tests/test_play_and_refine.py::test_play_holds_each_side_state_against_its_own_run``; the full playback of section 6.5 of the datasheet
+   * - N2
+     - Whether a sub-millivolt bump was kept depended on its window. At o21ai_2 A1 low (0.147 ns, 0.749 V, 0.256 pF) four grid corners kept 25 to 114 uV bumps 967 to 8328 ps wide and four were cut to 0, so the table missed by 4445 ps.
+     - high
+     - One no-bump rule on the peak alone below a measured floor, in the build and the playback, and the width taken above the higher of half the peak and the floor.
+     - ``tests/test_no_bump.py``, ``tests/test_noise_quiet.py``, ``tests/test_floor.py``; the floor study of section 6.4 of the datasheet
+   * - N3
+     - The width tables grew no axis, so a grid refined for heights left the width between points unchecked.
+     - medium
+     - The midpoint rule covers the width tables of every side state. Points at the onset, below twice the floor, are not judged, since no grid resolves them there.
+     - ``tests/test_play_and_refine.py::test_width_table_of_one_side_state_grows_the_widths``, ``test_width_kink_grows_an_axis_only_past_the_onset``; the refinement runs of section 6.5 of the datasheet
+   * - N4
+     - The planned 10 kOhm pull of ebufn_2 is stronger than its enabled driver.
+     - high
+     - The plan now starts an enable run from a released switch, measures the disable delay by the driver's current into an ideal source, and keeps Z through 100 kOhm. ebufn_2 is not built yet.
+     - pending (``plan:cell:sky130_fd_sc_hd__ebufn_2``)
+   * - N5
+     - The rows of a2111oi_1's own configuration at its two hot corners could never be cleared, so no release could be cut.
+     - medium
+     - a2111oi_1 joins the CI library at the three locked corners, the length fault is planted there, and its own configuration and rows go.
+     - ``signoff run signoff/robustmargin.toml`` in the CI run of section 6.1 of the datasheet
+
+11 Review of the plan changed after the noise build
+---------------------------------------------------
+
+The plan changed after the noise build was reviewed once. The findings are given below with the fix taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - Q1
+     - ebufn_2 tables indexed by the external load would be read about 3 fF too high by OpenSTA.
+     - high
+     - Every ebufn_2 table is indexed by the total capacitance. ebufn_2 is not built yet.
+     - pending (``plan:cell:sky130_fd_sc_hd__ebufn_2``)
+   * - Q2
+     - The width near the floor has no finite slope. On o21ai_2 A1 at 1.0 ns and 0.256 pF the width went from 0 ps at 0.6725 V input to 311.5 ps at 0.67375 V.
+     - high
+     - A width table whose domain holds the onset is left out and listed where it misses, and the report and its row say whether the miss lies at the onset. No bound is eased.
+     - ``tests/test_playback.py::test_onset_is_a_peak_or_a_cell_corner_below_twice_the_floor``, ``test_pending_row_of_a_width_miss_gives_its_error_point_and_onset``; the full playback of section 6.5 of the datasheet
+   * - Q3
+     - The playback gated on the cell centres, which the refinement bisects, so it could not fail on a committed grid.
+     - medium
+     - The gating points are a third and two thirds along each cell's diagonal, and the report names the centres as the refinement's points.
+     - ``tests/test_playback.py::test_points_of_a_cell_are_the_thirds_of_its_diagonal_and_not_its_centre``, ``tests/test_play_and_refine.py::test_truth_bent_at_a_cell_centre_alone_passes``
+   * - Q4
+     - The Monte Carlo cross-check used the plain formula's device sigma, three to four times too small for nfet_01v8.
+     - medium
+     - Each device's sigma is to be measured from its drawn values. The Monte Carlo study is not built yet.
+     - pending (``plan:montecarlo:sigma``)
+   * - Q5
+     - The CI noise budget was counted for one pin at a tenth of its size.
+     - medium
+     - The CI noise step is counted from the committed lists and timed on two cores. The committed lists would take the job past 40 min, so the step runs a fixed subset of them, written in ``robustmargin/noise_ci.toml``, which keeps the first five and last four values of every axis.
+     - the timed CI run of section 6.1 of the datasheet
+
+12 Findings of the side-state and floor build
+---------------------------------------------
+
+The build of the repairs above found the cases below, by a study, a probe or a test written against the code. Each is given with the fix taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - S1
+     - At reltol 1e-3 and a step of a twentieth of the glitch width, a 40 to 80 ps output spike of xnor2_1 at 0.5 fF came out at 10.41 mV and 39.5 ps, against 7.54 mV and 78.8 ps at reltol 1e-5 and 1e-6, so the first floor study measured 16.9 mV.
+     - high
+     - The noise decks were moved to reltol 1e-4 (row S2 gives the next step). The timing decks keep 1e-3, the setting of the ``signoff`` re-simulation.
+     - ``reports/floor.md``; ``tests/test_noise_second.py``, ``tests/test_coarse_step.py``
+   * - S2
+     - At reltol 1e-4 against 1e-5 the floor was still 12.4 mV, and 14.5 mV on the study's fixed axes. Every unstable bump above 3 mV was xnor2_1 at 0.5 fF, and the largest was a bump of two lobes whose dip sits at half its peak, so its width at half height moved from 66.9 ps to 101.9 ps.
+     - medium
+     - The noise decks run at reltol 1e-5, where that width no longer moves, and the floor measured against 1e-6 is 1.9 mV.
+     - ``robustmargin floor`` run 2026-12-20T21:38Z 0847da5, ``reports/floor.md``
+   * - S3
+     - The width stepped by up to a sample step where the largest sample passed the floor, since the crossings moved from the parabola to straight lines between samples.
+     - medium
+     - Next to the peak the crossings lie on the parabola through the peak's samples.
+     - ``tests/test_no_bump.py::test_width_rises_without_a_step_through_the_floor``
+   * - S4
+     - A trace still rising at the end of its window was judged on its last sample, which may lie below the floor while its peak does not.
+     - medium
+     - A trace whose largest sample is its last, at half the floor or more, runs again with a longer window.
+     - ``tests/test_no_bump.py::test_excursion_still_rising_at_the_window_end_is_not_taken_as_no_bump``
+   * - S5
+     - The noise refinement stopped as soon as an axis would pass 24 points, so a width table that asked for splits everywhere left the whole grid as it was.
+     - high
+     - An axis takes the splits whose midpoints lie furthest from the line up to 24 points, the refinement goes on, and the grid note names the table that held the axis. Points at the onset are not judged.
+     - ``tests/test_play_and_refine.py::test_capped_axis_takes_the_worse_split_in_both_orders``, ``test_refinement_stopped_at_the_axis_limit_names_the_table_that_held_it``
+   * - S6
+     - A pending row keyed by the bare pin of a pin with several side states named no table, and neither the playback nor the writer said so. The timing report named the three groups of o21ai_2 B1 alike.
+     - medium
+     - A full playback fails on a row of a played cell and corner that names no table, and the report names each group by its ``when``.
+     - ``tests/test_cli.py::test_listed_row_that_names_no_played_table_is_caught_in_a_full_playback``, ``tests/test_report.py::test_groups_of_a_pin_with_several_side_states_are_named_by_their_when``
+   * - S7
+     - A run name came from ``git describe --dirty``, which does not see untracked files, so a run with a new module was named after a clean commit.
+     - low
+     - A tree with any change or untracked file is named dirty.
+     - the run names of section 6 of the datasheet
+   * - S8
+     - ngspice writes its progress to a pipe and dies of SIGPIPE soon after its parent, so a test with a real ngspice passed without the death signal.
+     - low
+     - The SIGKILL test also runs a silent stand-in, which outlives its parent without the death signal and ends with it.
+     - ``tests/test_parent_death.py::test_sigkill_of_the_runner_ends_a_silent_run``
+
+13 Review of the side-state, floor and layout changes
+-----------------------------------------------------
+
+The changes of sections 10 to 12 and the new layout of the package were reviewed once, by one reviewer who had no part in them, with probes in a copy of the project. The findings are given below with the fix taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - W1
+     - The CI playback on the noise lists refined for the old tables missed six tables, none of them listed, so CI failed.
+     - high
+     - The lists of every noise pin were refined again for one side state a table, the CI subset was cut from them, and the pending list was written from a full playback of the new method.
+     - the refinement, the full playback and the CI run of section 6 of the datasheet
+   * - W2
+     - Fourteen pending rows keyed by the bare pin of a pin with several side states named no table, and they were dropped without a word, so the library held tables that the list called left out.
+     - medium
+     - Every noise row is checked against the side states of its cell when the list is read, and a row that names no side state's table fails.
+     - ``tests/test_cli.py::test_noise_row_that_names_no_side_states_table_is_refused``, ``test_every_row_of_the_committed_pending_list_reads``
+   * - W3
+     - A width miss whose grid cell held corners between the floor and twice the floor was called not at the onset, while the refinement judged nothing there.
+     - medium
+     - A propagated miss lies at the onset where the simulated or tabulated peak, or the height table at a corner of its grid cell, lies below twice the floor.
+     - ``tests/test_playback.py::test_onset_is_a_peak_or_a_cell_corner_below_twice_the_floor``
+   * - W4
+     - A side state's group left out made STA take a faster group of the same pin and sense in its place.
+     - medium
+     - When a group is left out, every group of the same pin and sense goes with it, and each stands on the pending list.
+     - ``tests/test_unseen.py::test_a_group_left_out_takes_the_other_groups_of_its_pin_and_sense``
+   * - W5
+     - The CI budget was not measured after the changes.
+     - low
+     - The CI job was timed on two cores, and the datasheet gives the figure.
+     - section 6.1 of the datasheet
+   * - W6
+     - The CI playback judged only the first and last committed interval of each axis of the subset, so most of the subset fed no check.
+     - low
+     - Every cell of the subset that is a cell of the committed grid is judged.
+     - ``tests/test_noise_subset.py::test_ci_playback_judges_every_cell_of_the_committed_grid_alone``
+   * - W7
+     - The immunity-swap fault was named by its weakest line, caught at 1.26 of the bound.
+     - low
+     - The immunity-swap and millivolt faults are named by A2, caught at 4.90 of the bound and by the height check.
+     - the faults check of the CI run
+   * - W8
+     - A height entry steps by the floor next to a no-bump entry, which takes 12.4 of the 15 mV bound.
+     - low
+     - A test holds the floor at least 2 mV below the height bound's own floor, and a height miss is marked at the onset by the same rule as a width. The floor measured at reltol 1e-5 is 1.9 mV.
+     - ``tests/test_no_bump.py::test_floor_lies_below_the_heights_own_bound``, ``tests/test_playback.py::test_a_height_miss_at_the_floor_is_at_the_onset``
+   * - W9
+     - After the move, a bisection error was no longer a noise error, so a pin whose search failed ended the run in a traceback.
+     - low
+     - The noise command and the entry point take the search and floor errors, and a pin whose bisection fails is left out as before.
+     - ``tests/test_cli.py::test_search_and_floor_errors_end_the_command_in_one_line``, ``test_a_pin_whose_bisection_fails_is_left_out_and_the_others_go_on``
+   * - W10
+     - Committed generated files named generators by their old paths.
+     - low
+     - They were written again, and a test checks that every generator a committed file names exists.
+     - ``tests/test_generated.py``
+   * - W11
+     - Noise results on the CI subset could be played back in full, or enter the release library.
+     - low
+     - A full playback and a separate library refuse results on the CI subset, and a library takes the noise of its own cells alone.
+     - ``tests/test_noise_subset.py::test_full_playback_refuses_results_on_the_subset``, ``test_a_separate_library_refuses_noise_on_the_subset``
+   * - W12
+     - The floor study took its widths and loads from the committed grids, which the refinement was changing, so a rerun could give another floor.
+     - low
+     - The study takes the starting widths and the shipped loads, which no refinement moves, and ``robustmargin floor`` exits 1 when the committed floor differs.
+     - ``tests/test_floor.py::test_study_axes_are_the_starting_widths_and_the_shipped_loads``; the floor run of section 6.4 of the datasheet
