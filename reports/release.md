@@ -1,6 +1,6 @@
 # Release configuration report
 
-This report gives the verdict of `signoff run signoff/release.toml`, run on 2026-12-21 at 02:00 UTC from commit 65ca675. It judged the full library in `build/release/lib/` that run 2026-12-21T01:56Z 65ca675 of `robustmargin characterise --library release --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full` wrote, with the noise tables of run 2026-12-20T21:47Z 1d1735c of `robustmargin noise`, less the 80 width tables that `signoff/pending` lists from the full playback of run 2026-12-20T23:34Z a521bfe. The characterise run took every timing point from the cache of run 2026-12-20T20:14Z a227cc4, which simulated them. The library holds seven of the eight cells, all but ebufn_2, at the three locked corners.
+This report gives the verdict of `signoff run signoff/release.toml`, run on 2026-12-21 at 02:00 UTC from commit 65ca675. It judged the full library in `build/release/lib/` that run 2026-12-21T01:56Z 65ca675 of `robustmargin characterise --library release --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full` wrote, with the noise tables of run 2026-12-20T21:47Z 1d1735c of `robustmargin noise`, less the 80 width tables that `signoff/pending` lists from the full playback of run 2026-12-20T23:34Z a521bfe. The characterise run took every timing point from the shared rawfile cache and ran no timing deck of its own. The library holds seven of the eight cells, all but ebufn_2, at the three locked corners.
 
 ## 1 Verdict
 
