@@ -271,6 +271,10 @@ The ``signoff`` command then judges each library. Only ``SIGNOFF PASS`` is signe
      - ``build/release/lib/``
      - all eight cells at the three locked corners
      - the full run
+   * - ``signoff/library.toml``
+     - ``build/library/lib/``
+     - all eight cells at the sixteen shipped corners and the two new ones, each shipped corner held against the kit's tables
+     - the full run, not made yet
 
 The faults of the plan are planted by ``signoff`` from the patches under ``tests/faults/``, each in a copy of the project. They are given in the table below.
 

@@ -543,6 +543,92 @@ def bench_command(arguments):
 
 
 # ------------------------------------------------------------------------------
+# Studies
+# ------------------------------------------------------------------------------
+
+def histograms_command(arguments):
+    from robustmargin.studies import reference
+    setting = reference.configuration(cells.ROOT / arguments.config)
+    by_corner, judged = reference.gather(setting)
+    if not by_corner:
+        print(f"error: {arguments.config} judges no shipped corner, so there is no reference row", file=sys.stderr)
+        return 1
+    folder = cells.ROOT / arguments.output
+    summaries = [entry for corner in sorted(by_corner) for entry in reference.summarise(corner, by_corner[corner])]
+    written = reference.draw(by_corner, folder) + reference.write_summary(summaries, judged, setting, folder)
+    print("\n".join(reference.table_lines(summaries)))
+    for corner in sorted(judged):
+        if not judged[corner].passed:
+            print(f"miss  {corner}: signoff's kit median error is {judged[corner].median:.2f} %. The corner must be "
+                  f"left out of the library and listed.", flush=True)
+    for corner in setting.dropped:
+        print(f"note: {corner} has no Liberty file in {arguments.config} and was not compared")
+    print(f"wrote {', '.join(str(path.relative_to(cells.ROOT)) for path in written)}")
+    return 0
+
+
+def library_report_command(arguments):
+    from robustmargin.studies import library, reference
+    setting = reference.configuration(cells.ROOT / arguments.config)
+    text = library.render(setting, arguments.command_line, arguments.histograms)
+    path = cells.ROOT / arguments.output
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(f"wrote {path.relative_to(cells.ROOT)}")
+    return 0
+
+
+def study_command(arguments):
+    from robustmargin.studies import coarse_step, temperature
+
+    # An option of the other study is refused, not ignored
+    foreign = {"temperature": [("--pin", arguments.pin), ("--width", arguments.width), ("--load", arguments.load),
+                               ("--step", arguments.step != coarse_step.STEP_PS)],
+               "coarse-step": [("--library", arguments.library), ("--hot-library", arguments.hot_library),
+                               ("--noise", arguments.noise)]}[arguments.study]
+    named = [option for option, given in foreign if given]
+    if named:
+        print(f"error: {', '.join(named)} does not apply to the {arguments.study} study", file=sys.stderr)
+        return 1
+    run = run_name()
+    command = ("robustmargin " + " ".join(arguments.words)) if arguments.command_line is None else arguments.command_line
+    path = cells.ROOT / arguments.output if arguments.output else None
+    if arguments.study == "temperature":
+        names = [cells.cell(name).name for name in arguments.cell] or list(cells.BUILT)
+        print(f"run {run}: temperature study of {len(names)} cells", flush=True)
+        found = temperature.timing_study(names, library_folder(arguments.library), library_folder(arguments.hot_library))
+        noise_found = None
+        if arguments.noise:
+            chosen = [name for name in names if name in noise.CELLS]
+            if not chosen:
+                print("error: --noise names no cell whose noise is built", file=sys.stderr)
+                return 1
+            noise_found = temperature.noise_study(chosen, runner.Runner(jobs=arguments.jobs))
+        time_unit = kit.header(kit.nearest_shipped(kit.corner(temperature.HOT[0])).name).time_unit
+        text = temperature.render(found, noise_found, command, time_unit)
+        path = path or cells.BUILD / "reports" / "temperature.md"
+    else:
+        cell = cells.cell(arguments.cell[0] if arguments.cell else coarse_step.CELL)
+        if len(arguments.cell) > 1:
+            print("error: the coarse-step study takes one cell", file=sys.stderr)
+            return 1
+        print(f"run {run}: coarse-step study of {cell.short} at {coarse_step.CORNER}, output step {arguments.step:g} ps",
+              flush=True)
+        verdicts, skipped = coarse_step.study(runner.Runner(jobs=arguments.jobs), cell.name, arguments.pin,
+                                              arguments.width or noise.WIDTHS, arguments.load, arguments.step)
+        text = coarse_step.render(verdicts, skipped, command, run, arguments.step)
+        path = path or cells.BUILD / "reports" / "coarse_step.md"
+        table = path.with_suffix(".csv")
+        table.parent.mkdir(parents=True, exist_ok=True)
+        table.write_text("".join(",".join(str(field) for field in row) + "\n" for row in coarse_step.rows(verdicts)))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    print(text, end="")
+    print(f"wrote {path.relative_to(cells.ROOT)}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
 # Entry point
 # ------------------------------------------------------------------------------
 
@@ -610,7 +696,40 @@ def main(argv=None):
     speed.add_argument("--points", type=int, default=None, help="the first N grid points of inv_1 (default all)")
     speed.add_argument("--naive", type=int, default=20, help="points of the naive flow, evenly spread (default 20)")
 
+    drawn = commands.add_parser("histograms", help="histograms of the error against the kit's tables, from signoff's "
+                                                    "reference rows")
+    drawn.add_argument("--config", default="signoff/library.toml", help="the signoff configuration that was run")
+    drawn.add_argument("--output", default="build/reports/reference", help="a folder, relative to the repository")
+
+    whole = commands.add_parser("library-report", help="write the whole-library report from signoff's report")
+    whole.add_argument("--config", default="signoff/library.toml", help="the signoff configuration that was run")
+    whole.add_argument("--command-line", required=True, help="the characterise command that made the library")
+    whole.add_argument("--output", default="reports/library.md", help="the report, relative to the repository")
+    whole.add_argument("--histograms", default="build/reports/reference", help="the folder of the histograms")
+
+    studies = commands.add_parser("study", help="the temperature and coarse-step studies (outside CI)")
+    studies.add_argument("study", choices=("temperature", "coarse-step"))
+    studies.add_argument("--cell", action="append", default=[], help="a cell (repeat; temperature: default all "
+                                                                     "built so far; coarse-step: one, default o21ai_2)")
+    studies.add_argument("--library", default=None, help="temperature: the library under build/NAME that holds the "
+                                                          "tables of the colder corners (default the main one)")
+    studies.add_argument("--hot-library", default=None, help="temperature: the library that holds the hot-corner "
+                                                              "tables (default the main one)")
+    studies.add_argument("--noise", action="store_true", help="temperature: also compare the in-rail immunity tables, "
+                                                              "searching the colder corners afresh")
+    studies.add_argument("--pin", action="append", default=[], help="coarse-step: an input pin (repeat; default all)")
+    studies.add_argument("--width", action="append", type=float, default=[],
+                         help="coarse-step: a glitch width in ns (repeat; default the eight of the noise axis)")
+    studies.add_argument("--load", action="append", type=float, default=[],
+                         help="coarse-step: a load in pF (repeat; default the first, middle and last kit index)")
+    studies.add_argument("--step", type=float, default=50.0, help="coarse-step: the output step in ps (default 50)")
+    studies.add_argument("--jobs", type=int, default=None, help="ngspice workers (default the number of cores)")
+    studies.add_argument("--output", default=None, help="the report, relative to the repository "
+                                                        "(default build/reports/STUDY.md)")
+    studies.add_argument("--command-line", default=None, help="the command to name in the report")
+
     arguments = parser.parse_args(argv)
+    arguments.words = list(argv) if argv is not None else sys.argv[1:]
     if getattr(arguments, "jobs", None) is not None and arguments.jobs < 1:
         print(f"error: --jobs must be 1 or more, not {arguments.jobs}", file=sys.stderr)
         return 2
@@ -625,8 +744,8 @@ def main(argv=None):
         return {"corners": corners_command, "characterise": characterise_command, "noise": noise_command,
                 "write": write_command, "playback": playback_command,
                 "refine": refine_command, "floor": floor_command, "map": map_command, "paths": paths_command,
-                "report": report_command,
-                "bench": bench_command}[arguments.command](arguments)
+                "report": report_command, "bench": bench_command, "histograms": histograms_command,
+                "library-report": library_report_command, "study": study_command}[arguments.command](arguments)
     except (cells.CellError, kit.KitError, runner.RunError, timing.TimingError, noise.NoiseError, search.SearchError,
             floor.FloorError, writer.LibertyError, PendingError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

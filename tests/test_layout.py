@@ -14,9 +14,9 @@ PACKAGE = pathlib.Path(__file__).resolve().parent.parent / "robustmargin"
 # Stages, lowest first; a module imports nothing from a later stage
 BASE     = ("robustmargin", "robustmargin.cells", "robustmargin.arcs", "robustmargin.measure")
 PACKAGES = ("robustmargin.kit", "robustmargin.spice", "robustmargin.methods", "robustmargin.liberty",
-            "robustmargin.checks")
+            "robustmargin.checks", "robustmargin.studies")
 COMMAND  = ("robustmargin.cli", "robustmargin.__main__")
-NAMES    = ("base", "kit", "spice", "methods", "liberty", "checks", "command")
+NAMES    = ("base", "kit", "spice", "methods", "liberty", "checks", "studies", "command")
 
 
 class LayoutError(ValueError):

@@ -34,7 +34,7 @@ signoff run signoff/robustmargin.toml
 
 Only the last line `SIGNOFF PASS` means that a library is signed off. `SIGNOFF OPEN` means that every failing item stands on the list of open items, `signoff/pending`, and such a library must not be released. The configuration judges the sample library in `build/lib/`, seven cells at the three locked corners, and holds the committed Liberty sample in `lib/`, nand2_1 at both hot corners, against the one that the CI job writes into `build/sample/`.
 
-A second configuration, `signoff/release.toml`, judges the full library of all eight cells at the three locked corners, which the full run outside CI writes into `build/release/lib/` with `robustmargin characterise --library release --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full`. The CI job `.ci/run` builds the sample library afresh, prints `signoff/pending`, and runs the command above. It fails when the verdict is `SIGNOFF FAIL`.
+A second configuration, `signoff/release.toml`, judges the full library of all eight cells at the three locked corners, which the full run outside CI writes into `build/release/lib/` with `robustmargin characterise --library release --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full`. A third configuration, `signoff/library.toml`, judges the whole library of all eight cells at the sixteen shipped corners and the two new ones, which the full run outside CI writes into `build/library/lib/` with `robustmargin characterise --library library` and every corner named. Its reference check holds each shipped corner against the kit's tables, and a corner that misses is left out of the library and listed. The CI job `.ci/run` builds the sample library afresh, prints `signoff/pending`, and runs the command above. It fails when the verdict is `SIGNOFF FAIL`.
 
 `signoff` confirms that OpenSTA and Yosys read the noise groups cleanly but does not simulate them. The noise tables are judged by `robustmargin playback`, whose last line is `PLAYBACK PASS` when every table lies within its bound. `PLAYBACK OPEN` means that every table that missed is listed on `signoff/pending` and was left out of the Liberty file, and `PLAYBACK FAIL` (exit 1) means a miss that is not listed, a library that does not hold the tables less the listed ones, or, in a full playback, a listed table that passed.
 
@@ -55,5 +55,9 @@ The `robustmargin` command has the subcommands below.
 | `robustmargin paths` | times short chains of cells with OpenSTA and with ngspice, and compares them |
 | `robustmargin report` | writes the short timing report `reports/timing.md` from the written tables |
 | `robustmargin bench` | times the project's runner against one ngspice run a point with the combined model library, on one core (`--points`, `--naive`) |
+| `robustmargin histograms` | draws one histogram of the error against the kit's tables for each arc class from the reference rows of a `signoff` run, and writes the table of median and 90th-percentile error by arc class and corner into `build/reports/` (`--config`, `--output`) |
+| `robustmargin library-report` | writes the short report of the whole library from the last `signoff run signoff/library.toml` and its reference rows, from the template in `robustmargin/studies/templates/` (`--config`, `--command-line`, `--output`) |
+| `robustmargin study temperature` | compares the hot-corner tables with a linear extrapolation in temperature of the tables at ss_n40C_1v60 and ss_100C_1v60, and with `--noise` the in-rail immunity tables against fresh searches at those corners (`--cell`, `--library`, `--hot-library`, `--jobs`); it runs outside CI |
+| `robustmargin study coarse-step` | judges glitches near the immunity at ss_150C_1v60 by `.measure` on a coarse output step and by the rawfile measure, and gives the share judged wrongly (`--cell`, `--pin`, `--width`, `--load`, `--step`, `--jobs`); it runs outside CI |
 
 A run stopped by SIGINT, SIGTERM or SIGHUP ends its own ngspice processes, caches nothing from the runs it ended, and exits with status 128 plus the signal number. A run killed outright takes its ngspice processes with it, since the kernel ends each when its parent dies. The next run resumes from the cache. `--jobs` must be 1 or more. A cache entry whose rawfiles fail their read is reported, removed and run again. An unknown cell or corner name is refused with a one-line error before any simulation starts.
