@@ -10,6 +10,11 @@ import re
 from robustmargin import cells
 
 
+COMBINATIONAL = "combinational"
+ENABLE        = "three_state_enable"
+DISABLE       = "three_state_disable"
+
+
 class FunctionError(ValueError):
     pass
 
@@ -118,12 +123,46 @@ class SideState:
 
 
 @dataclasses.dataclass(frozen=True)
+class EdgeStates:
+    """The data inputs' levels under each output edge of a three-state arc.
+
+    Liberty's rise of a three_state_enable arc is the output leaving Z for 1,
+    and its rise of a three_state_disable arc the output leaving 0 for Z.
+    """
+    rise: SideState
+    fall: SideState
+
+    @property
+    def levels(self):
+        """Inputs held at one level through both edges: none, the data inputs change with the edge."""
+        return ()
+
+    @property
+    def text(self):
+        return f"{self.rise.text} for rise, {self.fall.text} for fall"
+
+    @property
+    def label(self):
+        return f"{self.rise.label}_rise_{self.fall.label}_fall"
+
+    @property
+    def when(self):
+        return ""
+
+    def of(self, edge):
+        if edge not in ("rise", "fall"):
+            raise FunctionError(f"edge {edge!r} is not rise or fall")
+        return self.rise if edge == "rise" else self.fall
+
+
+@dataclasses.dataclass(frozen=True)
 class Arc:
     cell:        str
     related:     str
     output:      str
     sense:       str
     side_states: tuple
+    kind:        str = COMBINATIONAL
 
     @property
     def name(self):
@@ -131,9 +170,14 @@ class Arc:
 
     @property
     def key(self):
+        if self.kind != COMBINATIONAL:
+            return f"{self.related}-{self.output}~{self.kind}"
         return f"{self.related}-{self.output}~{self.sense.split('_')[0]}"
 
     def output_rises(self, input_rises):
+        if self.kind != COMBINATIONAL:
+            raise FunctionError(f"{self.cell} {self.name}: a {self.kind} arc's output edge follows the data "
+                                f"inputs, not the edge of {self.related}")
         return input_rises == (self.sense == "positive_unate")
 
 
@@ -165,6 +209,49 @@ def arcs(cell):
         for sense, states in side_states(cell, pin).items():
             found.append(Arc(cell.name, pin, cell.output, sense, tuple(states)))
     return found
+
+
+def enabled(cell, levels):
+    """Whether the output drives under these input levels."""
+    return not cell.enable or bool(evaluate(parse(cell.enable), levels))
+
+
+def three_state_arcs(cell):
+    """The three_state_enable and three_state_disable arcs of a cell with an enable, none otherwise.
+
+    Each arc's one side state names the data inputs' levels under each output
+    edge. Liberty takes the disable arc's sense as the opposite of the
+    enable's.
+    """
+    if not cell.enable:
+        return []
+    tree, enable = parse(cell.function), parse(cell.enable)
+    unknown = (names(tree) | names(enable)) - set(cell.inputs)
+    if unknown:
+        raise FunctionError(f"{cell.name}: the function or enable reads {sorted(unknown)}, which are not inputs")
+    pins = [pin for pin in cell.inputs if pin in names(enable)]
+    if len(pins) != 1 or pins[0] in names(tree):
+        raise FunctionError(f"{cell.name}: three-state arcs are built for one enable pin that the function does not "
+                            f"read; the enable {cell.enable} reads {', '.join(pins) or 'no input'}")
+    pin = pins[0]
+    if evaluate(enable, {pin: 0}) == evaluate(enable, {pin: 1}):
+        raise FunctionError(f"{cell.name}: the enable {cell.enable} does not follow {pin}")
+    enabling = "positive_unate" if evaluate(enable, {pin: 1}) else "negative_unate"
+    disabling = "negative_unate" if enabling == "positive_unate" else "positive_unate"
+
+    # One state of the data inputs for each output level
+    data = [name for name in cell.inputs if name != pin]
+    by_level = {0: [], 1: []}
+    for values in itertools.product((0, 1), repeat=len(data)):
+        levels = dict(zip(data, values))
+        by_level[evaluate(tree, levels)].append(SideState(tuple(levels.items())))
+    if len(by_level[0]) != 1 or len(by_level[1]) != 1:
+        raise FunctionError(f"{cell.name}: three-state arcs are built for one state of {', '.join(data)} at each "
+                            f"output level, and the function gives {len(by_level[0])} at 0 and "
+                            f"{len(by_level[1])} at 1")
+    high, low = by_level[1][0], by_level[0][0]
+    return [Arc(cell.name, pin, cell.output, enabling, (EdgeStates(high, low),), ENABLE),
+            Arc(cell.name, pin, cell.output, disabling, (EdgeStates(low, high),), DISABLE)]
 
 
 def timing_sense(cell, pin):
@@ -199,7 +286,11 @@ class Group:
 
 
 def groups(cell):
-    """Every timing group of a cell: a pin with several side states gets one group for each."""
+    """Every timing group of a cell: a pin with several side states gets one group for each.
+
+    The three-state groups of a cell with an enable follow its combinational
+    groups.
+    """
     found = []
     for pin in cell.inputs:
         senses = side_states(cell, pin)
@@ -207,6 +298,7 @@ def groups(cell):
         for sense, states in senses.items():
             arc = Arc(cell.name, pin, cell.output, sense, tuple(states))
             found += [Group(arc, side, conditional) for side in states]
+    found += [Group(arc, arc.side_states[0], False) for arc in three_state_arcs(cell)]
     return found
 
 

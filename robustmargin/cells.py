@@ -34,6 +34,13 @@ class Cell:
         return self.name.removeprefix(PREFIX)
 
     @property
+    def three_state(self):
+        """Liberty's three_state condition of the output, empty for an output that always drives."""
+        if not self.enable:
+            return ""
+        return self.enable[1:] if re.fullmatch(r"![A-Za-z_]\w*", self.enable) else f"!({self.enable})"
+
+    @property
     def drive(self):
         """The drive strength in the kit's cell name, 1 for a unit cell."""
         return int(self.name.rpartition("_")[2])
@@ -56,8 +63,17 @@ CELLS = {cell.name: cell for cell in (
     Cell(PREFIX + "nand2_1",   ("A", "B"),                     "Y", "!(A&B)",              "support"),
 )}
 
-# Cells whose timing is built so far, in the order the library lists them
-BUILT = tuple(PREFIX + short for short in ("inv_1", "nand2_1", "o21ai_2", "buf_8", "a2111oi_1", "mux2i_2", "xnor2_1"))
+# Cells whose timing is built so far, in the order the library lists them.
+# BUILT is the main library, which the CI job builds and signs off; ebufn_2 is
+# built into separate libraries only, such as the release, because the CI job
+# is at its time budget.
+BUILT   = tuple(PREFIX + short for short in ("inv_1", "nand2_1", "o21ai_2", "buf_8", "a2111oi_1", "mux2i_2", "xnor2_1"))
+RELEASE = BUILT + (PREFIX + "ebufn_2",)
+
+
+def built(separate):
+    """The cells built into the main library, or into a separate one such as the release."""
+    return RELEASE if separate else BUILT
 
 
 def cell(name):

@@ -88,7 +88,8 @@ def write_library(corner, run, leave_out=None, target=None, quiet=False, folder=
     The noise tables that signoff/pending lists are left out, unless
     leave_out names others.
     """
-    chosen = cells.BUILT if names is None else [name for name in cells.BUILT if name in names]
+    built = cells.built(folder != cells.BUILD)
+    chosen = built if names is None else [name for name in built if name in names]
     gathered = [json.loads(tables_path(corner.name, name, folder).read_text())
                 for name in chosen if tables_path(corner.name, name, folder).is_file()]
     timed = {result["cell"] for result in gathered}
@@ -237,9 +238,17 @@ def corners_command(arguments):
 
 
 def characterise_command(arguments):
-    names = [cells.cell(name).name for name in arguments.cell] or list(cells.BUILT)
-    corner_names = [kit.corner(name).name for name in arguments.corner] or [corner.name for corner in kit.NEW_CORNERS]
     folder = library_folder(arguments.library)
+    names = [cells.cell(name).name for name in arguments.cell] or list(cells.built(arguments.library is not None))
+    corner_names = [kit.corner(name).name for name in arguments.corner] or [corner.name for corner in kit.NEW_CORNERS]
+
+    # The main library is the CI sample, which takes no cell built for
+    # separate libraries alone
+    if arguments.library is None:
+        extra = [cells.cell(name).short for name in names if name not in cells.BUILT]
+        if extra:
+            raise cells.CellError(f"{', '.join(extra)} is built into separate libraries only, such as --library "
+                                  f"release, and not into the main library")
     run = run_name()
     work = runner.Runner(jobs=arguments.jobs)
     print(f"run {run}: {len(names)} cells at {', '.join(corner_names)}, unseen-point check {arguments.unseen}", flush=True)
@@ -422,7 +431,7 @@ def refine_command(arguments):
     from robustmargin.methods import refine
     if arguments.noise:
         return refine_noise_command(arguments)
-    names = [cells.cell(name).name for name in arguments.cell] or list(cells.BUILT)
+    names = [cells.cell(name).name for name in arguments.cell] or list(cells.RELEASE)
     corner_names = [kit.corner(name).name for name in arguments.corner] or ["tt_025C_1v80", *(corner.name for corner in kit.NEW_CORNERS)]
     run = run_name()
     work = runner.Runner(jobs=arguments.jobs)
@@ -506,7 +515,9 @@ def floor_command(arguments):
 def report_command(arguments):
     from robustmargin.checks import report
     corner_names = [kit.corner(name).name for name in arguments.corner] or ["tt_025C_1v80", *(corner.name for corner in kit.NEW_CORNERS)]
-    text = report.render(report.gather(corner_names), arguments.command_line)
+    folder = library_folder(arguments.library)
+    names = [cells.cell(name).name for name in arguments.cell] or cells.built(arguments.library is not None)
+    text = report.render(report.gather(corner_names, folder, names), arguments.command_line)
     path = cells.ROOT / arguments.output
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -553,7 +564,8 @@ def main(argv=None):
     commands.add_parser("corners", help="list the shipped and the new corners")
 
     build = commands.add_parser("characterise", help="characterise cells and write Liberty")
-    build.add_argument("--cell", action="append", default=[], help="a cell to build (repeat; default all built so far)")
+    build.add_argument("--cell", action="append", default=[], help="a cell to build (repeat; default all built so far "
+                                                                   "into the library named)")
     build.add_argument("--corner", action="append", default=[], help="a corner (repeat; default the two hot corners)")
     build.add_argument("--unseen", choices=("full", "ci", "none"), default="full",
                        help="unseen-point check at every cell centre, the fixed CI subset, or none")
@@ -562,7 +574,8 @@ def main(argv=None):
                                                        "at other corners than the main library's")
 
     grids = commands.add_parser("refine", help="refine the index lists by the midpoint check (outside CI)")
-    grids.add_argument("--cell", action="append", default=[], help="a cell (repeat; default all built so far)")
+    grids.add_argument("--cell", action="append", default=[], help="a cell (repeat; default all built so far, "
+                                                                  "those of the release too)")
     grids.add_argument("--corner", action="append", default=[], help="a corner (repeat; default the CI corners)")
     grids.add_argument("--jobs", type=int, default=None, help="ngspice workers (default the number of cores)")
     grids.add_argument("--noise", action="store_true", help="refine the noise grids of the hot corners instead")
@@ -605,6 +618,9 @@ def main(argv=None):
     summary.add_argument("--corner", action="append", default=[], help="a corner (repeat; default the CI corners)")
     summary.add_argument("--command-line", required=True, help="the characterise command that made the tables")
     summary.add_argument("--output", default="reports/timing.md", help="the report, relative to the repository")
+    summary.add_argument("--library", default=None, help="a separate library under build/NAME, such as the release")
+    summary.add_argument("--cell", action="append", default=[], help="a cell (repeat; default all built into the "
+                                                                    "library named)")
 
     speed = commands.add_parser("bench", help="time the runner against one ngspice run a point, on one core")
     speed.add_argument("--points", type=int, default=None, help="the first N grid points of inv_1 (default all)")

@@ -243,6 +243,43 @@ def transition(time, vout, vdd, rising, thresholds, start=None, end=None):
     return (second_time - first_time) / thresholds.derate
 
 
+def current_fall(time, vin, current, vdd, input_rising, thresholds, share,
+                 start, end=None):
+    """Input threshold crossing to where a current has fallen to a share of its value at start.
+
+    The fall ends at the last time the current's magnitude passes the share
+    on its way down, so a current that dips and comes back is followed to
+    its final fall. A fall before the input crossing gives a negative delay.
+    """
+    vdd   = _number(vdd, "vdd")
+    share = _number(share, "share")
+    if not vdd > 0.0:
+        raise MeasureError(f"vdd is {vdd} V, it must be above 0")
+    if not 0.0 < share < 1.0:
+        raise MeasureError(f"share is {share}, it must lie between 0 and 1")
+    time, vin     = _trace(time, vin, "input")
+    time, current = _trace(time, current, "current")
+    start         = _inside(time, start, "current start")
+    _, end        = _window(time, start, end)
+
+    # Current at the start
+    standing = float(np.interp(start, time, current))
+    if standing == 0.0:
+        raise MeasureError(f"the current is 0 at {start} s, so no share of it can be measured")
+    ratio = np.abs(current / standing)
+    if float(np.interp(end, time, ratio)) >= share:
+        raise MeasureError(f"the current is still {float(np.interp(end, time, ratio)):.4g} of its value at "
+                           f"{start} s at the window's end, {end} s")
+
+    # Input crossing and the current's last fall through the share
+    percent    = (thresholds.input_rise if input_rising
+                  else thresholds.input_fall)
+    input_time = crossing(time, vin, vdd * percent / 100.0, input_rising,
+                          start, end, "last")
+    fall_time  = crossing(time, ratio, share, False, start, end, "last")
+    return fall_time - input_time
+
+
 def ramp_time(slew, thresholds, rising):
     """Full 0 to 100 % time of a straight ramp with a given table slew."""
     slew = _number(slew, "slew")

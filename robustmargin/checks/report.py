@@ -5,7 +5,7 @@
 
 import json
 
-from robustmargin import cells
+from robustmargin import arcs, cells
 from robustmargin.liberty import writer
 
 CHECKS = {"full": "every grid cell", "ci": "the fixed CI subset of grid cells", "none": "no point"}
@@ -15,11 +15,11 @@ class ReportError(ValueError):
     pass
 
 
-def gather(corner_names, build=cells.BUILD):
+def gather(corner_names, build=cells.BUILD, names=cells.BUILT):
     """The table results of every built cell at the given corners."""
     found = []
     for corner in corner_names:
-        for name in cells.BUILT:
+        for name in names:
             path = build / "tables" / corner / f"{name}.json"
             if not path.is_file():
                 raise ReportError(f"{path} is missing; characterise {name} at {corner} first")
@@ -55,13 +55,17 @@ def render(results, command):
         grid = f"{len(result['slews'])} x {len(result['loads'])}"
         senses = {}
         for arc in result["arcs"]:
-            senses.setdefault(arc["related"], set()).add(arc["sense"])
+            if arc.get("timing_type", arcs.COMBINATIONAL) == arcs.COMBINATIONAL:
+                senses.setdefault(arc["related"], set()).add(arc["sense"])
         for arc in result["arcs"]:
 
             # A non-unate pin has one arc for each sense, and a pin with several
             # side states one group for each, named by its condition
             name = f"{arc['related']}-{arc['output']}"
-            if len(senses[arc["related"]]) > 1:
+            timing_type = arc.get("timing_type", arcs.COMBINATIONAL)
+            if timing_type != arcs.COMBINATIONAL:
+                name += f" {timing_type}"
+            elif len(senses[arc["related"]]) > 1:
                 name += f" {arc['sense'].split('_')[0]}"
             if arc["when"]:
                 name += f" when {arc['when']}"
@@ -86,6 +90,21 @@ def render(results, command):
         for pin, value in result["capacitance"].items():
             lines.append(f"| {result['corner']} | {result['cell'].removeprefix(cells.PREFIX)} | {pin} | "
                          f"{1000 * value['rise']:.4f} | {1000 * value['fall']:.4f} |")
+    outputs = [result for result in results if result.get("output")]
+    if outputs:
+        lines += ["",
+                  "The table below gives the capacitance of each three-state output with its driver off, in fF, "
+                  "under each state of its data inputs. The written capacitance is the mean of the larger rise and "
+                  "the larger fall, and each run's load capacitor is the table's total-load index less it.",
+                  "",
+                  "| corner | cell | pin | state | rise (fF) | fall (fF) | written (fF) |",
+                  "|---|---|---|---|---|---|---|"]
+        for result in outputs:
+            output = result["output"]
+            for state, value in output["states"].items():
+                lines.append(f"| {result['corner']} | {result['cell'].removeprefix(cells.PREFIX)} | {output['pin']} | "
+                             f"{state} | {1000 * value['rise']:.4f} | {1000 * value['fall']:.4f} | "
+                             f"{1000 * output['capacitance']:.4f} |")
     left = [row for result in results for row in writer.left_out_rows(result)]
     lines += ["",
               "## 3 Arcs left out",

@@ -6,6 +6,7 @@
 import dataclasses
 import math
 
+from robustmargin import arcs
 from robustmargin.methods import timing
 
 
@@ -61,10 +62,17 @@ def judge(points):
 # Arcs kept
 # ------------------------------------------------------------------------------
 
-def judge_group(slews, loads, tables, fresh):
-    """{table: the worst unseen point} of one arc under one side state, from its fresh values."""
+def judge_group(slews, loads, tables, fresh, kind=arcs.COMBINATIONAL):
+    """{table: the worst unseen point} of one arc under one side state, from its fresh values.
+
+    A disable arc has delay tables alone, since its transitions are written
+    as 0, and every other arc has all four.
+    """
+    expected = timing.DELAYS if kind == arcs.DISABLE else timing.TABLES
+    if sorted(tables) != sorted(expected):
+        raise UnseenError(f"a {kind} group holds the tables {', '.join(tables) or 'none'}, not {', '.join(expected)}")
     verdicts = {}
-    for table in timing.TABLES:
+    for table in expected:
         judged = [(slew, load, simulated, timing.interpolate(slews, loads, tables[table], slew, load))
                   for slew, load, simulated in fresh[table]]
         verdicts[table] = judge(judged)
@@ -81,7 +89,8 @@ def fill(results, fresh):
             if key not in fresh:
                 raise UnseenError(f"{result['cell']} {entry['related']} under {entry['side_state']} has no fresh "
                                   f"values at its unseen points")
-            verdicts = judge_group(result["slews"], result["loads"], entry["tables"], fresh[key])
+            verdicts = judge_group(result["slews"], result["loads"], entry["tables"], fresh[key],
+                                   entry.get("timing_type", arcs.COMBINATIONAL))
             entry["unseen"] = {table: dataclasses.asdict(miss) | {"passed": miss.passed} for table, miss in verdicts.items()}
             entry["kept"] = all(miss.passed for miss in verdicts.values())
 

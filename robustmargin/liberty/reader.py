@@ -1,6 +1,6 @@
 # ==============================================================================
 # reader.py
-# Reader of the noise groups of a written Liberty
+# Reader of the noise and timing groups of a written Liberty
 # ==============================================================================
 
 import dataclasses
@@ -174,3 +174,148 @@ def read(path):
         except ReaderError as error:
             raise ReaderError(f"{path}: {error}") from None
     return corner, tables
+
+
+# ------------------------------------------------------------------------------
+# Output pins and timing groups
+# ------------------------------------------------------------------------------
+
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+TIMING_TYPES  = (arcs.COMBINATIONAL, arcs.ENABLE, arcs.DISABLE)
+SENSES        = ("positive_unate", "negative_unate", "non_unate")
+
+
+@dataclasses.dataclass(frozen=True)
+class OutputPin:
+    """One output pin as read: capacitances in pF, transition in ns, an attribute not written as NaN or ''."""
+    cell:            str
+    pin:             str
+    function:        str
+    three_state:     str
+    capacitance:     float
+    max_capacitance: float
+    max_transition:  float
+    line:            int
+
+
+@dataclasses.dataclass(frozen=True, eq=False)
+class TimingGroup:
+    """One timing group as read: each table as (slews, loads, values) in ns and pF, or a scalar in ns."""
+    cell:        str
+    pin:         str
+    related:     str
+    timing_type: str
+    sense:       str
+    when:        str
+    tables:      dict
+    line:        int
+
+
+def _simple(group, name, path, required=True):
+    """The value of a simple attribute that a group holds once, or an empty text when it may be missing."""
+    found = group.attributes(name)
+    if len(found) > 1 or (required and not found):
+        raise ReaderError(f"{path}: line {group.line}: {group.name} needs one {name}, has {len(found)}")
+    return found[0].values[0] if found else ""
+
+
+def _float(group, name, path, required=True):
+    text = _simple(group, name, path, required)
+    if not text:
+        return math.nan
+    if not syntax._NUMBER.fullmatch(text):
+        raise ReaderError(f"{path}: line {group.line}: {name} of {group.name} is {text!r}, not a number")
+    return float(text)
+
+
+def read_timing_table(group, path, time_scale, load_scale):
+    """(slews, loads, values) of a slew-by-load table, or the one value of a scalar table, in ns and pF."""
+    for item in group.children:
+        if isinstance(item, syntax.Group) or item.kind != "complex" or item.name not in ("index_1", "index_2", "values"):
+            raise ReaderError(f"{path}: line {item.line}: {group.name} holds {item.name}, which it cannot read")
+    found = group.attributes("values", "complex")
+    if len(found) != 1:
+        raise ReaderError(f"{path}: line {group.line}: {group.name} needs one values, has {len(found)}")
+    if group.arguments == ("scalar",):
+        numbers = _numbers(found[0], path, "values")
+        if len(numbers) != 1 or group.attributes("index_1", "complex") or group.attributes("index_2", "complex"):
+            raise ReaderError(f"{path}: line {group.line}: a scalar {group.name} holds one value and no index")
+        return numbers[0] * time_scale
+    axes = []
+    for name, scale in (("index_1", time_scale), ("index_2", load_scale)):
+        index = group.attributes(name, "complex")
+        if len(index) != 1:
+            raise ReaderError(f"{path}: line {group.line}: {group.name} needs one {name}, has {len(index)}")
+        axis = [value * scale for value in _numbers(index[0], path, name)]
+        if len(axis) < 2 or any(b <= a for a, b in zip(axis, axis[1:])):
+            raise ReaderError(f"{path}: line {index[0].line}: {name} of {group.name} must rise through two or more values")
+        axes.append(tuple(axis))
+    rows = found[0].values
+    if len(rows) != len(axes[0]):
+        raise ReaderError(f"{path}: line {found[0].line}: {group.name} has {len(rows)} value rows, {len(axes[0])} expected")
+    values = []
+    for row in rows:
+        numbers = _numbers(syntax.Attribute("values", "complex", (row,), found[0].line, ()), path, "values")
+        if len(numbers) != len(axes[1]):
+            raise ReaderError(f"{path}: line {found[0].line}: a row of {group.name} holds {len(numbers)} values, "
+                              f"{len(axes[1])} expected")
+        values.append(numbers)
+    return axes[0], axes[1], np.array(values) * time_scale
+
+
+def read_timing(path):
+    """(corner, [OutputPin], [TimingGroup]) of a written Liberty file.
+
+    A three-state group needs an output with three_state and a capacitance,
+    and a disable group's transitions must be scalar. Anything else that the
+    groups hold and this reader does not know is an error.
+    """
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ReaderError(f"{path}: cannot read the file ({error})") from None
+    try:
+        library = syntax._parse(text, path)
+        header = kit.read_header(path)
+    except kit.KitError as error:
+        raise ReaderError(str(error)) from None
+    corner = kit.corner(header.operating_conditions["name"])
+    time_scale, load_scale = header.time_unit / 1e-9, header.capacitance_unit / 1e-12
+    outputs, groups = [], []
+    for cell in library.groups("cell"):
+        name = cell.arguments[0]
+        for pin in cell.groups("pin"):
+            if _simple(pin, "direction", path) != "output":
+                if pin.groups("timing"):
+                    raise ReaderError(f"{path}: line {pin.line}: input {pin.arguments[0]} of {name} holds a timing group")
+                continue
+            three_state = _simple(pin, "three_state", path, required=False)
+            capacitance = _float(pin, "capacitance", path, required=bool(three_state)) * load_scale
+            outputs.append(OutputPin(name, pin.arguments[0], _simple(pin, "function", path), three_state, capacitance,
+                                     _float(pin, "max_capacitance", path, required=False) * load_scale,
+                                     _float(pin, "max_transition", path, required=False) * time_scale, pin.line))
+            for timing_group in pin.groups("timing"):
+                timing_type = _simple(timing_group, "timing_type", path)
+                sense = _simple(timing_group, "timing_sense", path)
+                if timing_type not in TIMING_TYPES or sense not in SENSES:
+                    raise ReaderError(f"{path}: line {timing_group.line}: timing type {timing_type!r} with sense "
+                                      f"{sense!r} is not one this reader knows")
+                if timing_type != arcs.COMBINATIONAL and not three_state:
+                    raise ReaderError(f"{path}: line {timing_group.line}: a {timing_type} group on "
+                                      f"{pin.arguments[0]} of {name}, which has no three_state")
+                tables = {}
+                for table in TIMING_TABLES:
+                    found = timing_group.groups(table)
+                    if len(found) != 1:
+                        raise ReaderError(f"{path}: line {timing_group.line}: a timing group needs one {table}, "
+                                          f"has {len(found)}")
+                    tables[table] = read_timing_table(found[0], path, time_scale, load_scale)
+                    scalar = not isinstance(tables[table], tuple)
+                    if scalar != (timing_type == arcs.DISABLE and table.endswith("_transition")):
+                        raise ReaderError(f"{path}: line {found[0].line}: {table} of a {timing_type} group "
+                                          + ("must not be scalar" if scalar else "must be scalar"))
+                groups.append(TimingGroup(name, pin.arguments[0], _simple(timing_group, "related_pin", path),
+                                          timing_type, sense, _simple(timing_group, "when", path, required=False),
+                                          tables, timing_group.line))
+    return corner, outputs, groups

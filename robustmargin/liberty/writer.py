@@ -5,12 +5,13 @@
 
 import os
 
-from robustmargin import cells, kit
+from robustmargin import arcs, cells, kit
 from robustmargin.kit import limits
-from robustmargin.methods import noise
+from robustmargin.methods import noise, timing
 
 TEMPLATE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 NOISE_VARIABLES    = ("input_noise_width", "input_noise_height", "total_output_net_capacitance")
+TIMING_TYPES       = (arcs.COMBINATIONAL, arcs.ENABLE, arcs.DISABLE)
 PG_PINS = (
     ("VGND", "primary_ground", "related_bias_pin : \"VNB\""),
     ("VNB",  "pwell",          "physical_connection : \"device_layer\""),
@@ -144,8 +145,12 @@ def write_header(out, corner, header, results, run, noise_results=()):
 # ------------------------------------------------------------------------------
 
 def pin_limits(result, rule):
-    """(max_capacitance, max_transition) of a result's output, or None without an arc kept."""
-    tables = [arc["tables"][kind] for arc in result["arcs"] if arc["kept"]
+    """(max_capacitance, max_transition) of a result's output, or None without an arc kept.
+
+    A disable arc's transitions are 0 and take no part.
+    """
+    tables = [arc["tables"][kind] for arc in result["arcs"]
+              if arc["kept"] and arc.get("timing_type", arcs.COMBINATIONAL) != arcs.DISABLE
               for kind in ("rise_transition", "fall_transition")]
     if not tables:
         return None
@@ -166,6 +171,12 @@ def write_table(out, kind, slews, loads, values):
     out.line(f"index_2(\"{listed(loads)}\");")
     rows = [f"\"{listed(row)}\"" for row in values]
     out.line("values(" + ", \\\n".join(rows) + ");")
+    out.close()
+
+
+def write_scalar(out, kind, value):
+    out.open(f"{kind} (\"scalar\")")
+    out.line(f"values(\"{number(value)}\");")
     out.close()
 
 
@@ -286,7 +297,19 @@ def write_cell(out, result, header, rules, noise_result=None, leave_out=()):
         out.attribute("rise_capacitance", number(capacitance["rise"]))
         out.close()
 
+    # A three-state output carries the capacitance it shows with the driver
+    # off, which the deck's load was reduced by
+    output = result.get("output")
+    if bool(cell.enable) != bool(output):
+        raise LibertyError(f"{cell.name} at {result['corner']}: "
+                           + (f"the three-state output {cell.output} has no measured capacitance" if cell.enable
+                              else f"{cell.output} always drives, yet the result holds an output capacitance"))
     out.open(f"pin (\"{cell.output}\")")
+    if output:
+        if output["pin"] != cell.output or output["three_state"] != cell.three_state:
+            raise LibertyError(f"{cell.name}: the output capacitance was measured on {output['pin']} "
+                               f"with three_state {output['three_state']!r}")
+        out.attribute("capacitance", number(output["capacitance"]))
     out.attribute("direction", "output", True)
     out.attribute("function", f"({cell.function})", True)
     limits = pin_limits(result, rules[cell.output])
@@ -295,6 +318,8 @@ def write_cell(out, result, header, rules, noise_result=None, leave_out=()):
         out.attribute("max_transition", number(limits[1]))
     out.attribute("related_ground_pin", "VGND", True)
     out.attribute("related_power_pin", "VPWR", True)
+    if output:
+        out.attribute("three_state", cell.three_state, True)
     noise_pins = dict(noise_result["pins"]) if noise_result else {}
     placed = set()
     for arc in result["arcs"]:
@@ -305,8 +330,19 @@ def write_cell(out, result, header, rules, noise_result=None, leave_out=()):
         if arc["when"]:
             out.attribute("when", arc["when"], True)
         out.attribute("timing_sense", arc["sense"], True)
-        out.attribute("timing_type", "combinational", True)
+        timing_type = arc.get("timing_type", arcs.COMBINATIONAL)
+        if timing_type not in TIMING_TYPES or (timing_type != arcs.COMBINATIONAL and not cell.enable):
+            raise LibertyError(f"{cell.name} {arc['related']}: timing type {timing_type!r} is not one of this cell")
+        out.attribute("timing_type", timing_type, True)
+
+        # A disable arc's transitions are 0, since the driver leaves the
+        # output with no edge of its own
         for kind in ("cell_fall", "cell_rise", "fall_transition", "rise_transition"):
+            if timing_type == arcs.DISABLE and kind.endswith("_transition"):
+                if kind in arc["tables"]:
+                    raise LibertyError(f"{cell.name} {arc['related']}: a disable arc holds a {kind} table")
+                write_scalar(out, kind, 0)
+                continue
             write_table(out, kind, result["slews"], result["loads"], arc["tables"][kind])
 
         # Noise of the group's own side state
@@ -328,7 +364,10 @@ def write_cell(out, result, header, rules, noise_result=None, leave_out=()):
 
 
 def arc_key(result, arc):
-    key = f"{result['cell']}/{result['corner']}/{arc['related']}-{arc['output']}~{arc['sense']}"
+    """CELL/CORNER/ARC of a group, the arc named by its sense, or by its type for a three-state arc."""
+    kind = arc.get("timing_type", arcs.COMBINATIONAL)
+    key = f"{result['cell']}/{result['corner']}/{arc['related']}-{arc['output']}~"
+    key += arc["sense"] if kind == arcs.COMBINATIONAL else kind
     return key + (f"[{arc['when']}]" if arc["when"] else "")
 
 
@@ -354,6 +393,26 @@ def left_out_rows(result):
                     f"{1000 * miss['error']:+.1f} ps ({100 * miss['error'] / abs(miss['simulated']):+.1f} %) against "
                     f"{1000 * miss['allowed']:.1f} ps allowed at slew {miss['slew']:g} ns and load {miss['load']:g} pF.")
     return rows
+
+
+def three_state_notes(results):
+    """Comment lines on the three-state outputs: the load index and the enable and disable runs."""
+    notes = []
+    for result in sorted(results, key=lambda result: result["cell"]):
+        output = result.get("output")
+        if not output:
+            continue
+        notes += [f"{result['cell']}: every table is indexed by the total capacitance on {output['pin']}; each run's "
+                  f"load capacitor is the index less the",
+                  f"  {number(output['capacitance'])} pF that {output['pin']} shows with its driver off, charge over swing "
+                  f"at {output['slew']:g} ns. An enable run starts with",
+                  f"  {output['pin']} held at the rail opposite its enabled level by a switch that opens before "
+                  f"the edge. A disable delay runs from",
+                  f"  the input's threshold to where the driver's current into an ideal mid-supply source on "
+                  f"{output['pin']} has fallen to",
+                  f"  {100 * timing.CURRENT_SHARE:g} % of its enabled value; negative delays are kept, and its "
+                  f"transitions are written as 0."]
+    return notes
 
 
 GENERATED = "/*\n * Generated by robustmargin/liberty/writer.py"
@@ -419,6 +478,7 @@ def write(path, corner, header, results, run, noise_results=(), leave_out=None):
     for result in sorted(results, key=lambda result: result["cell"]):
         notes.append(f"{result['cell']}: {result['grid']} index lists, unseen-point check "
                      f"{checks[result['unseen_check']]}, run {result['run']}.")
+    notes += three_state_notes(results)
     missing = [name for result in results for name in left_out(result)]
     notes += [f"Left out: {name}" for name in missing]
     notes += [f"{result['cell']}: no arc kept, so its output carries no max_capacitance or max_transition."

@@ -105,6 +105,30 @@ def stop_on(failed):
         raise timing.TimingError(f"refinement stopped: {chosen.label} at {pair}: {reason}")
 
 
+def shipped_lists(cell, corner, offset=None):
+    """[slews, loads] of a cell's shipped delay tables at the nearest shipped corner, rounded.
+
+    A three-state output's loads are total capacitances, and the kit's first
+    is its own pin capacitance plus a small external load. That first index
+    is moved to the same external load plus the output capacitance measured
+    here, which can exceed the kit's at the hot corners, so that no deck's
+    load capacitor is negative.
+    """
+    shipped = kit.nearest_shipped(corner).name
+    slews, loads = ([rounded(value) for value in axis] for axis in kit.index_values(cell.name, shipped))
+    if not cell.enable:
+        return [slews, loads]
+    if offset is None:
+        raise timing.TimingError(f"{cell.name}: the capacitance of {cell.output} is not measured at {corner.name}")
+    own = kit.shipped_outputs(cell.name, shipped)[cell.output].own_capacitance
+    first = rounded(loads[0] - own + offset)
+    if not (own < loads[0] and first < loads[1]):
+        raise timing.TimingError(f"{cell.name}: the kit's first load index {loads[0]:g} at {shipped} less its "
+                                 f"{cell.output} capacitance {own:g} leaves no external load, or the moved index "
+                                 f"{first:g} passes the second, {loads[1]:g}")
+    return [slews, [first, *loads[1:]]]
+
+
 def refine(corner, names, engine, resume=False):
     """Refined lists of each named cell at one corner.
 
@@ -115,9 +139,11 @@ def refine(corner, names, engine, resume=False):
     bench = timing.Bench(corner, header, engine.build)
     chosen_cells = [cells.cell(name) for name in names]
     committed = cells.grids() if resume else {}
+    timing.measure_outputs(chosen_cells, bench, engine)
     grid = {cell.name: [list(axis) for axis in committed[cell.name, corner.name]] if (cell.name, corner.name) in committed
-            else [[rounded(value) for value in axis] for axis in kit.index_values(cell.name, kit.nearest_shipped(corner).name)]
+            else shipped_lists(cell, corner, bench.offsets.get(cell.name))
             for cell in chosen_cells}
+    timing.check_loads(grid, bench)
     sets = [chosen for cell in chosen_cells for chosen in timing.sets_of(cell)]
     failed = {}
     estimate = timing.estimates(sets, {name: tuple(axes) for name, axes in grid.items()}, bench, engine, failed)
@@ -146,7 +172,7 @@ def refine(corner, names, engine, resume=False):
             values = []
             for group in arcs.groups(cell):
                 chosen = timing.Set(group.arc, group.side)
-                for table in timing.TABLES:
+                for table in timing.tables_for(group.arc):
                     def value(slew, load, chosen=chosen, table=table):
                         return timing.table_entry(known[chosen, (slew, load)], table, header.time_unit)
                     values.append(value)

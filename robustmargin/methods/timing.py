@@ -13,14 +13,33 @@ from robustmargin import arcs, cells, kit, measure
 from robustmargin.kit import netlist
 from robustmargin.spice import decks, rawfile, runner
 
-TABLES        = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-VECTORS       = ("v(in)", "v(out)", "i(vin)")
-SETTLED       = 0.02
-RETRIES       = 2
-BATCH         = 256
-START_NS      = 0.02
-BOUND_PERCENT = 5.0
-BOUND_NS      = 0.002
+TABLES          = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DELAYS          = ("cell_rise", "cell_fall")
+VECTORS         = ("v(in)", "v(out)", "i(vin)")
+DISABLE_VECTORS = ("v(in)", "i(vin)", "i(vsense)")
+PIN_VECTORS     = ("v(in)", "i(vin)")
+TEMPLATES       = {arcs.COMBINATIONAL: "timing", arcs.ENABLE: "enable", arcs.DISABLE: "disable"}
+SETTLED         = 0.02
+RETRIES         = 2
+BATCH           = 256
+START_NS        = 0.02
+BOUND_PERCENT   = 5.0
+BOUND_NS        = 0.002
+
+# The start switch of an enable run begins to open at the first time and is
+# open at the second, both before the input edge starts at START_NS
+OPENING_NS = 0.005
+OPEN_NS    = 0.01
+
+# A disable delay ends where the driver's current has fallen to this share of
+# its enabled value
+CURRENT_SHARE = 0.1
+
+# Slew of the ramp on a disabled output, and the time after the ramp over
+# which its charge is taken. The slew is fixed, not a grid point, so that the
+# load offset of a cell does not move with its refined lists.
+PIN_SLEW_NS   = 0.05
+PIN_WINDOW_NS = 0.5
 
 
 class TimingError(RuntimeError):
@@ -43,8 +62,36 @@ class Set:
 
 
 @dataclasses.dataclass(frozen=True)
+class Run:
+    """One transient of a point: the table edge it makes, its input edge and the data levels it holds."""
+    edge:        str
+    input_rises: bool
+    data:        tuple
+
+
+def runs_of(arc):
+    """The two transients of each point of an arc, in the order of a point's windows.
+
+    A combinational arc's input rises, then falls. A three-state arc's input
+    makes the same edge twice, with the data inputs at the levels of the
+    table's rise, then of its fall.
+    """
+    if arc.kind == arcs.COMBINATIONAL:
+        return tuple(Run("rise" if arc.output_rises(rises) else "fall", rises, ()) for rises in (True, False))
+    if arc.kind not in (arcs.ENABLE, arcs.DISABLE):
+        raise TimingError(f"{arc.cell} {arc.name}: arc type {arc.kind} is not built")
+    states = arc.side_states[0]
+    return tuple(Run(edge, arc.sense == "positive_unate", states.of(edge).levels) for edge in ("rise", "fall"))
+
+
+def tables_for(arc):
+    """The tables of an arc: a disable arc has delays alone, its transitions are written as 0."""
+    return DELAYS if arc.kind == arcs.DISABLE else TABLES
+
+
+@dataclasses.dataclass(frozen=True)
 class Point:
-    """One grid point, with the window and maximum step of each input edge."""
+    """One grid point, with the window and maximum step of each of its two transients."""
     slew:    float
     load:    float
     windows: tuple
@@ -52,7 +99,7 @@ class Point:
 
 
 def sets_of(cell):
-    return [Set(arc, side) for arc in arcs.arcs(cell) for side in arc.side_states]
+    return [Set(arc, side) for arc in (*arcs.arcs(cell), *arcs.three_state_arcs(cell)) for side in arc.side_states]
 
 
 def committed_grid(cell, corner):
@@ -117,6 +164,7 @@ class Bench:
         self.vdd        = corner.vdd
         self.build      = pathlib.Path(build)
         self.netlists   = {}
+        self.offsets    = {}
 
     def netlist(self, cell):
         """The re-emitted subcircuit of a cell, written once a bench."""
@@ -127,10 +175,33 @@ class Bench:
     def ramp(self, slew):
         return measure.ramp_time(slew * self.header.time_unit, self.thresholds, True)
 
-    def render(self, template, cell, driven, side, title, lines, saved, fields=None):
-        """Deck text of a testbench with one pin driven, the others held and the output loaded."""
+    def capacitor(self, cell, load):
+        """The deck's load capacitor in farads for a load index in library units.
+
+        A three-state cell's tables are indexed by the total capacitance on
+        its output, as OpenSTA adds the pin's own capacitance to the load
+        before it looks a table up, so its capacitor is the index less the
+        output's measured capacitance.
+        """
+        if not cell.enable:
+            return load * self.header.capacitance_unit
+        if cell.name not in self.offsets:
+            raise TimingError(f"{cell.name}: the capacitance of {cell.output} is not measured at "
+                              f"{self.corner.name}, so the load of a point is not known")
+        external = load - self.offsets[cell.name]
+        if not external >= 0.0:
+            raise TimingError(f"{cell.name}: load index {load:g} lies below the capacitance "
+                              f"{self.offsets[cell.name]:g} of {cell.output} at {self.corner.name}")
+        return external * self.header.capacitance_unit
+
+    def render(self, template, cell, driven, side, title, lines, saved, fields=None, changing=()):
+        """Deck text of a testbench with one pin driven, the others held and the output loaded.
+
+        The pins in changing take a PWL source each, which the points set.
+        """
         ports, path = self.netlist(cell)
         held = [f"vhold_{pin.lower()} {pin.lower()} 0 {self.vdd * level:g}" for pin, level in side.levels]
+        held += [f"vhold_{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in changing]
         nodes = []
         for port in ports:
             if port == driven:
@@ -151,8 +222,18 @@ class Bench:
             "points":  "\n".join(lines),
         } | (fields or {}), self.build)
 
+    def level(self, source, volts):
+        """A PWL source set to one level for a whole transient."""
+        return decks.alter_pwl(source, [(0, volts), (1, volts)])
+
     def deck(self, chosen, points, title):
         cell = cells.cell(chosen.arc.cell)
+        kind = chosen.arc.kind
+        if kind == arcs.COMBINATIONAL and not arcs.enabled(cell, dict(chosen.side.levels)):
+            raise TimingError(f"{chosen.label}: the side state {chosen.side.text} disables {cell.output}")
+        runs = runs_of(chosen.arc)
+        vectors = DISABLE_VECTORS if kind == arcs.DISABLE else VECTORS
+        changing = [pin for pin, _ in runs[0].data]
 
         # Each input edge is its own transient from its own operating point, so
         # that no inner node carries charge left by the edge before it
@@ -161,20 +242,53 @@ class Bench:
         for at, point in enumerate(points):
             ramp = self.ramp(point.slew)
             name = f"point-{at:03d}.raw"
-            lines.append(decks.alter_value("cload", point.load * self.header.capacitance_unit))
+            lines.append(decks.alter_value("cload", self.capacitor(cell, point.load)))
             ends = []
-            for low, high, window, step in ((0, self.vdd, point.windows[0], point.steps[0]),
-                                            (self.vdd, 0, point.windows[1], point.steps[1])):
+            for run, window, step in zip(runs, point.windows, point.steps):
+                low, high = (0, self.vdd) if run.input_rises else (self.vdd, 0)
                 stop = float(decks.number(start + window))
+                lines += [self.level(f"vhold_{pin.lower()}", self.vdd * level) for pin, level in run.data]
+
+                # The start switch holds the output at the rail it leaves
+                if kind == arcs.ENABLE:
+                    lines.append(self.level("vrail", 0 if run.edge == "rise" else self.vdd))
                 lines += [decks.alter_pwl("vin", [(0, low), (start, low), (start + ramp, high)]),
                           decks.transient(stop, step),
-                          decks.write(name, VECTORS),
+                          decks.write(name, vectors),
                           "destroy all"]
                 ends.append(stop)
             names.append(name)
             stops.append(tuple(ends))
-        text = self.render("timing", cell, chosen.arc.related, chosen.side, title, lines, VECTORS)
-        return runner.Batch(text, tuple(names), tuple(stops), VECTORS, title)
+        fields = {"opening": decks.number(OPENING_NS * 1e-9), "open": decks.number(OPEN_NS * 1e-9),
+                  "middle": f"{self.vdd / 2:g}"}
+        text = self.render(TEMPLATES[kind], cell, chosen.arc.related, chosen.side, title, lines, vectors,
+                           fields if kind != arcs.COMBINATIONAL else None, changing)
+        return runner.Batch(text, tuple(names), tuple(stops), vectors, title)
+
+    def pin_deck(self, cell, slew, title):
+        """The deck that ramps a disabled output under each state of the data inputs, both edges a state."""
+        enable = arcs.three_state_arcs(cell)[0]
+        off = 1 if enable.sense == "negative_unate" else 0
+        states = [enable.side_states[0].of(edge) for edge in ("fall", "rise")]
+        side = arcs.SideState(((enable.related, off),))
+        changing = [pin for pin, _ in states[0].levels]
+        ramp, start = self.ramp(slew), START_NS * 1e-9
+        stop = float(decks.number(start + ramp + PIN_WINDOW_NS * 1e-9))
+        step = ramp / 50
+        lines, names = [], []
+        for state in states:
+            name = f"state-{state.label}.raw"
+            lines += [self.level(f"vhold_{pin.lower()}", self.vdd * level) for pin, level in state.levels]
+            for low, high in ((0, self.vdd), (self.vdd, 0)):
+                lines += [decks.alter_pwl("vin", [(0, low), (start, low), (start + ramp, high)]),
+                          decks.transient(stop, step),
+                          decks.write(name, PIN_VECTORS),
+                          "destroy all"]
+            names.append(name)
+
+        # The output pin is the driven node, and nothing loads it
+        text = self.render("output_pin", cell, cell.output, side, title, lines, PIN_VECTORS, None, changing)
+        return runner.Batch(text, tuple(names), tuple((stop, stop) for _ in names), PIN_VECTORS, title), states
 
 
 # ------------------------------------------------------------------------------
@@ -196,24 +310,85 @@ def measure_point(path, chosen, point, bench):
         raise TimingError(f"{path} holds {len(plots)} plots, not one for each input edge")
     vdd, thresholds = bench.vdd, bench.thresholds
     begin = START_NS * 1e-9
+    kind = chosen.arc.kind
 
     delay, transition, capacitance, settled = {}, {}, {}, True
-    for input_rises, plot in zip((True, False), plots):
-        time, vin, vout, current = (plot[name].real for name in ("time", *VECTORS))
+    for run, plot in zip(runs_of(chosen.arc), plots):
+        time, vin, current = (plot[name].real for name in ("time", "v(in)", "i(vin)"))
         # The deck rounds the stop time, so the last sample may lie a hair before it
         end = float(time[-1])
-        output_rises = chosen.arc.output_rises(input_rises)
-        edge = "rise" if output_rises else "fall"
-        target = vdd if output_rises else 0.0
-        settled &= measure.settled(time, vout, target, SETTLED * vdd, end)
-        delay[edge] = measure.delay(time, vin, vout, vdd, input_rises, output_rises, thresholds, begin, end)
-        transition[edge] = measure.transition(time, vout, vdd, output_rises, thresholds, begin, end)
+        edge = run.edge
 
         # Charge over swing, less the standing gate current at the window's end
         standing = float(np.interp(end, time, current))
         charge = -(measure.charge(time, current, begin, end) - standing * (end - begin))
-        capacitance["rise" if input_rises else "fall"] = abs(charge) / vdd
+        input_edge = "rise" if run.input_rises else "fall"
+        capacitance[input_edge] = max(capacitance.get(input_edge, 0.0), abs(charge) / vdd)
+
+        # Disable: the driver's current into the mid-supply source
+        if kind == arcs.DISABLE:
+            driver = plot["i(vsense)"].real
+            enabled = float(np.interp(begin, time, driver))
+            if enabled == 0.0 or abs(float(np.interp(end, time, driver)) / enabled) >= CURRENT_SHARE:
+                settled = False
+                continue
+            delay[edge] = measure.current_fall(time, vin, driver, vdd, run.input_rises, thresholds, CURRENT_SHARE,
+                                               begin, end)
+            transition[edge] = 0.0
+            continue
+
+        # Enable and combinational: the output edge
+        vout = plot["v(out)"].real
+        output_rises = edge == "rise"
+        if kind == arcs.ENABLE and not measure.settled(time, vout, 0.0 if output_rises else vdd, SETTLED * vdd, begin):
+            raise TimingError(f"{path}: {chosen.label} {edge}: the output is at "
+                              f"{float(np.interp(begin, time, vout)):.4g} V when the enable edge starts, not at "
+                              f"the rail opposite its enabled level")
+        target = vdd if output_rises else 0.0
+        if not measure.settled(time, vout, target, SETTLED * vdd, end):
+            settled = False
+            continue
+        delay[edge] = measure.delay(time, vin, vout, vdd, run.input_rises, output_rises, thresholds, begin, end)
+        transition[edge] = measure.transition(time, vout, vdd, output_rises, thresholds, begin, end)
     return Edges(delay, transition, capacitance, bool(settled))
+
+
+def output_capacitance(cell, slew, bench, engine):
+    """{"rise", "fall", "states", "capacitance"} of a three-state output with its driver off, in library units.
+
+    Charge over swing on each edge of a ramp on the output pin, under each
+    state of the data inputs. Rise and fall are the larger over the states,
+    as the input pins take theirs, and the capacitance is their mean, which
+    the deck's load capacitor is reduced by.
+    """
+    title = f"robustmargin output pin {bench.corner.name} {cell.short} {cell.output} slew {slew:g} ns"
+    batch, states = bench.pin_deck(cell, slew, title)
+    files = engine.run([batch], f"output pin {bench.corner.name}")[0]
+    if isinstance(files, runner.RunError):
+        raise files
+    begin, unit = START_NS * 1e-9, bench.header.capacitance_unit
+    found = {}
+    for state, path in zip(states, files):
+        plots = rawfile.read(path)
+        if len(plots) != 2:
+            raise TimingError(f"{path} holds {len(plots)} plots, not one for each edge of the output")
+        edges = {}
+        for edge, plot in zip(("rise", "fall"), plots):
+            time, current = plot["time"].real, plot["i(vin)"].real
+            end = float(time[-1])
+            standing = float(np.interp(end, time, current))
+            charge = measure.charge(time, current, begin, end) - standing * (end - begin)
+            edges[edge] = rounded(abs(charge) / bench.vdd / unit)
+        found[state.text] = edges
+    return {"pin": cell.output, "three_state": cell.three_state, "slew": slew} | written_capacitance(found)
+
+
+def written_capacitance(states):
+    """{"rise", "fall", "capacitance", "states"}: the larger rise and fall over the states, and their mean."""
+    if not states or any(sorted(edges) != ["fall", "rise"] for edges in states.values()):
+        raise TimingError(f"an output capacitance needs a rise and a fall under each state, not {states!r}")
+    rise, fall = (max(edges[edge] for edges in states.values()) for edge in ("rise", "fall"))
+    return {"rise": rise, "fall": fall, "capacitance": rounded((rise + fall) / 2), "states": states}
 
 
 # ------------------------------------------------------------------------------
@@ -240,9 +415,9 @@ class Estimate:
         return ramp + 2 * max(delay, 0.0) + 4 * slew + 50e-12, max(ramp, slew) / 50
 
     def point(self, arc, slew, load, ramp, unit):
-        """A point in library units, with the window and step of its input rise and fall."""
-        rise, fall = (self.window(ramp, load * unit, "rise" if arc.output_rises(rises) else "fall") for rises in (True, False))
-        return Point(slew, load, (rise[0], fall[0]), (rise[1], fall[1]))
+        """A point in library units, with the window and step of each of its transients."""
+        first, second = (self.window(ramp, load * unit, run.edge) for run in runs_of(arc))
+        return Point(slew, load, (first[0], second[0]), (first[1], second[1]))
 
 
 # ------------------------------------------------------------------------------
@@ -341,7 +516,7 @@ def allowed(simulated):
 def tables_of(chosen, slews, loads, found, time_unit):
     """{table: 2-D list} of one arc under one side state."""
     return {table: [[table_entry(found[chosen, (slew, load)], table, time_unit) for load in loads] for slew in slews]
-            for table in TABLES}
+            for table in tables_for(chosen.arc)}
 
 
 def interpolate(slews, loads, values, slew, load):
@@ -374,7 +549,30 @@ def capacitance_point(slews, loads):
 def unseen_values(chosen, fresh, points, time_unit):
     """{table: [(slew, load, simulated)]} of one arc under one side state at its unseen points."""
     return {table: [(slew, load, table_entry(fresh[chosen, (slew, load)], table, time_unit))
-                    for slew, load, _, _ in points] for table in TABLES}
+                    for slew, load, _, _ in points] for table in tables_for(chosen.arc)}
+
+
+def measure_outputs(chosen_cells, bench, engine):
+    """{cell: output capacitance} of the three-state cells, each set as its deck's load offset.
+
+    A failed run stops the corner, since no point of the cell has a known
+    load without it.
+    """
+    found = {}
+    for cell in chosen_cells:
+        if cell.enable:
+            found[cell.name] = output_capacitance(cell, PIN_SLEW_NS, bench, engine)
+            bench.offsets[cell.name] = found[cell.name]["capacitance"]
+    return found
+
+
+def check_loads(grid, bench):
+    """Every load list must start above the output capacitance that its deck's load is reduced by."""
+    for name, offset in bench.offsets.items():
+        loads = grid[name][1]
+        if not loads[0] > offset:
+            raise TimingError(f"{name} at {bench.corner.name}: the first load index {loads[0]:g} does not lie "
+                              f"above the capacitance {offset:g} of its output")
 
 
 def characterise(corner, names, run, check, engine):
@@ -391,6 +589,8 @@ def characterise(corner, names, run, check, engine):
     chosen_cells = [cells.cell(name) for name in names]
     grid = {cell.name: committed_grid(cell, corner) for cell in chosen_cells}
     sets = [chosen for cell in chosen_cells for chosen in sets_of(cell)]
+    outputs = measure_outputs(chosen_cells, bench, engine)
+    check_loads(grid, bench)
 
     # Probe, grid and unseen points
     failed = {}
@@ -413,17 +613,24 @@ def characterise(corner, names, run, check, engine):
         slews, loads = grid[cell.name]
         result = {"cell": cell.name, "corner": corner.name, "run": run, "slews": list(slews), "loads": list(loads),
                   "grid": "refined", "unseen_check": check, "capacitance": {}, "arcs": []}
+        if cell.name in outputs:
+            result["output"] = outputs[cell.name]
+
+        # An enable pin's rise comes from the disable runs and its fall from
+        # the enable runs
         point = capacitance_point(slews, loads)
         for pin in cell.inputs:
             measured = [found[chosen, point].capacitance for chosen in sets
                         if chosen.arc.cell == cell.name and chosen.arc.related == pin and (chosen, point) in found]
-            if measured:
-                result["capacitance"][pin] = {edge: max(entry[edge] for entry in measured) / header.capacitance_unit
-                                              for edge in ("rise", "fall")}
+            edges = {edge: [entry[edge] for entry in measured if edge in entry] for edge in ("rise", "fall")}
+            if all(edges.values()):
+                result["capacitance"][pin] = {edge: max(values) / header.capacitance_unit
+                                              for edge, values in edges.items()}
         for group in arcs.groups(cell):
             chosen = Set(group.arc, group.side)
             entry = {"related": group.arc.related, "output": group.arc.output, "sense": group.arc.sense,
-                     "when": group.when, "side_state": group.side.text, "unseen": {}, "kept": True}
+                     "timing_type": group.arc.kind, "when": group.when, "side_state": group.side.text,
+                     "unseen": {}, "kept": True}
             reasons = [reason for (other, _), reason in failed.items() if other == chosen]
             if reasons:
                 entry |= {"kept": False, "failure": f"{len(reasons)} points failed; the first: {reasons[0]}"}

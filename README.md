@@ -45,7 +45,7 @@ The `robustmargin` command has the subcommands below.
 | command | action |
 |---|---|
 | `robustmargin corners` | lists the sixteen shipped corners and the two new ones |
-| `robustmargin characterise` | characterises cells and writes one Liberty file per corner (`--cell`, `--corner`, `--unseen full\|ci\|none`, `--library`, `--jobs`) |
+| `robustmargin characterise` | characterises cells and writes one Liberty file per corner (`--cell`, `--corner`, `--unseen full\|ci\|none`, `--library`, `--jobs`); ebufn_2 is built into a separate library such as the release only, never into the main library of the CI job |
 | `robustmargin noise` | characterises noise immunity and propagated noise at the new corners and rewrites their Liberty files (`--cell`, `--pin`, `--corner`, `--ci` for the fixed CI subset of the committed lists, `--jobs`) |
 | `robustmargin write` | rewrites the Liberty files of the named corners from the stored tables and noise results, or writes the named cells alone into another folder (`--corner`, `--cell`, `--into`) |
 | `robustmargin playback` | writes every noise table afresh, reads the groups back, simulates unseen points and judges each table, and checks that the library holds the tables less the listed ones (`--corner`, `--ci`, `--report`, `--jobs`) |
@@ -53,7 +53,7 @@ The `robustmargin` command has the subcommands below.
 | `robustmargin floor` | measures the resolution floor of the output bump, writes `reports/floor.md`, and exits 1 when the committed floor differs; it runs outside CI |
 | `robustmargin map` | maps a small design onto each written Liberty file with Yosys |
 | `robustmargin paths` | times short chains of cells with OpenSTA and with ngspice, and compares them |
-| `robustmargin report` | writes the short timing report `reports/timing.md` from the written tables |
+| `robustmargin report` | writes the short timing report `reports/timing.md` from the written tables of the main library, or with `--library` of a separate one (`--cell`, `--corner`) |
 | `robustmargin bench` | times the project's runner against one ngspice run a point with the combined model library, on one core (`--points`, `--naive`) |
 
 A run stopped by SIGINT, SIGTERM or SIGHUP ends its own ngspice processes, caches nothing from the runs it ended, and exits with status 128 plus the signal number. A run killed outright takes its ngspice processes with it, since the kernel ends each when its parent dies. The next run resumes from the cache. `--jobs` must be 1 or more. A cache entry whose rawfiles fail their read is reported, removed and run again. An unknown cell or corner name is refused with a one-line error before any simulation starts.
