@@ -45,7 +45,7 @@ The `robustmargin` command has the subcommands below.
 | command | action |
 |---|---|
 | `robustmargin corners` | lists the sixteen shipped corners and the two new ones |
-| `robustmargin characterise` | characterises cells and writes one Liberty file per corner (`--cell`, `--corner`, `--unseen full\|ci\|none`, `--library`, `--jobs`) |
+| `robustmargin characterise` | characterises cells and writes one Liberty file per corner (`--cell`, `--corner`, `--unseen full\|ci\|none`, `--library`, `--jobs`); ebufn_2 is built into a separate library such as the release only, never into the main library of the CI job |
 | `robustmargin noise` | characterises noise immunity and propagated noise at the new corners and rewrites their Liberty files (`--cell`, `--pin`, `--corner`, `--ci` for the fixed CI subset of the committed lists, `--jobs`) |
 | `robustmargin write` | rewrites the Liberty files of the named corners from the stored tables and noise results, or writes the named cells alone into another folder (`--corner`, `--cell`, `--into`) |
 | `robustmargin playback` | writes every noise table afresh, reads the groups back, simulates unseen points and judges each table, and checks that the library holds the tables less the listed ones (`--corner`, `--ci`, `--report`, `--jobs`) |
@@ -53,7 +53,7 @@ The `robustmargin` command has the subcommands below.
 | `robustmargin floor` | measures the resolution floor of the output bump, writes `reports/floor.md`, and exits 1 when the committed floor differs; it runs outside CI |
 | `robustmargin map` | maps a small design onto each written Liberty file with Yosys |
 | `robustmargin paths` | times short chains of cells with OpenSTA and with ngspice, and compares them |
-| `robustmargin report` | writes the short timing report `reports/timing.md` from the written tables |
+| `robustmargin report` | writes the short timing report `reports/timing.md` from the written tables of the main library, or with `--library` of a separate one (`--cell`, `--corner`) |
 | `robustmargin bench` | times the project's runner against one ngspice run a point with the combined model library, on one core (`--points`, `--naive`) |
 | `robustmargin histograms` | draws one histogram of the error against the kit's tables for each arc class from the reference rows of a `signoff` run, and writes the table of median and 90th-percentile error by arc class and corner into `build/reports/` (`--config`, `--output`) |
 | `robustmargin library-report` | writes the short report of the whole library from the last `signoff run signoff/library.toml` and its reference rows, from the template in `robustmargin/studies/templates/` (`--config`, `--command-line`, `--output`) |
