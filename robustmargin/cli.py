@@ -82,14 +82,41 @@ def pending_leave_out(corner, path=PENDING):
     return found
 
 
+def configuration_of(folder):
+    """The signoff configuration's name of a library folder."""
+    return "robustmargin" if folder == cells.BUILD else folder.name
+
+
+def listed_absent(configuration, corner, path=PENDING):
+    """{cell: reason} of the cells that the pending list names as absent from a configuration's library at a corner."""
+    if not path.is_file():
+        raise PendingError(f"{path} is missing")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split(maxsplit=1)
+        if not words or not words[0].startswith(f"{configuration}:liberty:"):
+            continue
+        key = words[0].removeprefix(f"{configuration}:liberty:").split("/")
+        if len(key) != 3 or key[2] != "present" or len(words) < 2:
+            raise PendingError(f"{path.name} line {number}: a cell row needs {configuration}:liberty:CELL/CORNER/"
+                               f"present and its reason")
+        cells.cell(key[0])
+        kit.corner(key[1])
+        if key[1] == corner:
+            found[key[0]] = words[1].strip()
+    return found
+
+
 def write_library(corner, run, leave_out=None, target=None, quiet=False, folder=cells.BUILD, names=None):
     """The Liberty file of a corner, from every cell's tables and noise results at it.
 
     The noise tables that signoff/pending lists are left out, unless
-    leave_out names others.
+    leave_out names others, and so are the cells that it lists as absent
+    from the library at that corner.
     """
     built = cells.built(folder != cells.BUILD)
-    chosen = built if names is None else [name for name in built if name in names]
+    absent = listed_absent(configuration_of(folder), corner.name)
+    chosen = [name for name in built if (names is None or name in names) and name not in absent]
     gathered = [json.loads(tables_path(corner.name, name, folder).read_text())
                 for name in chosen if tables_path(corner.name, name, folder).is_file()]
     timed = {result["cell"] for result in gathered}
@@ -116,6 +143,9 @@ def write_library(corner, run, leave_out=None, target=None, quiet=False, folder=
         with_noise = f", noise of {len(noises)}" if noises else ""
         left = f", {len(leave_out)} noise tables left out" if leave_out else ""
         print(f"wrote {written.relative_to(cells.ROOT)} with {len(gathered)} cells{with_noise}{left}", flush=True)
+        for name in sorted(set(absent) & set(built)):
+            print(f"note: {cells.cell(name).short} is left out of {written.name}, since signoff/pending lists it as "
+                  f"absent", flush=True)
     return written
 
 

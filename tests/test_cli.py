@@ -50,6 +50,35 @@ def test_missing_pending_list_raises(tmp_path):
         cli.listed_arcs(tmp_path / "absent")
 
 
+ABSENT = "sky130_fd_sc_hd__ebufn_2"
+
+
+def test_absent_cells_are_read_at_their_corner(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(f"plan:cell:x  not built\nrelease:liberty:{ABSENT}/ss_125C_1v60/present  tool: a reason\n"
+                    f"release:liberty:{ABSENT}/ss_150C_1v60/present  tool: another\n")
+    assert cli.listed_absent("release", "ss_125C_1v60", path) == {ABSENT: "tool: a reason"}
+    assert cli.listed_absent("release", "tt_025C_1v80", path) == {}
+    assert cli.listed_absent("robustmargin", "ss_125C_1v60", path) == {}
+
+
+@pytest.mark.parametrize("text", [f"release:liberty:{ABSENT}/ss_125C_1v60/present\n",
+                                  f"release:liberty:{ABSENT}/ss_125C_1v60  tool: no field\n",
+                                  f"release:liberty:{ABSENT}/ss_125C_1v60/pins  tool: another field\n",
+                                  "release:liberty:nokit_cell/ss_125C_1v60/present  tool: unknown cell\n",
+                                  f"release:liberty:{ABSENT}/nokit_corner/present  tool: unknown corner\n"])
+def test_garbled_absent_rows_raise(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    with pytest.raises((PendingError, ValueError)):
+        cli.listed_absent("release", "ss_125C_1v60", path)
+
+
+def test_missing_pending_list_raises_for_absent_cells(tmp_path):
+    with pytest.raises(PendingError):
+        cli.listed_absent("release", "ss_125C_1v60", tmp_path / "absent")
+
+
 def test_corners_lists_eighteen(capsys):
     assert cli.main(["corners"]) == 0
     lines = capsys.readouterr().out.splitlines()
