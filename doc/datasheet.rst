@@ -65,7 +65,7 @@ The corners of the CI sample are given in the table below. The hot corners take 
      - 150
      - model extrapolation
 
-The library built so far holds the cells of the table below, each at the three corners above, in the CI sample and in the full run alike. The remaining cell, ebufn_2, and the remaining corners, arc types, use cases and faults of the plan stand on ``signoff/pending`` until they are built.
+The library built so far holds the cells of the table below, each at the three corners above. The first seven are in the CI sample and in the full run alike. ebufn_2 is built for the separate libraries only, such as the release library, because the CI job is at its time budget. The remaining corners, arc types, use cases and faults of the plan stand on ``signoff/pending`` until they are built.
 
 .. list-table::
    :header-rows: 1
@@ -94,6 +94,9 @@ The library built so far holds the cells of the table below, each at the three c
    * - sky130_fd_sc_hd__xnor2_1
      - !(A^B)
      - A and B at both hot corners, outside CI
+   * - sky130_fd_sc_hd__ebufn_2
+     - A, three-state while TE_B is high
+     - none yet
 
 A side state is an assignment of the other inputs under which the output follows the driven pin. A pin with one side state in all has one timing group without ``when``. A pin with several, such as B1 of o21ai_2, A0, A1 and S of mux2i_2, B1, C1 and D1 of a2111oi_1 and both pins of xnor2_1, has one timing group for each side state, whose ``when`` names that state, for example ``when : "A1&!A2"``. Each group holds its own state's delay, slew and noise tables, so that every table follows one state over its whole grid. The select pin of mux2i_2 and both pins of xnor2_1 are non-unate, and each of their side states has one sense. Note that OpenSTA takes the slowest of the conditional groups when no case is set, and the group that the case names under ``set_case_analysis``. The library holds 30 timing groups at each corner, ten more than one group for each arc would give.
 
@@ -150,7 +153,34 @@ Every output pin carries ``max_capacitance`` and ``max_transition``, so that the
      - the worst output transition at the last load
      - buf_8
 
-The worst output transition is the greatest over the timing groups kept, over ``rise_transition`` and ``fall_transition``, and over input slews up to the ``max_transition`` that the shipped library gives the cell's input pins, 1.5 ns for most cells and 5 ns for buf_8. The row at that slew is interpolated as STA does, and the crossing is found by linear interpolation in load. A cell's rule is found by applying both rules to the shipped tables and comparing with the shipped values. For each of the eight cells of the plan, one of the two rules reproduces the shipped ``max_capacitance`` within 3.04 % at tt_025C_1v80 and ss_100C_1v60, the furthest being inv_1 at ss_100C_1v60 under the transition-limit rule, so a rule is accepted within 3.5 %. A cell whose shipped values fit neither rule is refused with an error. Every input pin carries the shipped ``max_transition`` of its cell as its own, which must lie within the characterised slews.
+The worst output transition is the greatest over the timing groups kept, over ``rise_transition`` and ``fall_transition``, and over input slews up to the ``max_transition`` that the shipped library gives the cell's input pins, 1.5 ns for most cells and 5 ns for buf_8. The row at that slew is interpolated as STA does, and the crossing is found by linear interpolation in load. A cell's rule is found by applying both rules to the shipped tables and comparing with the shipped values. For each of the eight cells of the plan, one of the two rules reproduces the shipped ``max_capacitance`` within 3.04 % at tt_025C_1v80 and ss_100C_1v60, the furthest being inv_1 at ss_100C_1v60 under the transition-limit rule, so a rule is accepted within 3.5 %. A cell whose shipped values fit neither rule is refused with an error. Every input pin carries the shipped ``max_transition`` of its cell as its own, which must lie within the characterised slews. Note that inv_1 and xnor2_1 at ss_n40C_1v60 fit neither rule within 3.5 % (3.60 % and 4.56 % from the transition-limit rule), so the writer refuses them at that corner, and the corner stands on ``signoff/pending``.
+
+3.7 Three-state arcs
+~~~~~~~~~~~~~~~~~~~~
+
+ebufn_2 has three timing groups on Z. The data arc from A is ``positive_unate`` and is measured with TE_B low. The ``three_state_enable`` arc from TE_B is ``negative_unate``, and its ``cell_rise`` is Z going high with A high. The ``three_state_disable`` arc from TE_B is ``positive_unate``, and its ``cell_rise`` is Z leaving low with A low. Z carries ``three_state : "TE_B"``.
+
+The testbenches of the three-state arcs are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - deck
+     - Z before the TE_B edge
+     - delay runs to
+   * - ``three_state_enable``
+     - ``decks/enable.sp``
+     - held at the rail opposite A by a switch of 1 Ohm on and 1e12 Ohm off, which opens by 10 ps, before the TE_B edge starts at 20 ps
+     - the 50 % crossing of Z
+   * - ``three_state_disable``
+     - ``decks/disable.sp``
+     - held at vdd/2 by an ideal source through a zero-volt source that measures the driver's current
+     - the last time the driver's current falls through 10 % of its enabled value
+
+The disabled Z rests near A's level through the off driver's leakage, so an enable run must start from the opposite rail, and a run whose Z does not start there stops the corner with an error. The disable delay is a property of the driver's turn-off, which is why the kit's disable tables are flat in load. Its transitions are written as a scalar 0, since the driver leaves Z with no edge of its own, and negative delays are kept as measured.
+
+The capacitance of Z is measured with TE_B high, the driver off, as charge over swing in ``decks/output_pin.sp``, and written as the mean of the larger rise and fall figures over A low and A high. Every table of ebufn_2 is indexed by the total capacitance on Z, as the kit's are, because OpenSTA adds a three-state pin's own capacitance to the external load before it looks a table up and before it checks ``max_capacitance``. The deck's load capacitor is therefore the index less Z's capacitance. The first load index is 0.5 fF plus Z's capacitance at every corner, because the kit's first index at ss_100C_1v60, 3.1048 fF, lies below Z's capacitance at both hot corners and would leave a negative capacitor. ``max_capacitance`` is the total-load value of the kit's rule, with nothing subtracted. The test ``tests/test_three_state_sta.py`` times the A to Z arc at the first load index through OpenSTA on the written Liberty and holds it against ngspice at the same total load.
 
 4 Noise method
 --------------
@@ -399,7 +429,41 @@ The output limits written by this job are given in the table below, in pF and ns
 
 The full run judged every grid cell of every table of every timing group of seven cells at the three corners, each at its centre and at a third and two thirds of its diagonal. It ran as run 2026-12-20T20:14Z of commit a227cc4, and ``robustmargin report`` wrote ``reports/timing.md`` from it. All 90 timing groups were kept, 30 at each corner, and the table nearest its bound, ``cell_rise`` of buf_8 A at ss_125C_1v60, reached 0.498 of it. The index lists of o21ai_2, a2111oi_1, mux2i_2 and xnor2_1, the cells with several side states on a pin, were refined again from the committed lists by ``robustmargin refine --resume`` as run 2026-12-20T16:33Z from the working tree of commit 35a32eb, and replayed from the cache as run 2026-12-20T17:23Z from commit cb88f37 with the lists of 35a32eb as its start. The other lists are those of the earlier refinements that ``robustmargin/grids.toml`` names.
 
-The same tables, with the noise tables of section 6.5, were written into ``build/release/`` by ``robustmargin characterise --library release`` as run 2026-12-21T01:56Z of commit 65ca675, less the noise tables that ``signoff/pending`` lists, and ``signoff run signoff/release.toml`` judged that library. Its verdict was SIGNOFF OPEN. Every check passed but ``liberty``, which finds ebufn_2 absent at each corner, as ``signoff/pending`` lists, and the ``arcs`` check passed 771 of 771 items. ``reports/release.md`` gives the figures.
+The same tables, with the noise tables of section 6.5 and the tables of ebufn_2, were written into ``build/release/`` by ``robustmargin characterise --library release`` as run 2026-12-21T03:35Z of commit 606ac49, less the noise tables and the cells that ``signoff/pending`` lists, and ``signoff run signoff/release.toml`` judged that library. Its verdict was SIGNOFF OPEN. Every check passed but ``liberty``, which finds ebufn_2 absent at each corner, as ``signoff/pending`` lists, and the ``arcs`` check passed 771 of 771 items. ``reports/release.md`` gives the figures.
+
+ebufn_2 is left out of the release library for the following reason. Its tables were written alone into a scratch library by run 2026-12-21T03:34Z of commit c20d37d and judged by a copy of the release configuration that names ebufn_2 alone. ``signoff``'s ``arcs`` check places each load index on Z as an external capacitor, on top of Z's own capacitance, so 39 of its 48 delay and slew items missed (worst 11.48 times the bound). Read at the index plus Z's capacitance, the way OpenSTA reads them, the same tables met all 48 items (worst 0.57 of the bound). The ``liberty``, ``logic`` and ``reference`` checks passed. Note that ``signoff`` does not let a missed delay or slew stand as pending, so the cell stays out of the library, and its release rows name the tool as the reason.
+
+The figures of ebufn_2 from that run are given in the table below, at the least slew of 10 ps and the first load index.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_025C_1v80
+     - ss_125C_1v60
+     - ss_150C_1v60
+   * - capacitance of Z, TE_B high (fF)
+     - 3.033
+     - 3.189
+     - 3.273
+   * - first load index (fF)
+     - 3.533
+     - 3.689
+     - 3.773
+   * - A to Z, ``cell_rise`` / ``cell_fall`` (ps)
+     - 58.6 / 82.5
+     - 92.8 / 120.9
+     - 92.5 / 118.6
+   * - ``three_state_enable``, ``cell_rise`` / ``cell_fall`` (ps)
+     - 35.8 / 52.1
+     - 51.0 / 78.7
+     - 49.6 / 77.2
+   * - ``three_state_disable``, ``cell_rise`` / ``cell_fall`` (ps)
+     - left out
+     - 48.2 / 51.2
+     - 49.5 / 50.4
+
+The ``three_state_disable`` arc at tt_025C_1v80 is left out and listed, because its ``cell_fall`` table missed a fresh run at an unseen point by 2.1 ps against 2.0 ps allowed. When Z leaves high, the driver's current passes 10 % of its enabled value along a shelf, so the delay steps by about 5 ps between slews of 0.032 and 0.036 ns, and the refinement of its lists ended after six iterations at 0.95 of the bound. The kit's own tt disable tables gave the kit its ``cell_rise`` of 46.7 ps and ``cell_fall`` of 37.4 ps at the first point, against 29.6 ps and 34.5 ps here at the same external load.
 
 6.3 Speed benchmark
 ~~~~~~~~~~~~~~~~~~~

@@ -675,3 +675,48 @@ The changes of sections 10 to 12 and the new layout of the package were reviewed
      - low
      - The study takes the starting widths and the shipped loads, which no refinement moves, and ``robustmargin floor`` exits 1 when the committed floor differs.
      - ``tests/test_floor.py::test_study_axes_are_the_starting_widths_and_the_shipped_loads``; the floor run of section 6.4 of the datasheet
+
+14 Findings of the three-state and study build
+----------------------------------------------
+
+The timing of ebufn_2, the reference histograms and the temperature and coarse-step studies were built and run against the plan. The findings are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - T1
+     - The kit's first load index of ebufn_2 at ss_100C_1v60, 3.1048 fF, lies below Z's own capacitance at both hot corners (3.189 and 3.273 fF), so the deck's capacitor, the index less Z's capacitance, would be negative.
+     - high
+     - The first load index of ebufn_2 is 0.5 fF plus Z's measured capacitance at every corner, the kit's external load on the project's own pin.
+     - ``tests/test_three_state_arcs.py::test_first_load_keeps_the_kits_external_load_on_the_measured_output``, ``test_a_load_below_the_output_capacitance_or_none_measured_raises``
+   * - T2
+     - ``signoff``'s ``arcs`` check places each load index of ebufn_2 on Z as an external capacitor, on top of Z's own capacitance, while OpenSTA reads the tables at the external load plus the pin's capacitance. 39 of 48 items missed, and none missed when the same tables were read at the index plus Z's capacitance.
+     - high
+     - A 'tool:' row stands for each corner, ebufn_2 is left out of the release library by those rows, and the OpenSTA test stands in. The tables stay indexed by the total load.
+     - ``tests/test_three_state_sta.py::test_opensta_reads_the_first_load_where_ngspice_ran_it``; the scratch-library check of run 2026-12-21T03:34Z c20d37d
+   * - T3
+     - A cell that the pending list named as absent from a library was still written into it, so ``signoff`` would judge it.
+     - medium
+     - A cell listed as absent from a configuration's library at a corner is left out of that Liberty file, and a garbled or unknown row fails.
+     - ``tests/test_cli.py::test_absent_cells_are_read_at_their_corner``, ``test_garbled_absent_rows_raise``; the release run 2026-12-21T03:35Z 606ac49
+   * - T4
+     - When Z leaves high at tt_025C_1v80, the driver's current passes 10 % of its enabled value along a shelf, so the disable delay steps by about 5 ps between slews of 0.032 and 0.036 ns, and an unseen point missed by 2.1 ps against 2.0 ps.
+     - medium
+     - The arc is left out at that corner and listed with its error. The first and the last crossing give the same values on this grid, so neither definition removes the step.
+     - ``tests/test_three_state_measure.py::test_the_last_fall_through_the_share_counts``; the release run 2026-12-21T03:35Z 606ac49
+   * - T5
+     - The shipped ``max_capacitance`` of inv_1 and xnor2_1 at ss_n40C_1v60 fits neither output rule within 3.5 % (3.60 % and 4.56 %), so the writer refuses both there.
+     - medium
+     - The corner stands on ``signoff/pending`` with the figures, and the two cases stay in the tests as listed misses. The tolerance is not widened.
+     - ``tests/test_shipped_corners.py``
+   * - T6
+     - A test case that fails had no way to stay in the suite as a listed miss without failing CI.
+     - low
+     - Such a case is marked as an expected failure with ``strict=True`` and names its pending row, so it fails the suite once it passes.
+     - ``tests/test_shipped_corners.py``
