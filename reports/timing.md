@@ -1,6 +1,6 @@
 # Timing report
 
-This report is written by `robustmargin report` (robustmargin/checks/report.py) from the tables of the run 2026-12-20T20:14Z a227cc4, made by `robustmargin characterise --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full`. The unseen-point check simulated every grid cell, each at its centre and at a third and two thirds of its diagonal.
+This report is written by `robustmargin report` (robustmargin/checks/report.py) from the tables of the run 2026-12-21T03:35Z 606ac49, made by `robustmargin characterise --library release --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full`. The unseen-point check simulated every grid cell, each at its centre and at a third and two thirds of its diagonal.
 
 ## 1 Grids and unseen points
 
@@ -38,6 +38,9 @@ The table below gives, for each timing group, the size of its index lists and th
 | tt_025C_1v80 | xnor2_1 | A-Y negative when !B | 13 x 12 | cell_fall | -11.74 | -1.95 | 0.39 | yes |
 | tt_025C_1v80 | xnor2_1 | B-Y positive when A | 13 x 12 | cell_rise | -1.08 | -1.02 | 0.20 | yes |
 | tt_025C_1v80 | xnor2_1 | B-Y negative when !A | 13 x 12 | cell_fall | -12.76 | -2.16 | 0.43 | yes |
+| tt_025C_1v80 | ebufn_2 | A-Z | 15 x 7 | fall_transition | +0.83 | +4.64 | 0.42 | yes |
+| tt_025C_1v80 | ebufn_2 | TE_B-Z three_state_enable | 15 x 7 | cell_rise | -7.13 | -2.34 | 0.47 | yes |
+| tt_025C_1v80 | ebufn_2 | TE_B-Z three_state_disable | 15 x 7 | cell_fall | -2.11 | -6.13 | 1.06 | no |
 | ss_125C_1v60 | inv_1 | A-Y | 16 x 18 | cell_fall | -15.84 | -2.41 | 0.48 | yes |
 | ss_125C_1v60 | nand2_1 | A-Y | 15 x 15 | cell_fall | -4.66 | -2.47 | 0.49 | yes |
 | ss_125C_1v60 | nand2_1 | B-Y | 15 x 15 | rise_transition | +1.08 | +2.12 | 0.42 | yes |
@@ -68,6 +71,9 @@ The table below gives, for each timing group, the size of its index lists and th
 | ss_125C_1v60 | xnor2_1 | A-Y negative when !B | 13 x 12 | cell_fall | -48.56 | -2.30 | 0.46 | yes |
 | ss_125C_1v60 | xnor2_1 | B-Y positive when A | 13 x 12 | cell_rise | -3.70 | -1.61 | 0.32 | yes |
 | ss_125C_1v60 | xnor2_1 | B-Y negative when !A | 13 x 12 | cell_fall | -3.27 | -2.47 | 0.49 | yes |
+| ss_125C_1v60 | ebufn_2 | A-Z | 13 x 12 | fall_transition | +0.82 | +2.08 | 0.41 | yes |
+| ss_125C_1v60 | ebufn_2 | TE_B-Z three_state_enable | 13 x 12 | cell_rise | -8.22 | -2.26 | 0.45 | yes |
+| ss_125C_1v60 | ebufn_2 | TE_B-Z three_state_disable | 13 x 12 | cell_fall | +1.22 | +2.58 | 0.52 | yes |
 | ss_150C_1v60 | inv_1 | A-Y | 15 x 16 | cell_fall | -15.29 | -2.45 | 0.49 | yes |
 | ss_150C_1v60 | nand2_1 | A-Y | 15 x 13 | cell_fall | -4.66 | -2.45 | 0.49 | yes |
 | ss_150C_1v60 | nand2_1 | B-Y | 15 x 13 | rise_transition | +1.20 | +2.17 | 0.43 | yes |
@@ -98,6 +104,9 @@ The table below gives, for each timing group, the size of its index lists and th
 | ss_150C_1v60 | xnor2_1 | A-Y negative when !B | 13 x 12 | cell_fall | -47.63 | -2.26 | 0.45 | yes |
 | ss_150C_1v60 | xnor2_1 | B-Y positive when A | 13 x 12 | cell_rise | -3.47 | -1.52 | 0.30 | yes |
 | ss_150C_1v60 | xnor2_1 | B-Y negative when !A | 13 x 12 | cell_fall | -49.80 | -2.39 | 0.48 | yes |
+| ss_150C_1v60 | ebufn_2 | A-Z | 17 x 15 | fall_transition | +0.65 | +1.31 | 0.26 | yes |
+| ss_150C_1v60 | ebufn_2 | TE_B-Z three_state_enable | 17 x 15 | cell_rise | -75.61 | -2.35 | 0.47 | yes |
+| ss_150C_1v60 | ebufn_2 | TE_B-Z three_state_disable | 17 x 15 | cell_fall | -1.47 | -3.07 | 0.61 | yes |
 
 ## 2 Pin capacitance
 
@@ -122,6 +131,8 @@ The table below gives the pin capacitances written, in fF, from the charge over 
 | tt_025C_1v80 | mux2i_2 | S | 6.0173 | 5.9945 |
 | tt_025C_1v80 | xnor2_1 | A | 3.8140 | 3.8079 |
 | tt_025C_1v80 | xnor2_1 | B | 3.4646 | 3.4438 |
+| tt_025C_1v80 | ebufn_2 | A | 1.3316 | 1.3296 |
+| tt_025C_1v80 | ebufn_2 | TE_B | 3.1667 | 3.3237 |
 | ss_125C_1v60 | inv_1 | A | 2.0284 | 2.0278 |
 | ss_125C_1v60 | nand2_1 | A | 2.0287 | 2.0279 |
 | ss_125C_1v60 | nand2_1 | B | 2.0003 | 1.9533 |
@@ -139,6 +150,8 @@ The table below gives the pin capacitances written, in fF, from the charge over 
 | ss_125C_1v60 | mux2i_2 | S | 5.9494 | 5.9152 |
 | ss_125C_1v60 | xnor2_1 | A | 3.7663 | 3.7567 |
 | ss_125C_1v60 | xnor2_1 | B | 3.4557 | 3.4100 |
+| ss_125C_1v60 | ebufn_2 | A | 1.3025 | 1.3008 |
+| ss_125C_1v60 | ebufn_2 | TE_B | 3.1364 | 3.3106 |
 | ss_150C_1v60 | inv_1 | A | 2.0523 | 2.0511 |
 | ss_150C_1v60 | nand2_1 | A | 2.0521 | 2.0512 |
 | ss_150C_1v60 | nand2_1 | B | 2.0236 | 1.9776 |
@@ -156,7 +169,22 @@ The table below gives the pin capacitances written, in fF, from the charge over 
 | ss_150C_1v60 | mux2i_2 | S | 6.0209 | 5.9883 |
 | ss_150C_1v60 | xnor2_1 | A | 3.8141 | 3.8028 |
 | ss_150C_1v60 | xnor2_1 | B | 3.4983 | 3.4535 |
+| ss_150C_1v60 | ebufn_2 | A | 1.3176 | 1.3158 |
+| ss_150C_1v60 | ebufn_2 | TE_B | 3.1818 | 3.3648 |
+
+The table below gives the capacitance of each three-state output with its driver off, in fF, under each state of its data inputs. The written capacitance is the mean of the larger rise and the larger fall, and each run's load capacitor is the table's total-load index less it.
+
+| corner | cell | pin | state | rise (fF) | fall (fF) | written (fF) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | ebufn_2 | Z | A=0 | 2.5068 | 2.6981 | 3.0329 |
+| tt_025C_1v80 | ebufn_2 | Z | A=1 | 3.1718 | 2.8940 | 3.0329 |
+| ss_125C_1v60 | ebufn_2 | Z | A=0 | 2.5240 | 2.7950 | 3.1889 |
+| ss_125C_1v60 | ebufn_2 | Z | A=1 | 3.3801 | 2.9977 | 3.1889 |
+| ss_150C_1v60 | ebufn_2 | Z | A=0 | 2.5442 | 2.8122 | 3.2729 |
+| ss_150C_1v60 | ebufn_2 | Z | A=1 | 3.4571 | 3.0886 | 3.2729 |
 
 ## 3 Arcs left out
 
-Every arc passed the unseen-point check, and none was left out.
+The arcs below were left out of the written Liberty files and stand on the pending list.
+
+- `arc:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/TE_B-Z~three_state_disable  Left out. The cell_fall table misses a fresh run by -2.1 ps (-6.1 %) against 2.0 ps allowed at slew 0.033078 ns and load 0.0186527 pF.`
