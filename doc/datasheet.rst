@@ -427,7 +427,7 @@ The output limits written by this job are given in the table below, in pF and ns
 6.2 Full timing run
 ~~~~~~~~~~~~~~~~~~~
 
-The full run judged every grid cell of every table of every timing group of seven cells at the three corners, each at its centre and at a third and two thirds of its diagonal. It ran as run 2026-12-20T20:14Z of commit a227cc4, and ``robustmargin report`` wrote ``reports/timing.md`` from it. All 90 timing groups were kept, 30 at each corner, and the table nearest its bound, ``cell_rise`` of buf_8 A at ss_125C_1v60, reached 0.498 of it. The index lists of o21ai_2, a2111oi_1, mux2i_2 and xnor2_1, the cells with several side states on a pin, were refined again from the committed lists by ``robustmargin refine --resume`` as run 2026-12-20T16:33Z from the working tree of commit 35a32eb, and replayed from the cache as run 2026-12-20T17:23Z from commit cb88f37 with the lists of 35a32eb as its start. The other lists are those of the earlier refinements that ``robustmargin/grids.toml`` names.
+The full run judged every grid cell of every table of every timing group of the eight cells at the three corners, each at its centre and at a third and two thirds of its diagonal. It ran as run 2026-12-21T03:35Z of commit 606ac49, ``robustmargin characterise --library release``, with every point taken from the shared rawfile cache, and ``robustmargin report --library release`` wrote ``reports/timing.md`` from it. Of the 99 timing groups, 33 at each corner, 98 were kept, and the ``three_state_disable`` group of ebufn_2 at tt_025C_1v80 was left out (section 3.7). The kept table nearest its bound, ``cell_fall`` of the ebufn_2 disable arc at ss_150C_1v60, reached 0.61 of it. The index lists of o21ai_2, a2111oi_1, mux2i_2 and xnor2_1, the cells with several side states on a pin, were refined again from the committed lists by ``robustmargin refine --resume`` as run 2026-12-20T16:33Z from the working tree of commit 35a32eb, and replayed from the cache as run 2026-12-20T17:23Z from commit cb88f37 with the lists of 35a32eb as its start. The lists of ebufn_2 are those of run 2026-12-21T02:56Z from the working tree of commit 865618a, and the other lists are those of the earlier refinements that ``robustmargin/grids.toml`` names.
 
 The same tables, with the noise tables of section 6.5 and the tables of ebufn_2, were written into ``build/release/`` by ``robustmargin characterise --library release`` as run 2026-12-21T03:35Z of commit 606ac49, less the noise tables and the cells that ``signoff/pending`` lists, and ``signoff run signoff/release.toml`` judged that library. Its verdict was SIGNOFF OPEN. Every check passed but ``liberty``, which finds ebufn_2 absent at each corner, as ``signoff/pending`` lists, and the ``arcs`` check passed 771 of 771 items. ``reports/release.md`` gives the figures.
 
