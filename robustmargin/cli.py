@@ -87,8 +87,9 @@ def configuration_of(folder):
     return "robustmargin" if folder == cells.BUILD else folder.name
 
 
-def listed_absent(configuration, corner, path=PENDING):
+def listed_absent(configuration, corner, path=None):
     """{cell: reason} of the cells that the pending list names as absent from a configuration's library at a corner."""
+    path = PENDING if path is None else path
     if not path.is_file():
         raise PendingError(f"{path} is missing")
     found = {}

@@ -252,6 +252,14 @@ def test_tables_of_ebufn_2_enter_a_separate_library_but_not_the_main_one(tmp_pat
     monkeypatch.setattr(cli.writer, "write", write)
     monkeypatch.setattr(cli, "noise_path", lambda corner, cell: tmp_path / "none.json")
     monkeypatch.setattr(cli.cells, "BUILD", tmp_path)
+    monkeypatch.setattr(cli, "PENDING", tmp_path / "pending")
+    (tmp_path / "pending").write_text("")
     for folder in (tmp_path, tmp_path / "release"):
         cli.write_library(kit.corner("tt_025C_1v80"), "test run", {}, quiet=True, folder=folder)
     assert written == {tmp_path.name: [cells.PREFIX + "inv_1"], "release": sorted([EBUFN.name, cells.PREFIX + "inv_1"])}
+
+    # A cell listed as absent from the release library at the corner stays out
+    (tmp_path / "pending").write_text(f"release:liberty:{EBUFN.name}/tt_025C_1v80/present  tool: a reason\n"
+                                      f"release:liberty:{cells.PREFIX}inv_1/ss_125C_1v60/present  tool: another corner\n")
+    cli.write_library(kit.corner("tt_025C_1v80"), "test run", {}, quiet=True, folder=tmp_path / "release")
+    assert written["release"] == [cells.PREFIX + "inv_1"]
