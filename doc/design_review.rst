@@ -24,7 +24,7 @@ The table below holds each finding of the review of the plan, with the failing c
      - A threshold shift set outright, or lost after ``reset``, ran the study unshifted or inverted.
      - high
      - The shift is added to the read-back ``delvto``, batches never call ``reset``, and a guard checks the extracted Vth move.
-     - pending (device attribution, ``plan:attribution:perturbations``). The timing decks are checked to hold no ``reset`` by ``tests/test_decks.py::test_points_alter_sources_and_never_reset``.
+     - ``tests/test_devices.py::test_a_session_with_a_reset_after_the_shift_is_refused`` (a session with a ``reset`` after the shift, run in ngspice, is refused by the logged-value check), ``test_a_reset_that_drops_the_shift_is_caught``, ``test_a_shift_from_zero_instead_of_the_read_back_value_is_caught``, ``test_pfet_session_subtracts_the_shift_from_the_read_back_value``, ``test_pfet_shift_raises_its_vth_and_lowers_its_drive``, ``test_guard_holds_just_inside_and_fails_just_past_three_millivolts``; the cross-check of ``robustmargin devices``, whose threshold steps run through a generated ``dvt`` term. The timing decks are checked to hold no ``reset`` by ``tests/test_decks.py::test_points_alter_sources_and_never_reset``.
    * - 2
      - A length fault planted in the netlist reader reached no deck, because decks included the kit netlist directly.
      - high
@@ -84,7 +84,7 @@ The four cases below came from a second reading of the plan. Each was probed by 
      - The attribution ranks parameters by fixed steps and by the size of the change alone, so it cannot trace a hot-corner loss. Heating lowers the pfet_01v8_hvt \|Vth\| by 44.8 mV from 100 C to 125 C, and the probed noise_immunity_low of o21ai_2 rises by 1.2 mV.
      - high
      - Each loss must be defined as the 100 C immunity less the hot one, and traced as the signed sensitivity of each parameter times its change extracted between the two corners, with the remainder reported.
-     - pending (``plan:attribution:loss_trace``)
+     - ``tests/test_devices.py::test_loss_terms_by_hand``, ``test_a_term_that_raises_the_immunity_enters_negative``; the margin-loss section of ``reports/devices.md``.
    * - R2
      - mux2i_2, xnor2_1 and ebufn_2 are judged by no configuration, and a2111oi_1 only at tt_025C_1v80, so a wrong hot-corner table could reach a release.
      - high
@@ -204,7 +204,7 @@ The changed plan was reviewed once more, and five findings came back. Four conce
      - The loss trace had no mobility term, and the threshold terms alone gave ten times the loss of o21ai_2 B1 from 100 C to 125 C.
      - high
      - A mobility step through ``mulu0``, a parameter change for each W bin, and a direct cross-check through a generated ``mulu0`` term.
-     - pending (``plan:attribution:perturbations``, ``plan:attribution:loss_trace``, ``plan:attribution:cross_check``)
+     - ``tests/test_devices.py::test_direct_copy_adds_dvt_and_mulu0_terms``, ``test_a_mobility_read_before_set_up_is_caught``, ``test_nfet_study_agrees_with_its_direct_decks``; the mobility terms and the cross-check of ``reports/devices.md``.
    * - P4
      - A released preset of the disabled ebufn_2 output floats after a TE_B dip, so its propagated height depends on the stop time.
      - high

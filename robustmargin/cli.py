@@ -542,6 +542,73 @@ def bench_command(arguments):
     return 0
 
 
+def devices_command(arguments):
+    from robustmargin.checks import attribution
+    from robustmargin.methods import devices
+
+    # The CI run is one flavour at one corner on one cell pin
+    corner_names = arguments.corner or ([devices.CI_CORNER] if arguments.ci else
+                                        [corner.name for corner in kit.NEW_CORNERS])
+    flavour_names = arguments.flavour or ([devices.CI_FLAVOUR] if arguments.ci else [])
+    cell_names = arguments.cell or ([devices.CI_CELL] if arguments.ci else list(noise.CELLS))
+    pins = arguments.pin or ([devices.CI_PIN] if arguments.ci else [])
+    if arguments.ci and not (len(corner_names) == len(flavour_names) == len(cell_names) == len(pins) == 1):
+        print("error: --ci runs one corner, one flavour, one cell and one pin", file=sys.stderr)
+        return 2
+    run = run_name()
+
+    # Points taken from the cache, which the report states
+    counted = {"points": 0, "cached": 0}
+
+    def echo(text):
+        print(text, flush=True)
+        match = re.search(r": (\d+) of (\d+) points from the cache", text)
+        if match:
+            counted["cached"] += int(match[1])
+            counted["points"] += int(match[2])
+
+    work = runner.Runner(jobs=arguments.jobs, echo=echo)
+    given = [f"--{name} {value}" for name in ("corner", "flavour", "cell", "pin")
+             for value in getattr(arguments, name)]
+    command = arguments.command_line or " ".join(["robustmargin devices", *given, *(["--ci"] if arguments.ci else []),
+                                                  *([f"--jobs {arguments.jobs}"] if arguments.jobs else [])])
+    print(f"run {run}: devices of {', '.join(flavour_names) or 'every flavour'} at {', '.join(corner_names)}, "
+          f"immunity of {', '.join(cells.cell(name).short for name in cell_names)} "
+          f"{' '.join(pins) or 'every pin'}", flush=True)
+    try:
+        results = devices.study(corner_names, flavour_names, cell_names, pins, work, run, reference=not arguments.ci)
+        listed = devices.listed()
+    except (devices.DeviceError, noise.NoiseError, cells.CellError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    # Report, figures and the rows of every miss
+    figures = [] if arguments.ci else attribution.plots(results)
+    report = cells.ROOT / (arguments.report or ("build/reports/devices_ci.md" if arguments.ci else
+                                                "reports/devices.md"))
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(attribution.render(results, command, listed, figures, counted))
+    listing = cells.BUILD / "reports" / "devices_rows.txt"
+    listing.parent.mkdir(parents=True, exist_ok=True)
+    rows = attribution.rows(results)
+    listing.write_text("".join(row + "\n" for row in rows))
+    print(f"wrote {report.relative_to(cells.ROOT)}" + "".join(f", {path.relative_to(cells.ROOT)}" for path in figures))
+
+    # Verdict line
+    found = attribution.misses(results)
+    unlisted = [item for item in found if item.key not in listed]
+    for item in unlisted:
+        print(f"error: {item.key} missed and is not listed in signoff/pending:\n  {item.row(run)}", file=sys.stderr)
+    total = len(results.ions) + len(results.immunities)
+    if unlisted:
+        print(f"DEVICES FAIL: {len(found)} of {total} deltas and ranks miss, {len(unlisted)} not listed")
+    elif found:
+        print(f"DEVICES OPEN: {len(found)} of {total} deltas and ranks miss, each listed in signoff/pending")
+    else:
+        print(f"DEVICES PASS: {total} of {total} deltas and ranks agree with the direct runs")
+    return 1 if unlisted else 0
+
+
 # ------------------------------------------------------------------------------
 # Entry point
 # ------------------------------------------------------------------------------
@@ -606,6 +673,17 @@ def main(argv=None):
     summary.add_argument("--command-line", required=True, help="the characterise command that made the tables")
     summary.add_argument("--output", default="reports/timing.md", help="the report, relative to the repository")
 
+    attribute = commands.add_parser("devices", help="rank device parameters by their effect on Ion and immunity")
+    attribute.add_argument("--corner", action="append", default=[], help="a new corner (repeat; default both)")
+    attribute.add_argument("--flavour", action="append", default=[], help="a device flavour (repeat; default all)")
+    attribute.add_argument("--cell", action="append", default=[], help="a noise cell (repeat; default all)")
+    attribute.add_argument("--pin", action="append", default=[], help="an input pin (repeat; default all)")
+    attribute.add_argument("--jobs", type=int, default=None, help="ngspice workers (default the number of cores)")
+    attribute.add_argument("--ci", action="store_true", help="the cross-check of one flavour at one corner on one "
+                                                             "cell pin, with no margin-loss trace")
+    attribute.add_argument("--report", default=None, help="the report, relative to the repository")
+    attribute.add_argument("--command-line", default=None, help="the command line that the report names")
+
     speed = commands.add_parser("bench", help="time the runner against one ngspice run a point, on one core")
     speed.add_argument("--points", type=int, default=None, help="the first N grid points of inv_1 (default all)")
     speed.add_argument("--naive", type=int, default=20, help="points of the naive flow, evenly spread (default 20)")
@@ -625,7 +703,7 @@ def main(argv=None):
         return {"corners": corners_command, "characterise": characterise_command, "noise": noise_command,
                 "write": write_command, "playback": playback_command,
                 "refine": refine_command, "floor": floor_command, "map": map_command, "paths": paths_command,
-                "report": report_command,
+                "report": report_command, "devices": devices_command,
                 "bench": bench_command}[arguments.command](arguments)
     except (cells.CellError, kit.KitError, runner.RunError, timing.TimingError, noise.NoiseError, search.SearchError,
             floor.FloorError, writer.LibertyError, PendingError, ValueError) as error:

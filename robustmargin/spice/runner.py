@@ -55,12 +55,17 @@ class Stopped(BaseException):
 
 @dataclasses.dataclass(frozen=True)
 class Batch:
-    """A deck and what it must write: each rawfile with the stop time of each of its plots."""
+    """A deck and what it must write: each rawfile with the stop time of each of its plots.
+
+    A DC sweep names its sweep vector as the scale, and its stop is the last
+    swept value.
+    """
     deck:     str
     rawfiles: tuple
     stops:    tuple
     vectors:  tuple
     label:    str
+    scale:    str = "time"
 
     def plots(self, at):
         stop = self.stops[at]
@@ -171,13 +176,14 @@ def problems(folder, batch, returncode, log):
             found.append(f"{name} holds {len(plots)} plots of {len(stops)}")
             continue
         for number, (plot, stop) in enumerate(zip(plots, stops), 1):
-            missing = [vector for vector in ("time", *batch.vectors) if vector not in plot.vectors]
+            missing = [vector for vector in (batch.scale, *batch.vectors) if vector not in plot.vectors]
             if missing:
                 found.append(f"{name} plot {number} lacks {', '.join(missing)}")
                 continue
-            time = plot.vectors["time"].real
-            if plot.points < 2 or time[-1] < stop * (1 - 1e-6):
-                found.append(f"{name} plot {number} stops at {time[-1]:.6g} s of {stop:.6g} s")
+            scale = plot.vectors[batch.scale].real
+            unit = "s" if batch.scale == "time" else "V"
+            if plot.points < 2 or scale[-1] < stop * (1 - 1e-6):
+                found.append(f"{name} plot {number} stops at {scale[-1]:.6g} {unit} of {stop:.6g} {unit}")
     return found
 
 
