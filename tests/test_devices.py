@@ -234,6 +234,55 @@ def test_agreement_just_inside_and_just_past_its_limits():
         devices.agreement(math.nan, 0.01)
 
 
+def test_a_step_that_did_nothing_never_agrees_without_a_floor():
+    assert devices.agreement(0.0, 0.0) == (False, False)
+    assert devices.agreement(0.001, 0.0) == (False, False)
+    assert devices.agreement(0.0, 0.0, 0.001) == (True, True)
+
+
+def test_a_nominal_at_the_limit_in_one_mode_alone_is_a_miss():
+    import dataclasses as data
+
+    @data.dataclass
+    class Found:
+        height: float
+        bound:  bool
+
+    chosen, step = "target", Step(PFET, "width", 0.05)
+    found = {("session", "ss_125C_1v60", chosen, devices.NOMINAL): Found(1.6, True),
+             ("session", "ss_125C_1v60", chosen, step):            Found(1.6, True),
+             ("direct",  "ss_125C_1v60", chosen, devices.NOMINAL): Found(1.2, False),
+             ("direct",  "ss_125C_1v60", chosen, step):            Found(1.21, False)}
+    original = devices.subject
+    devices.subject = lambda value: value
+    try:
+        comparisons, notes = devices.compare_immunity(found, {"ss_125C_1v60": [chosen]})
+
+        # Both at the limit is a note, not a miss
+        for key in list(found):
+            if key[0] == "direct":
+                found[key] = Found(1.6, True)
+        both, both_notes = devices.compare_immunity(found, {"ss_125C_1v60": [chosen]})
+    finally:
+        devices.subject = original
+    assert len(comparisons) == 1 and not comparisons[0].passed and not notes
+    assert both == [] and len(both_notes) == 1
+
+
+def test_a_step_at_the_limit_takes_the_limit_as_its_height():
+    import dataclasses as data
+
+    @data.dataclass
+    class Found:
+        height: float
+        bound:  bool
+
+    step = Step(PFET, "width", 0.05)
+    found = {("direct", "c", "t", devices.NOMINAL): Found(1.5, False), ("direct", "c", "t", step): Found(1.6, True)}
+    table = devices.immunity_table(found, "direct", "c", "t")
+    assert table[step][0] == pytest.approx(0.1)
+
+
 def test_a_miss_gives_its_pending_row():
     item = devices.Comparison("ss_125C_1v60", "o21ai_2/A1/high", Step(PFET, "width", 0.05), -0.005324, -0.00625,
                               5, 4, False, False, "V")

@@ -810,9 +810,15 @@ def ranks(values, tolerance=0.0):
 
 
 def agreement(study, direct, floor=0.0):
-    """(agrees, on the floor) of a study delta against its direct delta."""
+    """(agrees, on the floor) of a study delta against its direct delta.
+
+    Without a floor, a direct delta of exactly 0 is a step that did nothing,
+    and it never agrees, since a study that did nothing too would match it.
+    """
     if not (math.isfinite(study) and math.isfinite(direct)):
         raise DeviceError(f"cannot compare {study!r} with {direct!r}")
+    if floor == 0.0 and direct == 0.0:
+        return False, False
     if abs(direct) < floor:
         return abs(study - direct) <= floor, True
     return abs(study - direct) <= AGREEMENT * abs(direct), False
@@ -1325,9 +1331,14 @@ def study_immunity(corners, target_sets, chosen_flavours, guarded, engine, direc
 
 
 def immunity_table(found, mode, corner, chosen):
-    """{step: (dh in V, rank)} of one target at one corner, or None where a search ends at the limit."""
+    """{step: (dh in V, rank)} of one target at one corner, or None where a nominal search ends at the limit.
+
+    A step whose own search ends at the limit takes the limit as its
+    height, a bound that its direct run must give alike.
+    """
     steps = [key[3] for key in found if key[:3] == (mode, corner, chosen)]
-    if any(found[mode, corner, chosen, step].bound for step in steps):
+    bases = {base_of(step, mode) for step in steps}
+    if any(found[mode, corner, chosen, base].bound for base in bases if base in steps):
         return None
     heights = {step: found[mode, corner, chosen, step].height for step in steps}
     changes = {step: heights[step] - heights[base_of(step, mode)] for step in steps if step.parameter != "nominal"}
@@ -1467,8 +1478,15 @@ def compare_immunity(found, chosen_sets):
                 continue
             ours = immunity_table(found, "session", corner, chosen)
             theirs = immunity_table(found, "direct", corner, chosen)
-            if ours is None or theirs is None:
+            if ours is None and theirs is None:
                 notes.append(f"{corner} {subject(chosen)}: the output does not fail below vdd, so no step is ranked")
+                continue
+
+            # A nominal at the limit in one mode alone is a miss of the target
+            if ours is None or theirs is None:
+                study = found["session", corner, chosen, NOMINAL].height
+                direct = found["direct", corner, chosen, NOMINAL].height
+                comparisons.append(Comparison(corner, subject(chosen), NOMINAL, study, direct, 0, 0, False, False, "V"))
                 continue
             for step, (value, rank) in ours.items():
                 agrees, floor = agreement(value, theirs[step][0], DELTA_FLOOR)
