@@ -720,3 +720,18 @@ The timing of ebufn_2, the reference histograms and the temperature and coarse-s
      - low
      - Such a case is marked as an expected failure with ``strict=True`` and names its pending row, so it fails the suite once it passes.
      - ``tests/test_shipped_corners.py``
+   * - T7
+     - A step of 30 mV in ``delvto`` moves the extracted \|Vth\| of pfet_01v8_hvt by 22.5 to 24.6 mV at every width and both hot corners, against 29.3 to 29.5 mV for nfet_01v8, so the guard of 3 mV fails.
+     - medium
+     - The pfet threshold shift is reported as not run, as the plan asks, and stands on ``signoff/pending``. The high-input loss traces lack that term, and their remainders are reported beside them.
+     - ``tests/test_devices.py::test_guard_holds_just_inside_and_fails_just_past_three_millivolts``; the attribution run of ``reports/devices.md``
+   * - T8
+     - In ngspice 45 an X line that carries any expression puts a size within about 1 nm of a shared card edge on the card that ends there, so pfet_01v8_hvt at W 1.0 um runs on the wrong card in the W and L sessions (+0.33 % Ion at ss_125C_1v60).
+     - medium
+     - Instance steps run on the netlist as written, and each flavour's W and L steps run in a session of their own with their own nominal. The pfet W and L deltas still miss their direct runs, and each miss stands on ``signoff/pending`` with its figures.
+     - the cross-check of ``reports/devices.md``
+   * - T9
+     - Each immunity delta is the difference of two searches at 0.25 mV, so it carries up to 0.5 mV of error, more than 5 % of any delta below 10 mV.
+     - low
+     - Ranks tie within one resolution. Deltas below 1 mV are held against that floor, and the misses that remain are listed. The bound is not widened.
+     - ``tests/test_devices.py``; the cross-check of ``reports/devices.md``
