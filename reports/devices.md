@@ -1,6 +1,6 @@
 # Device attribution report
 
-This report is written by `robustmargin devices` (robustmargin/checks/attribution.py) in run 2026-12-21T03:58Z 865618a-dirty, with the command line `robustmargin devices --jobs 2`. Of the 13669 points that this run planned, 13669 were read from the cache, where an earlier run of the same deck text had left them. It ranks the transistor parameters of the kit's device flavours by their effect on drive current and on the noise immunity of the noise cells at ss_125C_1v60, ss_150C_1v60 (model extrapolation), and traces the immunity lost from ss_100C_1v60 to each of those corners to the parameters that change with temperature. The method follows the one-parameter-at-a-time variation of "Variability in FinFETs" (C. Meinhardt, 2014), section 4, where each process parameter is varied alone and ranked by its effect on I_ON (Tables 4.4 and 4.6). Here each parameter takes a fixed step instead of Monte Carlo draws, and the ranking is of |dIon|/Ion and of the change of immunity.
+This report is written by `robustmargin devices` (robustmargin/checks/attribution.py) in run 2026-12-21T04:22Z 1c130c1, with the command line `robustmargin devices --jobs 3`. Of the 13669 points that this run planned, 13669 were read from the cache, where an earlier run of the same deck text had left them. It ranks the transistor parameters of the kit's device flavours by their effect on drive current and on the noise immunity of the noise cells at ss_125C_1v60, ss_150C_1v60 (model extrapolation), and traces the immunity lost from ss_100C_1v60 to each of those corners to the parameters that change with temperature. The method follows the one-parameter-at-a-time variation of "Variability in FinFETs" (C. Meinhardt, 2014), section 4, where each process parameter is varied alone and ranked by its effect on I_ON (Tables 4.4 and 4.6). Here each parameter takes a fixed step instead of Monte Carlo draws, and the ranking is of |dIon|/Ion and of the change of immunity.
 
 ## 1 Method
 
@@ -326,104 +326,104 @@ The misses are sorted by cause in the table below. A size step of a flavour whos
 Each miss is a row of `signoff/pending`. The rows are given below, with whether the list holds them.
 
 ```
-attribution:ss_125C_1v60/pfet_01v8_hvt@1x0.15/pfet_01v8_hvt:width+5% Delta +5.209 % against +5.554 % direct, beyond the 5 %, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_150C_1v60/pfet_01v8_hvt@1x0.15/pfet_01v8_hvt:width+5% Delta +5.199 % against +5.509 % direct, beyond the 5 %, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_125C_1v60/o21ai_2/A1/low/pfet_01v8_hvt:width+5%   Delta +2.778 mV against +3.009 mV direct, beyond the 5 %, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_125C_1v60/o21ai_2/A1/high/nfet_01v8:threshold+30mV Rank 5 against 6 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_125C_1v60/o21ai_2/A1/high/pfet_01v8_hvt:width+5%  Delta -5.324 mV against -6.25 mV direct, beyond the 5 %; rank 5 against 4 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_125C_1v60/o21ai_2/A2/high/nfet_01v8:threshold+30mV Rank 5 against 6 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_125C_1v60/o21ai_2/A2/high/pfet_01v8_hvt:width+5%  Delta -7.176 mV against -8.565 mV direct, beyond the 5 %; rank 6 against 3 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_125C_1v60/o21ai_2/B1[A1&A2]/low/pfet_01v8_hvt:length+5% Delta -3.241 mV against -3.009 mV direct, beyond the 5 %, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_125C_1v60/o21ai_2/B1[A1&A2]/low/pfet_01v8_hvt:width+5% Delta +1.62 mV against +1.852 mV direct, beyond the 5 %, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_125C_1v60/o21ai_2/B1[!A1&A2]/high/pfet_01v8_hvt:width+5% Delta -3.935 mV against -4.861 mV direct, beyond the 5 %, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_125C_1v60/buf_8/A/high/nfet_01v8:threshold+30mV   Rank 9 against 8 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_125C_1v60/buf_8/A/high/nfet_01v8:threshold-30mV   Rank 6 against 7 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_125C_1v60/buf_8/A/high/nfet_01v8:length+5%        Rank 7 against 8 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_125C_1v60/buf_8/A/high/pfet_01v8_hvt:width+5%     Delta -2.083 mV against -3.241 mV direct, beyond the 5 %; rank 7 against 4 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_125C_1v60/xnor2_1/A[B]/low/nfet_01v8:mobility+5%  Rank 5 against 6 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_125C_1v60/xnor2_1/A[B]/low/nfet_01v8:mobility-5%  Rank 5 against 3 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_125C_1v60/xnor2_1/A[B]/low/nfet_01v8:width+5%     Rank 7 against 6 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_125C_1v60/xnor2_1/A[B]/high/nfet_01v8:length+5%   Rank 6 against 7 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_125C_1v60/xnor2_1/A[B]/high/nfet_01v8:width+5%    Rank 6 against 7 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_125C_1v60/xnor2_1/A[B]/high/nfet_01v8:width-5%    Rank 6 against 7 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_125C_1v60/xnor2_1/A[B]/high/pfet_01v8_hvt:width+5% Delta -3.241 mV against -4.167 mV direct, beyond the 5 %; rank 9 against 5 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_125C_1v60/xnor2_1/B[A]/high/nfet_01v8:threshold+30mV Delta -4.398 mV against -4.167 mV direct, beyond the 5 %, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_125C_1v60/xnor2_1/B[A]/high/nfet_01v8:width-5%    Rank 8 against 9 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_125C_1v60/xnor2_1/B[A]/high/pfet_01v8_hvt:mobility+5% Rank 2 against 3 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_125C_1v60/xnor2_1/B[A]/high/pfet_01v8_hvt:width+5% Delta -1.62 mV against -2.546 mV direct, beyond the 5 %; rank 9 against 6 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_150C_1v60/o21ai_2/A1/low/pfet_01v8_hvt:length+5%  Delta -1.62 mV against -1.389 mV direct, beyond the 5 %, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_150C_1v60/o21ai_2/A1/low/pfet_01v8_hvt:width+5%   Delta +2.778 mV against +3.009 mV direct, beyond the 5 %, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_150C_1v60/o21ai_2/A1/high/nfet_01v8:threshold-30mV Rank 4 against 3 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_150C_1v60/o21ai_2/A1/high/pfet_01v8_hvt:mobility+5% Rank 2 against 3 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_150C_1v60/o21ai_2/A1/high/pfet_01v8_hvt:width+5%  Delta -5.324 mV against -6.25 mV direct, beyond the 5 %, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_150C_1v60/o21ai_2/A2/low/nfet_01v8:mobility+5%    Rank 6 against 7 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_150C_1v60/o21ai_2/A2/low/pfet_01v8_hvt:length+5%  Delta -2.778 mV against -2.546 mV direct, beyond the 5 %, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_150C_1v60/o21ai_2/A2/low/pfet_01v8_hvt:width+5%   Delta +1.62 mV against +1.852 mV direct, beyond the 5 %, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_150C_1v60/o21ai_2/A2/high/pfet_01v8_hvt:width+5%  Delta -6.944 mV against -8.333 mV direct, beyond the 5 %; rank 6 against 5 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_150C_1v60/o21ai_2/B1[A1&A2]/low/pfet_01v8_hvt:width+5% Delta +1.852 mV against +2.083 mV direct, beyond the 5 %, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_150C_1v60/o21ai_2/B1[!A1&A2]/high/pfet_01v8_hvt:width+5% Delta -4.167 mV against -5.093 mV direct, beyond the 5 %, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_150C_1v60/buf_8/A/high/nfet_01v8:length+5%        Rank 8 against 9 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_150C_1v60/buf_8/A/high/pfet_01v8_hvt:width+5%     Delta -2.315 mV against -3.241 mV direct, beyond the 5 %; rank 8 against 5 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_150C_1v60/xnor2_1/A[B]/low/pfet_01v8_hvt:mobility+5% Rank 10 against 9 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_150C_1v60/xnor2_1/A[B]/low/pfet_01v8_hvt:mobility-5% Rank 10 against 11 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_150C_1v60/xnor2_1/A[B]/low/pfet_01v8_hvt:width+5% Delta +1.852 mV against +2.083 mV direct, beyond the 5 %, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_150C_1v60/xnor2_1/A[B]/high/nfet_01v8:length+5%   Rank 6 against 7 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_150C_1v60/xnor2_1/A[B]/high/nfet_01v8:width+5%    Rank 6 against 7 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_150C_1v60/xnor2_1/A[B]/high/nfet_01v8:width-5%    Rank 6 against 7 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_150C_1v60/xnor2_1/A[B]/high/pfet_01v8_hvt:width+5% Delta -3.241 mV against -4.398 mV direct, beyond the 5 %; rank 9 against 6 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_150C_1v60/xnor2_1/B[A]/high/nfet_01v8:width-5%    Rank 6 against 8 direct, run 2026-12-21T03:58Z 865618a-dirty.
-attribution:ss_150C_1v60/xnor2_1/B[A]/high/pfet_01v8_hvt:width+5% Delta -2.083 mV against -3.009 mV direct, beyond the 5 %; rank 8 against 6 direct, run 2026-12-21T03:58Z 865618a-dirty.
+attribution:ss_125C_1v60/pfet_01v8_hvt@1x0.15/pfet_01v8_hvt:width+5% Delta +5.209 % against +5.554 % direct, beyond the 5 %, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_150C_1v60/pfet_01v8_hvt@1x0.15/pfet_01v8_hvt:width+5% Delta +5.199 % against +5.509 % direct, beyond the 5 %, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_125C_1v60/o21ai_2/A1/low/pfet_01v8_hvt:width+5%   Delta +2.778 mV against +3.009 mV direct, beyond the 5 %, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_125C_1v60/o21ai_2/A1/high/nfet_01v8:threshold+30mV Rank 5 against 6 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_125C_1v60/o21ai_2/A1/high/pfet_01v8_hvt:width+5%  Delta -5.324 mV against -6.25 mV direct, beyond the 5 %; rank 5 against 4 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_125C_1v60/o21ai_2/A2/high/nfet_01v8:threshold+30mV Rank 5 against 6 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_125C_1v60/o21ai_2/A2/high/pfet_01v8_hvt:width+5%  Delta -7.176 mV against -8.565 mV direct, beyond the 5 %; rank 6 against 3 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_125C_1v60/o21ai_2/B1[A1&A2]/low/pfet_01v8_hvt:length+5% Delta -3.241 mV against -3.009 mV direct, beyond the 5 %, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_125C_1v60/o21ai_2/B1[A1&A2]/low/pfet_01v8_hvt:width+5% Delta +1.62 mV against +1.852 mV direct, beyond the 5 %, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_125C_1v60/o21ai_2/B1[!A1&A2]/high/pfet_01v8_hvt:width+5% Delta -3.935 mV against -4.861 mV direct, beyond the 5 %, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_125C_1v60/buf_8/A/high/nfet_01v8:threshold+30mV   Rank 9 against 8 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_125C_1v60/buf_8/A/high/nfet_01v8:threshold-30mV   Rank 6 against 7 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_125C_1v60/buf_8/A/high/nfet_01v8:length+5%        Rank 7 against 8 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_125C_1v60/buf_8/A/high/pfet_01v8_hvt:width+5%     Delta -2.083 mV against -3.241 mV direct, beyond the 5 %; rank 7 against 4 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_125C_1v60/xnor2_1/A[B]/low/nfet_01v8:mobility+5%  Rank 5 against 6 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_125C_1v60/xnor2_1/A[B]/low/nfet_01v8:mobility-5%  Rank 5 against 3 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_125C_1v60/xnor2_1/A[B]/low/nfet_01v8:width+5%     Rank 7 against 6 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_125C_1v60/xnor2_1/A[B]/high/nfet_01v8:length+5%   Rank 6 against 7 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_125C_1v60/xnor2_1/A[B]/high/nfet_01v8:width+5%    Rank 6 against 7 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_125C_1v60/xnor2_1/A[B]/high/nfet_01v8:width-5%    Rank 6 against 7 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_125C_1v60/xnor2_1/A[B]/high/pfet_01v8_hvt:width+5% Delta -3.241 mV against -4.167 mV direct, beyond the 5 %; rank 9 against 5 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_125C_1v60/xnor2_1/B[A]/high/nfet_01v8:threshold+30mV Delta -4.398 mV against -4.167 mV direct, beyond the 5 %, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_125C_1v60/xnor2_1/B[A]/high/nfet_01v8:width-5%    Rank 8 against 9 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_125C_1v60/xnor2_1/B[A]/high/pfet_01v8_hvt:mobility+5% Rank 2 against 3 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_125C_1v60/xnor2_1/B[A]/high/pfet_01v8_hvt:width+5% Delta -1.62 mV against -2.546 mV direct, beyond the 5 %; rank 9 against 6 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_150C_1v60/o21ai_2/A1/low/pfet_01v8_hvt:length+5%  Delta -1.62 mV against -1.389 mV direct, beyond the 5 %, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_150C_1v60/o21ai_2/A1/low/pfet_01v8_hvt:width+5%   Delta +2.778 mV against +3.009 mV direct, beyond the 5 %, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_150C_1v60/o21ai_2/A1/high/nfet_01v8:threshold-30mV Rank 4 against 3 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_150C_1v60/o21ai_2/A1/high/pfet_01v8_hvt:mobility+5% Rank 2 against 3 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_150C_1v60/o21ai_2/A1/high/pfet_01v8_hvt:width+5%  Delta -5.324 mV against -6.25 mV direct, beyond the 5 %, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_150C_1v60/o21ai_2/A2/low/nfet_01v8:mobility+5%    Rank 6 against 7 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_150C_1v60/o21ai_2/A2/low/pfet_01v8_hvt:length+5%  Delta -2.778 mV against -2.546 mV direct, beyond the 5 %, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_150C_1v60/o21ai_2/A2/low/pfet_01v8_hvt:width+5%   Delta +1.62 mV against +1.852 mV direct, beyond the 5 %, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_150C_1v60/o21ai_2/A2/high/pfet_01v8_hvt:width+5%  Delta -6.944 mV against -8.333 mV direct, beyond the 5 %; rank 6 against 5 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_150C_1v60/o21ai_2/B1[A1&A2]/low/pfet_01v8_hvt:width+5% Delta +1.852 mV against +2.083 mV direct, beyond the 5 %, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_150C_1v60/o21ai_2/B1[!A1&A2]/high/pfet_01v8_hvt:width+5% Delta -4.167 mV against -5.093 mV direct, beyond the 5 %, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_150C_1v60/buf_8/A/high/nfet_01v8:length+5%        Rank 8 against 9 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_150C_1v60/buf_8/A/high/pfet_01v8_hvt:width+5%     Delta -2.315 mV against -3.241 mV direct, beyond the 5 %; rank 8 against 5 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_150C_1v60/xnor2_1/A[B]/low/pfet_01v8_hvt:mobility+5% Rank 10 against 9 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_150C_1v60/xnor2_1/A[B]/low/pfet_01v8_hvt:mobility-5% Rank 10 against 11 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_150C_1v60/xnor2_1/A[B]/low/pfet_01v8_hvt:width+5% Delta +1.852 mV against +2.083 mV direct, beyond the 5 %, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_150C_1v60/xnor2_1/A[B]/high/nfet_01v8:length+5%   Rank 6 against 7 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_150C_1v60/xnor2_1/A[B]/high/nfet_01v8:width+5%    Rank 6 against 7 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_150C_1v60/xnor2_1/A[B]/high/nfet_01v8:width-5%    Rank 6 against 7 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_150C_1v60/xnor2_1/A[B]/high/pfet_01v8_hvt:width+5% Delta -3.241 mV against -4.398 mV direct, beyond the 5 %; rank 9 against 6 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_150C_1v60/xnor2_1/B[A]/high/nfet_01v8:width-5%    Rank 6 against 8 direct, run 2026-12-21T04:22Z 1c130c1.
+attribution:ss_150C_1v60/xnor2_1/B[A]/high/pfet_01v8_hvt:width+5% Delta -2.083 mV against -3.009 mV direct, beyond the 5 %; rank 8 against 6 direct, run 2026-12-21T04:22Z 1c130c1.
 ```
 
 | row | listed |
 |---|---|
-| attribution:ss_125C_1v60/pfet_01v8_hvt@1x0.15/pfet_01v8_hvt:width+5% | **no** |
-| attribution:ss_150C_1v60/pfet_01v8_hvt@1x0.15/pfet_01v8_hvt:width+5% | **no** |
-| attribution:ss_125C_1v60/o21ai_2/A1/low/pfet_01v8_hvt:width+5% | **no** |
-| attribution:ss_125C_1v60/o21ai_2/A1/high/nfet_01v8:threshold+30mV | **no** |
-| attribution:ss_125C_1v60/o21ai_2/A1/high/pfet_01v8_hvt:width+5% | **no** |
-| attribution:ss_125C_1v60/o21ai_2/A2/high/nfet_01v8:threshold+30mV | **no** |
-| attribution:ss_125C_1v60/o21ai_2/A2/high/pfet_01v8_hvt:width+5% | **no** |
-| attribution:ss_125C_1v60/o21ai_2/B1[A1&A2]/low/pfet_01v8_hvt:length+5% | **no** |
-| attribution:ss_125C_1v60/o21ai_2/B1[A1&A2]/low/pfet_01v8_hvt:width+5% | **no** |
-| attribution:ss_125C_1v60/o21ai_2/B1[!A1&A2]/high/pfet_01v8_hvt:width+5% | **no** |
-| attribution:ss_125C_1v60/buf_8/A/high/nfet_01v8:threshold+30mV | **no** |
-| attribution:ss_125C_1v60/buf_8/A/high/nfet_01v8:threshold-30mV | **no** |
-| attribution:ss_125C_1v60/buf_8/A/high/nfet_01v8:length+5% | **no** |
-| attribution:ss_125C_1v60/buf_8/A/high/pfet_01v8_hvt:width+5% | **no** |
-| attribution:ss_125C_1v60/xnor2_1/A[B]/low/nfet_01v8:mobility+5% | **no** |
-| attribution:ss_125C_1v60/xnor2_1/A[B]/low/nfet_01v8:mobility-5% | **no** |
-| attribution:ss_125C_1v60/xnor2_1/A[B]/low/nfet_01v8:width+5% | **no** |
-| attribution:ss_125C_1v60/xnor2_1/A[B]/high/nfet_01v8:length+5% | **no** |
-| attribution:ss_125C_1v60/xnor2_1/A[B]/high/nfet_01v8:width+5% | **no** |
-| attribution:ss_125C_1v60/xnor2_1/A[B]/high/nfet_01v8:width-5% | **no** |
-| attribution:ss_125C_1v60/xnor2_1/A[B]/high/pfet_01v8_hvt:width+5% | **no** |
-| attribution:ss_125C_1v60/xnor2_1/B[A]/high/nfet_01v8:threshold+30mV | **no** |
-| attribution:ss_125C_1v60/xnor2_1/B[A]/high/nfet_01v8:width-5% | **no** |
-| attribution:ss_125C_1v60/xnor2_1/B[A]/high/pfet_01v8_hvt:mobility+5% | **no** |
-| attribution:ss_125C_1v60/xnor2_1/B[A]/high/pfet_01v8_hvt:width+5% | **no** |
-| attribution:ss_150C_1v60/o21ai_2/A1/low/pfet_01v8_hvt:length+5% | **no** |
-| attribution:ss_150C_1v60/o21ai_2/A1/low/pfet_01v8_hvt:width+5% | **no** |
-| attribution:ss_150C_1v60/o21ai_2/A1/high/nfet_01v8:threshold-30mV | **no** |
-| attribution:ss_150C_1v60/o21ai_2/A1/high/pfet_01v8_hvt:mobility+5% | **no** |
-| attribution:ss_150C_1v60/o21ai_2/A1/high/pfet_01v8_hvt:width+5% | **no** |
-| attribution:ss_150C_1v60/o21ai_2/A2/low/nfet_01v8:mobility+5% | **no** |
-| attribution:ss_150C_1v60/o21ai_2/A2/low/pfet_01v8_hvt:length+5% | **no** |
-| attribution:ss_150C_1v60/o21ai_2/A2/low/pfet_01v8_hvt:width+5% | **no** |
-| attribution:ss_150C_1v60/o21ai_2/A2/high/pfet_01v8_hvt:width+5% | **no** |
-| attribution:ss_150C_1v60/o21ai_2/B1[A1&A2]/low/pfet_01v8_hvt:width+5% | **no** |
-| attribution:ss_150C_1v60/o21ai_2/B1[!A1&A2]/high/pfet_01v8_hvt:width+5% | **no** |
-| attribution:ss_150C_1v60/buf_8/A/high/nfet_01v8:length+5% | **no** |
-| attribution:ss_150C_1v60/buf_8/A/high/pfet_01v8_hvt:width+5% | **no** |
-| attribution:ss_150C_1v60/xnor2_1/A[B]/low/pfet_01v8_hvt:mobility+5% | **no** |
-| attribution:ss_150C_1v60/xnor2_1/A[B]/low/pfet_01v8_hvt:mobility-5% | **no** |
-| attribution:ss_150C_1v60/xnor2_1/A[B]/low/pfet_01v8_hvt:width+5% | **no** |
-| attribution:ss_150C_1v60/xnor2_1/A[B]/high/nfet_01v8:length+5% | **no** |
-| attribution:ss_150C_1v60/xnor2_1/A[B]/high/nfet_01v8:width+5% | **no** |
-| attribution:ss_150C_1v60/xnor2_1/A[B]/high/nfet_01v8:width-5% | **no** |
-| attribution:ss_150C_1v60/xnor2_1/A[B]/high/pfet_01v8_hvt:width+5% | **no** |
-| attribution:ss_150C_1v60/xnor2_1/B[A]/high/nfet_01v8:width-5% | **no** |
-| attribution:ss_150C_1v60/xnor2_1/B[A]/high/pfet_01v8_hvt:width+5% | **no** |
+| attribution:ss_125C_1v60/pfet_01v8_hvt@1x0.15/pfet_01v8_hvt:width+5% | yes |
+| attribution:ss_150C_1v60/pfet_01v8_hvt@1x0.15/pfet_01v8_hvt:width+5% | yes |
+| attribution:ss_125C_1v60/o21ai_2/A1/low/pfet_01v8_hvt:width+5% | yes |
+| attribution:ss_125C_1v60/o21ai_2/A1/high/nfet_01v8:threshold+30mV | yes |
+| attribution:ss_125C_1v60/o21ai_2/A1/high/pfet_01v8_hvt:width+5% | yes |
+| attribution:ss_125C_1v60/o21ai_2/A2/high/nfet_01v8:threshold+30mV | yes |
+| attribution:ss_125C_1v60/o21ai_2/A2/high/pfet_01v8_hvt:width+5% | yes |
+| attribution:ss_125C_1v60/o21ai_2/B1[A1&A2]/low/pfet_01v8_hvt:length+5% | yes |
+| attribution:ss_125C_1v60/o21ai_2/B1[A1&A2]/low/pfet_01v8_hvt:width+5% | yes |
+| attribution:ss_125C_1v60/o21ai_2/B1[!A1&A2]/high/pfet_01v8_hvt:width+5% | yes |
+| attribution:ss_125C_1v60/buf_8/A/high/nfet_01v8:threshold+30mV | yes |
+| attribution:ss_125C_1v60/buf_8/A/high/nfet_01v8:threshold-30mV | yes |
+| attribution:ss_125C_1v60/buf_8/A/high/nfet_01v8:length+5% | yes |
+| attribution:ss_125C_1v60/buf_8/A/high/pfet_01v8_hvt:width+5% | yes |
+| attribution:ss_125C_1v60/xnor2_1/A[B]/low/nfet_01v8:mobility+5% | yes |
+| attribution:ss_125C_1v60/xnor2_1/A[B]/low/nfet_01v8:mobility-5% | yes |
+| attribution:ss_125C_1v60/xnor2_1/A[B]/low/nfet_01v8:width+5% | yes |
+| attribution:ss_125C_1v60/xnor2_1/A[B]/high/nfet_01v8:length+5% | yes |
+| attribution:ss_125C_1v60/xnor2_1/A[B]/high/nfet_01v8:width+5% | yes |
+| attribution:ss_125C_1v60/xnor2_1/A[B]/high/nfet_01v8:width-5% | yes |
+| attribution:ss_125C_1v60/xnor2_1/A[B]/high/pfet_01v8_hvt:width+5% | yes |
+| attribution:ss_125C_1v60/xnor2_1/B[A]/high/nfet_01v8:threshold+30mV | yes |
+| attribution:ss_125C_1v60/xnor2_1/B[A]/high/nfet_01v8:width-5% | yes |
+| attribution:ss_125C_1v60/xnor2_1/B[A]/high/pfet_01v8_hvt:mobility+5% | yes |
+| attribution:ss_125C_1v60/xnor2_1/B[A]/high/pfet_01v8_hvt:width+5% | yes |
+| attribution:ss_150C_1v60/o21ai_2/A1/low/pfet_01v8_hvt:length+5% | yes |
+| attribution:ss_150C_1v60/o21ai_2/A1/low/pfet_01v8_hvt:width+5% | yes |
+| attribution:ss_150C_1v60/o21ai_2/A1/high/nfet_01v8:threshold-30mV | yes |
+| attribution:ss_150C_1v60/o21ai_2/A1/high/pfet_01v8_hvt:mobility+5% | yes |
+| attribution:ss_150C_1v60/o21ai_2/A1/high/pfet_01v8_hvt:width+5% | yes |
+| attribution:ss_150C_1v60/o21ai_2/A2/low/nfet_01v8:mobility+5% | yes |
+| attribution:ss_150C_1v60/o21ai_2/A2/low/pfet_01v8_hvt:length+5% | yes |
+| attribution:ss_150C_1v60/o21ai_2/A2/low/pfet_01v8_hvt:width+5% | yes |
+| attribution:ss_150C_1v60/o21ai_2/A2/high/pfet_01v8_hvt:width+5% | yes |
+| attribution:ss_150C_1v60/o21ai_2/B1[A1&A2]/low/pfet_01v8_hvt:width+5% | yes |
+| attribution:ss_150C_1v60/o21ai_2/B1[!A1&A2]/high/pfet_01v8_hvt:width+5% | yes |
+| attribution:ss_150C_1v60/buf_8/A/high/nfet_01v8:length+5% | yes |
+| attribution:ss_150C_1v60/buf_8/A/high/pfet_01v8_hvt:width+5% | yes |
+| attribution:ss_150C_1v60/xnor2_1/A[B]/low/pfet_01v8_hvt:mobility+5% | yes |
+| attribution:ss_150C_1v60/xnor2_1/A[B]/low/pfet_01v8_hvt:mobility-5% | yes |
+| attribution:ss_150C_1v60/xnor2_1/A[B]/low/pfet_01v8_hvt:width+5% | yes |
+| attribution:ss_150C_1v60/xnor2_1/A[B]/high/nfet_01v8:length+5% | yes |
+| attribution:ss_150C_1v60/xnor2_1/A[B]/high/nfet_01v8:width+5% | yes |
+| attribution:ss_150C_1v60/xnor2_1/A[B]/high/nfet_01v8:width-5% | yes |
+| attribution:ss_150C_1v60/xnor2_1/A[B]/high/pfet_01v8_hvt:width+5% | yes |
+| attribution:ss_150C_1v60/xnor2_1/B[A]/high/nfet_01v8:width-5% | yes |
+| attribution:ss_150C_1v60/xnor2_1/B[A]/high/pfet_01v8_hvt:width+5% | yes |
 
 ## 5 Figures
 
