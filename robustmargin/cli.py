@@ -98,7 +98,11 @@ def listed_absent(configuration, corner, path=None):
         if not words or not words[0].startswith(f"{configuration}:liberty:"):
             continue
         key = words[0].removeprefix(f"{configuration}:liberty:").split("/")
-        if len(key) != 3 or key[2] != "present" or len(words) < 2:
+
+        # Rows on other liberty items, or with patterns, leave no cell out
+        if len(key) != 3 or key[2] != "present" or "*" in words[0]:
+            continue
+        if len(words) < 2:
             raise PendingError(f"{path.name} line {number}: a cell row needs {configuration}:liberty:CELL/CORNER/"
                                f"present and its reason")
         cells.cell(key[0])

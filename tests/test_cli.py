@@ -62,9 +62,15 @@ def test_absent_cells_are_read_at_their_corner(tmp_path):
     assert cli.listed_absent("robustmargin", "ss_125C_1v60", path) == {}
 
 
+def test_rows_on_other_liberty_items_leave_no_cell_out(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(f"release:liberty:{ABSENT}/ss_125C_1v60/pins  tool: another item\n"
+                    f"release:liberty:{ABSENT}/ss_125C_1v60  tool: no item\n"
+                    f"release:liberty:{ABSENT}/*/present  tool: a pattern\n")
+    assert cli.listed_absent("release", "ss_125C_1v60", path) == {}
+
+
 @pytest.mark.parametrize("text", [f"release:liberty:{ABSENT}/ss_125C_1v60/present\n",
-                                  f"release:liberty:{ABSENT}/ss_125C_1v60  tool: no field\n",
-                                  f"release:liberty:{ABSENT}/ss_125C_1v60/pins  tool: another field\n",
                                   "release:liberty:nokit_cell/ss_125C_1v60/present  tool: unknown cell\n",
                                   f"release:liberty:{ABSENT}/nokit_corner/present  tool: unknown corner\n"])
 def test_garbled_absent_rows_raise(tmp_path, text):

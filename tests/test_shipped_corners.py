@@ -20,7 +20,8 @@ CORNERS = [corner.name for corner in kit.shipped_corners()]
 # limit). Both cases stay in as misses listed on signoff/pending, and strict
 # marking fails the suite once they pass.
 MISSES = {("inv_1", "ss_n40C_1v60"), ("xnor2_1", "ss_n40C_1v60")}
-LISTED = pytest.mark.xfail(strict=True, reason="listed miss, signoff/pending row plan:corner:ss_n40C_1v60")
+LISTED = pytest.mark.xfail(strict=True, raises=kit.KitError,
+                           reason="listed miss, signoff/pending row plan:corner:ss_n40C_1v60")
 
 
 def _cases():
@@ -33,7 +34,12 @@ def _cases():
 
 @pytest.mark.parametrize(("name", "corner"), list(_cases()))
 def test_the_output_rule_of_every_cell_is_found_at_every_shipped_corner(name, corner):
-    rules = limits.output_rules(name, corner)
+    try:
+        rules = limits.output_rules(name, corner)
+    except kit.KitError as error:
+        if "follow no known rule" not in str(error):
+            raise AssertionError(f"not the listed miss: {error}") from None
+        raise
     assert set(rules) == {cells.cell(name).output}
 
 
