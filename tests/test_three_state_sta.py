@@ -11,8 +11,8 @@ from robustmargin.liberty import writer
 from robustmargin.methods import refine, timing
 from robustmargin.spice import runner
 
-EBUFN  = cells.cell("ebufn_2")
-CORNER = "tt_025C_1v80"
+EBUFN   = cells.cell("ebufn_2")
+CORNERS = ("tt_025C_1v80", "ss_150C_1v60")
 
 # The first and last slews of the kit's list, since the writer holds the
 # input's max_transition of 1.5 ns inside the axis
@@ -39,11 +39,11 @@ def run_points(bench, work, chosen, pairs):
     return found
 
 
-@pytest.fixture(scope="module")
-def library(tmp_path_factory):
+@pytest.fixture(scope="module", params=CORNERS)
+def library(tmp_path_factory, request):
     build = tmp_path_factory.mktemp("three_state_sta")
-    corner = kit.corner(CORNER)
-    header = kit.header(CORNER)
+    corner = kit.corner(request.param)
+    header = kit.header(kit.nearest_shipped(corner).name)
     bench = timing.Bench(corner, header, build)
     work = runner.Runner(build=build, jobs=2, echo=lambda text: None)
     output = timing.output_capacitance(EBUFN, timing.PIN_SLEW_NS, bench, work)
@@ -59,13 +59,13 @@ def library(tmp_path_factory):
                    "fall": found[chosen, point].capacitance["fall"] / header.capacitance_unit}
 
     # TE_B's capacitance is a stand-in here, since only the A to Z path is timed
-    result = {"cell": EBUFN.name, "corner": CORNER, "run": "test run", "slews": list(SLEWS), "loads": list(loads),
+    result = {"cell": EBUFN.name, "corner": corner.name, "run": "test run", "slews": list(SLEWS), "loads": list(loads),
               "grid": "refined", "unseen_check": "none", "output": output,
               "capacitance": {"A": capacitance, "TE_B": capacitance},
               "arcs": [{"related": "A", "output": "Z", "sense": "positive_unate", "timing_type": arcs.COMBINATIONAL,
                         "when": "", "side_state": chosen.side.text, "unseen": {}, "kept": True,
                         "tables": timing.tables_of(chosen, SLEWS, loads, found, header.time_unit)}]}
-    path = writer.write(build / f"{cells.PREFIX}{CORNER}.lib", corner, header, [result], "test run")
+    path = writer.write(build / f"{cells.PREFIX}{corner.name}.lib", corner, header, [result], "test run")
 
     # The same point run again with the whole index as the deck's capacitor,
     # the convention that the tables must not follow
