@@ -735,3 +735,58 @@ The timing of ebufn_2, the reference histograms and the temperature and coarse-s
      - low
      - Ranks tie within one resolution. Deltas below 1 mV are held against that floor, and the misses that remain are listed. The bound is not widened.
      - ``tests/test_devices.py``; the cross-check of ``reports/devices.md``
+
+15 Review of the three-state, study and attribution changes
+-----------------------------------------------------------
+
+The changes of section 14 and the device attribution were reviewed once, by one reviewer who had no part in them, with probes in a copy of the project. The findings are given below with the fix taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason
+     - covering test or run
+   * - V1
+     - Leaving ebufn_2 out of the release library hid the cell from every ``signoff`` check, not only from the delay and slew items that the tool loads differently.
+     - high
+     - ebufn_2 is written into the release library, and 'tool:' rows stand on its delay and slew items alone. A probe showed that ``signoff`` takes such rows as open. The absent-cell rows stay for whole cells.
+     - the release run of ``reports/release.md``
+   * - V2
+     - The OpenSTA test that stands in for the tool rows timed only the data arc at tt_025C_1v80.
+     - medium
+     - The test runs at tt_025C_1v80 and at ss_150C_1v60. The enable arc is not timed through OpenSTA yet, and that stands on ``signoff/pending``.
+     - ``tests/test_three_state_sta.py::test_opensta_reads_the_first_load_where_ngspice_ran_it``
+   * - V3
+     - The immunity cross-check holds deltas of 1 to 5 mV to 5 %, tighter than the 0.25 mV resolution of each search.
+     - medium
+     - Open. The compared searches are not run at a finer resolution yet, and the row stands on ``signoff/pending``. The bound is not widened.
+     - ``plan:attribution:resolution``
+   * - V4
+     - A zero delta against a zero direct delta agreed, so a step that did nothing in both would pass, and the mobility step has no guard of its own.
+     - medium
+     - A step whose direct delta is exactly 0 never agrees without a floor. The mobility guard is open and stands on ``signoff/pending``.
+     - ``tests/test_devices.py::test_a_step_that_did_nothing_never_agrees_without_a_floor``
+   * - V5
+     - A target whose search ended at the limit in any step became a note and was never counted.
+     - medium
+     - A step at the limit keeps the limit as its height and is compared as such, and a nominal at the limit in the study or the direct run alone is a miss.
+     - ``tests/test_devices.py::test_a_nominal_at_the_limit_in_one_mode_alone_is_a_miss``, ``test_a_step_at_the_limit_takes_the_limit_as_its_height``
+   * - V6
+     - The CI time was not measured after the additions of this round.
+     - low
+     - The CI job was timed again on two cores from a clean clone, and the datasheet and the pending row give the figure.
+     - section 6.1 of the datasheet
+   * - V7
+     - An absent-cell reader that met a liberty row on another item, or a pattern, stopped the write.
+     - low
+     - Such rows are passed by, and only exact present rows leave a cell out.
+     - ``tests/test_cli.py::test_rows_on_other_liberty_items_leave_no_cell_out``
+   * - V8
+     - The expected failures of the listed misses took any exception as the miss.
+     - low
+     - They expect the kit error of a shipped value that follows no rule, and any other error fails them.
+     - ``tests/test_shipped_corners.py``
