@@ -817,6 +817,75 @@ Each kind of figure that ``signoff`` does not simulate again is compared at one 
 
 In the same run, ``tests/test_coarse_step.py`` drove B1 of o21ai_2 at ss_125C_1v60, 0.07 ns and 0.0005 pF, 5 mV above its immunity of 1.465625 V. The project's deck fell to 0.780067 V, and a deck with a 50 ps maximum step fell to 0.780217 V, both below 0.8 V. With the output written on a 50 ps step by ``.option interp``, ``.measure`` found a minimum of 1.014163 V and missed the failure.
 
+6.7 Device attribution
+~~~~~~~~~~~~~~~~~~~~~~
+
+The attribution follows the one-parameter-at-a-time method of the thesis "Variability in FinFETs" (section 4, Tables 4.4 and 4.6). ``robustmargin devices`` finds the device flavours in the netlists of the eight cells, sweeps Id-Vg at ss_100C_1v60 and both hot corners, moves L, W, the threshold and the low-field mobility of one flavour at a time, and ranks the steps by their effect on Ion and on the immunity of o21ai_2, buf_8 and xnor2_1 at 1.0 ns and 4.15 fF. Every delta is then run again in decks that share no mechanism with the study. The figures below come from run 2026-12-21T04:22Z of commit 1c130c1, and ``reports/devices.md`` gives them in full.
+
+The nominal devices at ss_125C_1v60 are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - flavour
+     - W (um)
+     - Ion (uA)
+     - Ioff (pA)
+     - \|Vth\| (V)
+   * - nfet_01v8
+     - 0.42
+     - 97.03
+     - 1.99
+     - 0.7733
+   * - nfet_01v8
+     - 0.65
+     - 168.11
+     - 10.38
+     - 0.7397
+   * - pfet_01v8_hvt
+     - 0.64
+     - 54.15
+     - 4.47
+     - 0.7763
+   * - pfet_01v8_hvt
+     - 0.94
+     - 83.59
+     - 4.71
+     - 0.7863
+   * - pfet_01v8_hvt
+     - 1.0
+     - 88.87
+     - 4.68
+     - 0.7890
+
+The cross-check is summarised in the table below, over both hot corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - deltas
+     - within 5 %
+     - judged on the 1 mV floor
+     - ranks equal
+     - misses
+   * - Ion
+     - 54
+     - 52
+     - 0
+     - 54
+     - 2
+   * - immunity
+     - 264
+     - 242
+     - 46
+     - 232
+     - 45
+
+Each of the 47 misses stands on ``signoff/pending`` with its figures. Note that 43 of them come from one ngspice behaviour. An X line that carries any expression puts a size within about 1 nm of a shared card edge on the card that ends there, so pfet_01v8_hvt at W 1.0 um runs on the next card in the W and L sessions, 0.33 % stronger at ss_125C_1v60 than the netlist as written. The other misses lie within the resolution of the immunity searches.
+
+Note that the threshold step of pfet_01v8_hvt moves the extracted \|Vth\| by 22.5 to 24.6 mV for 30 mV of ``delvto``, past the guard of 3 mV, while nfet_01v8 moves by 29.3 to 29.5 mV. The pfet threshold shift is therefore reported as not run, and the margin-loss traces of the inputs that rest high lack that term. Their remainders of +40 to +101 mV are reported beside them. A probe in the same run showed that ngspice ignores ``delvto`` written on the X line of a kit subcircuit, with no message.
+
 7 Limits of the checks
 ----------------------
 
