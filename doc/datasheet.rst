@@ -886,6 +886,31 @@ Each of the 47 misses stands on ``signoff/pending`` with its figures. Note that 
 
 Note that the threshold step of pfet_01v8_hvt moves the extracted \|Vth\| by 22.5 to 24.6 mV for 30 mV of ``delvto``, past the guard of 3 mV, while nfet_01v8 moves by 29.3 to 29.5 mV. The pfet threshold shift is therefore reported as not run, and the margin-loss traces of the inputs that rest high lack that term. Their remainders of +40 to +101 mV are reported beside them. A probe in the same run showed that ngspice ignores ``delvto`` written on the X line of a kit subcircuit, with no message.
 
+6.8 Studies
+~~~~~~~~~~~
+
+The temperature study holds the simulated hot-corner tables against the line through the project's own tables at ss_n40C_1v60 and ss_100C_1v60, extended in temperature, which is what a user without this tool would do. It was run for inv_1 and nand2_1 from the tables of run 2026-12-21T04:31Z of commit 6a5030c, and ``reports/temperature.md`` gives its figures. The main figures are given in the table below, as the extrapolated value less the simulated one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - rise delay, median
+     - rise delay, share below the simulated value
+     - worst point, share of the 5 % or 2 ps bound
+   * - ss_125C_1v60
+     - -1.68 %
+     - 100 %
+     - 36.26 (fall delay of nand2_1 B at 5 ns and 0.5 fF)
+   * - ss_150C_1v60
+     - -3.92 %
+     - 100 %
+     - 73.72 (fall delay of nand2_1 A at 5 ns and 0.5 fF)
+
+Note that the extrapolated rise delay lies below the simulated one at every compared point, so a table extrapolated in temperature is optimistic. The immunity tables are not compared yet, and the study is not yet run on the whole library.
+
+The coarse-step study judges glitches near the immunity of o21ai_2 at ss_150C_1v60 twice, by ``.measure`` on an output written every 50 ps and by the rawfile measure. In run 2026-12-21T03:24Z of commit 6de1e83, 6.1 % of 602 points were judged wrongly, every one of them a pass where the output failed. At 2 % above the immunity 17.8 % of the points were judged wrongly, and at a glitch width of 0.04 ns 45.7 %. ``reports/coarse_step.md`` gives the figures.
+
 7 Limits of the checks
 ----------------------
 
