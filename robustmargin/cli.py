@@ -11,7 +11,7 @@ import signal
 import subprocess
 import sys
 
-from robustmargin import arcs, cells, kit
+from robustmargin import cells, kit
 from robustmargin.checks import playback, unseen
 from robustmargin.liberty import reader, writer
 from robustmargin.methods import floor, noise, search, timing
@@ -66,8 +66,9 @@ def noise_path(corner, cell):
     return cells.BUILD / "noise" / corner / f"{cell}.json"
 
 
-def full_path(corner):
-    return cells.BUILD / "noise" / corner / "full.lib"
+def full_path(corner, folder=cells.BUILD):
+    """The fresh write of every noise table that the playback judges, one for each library."""
+    return cells.BUILD / "noise" / corner / ("full.lib" if folder == cells.BUILD else f"full_{folder.name}.lib")
 
 
 def pending_leave_out(corner, path=PENDING):
@@ -134,7 +135,7 @@ def write_library(corner, run, leave_out=None, target=None, quiet=False, folder=
     leave_out = pending_leave_out(corner.name) if leave_out is None else leave_out
 
     # Only tables that the results hold can be left out
-    present = {(result["cell"], noise.pin_key(name, state["when"])) for result in noises
+    present = {(result["cell"], noise.state_key(name, state)) for result in noises
                for name, pin in result["pins"].items() for state in pin["states"]}
     leave_out = {key: reason for key, reason in leave_out.items() if key[:2] in present}
     written = writer.write(target or library_path(corner.name, folder), corner, header, gathered, run, noises,
@@ -181,11 +182,12 @@ def listed_noise_key(words, path, number):
     if match[1] not in cells.cell(cell).inputs:
         raise PendingError(f"{path.name} line {number}: {words[0]}: {cell} has no input {match[1]}")
     try:
-        side = arcs.state_of(cells.cell(cell), match[1], match[2] or "")
-    except (arcs.FunctionError, cells.CellError) as error:
+        side = noise.state_of(cells.cell(cell), match[1], match[2] or "")
+    except (noise.NoiseError, cells.CellError) as error:
         raise PendingError(f"{path.name} line {number}: {words[0]}: {error}") from None
-    if noise.pin_key(match[1], noise.when_of(cells.cell(cell), match[1], side)) != pin_key:
-        raise PendingError(f"{path.name} line {number}: {words[0]} must name the pin as {noise.pin_key(match[1], side.when)}")
+    named = noise.pin_key(match[1], noise.condition_of(cells.cell(cell), match[1], side))
+    if named != pin_key:
+        raise PendingError(f"{path.name} line {number}: {words[0]} must name the pin as {named}")
     return key
 
 
@@ -317,6 +319,12 @@ def characterise_command(arguments):
 
 def noise_command(arguments):
     corner_names = [kit.corner(name).name for name in arguments.corner] or [corner.name for corner in kit.NEW_CORNERS]
+    folder = library_folder(arguments.library)
+    built = cells.built(arguments.library is not None)
+    outside = [cells.cell(name).short for name in arguments.cell if cells.cell(name).name not in built]
+    if outside:
+        raise cells.CellError(f"{', '.join(outside)} is not built into the library of "
+                              f"{folder.relative_to(cells.ROOT)}; name a separate one, such as --library release")
     run = run_name()
     work = runner.Runner(jobs=arguments.jobs)
     failed = 0
@@ -324,7 +332,7 @@ def noise_command(arguments):
         corner = kit.corner(corner_name)
         if corner.shipped:
             raise noise.NoiseError(f"noise is characterised at the new corners only, not at {corner.name}")
-        chosen = noise_pins(arguments, corner)
+        chosen = noise_pins(arguments, corner, built)
         named = ", ".join(f"{cells.cell(name).short} {' '.join(pins)}" for name, pins in chosen)
         print(f"run {run}: noise of {named or 'no pin'} at {corner.name}", flush=True)
         for name, pins in chosen:
@@ -353,7 +361,7 @@ def noise_command(arguments):
                         result["pins"].pop(pin, None)
                         failed += 1
             path.write_text(json.dumps(result, indent=1) + "\n")
-        write_library(corner, run)
+        write_library(corner, run, folder=folder)
     return 1 if failed else 0
 
 
@@ -403,6 +411,7 @@ def playback_command(arguments):
     if not corners or not all(any(noise_path(corner.name, name).is_file() for name in noise.CELLS) for corner in corners):
         print(f"error: no noise results to play back at {', '.join(corner_names) or 'the new corners'}", file=sys.stderr)
         return 1
+    folder = library_folder(arguments.library)
     run = run_name()
     work = runner.Runner(jobs=arguments.jobs)
     chosen = "the fixed CI subset of grid cells" if arguments.ci else "every grid cell"
@@ -414,12 +423,12 @@ def playback_command(arguments):
     listed, found, errors = set(listed_noise()), [], []
     for corner in corners:
         on_subset = subset_pins(corner, arguments.ci)
-        full = write_library(corner, run, {}, full_path(corner.name), quiet=True)
-        writer.require_written(library_path(corner.name))
-        _, written_tables = reader.read(library_path(corner.name))
+        full = write_library(corner, run, {}, full_path(corner.name, folder), quiet=True, folder=folder)
+        writer.require_written(library_path(corner.name, folder))
+        _, written_tables = reader.read(library_path(corner.name, folder))
         played_corner, verdicts = playback.play(full, arguments.ci, work, on_subset)
         errors += library_mismatch([verdict.table for verdict in verdicts], written_tables, listed, corner.name)
-        found.append((str(library_path(corner.name)), played_corner, verdicts))
+        found.append((str(library_path(corner.name, folder)), played_corner, verdicts))
     print("\n".join(playback.summary(found)), flush=True)
 
     # Rows of the tables that missed, in the form of signoff/pending
@@ -459,6 +468,9 @@ def playback_command(arguments):
 
 def refine_command(arguments):
     from robustmargin.methods import refine
+    if arguments.start and (not arguments.noise or arguments.resume or arguments.ci_subset):
+        print("error: --start goes with --noise alone, not with --resume or --ci-subset", file=sys.stderr)
+        return 1
     if arguments.noise:
         return refine_noise_command(arguments)
     names = [cells.cell(name).name for name in arguments.cell] or list(cells.RELEASE)
@@ -477,9 +489,14 @@ def refine_command(arguments):
     return 0
 
 
-def noise_pins(arguments, corner=None):
-    """[(cell, [pins])] named by --cell and --pin, or at a corner every pin with a committed noise grid."""
-    names = [cells.cell(name).name for name in arguments.cell] or list(noise.CELLS)
+def noise_pins(arguments, corner=None, built=None):
+    """[(cell, [pins])] named by --cell and --pin, or at a corner every pin with a committed noise grid.
+
+    With built, the cells not named are those of the noise cells built into
+    the library.
+    """
+    names = [cells.cell(name).name for name in arguments.cell] or [name for name in noise.CELLS
+                                                                   if built is None or name in built]
     committed = noise.grids() if corner is not None and not arguments.cell and not arguments.pin else None
     chosen = []
     for name in names:
@@ -513,6 +530,13 @@ def refine_noise_command(arguments):
     for corner_name in corner_names:
         for name, pins in chosen:
             for pin in pins:
+                if arguments.start:
+                    entry = refine.start_noise(kit.corner(corner_name), cells.cell(name), pin, work)
+                    found.append(entry)
+                    print(f"{entry.cell} {entry.pin} {entry.corner}: starting lists of {len(entry.widths)} widths "
+                          f"and {len(entry.loads)} loads, not refined", flush=True)
+                    refine.write_noise(found, run)
+                    continue
                 entry = refine.refine_noise(kit.corner(corner_name), cells.cell(name), pin, work, arguments.resume)
                 found.append(entry)
                 state = "converged" if entry.converged else "not converged"
@@ -699,6 +723,9 @@ def main(argv=None):
     grids.add_argument("--resume", action="store_true", help="start from the committed lists where they exist")
     grids.add_argument("--ci-subset", action="store_true", help="with --noise, write the fixed CI subset of the "
                                                                 "committed lists of the pins named, and simulate nothing")
+    grids.add_argument("--start", action="store_true", help="with --noise, write the starting lists of the pins "
+                                                            "named, unrefined, simulating only a three-state "
+                                                            "output's capacitance")
 
     glitch = commands.add_parser("noise", help="characterise noise immunity and propagated noise, and rewrite Liberty")
     glitch.add_argument("--cell", action="append", default=[], help="a cell (repeat; default every noise cell)")
@@ -706,6 +733,8 @@ def main(argv=None):
     glitch.add_argument("--corner", action="append", default=[], help="a new corner (repeat; default both)")
     glitch.add_argument("--jobs", type=int, default=None, help="ngspice workers (default the number of cores)")
     glitch.add_argument("--ci", action="store_true", help="the fixed CI subset of each pin's committed lists")
+    glitch.add_argument("--library", default=None, help="the separate library under build/NAME to rewrite, for a "
+                                                        "cell built into separate libraries only")
 
     rewrite = commands.add_parser("write", help="rewrite Liberty from the stored tables and noise results")
     rewrite.add_argument("--corner", action="append", default=[], help="a corner (repeat; default both new ones)")
@@ -719,6 +748,8 @@ def main(argv=None):
     replay.add_argument("--jobs", type=int, default=None, help="ngspice workers (default the number of cores)")
     replay.add_argument("--report", default=None, help="a short report to write, relative to the repository")
     replay.add_argument("--command-line", default=None, help="the command that made the noise tables, for the report")
+    replay.add_argument("--library", default=None, help="the separate library under build/NAME to play back "
+                                                        "(default the main one)")
 
     check = commands.add_parser("map", help="map a small design onto each written Liberty")
     check.add_argument("liberty", nargs="*", help="Liberty files (default all in build/lib)")

@@ -280,7 +280,7 @@ def test_named_noise_pins_are_taken_as_named():
 def test_a_pin_whose_search_fails_is_left_out_and_the_others_go_on(tmp_path, monkeypatch, capsys):
     from robustmargin.methods import noise
     monkeypatch.setattr(cli, "noise_path", lambda corner, cell: tmp_path / corner / f"{cell}.json")
-    monkeypatch.setattr(cli, "write_library", lambda corner, run: None)
+    monkeypatch.setattr(cli, "write_library", lambda corner, run, **options: None)
 
     calls = []
 
@@ -457,7 +457,7 @@ def test_search_and_floor_errors_end_the_command_in_one_line(monkeypatch, capsys
 def test_a_pin_whose_bisection_fails_is_left_out_and_the_others_go_on(tmp_path, monkeypatch, capsys):
     from robustmargin.methods import noise, search
     monkeypatch.setattr(cli, "noise_path", lambda corner, cell: tmp_path / corner / f"{cell}.json")
-    monkeypatch.setattr(cli, "write_library", lambda corner, run: None)
+    monkeypatch.setattr(cli, "write_library", lambda corner, run, **options: None)
     monkeypatch.setattr(cli, "run_name", lambda: "test run")
 
     def characterise(corner, cell, pins, run, engine, subset=False):

@@ -460,9 +460,12 @@ def test_output_rest_against_the_truth_table():
     assert len(noise.sets_of(cell, "B1")) == 3 * len(noise.REGIONS)
 
 
-def test_three_state_cell_raises():
-    with pytest.raises(NoiseError, match="three-state"):
-        noise.side_states(cells.cell("ebufn_2"), "A")
+def test_three_state_cell_takes_the_enabled_state_and_each_data_state():
+    # The data pin follows only with the driver on; the enable pin is
+    # searched under each level of the data, one for each output level
+    cell = cells.cell("ebufn_2")
+    assert [side.levels for side in noise.side_states(cell, "A")] == [(("TE_B", 0),)]
+    assert [side.levels for side in noise.side_states(cell, "TE_B")] == [(("A", 0),), (("A", 1),)]
 
 
 def test_unknown_pin_raises():

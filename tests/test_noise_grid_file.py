@@ -21,6 +21,11 @@ def test_load_axis_runs_to_the_last_shipped_load(key):
     cell, corner, pin = key
     grid = noise.grids()[key]
     shipped = [rounded(value) for value in kit.index_values(cell, kit.nearest_shipped(kit.corner(corner)).name)[1]]
+
+    # A three-state output's first index is moved to the same external load
+    # on the capacitance of its output measured here, as in its timing lists
+    if cells.cell(cell).enable:
+        shipped[0] = cells.grids()[cell, corner][1][0]
     assert set(shipped) <= set(grid.loads)
     assert grid.loads[0] == shipped[0] and grid.loads[-1] == shipped[-1]
 

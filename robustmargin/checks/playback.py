@@ -183,6 +183,26 @@ def plausible(table, vdd):
     return ""
 
 
+def offsets(path, tables, bench, engine):
+    """Measure the output capacitance of each three-state cell afresh, which must be the file's own.
+
+    Its noise tables are indexed by the total capacitance on the output, so
+    each fresh run's load is the index less that capacitance.
+    """
+    chosen = sorted({table.cell for table in tables if cells.cell(table.cell).enable})
+    if not chosen:
+        return
+    _, outputs, _ = reader.read_timing(path)
+    written = {(output.cell, output.pin): output.capacitance for output in outputs}
+    timing.measure_outputs([cells.cell(name) for name in chosen], bench, engine)
+    for name in chosen:
+        cell = cells.cell(name)
+        found = written.get((name, cell.output), math.nan)
+        if not abs(found - bench.offsets[name]) <= 1e-6 * bench.offsets[name]:
+            raise PlaybackError(f"{name}: {cell.output} has a capacitance of {found:g} pF in {path}, and "
+                                f"{bench.offsets[name]:g} pF measured afresh")
+
+
 def play(path, subset, engine, on_subset=()):
     """[Verdict] of every noise table of a written Liberty file, each against its own side state."""
     corner, tables = reader.read(path)
@@ -190,6 +210,7 @@ def play(path, subset, engine, on_subset=()):
         raise PlaybackError(f"{path} holds no noise group")
     header = kit.header(kit.nearest_shipped(corner).name)
     bench = noise.Bench(corner, header, engine.build)
+    offsets(path, tables, bench, engine)
 
     # Points of every table; a table whose results lie on the CI subset of
     # its lists is judged in cells of its committed grid
@@ -321,7 +342,7 @@ def load_list(loads, axis):
 
 def states_of(noise_results):
     """(corner, cell, pin key, pin, state) of every side state of the noise results."""
-    return [(result["corner"], result["cell"].removeprefix(cells.PREFIX), noise.pin_key(name, state["when"]), pin, state)
+    return [(result["corner"], result["cell"].removeprefix(cells.PREFIX), noise.state_key(name, state), pin, state)
             for result in noise_results for name, pin in result["pins"].items() for state in pin["states"]]
 
 
@@ -330,6 +351,19 @@ def onset_of(verdict):
     if verdict.passed or not verdict.peaks:
         return ""
     return "yes" if verdict.onset else "no"
+
+
+def keeper_lines(noise_results):
+    """A paragraph on the keeper and the load offset of the three-state cells, or nothing."""
+    chosen = sorted({result["cell"] for result in noise_results if cells.cell(result["cell"]).enable})
+    if not chosen:
+        return []
+    named = " and ".join(cells.cell(name).short for name in chosen)
+    return ["",
+            f"The noise tables of {named} are indexed by the total capacitance on the output, and each run's load "
+            "capacitor is the index less the output's own capacitance with its driver off. A run whose input rests "
+            "where the output is disabled holds the output at the rail opposite its data through a keeper of "
+            f"{noise.KEEPER_OHMS / 1e3:g} kOhm to that rail, in the build and in this playback alike."]
 
 
 def report(found, run, command, noise_results=(), subset=False):
@@ -344,6 +378,7 @@ def report(found, run, command, noise_results=(), subset=False):
              "third and at two thirds of its diagonal, and held against a fresh simulation of each point under the "
              "side state of its timing group. The cell centres are the refinement's own points and are not judged. "
              "The bound is 5 % or 15 mV, whichever is larger, for heights, and 5 % or 2 ps for widths.",
+             *keeper_lines(noise_results),
              "",
              "## 1 Worst error of each table",
              "",

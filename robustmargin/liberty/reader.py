@@ -29,25 +29,34 @@ class ReaderError(ValueError):
 @dataclasses.dataclass(frozen=True, eq=False)
 class Table:
     """One noise group as read: axes in ns, V and pF, values in V or ns."""
-    cell:   str
-    pin:    str
-    when:   str
-    group:  str
-    axes:   tuple
-    values: np.ndarray
-    line:   int
+    cell:        str
+    pin:         str
+    when:        str
+    group:       str
+    axes:        tuple
+    values:      np.ndarray
+    line:        int
+    timing_type: str = arcs.COMBINATIONAL
 
     @property
     def key(self):
-        """The pin and the condition of its timing group."""
+        """The pin and the condition of its timing group, or of its data state in a three-state group."""
+        if self.timing_type != arcs.COMBINATIONAL:
+            return noise.pin_key(self.pin, self.side.when)
         return noise.pin_key(self.pin, self.when)
 
     @property
     def side(self):
-        """The side state that the timing group's condition names."""
+        """The side state that the timing group's condition, or its three-state type, names."""
         try:
-            return arcs.state_of(cells.cell(self.cell), self.pin, self.when)
-        except (arcs.FunctionError, cells.CellError) as error:
+            cell = cells.cell(self.cell)
+            if self.timing_type != arcs.COMBINATIONAL or noise.enables(cell, self.pin):
+                if self.when or not noise.enables(cell, self.pin):
+                    raise ReaderError(f"line {self.line}: a {self.timing_type} group of {self.pin} holds noise, "
+                                      f"which only an enable pin's three-state groups with no when hold")
+                return noise.state_of(cell, self.pin, "", self.timing_type)
+            return arcs.state_of(cell, self.pin, self.when)
+        except (arcs.FunctionError, cells.CellError, noise.NoiseError) as error:
             raise ReaderError(f"line {self.line}: {error}") from None
 
     @property
@@ -145,6 +154,7 @@ def read(path):
             for timing_group in pin.groups("timing"):
                 related = timing_group.attributes("related_pin")
                 conditions = timing_group.attributes("when")
+                types = timing_group.attributes("timing_type")
                 for group in timing_group.children:
                     if not isinstance(group, syntax.Group) or not noisy(group.name):
                         continue
@@ -156,16 +166,17 @@ def read(path):
                         raise ReaderError(f"{path}: line {timing_group.line}: a timing group with noise has "
                                             f"{len(conditions)} when attributes")
                     when = conditions[0].values[0] if conditions else ""
+                    if len(types) > 1 or (types and types[0].values[0] not in TIMING_TYPES):
+                        raise ReaderError(f"{path}: line {timing_group.line}: a timing group with noise needs one "
+                                          f"timing_type of {', '.join(TIMING_TYPES)}, or none")
+                    kind = types[0].values[0] if types else arcs.COMBINATIONAL
                     axes, values = read_group(group, path, scales)
-                    tables.append(Table(name, related[0].values[0], when, group.name, axes, values, group.line))
+                    tables.append(Table(name, related[0].values[0], when, group.name, axes, values, group.line, kind))
 
     # A noise group anywhere but in a timing group would go unread
     for group, parent in groups_of(library):
         if noisy(group.name) and not (parent is not None and parent.name == "timing"):
             raise ReaderError(f"{path}: line {group.line}: {group.name} stands outside a timing group")
-    keys = [(table.cell, table.key, table.group) for table in tables]
-    if len(set(keys)) != len(keys):
-        raise ReaderError(f"{path}: a noise group is given twice for one timing group")
 
     # Each table names a side state of its pin
     for table in tables:
@@ -173,6 +184,9 @@ def read(path):
             table.side
         except ReaderError as error:
             raise ReaderError(f"{path}: {error}") from None
+    keys = [(table.cell, table.key, table.group) for table in tables]
+    if len(set(keys)) != len(keys):
+        raise ReaderError(f"{path}: a noise group is given twice for one timing group")
     return corner, tables
 
 

@@ -190,7 +190,7 @@ def write_noise(out, cell, name, pin, state, header, leave_out=()):
     width_scale, volt_scale, load_scale = noise_scales(header)
     widths = [value * width_scale for value in pin["widths"]]
     loads = [value * load_scale for value in pin["loads"]]
-    key = noise.pin_key(name, state["when"])
+    key = noise.state_key(name, state)
 
     # Immunity groups
     for region in noise.REGIONS:
@@ -233,12 +233,13 @@ def noise_notes(noise_results):
              "a width is the time above half the peak or above the floor, whichever is higher."]
     for result in sorted(noise_results, key=lambda result: result["cell"]):
         notes.append(f"{result['cell']}: noise search limit {result['limit']:g} V.")
+        notes += keeper_notes(result)
         for name, pin in result["pins"].items():
             notes.append(f"  {name}: noise of run {pin['run']}"
                          + (", on the fixed CI subset of its committed lists." if pin["grid"].get("subset") == "ci"
                             else "."))
             for state in pin["states"]:
-                key = noise.pin_key(name, state["when"])
+                key = noise.state_key(name, state)
                 for region in noise.REGIONS:
                     table = state["immunity"][region.name]
                     marked = [(width, load) for width, row in zip(pin["widths"], table["bound"])
@@ -259,6 +260,45 @@ def noise_notes(noise_results):
                     for width, found in by_width.items():
                         notes.append(f"    {width:g}: {listed(found)}")
     return notes
+
+
+def keeper_notes(noise_result):
+    """Comment lines on the noise runs of a three-state cell: the load offset, the keeper and the groups."""
+    cell = cells.cell(noise_result["cell"])
+    if not cell.enable:
+        return []
+    offsets = sorted({pin["offset"] for pin in noise_result["pins"].values()})
+    notes = [f"  Every noise table is indexed by the total capacitance on {cell.output}; each run's load capacitor is "
+             f"the index less the",
+             f"  {' and '.join(number(offset) for offset in offsets)} pF of {cell.output} with its driver off. "
+             f"A run whose input rests where {cell.output} is disabled holds",
+             f"  {cell.output} at the rail opposite its data through a keeper of {noise.KEEPER_OHMS / 1e3:g} kOhm to "
+             f"that rail, and its window after the glitch is",
+             f"  at least the keeper's time constant at the run's load."]
+    for arc in arcs.three_state_arcs(cell):
+        side = arc.side_states[0].rise
+        notes.append(f"  The noise of {arc.related} under {side.text} ({noise.pin_key(arc.related, side.when)}) "
+                     f"stands in its {arc.kind} group.")
+    return notes
+
+
+def holds(arc, state):
+    """Whether a timing group is the one that holds a side state's noise tables."""
+    kind = arc.get("timing_type", arcs.COMBINATIONAL)
+    if kind != state.get("timing_type", arcs.COMBINATIONAL):
+        return False
+    return kind != arcs.COMBINATIONAL or state["side_state"] == arc["side_state"]
+
+
+def check_offset(cell, output, noise_result):
+    """Refuse three-state noise whose loads were reduced by another capacitance than the timing's."""
+    if not cell.enable or not noise_result or not output:
+        return
+    for name, pin in noise_result["pins"].items():
+        offset = pin.get("offset")
+        if offset is None or not abs(offset - output["capacitance"]) <= 1e-9 * abs(output["capacitance"]):
+            raise LibertyError(f"{cell.name} {name}: the noise loads were reduced by {offset!r} pF, the timing "
+                               f"loads by the {output['capacitance']:g} pF of {cell.output}")
 
 
 def write_cell(out, result, header, rules, noise_result=None, leave_out=()):
@@ -347,13 +387,13 @@ def write_cell(out, result, header, rules, noise_result=None, leave_out=()):
 
         # Noise of the group's own side state
         pin = noise_pins.get(arc["related"])
-        state = next((state for state in pin["states"] if state["side_state"] == arc["side_state"]), None) if pin else None
+        state = next((state for state in pin["states"] if holds(arc, state)), None) if pin else None
         if state is not None:
             if state["when"] != arc["when"]:
                 raise LibertyError(f"{cell.name} {arc['related']}: noise of side state {arc['side_state']} has "
                                    f"when {state['when']!r}, its timing group {arc['when']!r}")
             write_noise(out, cell.name, arc["related"], pin, state, header, leave_out)
-            placed.add((arc["related"], arc["side_state"]))
+            placed.add((arc["related"], state["side_state"]))
         out.close()
     unplaced = [f"{name} {state['side_state']}" for name, pin in noise_pins.items() for state in pin["states"]
                 if (name, state["side_state"]) not in placed]
@@ -446,20 +486,20 @@ def write(path, corner, header, results, run, noise_results=(), leave_out=None):
     for result in results:
         if result["cell"] not in by_cell:
             continue
-        kept = {(arc["related"], arc["side_state"]) for arc in result["arcs"] if arc["kept"]}
-        known = {(arc["related"], arc["side_state"]) for arc in result["arcs"]}
+        check_offset(cells.cell(result["cell"]), result.get("output"), by_cell[result["cell"]])
         pins = {}
         for name, pin in by_cell[result["cell"]]["pins"].items():
             states = []
             for state in pin["states"]:
-                if (name, state["side_state"]) not in known:
+                groups = [arc for arc in result["arcs"] if arc["related"] == name and holds(arc, state)]
+                if not groups:
                     raise LibertyError(f"{result['cell']}: noise of {name} under {state['side_state']}, which has "
                                        f"no arc")
-                if (name, state["side_state"]) in kept:
+                if groups[0]["kept"]:
                     states.append(state)
                 else:
                     orphans.append(f"Left out: the noise of {result['cell']} pin "
-                                   f"{noise.pin_key(name, state['when'])}, whose timing group is left out.")
+                                   f"{noise.state_key(name, state)}, whose timing group is left out.")
             if states:
                 pins[name] = pin | {"states": states}
         by_cell[result["cell"]] = by_cell[result["cell"]] | {"pins": pins}

@@ -29,6 +29,11 @@ REPORT         = cells.ROOT / "reports" / "floor.md"
 
 STATUSES = ("over", "not over", "unresolved", "failed")
 
+# The study's loads are the shipped indexes, which lie below a three-state
+# output's own capacitance at the hot corners, so its cells are those whose
+# outputs always drive
+CELLS = tuple(name for name in noise.CELLS if not cells.cell(name).enable)
+
 # The earlier studies of the floor, each of which found a floor set by bumps
 # whose width moved with reltol, as (run, reltol, tighter reltol, points,
 # floor in V)
@@ -147,7 +152,7 @@ def coarse_heights(vdd):
 def pins_without_grid(corner):
     """Input pins of the noise cells with no committed grid at the corner, which the study leaves out."""
     committed = noise.grids()
-    return [f"{cells.cell(name).short} {pin}" for name in noise.CELLS for pin in cells.cell(name).inputs
+    return [f"{cells.cell(name).short} {pin}" for name in CELLS for pin in cells.cell(name).inputs
             if (name, corner, pin) not in committed]
 
 
@@ -166,7 +171,7 @@ def coarse_points(corner):
     """Every coarse point of the noise cells and pins with a committed grid at the corner."""
     committed = noise.grids()
     points = []
-    for name in noise.CELLS:
+    for name in CELLS:
         cell = cells.cell(name)
         for pin in cell.inputs:
             if (cell.name, corner.name, pin) not in committed:

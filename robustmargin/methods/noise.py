@@ -46,7 +46,13 @@ ONSET = 2.0
 OPTIONS = "klu method=gear reltol=1e-5 chgtol=1e-16 trtol=0.15"
 
 # Cells whose noise is built so far
-CELLS = tuple(cells.PREFIX + short for short in ("o21ai_2", "buf_8", "xnor2_1"))
+CELLS = tuple(cells.PREFIX + short for short in ("o21ai_2", "buf_8", "xnor2_1", "ebufn_2"))
+
+# A three-state output that is disabled at the input's resting level is held
+# at the rail opposite its data through this resistance. 10 kOhm is stronger
+# than the enabled driver of ebufn_2 at the slow corners, and a released
+# preset leaves the output floating after the glitch.
+KEEPER_OHMS = 100e3
 
 # Playback bound of heights in V
 BOUND_PERCENT = 5.0
@@ -110,8 +116,14 @@ class Set:
 
     @property
     def output_rest(self):
-        """The output's resting level, 0 or 1."""
-        return output_level(cells.cell(self.cell), self.pin, self.side, self.region.rest)
+        """The output's resting level, 0 or 1, that of the keeper where the input's rest disables the output."""
+        level = output_level(cells.cell(self.cell), self.pin, self.side, self.region.rest)
+        return 1 - level if self.keeper else level
+
+    @property
+    def keeper(self):
+        """Whether the output is disabled at the input's resting level, and held by the keeper."""
+        return not arcs.enabled(cells.cell(self.cell), {**dict(self.side.levels), self.pin: self.region.rest})
 
     @property
     def label(self):
@@ -123,12 +135,15 @@ def output_level(cell, pin, side, level):
 
 
 def side_states(cell, pin):
-    """Every assignment of the other inputs under which the output follows the pin."""
-    if cell.enable:
-        raise NoiseError(f"{cell.name}: noise of a three-state cell needs the keeper of its disabled output, "
-                         f"which is not built")
+    """Every assignment of the other inputs under which the output follows the pin.
+
+    The enable pin of a three-state cell takes each state of the data inputs,
+    one for each output level.
+    """
     if pin not in cell.inputs:
         raise NoiseError(f"{cell.name} has no input {pin}")
+    if enables(cell, pin):
+        return sorted({arc.side_states[0].rise for arc in arcs.three_state_arcs(cell)}, key=lambda side: side.levels)
     found = []
     for states in arcs.side_states(cell, pin).values():
         found += states
@@ -141,14 +156,63 @@ def sets_of(cell, pin, regions=REGIONS):
     return [Set(cell.name, pin, side, region) for region in regions for side in side_states(cell, pin)]
 
 
+def enables(cell, pin):
+    """Whether a pin is the enable of a three-state cell."""
+    return any(arc.related == pin for arc in arcs.three_state_arcs(cell))
+
+
 def when_of(cell, pin, side):
-    """The Liberty condition of a side state's timing group, empty for a pin with one side state."""
-    return side.when if len(side_states(cell, pin)) > 1 else ""
+    """The Liberty condition of a side state's timing group, empty for a pin with one side state.
+
+    The three-state groups of an enable pin carry no condition.
+    """
+    return side.when if len(side_states(cell, pin)) > 1 and not enables(cell, pin) else ""
+
+
+def condition_of(cell, pin, side):
+    """The condition that names a side state's tables: its group's, or the data state of an enable pin."""
+    return side.when if enables(cell, pin) else when_of(cell, pin, side)
+
+
+def timing_type_of(cell, pin, side):
+    """The type of the timing group that holds a side state's noise.
+
+    An enable pin's noise under each data state stands in the three-state
+    group whose rise table is made under that state: the enable group for
+    A=1 of ebufn_2, the disable group for A=0.
+    """
+    if not enables(cell, pin):
+        return arcs.COMBINATIONAL
+    for arc in arcs.three_state_arcs(cell):
+        if arc.side_states[0].rise == side:
+            return arc.kind
+    raise NoiseError(f"{cell.name} {pin}: no three-state group is made under {side.text}")
+
+
+def state_of(cell, pin, condition, timing_type=arcs.COMBINATIONAL):
+    """The side state that a noise table's condition or three-state group names."""
+    if enables(cell, pin):
+        found = [side for side in side_states(cell, pin)
+                 if (condition and side.when == condition.replace(" ", ""))
+                 or (not condition and timing_type_of(cell, pin, side) == timing_type)]
+        if len(found) != 1:
+            raise NoiseError(f"{cell.name} pin {pin}: {condition or timing_type!r} names none of its data states "
+                             f"({', '.join(side.when for side in side_states(cell, pin))})")
+        return found[0]
+    try:
+        return arcs.state_of(cell, pin, condition)
+    except arcs.FunctionError as error:
+        raise NoiseError(str(error)) from None
 
 
 def pin_key(pin, when):
     """A pin and the condition of its timing group, as the pending list and the reports name them."""
     return f"{pin}[{when}]" if when else pin
+
+
+def state_key(pin, state):
+    """The pin key of one side state's noise result, named by its condition."""
+    return pin_key(pin, state.get("condition", state["when"]))
 
 
 # ------------------------------------------------------------------------------
@@ -187,6 +251,21 @@ def first_tail(width, load, drive):
     return max(2 * width, TAIL_NS + TAIL_NS_PF / drive * load)
 
 
+def keeper_tail(load):
+    """The keeper's time constant in ns with a load in pF, the least window of a keeper run.
+
+    A disabled output returns through the keeper alone, so its bump falls
+    below half height about 0.7 time constants after its peak.
+    """
+    return KEEPER_OHMS * load * 1e-12 / 1e-9
+
+
+def tail_of(chosen, width, load):
+    """The first time after the glitch of a point of one set."""
+    tail = first_tail(width, load, cells.cell(chosen.cell).drive)
+    return max(tail, keeper_tail(load)) if chosen.keeper else tail
+
+
 class Bench(timing.Bench):
     def wave(self, region, width, height):
         """PWL corners of a symmetric triangle from the resting rail."""
@@ -195,19 +274,28 @@ class Bench(timing.Bench):
         start, width = START_NS * 1e-9, width * 1e-9
         return [(0, rest), (start, rest), (start + width, peak), (start + 2 * width, rest)]
 
+    def keeper(self, chosen):
+        """The keeper line of a set whose output is disabled at rest, empty otherwise."""
+        if not chosen.keeper:
+            return ""
+        rail = "vpwr" if chosen.output_rest else "vgnd"
+        return ("* The disabled output is held at the rail opposite its data\n"
+                f"rkeeper out {rail} {decks.number(KEEPER_OHMS)}")
+
     def deck(self, chosen, glitches, title):
+        cell = cells.cell(chosen.cell)
         lines, names, stops = [], [], []
         for at, glitch in enumerate(glitches):
             name = f"point-{at:03d}.raw"
-            lines += [decks.alter_value("cload", glitch.load * self.header.capacitance_unit),
+            lines += [decks.alter_value("cload", self.capacitor(cell, glitch.load)),
                       decks.alter_pwl("vin", self.wave(chosen.region, glitch.width, glitch.height)),
                       decks.transient(glitch.stop, glitch.step),
                       decks.write(name, VECTORS),
                       "destroy all"]
             names.append(name)
             stops.append(glitch.stop)
-        text = self.render("noise", cells.cell(chosen.cell), chosen.pin, chosen.side, title, lines, VECTORS,
-                           {"keeper": "", "options": OPTIONS})
+        text = self.render("noise", cell, chosen.pin, chosen.side, title, lines, VECTORS,
+                           {"keeper": self.keeper(chosen), "options": OPTIONS})
         return runner.Batch(text, tuple(names), tuple(stops), VECTORS, title)
 
 
@@ -276,7 +364,7 @@ def simulate(work, bench, engine, stage):
     half as long. A run that fails, or a bump still not measured after the
     retries, raises, and no value is kept for it.
     """
-    planned = [(chosen, Glitch(width, height, load, first_tail(width, load, cells.cell(chosen.cell).drive)))
+    planned = [(chosen, Glitch(width, height, load, tail_of(chosen, width, load)))
                for chosen, keys in work for width, height, load in keys]
     found, attempt = {}, 0
     while planned:
@@ -494,11 +582,17 @@ def characterise_pins(corner, cell, grids, bench, engine):
             # Largest immunity above each axis end
             gaps = {name: max(value for row in immunity[entry]["values"] for value in row) - heights[entry][-1]
                     for name, entry in chosen.items()}
-            states.append({"side_state": side.text, "when": when_of(cell, pin, side),
-                           "immunity":   {name: immunity[entry] for name, entry in chosen.items()},
-                           "propagated": {name: propagated_table(entry, widths, heights[entry], loads, bumps)
-                                          for name, entry in chosen.items()},
-                           "gap":        gaps})
+            state = {"side_state": side.text, "when": when_of(cell, pin, side)}
+
+            # An enable pin's tables are named by their data state and stand
+            # in a three-state group
+            if enables(cell, pin):
+                state |= {"condition": condition_of(cell, pin, side), "timing_type": timing_type_of(cell, pin, side)}
+            state |= {"immunity":   {name: immunity[entry] for name, entry in chosen.items()},
+                      "propagated": {name: propagated_table(entry, widths, heights[entry], loads, bumps)
+                                     for name, entry in chosen.items()},
+                      "gap":        gaps}
+            states.append(state)
         tables[pin] = {"widths": widths, "loads": loads, "states": states}
     return tables
 
@@ -519,11 +613,31 @@ def characterise(corner, cell, pins, run, engine, subset=False):
         grids = {pin: chosen[cell.name, corner.name, pin] for pin in pins}
     else:
         grids = {pin: committed_grid(cell, corner, pin) for pin in pins}
+    offset = load_offset(cell, grids.values(), bench, engine)
     found = characterise_pins(corner, cell, grids, bench, engine)
     return {pin: found[pin] | {"run": run, "grid": {"widths": len(grid.widths), "loads": len(grid.loads),
                                                     "heights": {name: len(shares) for name, shares in grid.heights.items()},
                                                     "subset": "ci" if subset else "committed"}}
+            | ({"offset": offset} if cell.enable else {})
             for pin, grid in grids.items()}
+
+
+def load_offset(cell, chosen_grids, bench, engine):
+    """The capacitance of a three-state output in pF, which every deck's load is reduced by, or None.
+
+    The noise tables are indexed by the total capacitance on the output, as
+    the cell's timing tables are, so each load of the grids must lie above
+    it.
+    """
+    if not cell.enable:
+        return None
+    timing.measure_outputs([cell], bench, engine)
+    for grid in chosen_grids:
+        try:
+            timing.check_loads({cell.name: (grid.widths, grid.loads)}, bench)
+        except timing.TimingError as error:
+            raise NoiseError(str(error)) from None
+    return bench.offsets[cell.name]
 
 
 def result_of(corner, cell):

@@ -5,6 +5,7 @@
 
 import dataclasses
 import itertools
+import math
 
 from robustmargin import arcs, cells, kit
 from robustmargin.methods import timing
@@ -331,10 +332,10 @@ def refine_noise(corner, cell, pin, engine, resume=False):
     if committed is not None:
         widths, loads = list(committed.widths), list(committed.loads)
         shares = {name: list(values) for name, values in committed.heights.items()}
+        noise.load_offset(cell, [committed], bench, engine)
     else:
-        widths = list(noise.WIDTHS)
-        loads = [rounded(value) for value in kit.index_values(cell.name, kit.nearest_shipped(corner).name)[1]]
-        shares = {region.name: [0.0, 0.25, 0.5, 0.75, 1.0] for region in noise.REGIONS}
+        start = start_noise(corner, cell, pin, engine, bench)
+        widths, loads, shares = start.widths, start.loads, start.heights
     immunity, bumps = {}, {}
 
     for iteration in range(1, ITERATIONS + 1):
@@ -433,6 +434,21 @@ def refine_noise(corner, cell, pin, engine, resume=False):
         shares = {name: with_middles(values, taken.get(name, [])) for name, values in shares.items()}
 
 
+def start_noise(corner, cell, pin, engine, bench=None):
+    """The starting lists of one pin at one corner: the plan's widths, the shipped loads and even height shares.
+
+    A three-state output's loads are total capacitances, moved as its timing
+    lists are, and its capacitance is measured here for that.
+    """
+    from robustmargin.methods import noise
+    bench = bench or noise.Bench(corner, kit.header(kit.nearest_shipped(corner).name), engine.build)
+    if pin not in cell.inputs:
+        raise noise.NoiseError(f"{cell.name} has no input {pin}")
+    loads = shipped_lists(cell, corner, noise.load_offset(cell, [], bench, engine))[1]
+    return NoiseRefinement(cell.name, corner.name, pin, list(noise.WIDTHS), loads,
+                           {region.name: [0.0, 0.25, 0.5, 0.75, 1.0] for region in noise.REGIONS}, math.nan, 0, False)
+
+
 def write_noise(refinements, run, path=None):
     """Merge refined noise lists into the committed noise grid file."""
     from robustmargin.methods import noise
@@ -446,6 +462,10 @@ def write_noise(refinements, run, path=None):
     for found in refinements:
         key = f"{found.cell.removeprefix(cells.PREFIX)}@{found.corner}/{found.pin}"
         entries[key] = (found.widths, found.loads, found.heights)
+        if not found.iterations:
+            notes[key] = (f"# run {run}: starting lists of {len(found.widths)} widths by {len(found.loads)} loads, "
+                          f"not refined")
+            continue
         notes[key] = (f"# run {run}: {len(found.widths)} widths by {len(found.loads)} loads, worst midpoint "
                       f"error {found.worst:.2f} of the bound after {found.iterations} iterations"
                       + (" from the committed lists" if found.resumed else "")

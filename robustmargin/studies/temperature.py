@@ -235,7 +235,7 @@ def immunity_points(hot, cold_found, warm_found, temps):
     for pin, state, chosen in immunity_sets(hot):
         entry = hot["pins"][pin]
         table = state["immunity"][chosen.region.name]
-        name = noise.pin_key(pin, state["when"])
+        name = noise.state_key(pin, state)
         for i, width in enumerate(entry["widths"]):
             for j, load in enumerate(entry["loads"]):
                 key = (chosen, width, load)

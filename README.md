@@ -46,10 +46,10 @@ The `robustmargin` command has the subcommands below.
 |---|---|
 | `robustmargin corners` | lists the sixteen shipped corners and the two new ones |
 | `robustmargin characterise` | characterises cells and writes one Liberty file per corner (`--cell`, `--corner`, `--unseen full\|ci\|none`, `--library`, `--jobs`); ebufn_2 is built into a separate library such as the release only, never into the main library of the CI job |
-| `robustmargin noise` | characterises noise immunity and propagated noise at the new corners and rewrites their Liberty files (`--cell`, `--pin`, `--corner`, `--ci` for the fixed CI subset of the committed lists, `--jobs`) |
+| `robustmargin noise` | characterises noise immunity and propagated noise at the new corners and rewrites their Liberty files (`--cell`, `--pin`, `--corner`, `--ci` for the fixed CI subset of the committed lists, `--library` for a separate library, which the noise of ebufn_2 needs, `--jobs`) |
 | `robustmargin write` | rewrites the Liberty files of the named corners from the stored tables and noise results, or writes the named cells alone into another folder (`--corner`, `--cell`, `--into`) |
-| `robustmargin playback` | writes every noise table afresh, reads the groups back, simulates unseen points and judges each table, and checks that the library holds the tables less the listed ones (`--corner`, `--ci`, `--report`, `--jobs`) |
-| `robustmargin refine` | refines the index lists by the midpoint check and rewrites `robustmargin/grids.toml`, or with `--noise` the noise lists in `robustmargin/noise_grids.toml` (`--resume` starts from the committed lists); with `--noise --ci-subset` it writes the fixed CI subset `robustmargin/noise_ci.toml`; it runs outside CI |
+| `robustmargin playback` | writes every noise table afresh, reads the groups back, simulates unseen points and judges each table, and checks that the library holds the tables less the listed ones (`--corner`, `--ci`, `--report`, `--library`, `--jobs`) |
+| `robustmargin refine` | refines the index lists by the midpoint check and rewrites `robustmargin/grids.toml`, or with `--noise` the noise lists in `robustmargin/noise_grids.toml` (`--resume` starts from the committed lists); with `--noise --start` it writes the starting lists unrefined, and with `--noise --ci-subset` the fixed CI subset `robustmargin/noise_ci.toml`; it runs outside CI |
 | `robustmargin floor` | measures the resolution floor of the output bump, writes `reports/floor.md`, and exits 1 when the committed floor differs; it runs outside CI |
 | `robustmargin map` | maps a small design onto each written Liberty file with Yosys |
 | `robustmargin paths` | times short chains of cells with OpenSTA and with ngspice, and compares them |
