@@ -96,7 +96,7 @@ The library built so far holds the cells of the table below, each at the three c
      - A and B at both hot corners, outside CI
    * - sky130_fd_sc_hd__ebufn_2
      - A, three-state while TE_B is high
-     - none yet
+     - A and TE_B at both hot corners on starting lists, outside CI and outside the release library
 
 A side state is an assignment of the other inputs under which the output follows the driven pin. A pin with one side state in all has one timing group without ``when``. A pin with several, such as B1 of o21ai_2, A0, A1 and S of mux2i_2, B1, C1 and D1 of a2111oi_1 and both pins of xnor2_1, has one timing group for each side state, whose ``when`` names that state, for example ``when : "A1&!A2"``. Each group holds its own state's delay, slew and noise tables, so that every table follows one state over its whole grid. The select pin of mux2i_2 and both pins of xnor2_1 are non-unate, and each of their side states has one sense. Note that OpenSTA takes the slowest of the conditional groups when no case is set, and the group that the case names under ``set_case_analysis``. The library holds 30 timing groups at each corner, ten more than one group for each arc would give.
 
@@ -246,6 +246,13 @@ The width axis starts with the eight values 0.02, 0.04, 0.07, 0.12, 0.2, 0.35, 0
 ~~~~~~~~~~~~~~~~~~
 
 The groups of an input pin's side state are written inside that state's timing group of the output. The immunity groups ``noise_immunity_low``, ``_high``, ``_below_low`` and ``_above_high`` use a ``noise_lut_template`` over ``input_noise_width`` and ``total_output_net_capacitance``. The groups ``propagated_noise_height_*`` and ``propagated_noise_width_*`` of the four regions use a ``propagation_lut_template`` over ``input_noise_width``, ``input_noise_height`` and ``total_output_net_capacitance``. The ``signoff`` liberty check reads the file with OpenSTA and Yosys, and both read it with no warning. OpenSTA does not use the groups, so the project's playback reads them back with its own reader.
+
+4.7 Three-state noise
+~~~~~~~~~~~~~~~~~~~~~
+
+The noise of ebufn_2 is searched on pin A with TE_B low, the driver on, and on pin TE_B under each level of A. While TE_B rests high, Z is held at the rail opposite A through a 100 kOhm keeper, in the search and in the playback alike, and the window of such a run is at least the keeper's resistance times the point's total load. While TE_B rests low, Z follows A and no keeper is placed. Only a dip of TE_B from high enables the driver and can flip Z. The other TE_B regions, and the beyond-rail regions of A, end at the search limit at every entry, and the Liberty comment and the playback report list them as measured bounds. Each run's load capacitor is the index less Z's capacitance, as in the timing decks.
+
+TE_B has no timing group with a ``when``. The tables of TE_B under A high are therefore written in the ``three_state_enable`` group and those under A low in the ``three_state_disable`` group, each group taking the level of A of its own ``cell_rise``, and the Liberty comment says so. Note that a tool that reads the enable group alone for an enabling dip sees the tables of A high, and neither level is always the worse one. At ss_125C_1v60, 0.6 ns and 0.0954616 pF, A low gives 1.5172 V while A high lies at the limit, and at 0.07 ns A high gives 1.4805 V while A low lies at the limit.
 
 5 Verification
 --------------

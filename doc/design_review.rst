@@ -790,3 +790,18 @@ The changes of section 14 and the device attribution were reviewed once, by one 
      - low
      - They expect the kit error of a shipped value that follows no rule, and any other error fails them.
      - ``tests/test_shipped_corners.py``
+   * - V9
+     - TE_B of ebufn_2 has no timing group with a ``when``, so its noise tables under the two levels of A need a place of their own.
+     - medium
+     - The tables under A high are written in the ``three_state_enable`` group and those under A low in the ``three_state_disable`` group, and the Liberty comment says so. A tool that reads one group sees one level of A, and neither is always the worse.
+     - ``tests/test_three_state_noise.py``
+   * - V10
+     - A TE_B dip from a disabled Z, with Z held by the 100 kOhm keeper, must flip Z at the searched height.
+     - high
+     - A hand-written deck run by ngspice directly flips Z at the searched height and holds it 2 mV below, for both levels of A. The TE_B immunity at 0.2 ns and 5 fF is 1.4961 V with A high, against 1.495 V in the plan.
+     - ``tests/test_three_state_noise.py``
+   * - V11
+     - The floor study reads each cell's shipped loads, which lie below Z's own capacitance at the hot corners.
+     - low
+     - The floor study leaves out three-state cells, so the 1.9 mV floor is measured on o21ai_2, buf_8 and xnor2_1 alone, and ebufn_2 uses it unmeasured. The floor study of ebufn_2 stands on ``signoff/pending``.
+     - ``plan:noise:three_state_start``
