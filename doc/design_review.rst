@@ -794,12 +794,12 @@ The changes of section 14 and the device attribution were reviewed once, by one 
      - TE_B of ebufn_2 has no timing group with a ``when``, so its noise tables under the two levels of A need a place of their own.
      - medium
      - The tables under A high are written in the ``three_state_enable`` group and those under A low in the ``three_state_disable`` group, and the Liberty comment says so. A tool that reads one group sees one level of A, and neither is always the worse.
-     - ``tests/test_three_state_noise.py``
+     - ``tests/test_three_state_noise.py::test_enable_pin_tables_are_named_by_data_state_and_placed_by_rise_table``, ``test_each_pin_state_stands_in_its_own_timing_group``
    * - V10
      - A TE_B dip from a disabled Z, with Z held by the 100 kOhm keeper, must flip Z at the searched height.
      - high
      - A hand-written deck run by ngspice directly flips Z at the searched height and holds it 2 mV below, for both levels of A. The TE_B immunity at 0.2 ns and 5 fF is 1.4961 V with A high, against 1.495 V in the plan.
-     - ``tests/test_three_state_noise.py``
+     - ``tests/test_three_state_noise.py::test_te_b_dip_flips_z_at_the_searched_height_in_a_second_deck``, ``test_keeper_stands_in_exactly_the_decks_with_te_b_resting_high``
    * - V11
      - The floor study reads each cell's shipped loads, which lie below Z's own capacitance at the hot corners.
      - low
