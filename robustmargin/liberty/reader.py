@@ -133,8 +133,8 @@ def groups_of(group, parent=None):
             yield from groups_of(item, group)
 
 
-def read(path):
-    """(corner, [Table]) of a written Liberty file."""
+def _opened(path):
+    """(library group, header, corner) of a written Liberty file."""
     path = pathlib.Path(path)
     try:
         text = path.read_text()
@@ -145,7 +145,12 @@ def read(path):
         header = kit.read_header(path)
     except kit.KitError as error:
         raise ReaderError(str(error)) from None
-    corner = kit.corner(header.operating_conditions["name"])
+    return library, header, kit.corner(header.operating_conditions["name"])
+
+
+def read(path):
+    """(corner, [Table]) of a written Liberty file."""
+    library, header, corner = _opened(path)
     scales = (header.time_unit / 1e-9, header.voltage_unit, header.capacitance_unit / 1e-12)
     tables = []
     for cell in library.groups("cell"):
@@ -284,17 +289,7 @@ def read_timing(path):
     and a disable group's transitions must be scalar. Anything else that the
     groups hold and this reader does not know is an error.
     """
-    path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ReaderError(f"{path}: cannot read the file ({error})") from None
-    try:
-        library = syntax._parse(text, path)
-        header = kit.read_header(path)
-    except kit.KitError as error:
-        raise ReaderError(str(error)) from None
-    corner = kit.corner(header.operating_conditions["name"])
+    library, header, corner = _opened(path)
     time_scale, load_scale = header.time_unit / 1e-9, header.capacitance_unit / 1e-12
     outputs, groups = [], []
     for cell in library.groups("cell"):
