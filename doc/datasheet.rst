@@ -343,7 +343,7 @@ The faults of the plan are planted by ``signoff`` from the patches under ``tests
 6.1 CI sample
 ~~~~~~~~~~~~~
 
-The figures below come from the CI job ``.ci/run`` on a fresh clone of commit a521bfe, run on 2026-12-20 at 22:41 UTC with an empty ``HOME`` and bound to two cores by ``taskset -c 0,1``, while other runs held the remaining cores. The job's own printout and the ``signoff`` report are the source of each figure.
+The figures below come from the CI job ``.ci/run`` on a fresh clone of commit edbe0c8, run on 2026-12-21 at 04:24 UTC with an empty ``HOME`` and bound to two cores by ``taskset -c 6,7``, while other runs held the remaining cores. The job's own printout and the ``signoff`` report are the source of each figure.
 
 .. list-table::
    :header-rows: 1
@@ -351,13 +351,15 @@ The figures below come from the CI job ``.ci/run`` on a fresh clone of commit a5
    * - figure
      - value
    * - wall time of the whole job on 2 cores (limit 60 min, plan 40 min)
-     - 2566 s (42.8 min)
+     - 2958 s (49.3 min)
    * - tests
-     - 1356 passed in 264 s
+     - 1656 passed and 2 listed misses in 348 s
    * - ``signoff run signoff/robustmargin.toml``
      - SIGNOFF PASS, 7 checks passed, spec and goals not applicable
    * - kit median error at tt_025C_1v80 (limit 25 %)
      - 15.09 % over 18764 entries, mux2i_2 furthest at 21.1 %
+   * - attribution cross-check, nfet_01v8 at ss_125C_1v60 on o21ai_2 A1
+     - DEVICES PASS, 27 of 27 deltas and ranks agree with the direct runs
    * - planted faults
      - 5 of 5 caught
    * - noise playback of the CI subset
@@ -365,9 +367,9 @@ The figures below come from the CI job ``.ci/run`` on a fresh clone of commit a5
    * - whole paths, largest error (limit 10 %)
      - -4.81 %, the falling chain from buf_8 to inv_1 at ss_125C_1v60
    * - rawfile cache after the job
-     - 47626 files, 733 MB
+     - 48569 files, 747 MB
 
-The CI noise step builds B1 and A2 of o21ai_2 at ss_125C_1v60 on the fixed CI subset of their committed lists, the first five and last four values of every axis, written in ``robustmargin/noise_ci.toml`` by ``robustmargin refine --noise --ci-subset``. The subset takes 13215 transients, 1321 limit runs, 2332 bisection runs and 9562 propagated points with their retries. On the committed lists themselves the step would take about 89850 transients without retries, 7092 limit runs, 13442 bisection runs and 69318 propagated points, counted from the lists and from the entries of the full noise run that lie below the limit. In the CI job of commit 1d1735c, run the same way, the subset's noise step took 507 s and its playback 518 s, so the committed lists would take the noise step alone to about 57 min on two cores. The subset's playback judges every cell of the subset that is a cell of the committed grid, at a third and two thirds of its diagonal, and the faults are caught there. Note that the whole job still passed the 40 min planned for it by 2.8 min, within the 60 min limit, and the excess stands on ``signoff/pending`` as ``plan:ci:forty_minutes``.
+The CI noise step builds B1 and A2 of o21ai_2 at ss_125C_1v60 on the fixed CI subset of their committed lists, the first five and last four values of every axis, written in ``robustmargin/noise_ci.toml`` by ``robustmargin refine --noise --ci-subset``. The subset takes 13215 transients, 1321 limit runs, 2332 bisection runs and 9562 propagated points with their retries. On the committed lists themselves the step would take about 89850 transients without retries, 7092 limit runs, 13442 bisection runs and 69318 propagated points, counted from the lists and from the entries of the full noise run that lie below the limit. In the CI job of commit 1d1735c, run the same way, the subset's noise step took 507 s and its playback 518 s, so the committed lists would take the noise step alone to about 57 min on two cores. The subset's playback judges every cell of the subset that is a cell of the committed grid, at a third and two thirds of its diagonal, and the faults are caught there. Note that the whole job passed the 40 min planned for it by 9.3 min, within the 60 min limit, and the excess stands on ``signoff/pending`` as ``plan:ci:forty_minutes``.
 
 The output limits written by this job are given in the table below, in pF and ns.
 
