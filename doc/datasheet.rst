@@ -655,7 +655,7 @@ The noise index lists of o21ai_2 A1 and A2 were refined again for one side state
      - no
 
 
-The full noise run, ``robustmargin noise`` as run 2026-12-20T21:47Z of commit 1d1735c, characterised every pin of o21ai_2, buf_8 and xnor2_1 at both new corners. The full playback, run 2026-12-20T23:34Z of commit a521bfe, judged every grid cell of the 240 tables at a third and two thirds of its diagonal, 1137908 table points in all, and wrote ``reports/noise.md``. 160 of the 240 tables passed, all 80 immunity tables and all 80 propagated height tables. None of the 80 propagated width tables passed, and each missed at the onset, where the simulated or tabulated peak, or the height table at a corner of the grid cell, lies below twice the floor. Their worst errors run from 12.97 ps to 717.17 ps, 6.49 to 358.59 times the bound. Each table that missed is left out of the library and listed on ``signoff/pending`` with its error, and ``reports/noise.md`` gives every table. The table below gives the result for each pin and side state.
+The full noise run, ``robustmargin noise`` as run 2026-12-20T21:47Z of commit 1d1735c, characterised every pin of o21ai_2, buf_8 and xnor2_1 at both new corners. The full playback, run 2026-12-20T23:34Z of commit a521bfe, judged every grid cell of the 240 tables at a third and two thirds of its diagonal, 1137908 table points in all. It was run again from the rawfile cache as run 2026-12-21T05:58Z of commit 1c0378c, after the library was written again without the listed tables, with the same figures and the verdict PLAYBACK OPEN, and that run wrote ``reports/noise.md``. 160 of the 240 tables passed, all 80 immunity tables and all 80 propagated height tables. None of the 80 propagated width tables passed, and each missed at the onset, where the simulated or tabulated peak, or the height table at a corner of the grid cell, lies below twice the floor. Their worst errors run from 12.97 ps to 717.17 ps, 6.49 to 358.59 times the bound. Each table that missed is left out of the library and listed on ``signoff/pending`` with its error, and ``reports/noise.md`` gives every table. The table below gives the result for each pin and side state.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,6 @@
 # Noise playback report
 
-This report is written by `robustmargin playback` (robustmargin/checks/playback.py) in run 2026-12-20T23:34Z a521bfe. The tables were made by `robustmargin noise`. Each table was read back from a fresh write of the Liberty file that holds every table, interpolated at every grid cell, each at a third and at two thirds of its diagonal, and held against a fresh simulation of each point under the side state of its timing group. The cell centres are the refinement's own points and are not judged. The bound is 5 % or 15 mV, whichever is larger, for heights, and 5 % or 2 ps for widths.
+This report is written by `robustmargin playback` (robustmargin/checks/playback.py) in run 2026-12-21T05:58Z 1c0378c. The tables were made by `robustmargin noise`. Each table was read back from a fresh write of the Liberty file that holds every table, interpolated at every grid cell, each at a third and at two thirds of its diagonal, and held against a fresh simulation of each point under the side state of its timing group. The cell centres are the refinement's own points and are not judged. The bound is 5 % or 15 mV, whichever is larger, for heights, and 5 % or 2 ps for widths.
 
 ## 1 Worst error of each table
 
