@@ -620,7 +620,8 @@ def devices_command(arguments):
     corner_names = arguments.corner or ([devices.CI_CORNER] if arguments.ci else
                                         [corner.name for corner in kit.NEW_CORNERS])
     flavour_names = arguments.flavour or ([devices.CI_FLAVOUR] if arguments.ci else [])
-    cell_names = arguments.cell or ([devices.CI_CELL] if arguments.ci else list(noise.CELLS))
+    cell_names = arguments.cell or ([devices.CI_CELL] if arguments.ci else
+                                  [name for name in noise.CELLS if name in cells.BUILT])
     pins = arguments.pin or ([devices.CI_PIN] if arguments.ci else [])
     if arguments.ci and not (len(corner_names) == len(flavour_names) == len(cell_names) == len(pins) == 1):
         print("error: --ci runs one corner, one flavour, one cell and one pin", file=sys.stderr)

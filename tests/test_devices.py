@@ -490,3 +490,15 @@ def test_a_flavour_the_netlists_lack_fails_before_any_run(capsys):
 def test_a_shipped_corner_is_refused(capsys):
     assert cli.main(["devices", "--corner", "ss_100C_1v60", "--cell", "o21ai_2", "--pin", "A1"]) == 1
     assert "new corners only" in capsys.readouterr().err
+
+
+def test_the_study_takes_the_noise_cells_of_the_main_library_alone(monkeypatch):
+    seen = {}
+
+    def study(corners, flavours, names, pins, work, run, reference=True):
+        seen["names"] = list(names)
+        raise DeviceError("stopped after the cells were chosen")
+    monkeypatch.setattr(devices, "study", study)
+    assert cli.main(["devices", "--jobs", "1"]) == 1
+    assert seen["names"] == [name for name in noise.CELLS if name in cells.BUILT]
+    assert cells.cell("ebufn_2").name not in seen["names"]
