@@ -259,15 +259,11 @@ def emit(subcircuit):
     return "\n".join(lines) + "\n"
 
 
-def write(cell, folder=None):
-    """Write the kit's subcircuit of cell to folder/CELL.spice."""
-    folder = BUILD / "netlists" if folder is None else pathlib.Path(folder)
-    text   = emit(read(cell))
-    folder.mkdir(parents=True, exist_ok=True)
-    target = folder / f"{cell}.spice"
-
-    # Temporary name in the same folder, so the rename is atomic
-    handle, temporary = tempfile.mkstemp(dir=folder, prefix=f".{cell}.", suffix=".tmp")
+def replace_file(target, text):
+    """Write text to target through a temporary name in the same folder, so the rename is atomic."""
+    target = pathlib.Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=target.parent, prefix=f".{target.name}.", suffix=".tmp")
     try:
         with os.fdopen(handle, "w", encoding="utf-8", newline="\n") as stream:
             stream.write(text)
@@ -277,6 +273,12 @@ def write(cell, folder=None):
         os.unlink(temporary)
         raise
     return target
+
+
+def write(cell, folder=None):
+    """Write the kit's subcircuit of cell to folder/CELL.spice."""
+    folder = BUILD / "netlists" if folder is None else pathlib.Path(folder)
+    return replace_file(folder / f"{cell}.spice", emit(read(cell)))
 
 
 # ------------------------------------------------------------------------------

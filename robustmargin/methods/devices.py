@@ -6,10 +6,8 @@
 import dataclasses
 import functools
 import math
-import os
 import pathlib
 import re
-import tempfile
 
 import numpy as np
 
@@ -328,17 +326,7 @@ def generated(path, text):
     path = pathlib.Path(path)
     if path.is_file() and path.read_text() == text:
         return path
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w", encoding="utf-8", newline="\n") as stream:
-            stream.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
-    return path
+    return netlist.replace_file(path, text)
 
 
 def direct_subcircuit(flavour, section):
