@@ -36,7 +36,12 @@ MADE_UP_PATHS = {
     ("buf_o21ai_nand_inv", "fall"): 0.13 + 0.17 + 0.29 + 0.31,
     ("inv_nand_o21ai_buf", "rise"): 0.41 + 0.23 + 0.19 + 0.13,
     ("inv_nand_o21ai_buf", "fall"): 0.31 + 0.29 + 0.17 + 0.11,
+    ("fanout16_inv_nand_o21ai", "rise"): 0.41 + 0.23 + 0.41 + 0.17 + 0.41 + 0.23 + 0.41 + 0.31,
+    ("fanout16_inv_nand_o21ai", "fall"): 0.31 + 0.29 + 0.31 + 0.19 + 0.31 + 0.29 + 0.31 + 0.41,
 }
+
+# Output edge of each chain for a rising input
+OUTPUT_RISES = {"buf_o21ai_nand_inv": False, "inv_nand_o21ai_buf": False, "fanout16_inv_nand_o21ai": True}
 
 
 # ------------------------------------------------------------------------------
@@ -188,11 +193,28 @@ def test_every_stage_is_sensitised(chain):
         assert outputs[0] != outputs[1], f"{chain.name}: {stage.cell} {stage.pin} is blocked"
 
 
-def test_both_chains_invert_the_input():
-    # buf_8 then three inverting stages, and three inverting stages then buf_8
+def test_each_chain_gives_its_output_edge():
+    # buf_8 with three inverting stages inverts, eight inverting stages do not
+    assert [chain.name for chain in paths.CHAINS] == list(OUTPUT_RISES)
     for chain in paths.CHAINS:
-        assert paths.output_rises(chain, True) is False
-        assert paths.output_rises(chain, False) is True
+        assert paths.output_rises(chain, True) is OUTPUT_RISES[chain.name]
+        assert paths.output_rises(chain, False) is not OUTPUT_RISES[chain.name]
+
+
+def test_fanout_chain_loads_every_internal_net_with_sixteen_receivers():
+    chain = CHAIN["fanout16_inv_nand_o21ai"]
+    found = paths.receivers(chain)
+    assert len(found) == 16 * 7
+    assert {net for _, net, _ in found} == {f"n{at}" for at in range(1, 8)}
+    assert len({output for _, _, output in found}) == len(found)
+    assert not {"in", "out"} & {net for _, net, _ in found}
+    assert paths.receivers(CHAIN["buf_o21ai_nand_inv"]) == []
+
+
+def test_negative_receiver_count_raises():
+    chain = dataclasses.replace(CHAIN["buf_o21ai_nand_inv"], receivers=-1)
+    with pytest.raises(PathError, match="-1 receivers"):
+        paths.verilog(chain)
 
 
 @pytest.mark.parametrize("stage, match", [
@@ -237,6 +259,27 @@ def test_verilog_names_the_cells_and_ties():
         ".A(n3), .Y(out)",
     ]
     assert re.search(r"^module buf_o21ai_nand_inv \(in, out\);$", text, re.MULTILINE)
+
+
+def test_verilog_of_the_fanout_chain_places_open_receivers():
+    text = paths.verilog(CHAIN["fanout16_inv_nand_o21ai"])
+    receivers = re.findall(r"^  sky130_fd_sc_hd__inv_1 (fanout\d+_\d+) \(\.A\((n\d)\), \.Y\((open\d+_\d+)\)\);$",
+                           text, re.MULTILINE)
+    assert len(receivers) == 16 * 7
+    assert ("fanout3_16", "n3", "open3_16") in receivers
+    assert "sky130_fd_sc_hd__o21ai_2 stage4 (.A1(n3), .A2(1'b0), .B1(1'b1), .Y(n4));" in text
+    assert re.search(r"^  wire open1_1, .*open7_16;$", text, re.MULTILINE)
+
+
+def test_deck_of_the_fanout_chain_places_open_receivers(tmp_path):
+    chosen = paths.library(made_up_liberty(tmp_path))
+    batch = paths.Bench(chosen, tmp_path).deck(CHAIN["fanout16_inv_nand_o21ai"], 8e-9)
+    receivers = re.findall(r"^xfanout(\d+)_\d+ (\S+) vgnd vgnd vpwr vpwr (\S+) sky130_fd_sc_hd__inv_1$",
+                           batch.deck, re.MULTILINE)
+    assert len(receivers) == 16 * 7
+    assert all(net == f"n{at}" and output.startswith(f"open{at}_") for at, net, output in receivers)
+    assert len({output for _, _, output in receivers}) == 16 * 7
+    assert batch.deck.count(".include") == 3
 
 
 def test_verilog_of_the_second_chain_ties_its_side_inputs():
@@ -393,11 +436,16 @@ def test_output_that_does_not_settle_raises_after_longer_windows(tmp_path, monke
     assert windows == pytest.approx([4e-9, 8e-9, 16e-9])
 
 
-def test_made_up_library_misses_against_ngspice(tmp_path):
-    # Both chains are simulated at transistor level against made-up tables
-    # near four times too slow, so every path delay must miss
+def test_made_up_library_misses_against_ngspice(tmp_path, monkeypatch):
+    # The short chains are simulated at transistor level against made-up
+    # tables near four times too slow, so every path delay must miss. The
+    # fanout chain is left to the check's own run, as the made-up sums lie
+    # within 6 % of its transistor-level delays by chance.
+    short = tuple(chain for chain in paths.CHAINS if not chain.receivers)
+    monkeypatch.setattr(paths, "CHAINS", short)
     results = paths.check([made_up_liberty(tmp_path)], quiet_runner(tmp_path / "build"))
-    assert [(result.chain, result.edge) for result in results] == list(MADE_UP_PATHS)
+    assert [(result.chain, result.edge) for result in results] == [key for key in MADE_UP_PATHS
+                                                                   if key[0] in {chain.name for chain in short}]
     for result in results:
         assert result.corner == CORNER
         assert result.sta_ns == pytest.approx(MADE_UP_PATHS[result.chain, result.edge], abs=1e-5)

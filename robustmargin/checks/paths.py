@@ -63,10 +63,16 @@ class Stage:
 
 @dataclasses.dataclass(frozen=True)
 class Chain:
-    name:    str
-    load_ff: float
-    stages:  tuple
+    name:      str
+    load_ff:   float
+    stages:    tuple
+    receivers: int   = 0
+    window_ns: float = WINDOW_NS
 
+
+# Every internal net of a chain also drives its count of receivers, each the
+# pin below with its output left open
+RECEIVER = Stage("inv_1", "A")
 
 # Each stage names its cell, the pin the path enters and the levels its other
 # inputs are tied to. The ties must let the path pin switch the stage output.
@@ -83,6 +89,16 @@ CHAINS = (
         Stage("o21ai_2", "A1", "A2=0 B1=1"),
         Stage("buf_8",   "A"),
     )),
+    Chain("fanout16_inv_nand_o21ai", 20.0, (
+        Stage("inv_1",   "A"),
+        Stage("nand2_1", "B",  "A=1"),
+        Stage("inv_1",   "A"),
+        Stage("o21ai_2", "A1", "A2=0 B1=1"),
+        Stage("inv_1",   "A"),
+        Stage("nand2_1", "A",  "B=1"),
+        Stage("inv_1",   "A"),
+        Stage("inv_1",   "A"),
+    ), receivers=16, window_ns=8.0),
 )
 
 
@@ -126,6 +142,14 @@ def output_rises(chain, input_rises):
 def nets(chain):
     """The net names between stages, from the input port to the output port."""
     return ["in", *(f"n{at}" for at in range(1, len(chain.stages))), "out"]
+
+
+def receivers(chain):
+    """(instance name, input net, open output net) of every receiver of a chain."""
+    if chain.receivers < 0:
+        raise PathError(f"chain {chain.name}: {chain.receivers} receivers on each net")
+    return [(f"fanout{at}_{count}", net, f"open{at}_{count}")
+            for at, net in enumerate(nets(chain)[1:-1], start=1) for count in range(1, chain.receivers + 1)]
 
 
 # ------------------------------------------------------------------------------
@@ -199,6 +223,7 @@ def verilog(chain):
              f"module {chain.name} (in, out);",
              "  input in;",
              "  output out;"]
+    loads = receivers(chain)
     if len(wires) > 2:
         lines.append(f"  wire {', '.join(wires[1:-1])};")
     for at, stage in enumerate(chain.stages):
@@ -207,6 +232,13 @@ def verilog(chain):
                 for pin in cell.inputs]
         pins.append(f".{cell.output}({wires[at + 1]})")
         lines.append(f"  {cell.name} stage{at + 1} ({', '.join(pins)});")
+
+    # Receivers
+    if loads:
+        cell = stage_cell(RECEIVER)
+        lines.append(f"  wire {', '.join(output for _, _, output in loads)};")
+        for name, net, output in loads:
+            lines.append(f"  {cell.name} {name} (.{RECEIVER.pin}({net}), .{cell.output}({output}));")
     lines += ["endmodule", ""]
     return "\n".join(lines)
 
@@ -439,6 +471,18 @@ class Bench:
                     nodes.append(decks.node(port))
             stages.append(f"x{at + 1} {' '.join(nodes)} {cell.name}")
 
+        # Receivers, their outputs open
+        loads = receivers(chain)
+        if loads:
+            cell = stage_cell(RECEIVER)
+            if cell.name not in written:
+                written[cell.name] = netlist.write(cell.name, self.build / "netlists")
+                includes.append(f".include \"{runner.from_worker(written[cell.name], self.build)}\"")
+            for name, net, output in loads:
+                nodes = [net if port == RECEIVER.pin else output if port == cell.output else decks.node(port)
+                         for port in netlist.read(cell.name).ports]
+                stages.append(f"x{name} {' '.join(nodes)} {cell.name}")
+
         title = f"robustmargin path {self.corner.name} {chain.name} window {window * 1e9:.6g} ns"
         text = decks.render("path", self.corner, {
             "title":    title,
@@ -472,7 +516,7 @@ class Bench:
 def ngspice_delays(chosen, chains, engine):
     """{(chain name, input edge): path delay in ns} from transistor-level runs."""
     bench = Bench(chosen, engine.build)
-    windows = {chain: WINDOW_NS * 1e-9 for chain in chains}
+    windows = {chain: chain.window_ns * 1e-9 for chain in chains}
     found = {}
     for attempt in range(RETRIES + 1):
         planned = list(windows.items())
