@@ -113,7 +113,7 @@ Every deck loads a model file that holds the corner's process section of the com
 3.2 Batches, windows and steps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A deck carries a batch of up to 256 points of one testbench, cell and corner. A testbench with more points is split into even chunks, and the split never depends on the number of workers, so neither do the decks and their cache keys. Its control block sets each point's load and input ramps with ``alter``, runs the point's two transients, appends both to one rawfile with the input, the output and the input current, and never calls ``reset``. The window of each transient is the ramp plus twice the expected delay plus four expected output transitions plus 50 ps, and its maximum step is a fiftieth of the longer of the ramp and the expected output transition. The expectations come from a probe of the testbench at the least slew and at the lightest and heaviest loads, interpolated linearly in load. A point whose output has not settled within 2 % of vdd at the end of a window is run again with windows twice as long, at most twice. A point that still fails, or whose deck fails, leaves its timing group out of the library with the reason.
+A deck carries a batch of up to 256 points of one testbench, cell and corner. A testbench with more points is split into even chunks, and the split never depends on the number of workers, so neither do the decks and their cache keys. Its control block sets each point's load and input ramps with ``alter``, runs the point's two transients, appends both to one rawfile with the input and the output, and never calls ``reset``. The window of each transient is the ramp plus twice the expected delay plus four expected output transitions plus 50 ps, and its maximum step is a fiftieth of the longer of the ramp and the expected output transition. The expectations come from a probe of the testbench at the least slew and at the lightest and heaviest loads, interpolated linearly in load. A point whose output has not settled within 2 % of vdd at the end of a window is run again with windows twice as long, at most twice. A point that still fails, or whose deck fails, leaves its timing group out of the library with the reason.
 
 3.3 Runs and cache
 ~~~~~~~~~~~~~~~~~~
@@ -125,7 +125,11 @@ Each ngspice process runs in a process group of its own, so that a terminal's Ct
 3.4 Tables and pin capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Crossings are interpolated linearly between the time steps that ngspice accepted. Delay runs from the input's 50 % crossing to the output's 50 % crossing, and a slew is the time between the 20 % and 80 % crossings divided by the derate. Each timing group's tables hold its own side state's values. Pin capacitance is the charge that the input source delivers over an input edge, less the standing current, divided by vdd. It is taken at the lightest load and the grid slew nearest 50 ps, as the largest over the side states, and written as ``rise_capacitance``, ``fall_capacitance`` and their mean.
+Crossings are interpolated linearly between the time steps that ngspice accepted. Delay runs from the input's 50 % crossing to the output's 50 % crossing, and a slew is the time between the 20 % and 80 % crossings divided by the derate. Each timing group's tables hold its own side state's values.
+
+The capacitance of an input pin is matched on transition time, in ``decks/pin_capacitance.sp``. An inv_1 of the same corner, fed by a 50 ps ramp, drives sixteen copies of the pin's cell, whose other inputs are held at one side state and whose outputs each carry the cell's first load index. The same inv_1 then drives each of a set of reference capacitors, which run from 8 fF to 192 fF (0.5 fF to 12 fF for each copy) in steps of 2 %. The written ``rise_capacitance`` is the reference capacitor that gives the inv_1 output the same 20 to 80 % rise time as the sixteen pins, interpolated linearly between the reference capacitors and divided by sixteen. ``fall_capacitance`` is found in the same way from the falling edge. Each is the largest over the pin's side states, and ``capacitance`` is their mean. A transition outside the reference set, or a pin that has not settled within 2 % of vdd after two longer windows, stops the corner.
+
+A gate input does not take its charge evenly over an edge. The Miller charge arrives as the cell's output switches, late in the edge for a slow input, so the tail of a net that drives many inputs is slower than a capacitor of the same total charge gives, and the next stage responds to that tail. The sixteen copies make the edge at the pin as slow as on such a net. ``signoff`` compares the written value with its own charge over swing within a factor of 1.35.
 
 3.5 Index lists
 ~~~~~~~~~~~~~~~
@@ -790,7 +794,7 @@ The full noise run, ``robustmargin noise`` as run 2026-12-20T21:47Z of commit 1d
 6.6 Second simulations
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Each kind of figure that ``signoff`` does not simulate again is compared at one point with a second simulation, a deck of its own written in the test. The figures below were printed by ``tests/test_noise_second.py``, ``tests/test_coarse_step.py`` and ``tests/test_side_state_groups.py`` in a run at commit 1d1735c on 2026-12-20 at 21:56 UTC, the last at 22:00 UTC. Delays, slews and pin capacitance are compared with ``.measure`` and with the integrated input current in ``tests/test_timing_point.py``, which asserts its bounds and prints no figure.
+Each kind of figure that ``signoff`` does not simulate again is compared at one point with a second simulation, a deck of its own written in the test. The figures below were printed by ``tests/test_noise_second.py``, ``tests/test_coarse_step.py`` and ``tests/test_side_state_groups.py`` in a run at commit 1d1735c on 2026-12-20 at 21:56 UTC, the last at 22:00 UTC. Delays and slews are compared with ``.measure`` in ``tests/test_timing_point.py``, and pin capacitance in ``tests/test_pins.py``, both of which assert their bounds and print no figure.
 
 .. list-table::
    :header-rows: 1
@@ -925,7 +929,7 @@ The coarse-step study judges glitches near the immunity of o21ai_2 at ss_150C_1v
 
 The refinement judged the cell centres against half of the bound, so the unseen-point check and the noise playback gate on points at a third and at two thirds of each diagonal, which the refinement never simulated. The timing check also judges the centres, which repeat the refinement's runs. Other points between the grid points are judged only by the ``signoff`` arcs check, which draws one such point for each table.
 
-Pin capacitance is compared by ``signoff`` within a factor of 1.35 only. The project compares it once with the integrated input current of an independent deck, ``tests/test_timing_point.py``, within 3 %.
+Pin capacitance is compared by ``signoff`` within a factor of 1.35 only, as charge over swing. The project compares it once with an independent deck, ``tests/test_pins.py``, whose bisection in ngspice's control language sizes a capacitor by ``.measure`` until its slew equals that of sixteen nand2_1 inputs B under A=1 at tt_025C_1v80, within 1 % on each edge. The same test drives a linear capacitor in place of the pins, which must be matched to its own value within 0.2 %.
 
 The planted temperature fault rebuilds o21ai_2 at ss_125C_1v60 and the length fault a2111oi_1 at tt_025C_1v80, each with the unseen-point check off, so that only the one cell and corner are simulated again.
 

@@ -43,7 +43,7 @@ def test_points_alter_sources_and_never_reset():
     assert batch.deck.count("alter cload") == 2
     assert "reset" not in batch.deck.split(".control")[1]
     assert batch.rawfiles == ("point-000.raw", "point-001.raw")
-    assert re.search(r"(?m)^save v\(in\) v\(out\) i\(vin\)$", batch.deck)
+    assert re.search(r"(?m)^save v\(in\) v\(out\)$", batch.deck)
 
 
 def test_each_input_edge_is_a_transient_of_its_own():

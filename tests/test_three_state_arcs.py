@@ -157,7 +157,7 @@ def test_disable_deck_reads_the_driver_current_into_mid_supply():
     disable = arcs.three_state_arcs(EBUFN)[1]
     batch = bench().deck(timing.Set(disable, disable.side_states[0]), [POINT], "robustmargin disable test deck")
     assert "vsense  out middle 0" in batch.deck and "vmiddle middle   0      0.8" in batch.deck
-    assert batch.vectors == ("v(in)", "i(vin)", "i(vsense)")
+    assert batch.vectors == ("v(in)", "i(vsense)")
     assert batch.deck.split(".control")[1].count("alter @vin[pwl] = [ 0 0 2e-11 0 ") == 2
 
 

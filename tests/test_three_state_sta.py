@@ -55,10 +55,10 @@ def library(tmp_path_factory, request):
     chosen = timing.Set(data, data.side_states[0])
     found = run_points(bench, work, chosen, [(slew, load) for slew in SLEWS for load in loads])
     point = (SLEWS[0], loads[0])
-    capacitance = {"rise": found[chosen, point].capacitance["rise"] / header.capacitance_unit,
-                   "fall": found[chosen, point].capacitance["fall"] / header.capacitance_unit}
 
-    # TE_B's capacitance is a stand-in here, since only the A to Z path is timed
+    # The input capacitances are stand-ins here, since only the A to Z path
+    # is timed, from an ideal input port
+    capacitance = {"rise": 0.0015, "fall": 0.0015}
     result = {"cell": EBUFN.name, "corner": corner.name, "run": "test run", "slews": list(SLEWS), "loads": list(loads),
               "grid": "refined", "unseen_check": "none", "output": output,
               "capacitance": {"A": capacitance, "TE_B": capacitance},

@@ -32,7 +32,6 @@ x1 a 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_1
 cl y 0 10f
 .measure tran delay trig v(a) val=0.9 {input}=1 targ v(y) val=0.9 {output}=1
 .measure tran slew trig v(y) val={first} {output}=1 targ v(y) val={second} {output}=1
-.measure tran charge integ i(va) from=20p to={stop}p
 .control
 tran 0.5p {stop}p 0 0.5p
 quit
@@ -69,8 +68,8 @@ def both(tmp_path_factory):
     folder = tmp_path_factory.mktemp("independent")
     (folder / ".spiceinit").write_text(runner.SPICEINIT)
     rising, falling = independent(folder, True), independent(folder, False)
-    theirs = {"fall_delay": rising["delay"], "fall_slew": rising["slew"], "rise_charge": rising["charge"],
-              "rise_delay": falling["delay"], "rise_slew": falling["slew"], "fall_charge": falling["charge"]}
+    theirs = {"fall_delay": rising["delay"], "fall_slew": rising["slew"],
+              "rise_delay": falling["delay"], "rise_slew": falling["slew"]}
     return ours, theirs
 
 
@@ -86,13 +85,6 @@ def test_slews_agree_with_dot_measure(both):
     ours, theirs = both
     assert ours.transition["fall"] == pytest.approx(theirs["fall_slew"], rel=0.01, abs=0.2e-12)
     assert ours.transition["rise"] == pytest.approx(theirs["rise_slew"], rel=0.01, abs=0.2e-12)
-
-
-def test_pin_capacitance_agrees_with_integrated_current(both):
-    ours, theirs = both
-    assert ours.capacitance["rise"] == pytest.approx(abs(theirs["rise_charge"]) / 1.8, rel=0.03)
-    assert ours.capacitance["fall"] == pytest.approx(abs(theirs["fall_charge"]) / 1.8, rel=0.03)
-    assert 0.5e-15 < ours.capacitance["rise"] < 5e-15
 
 
 def test_project_deck_rawfile_reads():

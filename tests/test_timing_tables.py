@@ -97,8 +97,8 @@ def test_chunks_are_even_and_at_most_256(count, sizes):
 
 
 def test_window_grows_with_load_and_ramp():
-    edges = timing.Edges({"rise": 20e-12, "fall": 15e-12}, {"rise": 30e-12, "fall": 20e-12}, {}, True)
-    heavy = timing.Edges({"rise": 2e-9, "fall": 1.5e-9}, {"rise": 3e-9, "fall": 2e-9}, {}, True)
+    edges = timing.Edges({"rise": 20e-12, "fall": 15e-12}, {"rise": 30e-12, "fall": 20e-12}, True)
+    heavy = timing.Edges({"rise": 2e-9, "fall": 1.5e-9}, {"rise": 3e-9, "fall": 2e-9}, True)
     estimate = timing.Estimate((1e-15, 1e-12), (edges, heavy))
     light_window, light_step = estimate.window(10e-12, 1e-15, "rise")
     heavy_window, heavy_step = estimate.window(10e-12, 1e-12, "rise")
@@ -111,7 +111,7 @@ def test_window_grows_with_load_and_ramp():
 
 def test_point_takes_the_window_of_each_output_edge():
     from robustmargin import arcs
-    edges = timing.Edges({"rise": 20e-12, "fall": 15e-12}, {"rise": 30e-12, "fall": 20e-12}, {}, True)
+    edges = timing.Edges({"rise": 20e-12, "fall": 15e-12}, {"rise": 30e-12, "fall": 20e-12}, True)
     estimate = timing.Estimate((1e-15, 1e-12), (edges, edges))
     inverter = arcs.by_name("inv_1")[0]
     point = estimate.point(inverter, 0.01, 0.001, 10e-12, 1e-12)
@@ -132,7 +132,7 @@ def test_unseen_points_hold_each_centre_and_two_points_off_it():
 
 def edges(delay_ns, slew_ns):
     return timing.Edges({"rise": delay_ns * 1e-9, "fall": delay_ns * 0.5e-9},
-                        {"rise": slew_ns * 1e-9, "fall": slew_ns * 0.5e-9}, {}, True)
+                        {"rise": slew_ns * 1e-9, "fall": slew_ns * 0.5e-9}, True)
 
 
 # Delays and slews in ns of o21ai_2 B1's three side states at the four points
@@ -223,9 +223,11 @@ class FailingEngine:
         self.batches = []
 
     def run(self, batches, stage, keep_going=False):
-        assert keep_going
         self.batches += batches
-        return [timing.runner.RunError(f"{batch.label}: deck failed\nlog tail") for batch in batches]
+        errors = [timing.runner.RunError(f"{batch.label}: deck failed\nlog tail") for batch in batches]
+        if not keep_going:
+            raise errors[0]
+        return errors
 
 
 def test_points_keep_library_units_and_load_the_deck_in_farads():
@@ -233,7 +235,7 @@ def test_points_keep_library_units_and_load_the_deck_in_farads():
     bench = timing.Bench(kit.corner("ss_125C_1v60"), kit.header("ss_100C_1v60"))
     arc = arcs.by_name("inv_1")[0]
     chosen = timing.Set(arc, arc.side_states[0])
-    edges = timing.Edges({"rise": 20e-12, "fall": 15e-12}, {"rise": 30e-12, "fall": 20e-12}, {}, True)
+    edges = timing.Edges({"rise": 20e-12, "fall": 15e-12}, {"rise": 30e-12, "fall": 20e-12}, True)
     engine, failed = FailingEngine(), {}
     timing.simulate([(chosen, [(0.01, 0.002)], timing.Estimate((1e-15, 1e-12), (edges, edges)))], bench, engine, "test", failed)
     assert list(failed) == [(chosen, (0.01, 0.002))]
@@ -248,7 +250,7 @@ def test_decks_of_a_table_do_not_depend_on_the_workers():
     arc = arcs.by_name("inv_1")[0]
     chosen = timing.Set(arc, arc.side_states[0])
     slews, loads = timing.committed_grid(cells.cell("inv_1"), corner)
-    edges = timing.Edges({"rise": 20e-12, "fall": 15e-12}, {"rise": 30e-12, "fall": 20e-12}, {}, True)
+    edges = timing.Edges({"rise": 20e-12, "fall": 15e-12}, {"rise": 30e-12, "fall": 20e-12}, True)
     work = [(chosen, [(slew, load) for slew in slews for load in loads], timing.Estimate((1e-15, 1e-12), (edges, edges)))]
 
     keys = {}
@@ -278,8 +280,10 @@ def test_characterisation_writes_its_models_and_netlists_in_the_runner_build(tmp
     from robustmargin import cells, kit
     engine = FailingEngine()
     engine.build = tmp_path / "other"
-    results, _ = timing.characterise(kit.corner("ss_125C_1v60"), [cells.cell("inv_1").name], "test", "none", engine)
-    assert not any(arc["kept"] for arc in results[0]["arcs"])
+    # The pin capacitance runs first, and its failure stops the corner
+    with pytest.raises(TimingError, match="pin capacitance at ss_125C_1v60: .*deck failed"):
+        timing.characterise(kit.corner("ss_125C_1v60"), [cells.cell("inv_1").name], "test", "none", engine)
+    assert engine.batches
     assert (engine.build / "models" / "sky130.ss.lib.spice").is_file()
     assert (engine.build / "netlists" / "sky130_fd_sc_hd__inv_1.spice").is_file()
     assert all('.lib "../../../models/sky130.ss.lib.spice" ss' in batch.deck for batch in engine.batches)

@@ -7,6 +7,7 @@ import json
 
 from robustmargin import arcs, cells
 from robustmargin.liberty import writer
+from robustmargin.methods import pins
 
 CHECKS = {"full": "every grid cell", "ci": "the fixed CI subset of grid cells", "none": "no point"}
 
@@ -81,8 +82,9 @@ def render(results, command):
     lines += ["",
               "## 2 Pin capacitance",
               "",
-              "The table below gives the pin capacitances written, in fF, from the charge over swing at the "
-              "lightest load and the grid slew nearest 50 ps.",
+              f"The table below gives the pin capacitances written, in fF. Each is the capacitor that gives "
+              f"{pins.DRIVER} the same 20 to 80 % transition as {pins.COPIES} copies of the pin, divided by "
+              f"{pins.COPIES}, and the largest over the pin's side states.",
               "",
               "| corner | cell | pin | rise (fF) | fall (fF) |",
               "|---|---|---|---|---|"]

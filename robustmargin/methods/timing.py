@@ -1,6 +1,6 @@
 # ==============================================================================
 # timing.py
-# NLDM delay, slew and pin capacitance from transients
+# NLDM delay and slew tables from transients
 # ==============================================================================
 
 import dataclasses
@@ -11,12 +11,13 @@ import numpy as np
 
 from robustmargin import arcs, cells, kit, measure
 from robustmargin.kit import netlist
+from robustmargin.methods import pins
 from robustmargin.spice import decks, rawfile, runner
 
 TABLES          = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 DELAYS          = ("cell_rise", "cell_fall")
-VECTORS         = ("v(in)", "v(out)", "i(vin)")
-DISABLE_VECTORS = ("v(in)", "i(vin)", "i(vsense)")
+VECTORS         = ("v(in)", "v(out)")
+DISABLE_VECTORS = ("v(in)", "i(vsense)")
 PIN_VECTORS     = ("v(in)", "i(vin)")
 TEMPLATES       = {arcs.COMBINATIONAL: "timing", arcs.ENABLE: "enable", arcs.DISABLE: "disable"}
 SETTLED         = 0.02
@@ -297,11 +298,10 @@ class Bench:
 
 @dataclasses.dataclass(frozen=True)
 class Edges:
-    """Both output edges of one point, in seconds and farads."""
-    delay:       dict
-    transition:  dict
-    capacitance: dict
-    settled:     bool
+    """Both output edges of one point, in seconds."""
+    delay:      dict
+    transition: dict
+    settled:    bool
 
 
 def measure_point(path, chosen, point, bench):
@@ -312,18 +312,12 @@ def measure_point(path, chosen, point, bench):
     begin = START_NS * 1e-9
     kind = chosen.arc.kind
 
-    delay, transition, capacitance, settled = {}, {}, {}, True
+    delay, transition, settled = {}, {}, True
     for run, plot in zip(runs_of(chosen.arc), plots):
-        time, vin, current = (plot[name].real for name in ("time", "v(in)", "i(vin)"))
+        time, vin = (plot[name].real for name in ("time", "v(in)"))
         # The deck rounds the stop time, so the last sample may lie a hair before it
         end = float(time[-1])
         edge = run.edge
-
-        # Charge over swing, less the standing gate current at the window's end
-        standing = float(np.interp(end, time, current))
-        charge = -(measure.charge(time, current, begin, end) - standing * (end - begin))
-        input_edge = "rise" if run.input_rises else "fall"
-        capacitance[input_edge] = max(capacitance.get(input_edge, 0.0), abs(charge) / vdd)
 
         # Disable: the driver's current into the mid-supply source
         if kind == arcs.DISABLE:
@@ -350,7 +344,7 @@ def measure_point(path, chosen, point, bench):
             continue
         delay[edge] = measure.delay(time, vin, vout, vdd, run.input_rises, output_rises, thresholds, begin, end)
         transition[edge] = measure.transition(time, vout, vdd, output_rises, thresholds, begin, end)
-    return Edges(delay, transition, capacitance, bool(settled))
+    return Edges(delay, transition, bool(settled))
 
 
 def output_capacitance(cell, slew, bench, engine):
@@ -540,12 +534,6 @@ def interpolate(slews, loads, values, slew, load):
 # Characterisation of one corner
 # ------------------------------------------------------------------------------
 
-def capacitance_point(slews, loads):
-    """The grid point nearest a 50 ps slew at the lightest load."""
-    slew = min(slews, key=lambda value: abs(math.log(value / 0.05)))
-    return slew, loads[0]
-
-
 def unseen_values(chosen, fresh, points, time_unit):
     """{table: [(slew, load, simulated)]} of one arc under one side state at its unseen points."""
     return {table: [(slew, load, table_entry(fresh[chosen, (slew, load)], table, time_unit))
@@ -564,6 +552,21 @@ def measure_outputs(chosen_cells, bench, engine):
             found[cell.name] = output_capacitance(cell, PIN_SLEW_NS, bench, engine)
             bench.offsets[cell.name] = found[cell.name]["capacitance"]
     return found
+
+
+def measure_inputs(chosen_cells, grid, bench, engine):
+    """{(cell, pin): {"rise", "fall"}} of every input pin, each copy loaded with its cell's lightest load.
+
+    A failed measurement stops the corner, since the Liberty file needs every
+    input's capacitance.
+    """
+    requests = [pins.Request(cell, pin, side, bench.capacitor(cell, grid[cell.name][1][0]))
+                for cell in chosen_cells for pin in cell.inputs for side in pins.states_of(cell, pin)]
+    try:
+        found = pins.measure_pins(requests, bench, engine)
+    except (pins.PinError, runner.RunError, rawfile.RawfileError, measure.MeasureError) as error:
+        raise TimingError(f"pin capacitance at {bench.corner.name}: {error}") from None
+    return {key: {edge: rounded(value) for edge, value in edges.items()} for key, edges in found.items()}
 
 
 def check_loads(grid, bench):
@@ -591,6 +594,7 @@ def characterise(corner, names, run, check, engine):
     sets = [chosen for cell in chosen_cells for chosen in sets_of(cell)]
     outputs = measure_outputs(chosen_cells, bench, engine)
     check_loads(grid, bench)
+    inputs = measure_inputs(chosen_cells, grid, bench, engine)
 
     # Probe, grid and unseen points
     failed = {}
@@ -616,16 +620,8 @@ def characterise(corner, names, run, check, engine):
         if cell.name in outputs:
             result["output"] = outputs[cell.name]
 
-        # An enable pin's rise comes from the disable runs and its fall from
-        # the enable runs
-        point = capacitance_point(slews, loads)
         for pin in cell.inputs:
-            measured = [found[chosen, point].capacitance for chosen in sets
-                        if chosen.arc.cell == cell.name and chosen.arc.related == pin and (chosen, point) in found]
-            edges = {edge: [entry[edge] for entry in measured if edge in entry] for edge in ("rise", "fall")}
-            if all(edges.values()):
-                result["capacitance"][pin] = {edge: max(values) / header.capacitance_unit
-                                              for edge, values in edges.items()}
+            result["capacitance"][pin] = inputs[cell.name, pin]
         for group in arcs.groups(cell):
             chosen = Set(group.arc, group.side)
             entry = {"related": group.arc.related, "output": group.arc.output, "sense": group.arc.sense,

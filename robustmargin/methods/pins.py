@@ -1,0 +1,241 @@
+# ==============================================================================
+# pins.py
+# Input pin capacitance by transition matching
+# ==============================================================================
+
+import dataclasses
+import math
+
+import numpy as np
+
+from robustmargin import arcs, cells, measure
+from robustmargin.spice import decks, rawfile, runner
+
+# The driver's edge at sixteen copies of a pin is as slow as on a net of
+# large fanout, where the Miller charge that arrives late in the edge weighs
+# most on the next stage
+DRIVER          = "inv_1"
+DRIVER_SLEW_NS  = 0.05
+COPIES          = 16
+
+# Reference capacitors for each copy, in geometric steps
+REFERENCE_FF    = (0.5, 12.0)
+REFERENCE_STEP  = 1.02
+REFERENCE_BATCH = 16
+
+WINDOW_NS       = 12.0
+RETRIES         = 2
+SETTLED         = 0.02
+START_NS        = 0.02
+VECTORS         = ("v(in)", "v(pin)")
+EDGES           = ("rise", "fall")
+
+
+class PinError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# States and loads
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Request:
+    """One pin under one side state, each copy's output carrying output_load farads."""
+    cell:        object
+    pin:         str
+    side:        arcs.SideState
+    output_load: float
+
+
+def states_of(cell, pin):
+    """The side states under which a pin's capacitance is measured, from the arcs it starts."""
+    found = []
+    for arc in (*arcs.arcs(cell), *arcs.three_state_arcs(cell)):
+        if arc.related != pin:
+            continue
+        for side in arc.side_states:
+            found += [side.rise, side.fall] if isinstance(side, arcs.EdgeStates) else [side]
+    found = list(dict.fromkeys(found))
+    if not found:
+        raise PinError(f"{cell.name}: no arc starts at {pin}, so no side state holds its other inputs")
+    return found
+
+
+def reference_loads():
+    """The reference capacitors in farads, each the total on the driver for COPIES pins."""
+    low, high = REFERENCE_FF
+    count = math.ceil(math.log(high / low) / math.log(REFERENCE_STEP)) + 1
+    return [float(decks.number(COPIES * low * REFERENCE_STEP ** at * 1e-15)) for at in range(count)]
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def driver_edges(vdd):
+    """(pin edge, driver input low, driver input high) of each transient; the driver inverts."""
+    return (("fall", 0.0, vdd), ("rise", vdd, 0.0))
+
+
+def transients(bench, name, window):
+    """Control lines of both pin edges, each from its own operating point."""
+    start = START_NS * 1e-9
+    ramp = bench.ramp(DRIVER_SLEW_NS)
+    stop = float(decks.number(start + ramp + window))
+    lines = []
+    for _, low, high in driver_edges(bench.vdd):
+        lines += [decks.alter_pwl("vin", [(0, low), (start, low), (start + ramp, high)]),
+                  decks.transient(stop, ramp / 10),
+                  decks.write(name, VECTORS),
+                  "destroy all"]
+    return lines, stop
+
+
+def render(bench, title, held, load, lines, cell=None):
+    """A deck of the reference driver with its load lines."""
+    driver = cells.cell(DRIVER)
+    includes = []
+    for included in dict.fromkeys(name for name in (driver, cell) if name is not None):
+        _, path = bench.netlist(included)
+        includes.append(f".include \"{runner.from_worker(path, bench.build)}\"")
+    ports, _ = bench.netlist(driver)
+    nodes = ["in" if port in driver.inputs else "pin" if port == driver.output else decks.node(port)
+             for port in ports]
+    return decks.render("pin_capacitance", bench.corner, {
+        "title":        title,
+        "includes":     "\n".join(includes),
+        "held":         "\n".join(held),
+        "driver_nodes": " ".join(nodes),
+        "driver":       driver.name,
+        "load":         "\n".join(load),
+        "saved":        " ".join(VECTORS),
+        "points":       "\n".join(lines),
+    }, bench.build)
+
+
+def reference_deck(bench, loads, window):
+    """The driver into each reference capacitor, one rawfile a capacitor."""
+    lines, names, stops = [], [], []
+    for at, load in enumerate(loads):
+        name = f"reference-{at:03d}.raw"
+        transient, stop = transients(bench, name, window)
+        lines += [decks.alter_value("cref", load), *transient]
+        names.append(name)
+        stops.append((stop, stop))
+    title = (f"robustmargin pin capacitance {bench.corner.name} reference {len(loads)} loads "
+             f"window {window * 1e9:.6g} ns")
+    text = render(bench, title, [], ["cref pin 0 1f"], lines)
+    return runner.Batch(text, tuple(names), tuple(stops), VECTORS, title)
+
+
+def pin_deck(bench, cell, pin, side, output_load, window):
+    """The driver into COPIES of a pin, the cell's other inputs held at a side state."""
+    ports, _ = bench.netlist(cell)
+    held = [f"vhold_{name.lower()} {name.lower()} 0 {bench.vdd * level:g}" for name, level in side.levels]
+    load = []
+    for copy in range(1, COPIES + 1):
+        nodes = ["pin" if port == pin else f"out{copy}" if port == cell.output else decks.node(port)
+                 for port in ports]
+        load += [f"xcopy{copy} {' '.join(nodes)} {cell.name}",
+                 f"cout{copy} out{copy} 0 {decks.number(output_load)}"]
+    name = "pin.raw"
+    lines, stop = transients(bench, name, window)
+    title = (f"robustmargin pin capacitance {bench.corner.name} {cell.short} {pin} {side.label} "
+             f"window {window * 1e9:.6g} ns")
+    text = render(bench, title, held, load, lines, cell)
+    return runner.Batch(text, (name,), ((stop, stop),), VECTORS, title)
+
+
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+
+def transitions(path, bench):
+    """{pin edge: transition in s} of one rawfile, or None when the pin did not settle."""
+    plots = rawfile.read(path)
+    if len(plots) != 2:
+        raise PinError(f"{path} holds {len(plots)} plots, not one for each pin edge")
+    begin = START_NS * 1e-9
+    found = {}
+    for (edge, _, _), plot in zip(driver_edges(bench.vdd), plots):
+        time, node = plot["time"].real, plot["v(pin)"].real
+        end = float(time[-1])
+        rises = edge == "rise"
+        if not measure.settled(time, node, bench.vdd if rises else 0.0, SETTLED * bench.vdd, end):
+            return None
+        found[edge] = measure.transition(time, node, bench.vdd, rises, bench.thresholds, begin, end)
+    return found
+
+
+def matched(transition, loads, times):
+    """The capacitor that gives the driver the same transition, by linear interpolation."""
+    loads, times = np.asarray(loads, float), np.asarray(times, float)
+    if loads.size < 2 or loads.shape != times.shape or not np.all(np.isfinite(times)):
+        raise PinError(f"a reference curve of {loads.size} loads and {times.size} transitions does not read")
+    if np.any(np.diff(loads) <= 0) or np.any(np.diff(times) <= 0):
+        raise PinError("the reference transition does not rise with the reference load")
+    if not math.isfinite(transition) or not times[0] <= transition <= times[-1]:
+        raise PinError(f"transition {transition * 1e12:.4g} ps lies outside the reference curve, "
+                       f"{times[0] * 1e12:.4g} to {times[-1] * 1e12:.4g} ps")
+    return float(np.interp(transition, times, loads))
+
+
+def run_settled(batches, bench, engine, stage, rebuild):
+    """{index: transitions} of each batch, each run again with longer windows until its pins settle."""
+    found, windows = {}, {at: WINDOW_NS * 1e-9 for at in range(len(batches))}
+    pending = dict(enumerate(batches))
+    for attempt in range(RETRIES + 1):
+        owners = list(pending)
+        files = engine.run([pending[at] for at in owners], stage + (f" retry {attempt}" if attempt else ""))
+        again = {}
+        for at, paths in zip(owners, files):
+            results = [transitions(path, bench) for path in paths]
+            if any(result is None for result in results):
+                windows[at] *= 2
+                again[at] = rebuild(at, windows[at])
+                continue
+            found[at] = results
+        if not again:
+            return found
+        pending = again
+    at = next(iter(pending))
+    raise PinError(f"{pending[at].label}: the driven pin did not settle after {RETRIES} longer windows")
+
+
+def measure_pins(requests, bench, engine):
+    """{(cell name, pin): {"rise", "fall"}} in library units, the largest over each pin's side states.
+
+    A capacitance is the reference capacitor that gives the driver the same
+    transition as COPIES of the pin, divided by COPIES.
+    """
+    loads = reference_loads()
+    parts = [loads[at:at + REFERENCE_BATCH] for at in range(0, len(loads), REFERENCE_BATCH)]
+    references = run_settled([reference_deck(bench, part, WINDOW_NS * 1e-9) for part in parts], bench, engine,
+                             f"pin reference {bench.corner.name}",
+                             lambda at, window: reference_deck(bench, parts[at], window))
+    times = {edge: [entry[edge] for at in range(len(parts)) for entry in references[at]] for edge in EDGES}
+
+    batches = [pin_deck(bench, request.cell, request.pin, request.side, request.output_load, WINDOW_NS * 1e-9)
+               for request in requests]
+    measured = run_settled(batches, bench, engine, f"pin capacitance {bench.corner.name}",
+                           lambda at, window: pin_deck(bench, requests[at].cell, requests[at].pin,
+                                                       requests[at].side, requests[at].output_load, window))
+    unit = bench.header.capacitance_unit
+    by_pin = {}
+    for at, request in enumerate(requests):
+        entry = {}
+        for edge, transition in measured[at][0].items():
+            try:
+                entry[edge] = matched(transition, loads, times[edge]) / COPIES / unit
+            except PinError as error:
+                raise PinError(f"{request.cell.name} {request.pin} {request.side.text} {edge}: {error}") from None
+        by_pin.setdefault((request.cell.name, request.pin), []).append(entry)
+    return {key: largest(entries) for key, entries in by_pin.items()}
+
+
+def largest(entries):
+    """{"rise", "fall"}: each edge's largest capacitance over the side states."""
+    if not entries or any(sorted(entry) != sorted(EDGES) for entry in entries):
+        raise PinError(f"a pin needs a rise and a fall capacitance under each side state, not {entries!r}")
+    return {edge: max(entry[edge] for entry in entries) for edge in EDGES}
