@@ -286,10 +286,32 @@ The project's own checks of a written library are given in the table below. Each
      - Yosys maps a 4-bit comparator with no warning and with library cells alone
    * - whole paths
      - ``robustmargin paths``
-     - each path delay of OpenSTA within 10 % of ngspice
+     - each path delay of OpenSTA within 10 % of ngspice, on the three chains of the next table
    * - resolution floor
      - ``robustmargin floor``, outside CI
      - the committed floor equals the measured one
+
+The whole-path check times the chains of the table below at the corner of each written library. Each chain is entered by an ideal ramp with a slew of 0.05 ns, rising and falling, and each stage is entered on the pin named with its other inputs tied to the levels given. OpenSTA times the chain on the written Liberty file with the ties as constants in the Verilog netlist, and ngspice simulates the same netlist built from the PDK's SPICE netlists of the cells. Both measure from the input's 50 % crossing to the output's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - chain
+     - stages
+     - receivers on each internal net
+     - load on the output
+   * - ``buf_o21ai_nand_inv``
+     - buf_8 A, o21ai_2 B1 (A1=1, A2=0), nand2_1 A (B=1), inv_1 A
+     - none
+     - 5 fF
+   * - ``inv_nand_o21ai_buf``
+     - inv_1 A, nand2_1 B (A=1), o21ai_2 A1 (A2=0, B1=1), buf_8 A
+     - none
+     - 50 fF
+   * - ``fanout16_inv_nand_o21ai``
+     - inv_1 A, nand2_1 B (A=1), inv_1 A, o21ai_2 A1 (A2=0, B1=1), inv_1 A, nand2_1 A (B=1), inv_1 A, inv_1 A
+     - sixteen inv_1 inputs A, their outputs open
+     - 20 fF
 
 The unseen-point check simulates the centre of every grid cell in a full run, and in CI a fixed subset of eight cells a table that holds the last interval of each axis. Each chosen cell is also judged at a third and at two thirds of its diagonal, points that the refinement never simulated. A group whose table misses is left out of the Liberty file and listed by name and ``when`` with its measured error.
 
@@ -340,6 +362,9 @@ The faults of the plan are planted by ``signoff`` from the patches under ``tests
    * - ``millivolt_heights``
      - the writer's scaling of noise heights
      - the noise playback, on ``noise_immunity_low`` of A2
+   * - ``pin_capacitance_low``
+     - every input pin capacitance at 85 % of its matched value
+     - the whole-path check at ss_125C_1v60, on ``fanout16_inv_nand_o21ai``
 
 6 Measured figures
 ------------------
