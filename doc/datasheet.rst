@@ -9,7 +9,7 @@ robustmargin datasheet
 1 Design
 --------
 
-robustmargin characterises sky130_fd_sc_hd cells at corners that the PDK does not ship. It simulates the PDK's transistor netlists in ngspice 45 with the combined device models, reads every binary rawfile with its own reader, and writes one Liberty file per corner with NLDM delay and slew tables, pin capacitances, and noise immunity and propagated noise tables. The stages of a run are given in the table below. Each stage reads only what the stage before it wrote, and a module never imports one of a later stage.
+robustmargin characterises sky130_fd_sc_hd cells at corners that the PDK does not ship. It simulates the PDK's transistor netlists in ngspice 45 with the combined device models, reads every binary rawfile with its own reader, and writes one Liberty file per corner with NLDM delay and slew tables, pin capacitances, and noise immunity and propagated noise tables. Note that the PDK's SPICE netlists carry no diffusion or wiring capacitance, so the tables describe the cells without their layout parasitics, and a laid-out cell is slower than its tables. Netlists extracted from the layout are not built yet and stand on ``signoff/pending``. The stages of a run are given in the table below. Each stage reads only what the stage before it wrote, and a module never imports one of a later stage.
 
 .. list-table::
    :header-rows: 1

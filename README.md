@@ -1,6 +1,6 @@
 # robustmargin
 
-robustmargin re-characterises sky130_fd_sc_hd standard cells at hot automotive corners that the PDK does not ship, 125 C and 150 C at 1.60 V on the slow process. It simulates the PDK's own transistor netlists in ngspice, measures every figure from the binary rawfiles, and writes Liberty files with NLDM timing, noise immunity and propagated noise tables. The design, the method and the measured figures are described in the datasheet, `doc/datasheet.rst`.
+robustmargin re-characterises sky130_fd_sc_hd standard cells at hot automotive corners that the PDK does not ship, 125 C and 150 C at 1.60 V on the slow process. It simulates the PDK's own transistor netlists in ngspice, measures every figure from the binary rawfiles, and writes Liberty files with NLDM timing, noise immunity and propagated noise tables. The PDK's SPICE netlists carry no diffusion or wiring capacitance, so the tables describe the cells without their layout parasitics, and laid-out cells are slower than the tables. Netlists extracted from the layout are not built yet, as `signoff/pending` lists. The design, the method and the measured figures are described in the datasheet, `doc/datasheet.rst`.
 
 ## 1 Set-up
 
