@@ -58,7 +58,7 @@ The table below holds each finding of the review of the plan, with the failing c
    * - 8
      - Rawfiles with every vector filled the disk.
      - medium
-     - Each deck saves and writes only the input, the output and the input current.
+     - Each deck saves and writes only the input and the output, and a disable deck the driver's current.
      - ``tests/test_decks.py::test_points_alter_sources_and_never_reset``; the cache size of the timed CI run in section 6.1 of the datasheet.
    * - 9
      - ngspice exits 0 after an aborted ``tran`` and leaves a cut-off rawfile.

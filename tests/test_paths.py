@@ -40,6 +40,10 @@ MADE_UP_PATHS = {
     ("fanout16_inv_nand_o21ai", "fall"): 0.31 + 0.29 + 0.31 + 0.19 + 0.31 + 0.29 + 0.31 + 0.41,
 }
 
+# Load axis of the made-up tables in pF, and each input pin's capacitance
+LOADS       = (0.0005, 0.5)
+CAPACITANCE = 0.002
+
 # Output edge of each chain for a rising input
 OUTPUT_RISES = {"buf_o21ai_nand_inv": False, "inv_nand_o21ai_buf": False, "fanout16_inv_nand_o21ai": True}
 
@@ -49,11 +53,12 @@ OUTPUT_RISES = {"buf_o21ai_nand_inv": False, "inv_nand_o21ai_buf": False, "fanou
 # ------------------------------------------------------------------------------
 
 def made_up_liberty(folder, names=tuple(cells.PREFIX + short for short in MADE_UP), corner=None, header=None,
-                    slower=None, order=1):
+                    slower=None, order=1, slope=0.0):
     """A Liberty file of made-up numbers, for the plumbing only.
 
     slower maps (cell, pin, when) to ns added to both delays of that timing
-    group, and order -1 writes each cell's groups reversed.
+    group, order -1 writes each cell's groups reversed, and slope adds ns per
+    pF of load to every delay.
     """
     corner = corner or kit.corner(CORNER)
     header = header or kit.header(CORNER)
@@ -66,18 +71,20 @@ def made_up_liberty(folder, names=tuple(cells.PREFIX + short for short in MADE_U
             extra = slower.get((cell.short, group.arc.related, group.when), 0.0)
             rise, fall = (value + extra for value in MADE_UP[cell.short])
             constant = {"cell_rise": rise, "cell_fall": fall, "rise_transition": 0.05, "fall_transition": 0.05}
+            tables = {kind: [[value + (slope if kind.startswith("cell_") else 0.0) * load for load in LOADS]] * 2
+                      for kind, value in constant.items()}
             groups.append({"related": group.arc.related, "output": group.arc.output, "sense": group.arc.sense,
                            "when": group.when, "side_state": group.side.text, "unseen": {}, "kept": True,
-                           "tables": {kind: [[value] * 2] * 2 for kind, value in constant.items()}})
+                           "tables": tables})
         results.append({
             "cell":         cell.name,
             "corner":       corner.name,
             "run":          "made-up test numbers",
             "slews":        [0.01, 5.0],
-            "loads":        [0.0005, 0.5],
+            "loads":        list(LOADS),
             "grid":         "kit",
             "unseen_check": "none",
-            "capacitance":  {pin: {"rise": 0.002, "fall": 0.002} for pin in cell.inputs},
+            "capacitance":  {pin: {"rise": CAPACITANCE, "fall": CAPACITANCE} for pin in cell.inputs},
             "arcs":         groups[::order],
         })
     path = pathlib.Path(folder) / f"{cells.PREFIX}{corner.name}.lib"
@@ -271,6 +278,15 @@ def test_verilog_of_the_fanout_chain_places_open_receivers():
     assert re.search(r"^  wire open1_1, .*open7_16;$", text, re.MULTILINE)
 
 
+def test_receivers_with_other_inputs_are_tied(tmp_path, monkeypatch):
+    monkeypatch.setattr(paths, "RECEIVER", Stage("nand2_1", "A", "B=1"))
+    chain = dataclasses.replace(CHAIN["buf_o21ai_nand_inv"], receivers=2)
+    assert "sky130_fd_sc_hd__nand2_1 fanout2_1 (.A(n2), .B(1'b1), .Y(open2_1));" in paths.verilog(chain)
+    chosen = paths.library(made_up_liberty(tmp_path))
+    deck = paths.Bench(chosen, tmp_path).deck(chain, 4e-9).deck
+    assert re.search(r"^xfanout2_1 n2 vpwr vgnd vgnd vpwr vpwr open2_1 sky130_fd_sc_hd__nand2_1$", deck, re.MULTILINE)
+
+
 def test_deck_of_the_fanout_chain_places_open_receivers(tmp_path):
     chosen = paths.library(made_up_liberty(tmp_path))
     batch = paths.Bench(chosen, tmp_path).deck(CHAIN["fanout16_inv_nand_o21ai"], 8e-9)
@@ -338,6 +354,17 @@ def test_sta_sums_the_made_up_tables_along_each_chain(tmp_path, chain):
     found = paths.sta_delays(chosen, chain, tmp_path / "sta")
     for edge in paths.EDGES:
         assert found[edge] == pytest.approx(MADE_UP_PATHS[chain.name, edge], abs=1e-5)
+
+
+def test_sta_loads_each_net_of_the_fanout_chain_with_its_receivers(tmp_path):
+    # Delays rise by 10 ns a pF. Each internal net carries sixteen receivers
+    # and the next stage's pin, and the output net the chain's 20 fF.
+    chain = CHAIN["fanout16_inv_nand_o21ai"]
+    chosen = paths.library(made_up_liberty(tmp_path, slope=10.0))
+    found = paths.sta_delays(chosen, chain, tmp_path / "sta")
+    added = 10.0 * (7 * 17 * CAPACITANCE + chain.load_ff * 1e-3)
+    for edge in paths.EDGES:
+        assert found[edge] == pytest.approx(MADE_UP_PATHS[chain.name, edge] + added, abs=1e-5)
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["groups in order", "groups reversed"])
@@ -439,7 +466,7 @@ def test_output_that_does_not_settle_raises_after_longer_windows(tmp_path, monke
 def test_made_up_library_misses_against_ngspice(tmp_path, monkeypatch):
     # The short chains are simulated at transistor level against made-up
     # tables near four times too slow, so every path delay must miss. The
-    # fanout chain is left to the check's own run, as the made-up sums lie
+    # fanout chain has a test of its own, as the plain made-up sums lie
     # within 6 % of its transistor-level delays by chance.
     short = tuple(chain for chain in paths.CHAINS if not chain.receivers)
     monkeypatch.setattr(paths, "CHAINS", short)
@@ -451,6 +478,21 @@ def test_made_up_library_misses_against_ngspice(tmp_path, monkeypatch):
         assert result.sta_ns == pytest.approx(MADE_UP_PATHS[result.chain, result.edge], abs=1e-5)
         assert 0.05 < result.ngspice_ns < 0.5
         assert result.error_percent > 50.0
+        assert result.passed is False
+
+
+def test_made_up_library_misses_the_fanout_chain_against_ngspice(tmp_path, monkeypatch):
+    # inv_1 made 0.2 ns slower in each of its five stages puts the made-up
+    # sums far above the transistor-level delays of the chain
+    chain = CHAIN["fanout16_inv_nand_o21ai"]
+    monkeypatch.setattr(paths, "CHAINS", (chain,))
+    slower = {("inv_1", "A", ""): 0.2}
+    results = paths.check([made_up_liberty(tmp_path, slower=slower)], quiet_runner(tmp_path / "build"))
+    assert [(result.chain, result.edge) for result in results] == [(chain.name, edge) for edge in paths.EDGES]
+    for result in results:
+        assert result.sta_ns == pytest.approx(MADE_UP_PATHS[chain.name, result.edge] + 5 * 0.2, abs=1e-5)
+        assert 1.0 < result.ngspice_ns < 5.0
+        assert result.error_percent > 10.0
         assert result.passed is False
 
 

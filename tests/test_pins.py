@@ -130,6 +130,27 @@ def test_pin_deck_places_the_copies_on_the_driver(tmp_path):
     assert batch.rawfiles == ("pin.raw",)
 
 
+@pytest.mark.parametrize("level, enable_rail, disable_rail", [(1, "0", "1.8"), (0, "1.8", "0")])
+def test_enable_pin_deck_starts_each_output_at_the_rail_opposite_its_enabled_level(tmp_path, level, enable_rail,
+                                                                                  disable_rail):
+    chosen = bench(tmp_path)
+    cell = cells.cell("ebufn_2")
+    batch = pins.pin_deck(chosen, cell, "TE_B", arcs.SideState((("A", level),)), 0.5e-15, 12e-9)
+    switches = re.findall(r"^sstart(\d+) out(\d+) rail release 0 start$", batch.deck, re.MULTILINE)
+    assert len(switches) == pins.COPIES and all(copy == output for copy, output in switches)
+    assert re.search(r"^vrelease release 0 pwl\(0 1 5e-12 1 1e-11 0\)$", batch.deck, re.MULTILINE)
+
+    # TE_B falls first, which enables Z, and rises second, which disables it
+    rails = re.findall(r"^alter @vrail\[pwl\] = \[ 0 (\S+) 1 (\S+) \]$", batch.deck, re.MULTILINE)
+    assert rails == [(enable_rail, enable_rail), (disable_rail, disable_rail)]
+
+
+def test_data_pin_deck_has_no_start_switch(tmp_path):
+    chosen = bench(tmp_path)
+    batch = pins.pin_deck(chosen, cells.cell("ebufn_2"), "A", arcs.SideState((("TE_B", 0),)), 0.5e-15, 12e-9)
+    assert "sstart" not in batch.deck and "vrail" not in batch.deck
+
+
 def test_reference_deck_steps_the_capacitor(tmp_path):
     chosen = bench(tmp_path)
     batch = pins.reference_deck(chosen, [1e-15, 2e-15, 3e-15], 12e-9)
@@ -147,11 +168,12 @@ def edge_plot(time, node):
                         {"time": time, "v(in)": np.zeros_like(time), "v(pin)": node}, time.size, "made up")
 
 
-def made_up_plots(vdd, fall_ps, rise_ps, stuck=False):
+def made_up_plots(vdd, fall_ps, rise_ps, stuck=False, short=0.0):
+    """Straight pin edges; stuck holds the rise at half of vdd, short ends it that share of vdd below the rail."""
     time = np.linspace(0.0, 2e-9, 20001)
     start = pins.START_NS * 1e-9
     falling = np.interp(time, [0, start, start + fall_ps * 1e-12], [vdd, vdd, 0.0])
-    rising = np.interp(time, [0, start, start + rise_ps * 1e-12], [0.0, 0.0, vdd])
+    rising = np.interp(time, [0, start, start + rise_ps * 1e-12], [0.0, 0.0, vdd * (1 - short)])
     if stuck:
         rising = np.minimum(rising, 0.5 * vdd)
     return [edge_plot(time, falling), edge_plot(time, rising)]
@@ -172,11 +194,92 @@ def test_pin_that_does_not_settle_gives_none(tmp_path, monkeypatch):
     assert pins.transitions("made-up.raw", chosen) is None
 
 
+@pytest.mark.parametrize("short, settles", [(0.0199, True), (0.0201, False)])
+def test_pin_settles_within_two_percent_of_vdd(tmp_path, monkeypatch, short, settles):
+    chosen = bench(tmp_path)
+    monkeypatch.setattr(rawfile, "read", lambda path: made_up_plots(1.8, 100.0, 300.0, short=short))
+    assert (pins.transitions("made-up.raw", chosen) is not None) is settles
+
+
+def test_rawfile_without_the_pin_vector_raises(tmp_path, monkeypatch):
+    chosen = bench(tmp_path)
+
+    def without_pin(path):
+        plots = made_up_plots(1.8, 100.0, 300.0)
+        for plot in plots:
+            plot.names.remove("v(pin)")
+            del plot.vectors["v(pin)"]
+        return plots
+    monkeypatch.setattr(rawfile, "read", without_pin)
+    with pytest.raises(PinError, match="no vector v\\(pin\\)"):
+        pins.transitions("made-up.raw", chosen)
+
+
 def test_rawfile_with_one_plot_raises(tmp_path, monkeypatch):
     chosen = bench(tmp_path)
     monkeypatch.setattr(rawfile, "read", lambda path: made_up_plots(1.8, 100.0, 300.0)[:1])
     with pytest.raises(PinError, match="1 plots"):
         pins.transitions("made-up.raw", chosen)
+
+
+# ------------------------------------------------------------------------------
+# Longer windows
+# ------------------------------------------------------------------------------
+
+class ListEngine:
+    """Stands in for the runner: each batch gives one made-up rawfile name."""
+
+    def __init__(self):
+        self.labels = []
+
+    def run(self, batches, stage):
+        self.labels += [batch.label for batch in batches]
+        return [(batch.label,) for batch in batches]
+
+
+def windowed(label, window):
+    return runner.Batch("deck", ("pin.raw",), ((window, window),), pins.VECTORS, f"{label} window {window * 1e9:g} ns")
+
+
+@pytest.mark.parametrize("settles_at, found", [(12, True), (24, True), (48, True), (96, False)])
+def test_unsettled_pins_run_again_with_doubled_windows_then_raise(tmp_path, monkeypatch, settles_at, found):
+    chosen = bench(tmp_path)
+    engine = ListEngine()
+    settled = {"rise": 1e-10, "fall": 1e-10}
+    monkeypatch.setattr(pins, "transitions",
+                        lambda path, bench: settled if float(path.split()[-2]) >= settles_at else None)
+    run = lambda: pins.run_settled([windowed("a", 12e-9)], chosen, engine, "test",
+                                   lambda at, window: windowed("a", window))
+    if found:
+        assert run() == {0: [settled]}
+        assert engine.labels == [f"a window {window:g} ns" for window in (12, 24, 48) if window <= settles_at]
+    else:
+        with pytest.raises(PinError, match="did not settle after 2 longer windows"):
+            run()
+        assert engine.labels == ["a window 12 ns", "a window 24 ns", "a window 48 ns"]
+
+
+# ------------------------------------------------------------------------------
+# Loads of the copies
+# ------------------------------------------------------------------------------
+
+def test_copies_carry_the_first_load_index_and_ebufn_2_less_its_output(tmp_path, monkeypatch):
+    chosen = bench(tmp_path)
+    chosen.offsets["sky130_fd_sc_hd__ebufn_2"] = 0.003
+    grid = {"sky130_fd_sc_hd__inv_1": ((0.01, 0.1), (0.0005, 0.01)),
+            "sky130_fd_sc_hd__ebufn_2": ((0.01, 0.1), (0.0035, 0.01))}
+    requests = []
+
+    def recorded(found, bench, engine):
+        requests.extend(found)
+        return {(request.cell.name, request.pin): {"rise": 0.002, "fall": 0.002} for request in found}
+    monkeypatch.setattr(pins, "measure_pins", recorded)
+    timing.measure_inputs([cells.cell("inv_1"), cells.cell("ebufn_2")], grid, chosen, None)
+    loads = {(request.cell.short, request.pin): request.output_load for request in requests}
+    assert loads[("inv_1", "A")] == pytest.approx(0.5e-15)
+    assert loads[("ebufn_2", "A")] == pytest.approx(0.5e-15)
+    assert loads[("ebufn_2", "TE_B")] == pytest.approx(0.5e-15)
+    assert len(requests) == 1 + 1 + 2
 
 
 # ------------------------------------------------------------------------------

@@ -237,8 +237,10 @@ def verilog(chain):
     if loads:
         cell = stage_cell(RECEIVER)
         lines.append(f"  wire {', '.join(output for _, _, output in loads)};")
+        ties = [f".{pin}(1'b{RECEIVER.levels[pin]})" for pin in cell.inputs if pin != RECEIVER.pin]
         for name, net, output in loads:
-            lines.append(f"  {cell.name} {name} (.{RECEIVER.pin}({net}), .{cell.output}({output}));")
+            pins = [f".{RECEIVER.pin}({net})", *ties, f".{cell.output}({output})"]
+            lines.append(f"  {cell.name} {name} ({', '.join(pins)});")
     lines += ["endmodule", ""]
     return "\n".join(lines)
 
@@ -478,8 +480,10 @@ class Bench:
             if cell.name not in written:
                 written[cell.name] = netlist.write(cell.name, self.build / "netlists")
                 includes.append(f".include \"{runner.from_worker(written[cell.name], self.build)}\"")
+            levels = RECEIVER.levels
             for name, net, output in loads:
-                nodes = [net if port == RECEIVER.pin else output if port == cell.output else decks.node(port)
+                nodes = [net if port == RECEIVER.pin else output if port == cell.output
+                         else ("vpwr" if levels[port] else "vgnd") if port in levels else decks.node(port)
                          for port in netlist.read(cell.name).ports]
                 stages.append(f"x{name} {' '.join(nodes)} {cell.name}")
 

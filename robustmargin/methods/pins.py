@@ -23,6 +23,11 @@ REFERENCE_FF    = (0.5, 12.0)
 REFERENCE_STEP  = 1.02
 REFERENCE_BATCH = 16
 
+# The start switches of an enable edge begin to open at the first time and
+# are open at the second, both before the driver's edge starts at START_NS
+OPENING_NS      = 0.005
+OPEN_NS         = 0.01
+
 WINDOW_NS       = 12.0
 RETRIES         = 2
 SETTLED         = 0.02
@@ -62,6 +67,24 @@ def states_of(cell, pin):
     return found
 
 
+def start_rails(cell, pin, side, vdd):
+    """{pin edge: volts} at which start switches hold the outputs, or None where the pin enables nothing.
+
+    An enable edge starts with each output at the rail opposite its enabled
+    level, as the enable arcs start, so that the whole swing of the output
+    loads the pin. The disable edge starts from the driven level.
+    """
+    if not cell.enable or pin not in arcs.names(arcs.parse(cell.enable)):
+        return None
+    levels = dict(side.levels)
+    driven = arcs.evaluate(arcs.parse(cell.function), levels)
+    rails = {}
+    for edge, level in (("rise", 1), ("fall", 0)):
+        enables = arcs.enabled(cell, levels | {pin: level})
+        rails[edge] = vdd * (1 - driven) if enables else vdd * driven
+    return rails
+
+
 def reference_loads():
     """The reference capacitors in farads, each the total on the driver for COPIES pins."""
     low, high = REFERENCE_FF
@@ -78,13 +101,15 @@ def driver_edges(vdd):
     return (("fall", 0.0, vdd), ("rise", vdd, 0.0))
 
 
-def transients(bench, name, window):
+def transients(bench, name, window, rails=None):
     """Control lines of both pin edges, each from its own operating point."""
     start = START_NS * 1e-9
     ramp = bench.ramp(DRIVER_SLEW_NS)
     stop = float(decks.number(start + ramp + window))
     lines = []
-    for _, low, high in driver_edges(bench.vdd):
+    for edge, low, high in driver_edges(bench.vdd):
+        if rails:
+            lines.append(decks.alter_pwl("vrail", [(0, rails[edge]), (1, rails[edge])]))
         lines += [decks.alter_pwl("vin", [(0, low), (start, low), (start + ramp, high)]),
                   decks.transient(stop, ramp / 10),
                   decks.write(name, VECTORS),
@@ -133,14 +158,23 @@ def pin_deck(bench, cell, pin, side, output_load, window):
     """The driver into COPIES of a pin, the cell's other inputs held at a side state."""
     ports, _ = bench.netlist(cell)
     held = [f"vhold_{name.lower()} {name.lower()} 0 {bench.vdd * level:g}" for name, level in side.levels]
+    rails = start_rails(cell, pin, side, bench.vdd)
     load = []
     for copy in range(1, COPIES + 1):
         nodes = ["pin" if port == pin else f"out{copy}" if port == cell.output else decks.node(port)
                  for port in ports]
         load += [f"xcopy{copy} {' '.join(nodes)} {cell.name}",
                  f"cout{copy} out{copy} 0 {decks.number(output_load)}"]
+        if rails:
+            load.append(f"sstart{copy} out{copy} rail release 0 start")
+
+    # Start switches of an enable pin
+    if rails:
+        load += ["vrail    rail    0 pwl(0 0 1 0)",
+                 f"vrelease release 0 pwl(0 1 {decks.number(OPENING_NS * 1e-9)} 1 {decks.number(OPEN_NS * 1e-9)} 0)",
+                 ".model start sw vt=0.5 vh=0 ron=1 roff=1e12"]
     name = "pin.raw"
-    lines, stop = transients(bench, name, window)
+    lines, stop = transients(bench, name, window, rails)
     title = (f"robustmargin pin capacitance {bench.corner.name} {cell.short} {pin} {side.label} "
              f"window {window * 1e9:.6g} ns")
     text = render(bench, title, held, load, lines, cell)
@@ -159,6 +193,9 @@ def transitions(path, bench):
     begin = START_NS * 1e-9
     found = {}
     for (edge, _, _), plot in zip(driver_edges(bench.vdd), plots):
+        missing = [name for name in ("time", "v(pin)") if name not in plot.names]
+        if missing:
+            raise PinError(f"{path} has no vector {', '.join(missing)}")
         time, node = plot["time"].real, plot["v(pin)"].real
         end = float(time[-1])
         rises = edge == "rise"
