@@ -127,9 +127,9 @@ Each ngspice process runs in a process group of its own, so that a terminal's Ct
 
 Crossings are interpolated linearly between the time steps that ngspice accepted. Delay runs from the input's 50 % crossing to the output's 50 % crossing, and a slew is the time between the 20 % and 80 % crossings divided by the derate. Each timing group's tables hold its own side state's values.
 
-The capacitance of an input pin is matched on transition time, in ``decks/pin_capacitance.sp``. An inv_1 of the same corner, fed by a 50 ps ramp, drives sixteen copies of the pin's cell, whose other inputs are held at one side state and whose outputs each carry the cell's first load index. The same inv_1 then drives each of a set of reference capacitors, which run from 8 fF to 192 fF (0.5 fF to 12 fF for each copy) in steps of 2 %. The written ``rise_capacitance`` is the reference capacitor that gives the inv_1 output the same 20 to 80 % rise time as the sixteen pins, interpolated linearly between the reference capacitors and divided by sixteen. ``fall_capacitance`` is found in the same way from the falling edge. Each is the largest over the pin's side states, and ``capacitance`` is their mean. A transition outside the reference set, or a pin that has not settled within 2 % of vdd after two longer windows, stops the corner.
+The capacitance of an input pin is matched on transition time, in ``decks/pin_capacitance.sp``. An inv_1 of the same corner, fed by a 50 ps ramp, drives sixteen copies of the pin's cell, whose other inputs are held at one side state and whose outputs each carry the cell's first load index. The same inv_1 then drives each of a set of reference capacitors, which run from 8 fF to 192 fF (0.5 fF to 12 fF for each copy) in steps of 2 %. The written ``rise_capacitance`` is the reference capacitor that gives the inv_1 output the same 20 to 80 % rise time as the sixteen pins, interpolated linearly between the reference capacitors and divided by sixteen. ``fall_capacitance`` is found in the same way from the falling edge. Each is the largest over the pin's side states, and ``capacitance`` is their mean. The enable pin of ebufn_2 is measured under each level of A, and for its enable edge each copy's Z is held at the rail opposite its enabled level by a switch that opens before the edge, as in the enable testbench. A transition outside the reference set, or a pin that has not settled within 2 % of vdd after two longer windows, stops the corner.
 
-A gate input does not take its charge evenly over an edge. The Miller charge arrives as the cell's output switches, late in the edge for a slow input, so the tail of a net that drives many inputs is slower than a capacitor of the same total charge gives, and the next stage responds to that tail. The sixteen copies make the edge at the pin as slow as on such a net. ``signoff`` compares the written value with its own charge over swing within a factor of 1.35.
+A gate input does not take its charge evenly over an edge. For most pins the Miller charge arrives as the cell's output switches, late in the edge for a slow input, so the tail of a net that drives many inputs is slower than a capacitor of the same total charge gives, and the next stage responds to that tail. The sixteen copies make the edge at the pin as slow as on such a net. Where the charge comes early in the edge, as on the stacked inputs of a2111oi_1 falling, the matched value lies below the charge over swing. Note that each copy's output carries the first load index, so the value is that of a lightly loaded receiver.
 
 3.5 Index lists
 ~~~~~~~~~~~~~~~
@@ -286,7 +286,7 @@ The project's own checks of a written library are given in the table below. Each
      - Yosys maps a 4-bit comparator with no warning and with library cells alone
    * - whole paths
      - ``robustmargin paths``
-     - each path delay of OpenSTA within 10 % of ngspice, on the three chains of the next table
+     - each path delay of OpenSTA within 10 % of ngspice, on the chains ``buf_o21ai_nand_inv``, ``inv_nand_o21ai_buf`` and ``fanout16_inv_nand_o21ai`` of the next table
    * - resolution floor
      - ``robustmargin floor``, outside CI
      - the committed floor equals the measured one
@@ -372,7 +372,7 @@ The faults of the plan are planted by ``signoff`` from the patches under ``tests
 6.1 CI sample
 ~~~~~~~~~~~~~
 
-The figures below come from the CI job ``.ci/run`` on a fresh clone of commit edbe0c8, run on 2026-12-21 at 04:24 UTC with an empty ``HOME`` and bound to two cores by ``taskset -c 6,7``, while other runs held the remaining cores. The job's own printout and the ``signoff`` report are the source of each figure.
+The figures below come from the CI job ``.ci/run`` on a fresh clone of commit 8f34143, run on 2026-12-21 at 19:35 UTC with an empty ``HOME`` and bound to two cores by ``taskset -c 6,7``. The other cores were idle apart from a characterise run in the job's first three minutes. The job's own printout and the ``signoff`` report are the source of each figure.
 
 .. list-table::
    :header-rows: 1
@@ -380,9 +380,9 @@ The figures below come from the CI job ``.ci/run`` on a fresh clone of commit ed
    * - figure
      - value
    * - wall time of the whole job on 2 cores (limit 60 min, plan 40 min)
-     - 2958 s (49.3 min)
+     - 2303 s (38.4 min)
    * - tests
-     - 1656 passed and 2 listed misses in 348 s
+     - 1763 passed and 2 listed misses in 374 s
    * - ``signoff run signoff/robustmargin.toml``
      - SIGNOFF PASS, 7 checks passed, spec and goals not applicable
    * - kit median error at tt_025C_1v80 (limit 25 %)
@@ -390,15 +390,17 @@ The figures below come from the CI job ``.ci/run`` on a fresh clone of commit ed
    * - attribution cross-check, nfet_01v8 at ss_125C_1v60 on o21ai_2 A1
      - DEVICES PASS, 27 of 27 deltas and ranks agree with the direct runs
    * - planted faults
-     - 5 of 5 caught
+     - 6 of 6 caught, in 290 s
    * - noise playback of the CI subset
      - PLAYBACK OPEN, 16 of 48 tables miss, each a width table at the onset, listed and left out
-   * - whole paths, largest error (limit 10 %)
-     - -4.81 %, the falling chain from buf_8 to inv_1 at ss_125C_1v60
+   * - whole paths, largest error over ``buf_o21ai_nand_inv``, ``inv_nand_o21ai_buf`` and ``fanout16_inv_nand_o21ai`` (limit 10 %)
+     - +2.78 %, ``inv_nand_o21ai_buf`` with a falling input at ss_150C_1v60
+   * - whole paths, largest error of ``fanout16_inv_nand_o21ai`` (limit 10 %)
+     - -1.56 %, falling input at ss_125C_1v60, and -1.30 % at ss_150C_1v60
    * - rawfile cache after the job
-     - 48569 files, 747 MB
+     - 49400 files, 642 MB
 
-The CI noise step builds B1 and A2 of o21ai_2 at ss_125C_1v60 on the fixed CI subset of their committed lists, the first five and last four values of every axis, written in ``robustmargin/noise_ci.toml`` by ``robustmargin refine --noise --ci-subset``. The subset takes 13215 transients, 1321 limit runs, 2332 bisection runs and 9562 propagated points with their retries. On the committed lists themselves the step would take about 89850 transients without retries, 7092 limit runs, 13442 bisection runs and 69318 propagated points, counted from the lists and from the entries of the full noise run that lie below the limit. In the CI job of commit 1d1735c, run the same way, the subset's noise step took 507 s and its playback 518 s, so the committed lists would take the noise step alone to about 57 min on two cores. The subset's playback judges every cell of the subset that is a cell of the committed grid, at a third and two thirds of its diagonal, and the faults are caught there. Note that the whole job passed the 40 min planned for it by 9.3 min, within the 60 min limit, and the excess stands on ``signoff/pending`` as ``plan:ci:forty_minutes``.
+The CI noise step builds B1 and A2 of o21ai_2 at ss_125C_1v60 on the fixed CI subset of their committed lists, the first five and last four values of every axis, written in ``robustmargin/noise_ci.toml`` by ``robustmargin refine --noise --ci-subset``. The subset takes 13215 transients, 1321 limit runs, 2332 bisection runs and 9562 propagated points with their retries. On the committed lists themselves the step would take about 89850 transients without retries, 7092 limit runs, 13442 bisection runs and 69318 propagated points, counted from the lists and from the entries of the full noise run that lie below the limit. In the CI job of commit 1d1735c, run the same way, the subset's noise step took 507 s and its playback 518 s, so the committed lists would take the noise step alone to about 57 min on two cores. The subset's playback judges every cell of the subset that is a cell of the committed grid, at a third and two thirds of its diagonal, and the noise faults are caught there. Note that the same job on a clean clone of the earlier commit 2d4236a took 2468 s while other runs held part of the remaining cores, past the 40 min planned for it. The margin is too thin to hold under load, so the figure stands on ``signoff/pending`` as ``plan:ci:forty_minutes``.
 
 The output limits written by this job are given in the table below, in pF and ns.
 
@@ -465,9 +467,9 @@ The output limits written by this job are given in the table below, in pF and ns
 6.2 Full timing run
 ~~~~~~~~~~~~~~~~~~~
 
-The full run judged every grid cell of every table of every timing group of the eight cells at the three corners, each at its centre and at a third and two thirds of its diagonal. It ran as run 2026-12-21T03:35Z of commit 606ac49, ``robustmargin characterise --library release``, with every point taken from the shared rawfile cache, and ``robustmargin report --library release`` wrote ``reports/timing.md`` from it. Of the 99 timing groups, 33 at each corner, 98 were kept, and the ``three_state_disable`` group of ebufn_2 at tt_025C_1v80 was left out (section 3.7). The kept table nearest its bound, ``cell_fall`` of the ebufn_2 disable arc at ss_150C_1v60, reached 0.61 of it. The index lists of o21ai_2, a2111oi_1, mux2i_2 and xnor2_1, the cells with several side states on a pin, were refined again from the committed lists by ``robustmargin refine --resume`` as run 2026-12-20T16:33Z from the working tree of commit 35a32eb, and replayed from the cache as run 2026-12-20T17:23Z from commit cb88f37 with the lists of 35a32eb as its start. The lists of ebufn_2 are those of run 2026-12-21T02:56Z from the working tree of commit 865618a, and the other lists are those of the earlier refinements that ``robustmargin/grids.toml`` names.
+The full run judged every grid cell of every table of every timing group of the eight cells at the three corners, each at its centre and at a third and two thirds of its diagonal. It ran as run 2026-12-21T19:34Z of commit 8f34143, ``robustmargin characterise --library release``, with every timing point taken from the shared rawfile cache that an earlier run of the same decks had filled from an empty cache, and ``robustmargin report --library release`` wrote ``reports/timing.md`` from it. Of the 99 timing groups, 33 at each corner, 98 were kept, and the ``three_state_disable`` group of ebufn_2 at tt_025C_1v80 was left out (section 3.7). The kept table nearest its bound, ``cell_fall`` of the ebufn_2 disable arc at ss_150C_1v60, reached 0.61 of it. The index lists of o21ai_2, a2111oi_1, mux2i_2 and xnor2_1, the cells with several side states on a pin, were refined again from the committed lists by ``robustmargin refine --resume`` as run 2026-12-20T16:33Z from the working tree of commit 35a32eb, and replayed from the cache as run 2026-12-20T17:23Z from commit cb88f37 with the lists of 35a32eb as its start. The lists of ebufn_2 are those of run 2026-12-21T02:56Z from the working tree of commit 865618a, and the other lists are those of the earlier refinements that ``robustmargin/grids.toml`` names.
 
-The same tables, with the noise tables of section 6.5, were written into ``build/release/`` by ``robustmargin characterise --library release`` as run 2026-12-21T04:23Z of commit 2f890ca, less the noise tables that ``signoff/pending`` lists, and ``signoff run signoff/release.toml`` judged that library of all eight cells. Its verdict was SIGNOFF OPEN. The ``liberty``, ``logic`` and ``reference`` checks passed, and the ``arcs`` check passed 786 of 825 items. The 39 others are delay and slew items of ebufn_2, which stand on 'tool:' rows of ``signoff/pending``. ``reports/release.md`` gives the figures.
+The same run wrote the library of all eight cells into ``build/release/``, and ``signoff run signoff/release.toml`` judged it. The library holds no noise groups, because the results of the full noise run of section 6.5 were not on the machine of that run, and the noise decks do not depend on the pin capacitance. Its verdict was SIGNOFF OPEN. The ``liberty``, ``logic`` and ``reference`` checks passed, and the ``arcs`` check passed 786 of 825 items, all 57 pin capacitance items among them. The 39 others are delay and slew items of ebufn_2, which stand on 'tool:' rows of ``signoff/pending``. ``reports/release.md`` gives the figures.
 
 The reason for these rows was found on a scratch library that holds the tables of ebufn_2 alone, written by run 2026-12-21T03:34Z of commit c20d37d and judged by a copy of the release configuration that names ebufn_2 alone. ``signoff``'s ``arcs`` check places each load index of ebufn_2 on Z as an external capacitor, on top of Z's own capacitance, so 39 of its 48 delay and slew items missed (worst 11.48 times the bound). Read at the index plus Z's capacitance, the way OpenSTA reads them, the same tables met all 48 items (worst 0.57 of the bound). The test ``tests/test_three_state_sta.py`` stands in for these items at tt_025C_1v80 and ss_150C_1v60.
 

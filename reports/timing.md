@@ -1,6 +1,6 @@
 # Timing report
 
-This report is written by `robustmargin report` (robustmargin/checks/report.py) from the tables of the run 2026-12-21T03:35Z 606ac49, made by `robustmargin characterise --library release --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full`. The unseen-point check simulated every grid cell, each at its centre and at a third and two thirds of its diagonal.
+This report is written by `robustmargin report` (robustmargin/checks/report.py) from the tables of the run 2026-12-21T19:34Z 8f34143, made by `robustmargin characterise --library release --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full`. The unseen-point check simulated every grid cell, each at its centre and at a third and two thirds of its diagonal.
 
 ## 1 Grids and unseen points
 
@@ -110,67 +110,67 @@ The table below gives, for each timing group, the size of its index lists and th
 
 ## 2 Pin capacitance
 
-The table below gives the pin capacitances written, in fF, from the charge over swing at the lightest load and the grid slew nearest 50 ps.
+The table below gives the pin capacitances written, in fF. Each is the capacitor that gives inv_1 the same 20 to 80 % transition as 16 copies of the pin, divided by 16, and the largest over the pin's side states.
 
 | corner | cell | pin | rise (fF) | fall (fF) |
 |---|---|---|---|---|
-| tt_025C_1v80 | inv_1 | A | 2.0563 | 2.0557 |
-| tt_025C_1v80 | nand2_1 | A | 2.0566 | 2.0561 |
-| tt_025C_1v80 | nand2_1 | B | 2.0221 | 1.9859 |
-| tt_025C_1v80 | o21ai_2 | A1 | 3.9582 | 3.9344 |
-| tt_025C_1v80 | o21ai_2 | A2 | 4.0417 | 3.9722 |
-| tt_025C_1v80 | o21ai_2 | B1 | 4.1133 | 4.1118 |
-| tt_025C_1v80 | buf_8 | A | 6.1705 | 6.1637 |
-| tt_025C_1v80 | a2111oi_1 | A1 | 1.9914 | 2.0333 |
-| tt_025C_1v80 | a2111oi_1 | A2 | 1.9639 | 1.9693 |
-| tt_025C_1v80 | a2111oi_1 | B1 | 2.0071 | 2.0346 |
-| tt_025C_1v80 | a2111oi_1 | C1 | 2.0149 | 2.0353 |
-| tt_025C_1v80 | a2111oi_1 | D1 | 2.0567 | 2.0541 |
-| tt_025C_1v80 | mux2i_2 | A0 | 4.1123 | 4.1109 |
-| tt_025C_1v80 | mux2i_2 | A1 | 4.1121 | 4.1109 |
-| tt_025C_1v80 | mux2i_2 | S | 6.0173 | 5.9945 |
-| tt_025C_1v80 | xnor2_1 | A | 3.8140 | 3.8079 |
-| tt_025C_1v80 | xnor2_1 | B | 3.4646 | 3.4438 |
-| tt_025C_1v80 | ebufn_2 | A | 1.3316 | 1.3296 |
-| tt_025C_1v80 | ebufn_2 | TE_B | 3.1667 | 3.3237 |
-| ss_125C_1v60 | inv_1 | A | 2.0284 | 2.0278 |
-| ss_125C_1v60 | nand2_1 | A | 2.0287 | 2.0279 |
-| ss_125C_1v60 | nand2_1 | B | 2.0003 | 1.9533 |
-| ss_125C_1v60 | o21ai_2 | A1 | 3.9130 | 3.8818 |
-| ss_125C_1v60 | o21ai_2 | A2 | 3.9967 | 3.9079 |
-| ss_125C_1v60 | o21ai_2 | B1 | 4.0571 | 4.0567 |
-| ss_125C_1v60 | buf_8 | A | 6.0870 | 6.0764 |
-| ss_125C_1v60 | a2111oi_1 | A1 | 1.9637 | 2.0102 |
-| ss_125C_1v60 | a2111oi_1 | A2 | 1.9421 | 1.9460 |
-| ss_125C_1v60 | a2111oi_1 | B1 | 1.9785 | 2.0116 |
-| ss_125C_1v60 | a2111oi_1 | C1 | 1.9874 | 2.0130 |
-| ss_125C_1v60 | a2111oi_1 | D1 | 2.0281 | 2.0259 |
-| ss_125C_1v60 | mux2i_2 | A0 | 4.0582 | 4.0532 |
-| ss_125C_1v60 | mux2i_2 | A1 | 4.0582 | 4.0528 |
-| ss_125C_1v60 | mux2i_2 | S | 5.9494 | 5.9152 |
-| ss_125C_1v60 | xnor2_1 | A | 3.7663 | 3.7567 |
-| ss_125C_1v60 | xnor2_1 | B | 3.4557 | 3.4100 |
-| ss_125C_1v60 | ebufn_2 | A | 1.3025 | 1.3008 |
-| ss_125C_1v60 | ebufn_2 | TE_B | 3.1364 | 3.3106 |
-| ss_150C_1v60 | inv_1 | A | 2.0523 | 2.0511 |
-| ss_150C_1v60 | nand2_1 | A | 2.0521 | 2.0512 |
-| ss_150C_1v60 | nand2_1 | B | 2.0236 | 1.9776 |
-| ss_150C_1v60 | o21ai_2 | A1 | 3.9652 | 3.9325 |
-| ss_150C_1v60 | o21ai_2 | A2 | 4.0430 | 3.9563 |
-| ss_150C_1v60 | o21ai_2 | B1 | 4.1038 | 4.1029 |
-| ss_150C_1v60 | buf_8 | A | 6.1582 | 6.1453 |
-| ss_150C_1v60 | a2111oi_1 | A1 | 1.9890 | 2.0340 |
-| ss_150C_1v60 | a2111oi_1 | A2 | 1.9687 | 1.9713 |
-| ss_150C_1v60 | a2111oi_1 | B1 | 2.0028 | 2.0358 |
-| ss_150C_1v60 | a2111oi_1 | C1 | 2.0127 | 2.0366 |
-| ss_150C_1v60 | a2111oi_1 | D1 | 2.0518 | 2.0489 |
-| ss_150C_1v60 | mux2i_2 | A0 | 4.1049 | 4.0988 |
-| ss_150C_1v60 | mux2i_2 | A1 | 4.1046 | 4.0985 |
-| ss_150C_1v60 | mux2i_2 | S | 6.0209 | 5.9883 |
-| ss_150C_1v60 | xnor2_1 | A | 3.8141 | 3.8028 |
-| ss_150C_1v60 | xnor2_1 | B | 3.4983 | 3.4535 |
-| ss_150C_1v60 | ebufn_2 | A | 1.3176 | 1.3158 |
-| ss_150C_1v60 | ebufn_2 | TE_B | 3.1818 | 3.3648 |
+| tt_025C_1v80 | inv_1 | A | 2.2344 | 2.2837 |
+| tt_025C_1v80 | nand2_1 | A | 2.2412 | 2.2599 |
+| tt_025C_1v80 | nand2_1 | B | 2.2069 | 1.9485 |
+| tt_025C_1v80 | o21ai_2 | A1 | 4.2614 | 3.9492 |
+| tt_025C_1v80 | o21ai_2 | A2 | 4.3882 | 3.7045 |
+| tt_025C_1v80 | o21ai_2 | B1 | 4.4621 | 4.5957 |
+| tt_025C_1v80 | buf_8 | A | 6.7064 | 5.9860 |
+| tt_025C_1v80 | a2111oi_1 | A1 | 2.2024 | 1.8209 |
+| tt_025C_1v80 | a2111oi_1 | A2 | 2.1468 | 1.8160 |
+| tt_025C_1v80 | a2111oi_1 | B1 | 2.2178 | 1.7426 |
+| tt_025C_1v80 | a2111oi_1 | C1 | 2.2381 | 1.6670 |
+| tt_025C_1v80 | a2111oi_1 | D1 | 2.3122 | 1.6463 |
+| tt_025C_1v80 | mux2i_2 | A0 | 4.4930 | 3.9275 |
+| tt_025C_1v80 | mux2i_2 | A1 | 4.4930 | 3.9275 |
+| tt_025C_1v80 | mux2i_2 | S | 6.4954 | 6.4526 |
+| tt_025C_1v80 | xnor2_1 | A | 4.0302 | 3.8923 |
+| tt_025C_1v80 | xnor2_1 | B | 3.6193 | 3.7116 |
+| tt_025C_1v80 | ebufn_2 | A | 1.4741 | 1.1691 |
+| tt_025C_1v80 | ebufn_2 | TE_B | 3.3177 | 3.3654 |
+| ss_125C_1v60 | inv_1 | A | 2.2153 | 2.2806 |
+| ss_125C_1v60 | nand2_1 | A | 2.2268 | 2.2897 |
+| ss_125C_1v60 | nand2_1 | B | 2.2004 | 1.9456 |
+| ss_125C_1v60 | o21ai_2 | A1 | 4.2418 | 3.9507 |
+| ss_125C_1v60 | o21ai_2 | A2 | 4.3602 | 4.2593 |
+| ss_125C_1v60 | o21ai_2 | B1 | 4.4279 | 4.5327 |
+| ss_125C_1v60 | buf_8 | A | 6.6582 | 6.0689 |
+| ss_125C_1v60 | a2111oi_1 | A1 | 2.2021 | 1.8041 |
+| ss_125C_1v60 | a2111oi_1 | A2 | 2.1311 | 1.7992 |
+| ss_125C_1v60 | a2111oi_1 | B1 | 2.2113 | 1.7239 |
+| ss_125C_1v60 | a2111oi_1 | C1 | 2.2308 | 1.6566 |
+| ss_125C_1v60 | a2111oi_1 | D1 | 2.2992 | 1.6310 |
+| ss_125C_1v60 | mux2i_2 | A0 | 4.4610 | 4.6301 |
+| ss_125C_1v60 | mux2i_2 | A1 | 4.4610 | 4.6290 |
+| ss_125C_1v60 | mux2i_2 | S | 6.4560 | 6.5604 |
+| ss_125C_1v60 | xnor2_1 | A | 4.0011 | 3.8730 |
+| ss_125C_1v60 | xnor2_1 | B | 3.6362 | 3.6413 |
+| ss_125C_1v60 | ebufn_2 | A | 1.3910 | 1.1398 |
+| ss_125C_1v60 | ebufn_2 | TE_B | 3.3225 | 3.5486 |
+| ss_150C_1v60 | inv_1 | A | 2.2474 | 2.3094 |
+| ss_150C_1v60 | nand2_1 | A | 2.2610 | 2.3302 |
+| ss_150C_1v60 | nand2_1 | B | 2.2344 | 2.0264 |
+| ss_150C_1v60 | o21ai_2 | A1 | 4.3132 | 4.1786 |
+| ss_150C_1v60 | o21ai_2 | A2 | 4.4245 | 4.4192 |
+| ss_150C_1v60 | o21ai_2 | B1 | 4.4954 | 4.6110 |
+| ss_150C_1v60 | buf_8 | A | 6.7579 | 7.0042 |
+| ss_150C_1v60 | a2111oi_1 | A1 | 2.2440 | 1.8362 |
+| ss_150C_1v60 | a2111oi_1 | A2 | 2.1680 | 1.8313 |
+| ss_150C_1v60 | a2111oi_1 | B1 | 2.2509 | 1.7410 |
+| ss_150C_1v60 | a2111oi_1 | C1 | 2.2694 | 1.6918 |
+| ss_150C_1v60 | a2111oi_1 | D1 | 2.3334 | 1.6607 |
+| ss_150C_1v60 | mux2i_2 | A0 | 4.5292 | 4.7026 |
+| ss_150C_1v60 | mux2i_2 | A1 | 4.5292 | 4.7018 |
+| ss_150C_1v60 | mux2i_2 | S | 6.5593 | 6.6912 |
+| ss_150C_1v60 | xnor2_1 | A | 4.0672 | 3.9881 |
+| ss_150C_1v60 | xnor2_1 | B | 3.6935 | 3.5877 |
+| ss_150C_1v60 | ebufn_2 | A | 1.4062 | 1.1639 |
+| ss_150C_1v60 | ebufn_2 | TE_B | 3.3945 | 3.7273 |
 
 The table below gives the capacitance of each three-state output with its driver off, in fF, under each state of its data inputs. The written capacitance is the mean of the larger rise and the larger fall, and each run's load capacitor is the table's total-load index less it.
 
