@@ -820,42 +820,42 @@ The input pin capacitance was changed from the charge over swing of the plan to 
      - severity
      - fix or reason
      - covering test or run
-   * - P1
+   * - C1
      - Chains whose nets each drive sixteen inv_1 inputs missed the 10 % path bound at both hot corners.
      - high
      - Input pin capacitance is matched on transition time.
      - ``robustmargin paths``, fault ``pin_capacitance_low``, ``tests/test_pins.py``
-   * - P2
+   * - C2
      - The committed sample in ``lib/`` still held the charge figures.
      - high
      - The sample was written again from the build of the change.
      - the ``rebuilt`` check of ``signoff`` in every CI run
-   * - P3
+   * - C3
      - The enable edge of TE_B started with Z near its driven level, so Z barely swung and most of its Miller charge was missed.
      - medium
      - Each copy's Z is held at the rail opposite its enabled level by a switch that opens before the edge, as in the enable testbench.
      - ``tests/test_pins.py::test_enable_pin_deck_starts_each_output_at_the_rail_opposite_its_enabled_level``, ``test_data_pin_deck_has_no_start_switch``
-   * - P4
+   * - C4
      - The method was judged on inv_1 receivers alone, and its value depends on the number of copies.
      - medium
-     - The review's probes of the same chain with nand2_1 B, xnor2_1 A, o21ai_2 B1 and a2111oi_1 D1 receivers at ss_125C_1v60 gave -4.07 %, -4.67 %, -1.35 % and -7.88 %, all within the bound. They are not in the check.
+     - The review's probe runs at commit 7f8bf5b, of the same chain with nand2_1 B, xnor2_1 A, o21ai_2 B1 and a2111oi_1 D1 receivers at ss_125C_1v60, gave -4.07 %, -4.67 %, -1.35 % and -7.88 %, all within the bound. They are not in the check.
      - the review's probe runs only
-   * - P5
+   * - C5
      - Settling at the 2 % limit, the retries with longer windows, the loads of the copies and a rawfile without the pin vector were not tested, and the last raised a bare ``KeyError``.
      - medium
      - The cases were added, and a missing vector raises the measurement's own error.
      - ``tests/test_pins.py``
-   * - P6
+   * - C6
      - Receivers with other inputs would be written with those inputs floating.
      - low
      - The receiver's ties are written in the Verilog and the deck.
      - ``tests/test_paths.py::test_receivers_with_other_inputs_are_tied``
-   * - P7
-     - Only the first load index is measured on each copy's output. inv_1 A rising at ss_150C_1v60 took 3.2 % more at 5 fF in the review's probe.
+   * - C7
+     - Only the first load index is measured on each copy's output. inv_1 A rising at ss_150C_1v60 took 3.2 % more at 5 fF in the review's probe run at commit 7f8bf5b.
      - low
      - The datasheet states that the value is that of a lightly loaded receiver.
      - section 3.4 of the datasheet
-   * - P8
+   * - C8
      - Tables of an earlier build hold charge figures, and ``robustmargin write`` would put them into a new library without notice.
      - low
      - Left. Each result names its run and commit, which the Liberty comment repeats, but the writer does not refuse an older result.

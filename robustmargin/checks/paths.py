@@ -227,22 +227,22 @@ def verilog(chain):
     if len(wires) > 2:
         lines.append(f"  wire {', '.join(wires[1:-1])};")
     for at, stage in enumerate(chain.stages):
-        cell = stage_cell(stage)
-        pins = [f".{pin}({wires[at]})" if pin == stage.pin else f".{pin}(1'b{stage.levels[pin]})"
-                for pin in cell.inputs]
-        pins.append(f".{cell.output}({wires[at + 1]})")
-        lines.append(f"  {cell.name} stage{at + 1} ({', '.join(pins)});")
+        lines.append(verilog_instance(f"stage{at + 1}", stage, wires[at], wires[at + 1]))
 
     # Receivers
     if loads:
-        cell = stage_cell(RECEIVER)
         lines.append(f"  wire {', '.join(output for _, _, output in loads)};")
-        ties = [f".{pin}(1'b{RECEIVER.levels[pin]})" for pin in cell.inputs if pin != RECEIVER.pin]
-        for name, net, output in loads:
-            pins = [f".{RECEIVER.pin}({net})", *ties, f".{cell.output}({output})"]
-            lines.append(f"  {cell.name} {name} ({', '.join(pins)});")
+        lines += [verilog_instance(name, RECEIVER, net, output) for name, net, output in loads]
     lines += ["endmodule", ""]
     return "\n".join(lines)
+
+
+def verilog_instance(name, stage, driven, output):
+    """One instance line, the stage's pin on the driven net and its other inputs tied."""
+    cell = stage_cell(stage)
+    pins = [f".{pin}({driven})" if pin == stage.pin else f".{pin}(1'b{stage.levels[pin]})" for pin in cell.inputs]
+    pins.append(f".{cell.output}({output})")
+    return f"  {cell.name} {name} ({', '.join(pins)});"
 
 
 def write_verilog(chain, folder):
@@ -455,8 +455,9 @@ class Bench:
                      "destroy all"]
 
         # Subcircuits, one include each
-        wires, includes, stages, written = nets(chain), [], [], {}
-        for at, stage in enumerate(chain.stages):
+        includes, written = [], {}
+
+        def instance(name, stage, driven, output):
             cell = stage_cell(stage)
             if cell.name not in written:
                 written[cell.name] = netlist.write(cell.name, self.build / "netlists")
@@ -464,28 +465,20 @@ class Bench:
             nodes = []
             for port in netlist.read(cell.name).ports:
                 if port == stage.pin:
-                    nodes.append(wires[at])
+                    nodes.append(driven)
                 elif port == cell.output:
-                    nodes.append(wires[at + 1])
+                    nodes.append(output)
                 elif port in stage.levels:
                     nodes.append("vpwr" if stage.levels[port] else "vgnd")
                 else:
                     nodes.append(decks.node(port))
-            stages.append(f"x{at + 1} {' '.join(nodes)} {cell.name}")
+            return f"x{name} {' '.join(nodes)} {cell.name}"
+
+        wires = nets(chain)
+        stages = [instance(at + 1, stage, wires[at], wires[at + 1]) for at, stage in enumerate(chain.stages)]
 
         # Receivers, their outputs open
-        loads = receivers(chain)
-        if loads:
-            cell = stage_cell(RECEIVER)
-            if cell.name not in written:
-                written[cell.name] = netlist.write(cell.name, self.build / "netlists")
-                includes.append(f".include \"{runner.from_worker(written[cell.name], self.build)}\"")
-            levels = RECEIVER.levels
-            for name, net, output in loads:
-                nodes = [net if port == RECEIVER.pin else output if port == cell.output
-                         else ("vpwr" if levels[port] else "vgnd") if port in levels else decks.node(port)
-                         for port in netlist.read(cell.name).ports]
-                stages.append(f"x{name} {' '.join(nodes)} {cell.name}")
+        stages += [instance(name, RECEIVER, net, output) for name, net, output in receivers(chain)]
 
         title = f"robustmargin path {self.corner.name} {chain.name} window {window * 1e9:.6g} ns"
         text = decks.render("path", self.corner, {
