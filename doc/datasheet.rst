@@ -286,12 +286,12 @@ The project's own checks of a written library are given in the table below. Each
      - Yosys maps a 4-bit comparator with no warning and with library cells alone
    * - whole paths
      - ``robustmargin paths``
-     - each path delay of OpenSTA within 10 % of ngspice, on the chains ``buf_o21ai_nand_inv``, ``inv_nand_o21ai_buf`` and ``fanout16_inv_nand_o21ai`` of the next table
+     - each path delay of OpenSTA within 10 % of ngspice, on the five chains of the next table
    * - resolution floor
      - ``robustmargin floor``, outside CI
      - the committed floor equals the measured one
 
-The whole-path check times the chains of the table below at the corner of each written library. Each chain is entered by an ideal ramp with a slew of 0.05 ns, rising and falling, and each stage is entered on the pin named with its other inputs tied to the levels given. OpenSTA times the chain on the written Liberty file with the ties as constants in the Verilog netlist, and ngspice simulates the same netlist built from the PDK's SPICE netlists of the cells. Both measure from the input's 50 % crossing to the output's.
+The whole-path check times the chains of the table below at the corner of each written library, where the table names that corner. Each chain is entered by an ideal ramp of each slew given, rising and falling, and each stage is entered on the pin named with its other inputs tied to the levels given. OpenSTA times the chain on the written Liberty file with the ties as constants in the Verilog netlist and the load of each receiver's output set on its net, and ngspice simulates the same netlist built from the PDK's SPICE netlists of the cells. Both measure from the input's 50 % crossing to the output's. The last three chains share their eight stages.
 
 .. list-table::
    :header-rows: 1
@@ -300,18 +300,38 @@ The whole-path check times the chains of the table below at the corner of each w
      - stages
      - receivers on each internal net
      - load on the output
+     - input slews
+     - corners
    * - ``buf_o21ai_nand_inv``
      - buf_8 A, o21ai_2 B1 (A1=1, A2=0), nand2_1 A (B=1), inv_1 A
      - none
      - 5 fF
+     - 0.05 ns
+     - all
    * - ``inv_nand_o21ai_buf``
      - inv_1 A, nand2_1 B (A=1), o21ai_2 A1 (A2=0, B1=1), buf_8 A
      - none
      - 50 fF
+     - 0.05 ns
+     - all
    * - ``fanout16_inv_nand_o21ai``
      - inv_1 A, nand2_1 B (A=1), inv_1 A, o21ai_2 A1 (A2=0, B1=1), inv_1 A, nand2_1 A (B=1), inv_1 A, inv_1 A
      - sixteen inv_1 inputs A, their outputs open
      - 20 fF
+     - 0.05 ns
+     - all
+   * - ``loaded16_inv_nand_o21ai``
+     - as ``fanout16_inv_nand_o21ai``
+     - sixteen inv_1 inputs A, each output carrying 40 fF
+     - 20 fF
+     - 0.05 ns and 1.0 ns
+     - all
+   * - ``stacked42_inv_nand_o21ai``
+     - as ``fanout16_inv_nand_o21ai``
+     - forty-two a2111oi_1 inputs D1 (A1=A2=B1=C1=0), their outputs open
+     - 20 fF
+     - 0.05 ns
+     - ss_125C_1v60 and ss_150C_1v60
 
 The unseen-point check simulates the centre of every grid cell in a full run, and in CI a fixed subset of eight cells a table that holds the last interval of each axis. Each chosen cell is also judged at a third and at two thirds of its diagonal, points that the refinement never simulated. A group whose table misses is left out of the Liberty file and listed by name and ``when`` with its measured error.
 

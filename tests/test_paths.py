@@ -28,16 +28,24 @@ MADE_UP = {
     "o21ai_2": (0.17, 0.19),
     "nand2_1": (0.23, 0.29),
     "inv_1":   (0.31, 0.41),
+    "a2111oi_1": (0.37, 0.43),
 }
 
-# Path delays of the made-up library, summed by hand along each chain's edges
+# Path delays of the made-up library, summed by hand along each chain's edges.
+# The chains with receivers share their stages, so their sums are equal.
+FANOUT_RISE = 0.41 + 0.23 + 0.41 + 0.17 + 0.41 + 0.23 + 0.41 + 0.31
+FANOUT_FALL = 0.31 + 0.29 + 0.31 + 0.19 + 0.31 + 0.29 + 0.31 + 0.41
 MADE_UP_PATHS = {
     ("buf_o21ai_nand_inv", "rise"): 0.11 + 0.19 + 0.23 + 0.41,
     ("buf_o21ai_nand_inv", "fall"): 0.13 + 0.17 + 0.29 + 0.31,
     ("inv_nand_o21ai_buf", "rise"): 0.41 + 0.23 + 0.19 + 0.13,
     ("inv_nand_o21ai_buf", "fall"): 0.31 + 0.29 + 0.17 + 0.11,
-    ("fanout16_inv_nand_o21ai", "rise"): 0.41 + 0.23 + 0.41 + 0.17 + 0.41 + 0.23 + 0.41 + 0.31,
-    ("fanout16_inv_nand_o21ai", "fall"): 0.31 + 0.29 + 0.31 + 0.19 + 0.31 + 0.29 + 0.31 + 0.41,
+    ("fanout16_inv_nand_o21ai", "rise"):  FANOUT_RISE,
+    ("fanout16_inv_nand_o21ai", "fall"):  FANOUT_FALL,
+    ("loaded16_inv_nand_o21ai", "rise"):  FANOUT_RISE,
+    ("loaded16_inv_nand_o21ai", "fall"):  FANOUT_FALL,
+    ("stacked42_inv_nand_o21ai", "rise"): FANOUT_RISE,
+    ("stacked42_inv_nand_o21ai", "fall"): FANOUT_FALL,
 }
 
 # Load axis of the made-up tables in pF, and each input pin's capacitance
@@ -45,7 +53,8 @@ LOADS       = (0.0005, 0.5)
 CAPACITANCE = 0.002
 
 # Output edge of each chain for a rising input
-OUTPUT_RISES = {"buf_o21ai_nand_inv": False, "inv_nand_o21ai_buf": False, "fanout16_inv_nand_o21ai": True}
+OUTPUT_RISES = {"buf_o21ai_nand_inv": False, "inv_nand_o21ai_buf": False, "fanout16_inv_nand_o21ai": True,
+                "loaded16_inv_nand_o21ai": True, "stacked42_inv_nand_o21ai": True}
 
 
 # ------------------------------------------------------------------------------
@@ -218,6 +227,52 @@ def test_fanout_chain_loads_every_internal_net_with_sixteen_receivers():
     assert paths.receivers(CHAIN["buf_o21ai_nand_inv"]) == []
 
 
+def test_loaded_chain_carries_forty_femtofarads_on_each_receiver(tmp_path):
+    chain = CHAIN["loaded16_inv_nand_o21ai"]
+    assert chain.stages == CHAIN["fanout16_inv_nand_o21ai"].stages
+    assert chain.slews_ns == (0.05, 1.0) and chain.corners == ()
+    chosen = paths.library(made_up_liberty(tmp_path))
+    deck = paths.Bench(chosen, tmp_path).deck(chain, 12e-9, 1.0).deck
+    receivers = re.findall(r"^xfanout(\d+)_\d+ (\S+) vgnd vgnd vpwr vpwr (loaded\d+_\d+) sky130_fd_sc_hd__inv_1$",
+                           deck, re.MULTILINE)
+    loads = re.findall(r"^c(loaded\d+_\d+) (loaded\d+_\d+) 0 (\S+)$", deck, re.MULTILINE)
+    assert len(receivers) == 16 * 7
+    assert sorted((name, name, "4e-14") for _, _, name in receivers) == sorted(loads)
+    assert "slew 1 ns" in deck.splitlines()[0]
+
+
+def test_stacked_chain_ties_forty_two_a2111oi_inputs_at_the_hot_corners_only(tmp_path):
+    chain = CHAIN["stacked42_inv_nand_o21ai"]
+    assert chain.stages == CHAIN["fanout16_inv_nand_o21ai"].stages
+    assert [chain.runs_at(corner) for corner in ("tt_025C_1v80", "ss_125C_1v60", "ss_150C_1v60")] == [
+        False, True, True]
+    text = paths.verilog(chain)
+    assert "sky130_fd_sc_hd__a2111oi_1 fanout7_42 (.A1(1'b0), .A2(1'b0), .B1(1'b0), .C1(1'b0), .D1(n7), " \
+           ".Y(open7_42));" in text
+    assert len(paths.receivers(chain)) == 42 * 7
+
+
+@pytest.mark.parametrize("name, step", [("fanout16_inv_nand_o21ai", None), ("loaded16_inv_nand_o21ai", 1e-11),
+                                        ("stacked42_inv_nand_o21ai", 1e-11)])
+def test_chains_with_slow_nets_take_their_own_step(tmp_path, name, step):
+    bench = paths.Bench(paths.library(made_up_liberty(tmp_path)), tmp_path)
+    deck = bench.deck(CHAIN[name], 8e-9).deck
+    steps = {float(found) for found in re.findall(r"^tran (\S+) \S+ 0 \S+$", deck, re.MULTILINE)}
+    assert len(steps) == 1 and steps.pop() == pytest.approx(step or min(bench.ramps()) / 50, rel=1e-8)
+
+
+def test_every_other_chain_runs_at_every_corner():
+    assert [chain.name for chain in paths.CHAINS if chain.corners] == ["stacked42_inv_nand_o21ai"]
+    assert all(chain.runs_at("nokit") for chain in paths.CHAINS if not chain.corners)
+
+
+@pytest.mark.parametrize("load", [-1.0, math.nan])
+def test_bad_receiver_load_raises(load):
+    chain = dataclasses.replace(CHAIN["loaded16_inv_nand_o21ai"], receiver_load_ff=load)
+    with pytest.raises(PathError, match="receiver load"):
+        paths.receivers(chain)
+
+
 def test_negative_receiver_count_raises():
     chain = dataclasses.replace(CHAIN["buf_o21ai_nand_inv"], receivers=-1)
     with pytest.raises(PathError, match="-1 receivers"):
@@ -278,9 +333,8 @@ def test_verilog_of_the_fanout_chain_places_open_receivers():
     assert re.search(r"^  wire open1_1, .*open7_16;$", text, re.MULTILINE)
 
 
-def test_receivers_with_other_inputs_are_tied(tmp_path, monkeypatch):
-    monkeypatch.setattr(paths, "RECEIVER", Stage("nand2_1", "A", "B=1"))
-    chain = dataclasses.replace(CHAIN["buf_o21ai_nand_inv"], receivers=2)
+def test_receivers_with_other_inputs_are_tied(tmp_path):
+    chain = dataclasses.replace(CHAIN["buf_o21ai_nand_inv"], receivers=2, receiver=Stage("nand2_1", "A", "B=1"))
     assert "sky130_fd_sc_hd__nand2_1 fanout2_1 (.A(n2), .B(1'b1), .Y(open2_1));" in paths.verilog(chain)
     chosen = paths.library(made_up_liberty(tmp_path))
     deck = paths.Bench(chosen, tmp_path).deck(chain, 4e-9).deck
@@ -352,19 +406,32 @@ def test_liberty_without_a_chain_cell_fails(tmp_path):
 def test_sta_sums_the_made_up_tables_along_each_chain(tmp_path, chain):
     chosen = paths.library(made_up_liberty(tmp_path))
     found = paths.sta_delays(chosen, chain, tmp_path / "sta")
-    for edge in paths.EDGES:
-        assert found[edge] == pytest.approx(MADE_UP_PATHS[chain.name, edge], abs=1e-5)
+    assert sorted(found) == sorted((slew, edge) for slew in chain.slews_ns for edge in paths.EDGES)
+    for (_, edge), delay in found.items():
+        assert delay == pytest.approx(MADE_UP_PATHS[chain.name, edge], abs=1e-5)
 
 
-def test_sta_loads_each_net_of_the_fanout_chain_with_its_receivers(tmp_path):
-    # Delays rise by 10 ns a pF. Each internal net carries sixteen receivers
-    # and the next stage's pin, and the output net the chain's 20 fF.
-    chain = CHAIN["fanout16_inv_nand_o21ai"]
+@pytest.mark.parametrize("name, count", [("fanout16_inv_nand_o21ai", 16), ("loaded16_inv_nand_o21ai", 16),
+                                         ("stacked42_inv_nand_o21ai", 42)])
+def test_sta_loads_each_net_of_the_fanout_chain_with_its_receivers(tmp_path, name, count):
+    # Delays rise by 10 ns a pF. Each internal net carries its receivers and
+    # the next stage's pin, and the output net the chain's 20 fF. The load on
+    # a receiver's own output is off the path.
+    chain = CHAIN[name]
     chosen = paths.library(made_up_liberty(tmp_path, slope=10.0))
     found = paths.sta_delays(chosen, chain, tmp_path / "sta")
-    added = 10.0 * (7 * 17 * CAPACITANCE + chain.load_ff * 1e-3)
-    for edge in paths.EDGES:
-        assert found[edge] == pytest.approx(MADE_UP_PATHS[chain.name, edge] + added, abs=1e-5)
+    added = 10.0 * (7 * (count + 1) * CAPACITANCE + chain.load_ff * 1e-3)
+    for (_, edge), delay in found.items():
+        assert delay == pytest.approx(MADE_UP_PATHS[chain.name, edge] + added, abs=1e-5)
+
+
+def test_sta_loads_the_outputs_of_loaded_receivers(tmp_path):
+    chosen = paths.library(made_up_liberty(tmp_path))
+    paths.sta_delays(chosen, CHAIN["loaded16_inv_nand_o21ai"], tmp_path / "sta")
+    script = paths.SCRIPT.read_text()
+    assert "set_load $::env(ROBUSTMARGIN_RECEIVER_LOAD) $loaded" in script
+    assert sorted(path.name for path in (tmp_path / "sta").glob("*.sta.log")) == [
+        "loaded16_inv_nand_o21ai.slew0.05.sta.log", "loaded16_inv_nand_o21ai.slew1.sta.log"]
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["groups in order", "groups reversed"])
@@ -374,11 +441,12 @@ def test_sta_takes_the_timing_group_of_the_tied_side_state(tmp_path, order):
     chain = CHAIN["buf_o21ai_nand_inv"]
     assert next(stage for stage in chain.stages if stage.cell == "o21ai_2").levels == {"A1": 1, "A2": 0}
     slower = {("o21ai_2", "B1", "!A1&A2"): 0.2, ("o21ai_2", "B1", "A1&A2"): 0.4}
-    library = made_up_liberty(tmp_path, slower=slower, order=order)
+    names = tuple(cells.PREFIX + short for short in ("buf_8", "o21ai_2", "nand2_1", "inv_1"))
+    library = made_up_liberty(tmp_path, names=names, slower=slower, order=order)
     assert library.read_text().count("when : ") == 3
     found = paths.sta_delays(paths.library(library), chain, tmp_path / "sta")
     for edge in paths.EDGES:
-        assert found[edge] == pytest.approx(MADE_UP_PATHS[chain.name, edge], abs=1e-5)
+        assert found[paths.SLEW_NS, edge] == pytest.approx(MADE_UP_PATHS[chain.name, edge], abs=1e-5)
 
 
 def test_sta_missing_from_path_fails(tmp_path, monkeypatch):
@@ -449,8 +517,8 @@ def test_delays_are_measured_from_the_waveforms(tmp_path, monkeypatch):
     engine = WaveEngine(tmp_path, paths.Bench(chosen, tmp_path), {"rise": 0.1e-9, "fall": 0.23e-9})
     chain = CHAIN["buf_o21ai_nand_inv"]
     found = paths.ngspice_delays(chosen, (chain,), engine)
-    assert found[chain.name, "rise"] == pytest.approx(0.1, abs=1e-4)
-    assert found[chain.name, "fall"] == pytest.approx(0.23, abs=1e-4)
+    assert found[chain.name, paths.SLEW_NS, "rise"] == pytest.approx(0.1, abs=1e-4)
+    assert found[chain.name, paths.SLEW_NS, "fall"] == pytest.approx(0.23, abs=1e-4)
 
 
 def test_output_that_does_not_settle_raises_after_longer_windows(tmp_path, monkeypatch):
@@ -488,7 +556,8 @@ def test_made_up_library_misses_the_fanout_chain_against_ngspice(tmp_path, monke
     monkeypatch.setattr(paths, "CHAINS", (chain,))
     slower = {("inv_1", "A", ""): 0.2}
     results = paths.check([made_up_liberty(tmp_path, slower=slower)], quiet_runner(tmp_path / "build"))
-    assert [(result.chain, result.edge) for result in results] == [(chain.name, edge) for edge in paths.EDGES]
+    assert [(result.chain, result.slew_ns, result.edge) for result in results] == [
+        (chain.name, paths.SLEW_NS, edge) for edge in paths.EDGES]
     for result in results:
         assert result.sta_ns == pytest.approx(MADE_UP_PATHS[chain.name, result.edge] + 5 * 0.2, abs=1e-5)
         assert 1.0 < result.ngspice_ns < 5.0
@@ -501,7 +570,7 @@ def test_made_up_library_misses_the_fanout_chain_against_ngspice(tmp_path, monke
 # ------------------------------------------------------------------------------
 
 def made_up_result(passed):
-    return paths.Result(CORNER, "buf_o21ai_nand_inv", "rise", 0.2, 0.19, 5.26, passed)
+    return paths.Result(CORNER, "buf_o21ai_nand_inv", 0.05, "rise", 0.2, 0.19, 5.26, passed)
 
 
 @pytest.mark.parametrize("found, status", [([made_up_result(True)], 0), ([made_up_result(True), made_up_result(False)], 1)])
@@ -509,7 +578,7 @@ def test_main_exits_non_zero_on_a_miss(monkeypatch, tmp_path, capsys, found, sta
     monkeypatch.setattr(paths, "check", lambda liberty_paths, engine: found)
     assert paths.main([str(tmp_path / "a.lib")]) == status
     printed = capsys.readouterr().out
-    assert printed.splitlines()[0].split()[:3] == ["corner", "chain", "input"]
+    assert printed.splitlines()[0].split()[:4] == ["corner", "chain", "slew", "(ns)"]
     assert ("miss:" in printed) is (status == 1)
 
 

@@ -61,21 +61,44 @@ class Stage:
         return found
 
 
+# Every internal net of a chain also drives its count of receivers, each the
+# receiver's pin with its output open or carrying the receiver load
+RECEIVER = Stage("inv_1", "A")
+
+
 @dataclasses.dataclass(frozen=True)
 class Chain:
-    name:      str
-    load_ff:   float
-    stages:    tuple
-    receivers: int   = 0
-    window_ns: float = WINDOW_NS
+    name:             str
+    load_ff:          float
+    stages:           tuple
+    receivers:        int   = 0
+    receiver:         Stage = RECEIVER
+    receiver_load_ff: float = 0.0
+    slews_ns:         tuple = (SLEW_NS,)
+    corners:          tuple = ()
+    window_ns:        float = WINDOW_NS
+    step_ps:          float = None
+
+    def runs_at(self, corner):
+        """Whether the chain is timed at a corner; no corners named means every corner."""
+        return not self.corners or corner in self.corners
 
 
-# Every internal net of a chain also drives its count of receivers, each the
-# pin below with its output left open
-RECEIVER = Stage("inv_1", "A")
+FANOUT_STAGES = (
+    Stage("inv_1",   "A"),
+    Stage("nand2_1", "B",  "A=1"),
+    Stage("inv_1",   "A"),
+    Stage("o21ai_2", "A1", "A2=0 B1=1"),
+    Stage("inv_1",   "A"),
+    Stage("nand2_1", "A",  "B=1"),
+    Stage("inv_1",   "A"),
+    Stage("inv_1",   "A"),
+)
 
 # Each stage names its cell, the pin the path enters and the levels its other
 # inputs are tied to. The ties must let the path pin switch the stage output.
+# Forty-two a2111oi_1 D1 inputs are the most that the written max_capacitance
+# of o21ai_2 allows on one net at both hot corners.
 CHAINS = (
     Chain("buf_o21ai_nand_inv", 5.0, (
         Stage("buf_8",   "A"),
@@ -89,16 +112,12 @@ CHAINS = (
         Stage("o21ai_2", "A1", "A2=0 B1=1"),
         Stage("buf_8",   "A"),
     )),
-    Chain("fanout16_inv_nand_o21ai", 20.0, (
-        Stage("inv_1",   "A"),
-        Stage("nand2_1", "B",  "A=1"),
-        Stage("inv_1",   "A"),
-        Stage("o21ai_2", "A1", "A2=0 B1=1"),
-        Stage("inv_1",   "A"),
-        Stage("nand2_1", "A",  "B=1"),
-        Stage("inv_1",   "A"),
-        Stage("inv_1",   "A"),
-    ), receivers=16, window_ns=8.0),
+    Chain("fanout16_inv_nand_o21ai", 20.0, FANOUT_STAGES, receivers=16, window_ns=8.0),
+    Chain("loaded16_inv_nand_o21ai", 20.0, FANOUT_STAGES, receivers=16, receiver_load_ff=40.0,
+          slews_ns=(0.05, 1.0), window_ns=12.0, step_ps=10.0),
+    Chain("stacked42_inv_nand_o21ai", 20.0, FANOUT_STAGES, receivers=42,
+          receiver=Stage("a2111oi_1", "D1", "A1=0 A2=0 B1=0 C1=0"),
+          corners=("ss_125C_1v60", "ss_150C_1v60"), window_ns=16.0, step_ps=10.0),
 )
 
 
@@ -145,10 +164,13 @@ def nets(chain):
 
 
 def receivers(chain):
-    """(instance name, input net, open output net) of every receiver of a chain."""
+    """(instance name, input net, output net) of every receiver of a chain."""
     if chain.receivers < 0:
         raise PathError(f"chain {chain.name}: {chain.receivers} receivers on each net")
-    return [(f"fanout{at}_{count}", net, f"open{at}_{count}")
+    if chain.receiver_load_ff < 0 or not math.isfinite(chain.receiver_load_ff):
+        raise PathError(f"chain {chain.name}: receiver load {chain.receiver_load_ff} fF")
+    kind = "loaded" if chain.receiver_load_ff else "open"
+    return [(f"fanout{at}_{count}", net, f"{kind}{at}_{count}")
             for at, net in enumerate(nets(chain)[1:-1], start=1) for count in range(1, chain.receivers + 1)]
 
 
@@ -232,7 +254,7 @@ def verilog(chain):
     # Receivers
     if loads:
         lines.append(f"  wire {', '.join(output for _, _, output in loads)};")
-        lines += [verilog_instance(name, RECEIVER, net, output) for name, net, output in loads]
+        lines += [verilog_instance(name, chain.receiver, net, output) for name, net, output in loads]
     lines += ["endmodule", ""]
     return "\n".join(lines)
 
@@ -354,7 +376,7 @@ def split_reports(text):
 # OpenSTA run
 # ------------------------------------------------------------------------------
 
-def run_sta(liberty, netlist_path, top, slew, load, log):
+def run_sta(liberty, netlist_path, top, slew, load, log, receiver_load=0.0):
     """The console output of path_delay.tcl on one netlist, checked for problems."""
     sta = shutil.which("sta")
     if sta is None:
@@ -366,7 +388,8 @@ def run_sta(liberty, netlist_path, top, slew, load, log):
                        ROBUSTMARGIN_NETLIST=str(pathlib.Path(netlist_path).resolve()),
                        ROBUSTMARGIN_TOP=top,
                        ROBUSTMARGIN_SLEW=f"{slew:.9g}",
-                       ROBUSTMARGIN_LOAD=f"{load:.9g}")
+                       ROBUSTMARGIN_LOAD=f"{load:.9g}",
+                       ROBUSTMARGIN_RECEIVER_LOAD=f"{receiver_load:.9g}")
 
     # Own process group, so that a time-out ends sta and nothing else
     process = subprocess.Popen([sta, "-no_splash", "-exit", str(SCRIPT)], cwd=pathlib.Path(log).parent,
@@ -390,35 +413,37 @@ def run_sta(liberty, netlist_path, top, slew, load, log):
 
 
 def sta_delays(chosen, chain, folder):
-    """{input edge: path delay in ns} of one chain from OpenSTA."""
+    """{(input slew in ns, input edge): path delay in ns} of one chain from OpenSTA."""
     missing = missing_cells(chosen.path, chain)
     if missing:
         raise PathError(f"{chosen.path}: chain {chain.name} needs {', '.join(missing)}, which the library lacks")
     header = chosen.header
     folder = pathlib.Path(folder)
     source = write_verilog(chain, folder)
-    log    = folder / f"{chain.name}.sta.log"
-    output = run_sta(chosen.path, source, chain.name, SLEW_NS * 1e-9 / header.time_unit,
-                     chain.load_ff * 1e-15 / header.capacitance_unit, log)
 
     delays = {}
-    for edge, text in split_reports(output).items():
-        try:
-            report = read_report(text)
-        except PathError as error:
-            raise PathError(f"{log}: {edge} report of {chain.name}: {error}") from None
+    for slew in chain.slews_ns:
+        log    = folder / f"{chain.name}.slew{slew:g}.sta.log"
+        output = run_sta(chosen.path, source, chain.name, slew * 1e-9 / header.time_unit,
+                         chain.load_ff * 1e-15 / header.capacitance_unit, log,
+                         chain.receiver_load_ff * 1e-15 / header.capacitance_unit)
+        for edge, text in split_reports(output).items():
+            try:
+                report = read_report(text)
+            except PathError as error:
+                raise PathError(f"{log}: {edge} report of {chain.name}: {error}") from None
 
-        # The report must follow the chain, stage by stage, with the edges the
-        # senses give
-        expected = tuple((f"stage{at + 1}", stage_cell(stage).output, stage.full_name)
-                         for at, stage in enumerate(chain.stages))
-        rises = output_rises(chain, edge == "rise")
-        if report.input_edge != edge or report.output_edge != ("rise" if rises else "fall"):
-            raise PathError(f"{log}: {edge} report of {chain.name} runs from a {report.input_edge} "
-                            f"to a {report.output_edge}")
-        if report.instances != expected:
-            raise PathError(f"{log}: {edge} report of {chain.name} passes {report.instances}, not {expected}")
-        delays[edge] = report.arrival * header.time_unit / 1e-9
+            # The report must follow the chain, stage by stage, with the edges
+            # the senses give
+            expected = tuple((f"stage{at + 1}", stage_cell(stage).output, stage.full_name)
+                             for at, stage in enumerate(chain.stages))
+            rises = output_rises(chain, edge == "rise")
+            if report.input_edge != edge or report.output_edge != ("rise" if rises else "fall"):
+                raise PathError(f"{log}: {edge} report of {chain.name} runs from a {report.input_edge} "
+                                f"to a {report.output_edge}")
+            if report.instances != expected:
+                raise PathError(f"{log}: {edge} report of {chain.name} passes {report.instances}, not {expected}")
+            delays[slew, edge] = report.arrival * header.time_unit / 1e-9
     return delays
 
 
@@ -433,18 +458,22 @@ class Bench:
         self.vdd        = chosen.corner.vdd
         self.build      = pathlib.Path(build)
 
-    def ramps(self):
+    def ramps(self, slew_ns=SLEW_NS):
         """Full ramp times of the rising and the falling input."""
-        return tuple(measure.ramp_time(SLEW_NS * 1e-9, self.thresholds, rising) for rising in (True, False))
+        return tuple(measure.ramp_time(slew_ns * 1e-9, self.thresholds, rising) for rising in (True, False))
 
     def stop(self, window):
         """Stop time of each transient, as the deck rounds it."""
         return float(decks.number(START_NS * 1e-9 + window))
 
-    def deck(self, chain, window):
+    def deck(self, chain, window, slew_ns=SLEW_NS):
         start, stop = START_NS * 1e-9, self.stop(window)
-        ramps = self.ramps()
-        step = min(ramps) / 50
+        ramps = self.ramps(slew_ns)
+
+        # By default the step follows the fastest input of the check, since the
+        # internal edges of a chain stay fast under a slow input. The chains
+        # with receivers set a longer step, as their internal edges are slow.
+        step = min(self.ramps()) / 50 if chain.step_ps is None else chain.step_ps * 1e-12
 
         # Each input edge is its own transient from its own operating point
         runs = []
@@ -477,10 +506,15 @@ class Bench:
         wires = nets(chain)
         stages = [instance(at + 1, stage, wires[at], wires[at + 1]) for at, stage in enumerate(chain.stages)]
 
-        # Receivers, their outputs open
-        stages += [instance(name, RECEIVER, net, output) for name, net, output in receivers(chain)]
+        # Receivers, their outputs open or loaded
+        loads = receivers(chain)
+        stages += [instance(name, chain.receiver, net, output) for name, net, output in loads]
+        if chain.receiver_load_ff:
+            stages += [f"c{output} {output} 0 {decks.number(chain.receiver_load_ff * 1e-15)}"
+                       for _, _, output in loads]
 
-        title = f"robustmargin path {self.corner.name} {chain.name} window {window * 1e9:.6g} ns"
+        title = (f"robustmargin path {self.corner.name} {chain.name} slew {slew_ns:g} ns "
+                 f"window {window * 1e9:.6g} ns")
         text = decks.render("path", self.corner, {
             "title":    title,
             "includes": "\n".join(includes),
@@ -511,28 +545,28 @@ class Bench:
 
 
 def ngspice_delays(chosen, chains, engine):
-    """{(chain name, input edge): path delay in ns} from transistor-level runs."""
+    """{(chain name, input slew in ns, input edge): path delay in ns} from transistor-level runs."""
     bench = Bench(chosen, engine.build)
-    windows = {chain: chain.window_ns * 1e-9 for chain in chains}
+    windows = {(chain, slew): chain.window_ns * 1e-9 for chain in chains for slew in chain.slews_ns}
     found = {}
     for attempt in range(RETRIES + 1):
         planned = list(windows.items())
-        batches = [bench.deck(chain, window) for chain, window in planned]
+        batches = [bench.deck(chain, window, slew) for (chain, slew), window in planned]
         stage = f"paths {chosen.corner.name}" + (f" retry {attempt}" if attempt else "")
         again = {}
-        for (chain, window), files in zip(planned, engine.run(batches, stage)):
+        for ((chain, slew), window), files in zip(planned, engine.run(batches, stage)):
             delays = bench.measure(files[0], chain, window)
             if delays is None:
-                again[chain] = window * 2
+                again[chain, slew] = window * 2
                 continue
             for edge, delay in delays.items():
-                found[chain.name, edge] = delay / 1e-9
+                found[chain.name, slew, edge] = delay / 1e-9
         if not again:
             return found
         windows = again
-    chain, window = next(iter(windows.items()))
-    raise PathError(f"{chosen.path}: chain {chain.name} did not settle in {window / 2 * 1e9:.6g} ns "
-                    f"after {RETRIES} longer windows")
+    (chain, slew), window = next(iter(windows.items()))
+    raise PathError(f"{chosen.path}: chain {chain.name} at slew {slew:g} ns did not settle in "
+                    f"{window / 2 * 1e9:.6g} ns after {RETRIES} longer windows")
 
 
 # ------------------------------------------------------------------------------
@@ -543,6 +577,7 @@ def ngspice_delays(chosen, chains, engine):
 class Result:
     corner:        str
     chain:         str
+    slew_ns:       float
     edge:          str
     sta_ns:        float
     ngspice_ns:    float
@@ -577,15 +612,18 @@ def check(liberty_paths, engine=None):
         try:
             chosen = library(path)
             folder = pathlib.Path(engine.build) / "paths" / chosen.corner.name
-            sta = {chain.name: sta_delays(chosen, chain, folder) for chain in CHAINS}
-            simulated = ngspice_delays(chosen, CHAINS, engine)
+            chains = [chain for chain in CHAINS if chain.runs_at(chosen.corner.name)]
+            sta = {chain.name: sta_delays(chosen, chain, folder) for chain in chains}
+            simulated = ngspice_delays(chosen, chains, engine)
         except ERRORS as error:
             raise PathError(f"{path}: {error}") from error
-        for chain in CHAINS:
-            for edge in EDGES:
-                error, passed = judge(sta[chain.name][edge], simulated[chain.name, edge])
-                results.append(Result(chosen.corner.name, chain.name, edge, sta[chain.name][edge],
-                                      simulated[chain.name, edge], error, passed))
+        for chain in chains:
+            for slew in chain.slews_ns:
+                for edge in EDGES:
+                    timed = sta[chain.name][slew, edge]
+                    error, passed = judge(timed, simulated[chain.name, slew, edge])
+                    results.append(Result(chosen.corner.name, chain.name, slew, edge, timed,
+                                          simulated[chain.name, slew, edge], error, passed))
     return results
 
 
@@ -595,10 +633,11 @@ def check(liberty_paths, engine=None):
 
 def table(results):
     """Aligned rows of results, with a head."""
-    rows = [("corner", "chain", "input", "STA (ns)", "ngspice (ns)", "error (%)", "verdict")]
+    rows = [("corner", "chain", "slew (ns)", "input", "STA (ns)", "ngspice (ns)", "error (%)", "verdict")]
     for result in results:
-        rows.append((result.corner, result.chain, result.edge, f"{result.sta_ns:.5f}", f"{result.ngspice_ns:.5f}",
-                     f"{result.error_percent:+.2f}", "pass" if result.passed else "MISS"))
+        rows.append((result.corner, result.chain, f"{result.slew_ns:g}", result.edge, f"{result.sta_ns:.5f}",
+                     f"{result.ngspice_ns:.5f}", f"{result.error_percent:+.2f}",
+                     "pass" if result.passed else "MISS"))
     widths = [max(len(row[at]) for row in rows) for at in range(len(rows[0]))]
     return ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
 
@@ -626,7 +665,8 @@ def main(argv=None):
         print("\n".join(table(results)))
     misses = [result for result in results if not result.passed]
     for result in misses:
-        print(f"miss: {result.corner} {result.chain} input {result.edge}: STA {result.sta_ns:.5f} ns, "
+        print(f"miss: {result.corner} {result.chain} slew {result.slew_ns:g} ns input {result.edge}: "
+              f"STA {result.sta_ns:.5f} ns, "
               f"ngspice {result.ngspice_ns:.5f} ns, {result.error_percent:+.2f} % against "
               f"{BOUND_PERCENT:g} %")
     for failure in failures:

@@ -9,7 +9,7 @@
 
 # The caller passes every input through the environment, so that a path with
 # blanks never has to be quoted in Tcl
-foreach name {LIBERTY NETLIST TOP SLEW LOAD} {
+foreach name {LIBERTY NETLIST TOP SLEW LOAD RECEIVER_LOAD} {
     if {![info exists ::env(ROBUSTMARGIN_$name)]} {
         error "environment variable ROBUSTMARGIN_$name is not set"
     }
@@ -37,6 +37,12 @@ set_output_delay 0 -clock virtual [get_ports out]
 # Slew and load in the library's time and capacitance units
 set_input_transition $::env(ROBUSTMARGIN_SLEW) [get_ports in]
 set_load             $::env(ROBUSTMARGIN_LOAD) [get_ports out]
+
+# Receivers that drive a net carry the receiver load on their outputs
+set loaded [get_nets -quiet loaded*]
+if {[llength $loaded] > 0} {
+    set_load $::env(ROBUSTMARGIN_RECEIVER_LOAD) $loaded
+}
 
 # ------------------------------------------------------------------------------
 # Reports

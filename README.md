@@ -52,7 +52,7 @@ The `robustmargin` command has the subcommands below.
 | `robustmargin refine` | refines the index lists by the midpoint check and rewrites `robustmargin/grids.toml`, or with `--noise` the noise lists in `robustmargin/noise_grids.toml` (`--resume` starts from the committed lists); with `--noise --start` it writes the starting lists unrefined, and with `--noise --ci-subset` the fixed CI subset `robustmargin/noise_ci.toml`; it runs outside CI |
 | `robustmargin floor` | measures the resolution floor of the output bump, writes `reports/floor.md`, and exits 1 when the committed floor differs; it runs outside CI |
 | `robustmargin map` | maps a small design onto each written Liberty file with Yosys |
-| `robustmargin paths` | times three chains of cells, one of them with sixteen inputs on each internal net, with OpenSTA and with ngspice, and compares them |
+| `robustmargin paths` | times five chains of cells, three of them with receivers on each internal net, with OpenSTA and with ngspice, and compares them |
 | `robustmargin devices` | sweeps Id-Vg of every device flavour at the new corners, ranks steps of L, W, threshold and mobility by their effect on Ion and on the immunity of the noise cells, traces each margin loss from ss_100C_1v60, holds every delta against direct runs and writes `reports/devices.md`; with `--ci` it runs the cross-check of one flavour at one corner on one cell pin (`--corner`, `--flavour`, `--cell`, `--pin`, `--jobs`, `--ci`) |
 | `robustmargin report` | writes the short timing report `reports/timing.md` from the written tables of the main library, or with `--library` of a separate one (`--cell`, `--corner`) |
 | `robustmargin bench` | times the project's runner against one ngspice run a point with the combined model library, on one core (`--points`, `--naive`) |
