@@ -127,9 +127,13 @@ Each ngspice process runs in a process group of its own, so that a terminal's Ct
 
 Crossings are interpolated linearly between the time steps that ngspice accepted. Delay runs from the input's 50 % crossing to the output's 50 % crossing, and a slew is the time between the 20 % and 80 % crossings divided by the derate. Each timing group's tables hold its own side state's values.
 
-The capacitance of an input pin is matched on transition time, in ``decks/pin_capacitance.sp``. An inv_1 of the same corner, fed by a 50 ps ramp, drives sixteen copies of the pin's cell, whose other inputs are held at one side state and whose outputs each carry the cell's first load index. The same inv_1 then drives each of a set of reference capacitors, which run from 8 fF to 192 fF (0.5 fF to 12 fF for each copy) in steps of 2 %. The written ``rise_capacitance`` is the reference capacitor that gives the inv_1 output the same 20 to 80 % rise time as the sixteen pins, interpolated linearly between the reference capacitors and divided by sixteen. ``fall_capacitance`` is found in the same way from the falling edge. Each is the largest over the pin's side states, and ``capacitance`` is their mean. The enable pin of ebufn_2 is measured under each level of A, and for its enable edge each copy's Z is held at the rail opposite its enabled level by a switch that opens before the edge, as in the enable testbench. A transition outside the reference set, or a pin that has not settled within 2 % of vdd after two longer windows, stops the corner.
+The capacitance of an input pin is matched on transition time, in ``decks/pin_capacitance.sp``. An inv_1 of the same corner, fed by a 50 ps ramp, drives a number of copies of the pin's cell, whose other inputs are held at one side state and whose outputs each carry one load. The same inv_1 then drives each of a set of reference capacitors, which run from 8 fF to 300 fF in steps of 2 %, so that the sizing run below holds pins of 0.5 fF to 18.75 fF. The matched capacitance of one edge is the reference capacitor that gives the inv_1 output the same 20 to 80 % transition as the copies, interpolated linearly between the reference capacitors and divided by the number of copies.
 
-A gate input does not take its charge evenly over an edge. For most pins the Miller charge arrives as the cell's output switches, late in the edge for a slow input, so the tail of a net that drives many inputs is slower than a capacitor of the same total charge gives, and the next stage responds to that tail. The sixteen copies make the edge at the pin as slow as on such a net. Where the charge comes early in the edge, as on the stacked inputs of a2111oi_1 falling, the matched value lies below the charge over swing. Note that each copy's output carries the first load index, so the value is that of a lightly loaded receiver.
+The number of copies is set so that the copies fill a net of about 100 fF, near the ``max_capacitance`` of inv_1 and o21ai_2 at the hot corners, and every pin therefore sees about the slowest edge that a legal net gives. A sizing run matches each side state with sixteen copies at the cell's first load index, and the number of copies is 100 fF divided by the largest mean of rise and fall over the pin's side states, rounded. Each side state is then matched at five loads on each copy's output, in geometric steps from the cell's first load index to half of its ``max_capacitance``. The ``max_capacitance`` is that of the cell's own tables at the corner by the rule of section 3.6, taken over every timing group that ran, before the unseen-point check, so the pins are measured after the tables. A cell none of whose timing groups ran takes half of its last load index instead. For each edge, the value of a side state is the mean of the least and the greatest matched capacitance over the five loads. The written ``rise_capacitance`` and ``fall_capacitance`` are the largest over the pin's side states, and ``capacitance`` is their mean.
+
+The enable pin of ebufn_2 is measured under each level of A, and for its enable edge each copy's Z is held at the rail opposite its enabled level by a switch that opens before the edge, as in the enable testbench. Its loads are the points of the range less the measured capacitance of Z. A transition outside the reference set, a load range that does not read, a limit that the cell's tables do not give, or a pin that has not settled within 2 % of vdd after two longer windows, stops the corner.
+
+A gate input does not take its charge evenly over an edge, and the share of its Miller charge that falls within the edge depends on the receiver's own output load. A receiver with a light output switches within its input edge and draws its whole Miller charge there, while a receiver whose output carries a load switches later and draws less. No single capacitance holds for both, so the written value is the middle of the range over the loads that a receiver carries in normal use. A net of such receivers is then timed within about half that range either way. The range ends at half the ``max_capacitance``, which is taken as the heaviest load of normal use. On a slow edge a lightly loaded receiver draws more of its Miller charge within the edge, most of all where the charge comes late, as on the stacked inputs of a2111oi_1 falling. This is why the copies fill a heavy net.
 
 3.5 Index lists
 ~~~~~~~~~~~~~~~
@@ -976,7 +980,7 @@ The coarse-step study judges glitches near the immunity of o21ai_2 at ss_150C_1v
 
 The refinement judged the cell centres against half of the bound, so the unseen-point check and the noise playback gate on points at a third and at two thirds of each diagonal, which the refinement never simulated. The timing check also judges the centres, which repeat the refinement's runs. Other points between the grid points are judged only by the ``signoff`` arcs check, which draws one such point for each table.
 
-Pin capacitance is compared by ``signoff`` within a factor of 1.35 only, as charge over swing. The project compares it once with an independent deck, ``tests/test_pins.py``, whose bisection in ngspice's control language sizes a capacitor by ``.measure`` until its slew equals that of sixteen nand2_1 inputs B under A=1 at tt_025C_1v80, within 1 % on each edge. The same test drives a linear capacitor in place of the pins, which must be matched to its own value within 0.2 %.
+Pin capacitance is compared by ``signoff`` within a factor of 1.35 only, as charge over swing. The project compares it once with an independent deck, ``tests/test_pins.py``, whose bisection in ngspice's control language sizes a capacitor by ``.measure`` until its slew equals that of forty-two nand2_1 inputs B under A=1, each output carrying 20 fF, at tt_025C_1v80, within 1 % on each edge. The middle of a load range, the sizing run and the largest over the side states are arithmetic on the matched values, and unit tests hold them against values worked by hand. The same test drives a linear capacitor in place of the pins, which must be matched to its own value within 0.2 %.
 
 The planted temperature fault rebuilds o21ai_2 at ss_125C_1v60 and the length fault a2111oi_1 at tt_025C_1v80, each with the unseen-point check off, so that only the one cell and corner are simulated again.
 

@@ -853,10 +853,15 @@ The input pin capacitance was changed from the charge over swing of the plan to 
    * - C7
      - Only the first load index is measured on each copy's output. inv_1 A rising at ss_150C_1v60 took 3.2 % more at 5 fF in the review's probe run at commit 7f8bf5b.
      - low
-     - The datasheet states that the value is that of a lightly loaded receiver.
+     - Superseded by C9.
      - section 3.4 of the datasheet
    * - C8
      - Tables of an earlier build hold charge figures, and ``robustmargin write`` would put them into a new library without notice.
      - low
      - Left. Each result names its run and commit, which the Liberty comment repeats, but the writer does not refuse an older result.
      - none
+   * - C9
+     - Chains whose nets drive receivers loaded with 40 fF missed the path bound at every locked corner.
+     - high
+     - Each side state is taken as the middle of its range over loads up to half its max_capacitance.
+     - ``robustmargin paths``, ``tests/test_pins.py``

@@ -258,7 +258,7 @@ def test_chains_with_slow_nets_take_their_own_step(tmp_path, name, step):
     bench = paths.Bench(paths.library(made_up_liberty(tmp_path)), tmp_path)
     deck = bench.deck(CHAIN[name], 8e-9).deck
     steps = {float(found) for found in re.findall(r"^tran (\S+) \S+ 0 \S+$", deck, re.MULTILINE)}
-    assert len(steps) == 1 and steps.pop() == pytest.approx(step or min(bench.ramps()) / 50, rel=1e-8)
+    assert len(steps) == 1 and steps.pop() == pytest.approx(step or min(bench.ramps()) / 50, rel=1e-8, abs=0)
 
 
 def test_every_other_chain_runs_at_every_corner():

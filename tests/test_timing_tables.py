@@ -280,7 +280,8 @@ def test_characterisation_writes_its_models_and_netlists_in_the_runner_build(tmp
     from robustmargin import cells, kit
     engine = FailingEngine()
     engine.build = tmp_path / "other"
-    # The pin capacitance runs first, and its failure stops the corner
+    # The pin capacitance of a cell without a group that ran spans its index
+    # list, and its failure stops the corner
     with pytest.raises(TimingError, match="pin capacitance at ss_125C_1v60: .*deck failed"):
         timing.characterise(kit.corner("ss_125C_1v60"), [cells.cell("inv_1").name], "test", "none", engine)
     assert engine.batches

@@ -82,9 +82,11 @@ def render(results, command):
     lines += ["",
               "## 2 Pin capacitance",
               "",
-              f"The table below gives the pin capacitances written, in fF. Each is the capacitor that gives "
-              f"{pins.DRIVER} the same 20 to 80 % transition as {pins.COPIES} copies of the pin, divided by "
-              f"{pins.COPIES}, and the largest over the pin's side states.",
+              f"The table below gives the pin capacitances written, in fF. Copies of the pin fill a net of about "
+              f"{pins.NET_FF:g} fF on {pins.DRIVER}, and each value is the capacitor that gives {pins.DRIVER} the same "
+              f"20 to 80 % transition, divided by the number of copies. It is the middle of the least and greatest "
+              f"over {pins.LOAD_POINTS} loads on each copy's output, from the first load index to "
+              f"{pins.LOAD_SHARE:g} of the cell's max_capacitance, and the largest over the pin's side states.",
               "",
               "| corner | cell | pin | rise (fF) | fall (fF) |",
               "|---|---|---|---|---|"]

@@ -8,6 +8,7 @@ import dataclasses
 import math
 import pathlib
 
+from robustmargin import arcs
 from robustmargin.cells import KIT_LIBRARY
 from robustmargin.kit.conditions import _shipped_file
 from robustmargin.kit.folders import KitError, _full_name
@@ -262,3 +263,21 @@ def voltage_map(header, corner):
         else:
             raise LimitError(f"{header.path}: voltage_map {name} is {volts} V, neither 0 nor the nominal supply")
     return mapped
+
+
+# ------------------------------------------------------------------------------
+# Limits of a characterised cell
+# ------------------------------------------------------------------------------
+
+def result_limits(result, rule):
+    """(max_capacitance, max_transition) of a result's output, or None without an arc kept.
+
+    A disable arc's transitions are 0 and take no part.
+    """
+    tables = [arc["tables"][kind] for arc in result["arcs"]
+              if arc["kept"] and arc.get("timing_type", arcs.COMBINATIONAL) != arcs.DISABLE
+              for kind in ("rise_transition", "fall_transition")]
+    if not tables:
+        return None
+    return output_limits(result["slews"], result["loads"], tables, rule.slew_limit, rule.default_max_transition,
+                         rule.kind)

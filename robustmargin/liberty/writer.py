@@ -145,18 +145,9 @@ def write_header(out, corner, header, results, run, noise_results=()):
 # ------------------------------------------------------------------------------
 
 def pin_limits(result, rule):
-    """(max_capacitance, max_transition) of a result's output, or None without an arc kept.
-
-    A disable arc's transitions are 0 and take no part.
-    """
-    tables = [arc["tables"][kind] for arc in result["arcs"]
-              if arc["kept"] and arc.get("timing_type", arcs.COMBINATIONAL) != arcs.DISABLE
-              for kind in ("rise_transition", "fall_transition")]
-    if not tables:
-        return None
+    """(max_capacitance, max_transition) of a result's output, or None without an arc kept."""
     try:
-        return limits.output_limits(result["slews"], result["loads"], tables, rule.slew_limit,
-                                    rule.default_max_transition, rule.kind)
+        return limits.result_limits(result, rule)
     except limits.LimitError as error:
         raise LibertyError(f"{result['cell']} at {result['corner']}: {error}") from None
 

@@ -11,15 +11,22 @@ import numpy as np
 from robustmargin import arcs, cells, measure
 from robustmargin.spice import decks, rawfile, runner
 
-# The driver's edge at sixteen copies of a pin is as slow as on a net of
-# large fanout, where the Miller charge that arrives late in the edge weighs
-# most on the next stage
+# The copies of a pin fill a net of about NET_FF, near the max_capacitance
+# of the weaker drivers at the hot corners, so that every pin sees about the
+# slowest edge that a legal net gives. A sizing run with SIZING_COPIES at the
+# first load index sets the count.
 DRIVER          = "inv_1"
 DRIVER_SLEW_NS  = 0.05
-COPIES          = 16
+NET_FF          = 100.0
+SIZING_COPIES   = 16
 
-# Reference capacitors for each copy, in geometric steps
-REFERENCE_FF    = (0.5, 12.0)
+# Loads on each copy's output, in geometric steps from the first load index
+# to a share of the cell's max_capacitance
+LOAD_POINTS     = 5
+LOAD_SHARE      = 0.5
+
+# Reference capacitors, each the total on the driver, in geometric steps
+REFERENCE_FF    = (8.0, 300.0)
 REFERENCE_STEP  = 1.02
 REFERENCE_BATCH = 16
 
@@ -29,6 +36,8 @@ OPENING_NS      = 0.005
 OPEN_NS         = 0.01
 
 WINDOW_NS       = 12.0
+PIN_WINDOW_NS   = 6.0
+STEPS_PER_RAMP  = 3
 RETRIES         = 2
 SETTLED         = 0.02
 START_NS        = 0.02
@@ -46,11 +55,20 @@ class PinError(RuntimeError):
 
 @dataclasses.dataclass(frozen=True)
 class Request:
-    """One pin under one side state, each copy's output carrying output_load farads."""
+    """One pin under one side state, each of copies carrying output_load farads on its output."""
     cell:        object
     pin:         str
     side:        arcs.SideState
     output_load: float
+    copies:      int = SIZING_COPIES
+
+
+def load_range(first, top, points=LOAD_POINTS):
+    """Loads in farads from first to top in geometric steps, both ends included."""
+    if not (math.isfinite(first) and math.isfinite(top) and 0 < first < top) or points < 2:
+        raise PinError(f"a receiver load range of {points} points from {first:g} F to {top:g} F does not read")
+    ratio = (top / first) ** (1 / (points - 1))
+    return [float(decks.number(first * ratio ** at)) for at in range(points - 1)] + [float(decks.number(top))]
 
 
 def states_of(cell, pin):
@@ -86,10 +104,17 @@ def start_rails(cell, pin, side, vdd):
 
 
 def reference_loads():
-    """The reference capacitors in farads, each the total on the driver for COPIES pins."""
+    """The reference capacitors in farads, each the total on the driver."""
     low, high = REFERENCE_FF
     count = math.ceil(math.log(high / low) / math.log(REFERENCE_STEP)) + 1
-    return [float(decks.number(COPIES * low * REFERENCE_STEP ** at * 1e-15)) for at in range(count)]
+    return [float(decks.number(low * REFERENCE_STEP ** at * 1e-15)) for at in range(count)]
+
+
+def net_copies(capacitance):
+    """The number of copies of a pin of capacitance farads that fill a net of about NET_FF."""
+    if not math.isfinite(capacitance) or capacitance <= 0:
+        raise PinError(f"a pin of {capacitance!r} F cannot size a net")
+    return max(1, round(NET_FF * 1e-15 / capacitance))
 
 
 # ------------------------------------------------------------------------------
@@ -111,7 +136,7 @@ def transients(bench, name, window, rails=None):
         if rails:
             lines.append(decks.alter_pwl("vrail", [(0, rails[edge]), (1, rails[edge])]))
         lines += [decks.alter_pwl("vin", [(0, low), (start, low), (start + ramp, high)]),
-                  decks.transient(stop, ramp / 10),
+                  decks.transient(stop, ramp / STEPS_PER_RAMP),
                   decks.write(name, VECTORS),
                   "destroy all"]
     return lines, stop
@@ -154,13 +179,13 @@ def reference_deck(bench, loads, window):
     return runner.Batch(text, tuple(names), tuple(stops), VECTORS, title)
 
 
-def pin_deck(bench, cell, pin, side, output_load, window):
-    """The driver into COPIES of a pin, the cell's other inputs held at a side state."""
+def pin_deck(bench, cell, pin, side, output_load, window, copies=SIZING_COPIES):
+    """The driver into copies of a pin, the cell's other inputs held at a side state."""
     ports, _ = bench.netlist(cell)
     held = [f"vhold_{name.lower()} {name.lower()} 0 {bench.vdd * level:g}" for name, level in side.levels]
     rails = start_rails(cell, pin, side, bench.vdd)
     load = []
-    for copy in range(1, COPIES + 1):
+    for copy in range(1, copies + 1):
         nodes = ["pin" if port == pin else f"out{copy}" if port == cell.output else decks.node(port)
                  for port in ports]
         load += [f"xcopy{copy} {' '.join(nodes)} {cell.name}",
@@ -176,7 +201,7 @@ def pin_deck(bench, cell, pin, side, output_load, window):
     name = "pin.raw"
     lines, stop = transients(bench, name, window, rails)
     title = (f"robustmargin pin capacitance {bench.corner.name} {cell.short} {pin} {side.label} "
-             f"window {window * 1e9:.6g} ns")
+             f"{copies} copies window {window * 1e9:.6g} ns")
     text = render(bench, title, held, load, lines, cell)
     return runner.Batch(text, (name,), ((stop, stop),), VECTORS, title)
 
@@ -218,9 +243,12 @@ def matched(transition, loads, times):
     return float(np.interp(transition, times, loads))
 
 
-def run_settled(batches, bench, engine, stage, rebuild):
-    """{index: transitions} of each batch, each run again with longer windows until its pins settle."""
-    found, windows = {}, {at: WINDOW_NS * 1e-9 for at in range(len(batches))}
+def run_settled(batches, bench, engine, stage, rebuild, window=WINDOW_NS * 1e-9):
+    """{index: transitions} of each batch, each run again with longer windows until its pins settle.
+
+    Each batch must have been built with the given window.
+    """
+    found, windows = {}, {at: window for at in range(len(batches))}
     pending = dict(enumerate(batches))
     for attempt in range(RETRIES + 1):
         owners = list(pending)
@@ -240,11 +268,33 @@ def run_settled(batches, bench, engine, stage, rebuild):
     raise PinError(f"{pending[at].label}: the driven pin did not settle after {RETRIES} longer windows")
 
 
+def matched_requests(requests, loads, times, bench, engine, stage):
+    """[{"rise", "fall"} in farads] of each request, the matched capacitor divided by its copies."""
+    def deck(request, window):
+        return pin_deck(bench, request.cell, request.pin, request.side, request.output_load, window, request.copies)
+
+    measured = run_settled([deck(request, PIN_WINDOW_NS * 1e-9) for request in requests], bench, engine, stage,
+                           lambda at, window: deck(requests[at], window), PIN_WINDOW_NS * 1e-9)
+    found = []
+    for at, request in enumerate(requests):
+        entry = {}
+        for edge, transition in measured[at][0].items():
+            try:
+                entry[edge] = matched(transition, loads, times[edge]) / request.copies
+            except PinError as error:
+                raise PinError(f"{request.cell.name} {request.pin} {request.side.text} {edge}: {error}") from None
+        found.append(entry)
+    return found
+
+
 def measure_pins(requests, bench, engine):
     """{(cell name, pin): {"rise", "fall"}} in library units, the largest over each pin's side states.
 
-    A capacitance is the reference capacitor that gives the driver the same
-    transition as COPIES of the pin, divided by COPIES.
+    Each request holds one side state at one output load. A sizing run of
+    each side state at its lightest load sets the number of copies of each
+    pin. The requests of a side state make up the receiver's load range, and
+    the state's value for each edge is the middle of the least and greatest
+    capacitance over that range.
     """
     loads = reference_loads()
     parts = [loads[at:at + REFERENCE_BATCH] for at in range(0, len(loads), REFERENCE_BATCH)]
@@ -253,22 +303,39 @@ def measure_pins(requests, bench, engine):
                              lambda at, window: reference_deck(bench, parts[at], window))
     times = {edge: [entry[edge] for at in range(len(parts)) for entry in references[at]] for edge in EDGES}
 
-    batches = [pin_deck(bench, request.cell, request.pin, request.side, request.output_load, WINDOW_NS * 1e-9)
-               for request in requests]
-    measured = run_settled(batches, bench, engine, f"pin capacitance {bench.corner.name}",
-                           lambda at, window: pin_deck(bench, requests[at].cell, requests[at].pin,
-                                                       requests[at].side, requests[at].output_load, window))
+    # Copies of each pin from the sizing run
+    lightest = {}
+    for request in requests:
+        key = (request.cell.name, request.pin, request.side)
+        if key not in lightest or request.output_load < lightest[key].output_load:
+            lightest[key] = dataclasses.replace(request, copies=SIZING_COPIES)
+    sizing = matched_requests(list(lightest.values()), loads, times, bench, engine,
+                              f"pin sizing {bench.corner.name}")
+    largest_mean = {}
+    for request, entry in zip(lightest.values(), sizing):
+        key = (request.cell.name, request.pin)
+        largest_mean[key] = max(largest_mean.get(key, 0.0), sum(entry.values()) / len(entry))
+    copies = {key: net_copies(value) for key, value in largest_mean.items()}
+
+    # Load range of each side state
+    sized = [dataclasses.replace(request, copies=copies[request.cell.name, request.pin]) for request in requests]
+    found = matched_requests(sized, loads, times, bench, engine, f"pin capacitance {bench.corner.name}")
     unit = bench.header.capacitance_unit
+    by_state = {}
+    for request, entry in zip(sized, found):
+        by_state.setdefault((request.cell.name, request.pin, request.side), []).append(entry)
     by_pin = {}
-    for at, request in enumerate(requests):
-        entry = {}
-        for edge, transition in measured[at][0].items():
-            try:
-                entry[edge] = matched(transition, loads, times[edge]) / COPIES / unit
-            except PinError as error:
-                raise PinError(f"{request.cell.name} {request.pin} {request.side.text} {edge}: {error}") from None
-        by_pin.setdefault((request.cell.name, request.pin), []).append(entry)
+    for (name, pin, _), entries in by_state.items():
+        by_pin.setdefault((name, pin), []).append({edge: value / unit for edge, value in middle(entries).items()})
     return {key: largest(entries) for key, entries in by_pin.items()}
+
+
+def middle(entries):
+    """{"rise", "fall"}: the middle of each edge's least and greatest capacitance over a load range."""
+    if len(entries) < 2 or any(sorted(entry) != sorted(EDGES) for entry in entries):
+        raise PinError(f"a load range needs a rise and a fall capacitance at two or more loads, not {entries!r}")
+    return {edge: (min(entry[edge] for entry in entries) + max(entry[edge] for entry in entries)) / 2
+            for edge in EDGES}
 
 
 def largest(entries):

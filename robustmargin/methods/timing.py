@@ -10,7 +10,7 @@ import pathlib
 import numpy as np
 
 from robustmargin import arcs, cells, kit, measure
-from robustmargin.kit import netlist
+from robustmargin.kit import limits, netlist
 from robustmargin.methods import pins
 from robustmargin.spice import decks, rawfile, runner
 
@@ -554,19 +554,52 @@ def measure_outputs(chosen_cells, bench, engine):
     return found
 
 
-def measure_inputs(chosen_cells, grid, bench, engine):
-    """{(cell, pin): {"rise", "fall"}} of every input pin, each copy loaded with its cell's lightest load.
+def measure_inputs(chosen_cells, tops, grid, bench, engine):
+    """{(cell, pin): {"rise", "fall"}} of every input pin over its cell's range of output loads.
 
-    A failed measurement stops the corner, since the Liberty file needs every
+    The range runs from the cell's first load index to a share of tops[cell],
+    its max_capacitance, or of its last load index where tops[cell] is None
+    because no timing group of the cell ran. Loads are in library units. A
+    failed measurement stops the corner, since the Liberty file needs every
     input's capacitance.
     """
-    requests = [pins.Request(cell, pin, side, bench.capacitor(cell, grid[cell.name][1][0]))
-                for cell in chosen_cells for pin in cell.inputs for side in pins.states_of(cell, pin)]
+    unit = bench.header.capacitance_unit
+    requests = []
+    for cell in chosen_cells:
+        if cell.name not in tops:
+            raise TimingError(f"pin capacitance at {bench.corner.name}: {cell.name} has no max_capacitance entry")
+        first, last = grid[cell.name][1][0], grid[cell.name][1][-1]
+        top = last if tops[cell.name] is None else tops[cell.name]
+        try:
+            loads = pins.load_range(first * unit, pins.LOAD_SHARE * top * unit)
+        except pins.PinError as error:
+            raise TimingError(f"pin capacitance at {bench.corner.name}: {cell.name}: {error}") from None
+        requests += [pins.Request(cell, pin, side, bench.capacitor(cell, load / unit))
+                     for pin in cell.inputs for side in pins.states_of(cell, pin) for load in loads]
     try:
         found = pins.measure_pins(requests, bench, engine)
     except (pins.PinError, runner.RunError, rawfile.RawfileError, measure.MeasureError) as error:
         raise TimingError(f"pin capacitance at {bench.corner.name}: {error}") from None
     return {key: {edge: rounded(value) for edge, value in edges.items()} for key, edges in found.items()}
+
+
+def load_tops(results, corner):
+    """{cell: max_capacitance in library units, or None} of each result, by the shipped output rule.
+
+    The limit is taken over every timing group that ran, before the
+    unseen-point check, and is None for a cell none of whose groups ran.
+    """
+    shipped = kit.nearest_shipped(corner).name
+    tops = {}
+    for result in results:
+        cell = cells.cell(result["cell"])
+        rule = limits.output_rules(cell.name, shipped)[cell.output]
+        try:
+            found = limits.result_limits(result, rule)
+        except limits.LimitError as error:
+            raise TimingError(f"{cell.name} at {corner.name}: {error}") from None
+        tops[cell.name] = None if found is None else found[0]
+    return tops
 
 
 def check_loads(grid, bench):
@@ -594,7 +627,6 @@ def characterise(corner, names, run, check, engine):
     sets = [chosen for cell in chosen_cells for chosen in sets_of(cell)]
     outputs = measure_outputs(chosen_cells, bench, engine)
     check_loads(grid, bench)
-    inputs = measure_inputs(chosen_cells, grid, bench, engine)
 
     # Probe, grid and unseen points
     failed = {}
@@ -620,8 +652,6 @@ def characterise(corner, names, run, check, engine):
         if cell.name in outputs:
             result["output"] = outputs[cell.name]
 
-        for pin in cell.inputs:
-            result["capacitance"][pin] = inputs[cell.name, pin]
         for group in arcs.groups(cell):
             chosen = Set(group.arc, group.side)
             entry = {"related": group.arc.related, "output": group.arc.output, "sense": group.arc.sense,
@@ -638,4 +668,10 @@ def characterise(corner, names, run, check, engine):
                                                                                       header.time_unit)
             result["arcs"].append(entry)
         results.append(result)
+
+    # Pin capacitance over each cell's load range, which the tables give
+    inputs = measure_inputs(chosen_cells, load_tops(results, corner), grid, bench, engine)
+    for result in results:
+        for pin in cells.cell(result["cell"]).inputs:
+            result["capacitance"][pin] = inputs[result["cell"], pin]
     return results, unseen
