@@ -387,7 +387,7 @@ The faults of the plan are planted by ``signoff`` from the patches under ``tests
      - the writer's scaling of noise heights
      - the noise playback, on ``noise_immunity_low`` of A2
    * - ``pin_capacitance_low``
-     - every input pin capacitance at 85 % of its matched value
+     - every input pin capacitance written at 85 % of its measured value
      - the whole-path check at ss_125C_1v60, on ``fanout16_inv_nand_o21ai``
 
 6 Measured figures
@@ -396,7 +396,7 @@ The faults of the plan are planted by ``signoff`` from the patches under ``tests
 6.1 CI sample
 ~~~~~~~~~~~~~
 
-The figures below come from the CI job ``.ci/run`` on a fresh clone of commit 8f34143, run on 2026-12-21 at 19:35 UTC with an empty ``HOME`` and bound to two cores by ``taskset -c 6,7``. The other cores were idle apart from a characterise run in the job's first three minutes. The job's own printout and the ``signoff`` report are the source of each figure.
+The figures below come from the CI job ``.ci/run`` on a fresh clone of commit 0e16553, run on 2026-12-22 at 00:47 UTC with an empty ``HOME`` and bound to two cores by ``taskset -c 6,7``. The other cores were idle apart from the release run of section 6.2 and its ``signoff`` run on four of them, in about the job's first ten minutes. The job's own printout and the ``signoff`` report are the source of each figure.
 
 .. list-table::
    :header-rows: 1
@@ -404,9 +404,9 @@ The figures below come from the CI job ``.ci/run`` on a fresh clone of commit 8f
    * - figure
      - value
    * - wall time of the whole job on 2 cores (limit 60 min, plan 40 min)
-     - 2303 s (38.4 min)
+     - 2233 s (37.2 min)
    * - tests
-     - 1763 passed and 2 listed misses in 374 s
+     - 1811 passed and 2 listed misses in 283 s
    * - ``signoff run signoff/robustmargin.toml``
      - SIGNOFF PASS, 7 checks passed, spec and goals not applicable
    * - kit median error at tt_025C_1v80 (limit 25 %)
@@ -414,17 +414,23 @@ The figures below come from the CI job ``.ci/run`` on a fresh clone of commit 8f
    * - attribution cross-check, nfet_01v8 at ss_125C_1v60 on o21ai_2 A1
      - DEVICES PASS, 27 of 27 deltas and ranks agree with the direct runs
    * - planted faults
-     - 6 of 6 caught, in 290 s
+     - 6 of 6 caught, in 248 s
    * - noise playback of the CI subset
      - PLAYBACK OPEN, 16 of 48 tables miss, each a width table at the onset, listed and left out
-   * - whole paths, largest error over ``buf_o21ai_nand_inv``, ``inv_nand_o21ai_buf`` and ``fanout16_inv_nand_o21ai`` (limit 10 %)
-     - +2.78 %, ``inv_nand_o21ai_buf`` with a falling input at ss_150C_1v60
+   * - whole paths, largest error over ``buf_o21ai_nand_inv`` and ``inv_nand_o21ai_buf`` (limit 10 %)
+     - -4.93 %, ``buf_o21ai_nand_inv`` with a falling input at ss_125C_1v60
    * - whole paths, largest error of ``fanout16_inv_nand_o21ai`` (limit 10 %)
-     - -1.56 %, falling input at ss_125C_1v60, and -1.30 % at ss_150C_1v60
+     - -8.25 %, falling input at ss_125C_1v60, -8.09 % at ss_150C_1v60 and -7.64 % at tt_025C_1v80
+   * - whole paths, largest error of ``loaded16_inv_nand_o21ai`` (limit 10 %)
+     - +6.81 %, 1.0 ns rising input at tt_025C_1v80, +5.38 % at ss_125C_1v60 and +5.33 % at ss_150C_1v60
+   * - whole paths, largest error of ``stacked42_inv_nand_o21ai`` (limit 10 %)
+     - -6.91 %, falling input at ss_125C_1v60, and -6.77 % at ss_150C_1v60
    * - rawfile cache after the job
-     - 49400 files, 642 MB
+     - 50843 files, 707 MB
 
 The CI noise step builds B1 and A2 of o21ai_2 at ss_125C_1v60 on the fixed CI subset of their committed lists, the first five and last four values of every axis, written in ``robustmargin/noise_ci.toml`` by ``robustmargin refine --noise --ci-subset``. The subset takes 13215 transients, 1321 limit runs, 2332 bisection runs and 9562 propagated points with their retries. On the committed lists themselves the step would take about 89850 transients without retries, 7092 limit runs, 13442 bisection runs and 69318 propagated points, counted from the lists and from the entries of the full noise run that lie below the limit. In the CI job of commit 1d1735c, run the same way, the subset's noise step took 507 s and its playback 518 s, so the committed lists would take the noise step alone to about 57 min on two cores. The subset's playback judges every cell of the subset that is a cell of the committed grid, at a third and two thirds of its diagonal, and the noise faults are caught there. Note that the same job on a clean clone of the earlier commit 2d4236a took 2468 s while other runs held part of the remaining cores, past the 40 min planned for it. The margin is too thin to hold under load, so the figure stands on ``signoff/pending`` as ``plan:ci:forty_minutes``.
+
+The pin capacitance step of the job matches each of the 30 side states of the seven cells once in the sizing run and at five loads after it, 180 runs at each corner, where the method before the change of section 3.4 took 30.
 
 The output limits written by this job are given in the table below, in pF and ns.
 
@@ -491,7 +497,7 @@ The output limits written by this job are given in the table below, in pF and ns
 6.2 Full timing run
 ~~~~~~~~~~~~~~~~~~~
 
-The full run judged every grid cell of every table of every timing group of the eight cells at the three corners, each at its centre and at a third and two thirds of its diagonal. It ran as run 2026-12-21T19:34Z of commit 8f34143, ``robustmargin characterise --library release``, with every timing point taken from the shared rawfile cache that an earlier run of the same decks had filled from an empty cache, and ``robustmargin report --library release`` wrote ``reports/timing.md`` from it. Of the 99 timing groups, 33 at each corner, 98 were kept, and the ``three_state_disable`` group of ebufn_2 at tt_025C_1v80 was left out (section 3.7). The kept table nearest its bound, ``cell_fall`` of the ebufn_2 disable arc at ss_150C_1v60, reached 0.61 of it. The index lists of o21ai_2, a2111oi_1, mux2i_2 and xnor2_1, the cells with several side states on a pin, were refined again from the committed lists by ``robustmargin refine --resume`` as run 2026-12-20T16:33Z from the working tree of commit 35a32eb, and replayed from the cache as run 2026-12-20T17:23Z from commit cb88f37 with the lists of 35a32eb as its start. The lists of ebufn_2 are those of run 2026-12-21T02:56Z from the working tree of commit 865618a, and the other lists are those of the earlier refinements that ``robustmargin/grids.toml`` names.
+The full run judged every grid cell of every table of every timing group of the eight cells at the three corners, each at its centre and at a third and two thirds of its diagonal. It ran as run 2026-12-22T00:43Z of commit 0e16553, ``robustmargin characterise --library release``, on four cores. The grid points of the seven CI cells and most pin capacitance runs came from the shared rawfile cache that the runs of the same decks earlier that day had filled, and the run simulated the unseen points of every cell, the grid of ebufn_2 and the pin runs of ebufn_2. ``robustmargin report --library release`` wrote ``reports/timing.md`` from it. Of the 99 timing groups, 33 at each corner, 98 were kept, and the ``three_state_disable`` group of ebufn_2 at tt_025C_1v80 was left out (section 3.7). The kept table nearest its bound, ``cell_fall`` of the ebufn_2 disable arc at ss_150C_1v60, reached 0.61 of it. The index lists of o21ai_2, a2111oi_1, mux2i_2 and xnor2_1, the cells with several side states on a pin, were refined again from the committed lists by ``robustmargin refine --resume`` as run 2026-12-20T16:33Z from the working tree of commit 35a32eb, and replayed from the cache as run 2026-12-20T17:23Z from commit cb88f37 with the lists of 35a32eb as its start. The lists of ebufn_2 are those of run 2026-12-21T02:56Z from the working tree of commit 865618a, and the other lists are those of the earlier refinements that ``robustmargin/grids.toml`` names.
 
 The same run wrote the library of all eight cells into ``build/release/``, and ``signoff run signoff/release.toml`` judged it. The library holds no noise groups, because the results of the full noise run of section 6.5 were not on the machine of that run, and the noise decks do not depend on the pin capacitance. Its verdict was SIGNOFF OPEN. The ``liberty``, ``logic`` and ``reference`` checks passed, and the ``arcs`` check passed 786 of 825 items, all 57 pin capacitance items among them. The 39 others are delay and slew items of ebufn_2, which stand on 'tool:' rows of ``signoff/pending``. ``reports/release.md`` gives the figures.
 

@@ -1,6 +1,6 @@
 # Release configuration report
 
-This report gives the verdict of `signoff run signoff/release.toml`, run on 2026-12-21 at 19:37 UTC from commit 8f34143. It judged the full library in `build/release/lib/` that run 2026-12-21T19:34Z 8f34143 of `robustmargin characterise --library release --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full` wrote. The characterise run took every timing point from the shared rawfile cache, which an earlier run of the same decks on the same day had filled from an empty cache, and simulated the pin capacitance runs that the cache did not hold. The library holds all eight cells at the three locked corners. It holds no noise groups, because the noise results of the full noise run were not on the machine of this run. The noise decks do not depend on the pin capacitance, and `reports/noise.md` gives the noise tables and their playback.
+This report gives the verdict of `signoff run signoff/release.toml`, run on 2026-12-22 at 00:55 UTC from commit 0e16553. It judged the full library in `build/release/lib/` that run 2026-12-22T00:43Z 0e16553 of `robustmargin characterise --library release --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full` wrote. The characterise run took the grid points of the seven CI cells and most pin capacitance runs from the shared rawfile cache, and simulated the unseen points of every cell, the grid of ebufn_2 and its pin runs. The library holds all eight cells at the three locked corners. It holds no noise groups, because the noise results of the full noise run were not on the machine of this run. The noise decks do not depend on the pin capacitance, and `reports/noise.md` gives the noise tables and their playback.
 
 ## 1 Verdict
 

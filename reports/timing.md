@@ -1,6 +1,6 @@
 # Timing report
 
-This report is written by `robustmargin report` (robustmargin/checks/report.py) from the tables of the run 2026-12-21T19:34Z 8f34143, made by `robustmargin characterise --library release --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full`. The unseen-point check simulated every grid cell, each at its centre and at a third and two thirds of its diagonal.
+This report is written by `robustmargin report` (robustmargin/checks/report.py) from the tables of the run 2026-12-22T00:43Z 0e16553, made by `robustmargin characterise --library release --corner tt_025C_1v80 --corner ss_125C_1v60 --corner ss_150C_1v60 --unseen full`. The unseen-point check simulated every grid cell, each at its centre and at a third and two thirds of its diagonal.
 
 ## 1 Grids and unseen points
 
@@ -110,67 +110,67 @@ The table below gives, for each timing group, the size of its index lists and th
 
 ## 2 Pin capacitance
 
-The table below gives the pin capacitances written, in fF. Each is the capacitor that gives inv_1 the same 20 to 80 % transition as 16 copies of the pin, divided by 16, and the largest over the pin's side states.
+The table below gives the pin capacitances written, in fF. Copies of the pin fill a net of about 100 fF on inv_1, and each value is the capacitor that gives inv_1 the same 20 to 80 % transition, divided by the number of copies. It is the middle of the least and greatest over 5 loads on each copy's output, from the first load index to 0.5 of the cell's max_capacitance, and the largest over the pin's side states.
 
 | corner | cell | pin | rise (fF) | fall (fF) |
 |---|---|---|---|---|
-| tt_025C_1v80 | inv_1 | A | 2.2344 | 2.2837 |
-| tt_025C_1v80 | nand2_1 | A | 2.2412 | 2.2599 |
-| tt_025C_1v80 | nand2_1 | B | 2.2069 | 1.9485 |
-| tt_025C_1v80 | o21ai_2 | A1 | 4.2614 | 3.9492 |
-| tt_025C_1v80 | o21ai_2 | A2 | 4.3882 | 3.7045 |
-| tt_025C_1v80 | o21ai_2 | B1 | 4.4621 | 4.5957 |
-| tt_025C_1v80 | buf_8 | A | 6.7064 | 5.9860 |
-| tt_025C_1v80 | a2111oi_1 | A1 | 2.2024 | 1.8209 |
-| tt_025C_1v80 | a2111oi_1 | A2 | 2.1468 | 1.8160 |
-| tt_025C_1v80 | a2111oi_1 | B1 | 2.2178 | 1.7426 |
-| tt_025C_1v80 | a2111oi_1 | C1 | 2.2381 | 1.6670 |
-| tt_025C_1v80 | a2111oi_1 | D1 | 2.3122 | 1.6463 |
-| tt_025C_1v80 | mux2i_2 | A0 | 4.4930 | 3.9275 |
-| tt_025C_1v80 | mux2i_2 | A1 | 4.4930 | 3.9275 |
-| tt_025C_1v80 | mux2i_2 | S | 6.4954 | 6.4526 |
-| tt_025C_1v80 | xnor2_1 | A | 4.0302 | 3.8923 |
-| tt_025C_1v80 | xnor2_1 | B | 3.6193 | 3.7116 |
-| tt_025C_1v80 | ebufn_2 | A | 1.4741 | 1.1691 |
-| tt_025C_1v80 | ebufn_2 | TE_B | 3.3177 | 3.3654 |
-| ss_125C_1v60 | inv_1 | A | 2.2153 | 2.2806 |
-| ss_125C_1v60 | nand2_1 | A | 2.2268 | 2.2897 |
-| ss_125C_1v60 | nand2_1 | B | 2.2004 | 1.9456 |
-| ss_125C_1v60 | o21ai_2 | A1 | 4.2418 | 3.9507 |
-| ss_125C_1v60 | o21ai_2 | A2 | 4.3602 | 4.2593 |
-| ss_125C_1v60 | o21ai_2 | B1 | 4.4279 | 4.5327 |
-| ss_125C_1v60 | buf_8 | A | 6.6582 | 6.0689 |
-| ss_125C_1v60 | a2111oi_1 | A1 | 2.2021 | 1.8041 |
-| ss_125C_1v60 | a2111oi_1 | A2 | 2.1311 | 1.7992 |
-| ss_125C_1v60 | a2111oi_1 | B1 | 2.2113 | 1.7239 |
-| ss_125C_1v60 | a2111oi_1 | C1 | 2.2308 | 1.6566 |
-| ss_125C_1v60 | a2111oi_1 | D1 | 2.2992 | 1.6310 |
-| ss_125C_1v60 | mux2i_2 | A0 | 4.4610 | 4.6301 |
-| ss_125C_1v60 | mux2i_2 | A1 | 4.4610 | 4.6290 |
-| ss_125C_1v60 | mux2i_2 | S | 6.4560 | 6.5604 |
-| ss_125C_1v60 | xnor2_1 | A | 4.0011 | 3.8730 |
-| ss_125C_1v60 | xnor2_1 | B | 3.6362 | 3.6413 |
-| ss_125C_1v60 | ebufn_2 | A | 1.3910 | 1.1398 |
-| ss_125C_1v60 | ebufn_2 | TE_B | 3.3225 | 3.5486 |
-| ss_150C_1v60 | inv_1 | A | 2.2474 | 2.3094 |
-| ss_150C_1v60 | nand2_1 | A | 2.2610 | 2.3302 |
-| ss_150C_1v60 | nand2_1 | B | 2.2344 | 2.0264 |
-| ss_150C_1v60 | o21ai_2 | A1 | 4.3132 | 4.1786 |
-| ss_150C_1v60 | o21ai_2 | A2 | 4.4245 | 4.4192 |
-| ss_150C_1v60 | o21ai_2 | B1 | 4.4954 | 4.6110 |
-| ss_150C_1v60 | buf_8 | A | 6.7579 | 7.0042 |
-| ss_150C_1v60 | a2111oi_1 | A1 | 2.2440 | 1.8362 |
-| ss_150C_1v60 | a2111oi_1 | A2 | 2.1680 | 1.8313 |
-| ss_150C_1v60 | a2111oi_1 | B1 | 2.2509 | 1.7410 |
-| ss_150C_1v60 | a2111oi_1 | C1 | 2.2694 | 1.6918 |
-| ss_150C_1v60 | a2111oi_1 | D1 | 2.3334 | 1.6607 |
-| ss_150C_1v60 | mux2i_2 | A0 | 4.5292 | 4.7026 |
-| ss_150C_1v60 | mux2i_2 | A1 | 4.5292 | 4.7018 |
-| ss_150C_1v60 | mux2i_2 | S | 6.5593 | 6.6912 |
-| ss_150C_1v60 | xnor2_1 | A | 4.0672 | 3.9881 |
-| ss_150C_1v60 | xnor2_1 | B | 3.6935 | 3.5877 |
-| ss_150C_1v60 | ebufn_2 | A | 1.4062 | 1.1639 |
-| ss_150C_1v60 | ebufn_2 | TE_B | 3.3945 | 3.7273 |
+| tt_025C_1v80 | inv_1 | A | 2.1283 | 2.0381 |
+| tt_025C_1v80 | nand2_1 | A | 2.0524 | 2.0428 |
+| tt_025C_1v80 | nand2_1 | B | 2.1146 | 1.9803 |
+| tt_025C_1v80 | o21ai_2 | A1 | 4.1718 | 3.9416 |
+| tt_025C_1v80 | o21ai_2 | A2 | 4.3133 | 3.8218 |
+| tt_025C_1v80 | o21ai_2 | B1 | 4.3212 | 4.0933 |
+| tt_025C_1v80 | buf_8 | A | 6.6995 | 6.1349 |
+| tt_025C_1v80 | a2111oi_1 | A1 | 2.2097 | 1.9369 |
+| tt_025C_1v80 | a2111oi_1 | A2 | 2.1452 | 1.9009 |
+| tt_025C_1v80 | a2111oi_1 | B1 | 2.1975 | 1.9063 |
+| tt_025C_1v80 | a2111oi_1 | C1 | 2.2067 | 1.7867 |
+| tt_025C_1v80 | a2111oi_1 | D1 | 2.2670 | 1.8758 |
+| tt_025C_1v80 | mux2i_2 | A0 | 4.5126 | 3.9554 |
+| tt_025C_1v80 | mux2i_2 | A1 | 4.5126 | 3.9552 |
+| tt_025C_1v80 | mux2i_2 | S | 6.4526 | 6.0317 |
+| tt_025C_1v80 | xnor2_1 | A | 4.0210 | 4.0407 |
+| tt_025C_1v80 | xnor2_1 | B | 3.5477 | 3.6610 |
+| tt_025C_1v80 | ebufn_2 | A | 1.4525 | 1.3089 |
+| tt_025C_1v80 | ebufn_2 | TE_B | 3.3097 | 3.5042 |
+| ss_125C_1v60 | inv_1 | A | 2.1136 | 2.0118 |
+| ss_125C_1v60 | nand2_1 | A | 2.0094 | 2.0189 |
+| ss_125C_1v60 | nand2_1 | B | 2.0905 | 1.9607 |
+| ss_125C_1v60 | o21ai_2 | A1 | 4.1470 | 3.9616 |
+| ss_125C_1v60 | o21ai_2 | A2 | 4.2471 | 3.7974 |
+| ss_125C_1v60 | o21ai_2 | B1 | 4.2756 | 4.0860 |
+| ss_125C_1v60 | buf_8 | A | 6.6486 | 6.4640 |
+| ss_125C_1v60 | a2111oi_1 | A1 | 2.1945 | 1.9771 |
+| ss_125C_1v60 | a2111oi_1 | A2 | 2.1295 | 1.9141 |
+| ss_125C_1v60 | a2111oi_1 | B1 | 2.1828 | 1.9394 |
+| ss_125C_1v60 | a2111oi_1 | C1 | 2.1909 | 1.8387 |
+| ss_125C_1v60 | a2111oi_1 | D1 | 2.2484 | 1.9117 |
+| ss_125C_1v60 | mux2i_2 | A0 | 4.1920 | 3.9429 |
+| ss_125C_1v60 | mux2i_2 | A1 | 4.1919 | 3.9429 |
+| ss_125C_1v60 | mux2i_2 | S | 6.3767 | 6.1591 |
+| ss_125C_1v60 | xnor2_1 | A | 3.9879 | 4.0394 |
+| ss_125C_1v60 | xnor2_1 | B | 3.5593 | 3.5627 |
+| ss_125C_1v60 | ebufn_2 | A | 1.4275 | 1.3642 |
+| ss_125C_1v60 | ebufn_2 | TE_B | 3.3138 | 3.5216 |
+| ss_150C_1v60 | inv_1 | A | 2.1443 | 2.0386 |
+| ss_150C_1v60 | nand2_1 | A | 2.0294 | 2.0450 |
+| ss_150C_1v60 | nand2_1 | B | 2.1166 | 1.9901 |
+| ss_150C_1v60 | o21ai_2 | A1 | 4.2183 | 4.0389 |
+| ss_150C_1v60 | o21ai_2 | A2 | 4.3088 | 3.8554 |
+| ss_150C_1v60 | o21ai_2 | B1 | 4.3261 | 4.1475 |
+| ss_150C_1v60 | buf_8 | A | 6.7544 | 6.7707 |
+| ss_150C_1v60 | a2111oi_1 | A1 | 2.2327 | 2.0418 |
+| ss_150C_1v60 | a2111oi_1 | A2 | 2.1645 | 1.9781 |
+| ss_150C_1v60 | a2111oi_1 | B1 | 2.2216 | 2.0138 |
+| ss_150C_1v60 | a2111oi_1 | C1 | 2.2291 | 1.9634 |
+| ss_150C_1v60 | a2111oi_1 | D1 | 2.2836 | 1.9424 |
+| ss_150C_1v60 | mux2i_2 | A0 | 4.2495 | 3.9874 |
+| ss_150C_1v60 | mux2i_2 | A1 | 4.2494 | 3.9875 |
+| ss_150C_1v60 | mux2i_2 | S | 6.4812 | 6.3496 |
+| ss_150C_1v60 | xnor2_1 | A | 4.0533 | 4.1125 |
+| ss_150C_1v60 | xnor2_1 | B | 3.6152 | 3.5619 |
+| ss_150C_1v60 | ebufn_2 | A | 1.4490 | 1.4169 |
+| ss_150C_1v60 | ebufn_2 | TE_B | 3.3865 | 3.5897 |
 
 The table below gives the capacitance of each three-state output with its driver off, in fF, under each state of its data inputs. The written capacitance is the mean of the larger rise and the larger fall, and each run's load capacitor is the table's total-load index less it.
 
