@@ -425,11 +425,25 @@ def test_sta_loads_each_net_of_the_fanout_chain_with_its_receivers(tmp_path, nam
         assert delay == pytest.approx(MADE_UP_PATHS[chain.name, edge] + added, abs=1e-5)
 
 
-def test_sta_loads_the_outputs_of_loaded_receivers(tmp_path):
+def test_sta_loads_the_outputs_of_loaded_receivers(tmp_path, monkeypatch):
+    # A wrapper runs the check's own script, then reports one receiver's
+    # output net, which must carry the receiver load of 40 fF
+    script = paths.SCRIPT
+    wrapper = tmp_path / "wrapper.tcl"
+    wrapper.write_text(f"source {script}\nreport_net -digits 4 loaded3_1\n")
+    monkeypatch.setattr(paths, "SCRIPT", wrapper)
+    chain = CHAIN["loaded16_inv_nand_o21ai"]
+    chosen = paths.library(made_up_liberty(tmp_path))
+    source = paths.write_verilog(chain, tmp_path / "sta")
+    output = paths.run_sta(chosen.path, source, chain.name, 0.05, 0.02, tmp_path / "sta" / "loaded.log", 0.04)
+    assert re.search(r"^Net loaded3_1$", output, re.MULTILINE)
+    assert re.search(r"^ Total capacitance: 0\.0400$", output, re.MULTILINE)
+    assert "set_load $::env(ROBUSTMARGIN_RECEIVER_LOAD) $loaded" in script.read_text()
+
+
+def test_sta_writes_one_log_for_each_slew(tmp_path):
     chosen = paths.library(made_up_liberty(tmp_path))
     paths.sta_delays(chosen, CHAIN["loaded16_inv_nand_o21ai"], tmp_path / "sta")
-    script = paths.SCRIPT.read_text()
-    assert "set_load $::env(ROBUSTMARGIN_RECEIVER_LOAD) $loaded" in script
     assert sorted(path.name for path in (tmp_path / "sta").glob("*.sta.log")) == [
         "loaded16_inv_nand_o21ai.slew0.05.sta.log", "loaded16_inv_nand_o21ai.slew1.sta.log"]
 

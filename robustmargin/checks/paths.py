@@ -97,8 +97,8 @@ FANOUT_STAGES = (
 
 # Each stage names its cell, the pin the path enters and the levels its other
 # inputs are tied to. The ties must let the path pin switch the stage output.
-# Forty-two a2111oi_1 D1 inputs are the most that the written max_capacitance
-# of o21ai_2 allows on one net at both hot corners.
+# Forty-two a2111oi_1 D1 inputs on a net come near the written
+# max_capacitance of o21ai_2 at both hot corners.
 CHAINS = (
     Chain("buf_o21ai_nand_inv", 5.0, (
         Stage("buf_8",   "A"),
@@ -471,8 +471,8 @@ class Bench:
         ramps = self.ramps(slew_ns)
 
         # By default the step follows the fastest input of the check, since the
-        # internal edges of a chain stay fast under a slow input. The chains
-        # with receivers set a longer step, as their internal edges are slow.
+        # internal edges of a chain stay fast under a slow input. A chain whose
+        # internal edges are all slow may set a longer step.
         step = min(self.ramps()) / 50 if chain.step_ps is None else chain.step_ps * 1e-12
 
         # Each input edge is its own transient from its own operating point

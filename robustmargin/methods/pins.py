@@ -55,7 +55,7 @@ class PinError(RuntimeError):
 
 @dataclasses.dataclass(frozen=True)
 class Request:
-    """One pin under one side state, each of copies carrying output_load farads on its output."""
+    """One pin under one side state, on copies of its cell that each carry output_load farads."""
     cell:        object
     pin:         str
     side:        arcs.SideState
